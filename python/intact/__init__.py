@@ -1,0 +1,23 @@
+# ---------------------------------------------------------------------------
+# __init__.py : INTACT bench measurement package
+# ---------------------------------------------------------------------------
+import os
+
+
+class CornerError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner that signoff set for this run."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "process": os.environ["SIGNOFF_PROCESS"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+        }
+    except KeyError as missing:
+        raise CornerError(f"{missing.args[0]} is not set; run the bench through signoff") from None
+    except ValueError as garbled:
+        raise CornerError(f"corner variable is not a number: {garbled}") from None

@@ -1,0 +1,192 @@
+# ---------------------------------------------------------------------------
+# loopdeck.py : closed-loop decks built from the top level
+# ---------------------------------------------------------------------------
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+TOP = ROOT / "circuits" / "pll_top.spice"
+BEHAVIOURAL = ROOT / "behavioural"
+
+REF_PERIOD = 8e-9
+REF_EDGE = 100e-12
+LOGIC_EDGE = 50e-12
+
+# instances that each behavioural stand-in replaces
+OSCILLATOR = ("xcoil", "xcore", "xbank", "xvaractor", "xbuffer")
+DIVIDER = ("xpresc", "xswallow", "xpcount")
+DETECTOR = ("xbias", "xcmp", "xrefbuf", "xfbbuf", "xpfd", "xpump")
+
+VARIANTS = {
+    "behavioural": {"osc": "phase", "divider": "phase", "detector": "ideal"},
+    "detector":    {"osc": "phase", "divider": "phase", "detector": "transistor"},
+    "divider":     {"osc": "phase", "divider": "transistor", "detector": "transistor"},
+    "transistor":  {"osc": "transistor", "divider": "transistor", "detector": "transistor"},
+}
+
+
+@dataclass
+class Fit:
+    """Parameters of the phase-domain stand-ins."""
+    vctrl: tuple = (0.25, 0.65, 0.83, 1.01, 1.50)
+    freq: tuple = (3.90e9, 3.96e9, 4.00e9, 4.04e9, 4.10e9)
+    cvar: float = 0.35e-12
+    tdiv: float = 300e-12
+    ndiv: int = 32
+
+
+@dataclass
+class Setup:
+    variant: str = "transistor"
+    band: int = 16
+    nsel: int = 0
+    vctrl: float = 0.83
+    ref_edges: list = field(default_factory=list)
+    cp_on: float = 0.0          # time the pump is enabled; never when negative
+    stop: float = 1.2e-6
+    step: float = 5e-12
+    fit: Fit = field(default_factory=Fit)
+
+
+def top_body(path=TOP):
+    """Ports and joined body lines of pll_top."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    head = [n for n, line in enumerate(lines) if line.lower().startswith(".subckt pll_top")]
+    tail = [n for n, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(head) != 1 or not tail:
+        raise ValueError(f"{path} holds no single pll_top subcircuit")
+    ports = lines[head[0]].split()[2:]
+    return ports, lines[head[0] + 1:tail[0]]
+
+
+def _standins(choice, fit):
+    lines, includes = [], []
+    if choice["osc"] == "phase":
+        includes.append(BEHAVIOURAL / "vco_phase.spice")
+        points = " ".join(f"v{k + 1}={volts:.6g}" for k, volts in enumerate(fit.vctrl))
+        points += " " + " ".join(f"f{k + 1}={hertz:.9g}" for k, hertz in enumerate(fit.freq))
+        lines.append(f"xvco vctrl ph ck_div clk_out_p clk_out_n vdd vss vco_phase {points} cvar={fit.cvar:.4g}")
+    if choice["divider"] == "phase":
+        includes.append(BEHAVIOURAL / "divider_phase.spice")
+        lines.append(f"xdiv ph fb vdd vss divider_phase ndiv={fit.ndiv} tdiv={fit.tdiv:.4g} fnom={fit.freq[2]:.9g}")
+    if choice["detector"] == "ideal":
+        includes.append(BEHAVIOURAL / "pfd_pump.spice")
+        lines.append("xpfdpump clk_ref fb vctrl en_cp vdd vss pfd_pump")
+    return lines, includes
+
+
+def probes(variant):
+    """Nodes at the PFD's inputs in a variant's deck."""
+    if VARIANTS[variant]["detector"] == "ideal":
+        return "clk_ref", "fb"
+    return "ref", "fbk"
+
+
+def netlist(variant, fit):
+    """Flattened top level with the variant's stand-ins."""
+    choice = VARIANTS[variant]
+    _, body = top_body()
+    dropped = set()
+    if choice["osc"] == "phase":
+        dropped.update(OSCILLATOR)
+    if choice["divider"] == "phase":
+        dropped.update(DIVIDER)
+    if choice["detector"] == "ideal":
+        dropped.update(DETECTOR)
+    kept = [line for line in body if line.split()[0].lower() not in dropped]
+    added, includes = _standins(choice, fit)
+    devices = [line for line in kept if not line.lower().startswith("c")] + added
+    used = {node for line in devices for node in _nodes(line)}
+    wires = [line for line in kept if line.lower().startswith("c") and line.split()[1] in used]
+    return devices + wires, includes, used
+
+
+def _nodes(line):
+    words = [word for word in line.split() if "=" not in word]
+    if words[0].lower().startswith("x"):
+        return words[1:-1]
+    return words[1:3]
+
+
+def pwl_clock(edges, vdd, edge=REF_EDGE, period=REF_PERIOD):
+    """PWL text of a clock whose rising edges cross vdd/2 at the given times."""
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        for time, level in ((rise - edge / 2, 0.0), (rise + edge / 2, vdd),
+                            (rise + period / 2 - edge / 2, vdd), (rise + period / 2 + edge / 2, 0.0)):
+            if time > points[-1][0]:
+                points.append((time, level))
+    return " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
+
+
+def deck(setup, includes_text, vdd, title="INTACT closed loop"):
+    """Whole deck text and the wrdata file it writes."""
+    body, includes, used = netlist(setup.variant, setup.fit)
+    ref_node, fb_node = probes(setup.variant)
+    bits = [(setup.band >> bit) & 1 for bit in range(5)]
+    enable = f"pwl(0 0 {setup.cp_on:.6e} 0 {setup.cp_on + LOGIC_EDGE:.6e} {{vdd}})" if setup.cp_on >= 0 else "0"
+    lines = [
+        f"* {title}, {setup.variant}",
+        includes_text.rstrip(),
+        *(f".include {path}" for path in includes),
+        "",
+        "* supply",
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        "",
+        "* reference, 50 ohm source",
+        f"vrefsrc refsrc 0 pwl({pwl_clock(setup.ref_edges, vdd)})" if setup.ref_edges else "vrefsrc refsrc 0 0",
+        "rrefsrc refsrc clk_ref 50",
+        "",
+        "* control inputs through driver resistance",
+        *(f"vband{bit} band{bit}_d 0 {'{vdd}' if level else 0}\nrband{bit} band{bit}_d band{bit} 1k"
+          for bit, level in enumerate(bits)),
+        f"vnsel nsel_d 0 {'{vdd}' if setup.nsel else 0}\nrnsel nsel_d nsel 1k",
+        "ven_bias en_bias_d 0 {vdd}\nren_bias en_bias_d en_bias 1k",
+        "ven_vco en_vco_d 0 {vdd}\nren_vco en_vco_d en_vco 1k",
+        "ven_div en_div_d 0 {vdd}\nren_div en_div_d en_div 1k",
+        f"ven_cp en_cp_d 0 {enable}\nren_cp en_cp_d en_cp 1k",
+        f"vcmpclk cmp_clk_d 0 pulse(0 {{vdd}} 4n {LOGIC_EDGE:.3e} {LOGIC_EDGE:.3e} 7.95n 16n)",
+        "rcmpclk cmp_clk_d cmp_clk 200",
+        "",
+        "* loads",
+        "cout_p clk_out_p 0 50f",
+        "cout_n clk_out_n 0 50f",
+        *(f"cload_{node} {node} 0 5f" for node in ("ref_div2", "fb_div2", "cmp_hi", "cmp_lo") if node in used),
+        "",
+        "* top level",
+        *body,
+        "",
+        "* preset filter",
+        f".ic v(vctrl)={setup.vctrl:.5f} v(vint)={setup.vctrl:.5f}",
+    ]
+    if VARIANTS[setup.variant]["osc"] == "phase":
+        lines.append(".ic v(ph)=0")
+    else:
+        lines.append(".ic v(p)={vdd/2+0.2} v(n)={vdd/2-0.2}")
+    out = "loop.txt"
+    saves = [f"v({ref_node})", f"v({fb_node})", "v(vctrl)", "v(vint)", "i(vsupply)"]
+    lines += [
+        "",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(saves),
+        f"tran {setup.step:.3e} {setup.stop:.6e} 0 {setup.step:.3e}",
+        f"wrdata {out} " + " ".join(saves),
+        "rusage totcputime",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", out, saves

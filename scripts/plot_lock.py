@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# plot_lock.py : lock transient plot from a loop bench run
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np               # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from intact import spice                     # noqa: E402
+from intact.loopdeck import probes           # noqa: E402
+from intact.measure import crossings         # noqa: E402
+
+
+def main(run_folder, output, variant="transistor", vdd=1.8):
+    data = spice.read_table(Path(run_folder) / "loop.txt")
+    ref_node, fb_node = probes(variant)
+    time = data["time"]
+    ref = crossings(time, data[f"v({ref_node})"], vdd / 2, "rise")
+    fb = crossings(time, data[f"v({fb_node})"], vdd / 2, "rise")
+    pairs = [(edge, fb[np.argmin(np.abs(fb - edge))] - edge) for edge in ref]
+    when, error = np.array(pairs).T
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    top.plot(when * 1e6, error * 1e12, ".-", markersize=3)
+    top.axhspan(-25, 25, color="0.9")
+    top.set_ylabel("fb - ref (ps)")
+    top.set_ylim(-300, 300)
+    bottom.plot(time * 1e6, data["v(vctrl)"], linewidth=0.5, label="vctrl")
+    bottom.plot(time * 1e6, data["v(vint)"], linewidth=1.0, label="vint")
+    bottom.set_ylabel("V")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(loc="upper right")
+    figure.suptitle("INTACT lock transient, 200 ps reference step, tt (schematic)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_lock.py RUN_FOLDER OUTPUT.png [VARIANT]")
+    main(*sys.argv[1:])
