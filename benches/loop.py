@@ -39,7 +39,7 @@ def fit_slope(fit):
 
 
 def simulate(setup, folder, name, vdd):
-    text, table, saves = deck(setup, spice.includes(), vdd)
+    text, table, saves = deck(setup, spice.includes(), vdd, name)
     spice.run(text, name, folder)
     data = spice.read_table(Path(folder) / table)
     missing = [vector for vector in saves if vector not in data]

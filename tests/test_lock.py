@@ -69,3 +69,10 @@ def test_short_or_garbled_run_fails():
         judge(t, clock(t, 0), clock(t, 0)[:-3], np.zeros_like(t), VDD)
     with pytest.raises(MeasureError):
         judge(t, clock(t, 0), np.full_like(t, np.nan), np.zeros_like(t), VDD)
+
+
+def test_oscillator_ripple_is_averaged():
+    t = np.arange(0, 30 * PERIOD, 2e-12)
+    ref = clock(t, 1e-9)
+    ripple = 0.8 + 0.01 * np.sin(2 * np.pi * 8e9 * t + 0.3)
+    assert judge(t, ref, ref, ripple, VDD)["locked"] == 1

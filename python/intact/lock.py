@@ -8,15 +8,17 @@ from .measure import MeasureError, crossings
 CYCLES = 20          # reference cycles judged at the end of the run
 EDGE_WINDOW = 25e-12 # feedback edge to reference edge, either sign
 VCTRL_MOVE = 5e-3    # spread of vctrl sampled once a cycle
-SAMPLE_LEAD = 1e-9   # vctrl is sampled this long before each reference edge
+SAMPLE_SPAN = (1.5e-9, 0.5e-9)  # vctrl is averaged over this span ahead of each reference edge
 
 
 def judge(t, ref, fb, vctrl, vdd, cycles=CYCLES):
     """Lock figures over the last reference cycles of a run.
 
     Every rising feedback edge in the judged span must pair with exactly one
-    rising reference edge within EDGE_WINDOW, and vctrl, sampled once a cycle
-    ahead of the reference edge, must spread less than VCTRL_MOVE.
+    rising reference edge within EDGE_WINDOW, and vctrl, averaged once a
+    cycle ahead of the reference edge, must spread less than VCTRL_MOVE. The
+    average rejects the oscillator's ripple on vctrl, which a single sample
+    would alias.
     """
     t = np.asarray(t, dtype=float)
     for name, wave in (("ref", ref), ("fb", fb), ("vctrl", vctrl)):
@@ -44,7 +46,7 @@ def judge(t, ref, fb, vctrl, vdd, cycles=CYCLES):
         errors = np.array([period])
     worst = float(np.max(np.abs(errors)))
 
-    samples = np.interp(judged - SAMPLE_LEAD, t, vctrl)
+    samples = np.array([_mean(t, vctrl, edge - SAMPLE_SPAN[0], edge - SAMPLE_SPAN[1]) for edge in judged])
     move = float(np.max(samples) - np.min(samples))
 
     locked = int(worst <= EDGE_WINDOW and move < VCTRL_MOVE)
@@ -55,3 +57,9 @@ def judge(t, ref, fb, vctrl, vdd, cycles=CYCLES):
         "vctrl_move_mv": move * 1e3,
         "vctrl_v": float(np.mean(samples)),
     }
+
+
+def _mean(t, v, start, stop):
+    """Time average of v from start to stop."""
+    grid = np.linspace(start, stop, 201)
+    return float(np.mean(np.interp(grid, t, v)))

@@ -68,16 +68,18 @@ def top_body(path=TOP):
     return ports, lines[head[0] + 1:tail[0]]
 
 
-def _standins(choice, fit):
+def _standins(choice, fit, vdd):
     lines, includes = [], []
     if choice["osc"] == "phase":
         includes.append(BEHAVIOURAL / "vco_phase.spice")
-        points = " ".join(f"v{k + 1}={volts:.6g}" for k, volts in enumerate(fit.vctrl))
-        points += " " + " ".join(f"f{k + 1}={hertz:.9g}" for k, hertz in enumerate(fit.freq))
-        lines.append(f"xvco vctrl ph ck_div clk_out_p clk_out_n vdd vss vco_phase {points} cvar={fit.cvar:.4g}")
+        control = " ".join(f"{volts:.6g}" for volts in fit.vctrl)
+        frequency = " ".join(f"{hertz:.9g}" for hertz in fit.freq)
+        lines.append(f".model vco_tuning d_osc(cntl_array=[{control}] freq_array=[{frequency}]"
+                     " duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)")
+        lines.append(f"xvco vctrl ck_div clk_out_p clk_out_n vdd vss vco_phase cvar={fit.cvar:.4g} vhigh={vdd:.4g}")
     if choice["divider"] == "phase":
         includes.append(BEHAVIOURAL / "divider_phase.spice")
-        lines.append(f"xdiv ph fb vdd vss divider_phase ndiv={fit.ndiv} tdiv={fit.tdiv:.4g} fnom={fit.freq[2]:.9g}")
+        lines.append(f"xdiv ck_div fb vdd vss divider_phase ndiv={fit.ndiv} tdiv={fit.tdiv:.4g} vhigh={vdd:.4g}")
     if choice["detector"] == "ideal":
         includes.append(BEHAVIOURAL / "pfd_pump.spice")
         lines.append("xpfdpump clk_ref fb vctrl en_cp vdd vss pfd_pump")
@@ -91,7 +93,7 @@ def probes(variant):
     return "ref", "fbk"
 
 
-def netlist(variant, fit):
+def netlist(variant, fit, vdd=1.8):
     """Flattened top level with the variant's stand-ins."""
     choice = VARIANTS[variant]
     _, body = top_body()
@@ -103,7 +105,7 @@ def netlist(variant, fit):
     if choice["detector"] == "ideal":
         dropped.update(DETECTOR)
     kept = [line for line in body if line.split()[0].lower() not in dropped]
-    added, includes = _standins(choice, fit)
+    added, includes = _standins(choice, fit, vdd)
     devices = [line for line in kept if not line.lower().startswith("c")] + added
     used = {node for line in devices for node in _nodes(line)}
     wires = [line for line in kept if line.lower().startswith("c") and line.split()[1] in used]
@@ -111,6 +113,8 @@ def netlist(variant, fit):
 
 
 def _nodes(line):
+    if line.startswith("."):
+        return []
     words = [word for word in line.split() if "=" not in word]
     if words[0].lower().startswith("x"):
         return words[1:-1]
@@ -128,9 +132,9 @@ def pwl_clock(edges, vdd, edge=REF_EDGE, period=REF_PERIOD):
     return " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
 
 
-def deck(setup, includes_text, vdd, title="INTACT closed loop"):
+def deck(setup, includes_text, vdd, name="loop", title="INTACT closed loop"):
     """Whole deck text and the wrdata file it writes."""
-    body, includes, used = netlist(setup.variant, setup.fit)
+    body, includes, used = netlist(setup.variant, setup.fit, vdd)
     ref_node, fb_node = probes(setup.variant)
     bits = [(setup.band >> bit) & 1 for bit in range(5)]
     enable = f"pwl(0 0 {setup.cp_on:.6e} 0 {setup.cp_on + LOGIC_EDGE:.6e} {{vdd}})" if setup.cp_on >= 0 else "0"
@@ -169,11 +173,11 @@ def deck(setup, includes_text, vdd, title="INTACT closed loop"):
         "* preset filter",
         f".ic v(vctrl)={setup.vctrl:.5f} v(vint)={setup.vctrl:.5f}",
     ]
-    if VARIANTS[setup.variant]["osc"] == "phase":
-        lines.append(".ic v(ph)=0")
-    else:
+    if VARIANTS[setup.variant]["osc"] == "transistor":
         lines.append(".ic v(p)={vdd/2+0.2} v(n)={vdd/2-0.2}")
-    out = "loop.txt"
+        # the varactor model's cosh overflows on a cold first Newton step
+        lines.append(".nodeset v(vb)={0.72*vdd} v(ivco)={0.62*vdd}")
+    out = f"{name}.txt"
     saves = [f"v({ref_node})", f"v({fb_node})", "v(vctrl)", "v(vint)", "i(vsupply)"]
     lines += [
         "",

@@ -22,6 +22,11 @@ FATAL = re.compile(
     r"|.*measure .* failed|.*doAnalyses: .*)"
 )
 
+# The kit's varactor model evaluates cosh in a B-source, which overflows on a
+# far Newton iterate. ngspice rejects that iterate and goes on, so the two
+# lines it prints are not a failure of the run.
+RECOVERED = re.compile(r"(?im)^\s*error: \S+ out of range for cosh\s*\n\s*in line b\.\S+\s*$")
+
 
 def includes():
     """Model and cell includes that signoff made for this corner."""
@@ -57,7 +62,7 @@ def run(deck, name, folder, timeout=1800):
     text += done.stdout + done.stderr
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}; see {log_path}")
-    fault = FATAL.search(text)
+    fault = FATAL.search(RECOVERED.sub("", text))
     if fault:
         raise SimulationError(f"{name}: {fault.group(0).strip()}; see {log_path}")
     return text

@@ -1,0 +1,159 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : findings on the plan and the runs that cover them
+.. ---------------------------------------------------------------------------
+
+=====================
+INTACT design review
+=====================
+
+1. Scope
+========
+
+The plan was read by reviewers who had only the specification and the plan,
+and each finding below was worked as a concrete failing case by hand
+arithmetic. Findings DR1 to DR11 came from the first review. DR12 to DR16
+came from a second reading of the plan after the first loop was built, and
+were also found by reading, with no simulation.
+
+The project's benches cover a finding once they run in ``signoff run``. A
+finding whose part is not built yet names that part, and the part's rule is
+listed in ``signoff/pending`` until it exists.
+
+2. Findings
+===========
+
+The table gives each finding with its failing case, severity, fix and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - nsel written in TRACK leaves vctrl at the pump's floor with the output
+       0.65 % high. A count of 32.2 against 32 in each window never raises
+       lol.
+     - high
+     - Lock is judged on phase. Gray counters on fb_div2 and ref_div2 are
+       never cleared, and their running difference is the phase error.
+     - pll_ctrl and its bench (not built). fb_div2 and ref_div2 are made by
+       the two refbuf instances of the top level.
+   * - DR2
+     - A band found for one N is kept in TRACK after nsel changes, and a wake
+       after standby in SEARCH keeps a half-searched code.
+     - high
+     - cal_valid, cleared by reset, start_cal, cal_fail, writes of nsel or
+       BAND_SET and standby before cal_done. Wake skips SEARCH only with
+       cal_valid set.
+     - pll_ctrl and its bench, model run changing N at ss (not built).
+   * - DR3
+     - About 0.35 pF of varactor on vctrl was not counted in C2, so the
+       margin fell to 54.9 degrees nominal and about 45 degrees at the
+       corners.
+     - high
+     - C2 holds 0.24 pF of MIM and the varactor's share. The filter values
+       are set from the measured Kvco and varactor load.
+     - The loop bench at tt runs the real vco_varactor on vctrl. The model
+       fit of the vctrl admittance is not built.
+   * - DR4
+     - R and C move with the corner, so the zero moves and the margin fell
+       to 50.4 degrees at ff.
+     - high
+     - Icp is VDD over a res_high_po matched to R, so Icp times R holds
+       within 10 %. C1/C2 is 24.
+     - bias uses the filter's resistor type and width. The osc bench prints
+       the Kvco spread at each corner. pm_deg is pending on the model.
+   * - DR5
+     - A beta multiplier alone moves Icp and the tail current by about a
+       factor of two over temperature, and the swing falls to 0.5 V.
+     - high
+     - The pump and the oscillator's tail take their current from the VDD/R
+       reference. The beta multiplier serves the amplifiers and comparators.
+     - The osc bench prints swing_v at -40 C and 125 C of every corner. Icp
+       is pending on the pfdcp bench.
+   * - DR6
+     - The prescaler was targeted below the headroom row, the divide-by-5
+       path never ran at N = 32 and ss at -40 C was not run.
+     - high
+     - The top band is held near 4.25 GHz at tt, and the divider must count
+       at 1.05 times the fastest setting of the same corner and temperature.
+     - The divider bench counts at N = 31 and 32, driven through
+       vco_buffer, at -40 C and 125 C of every corner.
+   * - DR7
+     - A window that scales with VDD left 0.24 V of headroom above VH after
+       a supply step to 1.71 V.
+     - medium
+     - VL = 0.36 VDD and VH = 0.56 VDD.
+     - window_cmp's ladder. The osc bench prints the reach beyond each
+       window edge. The supply-step drift run is pending on the model.
+   * - DR8
+     - Kvco times 0.35 V credits 52 MHz of reach above the window where a
+       MOS varactor gives about 23 MHz.
+     - medium
+     - The reach is stated in measured frequencies and must be 1.5 times
+       the drift. The varactors are split into groups biased apart.
+     - The osc bench prints reach_above_mhz, reach_below_mhz, drift_mhz and
+       reach_ratio at every corner and both temperatures.
+   * - DR9
+     - A reset pulse from flip-flops and a delay is about 0.35 ns at tt and
+       0.7 ns at ss, against 150 to 250 ps.
+     - medium
+     - The pulse is budgeted at 0.45 ns at tt and 0.7 ns at ss, with 1 %
+       pump mismatch.
+     - The pfdcp bench (not built).
+   * - DR10
+     - The per-run CPU caps added up to 435 minutes against 240.
+     - medium
+     - 200 CPU minutes for the whole run, with caps for each run.
+     - Every bench prints its own CPU time (cpu_s), recorded from the CI
+       run in the datasheet.
+   * - DR11
+     - fb_div2 was both Gray-counted and synchronised, and a 3.5 to 4.4 GHz
+       bank had a 0.77 % step.
+     - low
+     - Only Gray counts cross domains. The bank spans a narrower range.
+     - The osc bench prints step_max_pct. pll_ctrl is not built.
+   * - DR12
+     - The prescaler is signed off only as a schematic. Extraction can take
+       15 % of its speed, and a divider that counts 5 % above the oscillator
+       would then miscount in the upper bands.
+     - high
+     - A kind-analog configuration for presc45 runs the divider bench on
+       the extracted cell and reports area and slow-corner speed.
+     - presc45 layout (not built, listed).
+   * - DR13
+     - A write of nsel during SEARCH, just before the comparators are
+       sampled, ends the search inside the window for the old N and marks a
+       wrong band valid.
+     - high
+     - A write of nsel or BAND_SET during SEARCH restarts the search from
+       band 16 with a full wait. cal_valid and cal_done clear at every entry
+       to SEARCH.
+     - pll_ctrl and its bench (not built, listed).
+   * - DR14
+     - After a slip of six reference cycles the counter difference stays at
+       3, so lock never returns on a good clock.
+     - high
+     - While lock is low, each lock attempt stores the present difference as
+       its zero and measures the limits from it.
+     - pll_ctrl and its bench (not built, listed).
+   * - DR15
+     - Drift takes vctrl outside the window, where Kvco is lower. At ff the
+       margin can fall to about 51 degrees, and the pump's mismatch near its
+       limits never reaches the spur or phase-error rows.
+     - medium
+     - pm_deg is also taken at the lowest and highest vctrl that the drift
+       rules allow, and spur_dbc and spe_ps at 0.25 V and VDD - 0.30 V.
+     - Model and pfdcp bench (not built, listed).
+   * - DR16
+     - The model's oscillator has no supply input, so a supply step from
+       1.89 V to 1.71 V cannot cost reach in the drift run.
+     - medium
+     - The oscillator table holds both supplies, and the drift and
+       supply-step runs start with vint at each window edge.
+     - Model (not built, listed).

@@ -1,0 +1,426 @@
+# ---------------------------------------------------------------------------
+# oscillator.py : oscillator decks and tuning-curve measurements
+# ---------------------------------------------------------------------------
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from intact import corner, measure, spice
+
+
+class OscillatorError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- operating points
+VL_RATIO = 0.36
+VH_RATIO = 0.56
+PUMP_FLOOR = 0.25
+PUMP_HEADROOM = 0.30
+CODES = tuple(range(32))
+
+# ---------------------------------------------------------------- transient timing
+# Every point starts from its own operating point, because the varactor gates settle
+# with a time constant near 50 ns and a vctrl step inside one transient would not.
+STEP = 4.5e-12
+KICK_SETTLE = 0.8e-9
+MEASURE = 0.75e-9
+KICK = 0.05
+# The kick's common mode sits near the running tank's, because a common-mode step at the
+# start couples through the 2 pF coupling capacitors onto the varactor gates and settles
+# only over about 200 ns. At 0.42 VDD the curves read 0.5 % low against a 200 ns run.
+KICK_COMMON_MODE = 0.49
+# A stop time on a whole number of steps ends in "timestep too small" with this kit.
+STOP = KICK_SETTLE + MEASURE + 25.37 * STEP
+# Now and then a transient stalls where the varactor model's cosh overflows on a Newton
+# step (seen at ff, 125 C, vctrl at VH). That point is run again with a finer step.
+RETRY_STEP = 3e-12
+RETRY_MARK = "RETRY_POINT"
+RECOVERED = re.compile(
+    r"(?im)^\s*(?:error: .* out of range for cosh|in line b\.xvaractor\..*"
+    r"|doanalyses: tran: +timestep too small.*|tran simulation\(s\) aborted)\s*$"
+)
+
+# ---------------------------------------------------------------- wire estimates
+WIRE_F_PER_UM = 0.15e-15
+ROUTES_UM = {
+    "p": 60, "n": 60, "vctrl": 200, "vb": 200, "ivco": 200,
+    "band0": 100, "band1": 100, "band2": 100, "band3": 100, "band4": 100,
+}
+CK_DIV_LOAD = 15e-15 + 20 * WIRE_F_PER_UM
+CLK_OUT_LOAD = 50e-15
+
+
+def control_levels(vdd):
+    """Control voltages of each tuning curve, lowest first."""
+    return {
+        "floor": PUMP_FLOOR,
+        "vl": VL_RATIO * vdd,
+        "mid": 0.5 * (VL_RATIO + VH_RATIO) * vdd,
+        "vh": VH_RATIO * vdd,
+        "ceiling": vdd - PUMP_HEADROOM,
+        "rail": vdd,
+    }
+
+
+# ---------------------------------------------------------------- deck text
+def netlist(vdd):
+    """Oscillator, bias and loads as in the loop."""
+    bits = "\n".join(
+        f"vband{bit} drive{bit} 0 dc 0\nrband{bit} drive{bit} band{bit} 1k"
+        for bit in range(5)
+    )
+    wires = "\n".join(
+        f"cw_{net} {net} 0 {length * WIRE_F_PER_UM:.4g}" for net, length in ROUTES_UM.items()
+    )
+    return f"""
+* supplies and enable
+vsupply vdd 0 dc {vdd}
+ven en 0 dc {vdd}
+
+* bias, with diode stand-ins for the pump and comparator clients
+xbias en ivco icp icmp vb vdd 0 bias
+xicp icp icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xicmp icmp icmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* band bits through 1 kohm
+{bits}
+
+* control voltage through a kit resistor of about 100 ohm
+vcontrol control 0 dc {0.5 * vdd}
+xrcontrol control vctrl 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+
+* oscillator
+xcoil p n 0 coil
+xcore p n vdd 0 ivco en vco_core
+xbank p n band0 band1 band2 band3 band4 0 vco_bank
+xvaractor p n vctrl vb 0 vco_varactor
+xbuffer p n ck_div clk_out_p clk_out_n vdd 0 vco_buffer
+
+* loads
+cload_p clk_out_p 0 {CLK_OUT_LOAD:.4g}
+cload_n clk_out_n 0 {CLK_OUT_LOAD:.4g}
+cload_div ck_div 0 {CK_DIV_LOAD:.4g}
+
+* wires
+{wires}
+"""
+
+
+def point_file(stem, code, index):
+    return f"{stem}_{code:02d}_{index}.txt"
+
+
+def tuning_deck(header, vdd, codes, levels, stem, temp=None):
+    """One session: a kicked transient for each band and control level."""
+    override = f".temp {temp}\n" if temp is not None else ""
+    loop = []
+    for code in codes:
+        for bit in range(5):
+            loop.append(f"alter vband{bit} dc={vdd if code >> bit & 1 else 0}")
+        for index, level in enumerate(levels):
+            loop.append(f"alter vcontrol dc={level:.4f}")
+            loop.append(f"tran {STEP:.3g} {STOP:.6g}")
+            loop.append("let stopped = time[length(time) - 1]")
+            loop.append(f"if stopped < {STOP * 0.999:.6g}")
+            loop.append(f"echo {RETRY_MARK} {code} {index}")
+            loop.append("destroy all")
+            loop.append(f"tran {RETRY_STEP:.3g} {STOP:.6g}")
+            loop.append("end")
+            loop.append("let vdiff = v(p) - v(n)")
+            loop.append(f"wrdata {point_file(stem, code, index)} vdiff v(vctrl)")
+            loop.append("destroy all")
+    body = "\n".join(loop)
+    vcm = KICK_COMMON_MODE * vdd
+    return f"""* oscillator tuning curves
+{header}{override}.option method=trap
+{netlist(vdd)}
+.ic v(p)={vcm + KICK:.4f} v(n)={vcm - KICK:.4f}
+* The varactor model's cosh overflows on a cold first Newton step, so the bias nets are preset.
+.nodeset v(vb)={0.72 * vdd:.3f} v(ivco)={0.62 * vdd:.3f}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+{body}
+quit
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- measurements
+def window_frequency(time, vdiff, start, stop):
+    """Mean frequency from the rising and the falling zero crossings inside a window.
+
+    Each edge direction spans whole periods, so a duty-cycle error does not enter.
+    """
+    time = np.asarray(time, dtype=float)
+    vdiff = np.asarray(vdiff, dtype=float)
+    if not start < stop:
+        raise OscillatorError(f"empty window {start:g} to {stop:g}")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise OscillatorError(f"too few samples between {start:g} and {stop:g} s")
+    try:
+        rises = measure.crossings(time[inside], vdiff[inside], 0.0, "rise")
+        falls = measure.crossings(time[inside], vdiff[inside], 0.0, "fall")
+    except measure.MeasureError as error:
+        raise OscillatorError(f"bad waveform between {start:g} and {stop:g} s: {error}") from None
+    periods, span = 0, 0.0
+    for edges in (rises, falls):
+        if edges.size >= 2:
+            periods += edges.size - 1
+            span += edges[-1] - edges[0]
+    if periods < 3:
+        raise OscillatorError(f"fewer than 3 periods between {start:g} and {stop:g} s")
+    return periods / span
+
+
+def window_swing(time, vdiff, start, stop):
+    """Differential peak swing, half of peak to peak inside a window."""
+    time = np.asarray(time, dtype=float)
+    vdiff = np.asarray(vdiff, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise OscillatorError(f"too few samples between {start:g} and {stop:g} s")
+    return 0.5 * (vdiff[inside].max() - vdiff[inside].min())
+
+
+def tuning_point(table, level):
+    """Frequency and swing of one kicked transient, and the vctrl it held."""
+    for key in ("time", "vdiff", "v(vctrl)"):
+        if key not in table:
+            raise OscillatorError(f"waveform lacks {key}")
+    time, vdiff, control = table["time"], table["vdiff"], table["v(vctrl)"]
+    start, stop = KICK_SETTLE, KICK_SETTLE + MEASURE
+    if time[-1] < stop:
+        raise OscillatorError(f"waveform ends at {time[-1]:g} s, before its window")
+    inside = (time >= start) & (time <= stop)
+    held = float(np.mean(control[inside]))
+    if abs(held - level) > 10e-3:
+        raise OscillatorError(f"vctrl held {held:.4f} V, not {level:.4f} V")
+    return {
+        "vctrl": level,
+        "freq": window_frequency(time, vdiff, start, stop),
+        "swing": window_swing(time, vdiff, start, stop),
+    }
+
+
+def _at(curves, code, name, levels):
+    index = list(levels).index(name)
+    return curves[code][index]["freq"]
+
+
+def band_figures(curves, vdd):
+    """Range, overlap, step, gain and swing figures from every band's curve.
+
+    curves maps each band code to rows at the levels of control_levels(vdd).
+    """
+    names = list(control_levels(vdd))
+    codes = sorted(curves)
+    if codes != list(range(len(codes))) or len(codes) < 2:
+        raise OscillatorError("curves must hold consecutive band codes from 0")
+    for code in codes:
+        if len(curves[code]) != len(names):
+            raise OscillatorError(f"band {code} has {len(curves[code])} points, not {len(names)}")
+        for row in curves[code]:
+            if not (math.isfinite(row["freq"]) and row["freq"] > 0):
+                raise OscillatorError(f"band {code} has a frequency that is not positive")
+    levels = control_levels(vdd)
+    span = levels["vh"] - levels["vl"]
+
+    def f(code, name):
+        return _at(curves, code, name, names)
+
+    inside = [f(c, name) for c in codes for name in ("vl", "mid", "vh")]
+    overlaps, steps = [], []
+    for code in codes[:-1]:
+        step = f(code, "mid") - f(code + 1, "mid")
+        if step <= 0:
+            raise OscillatorError(f"band {code + 1} is not slower than band {code} at mid-window")
+        overlaps.append(100.0 * (f(code + 1, "vh") - f(code, "vl")) / step)
+        steps.append(100.0 * step / f(code, "mid"))
+    gains = [(f(c, "vh") - f(c, "vl")) / span for c in codes]
+    swings = [curves[c][names.index("mid")]["swing"] for c in codes]
+    return {
+        "f_low_ghz": min(inside) / 1e9,
+        "f_high_ghz": max(inside) / 1e9,
+        "overlap_pct": min(overlaps),
+        "swing_v": min(swings),
+        "kvco_min_mhz_v": min(gains) / 1e6,
+        "kvco_max_mhz_v": max(gains) / 1e6,
+        "step_max_pct": max(steps),
+        "f_fastest_ghz": f(codes[0], "rail") / 1e9,
+    }
+
+
+def holding_band(curves, vdd, target):
+    """Band that holds target inside the window nearest mid-window."""
+    names = list(control_levels(vdd))
+    low, mid, high = names.index("vl"), names.index("mid"), names.index("vh")
+    best, best_distance = None, None
+    for code in sorted(curves):
+        rows = curves[code]
+        held = rows[low]["freq"] <= target <= rows[high]["freq"]
+        distance = abs(rows[mid]["freq"] - target) + (0.0 if held else 1e12)
+        if best is None or distance < best_distance:
+            best, best_distance = code, distance
+    if best is None:
+        raise OscillatorError("no band curves")
+    return best
+
+
+def reach(curve, vdd):
+    """Reach above and below the window in Hz for one band."""
+    names = list(control_levels(vdd))
+    freq = {name: row["freq"] for name, row in zip(names, curve)}
+    return freq["ceiling"] - freq["vh"], freq["vl"] - freq["floor"]
+
+
+# Drift below this is under the resolution of a three-cycle window and is not divided by.
+DRIFT_FLOOR = 0.5e6
+
+
+def drift_figures(curves, vdd, other_mid):
+    """Reach and drift figures of the bands chosen for 4.000 and 3.875 GHz.
+
+    other_mid maps each chosen band to its mid-window frequency at the other temperature.
+    """
+    names = list(control_levels(vdd))
+    mid = names.index("mid")
+    aboves, belows, drifts, ratios = [], [], [], []
+    for code in sorted(set(other_mid)):
+        above, below = reach(curves[code], vdd)
+        drift = abs(curves[code][mid]["freq"] - other_mid[code])
+        aboves.append(above)
+        belows.append(below)
+        drifts.append(drift)
+        ratios.append(min(above, below) / max(drift, DRIFT_FLOOR))
+    if not drifts:
+        raise OscillatorError("no chosen bands")
+    return {
+        "reach_above_mhz": min(aboves) / 1e6,
+        "reach_below_mhz": min(belows) / 1e6,
+        "drift_mhz": max(drifts) / 1e6,
+        "reach_ratio": min(ratios),
+    }
+
+
+def chosen_bands(curves, vdd):
+    """Bands for the two divider settings, 4.000 and 3.875 GHz."""
+    return sorted({holding_band(curves, vdd, 4.000e9), holding_band(curves, vdd, 3.875e9)})
+
+
+# ---------------------------------------------------------------- runs
+def run_deck(deck, name, folder):
+    """spice.run, letting through only stalls that the deck ran again; returns the reruns."""
+    try:
+        spice.run(deck, name, folder)
+    except spice.SimulationError as error:
+        log_path = Path(folder) / f"{name}.log"
+        if "exited" in str(error) or not log_path.is_file():
+            raise
+        text = log_path.read_text(errors="replace")
+        aborted = len(re.findall(r"(?im)^\s*tran simulation\(s\) aborted", text))
+        retried = len(re.findall(rf"(?m)^{RETRY_MARK} ", text))
+        rest = RECOVERED.sub("", text)
+        if aborted == 0 or aborted != retried or spice.FATAL.search(rest):
+            raise
+        return retried
+    return 0
+
+
+def run_curves(header, vdd, codes, folder, name, temp=None, levels=None):
+    """Tuning curves of the given bands in one ngspice session."""
+    folder = Path(folder)
+    if levels is None:
+        levels = list(control_levels(vdd).values())
+    stem = f"{name}_band"
+    run_deck(tuning_deck(header, vdd, codes, levels, stem, temp), name, folder)
+    curves = {}
+    for code in codes:
+        curves[code] = [
+            tuning_point(spice.read_table(folder / point_file(stem, code, index)), level)
+            for index, level in enumerate(levels)
+        ]
+    return curves
+
+
+def fastest_ghz(folder):
+    """Frequency of code 0 with vctrl at VDD, at the corner of the environment."""
+    vdd = corner()["vdd"]
+    curves = run_curves(spice.includes(), vdd, [0], folder, "osc_fastest", levels=[vdd])
+    return curves[0][0]["freq"] / 1e9
+
+
+def lock_point(folder, target):
+    """Band, vctrl and local gain (Hz/V) that hold target nearest mid-window.
+
+    A coarse run at mid-window picks three neighbouring bands, whose window curves
+    then give the band and the control voltage by interpolation.
+    """
+    vdd = corner()["vdd"]
+    header = spice.includes()
+    levels = control_levels(vdd)
+    coarse_codes = [0, 8, 16, 24, 31]
+    coarse = run_curves(header, vdd, coarse_codes, folder, "osc_lock_coarse", levels=[levels["mid"]])
+    freqs = np.array([coarse[code][0]["freq"] for code in coarse_codes])
+    if not np.all(np.diff(freqs) < 0):
+        raise OscillatorError("mid-window frequency does not fall with the band code")
+    guess = int(round(np.interp(-target, -freqs, coarse_codes)))
+    codes = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 31]
+    window = [levels["vl"], levels["mid"], levels["vh"]]
+    fine = run_curves(header, vdd, codes, folder, "osc_lock_fine", levels=window)
+    best = None
+    for code in codes:
+        freq = np.array([row["freq"] for row in fine[code]])
+        if not np.all(np.diff(freq) > 0):
+            raise OscillatorError(f"band {code} does not rise with vctrl")
+        vctrl = float(np.interp(target, freq, window, left=window[0], right=window[-1]))
+        distance = abs(vctrl - levels["mid"])
+        if freq[0] <= target <= freq[-1] and (best is None or distance < best[0]):
+            slope = (freq[-1] - freq[0]) / (window[-1] - window[0])
+            best = (distance, code, vctrl, slope)
+    if best is None:
+        raise OscillatorError(f"no band holds {target / 1e9:.4f} GHz inside the window")
+    return best[1], best[2], best[3]
+
+
+def write_csv(curves, path):
+    """Every band's tuning curve as rows of code, vctrl, frequency and swing."""
+    lines = ["code,vctrl_v,freq_ghz,swing_v"]
+    for code in sorted(curves):
+        for row in curves[code]:
+            lines.append(f"{code},{row['vctrl']:.4f},{row['freq'] / 1e9:.6f},{row['swing']:.4f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_csv(path):
+    """Curves written by write_csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise OscillatorError(f"{path} does not exist")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != "code,vctrl_v,freq_ghz,swing_v":
+        raise OscillatorError(f"{path} lacks the tuning header")
+    curves = {}
+    for line in lines[1:]:
+        if not line.strip():
+            continue
+        fields = line.split(",")
+        if len(fields) != 4 or not re.fullmatch(r"\d+", fields[0]):
+            raise OscillatorError(f"{path}: bad row {line!r}")
+        try:
+            vctrl, freq, swing = (float(field) for field in fields[1:])
+        except ValueError:
+            raise OscillatorError(f"{path}: bad row {line!r}") from None
+        curves.setdefault(int(fields[0]), []).append(
+            {"vctrl": vctrl, "freq": freq * 1e9, "swing": swing})
+    if not curves:
+        raise OscillatorError(f"{path} holds no rows")
+    return curves

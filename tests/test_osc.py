@@ -1,0 +1,192 @@
+# ---------------------------------------------------------------------------
+# test_osc.py : oscillator measurement functions
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from intact import oscillator as osc      # noqa: E402
+
+VDD = 1.8
+LEVELS = osc.control_levels(VDD)
+NAMES = list(LEVELS)
+
+
+# ---------------------------------------------------------------- helpers
+def sine_table(freq, amplitude, level, duty_shift=0.0, step=2e-12):
+    time = np.arange(0.0, osc.STOP, step)
+    vdiff = amplitude * np.sin(2 * np.pi * freq * time) + duty_shift
+    return {"time": time, "vdiff": vdiff, "v(vctrl)": np.full_like(time, level)}
+
+
+def linear_curves(count=32, top=4.25e9, step=0.005, gain=200e6, slow=None):
+    """Bands f = top (1 - step)^code + gain (v - mid); slow maps code to an extra offset."""
+    slow = slow or {}
+    curves = {}
+    for code in range(count):
+        base = top * (1 - step) ** code - gain * (LEVELS["vh"] - LEVELS["mid"]) + slow.get(code, 0.0)
+        curves[code] = [
+            {"vctrl": volts, "freq": base + gain * (volts - LEVELS["mid"]), "swing": 1.2 + 0.001 * code}
+            for volts in LEVELS.values()
+        ]
+    return curves
+
+
+# ---------------------------------------------------------------- levels
+def test_levels_follow_vdd():
+    assert LEVELS["vl"] == pytest.approx(0.648)
+    assert LEVELS["mid"] == pytest.approx(0.828)
+    assert LEVELS["vh"] == pytest.approx(1.008)
+    assert LEVELS["floor"] == pytest.approx(0.25)
+    assert LEVELS["ceiling"] == pytest.approx(1.5)
+    assert LEVELS["rail"] == pytest.approx(1.8)
+
+
+# ---------------------------------------------------------------- one point
+def test_window_frequency_known_sine():
+    table = sine_table(4.0e9, 0.6, 0.828)
+    freq = osc.window_frequency(table["time"], table["vdiff"], 1e-9, 1.75e-9)
+    assert freq == pytest.approx(4.0e9, rel=1e-4)
+
+
+def test_window_frequency_ignores_duty_cycle():
+    table = sine_table(3.6e9, 0.6, 0.828, duty_shift=0.2)
+    freq = osc.window_frequency(table["time"], table["vdiff"], 1e-9, 1.75e-9)
+    assert freq == pytest.approx(3.6e9, rel=1e-4)
+
+
+def test_window_frequency_rejects_dead_or_empty_window():
+    table = sine_table(4.0e9, 0.6, 0.828)
+    with pytest.raises(osc.OscillatorError):
+        osc.window_frequency(table["time"], np.full_like(table["time"], 0.1), 1e-9, 1.75e-9)
+    with pytest.raises(osc.OscillatorError):
+        osc.window_frequency(table["time"], table["vdiff"], 1.75e-9, 1e-9)
+
+
+def test_window_swing_is_half_peak_to_peak():
+    table = sine_table(4.0e9, 0.625, 0.828, duty_shift=0.1)
+    swing = osc.window_swing(table["time"], table["vdiff"], 1e-9, 1.75e-9)
+    assert swing == pytest.approx(0.625, rel=2e-3)
+
+
+def test_tuning_point_known_answer():
+    row = osc.tuning_point(sine_table(4.1e9, 0.7, 1.008), 1.008)
+    assert row["freq"] == pytest.approx(4.1e9, rel=1e-4)
+    assert row["swing"] == pytest.approx(0.7, rel=2e-3)
+
+
+def test_tuning_point_rejects_bad_tables():
+    table = sine_table(4.0e9, 0.6, 0.828)
+    with pytest.raises(osc.OscillatorError):
+        osc.tuning_point(table, 0.648)
+    short = {key: value[: value.size // 2] for key, value in table.items()}
+    with pytest.raises(osc.OscillatorError):
+        osc.tuning_point(short, 0.828)
+    missing = {key: value for key, value in table.items() if key != "v(vctrl)"}
+    with pytest.raises(osc.OscillatorError):
+        osc.tuning_point(missing, 0.828)
+
+
+# ---------------------------------------------------------------- band figures
+def test_band_figures_known_answer():
+    curves = linear_curves()
+    figures = osc.band_figures(curves, VDD)
+    span = LEVELS["vh"] - LEVELS["vl"]
+    assert figures["f_high_ghz"] == pytest.approx(4.25)
+    assert figures["f_low_ghz"] == pytest.approx((4.25e9 * 0.995 ** 31 - 200e6 * span) / 1e9)
+    assert figures["kvco_min_mhz_v"] == pytest.approx(200)
+    assert figures["kvco_max_mhz_v"] == pytest.approx(200)
+    mids = [rows[2]["freq"] for code, rows in sorted(curves.items())]
+    assert figures["step_max_pct"] == pytest.approx(max(100 * (a - b) / a for a, b in zip(mids, mids[1:])))
+    assert 0.5 < figures["step_max_pct"] < 0.52
+    step_top = curves[0][2]["freq"] - curves[1][2]["freq"]
+    assert figures["overlap_pct"] == pytest.approx(100 * (200e6 * span - step_top) / step_top)
+    assert figures["swing_v"] == pytest.approx(1.2)
+    assert figures["f_fastest_ghz"] == pytest.approx((4.25e9 + 200e6 * (1.8 - LEVELS["vh"])) / 1e9)
+
+
+@pytest.mark.parametrize("slow_band", [5, 25])
+def test_band_figures_picks_the_worst_overlap(slow_band):
+    base = osc.band_figures(linear_curves(), VDD)
+    shifted = osc.band_figures(linear_curves(slow={slow_band: -8e6}), VDD)
+    assert shifted["overlap_pct"] < base["overlap_pct"] - 50
+    assert shifted["step_max_pct"] > base["step_max_pct"]
+
+
+def test_band_figures_order_of_bands_does_not_matter():
+    curves = linear_curves(slow={7: -20e6})
+    reversed_curves = {code: curves[code] for code in sorted(curves, reverse=True)}
+    assert osc.band_figures(curves, VDD) == osc.band_figures(reversed_curves, VDD)
+
+
+def test_band_figures_rejects_gaps_and_inverted_bands():
+    curves = linear_curves()
+    del curves[12]
+    with pytest.raises(osc.OscillatorError):
+        osc.band_figures(curves, VDD)
+    curves = linear_curves(step=-0.005)
+    with pytest.raises(osc.OscillatorError):
+        osc.band_figures(curves, VDD)
+    curves = linear_curves()
+    curves[3] = curves[3][:4]
+    with pytest.raises(osc.OscillatorError):
+        osc.band_figures(curves, VDD)
+
+
+# ---------------------------------------------------------------- chosen bands and drift
+def test_holding_band_is_nearest_mid_window():
+    curves = linear_curves()
+    code = osc.holding_band(curves, VDD, 4.0e9)
+    mids = {c: rows[2]["freq"] for c, rows in curves.items()}
+    assert code == min(mids, key=lambda c: abs(mids[c] - 4.0e9))
+    assert curves[code][1]["freq"] <= 4.0e9 <= curves[code][3]["freq"]
+
+
+def test_reach_above_and_below():
+    curve = linear_curves()[0]
+    above, below = osc.reach(curve, VDD)
+    assert above == pytest.approx(200e6 * (1.5 - LEVELS["vh"]))
+    assert below == pytest.approx(200e6 * (LEVELS["vl"] - 0.25))
+
+
+@pytest.mark.parametrize("drifts", [(10e6, 25e6), (25e6, 10e6)])
+def test_drift_figures_pick_the_worst_band(drifts):
+    curves = linear_curves()
+    bands = (8, 14)
+    other = {code: curves[code][2]["freq"] - drift for code, drift in zip(bands, drifts)}
+    figures = osc.drift_figures(curves, VDD, other)
+    below = 200e6 * (LEVELS["vl"] - 0.25)
+    assert figures["drift_mhz"] == pytest.approx(25)
+    assert figures["reach_below_mhz"] == pytest.approx(below / 1e6)
+    assert figures["reach_ratio"] == pytest.approx(below / 25e6)
+
+
+def test_drift_figures_reject_no_bands():
+    with pytest.raises(osc.OscillatorError):
+        osc.drift_figures(linear_curves(), VDD, {})
+
+
+# ---------------------------------------------------------------- csv
+def test_csv_round_trip(tmp_path):
+    curves = linear_curves(count=3)
+    osc.write_csv(curves, tmp_path / "tuning.csv")
+    back = osc.read_csv(tmp_path / "tuning.csv")
+    assert sorted(back) == [0, 1, 2]
+    assert back[2][3]["freq"] == pytest.approx(curves[2][3]["freq"], rel=1e-6)
+
+
+def test_csv_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(osc.OscillatorError):
+        osc.read_csv(tmp_path / "absent.csv")
+    bad = tmp_path / "bad.csv"
+    bad.write_text("code,vctrl_v,freq_ghz,swing_v\n0,0.25,four,1.2\n")
+    with pytest.raises(osc.OscillatorError):
+        osc.read_csv(bad)
+    headless = tmp_path / "headless.csv"
+    headless.write_text("0,0.25,4.0,1.2\n")
+    with pytest.raises(osc.OscillatorError):
+        osc.read_csv(headless)
