@@ -86,6 +86,10 @@ def main():
     if settled.size < 3:
         raise spice.SimulationError("the divider gave too few edges in the pre-roll")
     fb_frequency = (settled.size - 1) / (settled[-1] - settled[0])
+    # The tank's start-up moves vctrl for tens of ns through the varactors, so
+    # the measured frequency belongs to vctrl's mean over the same span.
+    span = (time >= settled[0]) & (time <= settled[-1])
+    vctrl = float(np.trapezoid(data["v(vctrl)"][span], time[span]) / (settled[-1] - settled[0]))
     correction = (1 / REF_PERIOD - fb_frequency) * 32 / slope
     if abs(correction) > MAX_CORRECTION:
         raise spice.SimulationError(f"the preset runs at {fb_frequency * 32e-9:.4f} GHz, "

@@ -31,7 +31,11 @@ def main(run_folder, output, variant="transistor", vdd=1.8):
     top.axhspan(-25, 25, color="0.9")
     top.set_ylabel("fb - ref (ps)")
     top.set_ylim(-300, 300)
-    bottom.plot(time * 1e6, data["v(vctrl)"], linewidth=0.5, label="vctrl")
+    # 1 ns means, because vctrl carries the tank's second harmonic
+    grid = np.arange(time[0], time[-1], 1e-9)
+    mean = np.diff(np.interp(grid, time, np.concatenate(([0.0], np.cumsum(
+        np.diff(time) * (data["v(vctrl)"][1:] + data["v(vctrl)"][:-1]) / 2))))) / 1e-9
+    bottom.plot(grid[1:] * 1e6, mean, linewidth=0.8, label="vctrl, 1 ns mean")
     bottom.plot(time * 1e6, data["v(vint)"], linewidth=1.0, label="vint")
     bottom.set_ylabel("V")
     bottom.set_xlabel("time (us)")

@@ -16,7 +16,7 @@ LEVELS = osc.control_levels(VDD)
 NAMES = list(LEVELS)
 
 
-# ---------------------------------------------------------------- helpers
+# ---------------------------------------------------------------- signals
 def sine_table(freq, amplitude, level, duty_shift=0.0, step=2e-12):
     time = np.arange(0.0, osc.STOP, step)
     vdiff = amplitude * np.sin(2 * np.pi * freq * time) + duty_shift

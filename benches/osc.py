@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# osc.py : oscillator range, gain, swing and drift bench
+# ---------------------------------------------------------------------------
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from intact import corner, spice                            # noqa: E402
+from intact import oscillator as osc                        # noqa: E402
+
+TEMP_ENDS = (-40.0, 125.0)
+
+ORDER = (
+    "f_low_ghz", "f_high_ghz", "overlap_pct", "swing_v", "kvco_min_mhz_v",
+    "kvco_max_mhz_v", "step_max_pct", "f_fastest_ghz", "reach_above_mhz",
+    "reach_below_mhz", "drift_mhz", "reach_ratio",
+)
+
+
+def other_end(temp):
+    """The end of -40/125 C farther from this temperature."""
+    return max(TEMP_ENDS, key=lambda end: abs(end - temp))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def main():
+    environment = corner()
+    vdd, temp = environment["vdd"], environment["temp"]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise spice.SimulationError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
+    folder = Path(folder)
+    header = spice.includes()
+    levels = osc.control_levels(vdd)
+
+    # every band at six control voltages
+    curves = osc.run_curves(header, vdd, osc.CODES, folder, "osc_tuning")
+    figures = osc.band_figures(curves, vdd)
+    osc.write_csv(curves, folder / "tuning.csv")
+
+    # chosen bands at the other temperature
+    bands = osc.chosen_bands(curves, vdd)
+    other = osc.run_curves(header, vdd, bands, folder, "osc_drift", temp=other_end(temp),
+                           levels=[levels["mid"]])
+    figures.update(osc.drift_figures(curves, vdd, {code: other[code][0]["freq"] for code in bands}))
+
+    # run record
+    notes = [f"corner {environment['name']} vdd {vdd} temp {temp} other {other_end(temp)}",
+             f"chosen bands {bands}",
+             f"cpu_s {cpu_seconds():.1f}"]
+    (folder / "osc_notes.txt").write_text("\n".join(notes) + "\n")
+
+    for name in ORDER:
+        print(f"{name} = {figures[name]:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # every failure must fail the bench
+        print(f"osc: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,79 @@
+* ---------------------------------------------------------------------------
+* pfd.spice : tristate phase-frequency detector with reset delay
+* ---------------------------------------------------------------------------
+
+.subckt pfd ref fb up upb dn dnb vdd vss
+
+* ---------------------------------------------------------------- reference flop
+* ra is charged while ref is low and cleared by rst, so after a reset the flop
+* waits for the next rising edge. rb falls on that edge and rq rises.
+* Stacked PMOS at 1.5 um charge ra within a quarter period at ss.
+xrpa1  rx   rst  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+xrpa2  ra   ref  rx   vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+xrna   ra   rst  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ clears ra in about 30 ps
+xrpb   rb   ra   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   $ resets rb, sets the pulse end
+* Series pair of 1.5 um pulls rb down as fast as one 0.75 um device.
+xrnb1  rb   ref  ry   vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+xrnb2  ry   ra   vss  vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+xrpq   rq   rb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94   ps=3.94   $ 2:1 for equal edges
+xrnq   rq   rb   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+
+* ---------------------------------------------------------------- feedback flop
+* Same sizes as the reference flop, so both paths have equal delay.
+xfpa1  fx   rst  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+xfpa2  fa   fb   fx   vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+xfna   fa   rst  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xfpb   fbn  fa   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+xfnb1  fbn  fb   fy   vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+xfnb2  fy   fa   vss  vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+xfpq   fq   fbn  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94   ps=3.94
+xfnq   fq   fbn  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+
+* ---------------------------------------------------------------- reset and delay
+* The NAND and three inverters hold both outputs high for about 280 ps at tt
+* (360 ps at ss), long enough for the pump switches to settle, which removes
+* the dead zone. Weak 1/0.5 um inverters give most of the delay.
+xnp1   rn   rq   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xnp2   rn   fq   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xnn1   rn   rq   rz   vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xnn2   rz   fq   vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xd1p   d1   rn   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xd1n   d1   rn   vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
+xd2p   d2   d1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xd2n   d2   d1   vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
+* rst drives four gates in both flops
+xd3p   rst  d2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+xd3n   rst  d2   vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+
+* ---------------------------------------------------------------- up outputs
+* up takes three inverters from rb and upb two plus an always-on pass gate,
+* so that both reach the pump's PMOS switches (15 um each) together. The pass
+* gate width was set in simulation to centre the net charge at zero phase
+* error between the ss corner (UP ahead) and the ff corner (DN ahead).
+xu1p   u1   rq   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725   as=0.725   pd=5.58   ps=5.58
+xu1n   u1   rq   vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1
+xu2p   up   u1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.72  l=0.15  ad=1.949   as=1.949   pd=14.02  ps=14.02  $ about 30 ps edges into 30 fF
+xu2n   up   u1   vss  vss  sky130_fd_pr__nfet_01v8  w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3    ps=7.3
+xv1p   v1   rb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725   as=0.725   pd=5.58   ps=5.58
+xv1n   v1   rb   vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1
+xvtp   v1   vss  v2   vdd  sky130_fd_pr__pfet_01v8  w=6.6   l=0.15  ad=1.914   as=1.914   pd=13.78  ps=13.78
+xvtn   v1   vdd  v2   vss  sky130_fd_pr__nfet_01v8  w=3.3   l=0.15  ad=0.957   as=0.957   pd=7.18   ps=7.18
+xv2p   upb  v2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.72  l=0.15  ad=1.949   as=1.949   pd=14.02  ps=14.02
+xv2n   upb  v2   vss  vss  sky130_fd_pr__nfet_01v8  w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3    ps=7.3
+
+* ---------------------------------------------------------------- down outputs
+* The NMOS switches (10 um) load dn and dnb less than the PMOS switches load
+* up and upb. The slow edges, dn rising and dnb falling, are weakened so that
+* the DN window matches the UP window in charge.
+xw1p   w1   fq   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725   as=0.725   pd=5.58   ps=5.58
+xw1n   w1   fq   vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1
+xw2p   dn   w1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
+xw2n   dn   w1   vss  vss  sky130_fd_pr__nfet_01v8  w=2.24  l=0.15  ad=0.6496  as=0.6496  pd=5.06   ps=5.06
+xx1p   x1   fbn  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725   as=0.725   pd=5.58   ps=5.58
+xx1n   x1   fbn  vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1
+xxtp   x1   vss  x2   vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
+xxtn   x1   vdd  x2   vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+xx2p   dnb  x2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.48  l=0.15  ad=1.299   as=1.299   pd=9.54   ps=9.54
+xx2n   dnb  x2   vss  vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+
+.ends pfd
