@@ -31,7 +31,30 @@ amplifiers and comparators.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from schematics (no layout is drawn yet), simulated in
+ngspice by `signoff run signoff/intact.toml` on 2026-12-21, at the corners of
+`signoff/intact.limits.toml`. The worst value over the corners and
+temperatures that each row names is given.
+
+| Row | Figure | Worst value | Where | Limit | Source, run |
+|---|---|---|---|---|---|
+| reach_low | osc.f_low_ghz | 3.761 GHz | ff, -40 °C | at most 3.875 GHz | schematic, bench osc |
+| reach_high | osc.f_high_ghz | 4.156 GHz | ss, 125 °C | at least 4.0 GHz | schematic, bench osc |
+| band_overlap | osc.overlap_pct | 141 % | ss, 125 °C | at least 30 % | schematic, bench osc |
+| divider_headroom | divider.headroom_pct | 34.6 % | ss, -40 °C | at least 5 % | schematic, bench divider |
+| divider_fmax (stretch) | divider.fmax_ghz | 5.74 GHz | ss, -40 °C | none | schematic, bench divider |
+| lock_tt | loop.locked | 1 | tt | 1 | schematic, bench loop |
+| power | loop.power_mw | 18.9 mW | tt | at most 36 mW | schematic, bench loop |
+| lock_every_corner | loop.locked | not run at ss and ff | | 1 | pending |
+
+The loop bench starts the whole transistor deck at tt from a preset band and
+filter voltage, delays the reference by 200 ps at 0.2 us and runs to 1.2 us.
+Over the last 20 reference cycles every feedback edge was within 20.9 ps of
+its reference edge and vctrl moved 0.11 mV (schematic, bench loop at tt). The
+osc bench also reports a least swing of 1.05 V (ss, -40 °C) and a least reach
+beyond the window of 2.0 times the band's drift over temperature (ss, 125 °C).
+The rows of the model, the noise budget, the PFD and pump bench, the logic and
+the flow are not built yet and stand in `signoff/pending`.
 
 ## Commands
 
