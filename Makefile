@@ -40,7 +40,7 @@ lock: setup
 # ---------------------------------------------------------------- plots
 plots: setup
 	signoff sim $(CONFIG) osc --corner tt
-	$(PYTHON) scripts/plot_tuning.py $(call SIM,osc) doc/plots/tuning_tt.png
+	$(PYTHON) scripts/plot_tuning.py --out doc/plots/tuning_tt.png
 	$(MAKE) lock
 
 # ---------------------------------------------------------------- sign-off

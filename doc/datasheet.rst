@@ -70,12 +70,14 @@ the benches drive these ports from sources through 1 kohm.
 3. Loop
 =======
 
-The filter values follow the measured oscillator. The varactors load vctrl
-with 0.6 pF to 0.95 pF (osc helper runs at tt, ss and ff, schematic), more
-than twice the plan's 0.35 pF, so C2 is mostly theirs and the MIM shunt is
-0.10 pF. To hold C1/C2 near 24 with a 4 MHz crossover, C1 rose to 19.3 pF,
-R fell to 10.3 kohm and Icp rose to 450 uA (45 uA from the bias block,
-copied ten times). The table gives the values.
+The filter values follow the measured oscillator, not the plan's hand
+values. The varactors load vctrl with 0.77 pF to 0.81 pF at tt and 0.60 pF
+to 0.95 pF over the corners (20 mV steps on vctrl with the oscillator
+running, schematic), more than twice the planned 0.35 pF. C2 is therefore
+mostly theirs and the MIM shunt is 0.10 pF. To hold C1/C2 near 24 with a
+4 MHz crossover, C1 rose to 19.3 pF, R fell to 10.3 kohm and Icp rose to
+450 uA (45 uA from the bias block, copied ten times). The table gives the
+values at tt.
 
 .. list-table::
    :header-rows: 1
@@ -83,12 +85,147 @@ copied ten times). The table gives the values.
    * - Quantity
      - Value
    * - Icp
-     - 450 uA
+     - 450 uA, 360 uA (ss, 125 C) to 563 uA (ff, -40 C)
+   * - Icp times R
+     - 4.64 V, -8.6 % to +7.4 % over the corners
    * - R, C1, C2 (MIM)
      - 10.3 kohm, 19.3 pF, 0.10 pF
    * - C2 with varactors and wire
-     - about 0.90 pF at tt
-   * - Kvco, mid-window secant
-     - 150 to 216 MHz/V at tt
-   * - N
-     - 32
+     - about 0.90 pF
+   * - Kvco, secant from VL to VH
+     - 150 to 216 MHz/V over the bands
+   * - Crossover and phase margin, linear estimate
+     - 4.0 MHz and 66 degrees at Kvco = 180 MHz/V
+   * - Reset pulse
+     - 279 ps (tt), 366 ps (ss, 125 C)
+
+The Icp, Icp times R and reset-pulse figures come from the PFD and pump
+cells alone in exploratory decks (schematic), and the crossover and margin
+from a linear sweep of the loop equations. Neither is a sign-off figure:
+the pfdcp bench and the model's ``pm_deg`` are not built yet.
+
+4. Performance
+==============
+
+The table gives the rows of the specification that this release measures.
+Each is the worst over the corners (tt 1.8 V 27 C, ss 1.71 V with resistors
+and capacitors high, ff 1.89 V with them low) and over -40 C and 125 C where
+the row names both. All are schematic figures from ``signoff run
+signoff/intact.toml`` on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Worst value
+     - At
+     - Limit
+     - Bench
+   * - Lowest frequency in the window
+     - 3.761 GHz
+     - ff, -40 C
+     - at most 3.875 GHz
+     - osc
+   * - Highest frequency in the window
+     - 4.156 GHz
+     - ss, 125 C
+     - at least 4.0 GHz
+     - osc
+   * - Least band overlap
+     - 141 % of a step
+     - ss, 125 C
+     - at least 30 %
+     - osc
+   * - Divider headroom
+     - 34.6 %
+     - ss, -40 C
+     - at least 5 %
+     - divider
+   * - Divider highest frequency (stretch)
+     - 5.74 GHz
+     - ss, -40 C
+     - none
+     - divider
+   * - Lock on transistors
+     - locked
+     - tt
+     - locked
+     - loop
+   * - Supply power in lock
+     - 18.9 mW
+     - tt
+     - at most 36 mW
+     - loop
+
+``doc/plots/tuning_tt.png`` shows every band's tuning curve at tt, -40 C and
+125 C (schematic, bench osc, drawn by ``scripts/plot_tuning.py``).
+
+The osc bench also reports figures that the plan budgets. The least
+differential swing is 1.05 V (ss, -40 C, budget 1.0 V), the largest band
+step 0.61 % of f (budget 0.75 %), and the least reach beyond a window edge
+2.0 times the band's drift over temperature (ss, 125 C, rule 1.5). The
+fastest setting is 4.52 GHz (ff, -40 C), which the divider clears by 76 %.
+
+5. Lock transient
+=================
+
+The loop bench presets the band and the filter at tt, runs 56 ns with the
+pump off to find the divider's phase and frequency, then aligns the
+reference to the feedback, enables the pump and delays the reference by
+200 ps at 0.2 us. ``doc/plots/lock_tt.png`` shows the run (schematic, bench
+loop at tt, drawn by ``scripts/plot_lock.py``). Over the last 20 reference
+cycles every feedback edge lay within 20.9 ps of its reference edge, the
+feedback leading by 20.8 ps on average, and the 1 ns mean of vctrl moved
+0.11 mV. The lock limits are 25 ps and 5 mV.
+
+The early excursion before the step is the tank's start-up. It moves vctrl
+through the varactors for about 100 ns, and the pump, enabled at 26 ns,
+pulls the loop back before the step.
+
+6. Power
+========
+
+The table gives the power of the blocks at tt, 1.8 V, 27 C, from each
+block's own runs (schematic). The loop bench's 18.9 mW is the whole supply in
+lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power
+     - Plan budget
+   * - vco_core
+     - 10.6 mW to 11.6 mW, by band
+     - 10.0 mW
+   * - vco_buffer with 50 fF loads
+     - 4.6 mW to 5.3 mW
+     - 8.0 mW
+   * - presc45, swallow, pcount at 4 GHz
+     - 1.1 mW
+     - 4.5 mW
+   * - refbuf (two), pfd, chargepump at 450 uA
+     - 1.64 mW
+     - 1.3 mW
+   * - window_cmp, bias
+     - 0.35 mW
+     - 1.2 mW
+
+7. Simulation cost
+==================
+
+Each bench prints its own CPU time as ``cpu_s``. The osc bench took 73 s to
+103 s for each corner and temperature and the divider bench 70 s to 97 s,
+against the plan's 120 s. The whole transistor loop at tt took 1430 s
+against the plan's 1200 s, measured while four other simulations shared the
+machine, and is listed in ``signoff/pending``.
+
+8. Open items
+=============
+
+``signoff/pending`` lists every row that is not met and every part that is
+not built: the control logic, the real-number model and its fit, the noise
+budget, the pfdcp, cycles and settle benches, the prescaler's layout and its
+extracted configuration, the flow and the four faults. The whole loop does
+not yet run at ss and ff, because the deck's operating point does not
+converge there.

@@ -58,24 +58,29 @@ test or run that covers it.
      - high
      - C2 holds 0.24 pF of MIM and the varactor's share. The filter values
        are set from the measured Kvco and varactor load.
-     - The loop bench at tt runs the real vco_varactor on vctrl. The model
-       fit of the vctrl admittance is not built.
+     - The varactors' load was measured at 0.60 pF to 0.95 pF, and the
+       filter was set from it (datasheet, section 3). The loop bench at tt
+       runs the real vco_varactor on vctrl and locks (signoff run,
+       schematic). The model's fit of the vctrl admittance is not built.
    * - DR4
      - R and C move with the corner, so the zero moves and the margin fell
        to 50.4 degrees at ff.
      - high
      - Icp is VDD over a res_high_po matched to R, so Icp times R holds
        within 10 %. C1/C2 is 24.
-     - bias uses the filter's resistor type and width. The osc bench prints
-       the Kvco spread at each corner. pm_deg is pending on the model.
+     - bias uses the filter's resistor type and width, and Icp times R
+       moved -8.6 % to +7.4 % in the pump's own decks. The osc bench prints
+       Kvco at each corner, 134 to 250 MHz/V (signoff run, schematic).
+       pm_deg is pending on the model.
    * - DR5
      - A beta multiplier alone moves Icp and the tail current by about a
        factor of two over temperature, and the swing falls to 0.5 V.
      - high
      - The pump and the oscillator's tail take their current from the VDD/R
        reference. The beta multiplier serves the amplifiers and comparators.
-     - The osc bench prints swing_v at -40 C and 125 C of every corner. Icp
-       is pending on the pfdcp bench.
+     - The osc bench prints swing_v at -40 C and 125 C of every corner, at
+       least 1.05 V at ss, -40 C (signoff run, schematic). Icp is pending on
+       the pfdcp bench.
    * - DR6
      - The prescaler was targeted below the headroom row, the divide-by-5
        path never ran at N = 32 and ss at -40 C was not run.
@@ -83,14 +88,17 @@ test or run that covers it.
      - The top band is held near 4.25 GHz at tt, and the divider must count
        at 1.05 times the fastest setting of the same corner and temperature.
      - The divider bench counts at N = 31 and 32, driven through
-       vco_buffer, at -40 C and 125 C of every corner.
+       vco_buffer, at -40 C and 125 C of every corner. The least headroom is
+       34.6 %, at ss, -40 C (signoff run, schematic).
    * - DR7
      - A window that scales with VDD left 0.24 V of headroom above VH after
        a supply step to 1.71 V.
      - medium
      - VL = 0.36 VDD and VH = 0.56 VDD.
-     - window_cmp's ladder. The osc bench prints the reach beyond each
-       window edge. The supply-step drift run is pending on the model.
+     - window_cmp's ladder, at 0.3601 and 0.5601 VDD within 0.3 mV at every
+       corner in its own decks. The osc bench prints the reach beyond each
+       window edge, at least 36.9 MHz above VH (ss, 125 C, signoff run,
+       schematic). The supply-step drift run is pending on the model.
    * - DR8
      - Kvco times 0.35 V credits 52 MHz of reach above the window where a
        MOS varactor gives about 23 MHz.
@@ -98,7 +106,8 @@ test or run that covers it.
      - The reach is stated in measured frequencies and must be 1.5 times
        the drift. The varactors are split into groups biased apart.
      - The osc bench prints reach_above_mhz, reach_below_mhz, drift_mhz and
-       reach_ratio at every corner and both temperatures.
+       reach_ratio at every corner and both temperatures. The least ratio is
+       2.03, at ss, 125 C (signoff run, schematic).
    * - DR9
      - A reset pulse from flip-flops and a delay is about 0.35 ns at tt and
        0.7 ns at ss, against 150 to 250 ps.
@@ -110,8 +119,9 @@ test or run that covers it.
      - The per-run CPU caps added up to 435 minutes against 240.
      - medium
      - 200 CPU minutes for the whole run, with caps for each run.
-     - Every bench prints its own CPU time (cpu_s), recorded from the CI
-       run in the datasheet.
+     - Every bench prints its own CPU time (cpu_s). osc took at most 103 s
+       and divider 97 s against 120 s. The whole loop at tt took 1430 s
+       against 1200 s, which stands in signoff/pending as loop_cpu.
    * - DR11
      - fb_div2 was both Gray-counted and synchronised, and a 3.5 to 4.4 GHz
        bank had a 0.77 % step.
