@@ -158,7 +158,8 @@ signoff/intact.toml`` on 2026-12-21.
      - loop
 
 ``doc/plots/tuning_tt.png`` shows every band's tuning curve at tt, -40 C and
-125 C (schematic, bench osc, drawn by ``scripts/plot_tuning.py``).
+125 C (schematic, bench osc in the CI run of 2026-12-21, drawn by
+``scripts/plot_tuning.py``).
 
 The osc bench also reports figures that the plan budgets. The least
 differential swing is 1.05 V (ss, -40 C, budget 1.0 V), the largest band
@@ -172,11 +173,11 @@ fastest setting is 4.52 GHz (ff, -40 C), which the divider clears by 76 %.
 The loop bench presets the band and the filter at tt, runs 56 ns with the
 pump off to find the divider's phase and frequency, then aligns the
 reference to the feedback, enables the pump and delays the reference by
-200 ps at 0.2 us. ``doc/plots/lock_tt.png`` shows the run (schematic, bench
-loop at tt, drawn by ``scripts/plot_lock.py``). Over the last 20 reference
+200 ps at 0.2 us. ``doc/plots/lock_tt.png`` shows the CI run of 2026-12-21
+(schematic, bench loop at tt, drawn by ``scripts/plot_lock.py``). Over the last 20 reference
 cycles every feedback edge lay within 20.9 ps of its reference edge, the
 feedback leading by 20.8 ps on average, and the 1 ns mean of vctrl moved
-0.11 mV. The lock limits are 25 ps and 5 mV.
+0.12 mV. The lock limits are 25 ps and 5 mV.
 
 The early excursion before the step is the tank's start-up. It moves vctrl
 through the varactors for about 100 ns, and the pump, enabled at 26 ns,
@@ -214,11 +215,15 @@ lock.
 7. Simulation cost
 ==================
 
-Each bench prints its own CPU time as ``cpu_s``. The osc bench took 73 s to
-103 s for each corner and temperature and the divider bench 70 s to 97 s,
-against the plan's 120 s. The whole transistor loop at tt took 1430 s
-against the plan's 1200 s, measured while four other simulations shared the
-machine, and is listed in ``signoff/pending``.
+Each bench prints its own CPU time as ``cpu_s``. In the CI run of
+2026-12-21, with the benches sharing 8 cores, the osc bench took 52 s to
+67 s for each corner and temperature and the divider bench 43 s to 63 s,
+against the plan's 120 s. The whole transistor loop at tt took 1093 s, with its
+pre-roll and the oscillator runs that find the preset, against the plan's
+1200 s. An earlier run at tt, before the pre-roll's frequency was referred to the
+mean of vctrl and with four other simulations sharing the machine, took
+1430 s and locked with the same edge error. The whole ``signoff run`` took 23 minutes on 8
+cores, because the loop at ss and ff stops at its operating point.
 
 8. Open items
 =============

@@ -119,9 +119,9 @@ test or run that covers it.
      - The per-run CPU caps added up to 435 minutes against 240.
      - medium
      - 200 CPU minutes for the whole run, with caps for each run.
-     - Every bench prints its own CPU time (cpu_s). osc took at most 103 s
-       and divider 97 s against 120 s. The whole loop at tt took 1430 s
-       against 1200 s, which stands in signoff/pending as loop_cpu.
+     - Every bench prints its own CPU time (cpu_s). In the CI run osc took
+       at most 67 s and divider 63 s against 120 s, and the whole loop at
+       tt 1093 s against 1200 s. The loop at ss and ff is not run yet.
    * - DR11
      - fb_div2 was both Gray-counted and synchronised, and a 3.5 to 4.4 GHz
        bank had a 0.77 % step.
