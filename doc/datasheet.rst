@@ -218,9 +218,9 @@ lock.
 Each bench prints its own CPU time as ``cpu_s``. In the CI run of
 2026-12-21, with the benches sharing 8 cores, the osc bench took 52 s to
 67 s for each corner and temperature and the divider bench 43 s to 63 s,
-against the plan's 120 s. The whole transistor loop at tt took 1093 s, with its
-pre-roll and the oscillator runs that find the preset, against the plan's
-1200 s. An earlier run at tt, before the pre-roll's frequency was referred to the
+against the plan's 120 s. The whole transistor loop at tt took 1093 s and
+1144 s in two CI runs, with its pre-roll and the oscillator runs that find
+the preset, against the plan's 1200 s. An earlier run at tt, before the pre-roll's frequency was referred to the
 mean of vctrl and with four other simulations sharing the machine, took
 1430 s and locked with the same edge error. The whole ``signoff run`` took 23 minutes on 8
 cores, because the loop at ss and ff stops at its operating point.
