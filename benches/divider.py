@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, spice                            # noqa: E402
+from intact import corner, run_bench, spice                 # noqa: E402
 from intact.measure import MeasureError, crossings          # noqa: E402
 
 # ---------------------------------------------------------------- sweep
@@ -405,8 +405,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, OSError, KeyError) as error:
-        print(f"divider: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "divider")

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, lock, spice                      # noqa: E402
+from intact import corner, lock, run_bench, spice           # noqa: E402
 from intact.loopdeck import REF_PERIOD, VARIANTS, Fit, Setup, deck, probes  # noqa: E402
 from intact.measure import crossings                        # noqa: E402
 
@@ -122,8 +122,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must fail the bench
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "loop")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, spice                            # noqa: E402
+from intact import corner, run_bench, spice                 # noqa: E402
 from intact import oscillator as osc                        # noqa: E402
 
 TEMP_ENDS = (-40.0, 125.0)
@@ -64,8 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must fail the bench
-        print(f"osc: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "osc")

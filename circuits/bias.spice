@@ -11,7 +11,7 @@ xenn  enb    en     vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15      
 * Unit nfet w=4 l=4 at 10 uA, Vov near 0.28 V.  Rs sets 10 uA with K = 4.
 xbn1  nbeta  nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58  $ K = 1 side
 xbn2  pbeta  nbeta  nsrc   vss  sky130_fd_pr__nfet_01v8      w=4    l=4     m=4  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ K = 4 side
-xbrs  nsrc   vss    vss         sky130_fd_pr__res_high_po    w=1    l=36.4  $ Rs near 12.2 kohm
+xbrs  nsrc   vss    vss         sky130_fd_pr__res_high_po    w=1.41 l=51.78  $ Rs near 12.2 kohm
 * Long pfet_01v8 has |Vth| near 1 V in the kit, so analog pfets are lvt.
 xbp1  nbeta  pbeta  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4          ad=4.64  as=4.64  pd=32.58 ps=32.58  $ mirror to K = 1 side
 xbp2  pbeta  pbeta  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4          ad=4.64  as=4.64  pd=32.58 ps=32.58  $ diode
@@ -37,12 +37,12 @@ xcmp  icmp   nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=4    l=4         
 * R exactly.  The oscillator branch adds a PTAT offset to cancel most of
 * the resistor's +0.05 %/C.
 xdvs  dtop   enb    vdd    vdd  sky130_fd_pr__pfet_01v8      w=8    l=0.15  m=2  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ about 200 ohm, trimmed out by Rref
-xdv1  dtop   vdiv   vss         sky130_fd_pr__res_high_po    w=1    l=84  $ same type and width as filter R
-xdv2  vdiv   dmid   vss         sky130_fd_pr__res_high_po    w=1    l=84
-xdv3  dmid   vss    vss         sky130_fd_pr__res_high_po    w=1    l=84
+xdv1  dtop   vdiv   vss         sky130_fd_pr__res_high_po    w=1.41 l=118.92  $ same type and width as filter R, kit width 1.41 um
+xdv2  vdiv   dmid   vss         sky130_fd_pr__res_high_po    w=1.41 l=118.92
+xdv3  dmid   vss    vss         sky130_fd_pr__res_high_po    w=1.41 l=118.92
 
 * pump reference
-xrfp  vdd    rbcp   vss         sky130_fd_pr__res_high_po    w=1    l=121.2  $ 39.8 kohm, 15 uA at tt
+xrfp  vdd    rbcp   vss         sky130_fd_pr__res_high_po    w=1.41 l=171.38  $ 39.8 kohm, 15 uA at tt
 xfcp  rbcp   gcp    ncp    vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=1          ad=2.32  as=2.32  pd=16.58 ps=16.58  $ low Vov for headroom
 xtcp  tcp    nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=2          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 10 uA tail
 xicn  mcp    rbcp   tcp    vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=1          ad=2.32  as=2.32  pd=16.58 ps=16.58  $ matched pair
@@ -57,7 +57,7 @@ xomp  mcp    en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15      
 
 * oscillator reference
 * The 1:8 input pair in weak inversion offsets by n*Vt*ln8, about 80 mV.
-xrfv  vdd    rbvc   vss         sky130_fd_pr__res_high_po    w=1    l=105.6  $ 34.7 kohm, 20 uA at tt
+xrfv  vdd    rbvc   vss         sky130_fd_pr__res_high_po    w=1.41 l=149.38  $ 34.7 kohm, 20 uA at tt
 xfvc  rbvc   gvc    nvc    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1          ad=2.9   as=2.9   pd=20.58 ps=20.58  $ low Vov for headroom
 xtvc  tvc    nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=2          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 10 uA tail
 xivn  mvc    rbvc   tvc    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5   m=8  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ wide side, small gate area for the Rref pole

@@ -84,7 +84,7 @@ xnm2    ng     b2     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=
 * output, so the loop is Miller compensated. 2 pF with about 5 kohm in series
 * settles a vctrl step without overshoot at every corner.
 xcc    rep   cz    sky130_fd_pr__cap_mim_m3_1  w=31.5  l=31.5
-xrz    cz    ng    vss  sky130_fd_pr__res_high_po  w=1  l=15
+xrz    cz    ng    vss  sky130_fd_pr__res_high_po  w=1.41  l=21.6
 
 * ---------------------------------------------------------------- dummy buffer, NMOS input pair
 * Same transconductor as the matching amplifier with dum fed back, at four

@@ -16,31 +16,31 @@ xenn   enb     en       vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  
 * ----------------------------------------------------------------- threshold ladder
 * 25 equal units: 11 above VH, 5 between, 9 below VL.  About 20 uA at 1.8 V.
 xlsw   ltop    enb      vdd    vdd  sky130_fd_pr__pfet_01v8      w=4    l=0.15 m=4 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ cuts the ladder when off, about 210 ohm
-xr01   ltop    l01      vss         sky130_fd_pr__res_high_po    w=1    l=9.35  $ short by the switch resistance
-xr02   l01     l02      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr03   l02     l03      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr04   l03     l04      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr05   l04     l05      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr06   l05     l06      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr07   l06     l07      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr08   l07     l08      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr09   l08     l09      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr10   l09     l10      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr11   l10     vh       vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr12   vh      l12      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr13   l12     l13      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr14   l13     l14      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr15   l14     l15      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr16   l15     vl       vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr17   vl      l17      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr18   l17     l18      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr19   l18     l19      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr20   l19     l20      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr21   l20     l21      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr22   l21     l22      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr23   l22     l23      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr24   l23     l24      vss         sky130_fd_pr__res_high_po    w=1    l=10
-xr25   l24     vss      vss         sky130_fd_pr__res_high_po    w=1    l=10
+xr01   ltop    l01      vss         sky130_fd_pr__res_high_po    w=1.41 l=13.63  $ short by the switch resistance
+xr02   l01     l02      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr03   l02     l03      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr04   l03     l04      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr05   l04     l05      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr06   l05     l06      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr07   l06     l07      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr08   l07     l08      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr09   l08     l09      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr10   l09     l10      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr11   l10     vh       vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr12   vh      l12      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr13   l12     l13      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr14   l13     l14      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr15   l14     l15      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr16   l15     vl       vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr17   vl      l17      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr18   l17     l18      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr19   l18     l19      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr20   l19     l20      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr21   l20     l21      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr22   l21     l22      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr23   l22     l23      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr24   l23     l24      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
+xr25   l24     vss      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
 * Tap capacitors absorb the comparator kickback, which would otherwise
 * move the 20 kohm taps by several mV at the decision.
 xchv   vh      vss                  sky130_fd_pr__cap_mim_m3_1   w=30   l=30  $ 1.8 pF

@@ -71,13 +71,15 @@ the benches drive these ports from sources through 1 kohm.
 =======
 
 The filter values follow the measured oscillator, not the plan's hand
-values. The varactors load vctrl with 0.77 pF to 0.81 pF at tt and 0.60 pF
-to 0.95 pF over the corners (20 mV steps on vctrl with the oscillator
-running, schematic), more than twice the planned 0.35 pF. C2 is therefore
-mostly theirs and the MIM shunt is 0.10 pF. To hold C1/C2 near 24 with a
-4 MHz crossover, C1 rose to 19.3 pF, R fell to 10.3 kohm and Icp rose to
-450 uA (45 uA from the bias block, copied ten times). The table gives the
-values at tt.
+values. In the oscillator's exploratory decks (20 mV steps on vctrl with the
+oscillator running, schematic, not kept in the repository) the varactors
+loaded vctrl with 0.77 pF to 0.81 pF at tt and 0.60 pF to 0.95 pF over the
+corners, more than twice the planned 0.35 pF. C2 is therefore mostly theirs
+and the MIM shunt is 0.10 pF. To hold C1/C2 near 24 with a crossover near
+4 MHz at the measured Kvco, C1 rose to 19.3 pF, R fell to 10.3 kohm and Icp
+rose to 450 uA (45 uA from the bias block, copied ten times). R and the bias
+block's reference resistors are res_high_po of the kit's 1.41 um width. The
+table gives the values at tt.
 
 .. list-table::
    :header-rows: 1
@@ -85,24 +87,19 @@ values at tt.
    * - Quantity
      - Value
    * - Icp
-     - 450 uA, 360 uA (ss, 125 C) to 563 uA (ff, -40 C)
-   * - Icp times R
-     - 4.64 V, -8.6 % to +7.4 % over the corners
+     - 450 uA
    * - R, C1, C2 (MIM)
      - 10.3 kohm, 19.3 pF, 0.10 pF
    * - C2 with varactors and wire
      - about 0.90 pF
    * - Kvco, secant from VL to VH
-     - 150 to 216 MHz/V over the bands
-   * - Crossover and phase margin, linear estimate
-     - 4.0 MHz and 66 degrees at Kvco = 180 MHz/V
-   * - Reset pulse
-     - 279 ps (tt), 366 ps (ss, 125 C)
+     - 150 to 216 MHz/V over the bands (bench osc, -40 C and 125 C)
+   * - N
+     - 32
 
-The Icp, Icp times R and reset-pulse figures come from the PFD and pump
-cells alone in exploratory decks (schematic), and the crossover and margin
-from a linear sweep of the loop equations. Neither is a sign-off figure:
-the pfdcp bench and the model's ``pm_deg`` are not built yet.
+The phase margin, the pump current over the corners, Icp times R and the
+reset pulse are not sign-off figures yet. They belong to the model's
+``pm_deg`` and to the pfdcp bench, which are listed in ``signoff/pending``.
 
 4. Performance
 ==============
@@ -187,8 +184,9 @@ pulls the loop back before the step.
 ========
 
 The table gives the power of the blocks at tt, 1.8 V, 27 C, from each
-block's own runs (schematic). The loop bench's 18.9 mW is the whole supply in
-lock.
+block's own exploratory decks (schematic, not kept in the repository), so
+these are design figures, not sign-off figures. The loop bench's whole
+supply power in lock is the sign-off figure (section 4).
 
 .. list-table::
    :header-rows: 1

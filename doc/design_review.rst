@@ -68,8 +68,9 @@ test or run that covers it.
      - high
      - Icp is VDD over a res_high_po matched to R, so Icp times R holds
        within 10 %. C1/C2 is 24.
-     - bias uses the filter's resistor type and width, and Icp times R
-       moved -8.6 % to +7.4 % in the pump's own decks. The osc bench prints
+     - bias uses the filter's resistor type and width (res_high_po,
+       1.41 um). Icp times R moved -8.6 % to +7.4 % in exploratory decks of
+       the pump, before the resistors took the kit's width. The osc bench prints
        Kvco at each corner, 134 to 250 MHz/V (signoff run, schematic).
        pm_deg is pending on the model.
    * - DR5
@@ -96,7 +97,8 @@ test or run that covers it.
      - medium
      - VL = 0.36 VDD and VH = 0.56 VDD.
      - window_cmp's ladder, at 0.3601 and 0.5601 VDD within 0.3 mV at every
-       corner in its own decks. The osc bench prints the reach beyond each
+       corner in exploratory decks, and 0.3600 and 0.5600 VDD at tt after the
+       resistors took the kit's width. The osc bench prints the reach beyond each
        window edge, at least 36.9 MHz above VH (ss, 125 C, signoff run,
        schematic). The supply-step drift run is pending on the model.
    * - DR8

@@ -167,7 +167,17 @@ Each note below was seen in a block's own simulations at the corner named.
 - Two instances in window_cmp shared a name, which ngspice accepted while
   their models differed. They are renamed.
 
-3.4 PFD and pump
+3.4 Resistor width outside the kit
+----------------------------------
+
+The filter's R, the bias block's reference resistors, the pump's
+compensation resistor and the comparator ladder were first drawn as
+res_high_po of w = 1 um. The model accepts any width, but the kit's device
+generators offer res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, so
+that resistor could not be laid out. They are all 1.41 um wide, with their
+lengths set from an ngspice sweep at tt so that each value is unchanged.
+
+3.5 PFD and pump
 ----------------
 
 - One amplifier held both the dummy and the replica, so the unused current

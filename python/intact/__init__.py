@@ -2,6 +2,7 @@
 # __init__.py : INTACT bench measurement package
 # ---------------------------------------------------------------------------
 import os
+import sys
 
 
 class CornerError(RuntimeError):
@@ -21,3 +22,12 @@ def corner():
         raise CornerError(f"{missing.args[0]} is not set; run the bench through signoff") from None
     except ValueError as garbled:
         raise CornerError(f"corner variable is not a number: {garbled}") from None
+
+
+def run_bench(main, name):
+    """Run a bench; every failure goes to stderr and fails the bench."""
+    try:
+        main()
+    except Exception as error:
+        print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
