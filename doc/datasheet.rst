@@ -174,7 +174,7 @@ reference to the feedback, enables the pump and delays the reference by
 (schematic, bench loop at tt, drawn by ``scripts/plot_lock.py``). Over the last 20 reference
 cycles every feedback edge lay within 20.9 ps of its reference edge, the
 feedback leading by 20.8 ps on average, and the 1 ns mean of vctrl moved
-0.12 mV. The lock limits are 25 ps and 5 mV.
+0.11 mV. The lock limits are 25 ps and 5 mV.
 
 The early excursion before the step is the tank's start-up. It moves vctrl
 through the varactors for about 100 ns, and the pump, enabled at 26 ns,
@@ -216,9 +216,10 @@ supply power in lock is the sign-off figure (section 4).
 Each bench prints its own CPU time as ``cpu_s``. In the CI run of
 2026-12-21, with the benches sharing 8 cores, the osc bench took 52 s to
 67 s for each corner and temperature and the divider bench 43 s to 63 s,
-against the plan's 120 s. The whole transistor loop at tt took 1093 s and
-1144 s in two CI runs, with its pre-roll and the oscillator runs that find
-the preset, against the plan's 1200 s. An earlier run at tt, before the pre-roll's frequency was referred to the
+against the plan's 120 s. The whole transistor loop at tt took 1111 s, with
+its pre-roll and the oscillator runs that find the preset, against the
+plan's 1200 s (1093 s and 1144 s in two earlier CI runs, before the
+resistors took the kit's width). An earlier run at tt, before the pre-roll's frequency was referred to the
 mean of vctrl and with four other simulations sharing the machine, took
 1430 s and locked with the same edge error. The whole ``signoff run`` took 23 minutes on 8
 cores, because the loop at ss and ff stops at its operating point.

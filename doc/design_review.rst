@@ -123,7 +123,7 @@ test or run that covers it.
      - 200 CPU minutes for the whole run, with caps for each run.
      - Every bench prints its own CPU time (cpu_s). In the CI run osc took
        at most 67 s and divider 63 s against 120 s, and the whole loop at
-       tt 1093 s and 1144 s in two runs against 1200 s. The loop at ss and ff is not run yet.
+       tt 1111 s against 1200 s. The loop at ss and ff is not run yet.
    * - DR11
      - fb_div2 was both Gray-counted and synchronised, and a 3.5 to 4.4 GHz
        bank had a 0.77 % step.

@@ -50,7 +50,7 @@ temperatures that each row names is given.
 The loop bench starts the whole transistor deck at tt from a preset band and
 filter voltage, delays the reference by 200 ps at 0.2 us and runs to 1.2 us.
 Over the last 20 reference cycles every feedback edge was within 20.9 ps of
-its reference edge and vctrl moved 0.12 mV (schematic, bench loop at tt,
+its reference edge and vctrl moved 0.11 mV (schematic, bench loop at tt,
 about 1100 CPU seconds). The
 osc bench also reports a least swing of 1.05 V (ss, -40 °C) and a least reach
 beyond the window of 2.0 times the band's drift over temperature (ss, 125 °C).
