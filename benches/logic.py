@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# logic.py : control logic scenarios around the model, reset test
+# ---------------------------------------------------------------------------
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from intact import logic, run_bench                         # noqa: E402
+
+CASES = (
+    "registers",
+    "cold_minus40", "cold_125",
+    "cal_fail_slow", "cal_fail_fast",
+    "off_frequency", "exact_lock",
+    "nsel_track", "nsel_search",
+    "standby_search", "standby_wake",
+    "slip", "manual_band", "recal_lol",
+)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise logic.LogicError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
+    folder = Path(folder)
+
+    # scenarios, every one run and counted
+    executable = logic.build_scenarios(folder)
+    results = {}
+    for name in CASES:
+        results[name] = logic.run_scenario(executable, folder, name)
+        print(f"# {name}: {results[name]['checks']} checks, {results[name]['failures']} failed")
+    totals = logic.tally(results)
+
+    # four-state reset test
+    x_outputs = logic.run_reset(folder)
+
+    print(f"failures = {totals['failures']}")
+    print(f"cases = {totals['cases']}")
+    print(f"x_outputs = {x_outputs}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    run_bench(main, "logic")
