@@ -5,7 +5,8 @@
 * freq_array hold one band's tuning curve fitted to the osc bench at the
 * corner. d_osc integrates that frequency into phase, so the edges carry the
 * loop's phase exactly. Every delay is set here because XSPICE defaults to
-* 1 ns.
+* 1 ns. The settling run scales the table by 2/N and divides by two, which
+* keeps every feedback edge in place without the 4 GHz edges.
 
 .subckt vco_phase vctrl ck clk_p clk_n vdd vss
 + cvar=0.35p vhigh=1.8 tedge=20p

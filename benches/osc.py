@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# osc.py : oscillator range, gain, swing and drift bench
+# osc.py : oscillator range, gain, swing, drift and pushing bench
 # ---------------------------------------------------------------------------
 import os
 import resource
@@ -17,7 +17,9 @@ TEMP_ENDS = (-40.0, 125.0)
 ORDER = (
     "f_low_ghz", "f_high_ghz", "overlap_pct", "swing_v", "kvco_min_mhz_v",
     "kvco_max_mhz_v", "step_max_pct", "f_fastest_ghz", "reach_above_mhz",
-    "reach_below_mhz", "drift_mhz", "reach_ratio",
+    "reach_below_mhz", "drift_mhz", "reach_ratio", "pushing_mhz_v", "pushing_band",
+    "kvco_floor_mhz_v", "kvco_floor_band", "kvco_ceiling_mhz_v", "kvco_ceiling_band",
+    "cpu_s",
 )
 
 
@@ -53,10 +55,28 @@ def main():
                            levels=[levels["mid"]])
     figures.update(osc.drift_figures(curves, vdd, {code: other[code][0]["freq"] for code in bands}))
 
+    # every band at both supply ends, vctrl held at this corner's mid-window
+    ends = {}
+    for supply in osc.SUPPLY_ENDS:
+        name = f"osc_supply_{supply:.2f}".replace(".", "v")
+        ends[supply] = osc.run_curves(header, supply, osc.CODES, folder, name, levels=[levels["mid"]])
+        osc.write_csv(ends[supply], folder / f"{name}.csv")
+    low, high = (ends[supply] for supply in osc.SUPPLY_ENDS)
+    figures.update(osc.pushing_figures({code: low[code][0]["freq"] for code in low},
+                                       {code: high[code][0]["freq"] for code in high}))
+
+    # local gain at the pump's limits, bands that hold either output
+    holding = osc.holding_bands(curves, vdd)
+    rails = osc.run_curves(header, vdd, holding, folder, "osc_rails", levels=osc.rail_levels(vdd))
+    osc.write_csv(rails, folder / "rails.csv")
+    figures.update(osc.rail_figures(rails, vdd))
+
     # run record
+    figures["cpu_s"] = cpu_seconds()
     notes = [f"corner {environment['name']} vdd {vdd} temp {temp} other {other_end(temp)}",
              f"chosen bands {bands}",
-             f"cpu_s {cpu_seconds():.1f}"]
+             f"bands holding an output {holding}",
+             f"cpu_s {figures['cpu_s']:.1f}"]
     (folder / "osc_notes.txt").write_text("\n".join(notes) + "\n")
 
     for name in ORDER:

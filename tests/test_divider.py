@@ -1,16 +1,10 @@
 # ---------------------------------------------------------------------------
-# test_divider.py : cycle counting, bisection and mc margin of the divider bench
+# test_divider.py : cycle counting, search, mc margin and delay of the divider
 # ---------------------------------------------------------------------------
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "divider.py"
-spec = importlib.util.spec_from_file_location("divider_bench", BENCH)
-divider = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(divider)
+from intact import divider
 
 FREQ = 4.0e9
 VDD = 1.8
@@ -199,3 +193,93 @@ def test_verdict_waits_then_fails_when_fb_stops():
     assert divider.verdict([], 32, 1.0) is None
     assert divider.verdict([], 32, 2.0) is False
     assert divider.verdict([32, 32], 32, 2.0) is False
+
+
+# ---------------------------------------------------------------- search above the range
+def test_search_inside_the_range_is_the_plain_bisection():
+    passes, calls = counting_oracle(5.123)
+    found, bound = divider.search(passes, 3.0, 8.0, 7)
+    assert found == divider.bisect(counting_oracle(5.123)[0], 3.0, 8.0, 7)
+    assert not bound
+    assert len(calls) == 7
+
+
+def test_search_goes_above_a_range_that_passes_throughout():
+    passes, calls = counting_oracle(9.3)
+    found, bound = divider.search(passes, 3.0, 8.0, 7, ceiling=12.0)
+    assert 9.3 - 4.0 / 2**7 < found <= 9.3
+    assert not bound
+    assert len(calls) == 14
+
+
+def test_search_flags_a_pass_at_the_ceiling():
+    passes, _ = counting_oracle(20.0)
+    found, bound = divider.search(passes, 3.0, 8.0, 7, ceiling=12.0)
+    assert found == pytest.approx(12.0 - 4.0 / 2**7)
+    assert bound
+
+
+def test_search_between_the_top_probe_and_the_range_end():
+    passes, _ = counting_oracle(7.98)
+    found, bound = divider.search(passes, 3.0, 8.0, 7, ceiling=12.0)
+    assert found == pytest.approx(8.0 - 5.0 / 2**7)
+    assert not bound
+
+
+def test_search_with_no_room_above_is_a_bound():
+    passes, _ = counting_oracle(6.5)
+    found, bound = divider.search(passes, 5.7, 6.3, 4, ceiling=6.3)
+    assert found == pytest.approx(6.3 - 0.6 / 16)
+    assert bound
+
+
+def test_search_below_the_range():
+    passes, _ = counting_oracle(2.5)
+    assert divider.search(passes, 3.0, 8.0, 7) == (None, False)
+
+
+# ---------------------------------------------------------------- chain delay
+def delay_case(clock_to_a, a_to_q4, q4_to_fb, jitter=0.0):
+    """ck_div at FREQ; node a falling clock_to_a after every fourth ck_div rise, q4 rising
+    a_to_q4 after that and fb rising q4_to_fb after every eighth q4 rise."""
+    period = 1 / FREQ
+    time_s = np.arange(0, 100 * period, period / 50)
+    phase = time_s * FREQ
+    ck = np.where(phase % 1.0 < 0.5, VDD, 0.0)
+    a = np.full_like(time_s, VDD)
+    q4 = np.zeros_like(time_s)
+    fb = np.zeros_like(time_s)
+    for k in range(25):
+        fall = (1 + 4 * k) * period + clock_to_a
+        a[(time_s >= fall) & (time_s < fall + 2 * period)] = 0.0
+        rise = fall + a_to_q4
+        q4[(time_s >= rise) & (time_s < rise + 2 * period)] = VDD
+        if k % 8 == 1:
+            start = rise + q4_to_fb + (jitter if k > 8 else 0.0)
+            fb[(time_s >= start) & (time_s < start + 16 * period)] = VDD
+    return {"time": time_s, "v(ck_div)": ck, "v(xpresc.a)": a, "v(q4)": q4, "v(fb)": fb}
+
+
+@pytest.mark.parametrize("stages", [(50e-12, 90e-12, 160e-12), (50e-12, 160e-12, 90e-12)])
+def test_chain_delay_adds_every_stage(stages):
+    delay = divider.chain_delay(delay_case(*stages), VDD)
+    assert delay == pytest.approx(sum(stages), abs=3e-12)
+
+
+def test_chain_delay_longer_than_an_input_period():
+    # ck_div to q4 over a whole 250 ps period, as at tt
+    delay = divider.chain_delay(delay_case(55e-12, 229e-12, 228e-12), VDD)
+    assert delay == pytest.approx(512e-12, abs=3e-12)
+    assert delay != pytest.approx(512e-12 - 1 / FREQ, abs=30e-12)
+
+
+def test_chain_delay_refuses_a_wandering_delay_or_no_feedback():
+    with pytest.raises(divider.CountError):
+        divider.chain_delay(delay_case(50e-12, 90e-12, 160e-12, jitter=60e-12), VDD)
+    case = delay_case(50e-12, 90e-12, 160e-12)
+    case["v(fb)"] = np.zeros_like(case["time"])
+    with pytest.raises(divider.CountError):
+        divider.chain_delay(case, VDD)
+    del case["v(q4)"]
+    with pytest.raises(KeyError):
+        divider.chain_delay(case, VDD)

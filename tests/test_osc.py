@@ -190,3 +190,90 @@ def test_csv_garbled_or_missing_fails(tmp_path):
     headless.write_text("0,0.25,4.0,1.2\n")
     with pytest.raises(osc.OscillatorError):
         osc.read_csv(headless)
+
+
+# ---------------------------------------------------------------- supply pushing
+def test_pushing_known_answer_and_sign():
+    low = {0: 4.20e9, 1: 4.10e9}
+    high = {0: 4.20e9 + 0.18 * 30e6, 1: 4.10e9 - 0.18 * 12e6}
+    figures = osc.pushing_figures(low, high)
+    assert figures["pushing_mhz_v"] == pytest.approx(30)
+    assert figures["pushing_band"] == 0
+    swapped = osc.pushing_figures(high, low)
+    assert swapped["pushing_mhz_v"] == pytest.approx(-30)
+
+
+@pytest.mark.parametrize("pushes", [(-25e6, 10e6), (10e6, -25e6)])
+def test_pushing_takes_the_largest_magnitude(pushes):
+    low = {3: 4.0e9, 4: 3.98e9}
+    high = {code: low[code] + 0.18 * push for code, push in zip((3, 4), pushes)}
+    figures = osc.pushing_figures(low, high)
+    assert figures["pushing_mhz_v"] == pytest.approx(-25)
+    assert figures["pushing_band"] == (3 if pushes[0] < 0 else 4)
+
+
+def test_pushing_refuses_missing_bands_or_bad_values():
+    with pytest.raises(osc.OscillatorError):
+        osc.pushing_figures({0: 4e9, 1: 4.1e9}, {0: 4e9})
+    with pytest.raises(osc.OscillatorError):
+        osc.pushing_figures({}, {})
+    with pytest.raises(osc.OscillatorError):
+        osc.pushing_figures({0: 4e9}, {0: float("nan")})
+    with pytest.raises(osc.OscillatorError):
+        osc.pushing_figures({0: 4e9}, {0: 4.1e9}, supplies=(1.89, 1.71))
+
+
+# ---------------------------------------------------------------- local gain at the rails
+def rail_rows(floor_gain, ceiling_gain, base=4.0e9):
+    levels = osc.rail_levels(VDD)
+    span = 2 * osc.RAIL_HALF_SPAN
+    freqs = [base, base + floor_gain * span, base + 0.3e9, base + 0.3e9 + ceiling_gain * span]
+    return [{"vctrl": level, "freq": freq, "swing": 1.2} for level, freq in zip(levels, freqs)]
+
+
+def test_rail_levels_straddle_the_pump_limits():
+    levels = osc.rail_levels(VDD)
+    assert levels == pytest.approx([0.20, 0.30, 1.45, 1.55])
+
+
+@pytest.mark.parametrize("order", [(6, 9), (9, 6)])
+def test_rail_figures_take_the_least_gain(order):
+    gains = {order[0]: (40e6, 90e6), order[1]: (15e6, 120e6)}
+    figures = osc.rail_figures({code: rail_rows(*gain) for code, gain in gains.items()}, VDD)
+    assert figures["kvco_floor_mhz_v"] == pytest.approx(15)
+    assert figures["kvco_floor_band"] == order[1]
+    assert figures["kvco_ceiling_mhz_v"] == pytest.approx(90)
+    assert figures["kvco_ceiling_band"] == order[0]
+
+
+def test_rail_figures_keep_a_falling_slope_negative():
+    figures = osc.rail_figures({2: rail_rows(-5e6, 30e6)}, VDD)
+    assert figures["kvco_floor_mhz_v"] == pytest.approx(-5)
+
+
+def test_rail_figures_refuse_wrong_points():
+    with pytest.raises(osc.OscillatorError):
+        osc.rail_figures({}, VDD)
+    rows = rail_rows(40e6, 90e6)
+    with pytest.raises(osc.OscillatorError):
+        osc.rail_figures({1: rows[:3]}, VDD)
+    moved = [dict(row) for row in rows]
+    moved[0]["vctrl"] = 0.25
+    with pytest.raises(osc.OscillatorError):
+        osc.rail_figures({1: moved}, VDD)
+    dead = [dict(row) for row in rows]
+    dead[2]["freq"] = 0.0
+    with pytest.raises(osc.OscillatorError):
+        osc.rail_figures({1: dead}, VDD)
+
+
+def test_holding_bands_are_those_with_a_target_inside_the_window():
+    curves = linear_curves()
+    held = osc.holding_bands(curves, VDD)
+    for code, rows in curves.items():
+        inside = any(rows[1]["freq"] <= target <= rows[3]["freq"] for target in osc.TARGETS)
+        assert (code in held) == inside
+    assert osc.holding_band(curves, VDD, 4.0e9) in held
+    assert osc.holding_band(curves, VDD, 3.875e9) in held
+    with pytest.raises(osc.OscillatorError):
+        osc.holding_bands(linear_curves(top=6e9, count=4), VDD)

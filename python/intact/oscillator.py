@@ -311,6 +311,92 @@ def drift_figures(curves, vdd, other_mid):
     }
 
 
+# ---------------------------------------------------------------- supply and rail gain
+SUPPLY_ENDS = (1.71, 1.89)
+TARGETS = (4.000e9, 3.875e9)
+# The local gain at each pump limit is a centred difference over this half-span,
+# wide enough that the three-cycle frequency window resolves it to about 2 MHz/V.
+RAIL_HALF_SPAN = 0.05
+
+
+def rail_levels(vdd):
+    """Control voltages either side of the pump's floor and ceiling."""
+    ceiling = vdd - PUMP_HEADROOM
+    return [PUMP_FLOOR - RAIL_HALF_SPAN, PUMP_FLOOR + RAIL_HALF_SPAN,
+            ceiling - RAIL_HALF_SPAN, ceiling + RAIL_HALF_SPAN]
+
+
+def holding_bands(curves, vdd, targets=TARGETS):
+    """Every band that holds one of the targets with vctrl inside the window."""
+    names = list(control_levels(vdd))
+    low, high = names.index("vl"), names.index("vh")
+    held = []
+    for code, rows in curves.items():
+        if len(rows) != len(names):
+            raise OscillatorError(f"band {code} has {len(rows)} points, not {len(names)}")
+        if any(rows[low]["freq"] <= target <= rows[high]["freq"] for target in targets):
+            held.append(code)
+    if not held:
+        raise OscillatorError("no band holds a target inside the window")
+    return sorted(held)
+
+
+def _slope(rows, lower, upper):
+    (v0, f0), (v1, f1) = ((rows[i]["vctrl"], rows[i]["freq"]) for i in (lower, upper))
+    if not v1 > v0:
+        raise OscillatorError("rail points are not in rising vctrl")
+    return (f1 - f0) / (v1 - v0)
+
+
+def rail_figures(rail_curves, vdd):
+    """Least local gain at the pump's floor and ceiling, and the band that sets each.
+
+    rail_curves maps each band to rows at rail_levels(vdd).
+    """
+    levels = rail_levels(vdd)
+    if not rail_curves:
+        raise OscillatorError("no rail curves")
+    floors, ceilings = {}, {}
+    for code, rows in rail_curves.items():
+        if len(rows) != len(levels):
+            raise OscillatorError(f"band {code} has {len(rows)} rail points, not {len(levels)}")
+        for row, level in zip(rows, levels):
+            if abs(row["vctrl"] - level) > 1e-3:
+                raise OscillatorError(f"band {code} holds a rail point at {row['vctrl']:.4f} V, "
+                                      f"not {level:.4f} V")
+            if not (math.isfinite(row["freq"]) and row["freq"] > 0):
+                raise OscillatorError(f"band {code} has a frequency that is not positive")
+        floors[code] = _slope(rows, 0, 1)
+        ceilings[code] = _slope(rows, 2, 3)
+    floor_band = min(sorted(floors), key=floors.get)
+    ceiling_band = min(sorted(ceilings), key=ceilings.get)
+    return {
+        "kvco_floor_mhz_v": floors[floor_band] / 1e6,
+        "kvco_floor_band": floor_band,
+        "kvco_ceiling_mhz_v": ceilings[ceiling_band] / 1e6,
+        "kvco_ceiling_band": ceiling_band,
+    }
+
+
+def pushing_figures(low, high, supplies=SUPPLY_ENDS):
+    """Supply pushing of the worst band at fixed vctrl, signed, and that band.
+
+    low and high map each band to its frequency at the lower and the higher supply.
+    """
+    if not low or set(low) != set(high):
+        raise OscillatorError("pushing needs the same bands at both supplies")
+    span = supplies[1] - supplies[0]
+    if not span > 0:
+        raise OscillatorError("the supplies must be given lower first")
+    for code in low:
+        for freq in (low[code], high[code]):
+            if not (math.isfinite(freq) and freq > 0):
+                raise OscillatorError(f"band {code} has a frequency that is not positive")
+    pushes = {code: (high[code] - low[code]) / span for code in low}
+    worst = max(sorted(pushes), key=lambda code: abs(pushes[code]))
+    return {"pushing_mhz_v": pushes[worst] / 1e6, "pushing_band": worst}
+
+
 def chosen_bands(curves, vdd):
     """Bands for the two divider settings, 4.000 and 3.875 GHz."""
     return sorted({holding_band(curves, vdd, 4.000e9), holding_band(curves, vdd, 3.875e9)})
