@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py : fitted real-number model bench
+# ---------------------------------------------------------------------------
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from intact import corner, run_bench, spice                 # noqa: E402
+from intact import model                                    # noqa: E402
+from intact import modelfit                                 # noqa: E402
+
+TEMP_ENDS = (-40.0, 125.0)
+SUPPLY_STEP = (1.89, 1.71)
+COLD_STOP_US = 40.0
+WAKE_STOP_US = 45.0
+NSEL_STOP_US = 120.0
+RAMP_US = 50.0
+DRIFT_STOP_US = 200.0
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def main():
+    where = corner()
+    vdd, temp = where["vdd"], where["temp"]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise spice.SimulationError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
+    folder = Path(folder)
+
+    # fit at the corner, then one build for every scenario
+    params_path = modelfit.fit(folder / "fit", vdd, temp, where["name"])
+    params = model.read_params(params_path)
+    executable = model.build(folder)
+
+    def scenario(name, **plusargs):
+        return model.run(executable, folder, name, params_path, **plusargs)
+
+    failures = 0
+    figures = {}
+
+    # cold starts at both temperature ends
+    cold = []
+    for end in TEMP_ENDS:
+        trace, values = scenario(f"cold_{end:+.0f}", scenario="cold", temp=end, vdd=vdd, stop_us=COLD_STOP_US)
+        failures += int(values["assertion_failures"])
+        cold.append(model.cold_lock_time(trace) * 1e6)
+    figures["cold_lock_us"] = max(cold)
+    figures["cold_lock_cold_us"], figures["cold_lock_hot_us"] = cold
+
+    # drift from each end with vint on each window edge, then with the supply step
+    changes = losses = 0
+    extremes = []
+    for supply_start, supply_end in ((vdd, vdd), SUPPLY_STEP):
+        for start in TEMP_ENDS:
+            other = TEMP_ENDS[1] if start == TEMP_ENDS[0] else TEMP_ENDS[0]
+            for edge in ("low", "high"):
+                name = f"{'drift' if supply_start == supply_end else 'supply'}_{start:+.0f}_{edge}"
+                trace, values = scenario(name, scenario="drift", temp=start, temp_end=other,
+                                         vdd=supply_start, vdd_end=supply_end, edge=edge,
+                                         ramp_us=RAMP_US, stop_us=DRIFT_STOP_US)
+                failures += int(values["assertion_failures"])
+                counts = model.drift_counts(trace)
+                changes += counts["band_changes"]
+                losses += counts["lock_losses"]
+                extremes += model.vctrl_extremes(trace)
+
+    # N from 32 to 31 and back at the corner
+    trace, values = scenario("nsel", scenario="nsel", temp=temp, vdd=vdd, stop_us=NSEL_STOP_US)
+    failures += int(values["assertion_failures"])
+    counts = model.drift_counts(trace)
+    changes += counts["band_changes"]
+    losses += counts["lock_losses"]
+    figures["drift_band_changes"] = changes
+    figures["drift_lock_losses"] = losses
+
+    # standby and wake
+    trace, values = scenario("wake", scenario="wake", temp=temp, vdd=vdd, stop_us=WAKE_STOP_US)
+    failures += int(values["assertion_failures"])
+    figures["wake_searches"] = model.wake_searches(trace)
+    figures["assertion_failures"] = failures
+
+    # phase margin at the window ends and at the drift runs' extremes
+    supplies = sorted({vdd, *SUPPLY_STEP})
+    worst = model.worst_margin(params, sorted({*TEMP_ENDS, temp}), supplies, extremes)
+    figures["pm_deg"] = worst["pm_deg"]
+    figures["pm_vctrl_v"] = worst["vctrl"]
+    figures["pm_band"] = worst["band"]
+    figures["pm_temp_c"] = worst["temp"]
+    figures["pm_kvco_mhz_v"] = worst["kvco_hz_v"] * 1e-6
+    figures["pm_crossover_mhz"] = worst["crossover_hz"] * 1e-6
+    if extremes:
+        figures["drift_vctrl_min_v"] = min(extreme["vctrl"] for extreme in extremes)
+        figures["drift_vctrl_max_v"] = max(extreme["vctrl"] for extreme in extremes)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    run_bench(main, "model")

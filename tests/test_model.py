@@ -1,0 +1,306 @@
+# ---------------------------------------------------------------------------
+# test_model.py : model parameter reader, figures and comparison
+# ---------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from intact import model
+
+CASES = Path(__file__).resolve().parent / "cases"
+SMALL = CASES / "model_params_small.txt"
+
+
+@pytest.fixture(scope="module")
+def params():
+    return model.read_params(SMALL)
+
+
+# ================================================================ parameter file
+def test_reference_rows_interpolate_in_vctrl(params):
+    assert model.osc_freq(params, 0, 1.0, 27, 1.8) == pytest.approx(4.4e9)
+    assert model.osc_freq(params, 0, 0.75, 27, 1.8) == pytest.approx(4.35e9)
+    assert model.osc_freq(params, 31, 1.5, 27, 1.8) == pytest.approx(3.88e9)
+    # held flat past the grid
+    assert model.osc_freq(params, 0, 0.2, 27, 1.8) == pytest.approx(4.3e9)
+
+
+def test_temperature_ratio_linear_in_code_and_temperature(params):
+    ratio16 = 0.99 + (0.98 - 0.99) * 16 / 31
+    assert model.osc_freq(params, 16, 1.0, 125, 1.8) == pytest.approx(4.08e9 * ratio16)
+    assert model.osc_freq(params, 0, 1.0, 76, 1.8) == pytest.approx(4.4e9 * 0.995)
+    assert model.osc_freq(params, 0, 1.0, -40, 1.8) == pytest.approx(4.4e9)
+
+
+def test_supply_ratio_linear_through_nominal(params):
+    assert model.osc_freq(params, 0, 1.0, 27, 1.71) == pytest.approx(4.4e9 * 0.995)
+    assert model.osc_freq(params, 0, 1.0, 27, 1.755) == pytest.approx(4.4e9 * 0.9975)
+    assert model.osc_freq(params, 0, 1.0, 27, 1.89) == pytest.approx(4.4e9 * 1.005)
+    assert model.osc_freq(params, 0, 1.0, 125, 1.71) == pytest.approx(4.4e9 * 0.99 * 0.995)
+
+
+def test_kvco_pump_window(params):
+    assert model.local_kvco(params, 5, 0.8, 27, 1.8) == pytest.approx(200e6)
+    up, dn = model.pump_current(params, 0.9, 76, 1.8)
+    assert up == pytest.approx(425e-6) and dn == pytest.approx(425e-6)
+    # the UP source's headroom is counted from the rail
+    up, dn = model.pump_current(params, 0.9, 27, 1.71)
+    assert up == pytest.approx((450e-6 - 10e-6 * 0.09 / 0.6) * 0.95)
+    assert dn == pytest.approx(450e-6 * 0.95)
+    assert model.window(params, 27, 1.71) == pytest.approx((0.648 * 0.95, 1.008 * 0.95))
+
+
+def test_pump_falls_to_zero_at_the_rails(params):
+    assert model.pump_current(params, 1.65, 27, 1.8)[0] == pytest.approx(440e-6 * 0.5)
+    assert model.pump_current(params, 1.8, 27, 1.8)[0] == 0.0
+    assert model.pump_current(params, 0.125, 27, 1.8)[1] == pytest.approx(440e-6 * 0.5)
+    assert model.pump_current(params, 0.0, 27, 1.8)[1] == 0.0
+
+
+def _broken(tmp_path, old, new):
+    text = SMALL.read_text()
+    assert old in text
+    path = tmp_path / "broken.txt"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new", [
+    ("filter      10.3e3 19.3e-12 0.1e-12", "filter      10.3e3 19.3e-12"),
+    ("filter      10.3e3 19.3e-12 0.1e-12", "filter      10.3e3 19.3x-12 0.1e-12"),
+    ("vco_start_s 20e-9", "vco_begin_s 20e-9"),
+    ("ref_delay_s 120e-12", ""),
+    ("osc  27 1.8  7  4.1600e+09 4.2600e+09 4.3600e+09", "osc  27 1.8  7  4.1600e+09 4.2600e+09"),
+    ("osc  27 1.8  7  4.1600e+09 4.2600e+09 4.3600e+09", ""),
+    ("osc_points  3  0.5 1.0 1.5", "osc_points  3  0.5 1.5 1.0"),
+])
+def test_garbled_or_missing_params_fail(tmp_path, old, new):
+    with pytest.raises(model.ModelError):
+        model.read_params(_broken(tmp_path, old, new))
+
+
+def test_absent_params_fail(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_params(tmp_path / "absent.txt")
+
+
+# ================================================================ phase margin
+def _peak_case(ratio=24.0):
+    """Loop values whose crossover sits where the phase peaks."""
+    r, c2 = 10e3, 0.8e-12
+    c1 = ratio * c2
+    b = 1 + c1 / c2
+    tau_zero = r * c1
+    omega = math.sqrt(b) / tau_zero
+    n, icp = 32, 450e-6
+    kvco = n * omega ** 2 * (c1 + c2) / math.sqrt(b) / icp
+    return icp, kvco, n, r, c1, c2, omega
+
+
+def test_phase_margin_at_the_peak_matches_hand_value():
+    icp, kvco, n, r, c1, c2, omega = _peak_case()
+    pm, crossover = model.phase_margin(icp, kvco, n, r, c1, c2)
+    assert pm == pytest.approx(67.38, abs=0.02)          # atan(5) - atan(0.2)
+    assert crossover == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+
+
+def test_phase_margin_falls_either_side_of_the_peak():
+    icp, kvco, n, r, c1, c2, _ = _peak_case()
+    peak, _ = model.phase_margin(icp, kvco, n, r, c1, c2)
+    higher, _ = model.phase_margin(icp, 2 * kvco, n, r, c1, c2)
+    lower, _ = model.phase_margin(icp, 0.5 * kvco, n, r, c1, c2)
+    assert higher < peak - 3 and lower < peak - 3
+
+
+def test_phase_margin_refuses_bad_values():
+    with pytest.raises(model.ModelError):
+        model.phase_margin(450e-6, -1.0, 32, 10e3, 19e-12, 0.8e-12)
+
+
+def test_margin_takes_the_lesser_pump_current(params):
+    # DN is the lesser at 0.5 V and UP at 1.5 V in the table
+    assert model.margin_at(params, 5, 0.5, 27, 1.8, 32)["icp_a"] == pytest.approx(440e-6 + 10e-6 * 0.25 / 0.65)
+    assert model.margin_at(params, 5, 1.5, 27, 1.8, 32)["icp_a"] == pytest.approx(440e-6)
+    assert model.margin_at(params, 5, 0.9, 27, 1.8, 32)["icp_a"] == pytest.approx(450e-6)
+
+
+def test_worst_margin_picks_the_lower_extreme_in_either_order(params):
+    near = {"band": 5, "vctrl": 0.8, "temp": 27, "vdd": 1.8, "n": 32, "scale": 1.0}
+    steep = dict(near, scale=3.0)
+    first = model.worst_margin(params, [], [], [near, steep])
+    second = model.worst_margin(params, [], [], [steep, near])
+    assert first["pm_deg"] == second["pm_deg"]
+    assert first["kvco_hz_v"] == pytest.approx(600e6)
+
+
+# ================================================================ traces
+def _trace(time, **columns):
+    size = len(time)
+    trace = {name: np.zeros(size) for name in model.TRACE_COLUMNS}
+    trace["time_s"] = np.asarray(time, dtype=float)
+    trace["mark"] = np.full(size, float(model.MARK_COUNTED))
+    for name, values in columns.items():
+        trace[name] = np.asarray(values, dtype=float)
+    return trace
+
+
+def _steps(edges, levels, time):
+    """Level held from each edge on."""
+    values = np.zeros(len(time))
+    for edge, level in zip(edges, levels):
+        values[np.asarray(time) >= edge - 1e-12] = level
+    return values
+
+
+TIME = np.arange(0, 40.01e-6, 0.1e-6)
+
+
+def test_cold_lock_takes_the_rise_that_holds():
+    lock = _steps([5e-6, 6e-6, 8e-6], [1, 0, 1], TIME)
+    assert model.cold_lock_time(_trace(TIME, lock=lock)) == pytest.approx(8e-6)
+    lock = _steps([5e-6], [1], TIME)
+    assert model.cold_lock_time(_trace(TIME, lock=lock)) == pytest.approx(5e-6)
+
+
+def test_cold_lock_without_a_clean_hold_is_the_run_length():
+    lock = _steps([5e-6], [1], TIME)
+    lol = _steps([30e-6], [1], TIME)
+    assert model.cold_lock_time(_trace(TIME, lock=lock, lol=lol)) == pytest.approx(40e-6)
+    error = _steps([25e-6, 25.1e-6], [2e-9, 0], TIME)
+    assert model.cold_lock_time(_trace(TIME, lock=lock, err_max_s=error)) == pytest.approx(40e-6)
+    late = _steps([25e-6], [1], TIME)
+    assert model.cold_lock_time(_trace(TIME, lock=late)) == pytest.approx(40e-6)
+
+
+def test_drift_counts_band_changes_and_losses():
+    band = _steps([0, 10e-6], [12, 13], TIME)
+    lol = _steps([20e-6], [1], TIME)
+    lock = _steps([0, 20e-6], [1, 0], TIME)
+    counts = model.drift_counts(_trace(TIME, band=band, lol=lol, lock=lock))
+    assert counts["band_changes"] == 1
+    assert counts["lock_losses"] == 2
+
+
+def test_drift_counts_skip_a_research_that_relocks():
+    mark = _steps([0, 10e-6, 15e-6], [1, 3, 1], TIME)
+    band = _steps([0, 10e-6, 12e-6], [12, 16, 17], TIME)
+    lock = _steps([0, 10e-6, 14.9e-6], [1, 0, 1], TIME)
+    counts = model.drift_counts(_trace(TIME, mark=mark, band=band, lock=lock))
+    assert counts == {"band_changes": 0, "lock_losses": 0, "searches_unlocked": 0}
+    lock = _steps([0, 10e-6], [1, 0], TIME)
+    counts = model.drift_counts(_trace(TIME, mark=mark, band=band, lock=lock))
+    assert counts["searches_unlocked"] == 1
+
+
+def test_run_that_never_locks_is_a_loss():
+    counts = model.drift_counts(_trace(TIME, mark=np.zeros(TIME.size)))
+    assert counts["lock_losses"] == 1
+
+
+def test_wake_searches_count_entries():
+    mark = _steps([0, 20e-6], [1, model.MARK_WOKEN], TIME)
+    state = _steps([0, 21e-6, 22e-6, 25e-6, 26e-6], [4, 3, 4, 3, 4], TIME)
+    assert model.wake_searches(_trace(TIME, mark=mark, state=state)) == 2
+    state = _steps([0, 21e-6], [4, 1], TIME)
+    assert model.wake_searches(_trace(TIME, mark=mark, state=state)) == 0
+    with pytest.raises(model.ModelError):
+        model.wake_searches(_trace(TIME, state=state))
+
+
+def _write_trace(path, rows):
+    lines = [" ".join(model.TRACE_COLUMNS)] + [" ".join(str(value) for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_trace_refuses_garbled_files(tmp_path):
+    good = [[1e-9 * k] + [0] * (len(model.TRACE_COLUMNS) - 1) for k in range(3)]
+    _write_trace(tmp_path / "good.trace", good)
+    assert model.read_trace(tmp_path / "good.trace")["time_s"][-1] == pytest.approx(2e-9)
+    _write_trace(tmp_path / "short.trace", [row[:-1] for row in good])
+    bad = [list(row) for row in good]
+    bad[1][3] = "x"
+    _write_trace(tmp_path / "word.trace", bad)
+    for name in ("short.trace", "word.trace", "absent.trace"):
+        with pytest.raises(model.ModelError):
+            model.read_trace(tmp_path / name)
+
+
+# ================================================================ comparison
+STEP_AT = 0.2e-6
+STEP = 200e-12
+CYCLES = np.arange(150) * 8e-9
+
+
+def _response(offset=0.0, peak=0.0, peak_at=0.5e-6):
+    """A decaying step response with a static offset and one extra excursion."""
+    after = np.clip(CYCLES - STEP_AT, 0, None)
+    error = offset - STEP * np.exp(-after / 0.1e-6) * (CYCLES >= STEP_AT)
+    error[np.argmin(np.abs(CYCLES - peak_at))] += peak
+    return error
+
+
+def test_step_error_removes_offsets_and_finds_the_largest_gap():
+    transistors = _response(offset=-20e-12)
+    modelled = _response(offset=5e-12, peak=40e-12)
+    assert model.step_error(CYCLES, transistors, CYCLES, modelled, STEP_AT, STEP) == pytest.approx(20.0)
+    assert model.step_error(CYCLES, modelled, CYCLES, transistors, STEP_AT, STEP) == pytest.approx(20.0)
+    assert model.step_error(CYCLES, transistors, CYCLES, _response(offset=7e-12), STEP_AT, STEP) \
+        == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_error_needs_a_long_enough_trace():
+    short = CYCLES < 0.7e-6
+    with pytest.raises(model.ModelError):
+        model.step_error(CYCLES[short], _response()[short], CYCLES, _response(), STEP_AT, STEP)
+
+
+def test_read_step_trace_fails_on_garbled_rows(tmp_path):
+    rows = "\n".join(f"{t:.6e},{e:.6e}" for t, e in zip(CYCLES, _response()))
+    (tmp_path / "good.csv").write_text("time_s,error_s\n" + rows + "\n")
+    time, error = model.read_step_trace(tmp_path / "good.csv")
+    assert time.size == CYCLES.size and error[0] == pytest.approx(0.0)
+    (tmp_path / "bad.csv").write_text("time_s,error_s\n" + rows.replace(",", ";", 1) + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_step_trace(tmp_path / "bad.csv")
+    with pytest.raises(model.ModelError):
+        model.read_step_trace(tmp_path / "absent.csv")
+
+
+def test_compare_aligns_the_model_step(tmp_path, monkeypatch):
+    rows = "\n".join(f"{t:.9e},{e:.6e}" for t, e in zip(CYCLES, _response(offset=-20e-12)))
+    (tmp_path / "step_trace.csv").write_text("time_s,error_s\n" + rows + "\n")
+    shift = model.MODEL_SETTLE
+    late = CYCLES + shift
+    grid = np.concatenate([np.arange(0, shift, 8e-9), late])
+    error = np.concatenate([np.zeros(grid.size - CYCLES.size), _response(peak=-30e-12)])
+    trace = _trace(grid, pair_ref_s=grid, err_s=error)
+    seen = {}
+
+    def fake_run(executable, folder, name, params_path, **plusargs):
+        seen.update(plusargs)
+        return trace, {"assertion_failures": "0"}
+
+    monkeypatch.setattr(model, "build", lambda folder: "intact_model")
+    monkeypatch.setattr(model, "run", fake_run)
+    result = model.compare(tmp_path, SMALL, tmp_path / "step_trace.csv", 12, 0, 0.85, STEP_AT, STEP)
+    assert result["model_error_pct"] == pytest.approx(15.0, abs=0.5)
+    assert float(seen["step_at_us"]) == pytest.approx((STEP_AT + shift) * 1e6)
+    assert seen["preset_band"] == 12
+
+
+# ================================================================ built-in table
+def test_builtin_header_holds_every_record(tmp_path):
+    text = model.builtin_header(SMALL)
+    records = [line for line in SMALL.read_text().splitlines() if line and not line.startswith("#")]
+    assert f"localparam string BUILTIN [{len(records)}]" in text
+    assert '"filter      10.3e3 19.3e-12 0.1e-12"' in text
+    with pytest.raises(model.ModelError):
+        model.builtin_header(_broken(tmp_path, "ref_hz      125e6", ""))
+
+
+def test_builtin_table_reads_back(tmp_path):
+    params = model.builtin_params(tmp_path)
+    assert params["corner"] == "tt" and params["vdd_nom"] == pytest.approx(1.8)
+    assert sorted({code for _, _, code, _ in params["osc"]}) == list(range(32))
