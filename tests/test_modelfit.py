@@ -1,0 +1,402 @@
+# ---------------------------------------------------------------------------
+# test_modelfit.py : block measurements behind the model's parameters
+# ---------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from intact import modelfit as fit
+
+CASES = Path(__file__).resolve().parent / "cases"
+SMALL = CASES / "fit_params_small.txt"
+TANK_HZ = 4.0e9
+
+
+# ---------------------------------------------------------------- node charge
+def step_waveform(farads, delta, drift=2e-6, ripple=1e-3, step_at=2e-9, stop=4.1e-9):
+    """Node stepped by delta at step_at through a fast edge, with tank ripple and a slow drift."""
+    time = np.arange(0.0, stop, 1e-12)
+    edge = 20e-12
+    volts = 0.8 + delta * np.clip((time - step_at) / edge, 0.0, 1.0)
+    volts = volts + 5e-3 * np.sin(2 * np.pi * 2 * TANK_HZ * time)
+    current = farads * np.gradient(volts, time) + drift + ripple * np.sin(2 * np.pi * 2 * TANK_HZ * time)
+    return time, current, volts
+
+
+def measured_step(farads, delta, **options):
+    time, current, volts = step_waveform(farads, delta, **options)
+    return fit.step_charge(time, current, volts, 2e-9, 2e-9, 1 / TANK_HZ)
+
+
+def test_step_capacitance_known_value():
+    rising = measured_step(0.8e-12, 0.02)
+    falling = measured_step(0.8e-12, -0.02)
+    assert fit.step_capacitance(rising, falling) == pytest.approx(0.8e-12, rel=0.01)
+
+
+def test_step_capacitance_tells_a_factor_of_two():
+    small = fit.step_capacitance(measured_step(0.4e-12, 0.02), measured_step(0.4e-12, -0.02))
+    large = fit.step_capacitance(measured_step(0.8e-12, 0.02), measured_step(0.8e-12, -0.02))
+    assert large / small == pytest.approx(2.0, rel=0.02)
+
+
+def test_step_capacitance_cancels_drift():
+    quiet = fit.step_capacitance(measured_step(0.8e-12, 0.02, drift=0.0),
+                                 measured_step(0.8e-12, -0.02, drift=0.0))
+    drifting = fit.step_capacitance(measured_step(0.8e-12, 0.02, drift=20e-6),
+                                    measured_step(0.8e-12, -0.02, drift=20e-6))
+    assert drifting == pytest.approx(quiet, rel=1e-3)
+
+
+def test_step_capacitance_refuses_reversed_current_or_swapped_steps():
+    rising = measured_step(0.8e-12, 0.02)
+    falling = measured_step(0.8e-12, -0.02)
+    with pytest.raises(fit.FitError):
+        fit.step_capacitance(falling, rising)
+    with pytest.raises(fit.FitError):
+        fit.step_capacitance((-rising[0], rising[1]), (-falling[0], falling[1]))
+
+
+def test_window_mean_and_garbled_waveform():
+    time = np.linspace(0.0, 1e-9, 1001)
+    value = 2.0 + np.sin(2 * np.pi * TANK_HZ * time)
+    assert fit.window_mean(time, value, 1e-9, 0.5e-9) == pytest.approx(2.0, abs=1e-4)
+    with pytest.raises(fit.FitError):
+        fit.window_mean(time, value, 1.2e-9, 0.5e-9)
+    value[10] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.cumulative(time, value)
+
+
+# ---------------------------------------------------------------- loop filter
+def admittance(freq, resistance, c1, c2):
+    omega = 2j * np.pi * np.asarray(freq)
+    return omega * c2 + 1.0 / (resistance + 1.0 / (omega * c1))
+
+
+def test_filter_values_known_network():
+    freq = np.logspace(5, 8.5, 36)
+    resistance, c1, c2 = fit.filter_values(freq, admittance(freq, 10.3e3, 19.3e-12, 0.12e-12))
+    assert resistance == pytest.approx(10.3e3, rel=1e-6)
+    assert c1 == pytest.approx(19.3e-12, rel=1e-6)
+    assert c2 == pytest.approx(0.12e-12, rel=1e-6)
+
+
+def test_filter_values_keep_c1_and_c2_apart():
+    freq = np.logspace(5, 8.5, 36)
+    _, c1, c2 = fit.filter_values(freq, admittance(freq, 5e3, 1e-12, 4e-12))
+    assert (c1, c2) == (pytest.approx(1e-12, rel=1e-6), pytest.approx(4e-12, rel=1e-6))
+
+
+def test_filter_values_refuse_garbled_input():
+    freq = np.logspace(5, 8.5, 36)
+    values = admittance(freq, 10.3e3, 19.3e-12, 0.12e-12)
+    with pytest.raises(fit.FitError):
+        fit.filter_values(freq[:2], values[:2])
+    values[3] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.filter_values(freq, values)
+    with pytest.raises(fit.FitError):
+        fit.filter_values(freq, -admittance(freq, 10.3e3, 19.3e-12, 0.12e-12))
+
+
+# ---------------------------------------------------------------- PFD and pump
+def pulses(starts, width, stop=40e-9, step=2e-12, edge=30e-12, vdd=1.8):
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for start in starts:
+        rise = np.clip((time - start) / edge + 0.5, 0.0, 1.0)
+        fall = np.clip((time - start - width) / edge + 0.5, 0.0, 1.0)
+        value = value + vdd * (rise - fall)
+    return time, value
+
+
+def test_overlap_widths_give_the_reset_pulse_either_way_round():
+    starts = [2e-9, 10e-9, 18e-9]
+    time, up = pulses(starts, 0.52e-9)
+    _, dn = pulses([start + 0.24e-9 for start in starts], 0.28e-9)
+    assert fit.overlap_widths(time, up, dn, 0.9) == pytest.approx([0.28e-9] * 3, abs=2e-12)
+    assert fit.overlap_widths(time, dn, up, 0.9) == pytest.approx([0.28e-9] * 3, abs=2e-12)
+    assert fit.overlap_widths(time, up, dn, 0.9, start=5e-9).size == 2
+
+
+def test_overlap_widths_refuse_outputs_never_high_together():
+    time, up = pulses([2e-9, 10e-9], 0.3e-9)
+    _, dn = pulses([5e-9, 13e-9], 0.3e-9)
+    with pytest.raises(fit.FitError):
+        fit.overlap_widths(time, up, dn, 0.9)
+
+
+def test_cycle_charges_of_a_known_current():
+    time = np.linspace(0.0, 40e-9, 40001)
+    current = np.where((time > 10e-9) & (time < 10.5e-9), 450e-6, 0.0)
+    charges = fit.cycle_charges(time, current, [4e-9, 12e-9, 20e-9], 2e-9, 6e-9)
+    assert charges == pytest.approx([0.0, 225e-15, 0.0], abs=1e-15)
+    with pytest.raises(fit.FitError):
+        fit.cycle_charges(time, current, [36e-9], 2e-9, 6e-9)
+
+
+def test_pump_split_known_currents_and_reversed_sign():
+    up, dn, offset, reset = 450e-6, 430e-6, 0.25e-9, 0.3e-9
+    level = (up - dn) * reset
+    ahead = level + up * offset
+    behind = level - dn * offset
+    got_up, got_dn = fit.pump_split([ahead], [level], [behind], offset)
+    assert got_up == pytest.approx([up])
+    assert got_dn == pytest.approx([dn])
+    with pytest.raises(fit.FitError):
+        fit.pump_split([behind], [level], [ahead], offset)
+    with pytest.raises(fit.FitError):
+        fit.pump_split([-ahead], [-level], [-behind], offset)
+
+
+def test_pump_schedule_puts_the_reference_ahead_then_behind():
+    ref, fb, (ahead, level, behind) = fit.pump_schedule()
+    assert fb[0] == pytest.approx(ref[0])
+    assert fb[ahead] - ref[ahead] == pytest.approx(fit.PUMP_OFFSET)
+    assert fb[level] == pytest.approx(ref[level])
+    assert ref[behind] - fb[behind] == pytest.approx(fit.PUMP_OFFSET)
+    windows = [(edge - fit.PUMP_BEFORE, edge + fit.PUMP_AFTER) for edge in ref]
+    assert all(end <= start + 1e-15 for (_, end), (start, _) in zip(windows[1:], windows[2:]))
+    assert windows[1][0] >= ref[0] + 1e-9
+
+
+@pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
+def test_pump_grid_rises_and_reaches_beyond_the_linear_range(vdd):
+    grid = fit.pump_grid(vdd)
+    assert all(b > a for a, b in zip(grid, grid[1:]))
+    assert grid[0] < 0.25 and grid[-1] > vdd - 0.30
+
+
+# ---------------------------------------------------------------- delays
+def test_causal_delay_traces_each_stage_back():
+    tank = np.arange(0.0, 20e-9, 0.25e-9)
+    ck = tank + 60e-12
+    q4 = ck[::4] + 110e-12
+    fb = q4[::8] + 180e-12
+    fbk = fb + 130e-12
+    delays = fit.causal_delay([tank, ck, q4, fb, fbk])
+    assert delays == pytest.approx([480e-12] * fbk.size)
+
+
+def test_causal_delay_needs_an_earlier_edge():
+    with pytest.raises(fit.FitError):
+        fit.causal_delay([np.array([5e-9]), np.array([1e-9])])
+    with pytest.raises(fit.FitError):
+        fit.causal_delay([np.array([1e-9])])
+
+
+# ---------------------------------------------------------------- comparators
+def test_trip_point_clean_and_either_direction():
+    levels = np.arange(0.624, 0.672, 0.002)
+    falling = levels < 0.6485
+    rising = levels > 0.6485
+    assert fit.trip_point(levels, falling) == pytest.approx(0.649)
+    assert fit.trip_point(levels, rising) == pytest.approx(0.649)
+
+
+def test_trip_point_centres_a_short_dither():
+    levels = np.arange(0.624, 0.672, 0.002)
+    decisions = levels > 0.6485
+    decisions[14] = False
+    assert fit.trip_point(levels, decisions) == pytest.approx(0.651)
+
+
+def test_trip_point_refuses_no_change_wide_dither_or_falling_sweep():
+    levels = np.arange(0.624, 0.672, 0.002)
+    with pytest.raises(fit.FitError):
+        fit.trip_point(levels, np.zeros(levels.size, dtype=bool))
+    decisions = levels > 0.63
+    decisions[15] = False
+    with pytest.raises(fit.FitError):
+        fit.trip_point(levels, decisions)
+    with pytest.raises(fit.FitError):
+        fit.trip_point(levels[::-1], levels[::-1] > 0.6485)
+
+
+def test_cmp_sweep_crosses_both_thresholds():
+    points, samples, count, stop = fit.cmp_sweep(1.8)
+    assert len(samples) == 2 * count
+    assert samples == sorted(samples) and stop > samples[-1]
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    low = np.interp(samples[:count], times, [volts for _, volts in points])
+    high = np.interp(samples[count:], times, [volts for _, volts in points])
+    assert low[0] < 0.36 * 1.8 < low[-1]
+    assert high[0] < 0.56 * 1.8 < high[-1]
+
+
+# ---------------------------------------------------------------- start-up
+def test_settling_time_of_an_exponential():
+    time = np.linspace(0.0, 2e-6, 20001)
+    tau = 50e-9
+    current = 45e-6 * (1 - np.exp(-np.clip(time - 5e-9, 0.0, None) / tau))
+    assert fit.settling_time(time, current, 5e-9) == pytest.approx(tau * math.log(100), rel=1e-3)
+    assert fit.settling_time(time, -current, 5e-9) == pytest.approx(tau * math.log(100), rel=1e-3)
+
+
+def test_settling_time_refuses_an_unsettled_run():
+    time = np.linspace(0.0, 2e-6, 20001)
+    with pytest.raises(fit.FitError):
+        fit.settling_time(time, 45e-6 * (1 - np.exp(-time / 1e-6)), 0.0)
+
+
+def growing_tank(rate=2e9, final=1.2, seed=2e-3, stop=25e-9, start=0.2e-9):
+    time = np.arange(0.0, stop, 4e-12)
+    grow = np.exp(rate * np.clip(time - start, 0.0, None))
+    envelope = final * seed * grow / (final + seed * (grow - 1))
+    return time, envelope * np.sin(2 * np.pi * TANK_HZ * time)
+
+
+def test_swing_start_of_a_logistic_envelope():
+    rate, final, seed = 2e9, 1.2, 2e-3
+    time, vdiff = growing_tank(rate, final, seed)
+    # envelope reaches 0.9 final when seed grow / (final + seed (grow - 1)) = 0.9
+    grow = 0.9 * (final - seed) / (seed * 0.1)
+    expected = math.log(grow) / rate
+    assert fit.swing_start(time, vdiff, 0.2e-9) == pytest.approx(expected, abs=0.13e-9)
+
+
+def test_swing_start_refuses_a_dead_tank():
+    time = np.arange(0.0, 25e-9, 4e-12)
+    with pytest.raises(fit.FitError):
+        fit.swing_start(time, 1e-3 * np.ones_like(time), 0.2e-9)
+
+
+# ---------------------------------------------------------------- oscillator rows
+def bands(scale=1.0, slope=0.0, codes=range(32)):
+    """Rows on three grid points; a band is 0.5 % slower than the one before."""
+    rows = {}
+    for code in codes:
+        base = 4.25e9 * 0.995 ** code * scale * (1 + slope * code)
+        rows[code] = [base * 0.97, base, base * 1.03]
+    return rows
+
+
+def test_ratio_rows_follow_a_ratio_linear_in_code():
+    reference = bands()
+    full = bands(scale=0.99, slope=1e-4)
+    measured = {code: full[code] for code in (0, 16, 31)}
+    scaled = fit.ratio_rows(reference, measured)
+    for code in range(32):
+        assert scaled[code] == pytest.approx(full[code], rel=1e-9)
+    assert fit.ratio_error_steps(reference, measured, full, 1) < 1e-6
+
+
+def test_ratio_error_counts_in_band_steps():
+    reference = bands()
+    full = bands(scale=0.99)
+    full[9] = [value * 1.0025 for value in full[9]]
+    measured = {code: full[code] for code in (0, 16, 31)}
+    assert fit.ratio_error_steps(reference, measured, full, 1) == pytest.approx(0.5, rel=0.02)
+
+
+def test_lock_band_nearest_target_in_either_order():
+    rows = {3: [0, 4.02e9, 0], 4: [0, 3.99e9, 0], 5: [0, 3.97e9, 0]}
+    assert fit.lock_band(rows, 1) == 4
+    assert fit.lock_band(dict(reversed(list(rows.items()))), 1) == 4
+    with pytest.raises(fit.FitError):
+        fit.lock_band({}, 1)
+
+
+def test_shaped_rows_interpolate_the_shape_in_code():
+    curves = {0: [4.1e9, 4.2e9, 4.26e9], 16: [3.9e9, 4.0e9, 4.08e9], 31: [3.6e9, 3.7e9, 3.79e9]}
+    mids = {code: 4.2e9 - code * 0.5e9 / 31 for code in range(32)}
+    mids.update({code: curves[code][1] for code in curves})
+    rows = fit.shaped_rows(mids, curves, 1)
+    assert rows[16] == curves[16]
+    low = (4.1 / 4.2 + 3.9 / 4.0) / 2
+    assert rows[8] == pytest.approx([mids[8] * low, mids[8], mids[8] * (4.26 / 4.2 + 4.08 / 4.0) / 2])
+    assert rows[24][1] == pytest.approx(mids[24])
+    with pytest.raises(fit.FitError):
+        fit.shaped_rows(mids, {}, 1)
+
+
+@pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
+def test_osc_grid_rises_and_holds_the_window(vdd):
+    grid = fit.osc_grid(vdd)
+    assert all(b > a for a, b in zip(grid, grid[1:]))
+    assert grid[0] == pytest.approx(0.25) and grid[-1] == pytest.approx(vdd)
+    assert 0.36 * vdd in grid and 0.56 * vdd in grid
+
+
+# ---------------------------------------------------------------- deck pieces
+def test_blocks_take_instances_and_their_wires():
+    text = fit.blocks(("xfilter",))
+    assert text.splitlines()[0].split()[0] == "xfilter"
+    assert any(line.startswith("cw_vctrl") for line in text.splitlines())
+    assert any(line.startswith("cw_vint") for line in text.splitlines())
+    assert not any(line.startswith("cw_p ") for line in text.splitlines())
+
+
+def test_blocks_rename_a_supply_and_refuse_an_unknown_instance():
+    text = fit.blocks(("xcore",), rename={"xcore": {"vdd": "vdd_core"}})
+    assert "vdd_core" in text.splitlines()[0].split()
+    with pytest.raises(fit.FitError):
+        fit.blocks(("xnothing",))
+
+
+def test_osc_body_loads_ck_div_once():
+    alone = fit.osc_body(1.8, 11, fit.control_source(0.83))
+    names = [line.split()[0] for line in alone.splitlines() if line.strip()]
+    assert "xcdiv" in names and "xpresc" not in names and "cw_ckdiv" not in names
+    chained = fit.osc_body(1.8, 11, fit.control_source(0.83), extra_blocks=("xpresc",))
+    names = [line.split()[0] for line in chained.splitlines() if line.strip()]
+    assert "xpresc" in names and "cw_ckdiv" in names and "xcdiv" not in names
+
+
+def test_band_drive_sets_the_code_bits():
+    levels = {line.split()[0]: float(line.split()[-1]) for line in fit.band_drive(0b10110, 1.8).splitlines()
+              if line.startswith("v")}
+    assert [levels[f"vband{bit}"] for bit in range(5)] == [0.0, 1.8, 1.8, 0.0, 1.8]
+
+
+# ---------------------------------------------------------------- parameter file
+def test_small_case_reads():
+    params = fit.read_params(SMALL)
+    assert params["corner"] == ["tt"]
+    assert params["filter"] == pytest.approx([10.3e3, 19.3e-12, 0.12e-12])
+    assert len(params["osc"]) == 32 + 2 * 2
+    assert params["cmp"][0] == pytest.approx([-40.0, 0.648, 1.008])
+
+
+def test_written_file_reads_back(tmp_path):
+    params = fit.read_params(SMALL)
+    text = fit.format_params(params, ["test file"])
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    assert text.startswith("# generated by")
+    again = fit.read_params(path)
+    assert again["osc"] == params["osc"] and again["pump_up"] == params["pump_up"]
+    del params["cvar"]
+    with pytest.raises(fit.FitError):
+        fit.format_params(params)
+
+
+def edited(tmp_path, change):
+    lines = SMALL.read_text().splitlines()
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: [line for line in lines if not line.startswith("cvar ")],
+    lambda lines: lines + ["speed 4"],
+    lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("filter") else line for line in lines],
+    lambda lines: [line.replace("0.648", "0.6x8") if line.startswith("cmp") else line for line in lines],
+    lambda lines: [line for line in lines if line.split()[:4] != ["osc", "27", "1.8", "7"]],
+    lambda lines: [line for line in lines if line.split()[:2] != ["reset_s", "125"]],
+    lambda lines: lines + [lines[[n for n, line in enumerate(lines) if line.startswith("filter")][0]]],
+    lambda lines: ["vco_start_s nan" if line.startswith("vco_start_s") else line for line in lines],
+])
+def test_faulty_files_fail(tmp_path, change):
+    with pytest.raises(fit.FitError):
+        fit.read_params(edited(tmp_path, change))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.read_params(tmp_path / "absent.txt")
