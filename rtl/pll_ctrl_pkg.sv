@@ -38,9 +38,9 @@ package pll_ctrl_pkg;
   localparam logic [7:0] ID_VALUE = 8'h31;
 
   // ================================================================ timing, clk_ctl cycles of 16 ns
-  localparam int BIAS_CYCLES    = 32;   // 0.512 us
+  localparam int BIAS_CYCLES    = 48;   // 0.768 us, first strobe 1.9 us after en_bias
   localparam int VCO_CYCLES     = 16;   // 0.256 us
-  localparam int SETTLE_CYCLES  = 40;   // band change to comparator strobe
+  localparam int SETTLE_CYCLES  = 56;   // 0.896 us, 2.5 loop time constants
   localparam int STROBE_CYCLES  = 4;    // cmp_clk high, covers the synchronisers
   localparam int MONITOR_CYCLES = 64;   // comparator status period in TRACK
   localparam int WINDOW_CYCLES  = 32;

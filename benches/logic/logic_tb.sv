@@ -15,7 +15,7 @@ module logic_tb;
   localparam real HOLD_US      = 20.0;
   localparam real VL_FRACTION  = 0.36;
   localparam real VH_FRACTION  = 0.56;
-  localparam real BIAS_NS      = 500.0;
+  localparam real BIAS_NS      = 750.0;
   localparam real VCO_NS       = 250.0;
 
   // ================================================================ model
@@ -225,7 +225,7 @@ module logic_tb;
     note($sformatf("%s: lock %0.2f us after enable, band %0d, vint %0.3f V, trace %s",
                    label, waited_us, u_model.u_ctrl.band, vint, trace));
     check(trace == "BVST", {label, ": sequence was ", trace, ", not BVST"});
-    check(entered_ns[ST_VCO] - entered_ns[ST_BIAS] >= BIAS_NS, {label, ": BIAS shorter than 0.5 us"});
+    check(entered_ns[ST_VCO] - entered_ns[ST_BIAS] >= BIAS_NS, {label, ": BIAS shorter than 0.75 us"});
     check(entered_ns[ST_SEARCH] - entered_ns[ST_VCO] >= VCO_NS, {label, ": VCO shorter than 0.25 us"});
     read_register(ADDR_STATUS, status);
     check(status[STATUS_CAL_VALID] && status[STATUS_CAL_DONE] && !status[STATUS_CAL_FAIL],
