@@ -47,33 +47,33 @@ xd3n   rst  d2   vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    a
 
 * ---------------------------------------------------------------- up outputs
 * up takes three inverters from rb and upb two plus an always-on pass gate,
-* so that both reach the pump's PMOS switches (15 um each) together. The pass
-* gate width was set in simulation to centre the net charge at zero phase
-* error between the ss corner (UP ahead) and the ff corner (DN ahead).
+* so that both reach the pump's PMOS switches (15 um each) together. Each
+* PMOS pair must make before it breaks, or the pump's source node jumps in
+* the gap and dumps its charge at the next switch. Falling edges are
+* therefore strong and rising edges weak, which moves the crossing low.
 xu1p   u1   rq   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725   as=0.725   pd=5.58   ps=5.58
 xu1n   u1   rq   vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1
-xu2p   up   u1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.72  l=0.15  ad=1.949   as=1.949   pd=14.02  ps=14.02  $ about 30 ps edges into 30 fF
-xu2n   up   u1   vss  vss  sky130_fd_pr__nfet_01v8  w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3    ps=7.3
+xu2p   up   u1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3    ps=7.3    $ weak rise
+xu2n   up   u1   vss  vss  sky130_fd_pr__nfet_01v8  w=4.48  l=0.15  ad=1.299   as=1.299   pd=9.54   ps=9.54   $ strong fall, about 30 ps into 30 fF
 xv1p   v1   rb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725   as=0.725   pd=5.58   ps=5.58
 xv1n   v1   rb   vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1
 xvtp   v1   vss  v2   vdd  sky130_fd_pr__pfet_01v8  w=6.6   l=0.15  ad=1.914   as=1.914   pd=13.78  ps=13.78
 xvtn   v1   vdd  v2   vss  sky130_fd_pr__nfet_01v8  w=3.3   l=0.15  ad=0.957   as=0.957   pd=7.18   ps=7.18
-xv2p   upb  v2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.72  l=0.15  ad=1.949   as=1.949   pd=14.02  ps=14.02
-xv2n   upb  v2   vss  vss  sky130_fd_pr__nfet_01v8  w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3    ps=7.3
+xv2p   upb  v2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3    ps=7.3    $ weak rise
+xv2n   upb  v2   vss  vss  sky130_fd_pr__nfet_01v8  w=4.48  l=0.15  ad=1.299   as=1.299   pd=9.54   ps=9.54   $ strong fall
 
 * ---------------------------------------------------------------- down outputs
-* The NMOS switches (10 um) load dn and dnb less than the PMOS switches load
-* up and upb. The slow edges, dn rising and dnb falling, are weakened so that
-* the DN window matches the UP window in charge.
+* The NMOS pairs need the crossing high, so rising edges are strong and
+* falling edges weak.
 xw1p   w1   fq   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725   as=0.725   pd=5.58   ps=5.58
 xw1n   w1   fq   vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1
-xw2p   dn   w1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
-xw2n   dn   w1   vss  vss  sky130_fd_pr__nfet_01v8  w=2.24  l=0.15  ad=0.6496  as=0.6496  pd=5.06   ps=5.06
+xw2p   dn   w1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.48  l=0.15  ad=1.299   as=1.299   pd=9.54   ps=9.54   $ strong rise
+xw2n   dn   w1   vss  vss  sky130_fd_pr__nfet_01v8  w=1.12  l=0.15  ad=0.3248  as=0.3248  pd=2.82   ps=2.82   $ weak fall
 xx1p   x1   fbn  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725   as=0.725   pd=5.58   ps=5.58
 xx1n   x1   fbn  vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1
 xxtp   x1   vss  x2   vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
 xxtn   x1   vdd  x2   vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
-xx2p   dnb  x2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.48  l=0.15  ad=1.299   as=1.299   pd=9.54   ps=9.54
-xx2n   dnb  x2   vss  vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+xx2p   dnb  x2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.48  l=0.15  ad=1.299   as=1.299   pd=9.54   ps=9.54   $ strong rise
+xx2n   dnb  x2   vss  vss  sky130_fd_pr__nfet_01v8  w=1.12  l=0.15  ad=0.3248  as=0.3248  pd=2.82   ps=2.82   $ weak fall
 
 .ends pfd

@@ -1,0 +1,228 @@
+# ---------------------------------------------------------------------------
+# test_pfdcp.py : charge, offset, ripple and spur on known waveforms
+# ---------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from intact import pfdcp
+from intact.pfdcp import PfdcpError
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+PERIOD = 8e-9
+CURRENT = 450e-6
+RESET = 280e-12
+TANK = 250e-12
+EDGE = 30e-12
+UP = "i_up"
+DN = "i_dn"
+
+
+# ---------------------------------------------------------------- synthetic locked cycles
+def ramp(t, start, stop, level):
+    """Trapezoid pulse from start to stop with EDGE-long edges, crossing level/2 at both."""
+    rise = np.clip((t - start) / EDGE + 0.5, 0, 1)
+    fall = np.clip((t - stop) / EDGE + 0.5, 0, 1)
+    return level * (rise - fall)
+
+
+def cycles(offset, up_scale=1.0, dn_scale=1.0, count=5):
+    """PFD inputs, outputs and switch currents for a fixed fb - ref offset."""
+    t = np.arange(0, (count + 0.5) * PERIOD + 2e-9, 1e-12)
+    waves = {"time": t}
+    ref = np.zeros_like(t)
+    fbk = np.zeros_like(t)
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    for k in range(count):
+        edge = 2e-9 + k * PERIOD
+        late = edge + max(offset, 0.0)
+        ref += ramp(t, edge, edge + PERIOD / 2, VDD)
+        fbk += ramp(t, edge + offset, edge + offset + PERIOD / 2, VDD)
+        up += ramp(t, edge, late + RESET, 1.0)
+        dn += ramp(t, edge + offset, late + RESET, 1.0)
+    waves.update({"v(ref)": ref, "v(fbk)": fbk, "v(up)": VDD * up, "v(dn)": VDD * dn,
+                  UP: CURRENT * up_scale * up, DN: CURRENT * dn_scale * dn})
+    return waves
+
+
+def point(waves):
+    return pfdcp.operating_point(waves, VDD, PERIOD, 2, UP, DN)
+
+
+# ---------------------------------------------------------------- zero-charge offset
+def test_matched_pump_has_zero_at_zero():
+    for offset in (-20e-12, 0.0, 15e-12):
+        result = point(cycles(offset))
+        assert result["zero"] == pytest.approx(0.0, abs=0.2e-12)
+        assert result["offset"] == pytest.approx(offset, abs=0.2e-12)
+
+
+def test_strong_up_needs_early_feedback():
+    # UP 2 % strong: the feedback must lead so that DN runs longer
+    expected = -RESET * 0.02 / 1.01
+    for offset in (-10e-12, 5e-12):
+        result = point(cycles(offset, up_scale=1.02))
+        assert result["zero"] == pytest.approx(expected, abs=0.4e-12)
+
+
+def test_strong_dn_needs_late_feedback():
+    expected = RESET * 0.02 / 1.01
+    result = point(cycles(3e-12, dn_scale=1.02))
+    assert result["zero"] == pytest.approx(expected, abs=0.4e-12)
+    assert result["zero"] > 5e-12
+
+
+def test_charge_and_currents():
+    result = point(cycles(10e-12))
+    assert result["charge"] == pytest.approx(CURRENT * 10e-12, rel=0.02)
+    assert result["up_current"] == pytest.approx(CURRENT, rel=1e-3)
+    assert result["dn_current"] == pytest.approx(CURRENT, rel=1e-3)
+    assert result["up_width"] == pytest.approx(RESET + 10e-12, abs=0.5e-12)
+    assert result["dn_width"] == pytest.approx(RESET, abs=0.5e-12)
+
+
+def test_zero_charge_offset_sign():
+    assert pfdcp.zero_charge_offset(10e-12, CURRENT * 10e-12, CURRENT) == pytest.approx(0.0, abs=1e-16)
+    assert pfdcp.zero_charge_offset(0.0, 4.5e-15, CURRENT) == pytest.approx(-10e-12)
+    assert pfdcp.zero_charge_offset(0.0, -4.5e-15, CURRENT) == pytest.approx(10e-12)
+    with pytest.raises(PfdcpError):
+        pfdcp.zero_charge_offset(0.0, 1e-15, 0.0)
+    with pytest.raises(PfdcpError):
+        pfdcp.zero_charge_offset(math.nan, 1e-15, CURRENT)
+
+
+def test_zero_between_two_offsets():
+    # 2 fC at -10 ps and 6.5 fC at +5 ps: 0.3 fC/ps, zero at -16.7 ps
+    zero, weight = pfdcp.zero_between((-10e-12, 2e-15), (5e-12, 6.5e-15))
+    assert zero == pytest.approx(-16.667e-12, abs=0.01e-12)
+    assert weight == pytest.approx(-0.4444, abs=1e-3)
+    zero, weight = pfdcp.zero_between((5e-12, 6.5e-15), (-10e-12, 2e-15))
+    assert zero == pytest.approx(-16.667e-12, abs=0.01e-12)
+    zero, _ = pfdcp.zero_between((-10e-12, -2e-15), (5e-12, 2.5e-15))
+    assert zero == pytest.approx(-3.333e-12, abs=0.01e-12)
+
+
+def test_zero_between_rejects_falling_or_flat_charge():
+    with pytest.raises(PfdcpError):
+        pfdcp.zero_between((-10e-12, 2e-15), (5e-12, 1e-15))
+    with pytest.raises(PfdcpError):
+        pfdcp.zero_between((-10e-12, 2e-15), (-10e-12, 3e-15))
+
+
+def test_second_cycle_selected():
+    waves = cycles(10e-12, count=6)
+    first = pfdcp.operating_point(waves, VDD, PERIOD, 2, UP, DN, 3)
+    later = pfdcp.operating_point(waves, VDD, PERIOD, 4, UP, DN, 5)
+    assert first["last_edge"] == pytest.approx(2e-9 + 2 * PERIOD, abs=1e-12)
+    assert later["last_edge"] == pytest.approx(2e-9 + 4 * PERIOD, abs=1e-12)
+
+
+def test_run_without_pulses_fails():
+    waves = cycles(0.0)
+    waves["v(up)"] = np.zeros_like(waves["time"])
+    with pytest.raises(PfdcpError):
+        point(waves)
+
+
+def test_missing_wave_fails():
+    waves = cycles(0.0)
+    del waves[DN]
+    with pytest.raises(PfdcpError):
+        point(waves)
+
+
+def test_too_few_cycles_fails():
+    with pytest.raises(PfdcpError):
+        pfdcp.operating_point(cycles(0.0, count=2), VDD, PERIOD, 2, UP, DN)
+
+
+# ---------------------------------------------------------------- ripple and spur
+def ripple(amplitude, drift=2e-3, harmonic=0.1):
+    """Fundamental of known amplitude, a drift per cycle and the tank's 8 GHz ripple."""
+    t = np.arange(0, 3 * PERIOD, 2e-12)
+    return t, (0.8 + amplitude * np.sin(2 * np.pi * t / PERIOD + 0.7) + drift * t / PERIOD
+               + harmonic * np.sin(2 * np.pi * 8e9 * t))
+
+
+def test_fundamental_of_known_ripple():
+    t, wave = ripple(10e-3)
+    assert pfdcp.fundamental(t, wave, PERIOD, PERIOD, smooth=TANK) == pytest.approx(10e-3, rel=0.01)
+    assert pfdcp.fundamental(t, wave, 0.5 * PERIOD, PERIOD, 2, TANK) == pytest.approx(10e-3, rel=0.01)
+    t, wave = ripple(10e-3, harmonic=0.0)
+    assert pfdcp.fundamental(t, wave, PERIOD, PERIOD) == pytest.approx(10e-3, rel=0.01)
+
+
+def test_known_ripple_gives_known_spur():
+    # 10 mV at 200 MHz/V against 125 MHz is -41.94 dBc
+    t, wave = ripple(10e-3)
+    amplitude = pfdcp.fundamental(t, wave, PERIOD, PERIOD, smooth=TANK)
+    assert pfdcp.spur_dbc(200e6, amplitude, 125e6) == pytest.approx(-41.94, abs=0.1)
+    t, wave = ripple(20e-3)
+    amplitude = pfdcp.fundamental(t, wave, PERIOD, PERIOD, smooth=TANK)
+    assert pfdcp.spur_dbc(200e6, amplitude, 125e6) == pytest.approx(-35.92, abs=0.1)
+
+
+def test_spur_rejects_bad_inputs():
+    with pytest.raises(PfdcpError):
+        pfdcp.spur_dbc(200e6, 0.0, 125e6)
+    with pytest.raises(PfdcpError):
+        pfdcp.spur_dbc(-1.0, 1e-3, 125e6)
+
+
+def test_window_outside_run_fails():
+    t, wave = ripple(1e-3)
+    with pytest.raises(PfdcpError):
+        pfdcp.fundamental(t, wave, 2.5 * PERIOD, PERIOD)
+
+
+def test_pulse_width_and_plateau():
+    t = np.arange(0, 2e-9, 1e-12)
+    wave = ramp(t, 0.5e-9, 0.85e-9, VDD)
+    assert pfdcp.pulse_widths(t, wave, VDD / 2)[0] == pytest.approx(350e-12, abs=1e-12)
+    assert pfdcp.plateau(t, 300e-6 * wave / VDD, 0.5e-9, 0.85e-9) == pytest.approx(300e-6)
+    with pytest.raises(PfdcpError):
+        pfdcp.pulse_widths(t, np.zeros_like(t), VDD / 2)
+
+
+# ---------------------------------------------------------------- worst point
+def test_worst_magnitude_in_both_orders():
+    assert pfdcp.worst({"low": -7.0, "mid": 1.0, "high": 5.0}, "magnitude") == ("low", -7.0)
+    assert pfdcp.worst({"high": 5.0, "mid": 1.0, "low": -7.0}, "magnitude") == ("low", -7.0)
+    assert pfdcp.worst({"low": 3.0, "high": -2.0}, "magnitude") == ("low", 3.0)
+    assert pfdcp.worst({"high": -2.0, "low": 3.0}, "magnitude") == ("low", 3.0)
+
+
+def test_worst_spur_in_both_orders():
+    assert pfdcp.worst({"low": -50.0, "mid": -45.0, "high": -60.0}) == ("mid", -45.0)
+    assert pfdcp.worst({"high": -60.0, "mid": -45.0, "low": -50.0}) == ("mid", -45.0)
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(PfdcpError):
+        pfdcp.worst({})
+    with pytest.raises(PfdcpError):
+        pfdcp.worst({"low": math.nan})
+    with pytest.raises(PfdcpError):
+        pfdcp.worst({"low": 1.0}, "mean")
+
+
+# ---------------------------------------------------------------- files
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(PfdcpError):
+        pfdcp.load(tmp_path / "absent.txt", ["v(vctrl)"])
+
+
+def test_garbled_file_fails():
+    with pytest.raises(PfdcpError):
+        pfdcp.load(CASES / "pfdcp_garbled.txt", ["v(vctrl)"])
+
+
+def test_file_without_column_fails():
+    with pytest.raises(PfdcpError):
+        pfdcp.load(CASES / "pfdcp_short.txt", ["v(vctrl)", "v(vint)"])
+    data = pfdcp.load(CASES / "pfdcp_short.txt", ["v(vctrl)"])
+    assert data["v(vctrl)"][0] == pytest.approx(0.8)
