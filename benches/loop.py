@@ -12,50 +12,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, lock, run_bench, spice           # noqa: E402
-from intact.loopdeck import REF_PERIOD, VARIANTS, Fit, Setup, deck, probes  # noqa: E402
+from intact import corner, lock, model, modelfit, run_bench  # noqa: E402
+from intact.loopdeck import REF_PERIOD, VARIANTS, probes    # noqa: E402
+from intact.loopstart import main_setup, prepare, reference_edges, retried, simulate  # noqa: E402
 from intact.measure import crossings                        # noqa: E402
 
-PREROLL = 56e-9       # pump off, finds the divider's phase
-FIRST_REF = 24e-9     # no reference edge before the divider has settled
 STEP_AT = 0.2e-6
 STEP = 200e-12        # reference delayed, so the feedback leads
-STOP = 1.2e-6
-MAX_CORRECTION = 0.15  # volts of vctrl the pre-roll may move the preset
-
-
-def preset(variant, folder):
-    """Band, vctrl and stand-in fit that put the oscillator at 32 x 125 MHz."""
-    fit = Fit()
-    if VARIANTS[variant]["osc"] == "phase":
-        return 16, fit.vctrl[2], fit, fit_slope(fit)
-    from intact import oscillator
-    band, vctrl, slope = oscillator.lock_point(folder, 32 / REF_PERIOD)
-    return band, vctrl, fit, slope
-
-
-def fit_slope(fit):
-    return (fit.freq[3] - fit.freq[1]) / (fit.vctrl[3] - fit.vctrl[1])
-
-
-def simulate(setup, folder, name, vdd):
-    text, table, saves = deck(setup, spice.includes(), vdd, name)
-    spice.run(text, name, folder)
-    data = spice.read_table(Path(folder) / table)
-    missing = [vector for vector in saves if vector not in data]
-    if missing:
-        raise spice.SimulationError(f"{name}: {', '.join(missing)} not written")
-    return data
-
-
-def reference_edges(fb_edges, ref_delay, step_at, step, stop):
-    """Source edges that meet the feedback edges, delayed by step after step_at."""
-    settled = fb_edges[fb_edges > FIRST_REF]
-    if settled.size < 2:
-        raise spice.SimulationError("the divider gave fewer than two edges in the pre-roll")
-    anchor = settled[0] - ref_delay
-    edges = anchor + REF_PERIOD * np.arange(0, int((stop - anchor) / REF_PERIOD) + 1)
-    return [float(edge + (step if edge > step_at else 0.0)) for edge in edges if edge < stop]
+AFTER_STEP = 0.62e-6   # the last reference edge must fall 0.6 us after the step
+TRACE = "step_trace.csv"
 
 
 def main():
@@ -63,62 +28,68 @@ def main():
     parser.add_argument("--variant", default=os.environ.get("INTACT_LOOP_VARIANT", "transistor"),
                         choices=sorted(VARIANTS))
     parser.add_argument("--pump-off", action="store_true")
-    parser.add_argument("--stop", type=float, default=STOP)
+    parser.add_argument("--stop", type=float, default=None)
+    parser.add_argument("--step-at", type=float, default=STEP_AT)
+    parser.add_argument("--save", default="", help="extra vectors, comma separated")
     args = parser.parse_args()
+    stop = args.stop if args.stop else args.step_at + AFTER_STEP
 
     where = corner()
+    retried(lambda step: run(args, stop, where, step))
+
+
+def run(args, stop, where, step):
     vdd = where["vdd"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     ref_node, fb_node = probes(args.variant)
+    start = prepare(args.variant, folder, vdd, step)
 
-    band, vctrl, fit, slope = preset(args.variant, folder)
-
-    # pre-roll with the pump off: frequency and divider phase
-    grid = [FIRST_REF / 2 + REF_PERIOD * k for k in range(int(PREROLL / REF_PERIOD))]
-    setup = Setup(variant=args.variant, band=band, vctrl=vctrl, ref_edges=grid,
-                  cp_on=-1, stop=PREROLL, fit=fit)
-    data = simulate(setup, folder, "preroll", vdd)
-    time = data["time"]
-    fb_edges = crossings(time, data[f"v({fb_node})"], vdd / 2, "rise")
-    ref_seen = crossings(time, data[f"v({ref_node})"], vdd / 2, "rise")
-    ref_delay = float(np.median(ref_seen[:len(grid)] - np.array(grid)[:ref_seen.size]))
-    settled = fb_edges[fb_edges > FIRST_REF]
-    if settled.size < 3:
-        raise spice.SimulationError("the divider gave too few edges in the pre-roll")
-    fb_frequency = (settled.size - 1) / (settled[-1] - settled[0])
-    # The tank's start-up moves vctrl for tens of ns through the varactors, so
-    # the measured frequency belongs to vctrl's mean over the same span.
-    span = (time >= settled[0]) & (time <= settled[-1])
-    vctrl = float(np.trapezoid(data["v(vctrl)"][span], time[span]) / (settled[-1] - settled[0]))
-    correction = (1 / REF_PERIOD - fb_frequency) * 32 / slope
-    if abs(correction) > MAX_CORRECTION:
-        raise spice.SimulationError(f"the preset runs at {fb_frequency * 32e-9:.4f} GHz, "
-                                    f"{correction:+.3f} V from lock")
-    vctrl += correction
-
-    # main run: aligned reference, pump on, phase step
-    edges = reference_edges(fb_edges, ref_delay, STEP_AT, STEP, args.stop)
-    cp_on = -1 if args.pump_off else edges[0] + 2e-9
-    setup = Setup(variant=args.variant, band=band, vctrl=vctrl, ref_edges=edges,
-                  cp_on=cp_on, stop=args.stop, fit=fit)
+    # main run: pump on from the first solution, aligned reference, phase step
+    edges = [edge + (STEP if edge > args.step_at else 0.0) for edge in reference_edges(start, stop)]
+    setup = main_setup(start, edges, stop, folder, vdd, pump=not args.pump_off,
+                       saves=[vector for vector in args.save.split(",") if vector])
     data = simulate(setup, folder, "loop", vdd)
-    figures = lock.judge(data["time"], data[f"v({ref_node})"], data[f"v({fb_node})"],
-                         data["v(vctrl)"], vdd)
-
     time = data["time"]
+    figures = lock.judge(time, data[f"v({ref_node})"], data[f"v({fb_node})"], data["v(vctrl)"], vdd)
+
+    # edge error a reference cycle, and the loop ahead of the step
+    ref_edges = crossings(time, data[f"v({ref_node})"], vdd / 2, "rise")
+    fb_edges = crossings(time, data[f"v({fb_node})"], vdd / 2, "rise")
+    errors, counts = lock.cycle_errors(ref_edges, fb_edges, REF_PERIOD)
+    lock.write_trace(folder / TRACE, ref_edges, errors)
+    step_edge = next(edge for edge in edges if edge > args.step_at) + start.ref_delay
+    held, worst = lock.held_before(ref_edges, errors, counts, step_edge - REF_PERIOD / 2)
+
     span = time >= time[-1] - lock.CYCLES * REF_PERIOD
     supply = -np.trapezoid(data["i(vsupply)"][span], time[span]) / (time[span][-1] - time[span][0])
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # model fitted at this corner, same band, lock point and step
+    # The bring-up variants have no transistor oscillator to fit, so they skip it.
+    agreement = None
+    if args.variant == "transistor":
+        params = modelfit.fit(folder / "fit", vdd, where["temp"], where["name"], light=True)
+        nsel = 1 if start.ratio == 31 else 0
+        agreement = model.compare(folder / "model", params, folder / TRACE, start.band, nsel,
+                                  figures["vctrl_v"], step_edge, STEP)
+    cpu = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
 
     print(f"locked = {figures['locked']}")
     print(f"power_mw = {supply * vdd * 1e3:.4f}")
     print(f"edge_error_ps = {figures['edge_error_ps']:.3f}")
     print(f"mean_error_ps = {figures['mean_error_ps']:.3f}")
+    print(f"prestep_cycles = {held}")
+    print(f"prestep_error_ps = {worst * 1e12:.3f}")
+    print(f"step_at_us = {step_edge * 1e6:.4f}")
+    print(f"step_ps = {STEP * 1e12:.1f}")
     print(f"vctrl_move_mv = {figures['vctrl_move_mv']:.3f}")
     print(f"vctrl_lock_v = {figures['vctrl_v']:.4f}")
-    print(f"preroll_mhz = {fb_frequency * 1e-6:.4f}")
-    print(f"band = {band}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"preroll_mhz = {start.frequency / start.ratio * 1e-6:.4f}")
+    print(f"band = {start.band}")
+    print(f"division = {start.ratio}")
+    print(f"time_step_ps = {start.step * 1e12:.2f}")
+    if agreement:
+        print(f"model_error_pct = {agreement['model_error_pct']:.3f}")
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in cpu):.1f}")
 
 
 if __name__ == "__main__":

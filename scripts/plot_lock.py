@@ -13,11 +13,19 @@ import numpy as np               # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from intact import spice                     # noqa: E402
+from intact.lock import bench_figures        # noqa: E402
 from intact.loopdeck import probes           # noqa: E402
-from intact.measure import crossings         # noqa: E402
+from intact.measure import MeasureError, crossings  # noqa: E402
+
+LOG = "command.log"   # what signoff kept of the bench's output
 
 
 def main(run_folder, output, variant="transistor", vdd=1.8):
+    """Draw the lock transient; exit status 0 only when the bench printed locked = 1."""
+    try:
+        figures = bench_figures(Path(run_folder) / LOG, ("locked",))
+    except MeasureError as error:
+        sys.exit(f"plot_lock.py: {error}")
     data = spice.read_table(Path(run_folder) / "loop.txt")
     ref_node, fb_node = probes(variant)
     time = data["time"]
@@ -43,6 +51,8 @@ def main(run_folder, output, variant="transistor", vdd=1.8):
     figure.suptitle("INTACT lock transient, 200 ps reference step, tt (schematic)")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
+    if figures["locked"] != 1:
+        sys.exit(f"plot_lock.py: the loop did not lock (locked = {figures['locked']:g}); plot in {output}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 
 # Debian packages
 need=()
-for tool in make rsync; do
+for tool in make rsync verilator iverilog; do
     command -v "$tool" >/dev/null || need+=("$tool")
 done
 if [ ${#need[@]} -gt 0 ]; then

@@ -5,16 +5,24 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
+from intact.loopdeck import pwl_clock, read_start, settled_offsets, typical_header
+from intact.loopstart import Start, reference_edges
+from intact.measure import crossings
+from intact.spice import SimulationError
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIBRARY = os.path.join(PDK, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+
+
+def library():
+    """The kit's model library; PDK_ROOT must be set, as it is for signoff."""
+    return os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
 
 def bench(folder, *arguments):
-    (folder / "header.spice").write_text(f".lib {LIBRARY} tt\n.temp 27\n.param vdd=1.8\n")
+    (folder / "header.spice").write_text(f".lib {library()} tt\n.temp 27\n.param vdd=1.8\n")
     (folder / "cells.spice").write_text((ROOT / "circuits" / "loopfilter.spice").read_text())
     environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
@@ -50,7 +58,7 @@ def test_pump_off_is_not_locked(tmp_path):
 
 
 def test_missing_netlist_fails(tmp_path):
-    (tmp_path / "header.spice").write_text(f".lib {LIBRARY} tt\n.param vdd=1.8\n")
+    (tmp_path / "header.spice").write_text(f".lib {library()} tt\n.param vdd=1.8\n")
     environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "absent.spice"), SIGNOFF_DIR=str(tmp_path),
                        SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
@@ -58,3 +66,103 @@ def test_missing_netlist_fails(tmp_path):
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
     assert done.returncode != 0
     assert done.stdout.strip() == ""
+
+
+# ---------------------------------------------------------------------------
+# Start from the typical corner
+# ---------------------------------------------------------------------------
+CASES = ROOT / "tests" / "cases"
+KIT = "$PDK_ROOT/sky130A/libs.tech/combined"
+SLOW_HEADER = "\n".join([
+    "* ss",
+    f".include {KIT}/continuous/parameters_fet_ss.spice",
+    f".include {KIT}/continuous/parameters_res_high.spice",
+    f".include {KIT}/continuous/parameters_cap_high.spice",
+    f".include {KIT}/continuous/models_fet.spice",
+    f".include {KIT}/corners/ss.spice",
+    f".include {KIT}/corners/ss/specialized_cells.spice",
+    f".include {KIT}/rescap/res_high__cap_high.spice",
+    f".include {KIT}/rescap/res_high__cap_high__lin.spice",
+    ".temp 125",
+    ".param vdd=1.71",
+])
+
+
+def test_typical_header_from_slow():
+    text = typical_header(SLOW_HEADER)
+    for part in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "corners/tt.spice",
+                 "corners/tt/specialized_cells", "res_typical__cap_typical.spice",
+                 "res_typical__cap_typical__lin.spice", ".temp 27", ".param vdd=1.8"):
+        assert part in text
+    assert "ss" not in text.replace("* ss", "") and "high" not in text
+
+
+def test_typical_header_refuses_a_stranger():
+    with pytest.raises(ValueError):
+        typical_header(SLOW_HEADER.replace("corners/ss.spice", "nokit.spice"))
+
+
+def test_start_scaled_and_filtered():
+    deck = "vsupply vdd 0 {vdd}\nvrefsrc refsrc 0 0\nrrefsrc refsrc clk_ref 50\n"
+    start = read_start(CASES / "start_small.raw", deck, 1.71)
+    assert start == {"vctrl": pytest.approx(0.9 * 1.71 / 1.8), "xbias.nbeta": pytest.approx(0.63 * 0.95)}
+
+
+def test_start_garbled_fails(tmp_path):
+    bad = tmp_path / "bad.raw"
+    bad.write_text((CASES / "start_small.raw").read_text().replace("No. Variables: 7", "No. Variables: 9"))
+    with pytest.raises(ValueError):
+        read_start(bad, "", 1.8)
+    bad.write_text("Title: nothing\n")
+    with pytest.raises(ValueError):
+        read_start(bad, "", 1.8)
+
+
+# ---------------------------------------------------------------------------
+# Slow nodes and the main run's reference
+# ---------------------------------------------------------------------------
+def test_settled_offset_of_a_decay_either_sign():
+    time = np.linspace(0, 48e-9, 4801)
+    waves = {"rising": 1.35 - 0.10 * np.exp(-time / 50e-9),
+             "falling": 0.05 + 0.08 * np.exp(-time / 30e-9)}
+    offsets = settled_offsets(time, waves, {}, 8e-9)
+    assert offsets["rising"] == pytest.approx(0.10, abs=2e-3)
+    assert offsets["falling"] == pytest.approx(-0.08, abs=2e-3)
+
+
+def test_flat_or_growing_node_keeps_its_start():
+    time = np.linspace(0, 48e-9, 4801)
+    waves = {"flat": np.full_like(time, 1.2), "ramp": 0.5 + 1e6 * time,
+             "slow": 1.35 - 0.5 * np.exp(-time / 60e-9)}
+    assert settled_offsets(time, waves, {}, 8e-9) == {}
+
+
+def start_with(edges):
+    return Start(variant="transistor", band=11, nsel=0, ratio=32, vctrl=0.8, fit=None,
+                 fb_edges=np.array(edges), ref_delay=0.1e-9)
+
+
+def test_reference_follows_the_divider_then_a_grid():
+    edges = reference_edges(start_with([1.3e-9, 9.2e-9, 17.15e-9, 25.1e-9, 33.1e-9]), 60e-9)
+    assert edges[:4] == pytest.approx([1.2e-9, 9.1e-9, 17.05e-9, 25.0e-9])
+    assert np.diff(edges[4:]) == pytest.approx(np.full(len(edges) - 5, 8e-9))
+    assert edges[4] == pytest.approx(33.0e-9)
+
+
+def test_reference_skips_an_edge_it_cannot_meet():
+    edges = reference_edges(start_with([0.12e-9, 2.1e-9, 10.05e-9, 25.1e-9, 33.1e-9]), 45e-9)
+    assert edges[0] == pytest.approx(2.0e-9)
+
+
+def test_reference_needs_a_settled_edge():
+    with pytest.raises(SimulationError):
+        reference_edges(start_with([1.3e-9, 9.2e-9]), 60e-9)
+
+
+def test_close_reference_edges_both_rise():
+    text = pwl_clock([1.5e-9, 3.5e-9, 11.5e-9], 1.8)
+    numbers = [float(word) for word in text.split()]
+    time, level = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.all(np.diff(time) > 0)
+    rises = crossings(time, level, 0.9, "rise")
+    assert rises == pytest.approx([1.5e-9, 3.5e-9, 11.5e-9], abs=1e-13)

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # lock.py : lock judgement of a closed-loop transient
 # ---------------------------------------------------------------------------
+import re
+
 import numpy as np
 
 from .measure import MeasureError, crossings
@@ -63,3 +65,109 @@ def _mean(t, v, start, stop):
     """Time average of v from start to stop."""
     grid = np.linspace(start, stop, 201)
     return float(np.mean(np.interp(grid, t, v)))
+
+
+# ---------------------------------------------------------------------------
+# Edge errors a reference cycle
+# ---------------------------------------------------------------------------
+HELD_CYCLES = 10     # cycles the loop holds EDGE_WINDOW before a step
+
+
+def cycle_errors(ref_edges, fb_edges, period):
+    """Feedback edge minus reference edge for each reference edge.
+
+    The nearest feedback edge gives the error. count holds the feedback
+    edges inside half a period either side, which is one in every cycle
+    without a slip.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if not period > 0:
+        raise MeasureError("the reference period must be positive")
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("no reference or no feedback edge to pair")
+    for name, edges in (("reference", ref_edges), ("feedback", fb_edges)):
+        if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasureError(f"{name} edges must be finite and rise")
+    nearest = np.clip(np.searchsorted(fb_edges, ref_edges), 1, max(fb_edges.size - 1, 1))
+    before = fb_edges[nearest - 1]
+    after = fb_edges[np.minimum(nearest, fb_edges.size - 1)]
+    chosen = np.where(np.abs(after - ref_edges) < np.abs(before - ref_edges), after, before)
+    low = np.searchsorted(fb_edges, ref_edges - period / 2, side="left")
+    high = np.searchsorted(fb_edges, ref_edges + period / 2, side="left")
+    return chosen - ref_edges, high - low
+
+
+def held_before(ref_edges, errors, counts, step_at, cycles=HELD_CYCLES, window=EDGE_WINDOW):
+    """Cycles held within window just before step_at, and the worst error of the last cycles."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    counts = np.asarray(counts)
+    if not ref_edges.shape == errors.shape == counts.shape:
+        raise MeasureError("edges, errors and counts differ in length")
+    ahead = np.nonzero(ref_edges < step_at)[0]
+    if ahead.size < cycles:
+        raise MeasureError(f"only {ahead.size} reference cycles before the step, {cycles} are judged")
+    good = (np.abs(errors[ahead]) <= window) & (counts[ahead] == 1)
+    held = 0
+    for ok in good[::-1]:
+        if not ok:
+            break
+        held += 1
+    last = ahead[-cycles:]
+    worst = np.where(counts[last] == 1, np.abs(errors[last]), np.inf)
+    return held, float(np.max(worst))
+
+
+TRACE_HEADER = "ref_edge_s,error_s"
+
+
+def write_trace(path, ref_edges, errors):
+    """Step trace, one row a reference cycle."""
+    rows = [TRACE_HEADER] + [f"{edge:.6e},{error:.6e}" for edge, error in zip(ref_edges, errors)]
+    with open(path, "w") as handle:
+        handle.write("\n".join(rows) + "\n")
+
+
+def read_trace(path):
+    """Reference edges and errors from a step trace."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not lines or lines[0] != TRACE_HEADER:
+        raise MeasureError(f"{path} lacks the header {TRACE_HEADER}")
+    try:
+        rows = np.array([[float(word) for word in line.split(",")] for line in lines[1:]])
+    except ValueError:
+        raise MeasureError(f"{path} holds a row that is not two numbers") from None
+    if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < 2:
+        raise MeasureError(f"{path} holds no rows of two numbers")
+    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasureError(f"{path}: values must be finite and edges must rise")
+    return rows[:, 0], rows[:, 1]
+
+
+# ---------------------------------------------------------------------------
+# Figures a bench printed
+# ---------------------------------------------------------------------------
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def bench_figures(path, needed=()):
+    """The 'name = number' lines of a bench's log, each needed name present."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    figures = {}
+    for line in text.splitlines():
+        found = FIGURE.match(line.strip())
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise MeasureError(f"{path} holds no {', '.join(missing)}; the bench did not finish")
+    return figures

@@ -5,6 +5,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 TOP = ROOT / "circuits" / "pll_top.spice"
 BEHAVIOURAL = ROOT / "behavioural"
@@ -47,6 +49,10 @@ class Setup:
     stop: float = 1.2e-6
     step: float = 5e-12
     fit: Fit = field(default_factory=Fit)
+    start: dict = field(default_factory=dict)   # node voltages held at the first solution
+    tank: tuple = None                          # p and n at the first solution; () holds neither
+    saves: tuple = ()                           # vectors written beside the standard ones
+    guess: dict = field(default_factory=dict)   # node sets for the first solution
 
 
 def top_body(path=TOP):
@@ -124,9 +130,11 @@ def _nodes(line):
 def pwl_clock(edges, vdd, edge=REF_EDGE, period=REF_PERIOD):
     """PWL text of a clock whose rising edges cross vdd/2 at the given times."""
     points = [(0.0, 0.0)]
-    for rise in edges:
+    for rise, following in zip(edges, list(edges[1:]) + [None]):
+        # a closer next edge shortens the high time, so that no edge is lost
+        high = period / 2 if following is None else min(period / 2, (following - rise) / 2)
         for time, level in ((rise - edge / 2, 0.0), (rise + edge / 2, vdd),
-                            (rise + period / 2 - edge / 2, vdd), (rise + period / 2 + edge / 2, 0.0)):
+                            (rise + high - edge / 2, vdd), (rise + high + edge / 2, 0.0)):
             if time > points[-1][0]:
                 points.append((time, level))
     return " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
@@ -137,7 +145,10 @@ def deck(setup, includes_text, vdd, name="loop", title="INTACT closed loop"):
     body, includes, used = netlist(setup.variant, setup.fit, vdd)
     ref_node, fb_node = probes(setup.variant)
     bits = [(setup.band >> bit) & 1 for bit in range(5)]
-    enable = f"pwl(0 0 {setup.cp_on:.6e} 0 {setup.cp_on + LOGIC_EDGE:.6e} {{vdd}})" if setup.cp_on >= 0 else "0"
+    if setup.cp_on > 0:
+        enable = f"pwl(0 0 {setup.cp_on:.6e} 0 {setup.cp_on + LOGIC_EDGE:.6e} {{vdd}})"
+    else:
+        enable = "{vdd}" if setup.cp_on == 0 else "0"
     lines = [
         f"* {title}, {setup.variant}",
         includes_text.rstrip(),
@@ -174,11 +185,22 @@ def deck(setup, includes_text, vdd, name="loop", title="INTACT closed loop"):
         f".ic v(vctrl)={setup.vctrl:.5f} v(vint)={setup.vctrl:.5f}",
     ]
     if VARIANTS[setup.variant]["osc"] == "transistor":
-        lines.append(".ic v(p)={vdd/2+0.2} v(n)={vdd/2-0.2}")
+        if setup.tank is None:
+            lines.append(".ic v(p)={vdd/2+0.2} v(n)={vdd/2-0.2}")
+        elif setup.tank:
+            lines.append(f".ic v(p)={setup.tank[0]:.5f} v(n)={setup.tank[1]:.5f}")
         # the varactor model's cosh overflows on a cold first Newton step
         lines.append(".nodeset v(vb)={0.72*vdd} v(ivco)={0.62*vdd}")
+    held = {node: volts for node, volts in setup.start.items() if node not in OWN_START}
+    if held:
+        lines += ["", "* start from the typical corner's first solution, scaled to this supply"]
+        lines += [f".ic v({node})={volts:.5f}" for node, volts in sorted(held.items())]
+    guessed = {node: volts for node, volts in setup.guess.items() if node not in OWN_START + ("vb", "ivco")}
+    if guessed:
+        lines += [f".nodeset v({node})={volts:.5f}" for node, volts in sorted(guessed.items())]
     out = f"{name}.txt"
     saves = [f"v({ref_node})", f"v({fb_node})", "v(vctrl)", "v(vint)", "i(vsupply)"]
+    saves += [vector for vector in setup.saves if vector not in saves]
     lines += [
         "",
         ".option method=trap",
@@ -194,3 +216,144 @@ def deck(setup, includes_text, vdd, name="loop", title="INTACT closed loop"):
         ".end",
     ]
     return "\n".join(lines) + "\n", out, saves
+
+
+# ---------------------------------------------------------------------------
+# Start from the typical corner's first solution
+# ---------------------------------------------------------------------------
+# The whole deck's operating point does not converge at ss and ff. The same
+# deck converges at tt, and every node held at its tt value (scaled to the
+# corner's supply) leaves only the devices' internal nodes to solve.
+
+OWN_START = ("vctrl", "vint", "p", "n")
+START_FILE = "start.raw"
+
+TYPICAL = (
+    (r"parameters_fet_\w\w\.spice", "parameters_fet_tt.spice"),
+    (r"parameters_res_\w+\.spice", "parameters_res_nom.spice"),
+    (r"parameters_cap_\w+\.spice", "parameters_cap_nom.spice"),
+    (r"corners/\w\w\.spice", "corners/tt.spice"),
+    (r"corners/\w\w/specialized_cells\.spice", "corners/tt/specialized_cells.spice"),
+    (r"rescap/res_\w+?__cap_\w+?__lin\.spice", "rescap/res_typical__cap_typical__lin.spice"),
+    (r"rescap/res_\w+?__cap_\w+?(?<!__lin)\.spice", "rescap/res_typical__cap_typical.spice"),
+    (r"(?m)^\.temp\s+\S+", ".temp 27"),
+    (r"(?m)^\.param\s+vdd\s*=\s*\S+", ".param vdd=1.8"),
+)
+
+
+def typical_header(text):
+    """The corner's model header turned to the typical corner at 27 C and 1.8 V."""
+    for pattern, typical in TYPICAL:
+        text, count = re.subn(pattern, typical, text)
+        if count != 1:
+            raise ValueError(f"the model header holds {count} lines like {pattern!r}, not one")
+    return text
+
+
+def start_deck(setup, includes_text, name="start"):
+    """Deck that writes every node of the first transient solution."""
+    text, _, _ = deck(setup, includes_text, 1.8, name, title="INTACT closed loop, typical start")
+    head, _, _ = text.partition(".control")
+    control = [
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "tran 1e-13 1e-13 0 1e-13",
+        f"write {START_FILE}",
+        ".endc",
+        ".end",
+    ]
+    return head + "\n".join(control) + "\n"
+
+
+def read_start(path, deck_text, vdd):
+    """Node voltages at time zero of a raw file, scaled by vdd/1.8.
+
+    Nodes driven by a source and the devices' internal nodes (names with #)
+    are left out.
+    """
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise ValueError(f"{path} is not an ngspice ascii raw file") from None
+    names = [line.split() for line in lines[first:first + count]]
+    if [words[0] if len(words) == 3 else None for words in names] != [str(k) for k in range(count)]:
+        raise ValueError(f"{path} does not list {count} numbered vectors")
+    names = [words[1:] for words in names]
+    numbers = []
+    for line in lines[values_at:values_at + count]:
+        words = line.split()
+        if not words:
+            raise ValueError(f"{path} ends inside its first point")
+        numbers.append(float(words[-1]))
+    if len(numbers) != count or len(names) != count:
+        raise ValueError(f"{path} holds {len(numbers)} values for {count} vectors")
+    driven = source_nodes(deck_text)
+    start = {}
+    for (name, kind), value in zip(names, numbers):
+        node = name[2:-1] if name.lower().startswith("v(") else name
+        if kind != "voltage" or "#" in node or node.lower() in driven:
+            continue
+        start[node] = value * vdd / 1.8
+    if not start:
+        raise ValueError(f"{path} holds no node voltage")
+    return start
+
+
+def source_nodes(deck_text):
+    """Nodes tied to a voltage source in a deck, with ground."""
+    nodes = {"0", "gnd"}
+    for line in deck_text.splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "v" and len(words) >= 3:
+            nodes.update(word.lower() for word in words[1:3])
+    return nodes
+
+
+# ---------------------------------------------------------------------------
+# Slow nodes of the tank
+# ---------------------------------------------------------------------------
+# The varactor gates and the bank's switch nodes hang on coupling capacitors
+# with time constants near 50 ns. A start that is not their settled state
+# moves the frequency for some 200 ns, which the loop then has to follow.
+
+SLOW_NODES = (
+    "xvaractor.gph", "xvaractor.gpl", "xvaractor.gnh", "xvaractor.gnl",
+    *(f"xbank.x{bit}{side}" for bit in range(5) for side in "pn"),
+)
+
+
+MAX_OFFSET = 0.12     # volts; a larger one comes from a node that rings, not one that decays
+
+
+def settled_offsets(time, waves, start, span):
+    """Start offsets that put each slow node on its settled value.
+
+    Three equal windows at the end of the run give the node's final value
+    and decay ratio (Aitken's extrapolation), and the decay traced back to
+    the first instant gives the offset. A node that does not decay like one
+    exponential, or whose offset would pass MAX_OFFSET, keeps its start.
+    """
+    time = np.asarray(time, dtype=float)
+    stop = time[-1]
+    offsets = {}
+    for node, wave in waves.items():
+        means = []
+        for k in (3, 2, 1):
+            grid = np.linspace(stop - k * span, stop - (k - 1) * span, 401)
+            means.append(float(np.mean(np.interp(grid, time, wave))))
+        first, second, third = means
+        if abs(second - first) < 1e-3:
+            continue
+        ratio = (third - second) / (second - first)
+        if not 0.05 < ratio < 0.95:
+            continue
+        final = third + (third - second) * ratio / (1 - ratio)
+        centre = stop - 2.5 * span
+        jumped = final + (first - final) * ratio ** (-centre / span)
+        if abs(final - jumped) <= MAX_OFFSET:
+            offsets[node] = final - jumped
+    return offsets

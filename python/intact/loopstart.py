@@ -1,0 +1,223 @@
+# ---------------------------------------------------------------------------
+# loopstart.py : whole-deck start in lock at any corner
+# ---------------------------------------------------------------------------
+import os
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from intact import spice
+from intact.loopdeck import (REF_EDGE, REF_PERIOD, SLOW_NODES, VARIANTS, Fit, Setup, deck,
+                             probes, read_start, settled_offsets, start_deck, typical_header)
+from intact.measure import crossings
+
+# ---------------------------------------------------------------- timing
+SETTLE = 48e-9        # first pre-roll: slow nodes and a first frequency
+SETTLE_SPAN = 8e-9    # windows that trace the slow nodes' decay
+PREROLL = 64e-9       # second pre-roll: frequency and divider phase
+FIRST_REF = 24e-9     # frequency is read after this in the first pre-roll
+SETTLED = 40e-9       # and after this in the second
+# 38 steps a tank cycle. The tank reads about 0.1 % slow against 50 steps,
+# which the pre-rolls take out because they run with the same step. Where
+# the varactor model stalls a run at this step, every run starts again at
+# 50 steps a cycle.
+STEP_TIME = 6.5e-12
+FALLBACK_STEP = 5e-12
+KICK = 0.05           # volts either side of the tank's rest point at the start
+MAX_CORRECTION = 0.15  # volts of vctrl a run may move the preset
+
+
+@dataclass
+class Start:
+    """What the main run needs to begin in lock."""
+    variant: str
+    band: int
+    nsel: int
+    ratio: int
+    vctrl: float
+    fit: Fit
+    tank: tuple = None
+    offsets: dict = field(default_factory=dict)
+    fb_edges: np.ndarray = None   # pre-roll's, moved to where the main run will have them
+    ref_delay: float = 0.0
+    frequency: float = 0.0
+    step: float = STEP_TIME
+    rest: dict = field(default_factory=dict)   # first solution at tt with the pump off
+
+
+def division():
+    """nsel and N from INTACT_NSEL: 0 gives 32, 1 gives 31."""
+    choice = os.environ.get("INTACT_NSEL", "0")
+    if choice not in ("0", "1"):
+        raise ValueError(f"INTACT_NSEL must be 0 or 1, not {choice!r}")
+    return int(choice), (32, 31)[int(choice)]
+
+
+def preset(variant, folder, ratio):
+    """Band, vctrl, stand-in fit and local gain that put the oscillator at ratio x 125 MHz."""
+    fit = Fit(ndiv=ratio)
+    if VARIANTS[variant]["osc"] == "phase":
+        slope = (fit.freq[3] - fit.freq[1]) / (fit.vctrl[3] - fit.vctrl[1])
+        return 16, fit.vctrl[2], fit, slope
+    from intact import oscillator
+    band, vctrl, slope = oscillator.lock_point(folder, ratio / REF_PERIOD)
+    return band, vctrl, fit, slope
+
+
+# ---------------------------------------------------------------- runs
+def simulate(setup, folder, name, vdd):
+    text, table, saves = deck(setup, spice.includes(), vdd, name)
+    spice.run(text, name, folder)
+    data = spice.read_table(Path(folder) / table)
+    missing = [vector for vector in saves if vector not in data]
+    if missing:
+        raise spice.SimulationError(f"{name}: {', '.join(missing)} not written")
+    return data
+
+
+def typical_start(setup, folder, vdd, name):
+    """Node voltages of the same deck's first solution at tt, scaled to vdd."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header or not Path(header).is_file():
+        raise spice.SimulationError("SIGNOFF_HEADER does not name a file")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not Path(netlist).is_file():
+        raise spice.SimulationError("SIGNOFF_NETLIST does not name a file")
+    typical = Path(folder) / f"{name}_header.spice"
+    typical.write_text(typical_header(Path(header).read_text()))
+    text = start_deck(setup, f".include {typical}\n.include {netlist}\n", name)
+    spice.run(text, name, folder)
+    return read_start(Path(folder) / "start.raw", text, vdd)
+
+
+def tank_frequency(data, vdd, start):
+    """Oscillator frequency from ck_div after start, and how far vctrl sat above vint meanwhile.
+
+    With the pump off, vctrl still relaxes into C1 after the start, so the
+    frequency belongs to vctrl's mean and not to the level it settles at.
+    """
+    time = data["time"]
+    edges = crossings(time, data["v(ck_div)"], vdd / 2, "rise")
+    edges = edges[edges > start]
+    if edges.size < 20:
+        raise spice.SimulationError(f"only {edges.size} oscillator cycles after {start * 1e9:.0f} ns")
+    span = (time >= edges[0]) & (time <= edges[-1])
+    lift = np.trapezoid(data["v(vctrl)"][span] - data["v(vint)"][span], time[span]) / (edges[-1] - edges[0])
+    return (edges.size - 1) / (edges[-1] - edges[0]), float(lift)
+
+
+def corrected(frequency, vctrl, target, slope, name):
+    correction = (target - frequency) / slope
+    if abs(correction) > MAX_CORRECTION:
+        raise spice.SimulationError(f"the {name} runs at {frequency * 1e-9:.4f} GHz, "
+                                    f"{correction:+.3f} V from lock")
+    return vctrl + correction
+
+
+# ---------------------------------------------------------------- start
+def retried(run):
+    """run(step) at STEP_TIME, and once more at FALLBACK_STEP where a simulation fails."""
+    try:
+        return run(STEP_TIME)
+    except spice.SimulationError as error:
+        print(f"{error}; every run starts again at a {FALLBACK_STEP:.3g} s step", file=sys.stderr)
+        return run(FALLBACK_STEP)
+
+
+def prepare(variant, folder, vdd, step=STEP_TIME, settle=True, preroll=PREROLL, read_from=SETTLED):
+    """Preset, slow nodes and divider phase for a main run that starts in lock.
+
+    A first pre-roll with the pump off gives the slow nodes' settled
+    offsets and a first correction of vctrl. A second one, started with
+    both, gives the frequency, the last correction and the divider's edges.
+    Without the first, the second starts from the preset.
+    """
+    nsel, ratio = division()
+    ref_node, fb_node = probes(variant)
+    transistor = VARIANTS[variant]["osc"] == "transistor"
+    target = ratio / REF_PERIOD
+    band, vctrl, fit, slope = preset(variant, folder, ratio)
+    grid = [FIRST_REF / 2 + REF_PERIOD * k for k in range(int(max(preroll, SETTLE) / REF_PERIOD))]
+    setup = Setup(variant=variant, band=band, nsel=nsel, vctrl=vctrl, ref_edges=grid,
+                  cp_on=-1, stop=SETTLE, fit=fit, step=step)
+
+    # tank at rest, started by a small differential kick
+    offsets = {}
+    if transistor:
+        setup.tank = ()
+        rest = typical_start(setup, folder, 1.8, "rest_start")
+        typical, rest = rest, {node: volts * vdd / 1.8 for node, volts in rest.items()}
+        setup.tank = (rest["p"] + KICK, rest["n"] - KICK)
+        setup.start = rest
+
+    # first pre-roll: settled values of the slow nodes and a first frequency
+    if transistor and settle:
+        setup.saves = ("v(ck_div)",) + tuple(f"v({node})" for node in SLOW_NODES)
+        data = simulate(setup, folder, "settle", vdd)
+        offsets = settled_offsets(data["time"], {node: data[f"v({node})"] for node in SLOW_NODES},
+                                  rest, SETTLE_SPAN)
+        # The swing's growth pumps charge through the varactors into the filter.
+        # Every later run repeats it, so the preset is corrected from where it started.
+        frequency, lift = tank_frequency(data, vdd, FIRST_REF)
+        setup.vctrl = corrected(frequency - lift * slope, setup.vctrl, target, slope, "first pre-roll")
+        setup.start = {node: volts + offsets.get(node, 0.0) for node, volts in rest.items()}
+    setup.saves = ("v(ck_div)",) if transistor else ()
+    setup.stop = preroll
+
+    # second pre-roll: frequency and divider phase
+    data = simulate(setup, folder, "preroll", vdd)
+    time = data["time"]
+    fb_edges = crossings(time, data[f"v({fb_node})"], vdd / 2, "rise")
+    ref_seen = crossings(time, data[f"v({ref_node})"], vdd / 2, "rise")
+    if ref_seen.size == 0:
+        raise spice.SimulationError("the reference buffer gave no edge in the pre-roll")
+    ref_delay = float(np.median(ref_seen[:len(grid)] - np.array(grid)[:ref_seen.size]))
+    settled = fb_edges[fb_edges > FIRST_REF]
+    if settled.size < 2:
+        raise spice.SimulationError("the divider gave too few edges in the pre-roll")
+    if transistor:
+        frequency, lift = tank_frequency(data, vdd, read_from)
+        frequency -= lift * slope
+        mean = setup.vctrl
+    else:
+        # the stand-in's vctrl settles within the pre-roll
+        frequency = ratio * (settled.size - 1) / (settled[-1] - settled[0]) if settled.size > 2 else target
+        span = (time >= settled[0]) & (time <= settled[-1])
+        mean = float(np.mean(data["v(vctrl)"][span])) if settled.size > 2 else setup.vctrl
+    # The main run starts the same way at the corrected frequency, so its
+    # edges come later in proportion.
+    return Start(variant=variant, band=band, nsel=nsel, ratio=ratio, fit=fit, tank=setup.tank,
+                 vctrl=corrected(frequency, mean, target, slope, "pre-roll"), offsets=offsets,
+                 fb_edges=fb_edges * frequency / target, ref_delay=ref_delay, frequency=frequency,
+                 step=step, rest=typical if transistor else {})
+
+
+def reference_edges(start, stop):
+    """Source edges that meet the pre-roll's feedback edges, then a regular grid up to stop.
+
+    For the length of the pre-roll the edges follow the divider's own start,
+    in which the swing's growth still lifts vctrl, so that the PFD sees no
+    error while the pump is on and the tank settles. The grid takes over
+    from the pre-roll's last edge.
+    """
+    fb_edges = start.fb_edges
+    settled = fb_edges[fb_edges > FIRST_REF]
+    if settled.size < 1:
+        raise spice.SimulationError("the divider gave no edge after the pre-roll's start")
+    early = [edge - start.ref_delay for edge in fb_edges[:-1] if edge - start.ref_delay > REF_EDGE]
+    anchor = fb_edges[-1] - start.ref_delay
+    grid = anchor + REF_PERIOD * np.arange(0, int((stop - anchor) / REF_PERIOD) + 1)
+    return [float(edge) for edge in early] + [float(edge) for edge in grid if edge < stop]
+
+
+def main_setup(start, edges, stop, folder, vdd, pump=True, saves=()):
+    """Main run with the pump on from its first solution."""
+    setup = Setup(variant=start.variant, band=start.band, nsel=start.nsel, vctrl=start.vctrl,
+                  ref_edges=list(edges), cp_on=0 if pump else -1, stop=stop, fit=start.fit,
+                  saves=tuple(saves), tank=start.tank, step=start.step)
+    if VARIANTS[start.variant]["osc"] == "transistor":
+        pumped = typical_start(replace(setup, tank=(), guess=start.rest), folder, vdd, "loop_start")
+        setup.start = {node: volts + start.offsets.get(node, 0.0) for node, volts in pumped.items()}
+    return setup
