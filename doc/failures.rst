@@ -188,3 +188,179 @@ lengths set from an ngspice sweep at tt so that each value is unchanged.
   the filter attached. The dummy buffer has four times the tail current.
 - Random UP/DN mismatch had a sigma of 2.55 %, set by the small replica. The
   NMOS units are 8/1 and the replica is one fifth, for a sigma near 1 %.
+
+4. Loop at every corner, pump, logic and model
+==============================================
+
+Each note below was seen while the loop was brought up at ss and ff, the PFD
+and pump bench was built and the model was fitted. The run that showed it is
+named where one was kept.
+
+4.1 Start of the whole deck at ss and ff
+----------------------------------------
+
+The whole deck's operating point does not converge at ss and ff (section 2.3).
+The loop and cycles benches now solve the same deck with the typical models,
+which the bench makes by rewriting the corner's model header, scale every node
+by the corner's vdd over 1.8 V and hold it with ``.ic``. Only the devices'
+internal nodes are then left for the operating point, and it converges at
+every corner. A sub-deck of bias, reference buffers, PFD, pump and filter
+still fails its own operating point at ss, so the pfdcp bench starts from
+``.ic`` at rest.
+
+4.2 Pump enable transient
+-------------------------
+
+After en_cp rises, the pump's gate line ``pg`` slews from vdd to its bias at
+about 9 V/us and the DN source's gate starts about 65 ns later, so for about
+100 ns the loop sees UP alone. At tt the feedback error reached -584 ps and
+the 1 ns mean of vctrl swung from 0.48 V to 1.13 V before the step. The loop
+bench now runs with the pump enabled from the first solution. The enable
+itself is unchanged, so every real enable costs about 120 ns, which the
+sequencer's 0.26 us VCO wait covers.
+
+4.3 Start kick on the varactor gates
+------------------------------------
+
+An ``.ic`` of vdd/2 plus and minus 0.2 V on the tank moved the AC-coupled
+varactor gates by about 0.2 V, which relax with a 53 ns time constant and
+drifted the frequency by 0.2 % over 200 ns. The tank now starts at its rest
+point plus and minus 0.05 V, with the slow nodes' offsets taken from a pump-off
+pre-roll. As the swing grows the varactors also pump charge into vctrl, so
+the preset is corrected from vctrl's start value less vctrl - vint.
+
+4.4 Reference edge lost at ss
+-----------------------------
+
+The divider's start-up glitch at ss gave two feedback edges 2 ns apart, and
+the reference that follows the pre-roll's edges lost one. The reference's
+high time now shortens when the next edge is close.
+
+4.5 Count of 33 and 31 at ff
+----------------------------
+
+The ten-cycle bench counted tank edges between feedback edges, and at ff the
+feedback delay wandered across a tank edge, which read as 33 then 31. The
+count bounds now sit half a tank period from the tank edges, so a real
+miscount still shows. At N = 31 the counters' first program cycle differs,
+so the judged cycles start one divider cycle later.
+
+4.6 Tank harmonic into the pump's switches
+------------------------------------------
+
+The varactors put 0.15 V to 0.24 V peak to peak of the tank's second
+harmonic on vctrl (loop bench at tt, ss and ff). The ripple raises the
+oscillator's frequency by 0.19 % to 0.28 % against vctrl on a quiet source,
+which is under 1 %, so no filter was added at the varactors. Switching the
+pump's large source nodes onto that ripple shared a charge that followed the
+tank's phase, and moved the static phase error by 14 ps over the tank's phase
+at tt. The switches now drive an internal node isolated from vctrl by 500 ohm
+and 0.3 pF, and the phase effect fell to 0.2 ps to 0.9 ps at tt and 1.3 ps
+at ss. With 2 kohm the node lifted 15 mV to 25 mV on a phase error's charge
+and the sources near their limits lost current (-32 ps at ss, VDD - 0.30 V).
+The injected ripple moves UP by -0.6 % and DN by +0.6 %.
+
+4.7 Break before make in the steering pairs
+-------------------------------------------
+
+The UP and DN steering pairs broke before they made, with 35 mV to 80 mV
+glitches on the source nodes. The PFD's output drivers now fall strongly and
+rise weakly on up and upb, and the reverse on dn and dnb. Glitches of about
+50 mV remain.
+
+4.8 Channel charge of the switches
+----------------------------------
+
+Switch channel charge tilted the static phase error from +2 ps at 0.25 V to
+-17 ps at VDD - 0.30 V at ss. Half-size dummies (three PMOS units, one NMOS
+unit) on the output node take the charge back.
+
+4.9 Static phase error over mismatch
+------------------------------------
+
+Between pulses the dummy buffer carries the difference of the UP and DN
+currents, and its input offset reached 23 mV at vctrl = 0.25 V in one mismatch
+sample. Forcing dum equal to the output node brought that sample from 65.8 ps
+to about 11.6 ps. Near 0.25 V and VDD - 0.30 V the charge against offset
+also falls to 55 % to 65 % of Icp, because the sources near their limits
+lose current. The attempts and their figures are in ``signoff/pending``.
+
+4.10 Phase margin where drift takes vctrl
+-----------------------------------------
+
+The model's first fit gave 53.6 degrees at tt and 41.6 degrees at ff, both at
+vctrl near 0.38 V, where the drift runs take vctrl and Kvco falls to 59 to
+94 MHz/V. The crossover there fell to about 1 MHz, against a filter zero at
+0.8 MHz. R rose from 10.3 kohm to 13.4 kohm and C1 from 19.3 pF first to
+38.6 pF. The margin then met the row at every corner, but the loop's slow
+tail (R C1 near 0.5 us) left the phase-step run at ss unsettled. C1 is now
+30.0 pF, with the zero at 0.40 MHz.
+
+4.11 Search decisions on an unsettled loop
+------------------------------------------
+
+With the slower filter, a cold start at ss and 125 C ended in cal_fail. Forty
+cycles after a band change vint was still 0.9 V from its final value, so a
+band that was too fast read as too slow, and the search went the wrong way.
+The search now waits 56 cycles (0.9 us, about 2.5 of the loop's slow time
+constants), and the bias wait is 48 cycles, so a cold start still locks in
+about 6 us.
+
+4.12 Fitting the model
+----------------------
+
+- A DC sweep of the pump fell back to gmin stepping at every point, and a
+  static current with one switch on rails the matching loop. The fit takes
+  the currents from the charge of PFD cycles with the reference ahead, in
+  step and behind, one transient a vctrl level, with ``trtol=1``, because the
+  default read the charges up to 10 % off.
+- A vctrl staircase in one transient did not settle within 10 ns a step, so
+  each level has its own transient.
+- The divider's delay was first traced to the latest ck_div edge before q4,
+  one oscillator period short, because ck_div to q4 takes longer than a
+  period. The trace goes through the prescaler core's node ``a``.
+- The oscillator and counters together fail their operating point at ss and
+  ff, so the divider's delay comes from the divider's own deck.
+- A ``.ic`` seed on the tank decays before the tail current rises, so a
+  steady 0.2 uA drive at 4 GHz stands in for the tank's noise in the start-up
+  run.
+- The comparators' decisions are mixed over 3 mV to 12 mV near VL, so the
+  trip point is taken by the count of decisions.
+
+4.13 The model in Verilator
+---------------------------
+
+- Phase errors came out in whole nanoseconds, because Verilator 5.046
+  truncated ``$realtime`` inside a larger expression. Every time read goes
+  through one function.
+- A run aborted with "missed a time slot". The divider read the frequency at
+  the end of its 1 ns step, so a rising frequency pushed the phase past N and
+  gave a negative delay. The frequency is taken at the step's start.
+- A comment that began with the word Verilator was read as a pragma and
+  stopped the build. It is reworded.
+- At ss the search went the wrong way while the bias start was modelled as a
+  step at 1.39 us. The bias now rises first-order, the pump current scales
+  with it, and the oscillator and comparators start at its half-way point.
+
+4.14 Control logic
+------------------
+
+- lock showed for one cycle outside TRACK, on entering standby and in manual
+  mode. The detector now also looks at the next state.
+- The slip case first counted the sticky lol as a new loss of lock. The
+  testbench flags only a new rise of lol.
+
+4.15 Settling run and divider bench
+-----------------------------------
+
+- The settling run with 4 GHz stand-ins took five times the time points of
+  the same deck at 125 MHz and passed 224 CPU seconds. The fitted tuning
+  table is divided by N/2 and the stand-in divider divides by 2. The phase
+  accumulator integrates frequency, so every feedback edge stays in place.
+- Enabling the pump during the settling run moved vctrl from 0.84 V to about
+  1.1 V (section 4.2). The run enables the pump from its operating point.
+- The varactor load read at one instant swung from 0.52 pF to 1.17 pF with
+  the phase of the ripple. It is averaged over the last nanosecond.
+- The divider bench's search stopped at 8.0 GHz, so 7.96 GHz at ff was the
+  search's ceiling. It now goes on to 12 GHz and prints ``fmax_bound`` when
+  a result is only a bound. At ff and -40 C the divider counts to 9.97 GHz.

@@ -306,6 +306,8 @@ module pll_ctrl
   logic [TRIAL_BITS-1:0] trial_next;
   logic                  sampling_q;
   logic                  sampling_next;
+  logic                  confirm_q;
+  logic                  confirm_next;
   logic [4:0]            band_next;
   logic                  cal_done_next;
   logic                  cal_fail_next;
@@ -327,6 +329,7 @@ module pll_ctrl
     timer_next      = timer_q;
     trial_next      = trial_q;
     sampling_next   = sampling_q;
+    confirm_next    = confirm_q;
     band_next       = manual_q ? band_set_q : band_q;
     cal_done_next   = cal_done_q;
     cal_fail_next   = cal_fail_q;
@@ -372,6 +375,7 @@ module pll_ctrl
             timer_next     = TIMER_BITS'(SETTLE_CYCLES - 1);
             trial_next     = '0;
             sampling_next  = 1'b0;
+            confirm_next   = 1'b0;
             band_next      = BAND_START;
             cal_done_next  = 1'b0;
             cal_fail_next  = 1'b0;
@@ -388,6 +392,7 @@ module pll_ctrl
             timer_next     = TIMER_BITS'(SETTLE_CYCLES - 1);
             trial_next     = '0;
             sampling_next  = 1'b0;
+            confirm_next   = 1'b0;
             band_next      = BAND_START;
             cal_done_next  = 1'b0;
             cal_fail_next  = 1'b0;
@@ -407,8 +412,14 @@ module pll_ctrl
             timer_next      = TIMER_BITS'(MONITOR_CYCLES - STROBE_CYCLES - 1);
             if (state == ST_SEARCH) begin
               timer_next = TIMER_BITS'(SETTLE_CYCLES - 1);
-              // vint above VH means the band is too slow, so the code goes down
-              if (in_window) begin
+              confirm_next = 1'b0;
+              // vint above VH means the band is too slow, so the code goes down.
+              // vint can pass through the window on its way after a large band
+              // step, so a band is kept only when a second sample, one full
+              // wait later, also finds vint inside.
+              if (in_window && !confirm_q)
+                confirm_next = 1'b1;
+              else if (in_window) begin
                 state_next     = ST_TRACK;
                 timer_next     = TIMER_BITS'(MONITOR_CYCLES - STROBE_CYCLES - 1);
                 cal_done_next  = 1'b1;
@@ -443,6 +454,7 @@ module pll_ctrl
       timer_q      <= '0;
       trial_q      <= '0;
       sampling_q   <= 1'b0;
+      confirm_q    <= 1'b0;
       band_q       <= BAND_START;
       cal_done_q   <= 1'b0;
       cal_fail_q   <= 1'b0;
@@ -458,6 +470,7 @@ module pll_ctrl
       timer_q      <= timer_next;
       trial_q      <= trial_next;
       sampling_q   <= sampling_next;
+      confirm_q    <= confirm_next;
       band_q       <= band_next;
       cal_done_q   <= cal_done_next;
       cal_fail_q   <= cal_fail_next;
