@@ -7,7 +7,7 @@ PYTHON  ?= python3
 SIM      = build/signoff/intact.sim.$(1)/spec/$(1)
 STAMP   := build/.setup
 
-.PHONY: all setup test lock osc divider loop plots signoff clean
+.PHONY: all setup test lock osc divider pfdcp loop plots signoff clean
 
 all: test
 
@@ -28,6 +28,9 @@ osc: setup
 
 divider: setup
 	signoff sim $(CONFIG) divider --corner $(CORNER)
+
+pfdcp: setup
+	signoff sim $(CONFIG) pfdcp --corner $(CORNER)
 
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)

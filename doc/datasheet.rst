@@ -16,19 +16,21 @@ about 4 MHz. The oscillator is a complementary cross-coupled LC core on a
 1.0 nH coil, tuned by a 5-bit MIM bank and by AC-coupled MOS varactors. The
 divider is an E-TSPC divide-by-4/5 prescaler with TSPC pulse-swallow
 counters. A tristate PFD with a reset delay drives a current-steering pump
-into a second-order passive filter.
+into a second-order passive filter. The control logic ``pll_ctrl`` starts
+the blocks, searches the band with the loop closed, and judges lock on
+phase.
 
 Every figure below names the run that made it and whether it comes from the
-schematic, the model or an extracted layout. In this release every figure is
-from schematics. The model, the noise budget and the layout are not built
-yet, and their rows are listed in ``signoff/pending``.
+schematic, the model or an extracted layout. No layout is drawn yet, so the
+transistor figures are schematic figures, and the real-number model is
+fitted to schematic block simulations. The rows that are not met and the
+parts not built are listed in ``signoff/pending`` and in section 12.
 
 2. Ports
 ========
 
-The analog top level ``pll_top`` has the ports below. The control logic that
-drives the band, the enables and the comparator clock is not built yet, so
-the benches drive these ports from sources through 1 kohm.
+The IP's outside ports are those of ``pll_ctrl`` and ``pll_top`` together.
+The table lists them.
 
 .. list-table::
    :header-rows: 1
@@ -45,6 +47,33 @@ the benches drive these ports from sources through 1 kohm.
    * - clk_out_p, clk_out_n
      - out
      - 4 GHz output, rail to rail, 50 fF each
+   * - clk_ctl
+     - in
+     - 62.5 MHz control clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - standby
+     - in
+     - standby request, ORed with CTRL.standby
+   * - psel, penable, pwrite, paddr[3:0], pwdata[7:0]
+     - in
+     - APB slave
+   * - prdata[7:0], pready
+     - out
+     - APB read data, pready always high
+   * - lock, lol
+     - out
+     - lock, and loss of lock (also sticky in STATUS)
+
+The analog top level ``pll_top`` and the logic meet at the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port of pll_top
+     - Direction
+     - Function
    * - band0 to band4
      - in
      - capacitor bank code, band4 the MSB, code 0 the fastest band
@@ -67,169 +96,638 @@ the benches drive these ports from sources through 1 kohm.
      - out
      - reference and feedback divided by two, for the lock detector
 
-3. Loop
+3. Control logic
+================
+
+``pll_ctrl`` is synthesisable SystemVerilog clocked by clk_ctl at 62.5 MHz.
+A write of CTRL with ``enable`` set starts the sequencer, which enables the
+bias for 0.768 us, then the oscillator, pump and divider for 0.256 us, and
+then searches the band with the loop closed. The search starts at band 16.
+After each band change it waits 56 cycles (0.9 us), raises cmp_clk for four
+cycles and samples cmp_hi and cmp_lo through two-flop synchronisers. vint
+above VH means the band is too slow, so the code steps down, and vint below
+VL steps it up, by 8, 4, 2 and 1. A band with vint inside the window ends
+the search once a second sample, one full wait later, also finds vint
+inside, because vint can pass through the window on its way after a large
+band step. The search then sets ``cal_done`` and ``cal_valid``. After the
+fifth bit one more step of one code may land inside the window. Otherwise
+``cal_fail`` is set, the sequencer stops in its FAIL state with the loop
+enabled, and lock stays low. The first comparator sample comes 1.9 us after
+en_bias, after the bias has settled within 1 % (1.39 us at ss, from the
+model fit).
+
+Lock is judged on phase. ref_div2 and fb_div2 each clock an 8-bit Gray
+counter with an asynchronous reset in its own domain, and only the Gray
+counts cross into clk_ctl, through two-flop synchronisers. The counters are
+never cleared, so their running difference is the phase error in units of
+two feedback cycles. Lock is asserted when the difference stays within one
+count of its zero for four 32-cycle windows (2.05 us), and lol is raised and
+lock cleared as soon as it moves by more than two. While lock is low, each
+attempt takes the present difference as its zero, so lock returns after a
+slip.
+
+In TRACK the band never changes, and the comparators are sampled every 64
+cycles for the MONITOR register alone. A write of nsel, of BAND_SET or of
+``start_cal`` in any state clears ``cal_valid`` and ``cal_done`` and starts
+the search again from band 16 with a full wait. With ``manual_band`` set the
+sequencer skips the search and runs on BAND_SET. Standby, from the pin or
+from CTRL, clears the enables and keeps the band. A wake returns through the
+bias and oscillator waits to TRACK without a search when ``cal_valid`` is
+set, and searches otherwise. ``recal_on_lol`` starts a new search on lol.
+Clearing ``enable`` returns the sequencer to RESET and clears ``cal_valid``.
+
+The registers are an APB slave with 4-bit addresses, 8-bit data and no wait
+states. The table lists them. Unlisted bits and addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Field
+     - Access
+     - Reset
+   * - 0x0
+     - CTRL
+     - 0, 1, 2, 3, 4, 5
+     - enable, standby, start_cal, nsel, recal_on_lol, manual_band
+     - RW (start_cal is write-only and reads 0)
+     - 0
+   * - 0x1
+     - BAND_SET
+     - 4:0
+     - band code used when manual_band is set
+     - RW
+     - 16
+   * - 0x2
+     - STATUS
+     - 0, 1, 2, 3, 4
+     - lock, lol, cal_done, cal_fail, cal_valid
+     - RO (lol is sticky, write one to clear)
+     - 0
+   * - 0x3
+     - BAND
+     - 4:0
+     - band code in use
+     - RO
+     - 16
+   * - 0x4
+     - MONITOR
+     - 0, 1, 4:2
+     - last cmp_hi, last cmp_lo, sequencer state (0 RESET, 1 BIAS, 2 VCO,
+       3 SEARCH, 4 TRACK, 5 STANDBY, 6 FAIL)
+     - RO
+     - 0
+   * - 0x7
+     - ID
+     - 7:0
+     - 0x31
+     - RO
+     - 0x31
+
+4. Loop
 =======
 
-The filter values follow the measured oscillator, not the plan's hand
-values. In the oscillator's exploratory decks (20 mV steps on vctrl with the
-oscillator running, schematic, not kept in the repository) the varactors
-loaded vctrl with 0.77 pF to 0.81 pF at tt and 0.60 pF to 0.95 pF over the
-corners, more than twice the planned 0.35 pF. C2 is therefore mostly theirs
-and the MIM shunt is 0.10 pF. To hold C1/C2 near 24 with a crossover near
-4 MHz at the measured Kvco, C1 rose to 19.3 pF, R fell to 10.3 kohm and Icp
-rose to 450 uA (45 uA from the bias block, copied ten times). R and the bias
-block's reference resistors are res_high_po of the kit's 1.41 um width. The
-table gives the values at tt.
+The loop is a type-II, third-order charge-pump loop. The filter's R is two
+res_high_po segments of 6.7 kohm, C1 is fourteen MIM units (30.0 pF) and the
+MIM part of C2 is 0.10 pF, to which the varactors add 0.68 pF to 0.91 pF on
+vctrl. The pump's switches drive an internal node that is isolated from
+vctrl by 500 ohm and 0.3 pF, so the tank's second harmonic on vctrl does not
+reach them. Icp is a VDD/R reference current in a res_high_po of the
+filter's width, copied ten times, so Icp times R holds within about 8 %.
+
+The filter's zero sits at 0.40 MHz at tt. The drift runs take vctrl down to
+0.38 V, where the local Kvco falls to about 70 MHz/V and the crossover to
+1.2 MHz, so the zero was placed well under that crossover. At mid-window the
+crossover is near 4 MHz. The table gives the loop values of each corner from
+the pfdcp bench at the corner's own temperature, and the phase margin from
+the model bench (both schematic, CI run of 2026-12-22).
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Value
-   * - Icp
-     - 450 uA
-   * - R, C1, C2 (MIM)
-     - 10.3 kohm, 19.3 pF, 0.10 pF
-   * - C2 with varactors and wire
-     - about 0.90 pF
-   * - Kvco, secant from VL to VH
-     - 150 to 216 MHz/V over the bands (bench osc, -40 C and 125 C)
-   * - N
-     - 32
+     - tt, 27 C
+     - ss, 125 C
+     - ff, -40 C
+   * - Icp, UP and DN
+     - 450.8 uA, 450.9 uA
+     - 359.7 uA, 359.7 uA
+     - 565.9 uA, 566.0 uA
+   * - R
+     - 13.40 kohm
+     - 16.03 kohm
+     - 11.20 kohm
+   * - Icp times R
+     - 6.04 V
+     - 5.77 V
+     - 6.34 V
+   * - Reset pulse
+     - 313 ps
+     - 414 ps
+     - 250 ps
+   * - Lock band, Kvco at mid-window
+     - 11, 189 MHz/V
+     - 6, 164 MHz/V
+     - 17, 196 MHz/V
+   * - Least phase margin (model)
+     - 66.2 deg at 0.68 V
+     - 66.2 deg at 0.73 V
+     - 60.0 deg at 0.38 V
 
-The phase margin, the pump current over the corners, Icp times R and the
-reset pulse are not sign-off figures yet. They belong to the model's
-``pm_deg`` and to the pfdcp bench, which are listed in ``signoff/pending``.
+Over -40 C and 125 C of each corner Icp runs from 359.7 uA (ss, 125 C) to
+565.9 uA (ff, -40 C), Icp times R from 5.52 V (ss, -40 C) to 6.50 V (ff,
+125 C), and the reset pulse from 250 ps (ff, -40 C) to 414 ps (ss, 125 C),
+under the 0.45 ns and 0.7 ns that the static phase error budget allows at tt
+and ss.
 
-4. Performance
+5. Performance
 ==============
 
-The table gives the rows of the specification that this release measures.
-Each is the worst over the corners (tt 1.8 V 27 C, ss 1.71 V with resistors
-and capacitors high, ff 1.89 V with them low) and over -40 C and 125 C where
-the row names both. All are schematic figures from ``signoff run
-signoff/intact.toml`` on 2026-12-21.
+The table gives every row of the specification with its worst value over
+the corners (tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors
+high, ff 1.89 V -40 C with them low) and over -40 C and 125 C where the row
+names both. Every figure comes from ``signoff run signoff/intact.toml`` in
+the CI run of 2026-12-22 on a clean clone.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
+   * - Row
      - Worst value
      - At
      - Limit
-     - Bench
+     - Source, bench
    * - Lowest frequency in the window
      - 3.761 GHz
      - ff, -40 C
      - at most 3.875 GHz
-     - osc
+     - schematic, osc
    * - Highest frequency in the window
      - 4.156 GHz
      - ss, 125 C
      - at least 4.0 GHz
-     - osc
+     - schematic, osc
    * - Least band overlap
      - 141 % of a step
      - ss, 125 C
      - at least 30 %
-     - osc
+     - schematic, osc
    * - Divider headroom
      - 34.6 %
      - ss, -40 C
      - at least 5 %
-     - divider
+     - schematic, divider
    * - Divider highest frequency (stretch)
      - 5.74 GHz
      - ss, -40 C
      - none
-     - divider
-   * - Lock on transistors
+     - schematic, divider
+   * - Reference spur
+     - -76.8 dBc
+     - ss, VDD - 0.30 V
+     - at most -42 dBc (stretch -45 dBc)
+     - schematic, pfdcp
+   * - Static phase error
+     - 9.3 ps
+     - ss, 0.25 V
+     - at most 25 ps
+     - schematic, pfdcp
+   * - Static phase error, 16 mismatch samples
+     - 32.8 ps, not met
+     - tt, sample 9
+     - at most 25 ps
+     - schematic, pfdcp
+   * - Lock on transistors at tt
      - locked
      - tt
      - locked
-     - loop
+     - schematic, loop
+   * - Lock on transistors at every corner
+     - not locked at ss
+     - ss
+     - locked
+     - schematic, loop
+   * - Settling run, fitted stand-ins
+     - locked
+     - every corner
+     - locked
+     - schematic and behavioural, settle
+   * - Oscillator cycles per divider cycle
+     - 32
+     - every corner
+     - 32
+     - schematic, cycles
+   * - Correction of a lead and a lag
+     - both right
+     - every corner
+     - both right
+     - schematic, cycles
+   * - Model against transistors, phase step
+     - 16.7 %
+     - ss
+     - at most 20 %
+     - model and schematic, loop
    * - Supply power in lock
-     - 18.9 mW
+     - 19.1 mW
      - tt
      - at most 36 mW
-     - loop
+     - schematic, loop
+   * - Cold start to lock
+     - 7.97 us
+     - tt, 125 C and ss, -40 C
+     - at most 10 us
+     - model, model
+   * - Phase margin
+     - 60.0 deg
+     - ff, -40 C, vctrl 0.38 V
+     - at least 55 deg
+     - model, model
+   * - Band changes over drift
+     - 0
+     - every corner
+     - 0
+     - model, model
+   * - Lock losses over drift
+     - 0
+     - every corner
+     - 0
+     - model, model
+   * - Searches on wake
+     - 0
+     - every corner
+     - 0
+     - model, model
+   * - Failed assertions
+     - 0
+     - every corner
+     - 0
+     - model, model
+   * - Logic bench failures, scenarios
+     - 0 of 14 scenarios
+     - no corner
+     - 0, at least 8
+     - logic, logic
+   * - Unknown outputs after reset
+     - 0
+     - no corner
+     - 0
+     - logic (Icarus), logic
+   * - Integrated jitter
+     - not built
+     -
+     - at most 1.5 ps (stretch 1.2 ps)
+     - estimate, noise
+   * - Setup and hold slack, route violations
+     - not built
+     -
+     - at least 0 ns, 0
+     - OpenROAD, flow
 
-``doc/plots/tuning_tt.png`` shows every band's tuning curve at tt, -40 C and
-125 C (schematic, bench osc in the CI run of 2026-12-21, drawn by
-``scripts/plot_tuning.py``).
+The osc bench also reports a least differential swing of 1.05 V (ss,
+-40 C), a largest band step of 0.61 % of f, and a least reach beyond a
+window edge of 2.03 times the band's drift over temperature (ss, 125 C). The
+fastest setting is 4.52 GHz (ff, -40 C). The settling run's mean error was
+-1.1 ps to 7.8 ps, and its edges within 10.9 ps.
 
-The osc bench also reports figures that the plan budgets. The least
-differential swing is 1.05 V (ss, -40 C, budget 1.0 V), the largest band
-step 0.61 % of f (budget 0.75 %), and the least reach beyond a window edge
-2.0 times the band's drift over temperature (ss, 125 C, rule 1.5). The
-fastest setting is 4.52 GHz (ff, -40 C), which the divider clears by 76 %.
+6. Oscillator and divider
+=========================
 
-5. Lock transient
-=================
+``doc/plots/tuning_tt.png`` shows every band's tuning curve at tt, -40 C
+and 125 C (schematic, bench osc, drawn by ``scripts/plot_tuning.py``). The
+osc bench measures every band at the corner's supply and again at 1.71 V
+and 1.89 V, and prints the supply pushing at mid-window. The core's tail
+sits in triode near 0.2 V, so the output follows the supply. The pushing is
+-158 MHz/V to -217 MHz/V (worst at band 0), and the 1.71 V end is the
+faster at every band. The model's oscillator table holds both supply ends.
 
-The loop bench presets the band and the filter at tt, runs 56 ns with the
-pump off to find the divider's phase and frequency, then aligns the
-reference to the feedback, enables the pump and delays the reference by
-200 ps at 0.2 us. ``doc/plots/lock_tt.png`` shows the CI run of 2026-12-21
-(schematic, bench loop at tt, drawn by ``scripts/plot_lock.py``). Over the last 20 reference
-cycles every feedback edge lay within 20.9 ps of its reference edge, the
-feedback leading by 20.8 ps on average, and the 1 ns mean of vctrl moved
-0.11 mV. The lock limits are 25 ps and 5 mV.
-
-The early excursion before the step is the tank's start-up. It moves vctrl
-through the varactors for about 100 ns, and the pump, enabled at 26 ns,
-pulls the loop back before the step.
-
-6. Power
-========
-
-The table gives the power of the blocks at tt, 1.8 V, 27 C, from each
-block's own exploratory decks (schematic, not kept in the repository), so
-these are design figures, not sign-off figures. The loop bench's whole
-supply power in lock is the sign-off figure (section 4).
+The local Kvco falls at the pump's limits. The table gives the least local
+Kvco, over the bands that hold 4.0 GHz and 3.875 GHz inside the window, at
+vctrl = 0.25 V and at VDD - 0.30 V (schematic, bench osc, CI run of
+2026-12-22). With the model's fitted pump gain and filter, the margin falls
+under 55 degrees where Kvco is below 36 MHz/V (tt), 27 MHz/V (ss) or
+53 MHz/V (ff) at 0.25 V, and below 34 MHz/V, 26 MHz/V or 47 MHz/V at
+VDD - 0.30 V. It would do so at ff and -40 C at 0.25 V, which the drift
+runs never reach: their lowest vctrl is 0.38 V (section 9).
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Power
-     - Plan budget
-   * - vco_core
-     - 10.6 mW to 11.6 mW, by band
-     - 10.0 mW
-   * - vco_buffer with 50 fF loads
-     - 4.6 mW to 5.3 mW
-     - 8.0 mW
-   * - presc45, swallow, pcount at 4 GHz
-     - 1.1 mW
-     - 4.5 mW
-   * - refbuf (two), pfd, chargepump at 450 uA
-     - 1.64 mW
-     - 1.3 mW
-   * - window_cmp, bias
-     - 0.35 mW
-     - 1.2 mW
+   * - Corner, temperature
+     - Kvco at 0.25 V
+     - Kvco at VDD - 0.30 V
+   * - tt, -40 C
+     - 52.7 MHz/V
+     - 90.1 MHz/V
+   * - tt, 125 C
+     - 84.4 MHz/V
+     - 59.2 MHz/V
+   * - ss, -40 C
+     - 69.9 MHz/V
+     - 63.6 MHz/V
+   * - ss, 125 C
+     - 105 MHz/V
+     - 38.5 MHz/V
+   * - ff, -40 C
+     - 34.8 MHz/V
+     - 109 MHz/V
+   * - ff, 125 C
+     - 59.3 MHz/V
+     - 78.3 MHz/V
 
-7. Simulation cost
-==================
+The divider bench drives presc45, swallow and pcount from vco_buffer, counts
+at N = 31 and N = 32 and searches the highest input that both count
+correctly, up to 12 GHz. A result at the search's ceiling would be printed
+as a bound (``fmax_bound``), and none was. The table gives the divider's
+highest frequency (schematic, bench divider, CI run of 2026-12-22).
 
-Each bench prints its own CPU time as ``cpu_s``. In the CI run of
-2026-12-21, with the benches sharing 8 cores, the osc bench took 52 s to
-67 s for each corner and temperature and the divider bench 43 s to 63 s,
-against the plan's 120 s. The whole transistor loop at tt took 1111 s, with
-its pre-roll and the oscillator runs that find the preset, against the
-plan's 1200 s (1093 s and 1144 s in two earlier CI runs, before the
-resistors took the kit's width). An earlier run at tt, before the pre-roll's frequency was referred to the
-mean of vctrl and with four other simulations sharing the machine, took
-1430 s and locked with the same edge error. The whole ``signoff run`` took 23 minutes on 8
-cores, because the loop at ss and ff stops at its operating point.
+.. list-table::
+   :header-rows: 1
 
-8. Open items
-=============
+   * - Corner
+     - -40 C
+     - 125 C
+   * - tt
+     - 7.81 GHz
+     - 7.81 GHz
+   * - ss
+     - 5.74 GHz
+     - 6.13 GHz
+   * - ff
+     - 9.97 GHz
+     - 9.61 GHz
+
+7. Closed loop on transistors
+=============================
+
+The loop bench runs the whole transistor deck at each corner from preset
+codes and voltages. The deck's own operating point does not converge at ss
+and ff, so the bench solves the same deck with the typical models, scales
+every node by the corner's vdd over 1.8 V and holds it with ``.ic``. Two
+pump-off pre-rolls find the tank's settled state, its frequency and the
+divider's edges, and the preset vctrl is corrected from them. The main run
+has the pump on from its first solution, because the pump's enable takes
+about 120 ns to settle (failures, section 4.2). The reference follows the
+divider's pre-roll edges, is delayed by 200 ps at 0.2 us, and the run ends
+0.62 us later. Lock means every feedback edge within 25 ps of its reference
+edge and vctrl moving less than 5 mV over the last 20 reference cycles.
+
+``doc/plots/lock_tt.png`` shows the run at tt (schematic, bench loop, CI run
+of 2026-12-22, drawn by ``scripts/plot_lock.py``). The table gives the
+loop's figures at each corner from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Locked
+     - yes
+     - no
+     - yes
+   * - Band
+     - 11
+     - 5
+     - 17
+   * - Worst edge error, last 20 cycles
+     - 10.2 ps
+     - 30.9 ps
+     - 17.3 ps
+   * - Mean edge error, last 20 cycles
+     - 8.9 ps
+     - -28.6 ps
+     - 14.3 ps
+   * - Cycles within 25 ps before the step
+     - 25
+     - 0
+     - 0
+   * - Model against transistors
+     - 11.2 %
+     - 16.7 %
+     - 13.6 %
+   * - Supply power
+     - 19.1 mW
+     - 15.5 mW
+     - 23.4 mW
+
+The filter's zero at 0.40 MHz leaves a slow tail after the step, so the mean
+error at the end of the run still includes part of the step. At tt the
+error before the step was within 5.6 ps, which the pfdcp bench's 4.0 ps at
+mid-window matches within 2 ps. At ss and ff the loop had not settled from
+its start when the step came, and ss stays outside the lock window. Both
+stand in ``signoff/pending``.
+
+The cycles bench starts the same deck in lock and runs ten reference cycles.
+It counted 32 oscillator cycles in every divider cycle at tt, ss and ff, and
+a leading and a lagging feedback error were each corrected with the right
+sign (schematic, bench cycles, CI run of 2026-12-22). ``make cycles-n31``,
+``make loop-n31`` and ``make settle-n31`` run the same benches at N = 31. In
+runs made while the loop was designed, at tt, the ten-cycle bench counted
+31 with both corrections right (filter C1 at 38.6 pF), the loop locked with
+a mean error of 10.8 ps (same filter), and the settling run locked at tt, ss
+and ff with mean errors of 5.5 ps, -2.0 ps and 7.1 ps (earlier pump).
+
+The settling run replaces the oscillator and dividers by the XSPICE
+stand-ins of ``behavioural/``, fitted at the corner by the same script to
+the lock band's tuning curve, the varactors' load and the divider's delay.
+The tuning table is divided by N/2 and the stand-in divider divides by two,
+which keeps every feedback edge in place at a fifth of the time points.
+
+8. PFD and pump
+===============
+
+The pfdcp bench runs both refbufs, the PFD, the pump, the filter, the bias
+and vco_varactor on transistors, started in lock. The reference comes
+through 50 ohm with 100 ps edges, and the feedback through a copy of
+pcount's output stage, as in the loop. The varactors' tank side is driven
+by the lock band's measured swing. The static phase error is the offset
+between the ``ref`` and ``fbk`` edges at which the pump's net charge in a
+cycle is zero, found at vctrl = 0.25 V, mid-window and VDD - 0.30 V from two
+offsets in one run. The spur is the narrowband FM sideband of the ripple's
+fundamental on vctrl, with Kvco measured at the same vctrl. The table gives
+the signed errors and the worst spur (schematic, bench pfdcp, CI run of
+2026-12-22).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error at 0.25 V
+     - Error at mid-window
+     - Error at VDD - 0.30 V
+     - Worst spur
+   * - tt
+     - -1.1 ps
+     - 4.0 ps
+     - 5.2 ps
+     - -80.3 dBc
+   * - ss
+     - -9.3 ps
+     - -1.2 ps
+     - -5.9 ps
+     - -76.8 dBc
+   * - ff
+     - 3.2 ps
+     - 7.2 ps
+     - 8.5 ps
+     - -78.3 dBc
+
+Over 16 mismatch samples at tt the error runs from 2.7 ps to 32.8 ps, and
+four samples exceed 25 ps. Between pulses the pump's dummy buffer carries
+the difference of the UP and DN currents, so its offset moves the charge,
+and the PFD's true and complementary outputs skew in the worst sample. The
+row stands in ``signoff/pending`` with its attempts.
+
+9. Model
+========
+
+The model in ``model/`` is real-number SystemVerilog, one block model for
+each group of circuits, around the unchanged ``pll_ctrl``. The oscillator
+advances its phase in steps of at most 1 ns and waits exactly to each
+divided edge. Its frequency comes from the band table f(code, vctrl,
+temperature, supply). The divider divides by 32 or 31 with its measured
+delay. The PFD and pump take the measured UP and DN currents against vctrl
+and the reset pulse, so their mismatch is the circuit's own. The filter
+integrates its state equations with the varactors' load added to C2. The
+comparators sample vint on cmp_clk against their measured trip points, and
+the bias rises first-order with its measured start-up time. Concurrent
+assertions hold vint between 0.25 V and VDD - 0.30 V through the drift runs,
+and count a wake with ``cal_valid`` set that searches.
+
+The model bench measures the blocks at its corner through the corner's own
+models (``python/intact/modelfit.py``) and writes the parameter file that
+the model reads. The oscillator is measured at every band at the corner's
+temperature and supply, and at bands 0 and 31 at -40 C, 27 C and 125 C and
+at 1.71 V and 1.89 V. The other bands there are scaled by their ratio, which
+lay within 0.15 of a band step of a full table in the runs that checked it.
+The pump's currents come from the charge of PFD cycles with the reference
+ahead, in step and behind, at -40 C, 27 C and 125 C. The filter is fitted
+from its admittance, and the varactors' load from 20 mV steps on vctrl with
+the tank running. The model then runs its scenarios: cold starts at -40 C
+and 125 C, drift ramps from each temperature end with vint at each window
+edge and the same with a supply step from 1.89 V to 1.71 V, N changed from
+32 to 31 and back, and standby and wake.
+
+``cold_lock_us`` is the time from enable to the last rise of lock after
+which lock holds for 20 us with no lol, because a window of one count over
+2.05 us passes up to 0.78 % of frequency error. ``pm_deg`` is the least
+phase margin over the bands that hold each output inside the window, at both
+window edges, at -40 C, 27 C and 125 C and both supply ends, and at the most
+extreme vctrl that the drift and supply-step runs reached. The loop gain
+there takes the lesser of the UP and DN currents, because the pulse that
+widens with the phase error is the weaker one in lock. Those currents are
+the slope of the pump's charge against the phase offset, 359 uA at
+mid-window at tt, below the 451 uA that the pfdcp bench reads with both
+switches held on, so the margin is taken at the lower gain that the loop
+sees. The model's C2 leaves
+out the pump's 0.3 pF output isolation capacitor behind 500 ohm. Counted
+by hand at the fitted values, it lowers the worst margin by about 1.3
+degrees at ff and by about 5 degrees at tt mid-window.
+
+``doc/plots/band_search_cold.png`` shows a cold start at tt and 27 C with
+the built-in table (model, drawn by ``scripts/plot_search.py``). The
+built-in table is generated from a typical-corner fit by
+``python3 -m intact.model`` and lets the logic bench run with no fit.
+
+The loop bench compares the model with the transistors on the same 200 ps
+phase step. It fits the model at the corner's own temperature and supply,
+starts the model at the transistor loop's band and locked vctrl, and takes
+each trace's mean over the ten reference cycles before the step out of it.
+``model_error_pct`` is the largest difference of the two feedback-error
+traces from the step to 0.6 us after it, as a percentage of the step.
+
+10. Power
+=========
+
+The loop bench's supply power in lock, over the last 20 reference cycles
+with every analog block on transistors, is 19.1 mW at tt, 15.5 mW at ss and
+23.4 mW at ff (schematic, bench loop, CI run of 2026-12-22). The divider
+chain alone takes 0.82 mW to 1.37 mW over the corners and temperatures
+(schematic, bench divider, same run). The specification's limit is 36 mW
+at tt.
+
+11. Simulation cost
+===================
+
+Each bench prints its own CPU time as ``cpu_s``. The table gives the CPU
+time of the CI run of 2026-12-22, in which the benches shared 8 cores, with
+each run's cap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - Cap a run
+     - All runs
+   * - osc
+     - 6
+     - 117 s
+     - 120 s
+     - 609 s
+   * - divider
+     - 6
+     - 101 s
+     - 120 s
+     - 428 s
+   * - pfdcp
+     - 19
+     - 79 s
+     - 60 s
+     - 919 s
+   * - loop, with the model's fit and comparison
+     - 3
+     - 1078 s
+     - 1080 s
+     - 3118 s
+   * - cycles
+     - 3
+     - 159 s
+     - 180 s
+     - 471 s
+   * - settle
+     - 3
+     - 150 s
+     - 180 s
+     - 436 s
+   * - model
+     - 3
+     - 242 s
+     - 300 s
+     - 698 s
+   * - logic
+     - 1
+     - 28 s
+     - 120 s
+     - 28 s
+
+The benches took 112 CPU-minutes in all, and the faults' reruns 15.5
+CPU-minutes more, 127 against a budget of 180. Each of the three faults
+failed its row (``cold_lock`` at tt for the bank slip, ``static_phase_error``
+at every corner for the PFD slip and ``logic_bench`` for the search slip).
+Two pfdcp mismatch samples took 73 s and 79 s against their 60 s cap, and
+the loop at ff came within 2 s of its cap, in a run whose machine was fully
+loaded.
+
+12. Open items
+==============
 
 ``signoff/pending`` lists every row that is not met and every part that is
-not built: the control logic, the real-number model and its fit, the noise
-budget, the pfdcp, cycles and settle benches, the prescaler's layout and its
-extracted configuration, the flow and the four faults. The whole loop does
-not yet run at ss and ff, because the deck's operating point does not
-converge there.
+not built, each with its figure or reason. In this release they are:
+
+- the loop at ss, which ends 30.9 ps off and does not lock;
+- the static phase error over mismatch, 32.8 ps in the worst of 16 samples;
+- the phase step at ss and ff, which comes before the loop has held ten
+  cycles within 25 ps, and the loop's static error of 14.3 ps at ff and
+  -28.6 ps at ss against the 10 ps design target;
+- the pump's enable transient, which the loop benches avoid by enabling the
+  pump from the first solution;
+- the pump's isolation capacitor, which the model's C2 leaves out;
+- the noise budget and the jitter row;
+- the OpenROAD flow of ``pll_ctrl`` and its slack and routing rows;
+- the layout of presc45, its extracted configuration and its fault;
+- the corner crossings.

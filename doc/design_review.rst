@@ -41,8 +41,9 @@ test or run that covers it.
      - high
      - Lock is judged on phase. Gray counters on fb_div2 and ref_div2 are
        never cleared, and their running difference is the phase error.
-     - pll_ctrl and its bench (not built). fb_div2 and ref_div2 are made by
-       the two refbuf instances of the top level.
+     - Logic bench scenarios ``off_frequency`` (lol within 10 us of a 0.5 %
+       offset) and ``exact_lock`` (no lol in 200 us), and the model bench's
+       drift runs, where the bank fault raises lol (signoff run).
    * - DR2
      - A band found for one N is kept in TRACK after nsel changes, and a wake
        after standby in SEARCH keeps a half-searched code.
@@ -50,7 +51,9 @@ test or run that covers it.
      - cal_valid, cleared by reset, start_cal, cal_fail, writes of nsel or
        BAND_SET and standby before cal_done. Wake skips SEARCH only with
        cal_valid set.
-     - pll_ctrl and its bench, model run changing N at ss (not built).
+     - Logic bench scenarios ``nsel_track`` and ``standby_search``, and the
+       model bench's change of N from 32 to 31 and back at every corner
+       (``drift_band_changes`` and ``drift_lock_losses``, signoff run).
    * - DR3
      - About 0.35 pF of varactor on vctrl was not counted in C2, so the
        margin fell to 54.9 degrees nominal and about 45 degrees at the
@@ -61,7 +64,8 @@ test or run that covers it.
      - The varactors' load was measured at 0.60 pF to 0.95 pF, and the
        filter was set from it (datasheet, section 3). The loop bench at tt
        runs the real vco_varactor on vctrl and locks (signoff run,
-       schematic). The model's fit of the vctrl admittance is not built.
+       schematic). The model fits the varactor's load on vctrl with the tank
+       running and the filter from its admittance at every corner.
    * - DR4
      - R and C move with the corner, so the zero moves and the margin fell
        to 50.4 degrees at ff.
@@ -69,19 +73,19 @@ test or run that covers it.
      - Icp is VDD over a res_high_po matched to R, so Icp times R holds
        within 10 %. C1/C2 is 24.
      - bias uses the filter's resistor type and width (res_high_po,
-       1.41 um). Icp times R moved -8.6 % to +7.4 % in exploratory decks of
-       the pump, before the resistors took the kit's width. The osc bench prints
-       Kvco at each corner, 134 to 250 MHz/V (signoff run, schematic).
-       pm_deg is pending on the model.
+       1.41 um). The pfdcp bench prints Icp, R and Icp times R at -40 C and
+       125 C of every corner, and the model bench's ``pm_deg`` takes the
+       fitted R, C1, C2 and Kvco at the window ends and the drift extremes
+       (signoff run).
    * - DR5
      - A beta multiplier alone moves Icp and the tail current by about a
        factor of two over temperature, and the swing falls to 0.5 V.
      - high
      - The pump and the oscillator's tail take their current from the VDD/R
        reference. The beta multiplier serves the amplifiers and comparators.
-     - The osc bench prints swing_v at -40 C and 125 C of every corner, at
-       least 1.05 V at ss, -40 C (signoff run, schematic). Icp is pending on
-       the pfdcp bench.
+     - The osc bench prints swing_v at -40 C and 125 C of every corner, and
+       the pfdcp bench prints Icp at -40 C and 125 C of every corner (signoff
+       run, schematic).
    * - DR6
      - The prescaler was targeted below the headroom row, the divide-by-5
        path never ran at N = 32 and ss at -40 C was not run.
@@ -116,7 +120,8 @@ test or run that covers it.
      - medium
      - The pulse is budgeted at 0.45 ns at tt and 0.7 ns at ss, with 1 %
        pump mismatch.
-     - The pfdcp bench (not built).
+     - The pfdcp bench prints the reset pulse at -40 C and 125 C of every
+       corner, and ``spe_ps`` over 16 mismatch samples (signoff run).
    * - DR10
      - The per-run CPU caps added up to 435 minutes against 240.
      - medium
@@ -129,7 +134,9 @@ test or run that covers it.
        bank had a 0.77 % step.
      - low
      - Only Gray counts cross domains. The bank spans a narrower range.
-     - The osc bench prints step_max_pct. pll_ctrl is not built.
+     - The osc bench prints step_max_pct. In pll_ctrl only the Gray counts
+       cross into clk_ctl, through two-flop synchronisers, and the counters
+       have an asynchronous reset (Icarus reset test, ``x_outputs``).
    * - DR12
      - The prescaler is signed off only as a schematic. Extraction can take
        15 % of its speed, and a divider that counts 5 % above the oscillator
@@ -146,14 +153,16 @@ test or run that covers it.
      - A write of nsel or BAND_SET during SEARCH restarts the search from
        band 16 with a full wait. cal_valid and cal_done clear at every entry
        to SEARCH.
-     - pll_ctrl and its bench (not built, listed).
+     - Logic bench scenario ``nsel_search``: the write restarts the search
+       at band 16 and the next strobe comes a full wait later.
    * - DR14
      - After a slip of six reference cycles the counter difference stays at
        3, so lock never returns on a good clock.
      - high
      - While lock is low, each lock attempt stores the present difference as
        its zero and measures the limits from it.
-     - pll_ctrl and its bench (not built, listed).
+     - Logic bench scenario ``slip``: six reference edges dropped, lol
+       raised and lock back about 2.1 us later.
    * - DR15
      - Drift takes vctrl outside the window, where Kvco is lower. At ff the
        margin can fall to about 51 degrees, and the pump's mismatch near its
@@ -161,11 +170,58 @@ test or run that covers it.
      - medium
      - pm_deg is also taken at the lowest and highest vctrl that the drift
        rules allow, and spur_dbc and spe_ps at 0.25 V and VDD - 0.30 V.
-     - Model and pfdcp bench (not built, listed).
+     - The model bench's ``pm_deg`` at the most extreme vctrl of its drift and
+       supply-step runs, the osc bench's local Kvco at 0.25 V and
+       VDD - 0.30 V, and the pfdcp bench's ``spe_ps`` and ``spur_dbc`` at
+       0.25 V, mid-window and VDD - 0.30 V (signoff run).
    * - DR16
      - The model's oscillator has no supply input, so a supply step from
        1.89 V to 1.71 V cannot cost reach in the drift run.
      - medium
      - The oscillator table holds both supplies, and the drift and
        supply-step runs start with vint at each window edge.
-     - Model (not built, listed).
+     - The osc bench measures every band at 1.71 V and 1.89 V and prints the
+       pushing. The model's table holds both supply ends, and its drift and
+       supply-step runs start with vint at each window edge (signoff run).
+
+3. Review of the first transistor loop
+======================================
+
+The netlists and the lock transient of the first transistor loop were read
+as a design review would, and six repairs followed. The table gives each with
+the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Finding
+     - Case
+     - Fix and covering run
+   * - R1
+     - The whole deck's operating point failed at ss and ff.
+     - The deck is solved with the typical models and held by ``.ic``
+       (failures, section 4.1). The loop and cycles benches run at tt, ss
+       and ff (signoff run).
+   * - R2
+     - The locked loop sat 20.8 ps off at N = 32 and 4.7 ps at N = 31.
+     - The pump's output is isolated from the tank harmonic, the steering
+       pairs make before they break and dummies take back the switch charge
+       (failures, sections 4.6 to 4.8). The pfdcp bench judges the offset at
+       three control voltages. The loop's figures at N = 31 and 32 are in
+       ``signoff/pending``.
+   * - R3
+     - The pump's enable moved the loop by -300 ps before the phase step.
+     - The cause is the pump's gate line (failures, section 4.2). The loop
+       bench enables the pump from its first solution and prints the cycles
+       held before the step.
+   * - R4
+     - vctrl carries about 0.1 V of the tank's second harmonic.
+     - Measured at 0.19 V to 0.24 V peak to peak. It moves the frequency by
+       under 0.3 % and each pump current by 0.6 %, so no filter was added.
+   * - R5
+     - The core's tail sits in triode, so the output follows the supply.
+     - The osc bench prints the pushing at every corner and temperature.
+   * - R6
+     - ``make lock`` failed after the loop had locked.
+     - The target judges the bench's own figures and draws its plot.

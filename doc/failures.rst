@@ -283,7 +283,10 @@ currents, and its input offset reached 23 mV at vctrl = 0.25 V in one mismatch
 sample. Forcing dum equal to the output node brought that sample from 65.8 ps
 to about 11.6 ps. Near 0.25 V and VDD - 0.30 V the charge against offset
 also falls to 55 % to 65 % of Icp, because the sources near their limits
-lose current. The attempts and their figures are in ``signoff/pending``.
+lose current. Wider buffer pairs at 1.5 times the current cut the worst of
+one set of draws from 47.1 ps to 37.7 ps, but raised the nominal error at
+ss to 13.2 ps and had no loop run, so they were not taken. The attempts and
+their figures are in ``signoff/pending``.
 
 4.10 Phase margin where drift takes vctrl
 -----------------------------------------

@@ -14,7 +14,11 @@ into a second-order passive filter. Two clocked comparators watch the
 filter's integrating node against a window for the band search. The pump and
 the oscillator's tail take their current from a VDD/R reference whose
 resistor matches the filter's, and a beta multiplier with start-up biases the
-amplifiers and comparators.
+amplifiers and comparators. The control logic `pll_ctrl`, clocked at
+62.5 MHz, starts the blocks, searches the band with the loop closed, judges
+lock on the phase of the divided clocks and holds the APB registers. A
+real-number SystemVerilog model of the blocks, fitted at each corner, runs
+the logic's cold start, drift and wake cases.
 
 ```
  clk_ref ─► refbuf ─► pfd ─► chargepump ─► loopfilter ──vctrl──► vco_varactor
@@ -23,7 +27,7 @@ amplifiers and comparators.
             │          │             window_cmp ◄─cmp_clk   coil + vco_core + vco_bank ◄─ band[4:0]
             │          │               │ cmp_hi/lo                 │ tank p/n
             ▼          │               ▼                           ▼
-       (control logic) │                                      vco_buffer ─► clk_out_p/n
+          pll_ctrl     │                                      vco_buffer ─► clk_out_p/n
                        └─ refbuf ◄── fb ◄── pcount ◄── swallow ◄── presc45 ◄─┘ ck_div
                           fb_div2                                 (nsel: N = 32 or 31)
    bias: VDD/R reference feeds chargepump and vco_core, beta multiplier feeds window_cmp
@@ -31,31 +35,51 @@ amplifiers and comparators.
 
 ## Results
 
-Every figure below is from schematics (no layout is drawn yet), simulated in
-ngspice by `signoff run signoff/intact.toml` on 2026-12-21, at the corners of
-`signoff/intact.limits.toml`. The worst value over the corners and
-temperatures that each row names is given.
+Every figure below comes from `signoff run signoff/intact.toml` in the CI
+run of 2026-12-22 on a clean clone, at the corners of
+`signoff/intact.limits.toml` (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V
+-40 °C). Transistor figures are from schematics, since no layout is drawn
+yet, and model figures from the real-number model fitted to schematic block
+simulations at the same corner. Each row gives its worst value.
 
-| Row | Figure | Worst value | Where | Limit | Source, run |
+| Row | Figure | Worst value | Where | Limit | Source, bench |
 |---|---|---|---|---|---|
-| reach_low | osc.f_low_ghz | 3.761 GHz | ff, -40 °C | at most 3.875 GHz | schematic, bench osc |
-| reach_high | osc.f_high_ghz | 4.156 GHz | ss, 125 °C | at least 4.0 GHz | schematic, bench osc |
-| band_overlap | osc.overlap_pct | 141 % | ss, 125 °C | at least 30 % | schematic, bench osc |
-| divider_headroom | divider.headroom_pct | 34.6 % | ss, -40 °C | at least 5 % | schematic, bench divider |
-| divider_fmax (stretch) | divider.fmax_ghz | 5.74 GHz | ss, -40 °C | none | schematic, bench divider |
-| lock_tt | loop.locked | 1 | tt | 1 | schematic, bench loop |
-| power | loop.power_mw | 18.9 mW | tt | at most 36 mW | schematic, bench loop |
-| lock_every_corner | loop.locked | not run at ss and ff | | 1 | pending |
+| reach_low | osc.f_low_ghz | 3.761 GHz | ff, -40 °C | at most 3.875 GHz | schematic, osc |
+| reach_high | osc.f_high_ghz | 4.156 GHz | ss, 125 °C | at least 4.0 GHz | schematic, osc |
+| band_overlap | osc.overlap_pct | 141 % | ss, 125 °C | at least 30 % | schematic, osc |
+| divider_headroom | divider.headroom_pct | 34.6 % | ss, -40 °C | at least 5 % | schematic, divider |
+| divider_fmax (stretch) | divider.fmax_ghz | 5.74 GHz | ss, -40 °C | none | schematic, divider |
+| ref_spur | pfdcp.spur_dbc | -76.8 dBc | ss | at most -42 dBc | schematic, pfdcp |
+| static_phase_error | pfdcp.spe_ps | 9.3 ps | ss | at most 25 ps | schematic, pfdcp |
+| static_phase_error_mismatch | pfdcp.spe_ps | 32.8 ps, not met | tt, sample 9 | at most 25 ps | schematic, pfdcp, pending |
+| lock_tt | loop.locked | 1 | tt | 1 | schematic, loop |
+| lock_every_corner | loop.locked | 0, not met | ss | 1 | schematic, loop, pending |
+| settle_lock | settle.locked | 1 | every corner | 1 | schematic and fitted stand-ins, settle |
+| cycle_count | cycles.count | 32 | every corner | 32 | schematic, cycles |
+| cycle_correction | cycles.correction | 1 | every corner | 1 | schematic, cycles |
+| model_agreement | loop.model_error_pct | 16.7 % | ss | at most 20 % | model and schematic, loop |
+| power | loop.power_mw | 19.1 mW | tt | at most 36 mW | schematic, loop |
+| cold_lock | model.cold_lock_us | 7.97 µs | tt and ss | at most 10 µs | model, model |
+| phase_margin | model.pm_deg | 60.0° | ff, -40 °C | at least 55° | model, model |
+| drift_band_changes | model.drift_band_changes | 0 | every corner | 0 | model, model |
+| drift_lock_losses | model.drift_lock_losses | 0 | every corner | 0 | model, model |
+| wake_searches | model.wake_searches | 0 | every corner | 0 | model, model |
+| model_assertions | model.assertion_failures | 0 | every corner | 0 | model, model |
+| logic_bench | logic.failures | 0 | no corner | 0 | logic |
+| logic_cases | logic.cases | 14 | no corner | at least 8 | logic |
+| logic_reset_x | logic.x_outputs | 0 | no corner | 0 | logic (Icarus) |
+| jitter | noise.jitter_ps | not built | | at most 1.5 ps | pending |
+| setup_slack, hold_slack, route_violations | flow | not built | | 0 | pending |
 
-The loop bench starts the whole transistor deck at tt from a preset band and
-filter voltage, delays the reference by 200 ps at 0.2 us and runs to 1.2 us.
-Over the last 20 reference cycles every feedback edge was within 20.9 ps of
-its reference edge and vctrl moved 0.11 mV (schematic, bench loop at tt,
-about 1100 CPU seconds). The
-osc bench also reports a least swing of 1.05 V (ss, -40 °C) and a least reach
-beyond the window of 2.0 times the band's drift over temperature (ss, 125 °C).
-The rows of the model, the noise budget, the PFD and pump bench, the logic and
-the flow are not built yet and stand in `signoff/pending`.
+The loop at ss ends 30.9 ps off, and the static phase error over mismatch
+reaches 32.8 ps. Both stand in `signoff/pending` with their attempts, as do
+the noise budget, the flow, the drawn prescaler and the corner crossings.
+The benches took 112 CPU-minutes in that run, and the faults' reruns 15.5
+more, 127 in all against a budget of 180. That run ended in `SIGNOFF FAIL`
+only because `signoff/pending` still held a row for `model_agreement`, which
+the run met, and the row has been removed. The datasheet
+(`doc/datasheet.rst`) gives the loop values at each corner, the registers
+and the figures behind each row.
 
 ## Commands
 
@@ -64,18 +88,23 @@ first (Debian and Python packages, through `scripts/setup.sh`):
 
 | Command | What it does |
 |---|---|
-| `make lock` | Runs the whole transistor loop at tt (bench `loop`) and draws `doc/plots/lock_tt.png` |
+| `make lock` | Runs the whole transistor loop at tt (bench `loop`), draws `doc/plots/lock_tt.png`, and fails unless the loop locked |
 | `make test` | Runs the measurement tests (`tests/`, pytest); `.ci/run` calls it |
 
-`make osc`, `make divider` and `make loop` run one bench at one corner
-(`CORNER=ss`, for example), and `make plots` redraws the committed plots.
-`.ci/run` runs the tests, then `signoff run` on each configuration in
-`signoff/`, and prints `signoff/pending`.
+`make osc`, `make divider`, `make pfdcp`, `make loop`, `make cycles`, `make
+settle`, `make model` and `make logic` run one bench at one corner
+(`CORNER=ss`, for example). `make loop-n31`, `make cycles-n31` and `make
+settle-n31` run the same benches at N = 31, outside CI. `make search-plot`
+draws the model's band search at cold start, and `make plots` redraws the
+tuning curves and the lock transient. `.ci/run` runs the tests, then
+`signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`.
 
 ## Sign-off
 
 The project needs the `signoff` command of this machine, with ngspice, the
-sky130A kit under `$PDK_ROOT` and Python 3 with numpy. `signoff run
+sky130A kit under `$PDK_ROOT`, Verilator, Icarus Verilog and Python 3 with
+numpy. `signoff run
 signoff/intact.toml` judges every row of the specification at the tt, ss and
 ff corners. Only a run whose last line is `SIGNOFF PASS` is signed off. Until
 then the run ends in `SIGNOFF OPEN`, and every row or part that is not met or
@@ -86,9 +115,11 @@ not built stands in `signoff/pending` with its figure or reason.
 | Folder | Contents |
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit a block, and the top level `pll_top.spice` |
+| `rtl/` | `pll_ctrl`: sequencer, band search, lock detector and APB registers |
+| `model/` | Real-number SystemVerilog block models around `pll_ctrl`, with assertions |
 | `behavioural/` | Phase-domain oscillator and divider for bring-up and the settling run |
-| `benches/` | Command benches run by `signoff`: `osc`, `divider`, `loop` |
-| `python/intact/` | Deck writing and measuring shared by the benches |
-| `tests/` | Tests of the measuring code and of the loop bench |
+| `benches/` | Command benches run by `signoff`: `osc`, `divider`, `pfdcp`, `loop`, `cycles`, `settle`, `model`, `logic` |
+| `python/intact/` | One measuring module a block, the model's fit and the deck writing |
+| `tests/` | Tests of the measuring code, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review, failures and plots |
