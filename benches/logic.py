@@ -3,13 +3,12 @@
 # logic.py : control logic scenarios around the model, reset test
 # ---------------------------------------------------------------------------
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import logic, run_bench                         # noqa: E402
+from intact import cpu_seconds, logic, run_bench            # noqa: E402
 
 CASES = (
     "registers",
@@ -20,12 +19,6 @@ CASES = (
     "standby_search", "standby_wake",
     "slip", "manual_band", "recal_lol",
 )
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
 def main():

@@ -3,13 +3,12 @@
 # model.py : fitted real-number model bench
 # ---------------------------------------------------------------------------
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, run_bench, spice                 # noqa: E402
+from intact import corner, cpu_seconds, run_bench, spice    # noqa: E402
 from intact import model                                    # noqa: E402
 from intact import modelfit                                 # noqa: E402
 
@@ -20,12 +19,6 @@ WAKE_STOP_US = 45.0
 NSEL_STOP_US = 120.0
 RAMP_US = 50.0
 DRIFT_STOP_US = 200.0
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
 def main():

@@ -3,13 +3,12 @@
 # osc.py : oscillator range, gain, swing, drift and pushing bench
 # ---------------------------------------------------------------------------
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, run_bench, spice                 # noqa: E402
+from intact import corner, cpu_seconds, run_bench, spice    # noqa: E402
 from intact import oscillator as osc                        # noqa: E402
 
 TEMP_ENDS = (-40.0, 125.0)
@@ -26,12 +25,6 @@ ORDER = (
 def other_end(temp):
     """The end of -40/125 C farther from this temperature."""
     return max(TEMP_ENDS, key=lambda end: abs(end - temp))
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
 def main():

@@ -3,21 +3,15 @@
 # settle.py : phase-step settling, fitted stand-ins on the real detector
 # ---------------------------------------------------------------------------
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, run_bench, spice                 # noqa: E402
+from intact import corner, cpu_seconds, run_bench, spice    # noqa: E402
 from intact import settle                                   # noqa: E402
 
 SETTINGS = {32: 0, 31: 1}   # N and its nsel
-
-
-def cpu_seconds():
-    return sum(usage.ru_utime + usage.ru_stime for usage in (
-        resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def main():

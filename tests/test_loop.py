@@ -104,13 +104,13 @@ def test_typical_header_refuses_a_stranger():
 
 def test_start_scaled_and_filtered():
     deck = "vsupply vdd 0 {vdd}\nvrefsrc refsrc 0 0\nrrefsrc refsrc clk_ref 50\n"
-    start = read_start(CASES / "start_small.raw", deck, 1.71)
+    start = read_start(CASES / "start_small_ascii_raw.txt", deck, 1.71)
     assert start == {"vctrl": pytest.approx(0.9 * 1.71 / 1.8), "xbias.nbeta": pytest.approx(0.63 * 0.95)}
 
 
 def test_start_garbled_fails(tmp_path):
     bad = tmp_path / "bad.raw"
-    bad.write_text((CASES / "start_small.raw").read_text().replace("No. Variables: 7", "No. Variables: 9"))
+    bad.write_text((CASES / "start_small_ascii_raw.txt").read_text().replace("No. Variables: 7", "No. Variables: 9"))
     with pytest.raises(ValueError):
         read_start(bad, "", 1.8)
     bad.write_text("Title: nothing\n")

@@ -2,6 +2,7 @@
 # __init__.py : INTACT bench measurement package
 # ---------------------------------------------------------------------------
 import os
+import resource
 import sys
 
 
@@ -31,3 +32,9 @@ def run_bench(main, name):
     except Exception as error:
         print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def cpu_seconds():
+    """CPU time of this bench and every simulator it has run."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in (
+        resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
