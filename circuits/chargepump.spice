@@ -139,6 +139,7 @@ xbd5    h3     h3     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=
 xbm5    dum    h3     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=2   m=2
 xbd6    g2     g2     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58  mult=2   m=2
 xbm6    dum    g2     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58  mult=2   m=2
+
 * ---------------------------------------------------------------- dummy hold capacitor
 * 0.8 pF keeps dum within 10 mV when UP and DN pulses differ by 25 ps
 xcd    dum   vss   sky130_fd_pr__cap_mim_m3_1  w=20  l=20
