@@ -77,7 +77,9 @@ the noise budget, the flow, the drawn prescaler and the corner crossings.
 The benches took 112 CPU-minutes in that run, and the faults' reruns 15.5
 more, 127 in all against a budget of 180. That run ended in `SIGNOFF FAIL`
 only because `signoff/pending` still held a row for `model_agreement`, which
-the run met, and the row has been removed. The datasheet
+the run met. With that row removed, a second clean-clone run of `.ci/run`
+the same day gave the same figures and ended in `SIGNOFF OPEN` (117
+CPU-minutes with the faults). The datasheet
 (`doc/datasheet.rst`) gives the loop values at each corner, the registers
 and the figures behind each row.
 
