@@ -33,7 +33,7 @@ xngoff  ng     enb    vss  vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=
 * the ratio moves by less than 2 % over corners. The DN source is 40 NMOS
 * units of 8/1, which stay near saturation at vctrl = 0.25 V and need not
 * match the diode, because the replica loop sets their gate. The PMOS switch
-* drops about 85 mV at 300 uA, and each pair steers the current to output or
+* drops about 85 mV at the first pump's 300 uA, and each pair steers the current to output or
 * to dum, which the dummy buffer holds at output.
 xpup    us     pg     vdd  vdd  sky130_fd_pr__pfet_01v8      w=5     l=1     ad=1.45    as=1.45    pd=10.58  ps=10.58  mult=80  m=80
 xsup    output upb    us   vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   mult=10  m=10

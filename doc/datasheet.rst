@@ -191,8 +191,9 @@ states. The table lists them. Unlisted bits and addresses read 0.
 
 The loop is a type-II, third-order charge-pump loop. The filter's R is two
 res_high_po segments of 6.7 kohm, C1 is fourteen MIM units (30.0 pF) and the
-MIM part of C2 is 0.10 pF, to which the varactors add 0.68 pF to 0.91 pF on
-vctrl. The pump's switches drive an internal node that is isolated from
+MIM part of C2 is 0.10 pF, to which the varactors add 0.68 pF (ss) to
+0.91 pF (ff) on vctrl at mid-window (model fit of the CI run of
+2026-12-22). The pump's switches drive an internal node that is isolated from
 vctrl by 500 ohm and 0.3 pF, so the tank's second harmonic on vctrl does not
 reach them. Icp is a VDD/R reference current in a res_high_po of the
 filter's width, copied ten times, so Icp times R holds within about 8 %.

@@ -96,15 +96,10 @@ def window_mean(time, value, stop, width):
 
 
 def _series(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise FitError("time and value must be equal 1-D arrays of two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise FitError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise FitError("time must rise strictly")
-    return time, value
+    try:
+        return measure._check(time, value)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
 
 
 def step_charge(time, current, volts, step_at, settle, period):
