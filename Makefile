@@ -26,13 +26,13 @@ test: setup
 osc: setup
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
-divider: setup
+divider: setup layout
 	signoff sim $(CONFIG) divider --corner $(CORNER)
 
 pfdcp: setup
 	signoff sim $(CONFIG) pfdcp --corner $(CORNER)
 
-loop: setup
+loop: setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # ---------------------------------------------------------------- closed loop and ten cycles
@@ -41,15 +41,15 @@ loop: setup
 .PHONY: loop-n31 cycles cycles-n31
 RUN = build/$(1)/spec/$(2)/$(CORNER)
 
-loop-n31: setup
+loop-n31: setup layout
 	INTACT_NSEL=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop_n31 \
 		|| echo "loop-n31: signoff sim left rows open or failed; the bench's own figures decide"
 	$(PYTHON) scripts/expect.py $(call RUN,loop_n31,loop)/command.log locked=1 division=31
 
-cycles: setup
+cycles: setup layout
 	signoff sim $(CONFIG) cycles --corner $(CORNER)
 
-cycles-n31: setup
+cycles-n31: setup layout
 	INTACT_NSEL=1 signoff sim $(CONFIG) cycles --corner $(CORNER) --out build/cycles_n31 \
 		|| echo "cycles-n31: signoff sim left rows open or failed; the bench's own figures decide"
 	$(PYTHON) scripts/expect.py $(call RUN,cycles_n31,cycles)/command.log count=31 correction=1
@@ -57,24 +57,24 @@ cycles-n31: setup
 # ---------------------------------------------------------------- settling run, fitted stand-ins
 .PHONY: settle settle-n31
 
-settle: setup
+settle: setup layout
 	signoff sim $(CONFIG) settle --corner $(CORNER)
 
 # N = 31 is outside CI, and signoff leaves the run's figures in build/settle_n31/spec/table.md.
-settle-n31: setup
+settle-n31: setup layout
 	INTACT_SETTLE_N=31 signoff sim $(CONFIG) settle --corner $(CORNER) --out build/settle_n31
 
 # ---------------------------------------------------------------- real-number model
 .PHONY: model search-plot
 
-model: setup
+model: setup layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 search-plot: setup
 	$(PYTHON) scripts/plot_search.py doc/plots/band_search_cold.png
 
 # ---------------------------------------------------------------- main job: lock at typical
-lock: setup
+lock: setup layout
 	signoff sim $(CONFIG) loop --corner tt --out build/lock \
 		|| echo "lock: signoff sim left rows open or failed; the bench's own figures decide"
 	$(PYTHON) scripts/plot_lock.py build/lock/spec/loop/tt doc/plots/lock_tt.png
@@ -86,8 +86,9 @@ plots: setup
 	$(MAKE) lock
 
 # ---------------------------------------------------------------- sign-off
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
+	signoff run signoff/presc45.toml
 
 clean:
 	rm -rf build
@@ -97,3 +98,18 @@ clean:
 
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
+
+# ---------------------------------------------------------------- drawn prescaler
+.PHONY: layout layout-plot
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/presc45.py build/layout/presc45.gds
+
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/layout/presc45.gds doc/plots/presc45_layout.png
+
+# the drawn prescaler's bench on its extraction, one corner
+.PHONY: prescaler
+prescaler: setup layout
+	signoff sim signoff/presc45.toml prescaler --corner $(CORNER)

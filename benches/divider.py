@@ -4,13 +4,12 @@
 # ---------------------------------------------------------------------------
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, run_bench, spice                 # noqa: E402
+from intact import corner, cpu_seconds, run_bench, spice    # noqa: E402
 from intact import divider                                  # noqa: E402
 
 ORDER = ("fmax_ghz", "fmax_bound", "headroom_pct", "fmax32_ghz", "fmax31_ghz", "f_fastest_ghz",
@@ -23,8 +22,7 @@ def main():
     if not folder or not Path(folder).is_dir():
         raise spice.SimulationError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
     figures = divider.measure(Path(folder), vdd)
-    figures["cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in (
-        resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+    figures["cpu_s"] = cpu_seconds()
     if figures["fmax_bound"]:
         print(f"divider: every probe up to {divider.CEILING_GHZ:g} GHz passed, so fmax_ghz is a "
               "lower bound", file=sys.stderr)

@@ -13,56 +13,60 @@
 .subckt presc45 ck mc q4 s0 vdd vss
 
 * ---------------------------------------------------------------------- local clock
-* The core's 25 fF of clock gates hang on a local inverter, so the small ck_div driver in
-* vco_buffer sees about 10 fF. One inversion, not two: the buffer's clock is high for more
+* The core's 38 fF of clock gates hang on a local inverter, so the small ck_div driver in
+* vco_buffer sees about 15 fF. One inversion, not two: the buffer's clock is high for more
 * than half the period, and the slow PMOS-driven blocks of the core work while ckl is low.
-xpk1   ckl   ck    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=4    ad=1.16   as=1.16   pd=8.58 ps=8.58 nf=1 $ drives 13.5 um of clock gates
-xnk1   ckl   ck    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
+xpk1   ckl   ck    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=6    ad=1.74   as=1.74   pd=12.58 ps=12.58 nf=1 $ drives 20 um of clock gates
+xnk1   ckl   ck    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=3    ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1
+
+* The core's devices are 1.5 times the widths that served the bare schematic. The drawn
+* cell's wiring adds 2 to 5 fF to each core node, which took the slow corner's top speed
+* from 5.74 GHz to 3.6 GHz at those widths.
 
 * ---------------------------------------------------------------------- flip-flop a, a' = not b
 * n-latch
-xpa1   xa    b     vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1    ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1 $ light load, one pfet gate
-xna2   xa    ckl   ta    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1    ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1 $ clocked, at the output against charge sharing
-xna1   ta    b     vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1    ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1 $ two in series match the pfet
+xpa1   xa    b     vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58  ps=3.58  nf=1 $ light load, one pfet gate
+xna2   xa    ckl   ta    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58  ps=3.58  nf=1 $ clocked, at the output against charge sharing
+xna1   ta    b     vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58  ps=3.58  nf=1 $ two in series match the pfet
 * NMOS-like p-dynamic
-xpa3   za    xa    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1 $ charges za well inside the hold race
-xna3   za    ckl   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1 $ about 3x the pfet, keeps za low
+xpa3   za    xa    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ charges za well inside the hold race
+xna3   za    ckl   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ about 3x the pfet, keeps za low
 * NMOS-like p-latch
-xpa4   a     ckl   vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1 $ a carries four gates; rise within half a period at ss, -40 C
-xna4   a     za    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1 $ low level below 0.2 V against the pfet
+xpa4   a     ckl   vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=3    ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1 $ a carries four gates; rise within half a period at ss, -40 C
+xna4   a     za    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=3    ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1 $ low level below 0.2 V against the pfet
 
 * ---------------------------------------------------------------------- flip-flop b, b' = nand(na, c)
 * n-latch
-xpb1   xb    na    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1    ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1 $ nand pull-up
-xpb2   xb    c     vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1    ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1 $ nand pull-up
-xnb3   xb    ckl   gb    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1 $ clocked, at the output against charge sharing
-xnb1   gb    na    tb    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1 $ three in series, widened
-xnb2   tb    c     vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1 $ three in series, widened
+xpb1   xb    na    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58  ps=3.58  nf=1 $ nand pull-up
+xpb2   xb    c     vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58  ps=3.58  nf=1 $ nand pull-up
+xnb3   xb    ckl   gb    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ clocked, at the output against charge sharing
+xnb1   gb    na    tb    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ three in series, widened
+xnb2   tb    c     vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ three in series, widened
 * NMOS-like p-dynamic
-xpb4   zb    xb    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1
-xnb4   zb    ckl   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1
+xpb4   zb    xb    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1
+xnb4   zb    ckl   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1
 * NMOS-like p-latch
-xpb5   b     ckl   vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1 $ b carries two gates
-xnb5   b     zb    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
+xpb5   b     ckl   vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ b carries two gates
+xnb5   b     zb    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=3    ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1
 
 * ---------------------------------------------------------------------- flip-flop c, c' = nand(a, mc)
 * n-latch
-xpc1   xc    a     vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1    ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1 $ nand pull-up
-xpc2   xc    mc    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1    ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1 $ nand pull-up
-xnc3   xc    ckl   gc    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1 $ clocked, at the output against charge sharing
-xnc1   gc    a     tc    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1 $ three in series, widened
-xnc2   tc    mc    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1 $ three in series, widened
+xpc1   xc    a     vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58  ps=3.58  nf=1 $ nand pull-up
+xpc2   xc    mc    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58  ps=3.58  nf=1 $ nand pull-up
+xnc3   xc    ckl   gc    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ clocked, at the output against charge sharing
+xnc1   gc    a     tc    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ three in series, widened
+xnc2   tc    mc    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ three in series, widened
 * NMOS-like p-dynamic
-xpc4   zc    xc    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1
-xnc4   zc    ckl   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1
+xpc4   zc    xc    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1
+xnc4   zc    ckl   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1
 * NMOS-like p-latch
-xpc5   c     ckl   vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58 ps=3.58 nf=1 $ c carries two gates
-xnc5   c     zc    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
+xpc5   c     ckl   vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ c carries two gates
+xnc5   c     zc    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=3    ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1
 
 * ---------------------------------------------------------------------- q4 = not a
 * q4 is taken from na so that the counters' clock load stays off node a
-xpi1   na    a     vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1    ad=0.29   as=0.29   pd=2.58 ps=2.58 nf=1 $ drives nand b and the q4 buffer
-xni1   na    a     vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.5  ad=0.145  as=0.145  pd=1.58 ps=1.58 nf=1
+xpi1   na    a     vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58  ps=3.58  nf=1 $ drives nand b and the q4 buffer
+xni1   na    a     vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.75 ad=0.2175 as=0.2175 pd=2.08  ps=2.08  nf=1
 xpi2   nq    na    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ first of two, fanout about 4
 xni2   nq    na    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpi3   q4    nq    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1 $ about 50 fF of counter clocks and wire

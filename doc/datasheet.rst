@@ -21,9 +21,10 @@ the blocks, searches the band with the loop closed, and judges lock on
 phase.
 
 Every figure below names the run that made it and whether it comes from the
-schematic, the model or an extracted layout. No layout is drawn yet, so the
-transistor figures are schematic figures, and the real-number model is
-fitted to schematic block simulations. The rows that are not met and the
+schematic, the model or an extracted layout. The prescaler presc45 is drawn,
+and every bench that holds it simulates its extraction. The other blocks are
+schematics, and the real-number model is fitted to block simulations of the
+same netlists. The rows that are not met and the
 parts not built are listed in ``signoff/pending`` and in section 12.
 
 2. Ports
@@ -440,24 +441,62 @@ runs never reach: their lowest vctrl is 0.38 V (section 9).
 The divider bench drives presc45, swallow and pcount from vco_buffer, counts
 at N = 31 and N = 32 and searches the highest input that both count
 correctly, up to 12 GHz. A result at the search's ceiling would be printed
-as a bound (``fmax_bound``), and none was. The table gives the divider's
-highest frequency (schematic, bench divider, CI run of 2026-12-22).
+as a bound (``fmax_bound``), and none was. presc45 is the one drawn block.
+It is drawn by ``layout/presc45.py`` with klayout.db, and every bench that
+holds it simulates its extraction (capacitance only), while swallow and
+pcount stay schematics with their wire estimates. The drawing is 20.88 um by
+10.38 um (216.7 um2), with the PMOS row over the NMOS row and one met1
+channel of six tracks between them. The local clock inverter sits at the ck
+edge, the three flip-flops follow in order, and the q4 buffer and swallow
+bit are at the edge where q4, s0 and mc leave (``doc/plots/presc45_layout.png``,
+drawn by ``scripts/plot_layout.py``). Its extraction adds 41.9 fF of wiring,
+5.9 fF on ckl, 4.0 fF on a and 2.4 fF to 3.1 fF on b, c and na. The core's
+devices are 1.5 times the widths that the bare schematic needed, because
+the first drawing took the slow corner's speed from 5.74 GHz to 3.63 GHz
+(INTACT failures and fixes, section 5.1). The ck input then loads
+vco_buffer with 12.3 fF at tt (extracted, one transient at 4 GHz outside
+the benches), against the buffer's 18 fF dummy.
+
+The table gives the highest input that counts correctly at both moduli, as
+schematic and as extracted, and the extracted block's headroom over the
+oscillator's fastest setting at the same corner and temperature. The
+schematic figures come from ``signoff sim signoff/presc45.toml prescaler
+--schematic`` at each corner, the extracted ones from the prescaler bench of
+``signoff run signoff/presc45.toml``, both of 2026-12-22 on the widened
+core. The divider bench of ``signoff/intact.toml`` gives the same extracted
+figures within its coarser search (4.99 GHz at ss, -40 C).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - -40 C
-     - 125 C
-   * - tt
-     - 7.81 GHz
-     - 7.81 GHz
-   * - ss
-     - 5.74 GHz
-     - 6.13 GHz
-   * - ff
-     - 9.97 GHz
-     - 9.61 GHz
+   * - Corner, temperature
+     - Schematic
+     - Extracted
+     - Headroom, extracted
+   * - tt, -40 C
+     - 7.57 GHz
+     - 6.51 GHz
+     - 48.3 %
+   * - tt, 125 C
+     - 7.84 GHz
+     - 6.26 GHz
+     - 44.3 %
+   * - ss, -40 C
+     - 5.60 GHz
+     - 4.96 GHz
+     - 16.5 %
+   * - ss, 125 C
+     - 6.16 GHz
+     - 4.96 GHz
+     - 18.0 %
+   * - ff, -40 C
+     - 10.34 GHz
+     - 8.13 GHz
+     - 80.0 %
+   * - ff, 125 C
+     - 9.67 GHz
+     - 7.64 GHz
+     - 70.4 %
 
 7. Closed loop on transistors
 =============================
@@ -730,5 +769,4 @@ not built, each with its figure or reason. In this release they are:
 - the pump's isolation capacitor, which the model's C2 leaves out;
 - the noise budget and the jitter row;
 - the OpenROAD flow of ``pll_ctrl`` and its slack and routing rows;
-- the layout of presc45, its extracted configuration and its fault;
 - the corner crossings.

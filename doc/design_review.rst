@@ -144,7 +144,11 @@ test or run that covers it.
      - high
      - A kind-analog configuration for presc45 runs the divider bench on
        the extracted cell and reports area and slow-corner speed.
-     - presc45 layout (not built, listed).
+     - Bench ``prescaler`` of ``signoff run signoff/presc45.toml`` on the
+       extracted cell at tt, ss and ff, -40 C and 125 C: least headroom
+       16.5 % (ss, -40 C), area 216.7 um2. The divider, loop, cycles,
+       settle and model benches of ``signoff/intact.toml`` simulate the same
+       extraction.
    * - DR13
      - A write of nsel during SEARCH, just before the comparators are
        sampled, ends the search inside the window for the old N and marks a

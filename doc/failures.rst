@@ -367,3 +367,42 @@ about 6 us.
 - The divider bench's search stopped at 8.0 GHz, so 7.96 GHz at ff was the
   search's ceiling. It now goes on to 12 GHz and prints ``fmax_bound`` when
   a result is only a bound. At ff and -40 C the divider counts to 9.97 GHz.
+
+5. Drawn prescaler
+==================
+
+Each note below was seen while presc45 was drawn by ``layout/presc45.py``
+and run through ``signoff run signoff/presc45.toml``.
+
+5.1 Speed after extraction
+--------------------------
+
+The first drawing counted to 3.63 GHz at ss and -40 C, against 5.74 GHz for
+the schematic and 4.26 GHz for the oscillator's fastest setting there. Its
+wiring added 42.5 fF, 2 to 5 fF on each core node. Runs with the extracted
+capacitances scaled by hand showed that halving node a's alone gained 10 %,
+the flip-flops' inner nodes together 5 % and ckl 4 %, and that coupling
+between nets that switch against each other (a to ckl, a to na) cost more
+than their length. The channel's track order was changed to keep a away from
+ckl and na, and the islands were turned so that outputs face their loads.
+These brought the wiring to 37.7 fF and the speed to 4.22 GHz, still short of
+the oscillator. On that drawing's extracted netlist, every device widened
+1.5 times gave 4.92 GHz and the core's alone 4.99 GHz, so the core was
+widened and the swallow bit and the q4 buffer keep their widths. The final
+drawing of the wider core counts to 4.96 GHz (16.5 % headroom).
+
+5.2 DRC and LVS
+---------------
+
+- The q4 buffer's first chains were written with gate and drain exchanged,
+  and lvs left a, na and nq unmatched. The chains were corrected.
+- A gate's li1 stopped 5 nm short of its mcon (ct.4), and the PMOS and NMOS
+  gates of one net, 0.09 um apart, drew overlapping mcons (ct.1). The li1
+  covers the landing, and one cut serves each cluster of a net's tap-offs.
+- Two via1 cuts of one net overlapped because their positions differed by a
+  rounding error (via.1a). Positions are rounded to 1 nm.
+- Two met2 runs of zb 0.39 um apart left a gap under the spacing rule, and a
+  0.125 um notch opened between a contact's via pad and a track landing
+  (m2.2). A landing bridges the first, and short runs are drawn at pad width.
+- An mcon landing and a via landing of xa were 0.01 um apart (m1.2). The gap
+  is filled.

@@ -417,56 +417,70 @@ def measure_delay(folder, vdd, freq=POWER_GHZ * 1e9, modulus=32):
     return chain_delay(data, vdd, START_FRAMES * modulus / freq)
 
 
+def top_speeds(session, folder, vdd, log, low=LOW_GHZ, high=HIGH_GHZ, steps=STEPS):
+    """Highest correctly counting input of each modulus, as {N: (GHz, table, bound)}.
+
+    The first modulus is bisected over low..high (and above it, up to the ceiling); the
+    second starts near the first's result.
+    """
+    best = {}
+    for modulus in MODULI:
+        passing = {}
+
+        def passes(ghz):
+            name = f"n{modulus}_{ghz:.4f}"
+            correct, counts, table = probe(session, folder, ghz * 1e9, modulus, vdd, name)
+            print(f"N={modulus} f={ghz:.4f} GHz counts={counts} {'pass' if correct else 'fail'}"
+                  f" at {table['time'][-1] * ghz * 1e9 / modulus:.2f} frames"
+                  f" cpu={session.cpu():.1f} s", file=log, flush=True)
+            if correct:
+                passing[ghz] = table
+            return correct
+
+        found, bound = None, False
+        if best:
+            centre = best[MODULI[0]][0]
+            near = max(low, centre - NEAR_GHZ), min(CEILING_GHZ, centre + NEAR_GHZ)
+            found, bound = search(passes, *near, NEAR_STEPS, ceiling=near[1])
+        if found is None:
+            found, bound = search(passes, low, high, steps)
+        if found is None:
+            raise CountError(f"N = {modulus} fails even at {low} GHz")
+        best[modulus] = (found, passing[found], bound)
+    return best
+
+
+def speed_figures(best, fastest):
+    """fmax of the slower modulus, its bound flag and the headroom over fastest (GHz)."""
+    if not fastest > 0:
+        raise CountError(f"the oscillator's fastest setting is {fastest} GHz")
+    slowest = min(best, key=lambda modulus: best[modulus][0])
+    figures = {f"fmax{modulus}_ghz": best[modulus][0] for modulus in best}
+    figures["fmax_ghz"] = best[slowest][0]
+    figures["fmax_bound"] = int(best[slowest][2])
+    figures["f_fastest_ghz"] = fastest
+    figures["headroom_pct"] = 100.0 * (figures["fmax_ghz"] / fastest - 1.0)
+    return figures
+
+
 def measure(folder, vdd):
     """Every divider figure at the corner of the environment; cpu_s is the caller's."""
     folder = Path(folder)
-    figures = {}
     session = Session(deck_text(vdd), "divider", folder)
     log = open(folder / "divider_points.log", "w")
     try:
         correct, counts, data = probe(session, folder, POWER_GHZ * 1e9, 32, vdd, "power", POWER_FRAMES)
         if not correct:
             raise CountError(f"the chain does not divide by 32 at {POWER_GHZ} GHz: {counts}")
-        figures["power_mw"] = divider_power(data, vdd) * 1e3
-
-        best = {}
-        for modulus in MODULI:
-            passing = {}
-
-            def passes(ghz):
-                name = f"n{modulus}_{ghz:.4f}"
-                correct, counts, table = probe(session, folder, ghz * 1e9, modulus, vdd, name)
-                print(f"N={modulus} f={ghz:.4f} GHz counts={counts} {'pass' if correct else 'fail'}"
-                      f" at {table['time'][-1] * ghz * 1e9 / modulus:.2f} frames"
-                      f" cpu={session.cpu():.1f} s", file=log, flush=True)
-                if correct:
-                    passing[ghz] = table
-                return correct
-
-            found, bound = None, False
-            if best:
-                centre = best[MODULI[0]][0]
-                low, high = max(LOW_GHZ, centre - NEAR_GHZ), min(CEILING_GHZ, centre + NEAR_GHZ)
-                found, bound = search(passes, low, high, NEAR_STEPS, ceiling=high)
-            if found is None:
-                found, bound = search(passes, LOW_GHZ, HIGH_GHZ, STEPS)
-            if found is None:
-                raise CountError(f"N = {modulus} fails even at {LOW_GHZ} GHz")
-            best[modulus] = (found, passing[found], bound)
-            figures[f"fmax{modulus}_ghz"] = found
-        figures["mc_margin_ps"] = mc_margin(best[31][1], vdd) * 1e12
+        power_mw = divider_power(data, vdd) * 1e3
+        best = top_speeds(session, folder, vdd, log)
+        mc_ps = mc_margin(best[31][1], vdd) * 1e12
         # the chain's delay, from the N = 32 power run at 4 GHz
-        figures["delay_ps"] = chain_delay(data, vdd, START_FRAMES * 32 / (POWER_GHZ * 1e9)) * 1e12
+        delay_ps = chain_delay(data, vdd, START_FRAMES * 32 / (POWER_GHZ * 1e9)) * 1e12
     finally:
         session.close()
         log.close()
 
-    slowest = min(MODULI, key=lambda modulus: best[modulus][0])
-    figures["fmax_ghz"] = best[slowest][0]
-    figures["fmax_bound"] = int(best[slowest][2])
-    fastest = fastest_ghz(folder)
-    figures["f_fastest_ghz"] = fastest
-    figures["headroom_pct"] = 100.0 * (figures["fmax_ghz"] / fastest - 1.0)
+    figures = speed_figures(best, fastest_ghz(folder))
+    figures.update(power_mw=power_mw, mc_margin_ps=mc_ps, delay_ps=delay_ps)
     return figures
-
-
