@@ -406,3 +406,14 @@ drawing of the wider core counts to 4.96 GHz (16.5 % headroom).
   (m2.2). A landing bridges the first, and short runs are drawn at pad width.
 - An mcon landing and a via landing of xa were 0.01 um apart (m1.2). The gap
   is filled.
+
+5.3 Loop start on the extracted prescaler (open)
+------------------------------------------------
+
+With the extracted presc45 in the loop, the tt run's first feedback frame is
+three oscillator cycles shorter than its pre-roll's (second feedback edge at
+9.27 ns against 10.01 ns), because the main run's start solution leaves the
+prescaler's dynamic nodes in another state. The reference edges follow the
+pre-roll, so the loop starts 748 ps off, is still 62 ps off at the step
+and misses model_agreement at tt (100.6 %) and ss (47.4 %). The divider's
+start state must be held the same in both runs. Not mended yet.
