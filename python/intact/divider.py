@@ -1,15 +1,17 @@
 # ---------------------------------------------------------------------------
 # divider.py : divider chain decks, counting and top-speed search
 # ---------------------------------------------------------------------------
+import math
 import os
 import select
 import subprocess
+import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from intact import spice
+from intact import corner, cpu_seconds, spice
 from intact.measure import MeasureError, crossings
 
 # ---------------------------------------------------------------- sweep
@@ -484,3 +486,21 @@ def measure(folder, vdd):
     figures = speed_figures(best, fastest_ghz(folder))
     figures.update(power_mw=power_mw, mc_margin_ps=mc_ps, delay_ps=delay_ps)
     return figures
+
+
+def bench(name, measure, order):
+    """Prints, in order, what measure gives at the corner of the environment, and cpu_s."""
+    vdd = corner()["vdd"]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise spice.SimulationError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
+    figures = measure(Path(folder), vdd)
+    figures["cpu_s"] = cpu_seconds()
+    if figures["fmax_bound"]:
+        print(f"{name}: every probe up to {CEILING_GHZ:g} GHz passed, so fmax_ghz is a lower bound",
+              file=sys.stderr)
+    for figure in order:
+        value = figures[figure]
+        if not math.isfinite(value):
+            raise CountError(f"{figure} is not finite")
+        print(f"{figure} = {value:.4f}")
