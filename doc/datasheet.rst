@@ -508,8 +508,10 @@ every node by the corner's vdd over 1.8 V and holds it with ``.ic``. Two
 pump-off pre-rolls find the tank's settled state, its frequency and the
 divider's edges, and the preset vctrl is corrected from them. The main run
 has the pump on from its first solution, because the pump's enable takes
-about 120 ns to settle (failures, section 4.2). The reference follows the
-divider's pre-roll edges, is delayed by 200 ps at 0.2 us, and the run ends
+about 120 ns to settle (failures, section 4.2), and its divider nodes start
+from the pre-roll's state, because the prescaler's dynamic nodes settle at
+either level in a first solution (failures, section 5.3). The reference
+follows the divider's pre-roll edges, is delayed by 200 ps at 0.2 us, and the run ends
 0.62 us later. Lock means every feedback edge within 25 ps of its reference
 edge and vctrl moving less than 5 mV over the last 20 reference cycles.
 
@@ -676,6 +678,8 @@ The loop bench compares the model with the transistors on the same 200 ps
 phase step. It fits the model at the corner's own temperature and supply,
 starts the model at the transistor loop's band and locked vctrl, and takes
 each trace's mean over the ten reference cycles before the step out of it.
+The model's reference grid has its own phase, so its trace is moved to put
+its first late reference edge on the transistors' first late edge.
 ``model_error_pct`` is the largest difference of the two feedback-error
 traces from the step to 0.6 us after it, as a percentage of the step.
 

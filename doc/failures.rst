@@ -407,13 +407,28 @@ drawing of the wider core counts to 4.96 GHz (16.5 % headroom).
 - An mcon landing and a via landing of xa were 0.01 um apart (m1.2). The gap
   is filled.
 
-5.3 Loop start on the extracted prescaler (open)
-------------------------------------------------
+5.3 Loop start on the extracted prescaler
+-----------------------------------------
 
-With the extracted presc45 in the loop, the tt run's first feedback frame is
+With the extracted presc45 in the loop, the tt run's first feedback frame was
 three oscillator cycles shorter than its pre-roll's (second feedback edge at
-9.27 ns against 10.01 ns), because the main run's start solution leaves the
+9.27 ns against 10.01 ns), because the main run's start solution left the
 prescaler's dynamic nodes in another state. The reference edges follow the
-pre-roll, so the loop starts 748 ps off, is still 62 ps off at the step
-and misses model_agreement at tt (100.6 %) and ss (47.4 %). The divider's
-start state must be held the same in both runs. Not mended yet.
+pre-roll, so the loop started 748 ps off, was still 62 ps off at the step,
+and model_agreement was missed at tt (100.6 %) and ss (47.4 %).
+
+Fix, first part: the main run takes the divider's nodes (prescaler, swallow
+and program counter) from the pre-roll's state instead of its own first
+solution. The tt loop then held 25 cycles within 5.7 ps before the step and
+locked, but model_agreement stayed at 92.5 % (tt) and 47.4 % (ss).
+
+Second cause: the comparison put the model's step at the transistors' step
+time plus a fixed 1 us, while the model's reference grid has a phase of its
+own. Which model cycle took the step depended on that phase: at tt the model
+stepped one reference cycle late (8.2 ns) and at ss 3.4 ns late, and the
+difference at the step edge alone was 180 ps of the 200 ps step. It had
+passed before only because the grids happened to fall closer. Fix, second
+part: the model reports its first late reference edge, and its trace is
+moved to put that edge's PFD pair on the transistors' step edge. Run on the
+same transistor traces (work-tree runs at tt and ss), model_error_pct went
+to 11.9 % at tt and 13.6 % at ss.

@@ -48,7 +48,9 @@ module intact_model_tb;
   // ================================================================ clocks
   // The reference runs from the parameter file's ref_hz. From step_at on,
   // every reference edge is late by step (the feedback then leads).
+  // stepped_ns holds the first late edge, rising or falling.
   real ref_start_ns;
+  real stepped_ns = -1.0;
   bit  ref_go;
 
   initial begin
@@ -60,7 +62,10 @@ module intact_model_tb;
       real half, next;
       half = 0.5e9 / ref_hz;
       next = now_ns() + half;
-      if (step_ns != 0.0 && now_ns() < step_at_ns && next >= step_at_ns) next += step_ns;
+      if (step_ns != 0.0 && now_ns() < step_at_ns && next >= step_at_ns) begin
+        next += step_ns;
+        stepped_ns = next;
+      end
       #(next - now_ns());
       clk_ref = ~clk_ref;
     end
@@ -321,6 +326,7 @@ module intact_model_tb;
     trace = 0;
     $display("scenario = %s", scenario);
     $display("end_us = %0.3f", now_ns() * 1e-3);
+    if (stepped_ns >= 0.0) $display("stepped_us = %0.6f", stepped_ns * 1e-3);
     $display("assertion_failures = %0d", failures);
     if (failures != 0) $fatal(1, "%0d assertion failures", failures);
     $finish;

@@ -268,26 +268,56 @@ def test_read_step_trace_fails_on_garbled_rows(tmp_path):
         model.read_step_trace(tmp_path / "absent.csv")
 
 
-def test_compare_aligns_the_model_step(tmp_path, monkeypatch):
+def _model_step(offset, stepped=True):
+    """Fake model run: its own reference grid, offset from the transistors', stepped on
+    the edge nearest STEP_AT + MODEL_SETTLE, with a -30 ps excursion 37 cycles later."""
+    grid = np.arange(300) * 8e-9 + offset
+    first = int(np.argmin(np.abs(grid - (STEP_AT + model.MODEL_SETTLE))))
+    after = np.clip(grid - grid[first], 0, None)
+    error = -STEP * np.exp(-after / 0.1e-6) * (np.arange(grid.size) >= first)
+    error[first + 37] += -30e-12
+    values = {"assertion_failures": "0"}
+    if stepped:
+        values["stepped_us"] = f"{(grid[first] - 0.2e-9) * 1e6:.6f}"
+    return _trace(grid, pair_ref_s=grid, err_s=error), values
+
+
+@pytest.mark.parametrize("offset", [3e-9, -3e-9, 0.0])
+def test_compare_aligns_the_model_step(tmp_path, monkeypatch, offset):
     rows = "\n".join(f"{t:.9e},{e:.6e}" for t, e in zip(CYCLES, _response(offset=-20e-12)))
     (tmp_path / "step_trace.csv").write_text("time_s,error_s\n" + rows + "\n")
-    shift = model.MODEL_SETTLE
-    late = CYCLES + shift
-    grid = np.concatenate([np.arange(0, shift, 8e-9), late])
-    error = np.concatenate([np.zeros(grid.size - CYCLES.size), _response(peak=-30e-12)])
-    trace = _trace(grid, pair_ref_s=grid, err_s=error)
     seen = {}
 
     def fake_run(executable, folder, name, params_path, **plusargs):
         seen.update(plusargs)
-        return trace, {"assertion_failures": "0"}
+        return _model_step(offset)
 
     monkeypatch.setattr(model, "build", lambda folder: "intact_model")
     monkeypatch.setattr(model, "run", fake_run)
     result = model.compare(tmp_path, SMALL, tmp_path / "step_trace.csv", 12, 0, 0.85, STEP_AT, STEP)
     assert result["model_error_pct"] == pytest.approx(15.0, abs=0.5)
-    assert float(seen["step_at_us"]) == pytest.approx((STEP_AT + shift) * 1e6)
+    assert float(seen["step_at_us"]) == pytest.approx((STEP_AT + model.MODEL_SETTLE - 4e-9) * 1e6)
     assert seen["preset_band"] == 12
+
+
+def test_compare_needs_the_stepped_edge(tmp_path, monkeypatch):
+    rows = "\n".join(f"{t:.9e},{e:.6e}" for t, e in zip(CYCLES, _response()))
+    (tmp_path / "step_trace.csv").write_text("time_s,error_s\n" + rows + "\n")
+    monkeypatch.setattr(model, "build", lambda folder: "intact_model")
+    monkeypatch.setattr(model, "run", lambda *args, **kwargs: _model_step(3e-9, stepped=False))
+    with pytest.raises(model.ModelError):
+        model.compare(tmp_path, SMALL, tmp_path / "step_trace.csv", 12, 0, 0.85, STEP_AT, STEP)
+
+
+def test_stepped_pair_takes_the_first_pair_at_or_after_the_late_edge():
+    time = np.array([1.0, 9.0, 17.0, 25.0]) * 1e-9
+    assert model.stepped_pair(time, {"stepped_us": "0.0088"}) == pytest.approx(9e-9)
+    assert model.stepped_pair(time, {"stepped_us": "0.0090"}) == pytest.approx(9e-9)
+    assert model.stepped_pair(time, {"stepped_us": "0.0091"}) == pytest.approx(17e-9)
+    with pytest.raises(model.ModelError):
+        model.stepped_pair(time, {"stepped_us": "0.030"})
+    with pytest.raises(model.ModelError):
+        model.stepped_pair(time, {"stepped_us": "late"})
 
 
 # ================================================================ built-in table

@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from intact import spice
-from intact.loopdeck import (REF_EDGE, REF_PERIOD, SLOW_NODES, VARIANTS, Fit, Setup, deck,
-                             probes, read_start, settled_offsets, start_deck, typical_header)
+from intact.loopdeck import (DIVIDER, REF_EDGE, REF_PERIOD, SLOW_NODES, VARIANTS, Fit, Setup,
+                             deck, probes, read_start, settled_offsets, start_deck, typical_header)
 from intact.measure import crossings
 
 # ---------------------------------------------------------------- timing
@@ -219,5 +219,11 @@ def main_setup(start, edges, stop, folder, vdd, pump=True, saves=()):
                   saves=tuple(saves), tank=start.tank, step=start.step)
     if VARIANTS[start.variant]["osc"] == "transistor":
         pumped = typical_start(replace(setup, tank=(), guess=start.rest), folder, vdd, "loop_start")
-        setup.start = {node: volts + start.offsets.get(node, 0.0) for node, volts in pumped.items()}
+        # The divider's dynamic nodes settle at either level in a first solution, and the
+        # reference edges follow the pre-roll's first frames, so the divider starts from
+        # the pre-roll's state.
+        divider = {node: volts * vdd / 1.8 for node, volts in start.rest.items()
+                   if node.split(".")[0] in DIVIDER}
+        setup.start = {node: divider.get(node, volts) + start.offsets.get(node, 0.0)
+                       for node, volts in pumped.items()}
     return setup

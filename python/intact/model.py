@@ -525,23 +525,40 @@ def compare(folder, params_path, trace_path, band, nsel, vctrl_lock, step_at, st
 
     The model starts at the same band and vctrl with the pump held until the
     reference is lined up with its divider, settles MODEL_SETTLE longer than
-    the transistors, and takes the same reference delay.
+    the transistors, and takes the same reference delay. Its reference grid
+    has its own phase, so its trace is moved to put its first late reference
+    edge on the transistors' step edge.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     transistor_time, transistor_error = read_step_trace(trace_path)
     span = transistor_time[-1] - step_at
+    period = float(np.median(np.diff(transistor_time)))
     executable = build(folder)
-    model_step_at = step_at + MODEL_SETTLE
-    trace, _ = run(executable, folder, "model_step", params_path,
-                   scenario="step", preset_band=int(band), preset_vctrl=f"{vctrl_lock:.6f}",
-                   nsel_preset=int(nsel), step_at_us=f"{model_step_at * 1e6:.6f}",
-                   step_ps=f"{step * 1e12:.4f}", stop_us=f"{(model_step_at + span + 20e-9) * 1e6:.6f}",
-                   every=1)
+    model_step_at = step_at + MODEL_SETTLE - period / 2
+    trace, values = run(executable, folder, "model_step", params_path,
+                        scenario="step", preset_band=int(band), preset_vctrl=f"{vctrl_lock:.6f}",
+                        nsel_preset=int(nsel), step_at_us=f"{model_step_at * 1e6:.6f}",
+                        step_ps=f"{step * 1e12:.4f}",
+                        stop_us=f"{(model_step_at + period + span + 20e-9) * 1e6:.6f}", every=1)
     time, error = _pairs(trace)
-    shift = model_step_at - step_at
+    shift = stepped_pair(time, values) - step_at
     percent = step_error(transistor_time, transistor_error, time - shift, error, step_at, step)
     return {"model_error_pct": percent, "model_trace": str(folder / "model_step.trace")}
+
+
+def stepped_pair(time, values):
+    """The first pair's reference edge at or after the model's first late reference edge."""
+    if "stepped_us" not in values:
+        raise ModelError("the model did not report its stepped reference edge")
+    try:
+        stepped = float(values["stepped_us"]) * 1e-6
+    except ValueError:
+        raise ModelError(f"unreadable stepped edge {values['stepped_us']!r}") from None
+    late = np.nonzero(np.asarray(time) >= stepped)[0]
+    if late.size == 0:
+        raise ModelError("no PFD pair after the model's stepped reference edge")
+    return float(time[late[0]])
 
 
 def _pairs(trace):

@@ -38,17 +38,22 @@ the logic's cold start, drift and wake cases.
 Every figure below comes from `signoff run signoff/intact.toml` in the CI
 run of 2026-12-22 on a clean clone, at the corners of
 `signoff/intact.limits.toml` (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V
--40 °C). Transistor figures are from schematics, since no layout is drawn
-yet, and model figures from the real-number model fitted to schematic block
-simulations at the same corner. Each row gives its worst value.
+-40 °C), and the prescaler rows from `signoff run signoff/presc45.toml` in
+the same run. The prescaler presc45 is drawn, and every bench that holds it
+simulates its extraction; the other blocks are schematics. Model figures come
+from the real-number model fitted to block simulations of the same netlists
+at the same corner. Each row gives its worst value.
 
 | Row | Figure | Worst value | Where | Limit | Source, bench |
 |---|---|---|---|---|---|
 | reach_low | osc.f_low_ghz | 3.761 GHz | ff, -40 °C | at most 3.875 GHz | schematic, osc |
 | reach_high | osc.f_high_ghz | 4.156 GHz | ss, 125 °C | at least 4.0 GHz | schematic, osc |
 | band_overlap | osc.overlap_pct | 141 % | ss, 125 °C | at least 30 % | schematic, osc |
-| divider_headroom | divider.headroom_pct | 34.6 % | ss, -40 °C | at least 5 % | schematic, divider |
-| divider_fmax (stretch) | divider.fmax_ghz | 5.74 GHz | ss, -40 °C | none | schematic, divider |
+| divider_headroom | divider.headroom_pct | 17.2 % | ss, -40 °C | at least 5 % | extracted presc45 with schematic counters, divider |
+| divider_fmax (stretch) | divider.fmax_ghz | 4.96 GHz | ss, 125 °C | none | extracted presc45 with schematic counters, divider |
+| prescaler_headroom | prescaler.headroom_pct | 16.5 % | ss, -40 °C | at least 5 % | extracted, prescaler (presc45.toml) |
+| prescaler_fmax (stretch) | prescaler.fmax_ghz | 4.96 GHz | ss, -40 °C and 125 °C | none | extracted, prescaler (presc45.toml) |
+| prescaler_area (stretch) | presc45.area_um2 | 216.7 µm² | drawn cell | none | layout |
 | ref_spur | pfdcp.spur_dbc | -76.8 dBc | ss | at most -42 dBc | schematic, pfdcp |
 | static_phase_error | pfdcp.spe_ps | 9.3 ps | ss | at most 25 ps | schematic, pfdcp |
 | static_phase_error_mismatch | pfdcp.spe_ps | 32.8 ps, not met | tt, sample 9 | at most 25 ps | schematic, pfdcp, pending |
