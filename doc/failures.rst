@@ -429,6 +429,15 @@ stepped one reference cycle late (8.2 ns) and at ss 3.4 ns late, and the
 difference at the step edge alone was 180 ps of the 200 ps step. It had
 passed before only because the grids happened to fall closer. Fix, second
 part: the model reports its first late reference edge, and its trace is
-moved to put that edge's PFD pair on the transistors' step edge. Run on the
-same transistor traces (work-tree runs at tt and ss), model_error_pct went
-to 11.9 % at tt and 13.6 % at ss.
+moved to put that edge's PFD pair on the transistors' step edge.
+
+Third cause, found in the next clean-clone CI run: tt gave 22.0 %. The
+bench reckons the step edge from a reference delay measured in the
+pre-roll, 12 ps after the edge in the trace, so the late edge fell among the
+ten cycles before the step; and after the shift the model's late pair sat on
+step_at within rounding, so it could fall there too. Either puts a 200 ps
+value into a ten-cycle mean, 20 ps or 10 % of the step. Fix: the step edge
+is the trace's edge nearest step_at, and the cycles before are taken half a
+period ahead of it. On that run's traces model_error_pct is 12.0 % at tt,
+13.5 % at ss and 7.5 % at ff, unchanged when step_at is moved by 60 ps
+either way.

@@ -282,8 +282,9 @@ def _model_step(offset, stepped=True):
     return _trace(grid, pair_ref_s=grid, err_s=error), values
 
 
-@pytest.mark.parametrize("offset", [3e-9, -3e-9, 0.0])
-def test_compare_aligns_the_model_step(tmp_path, monkeypatch, offset):
+@pytest.mark.parametrize("offset, late", [(3e-9, 0.0), (-3e-9, 0.0), (0.0, 0.0),
+                                          (3e-9, 50e-12), (-3e-9, -50e-12)])
+def test_compare_aligns_the_model_step(tmp_path, monkeypatch, offset, late):
     rows = "\n".join(f"{t:.9e},{e:.6e}" for t, e in zip(CYCLES, _response(offset=-20e-12)))
     (tmp_path / "step_trace.csv").write_text("time_s,error_s\n" + rows + "\n")
     seen = {}
@@ -294,10 +295,25 @@ def test_compare_aligns_the_model_step(tmp_path, monkeypatch, offset):
 
     monkeypatch.setattr(model, "build", lambda folder: "intact_model")
     monkeypatch.setattr(model, "run", fake_run)
-    result = model.compare(tmp_path, SMALL, tmp_path / "step_trace.csv", 12, 0, 0.85, STEP_AT, STEP)
+    result = model.compare(tmp_path, SMALL, tmp_path / "step_trace.csv", 12, 0, 0.85,
+                           STEP_AT + late, STEP)
     assert result["model_error_pct"] == pytest.approx(15.0, abs=0.5)
     assert float(seen["step_at_us"]) == pytest.approx((STEP_AT + model.MODEL_SETTLE - 4e-9) * 1e6)
     assert seen["preset_band"] == 12
+
+
+def test_compare_is_steady_over_the_model_grid_phase(tmp_path, monkeypatch):
+    """Rounding in the shift must never move a step edge among the cycles before it."""
+    late = 2.0882e-9              # a step edge and a model grid seen in a loop run at tt
+    rows = "\n".join(f"{t:.9e},{e:.6e}" for t, e in zip(CYCLES + late, _response(offset=-20e-12)))
+    (tmp_path / "step_trace.csv").write_text("time_s,error_s\n" + rows + "\n")
+    monkeypatch.setattr(model, "build", lambda folder: "intact_model")
+    results = []
+    for offset in np.append(np.linspace(-3.9e-9, 3.9e-9, 53), 1.697e-9):
+        monkeypatch.setattr(model, "run", lambda *args, offset=offset, **kwargs: _model_step(offset))
+        results.append(model.compare(tmp_path, SMALL, tmp_path / "step_trace.csv", 12, 0, 0.85,
+                                     STEP_AT + late, STEP)["model_error_pct"])
+    assert np.allclose(results, 15.0, atol=0.5)
 
 
 def test_compare_needs_the_stepped_edge(tmp_path, monkeypatch):

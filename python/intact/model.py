@@ -527,11 +527,14 @@ def compare(folder, params_path, trace_path, band, nsel, vctrl_lock, step_at, st
     reference is lined up with its divider, settles MODEL_SETTLE longer than
     the transistors, and takes the same reference delay. Its reference grid
     has its own phase, so its trace is moved to put its first late reference
-    edge on the transistors' step edge.
+    edge on the transistors' step edge. That edge is the trace's reference
+    edge nearest step_at, which the bench reckons from a delay measured in
+    another run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     transistor_time, transistor_error = read_step_trace(trace_path)
+    step_at = float(transistor_time[np.argmin(np.abs(transistor_time - step_at))])
     span = transistor_time[-1] - step_at
     period = float(np.median(np.diff(transistor_time)))
     executable = build(folder)
@@ -543,7 +546,10 @@ def compare(folder, params_path, trace_path, band, nsel, vctrl_lock, step_at, st
                         stop_us=f"{(model_step_at + period + span + 20e-9) * 1e6:.6f}", every=1)
     time, error = _pairs(trace)
     shift = stepped_pair(time, values) - step_at
-    percent = step_error(transistor_time, transistor_error, time - shift, error, step_at, step)
+    # Both step edges now sit on step_at, so the cycles before are taken half a
+    # period earlier, clear of rounding in the shift.
+    percent = step_error(transistor_time, transistor_error, time - shift, error,
+                         step_at - period / 2, step)
     return {"model_error_pct": percent, "model_trace": str(folder / "model_step.trace")}
 
 
