@@ -277,15 +277,30 @@ the CI run of 2026-12-22 on a clean clone.
      - at least 30 %
      - schematic, osc
    * - Divider headroom
-     - 34.6 %
+     - 17.2 %
      - ss, -40 C
      - at least 5 %
-     - schematic, divider
+     - extracted presc45, schematic counters, divider
    * - Divider highest frequency (stretch)
-     - 5.74 GHz
-     - ss, -40 C
+     - 4.96 GHz
+     - ss, 125 C
      - none
-     - schematic, divider
+     - extracted presc45, schematic counters, divider
+   * - Prescaler headroom
+     - 16.5 %
+     - ss, -40 C
+     - at least 5 %
+     - extracted, prescaler (presc45 configuration)
+   * - Prescaler highest frequency (stretch)
+     - 4.96 GHz
+     - ss, -40 C and 125 C
+     - none
+     - extracted, prescaler (presc45 configuration)
+   * - Prescaler area (stretch)
+     - 216.7 um2
+     - drawn cell
+     - none
+     - layout
    * - Reference spur
      - -76.8 dBc
      - ss, VDD - 0.30 V
@@ -305,12 +320,12 @@ the CI run of 2026-12-22 on a clean clone.
      - locked
      - tt
      - locked
-     - schematic, loop
+     - schematic, extracted presc45, loop
    * - Lock on transistors at every corner
      - not locked at ss
      - ss
      - locked
-     - schematic, loop
+     - schematic, extracted presc45, loop
    * - Settling run, fitted stand-ins
      - locked
      - every corner
@@ -320,22 +335,22 @@ the CI run of 2026-12-22 on a clean clone.
      - 32
      - every corner
      - 32
-     - schematic, cycles
+     - schematic, extracted presc45, cycles
    * - Correction of a lead and a lag
      - both right
      - every corner
      - both right
-     - schematic, cycles
+     - schematic, extracted presc45, cycles
    * - Model against transistors, phase step
-     - 16.7 %
+     - 13.5 %
      - ss
      - at most 20 %
-     - model and schematic, loop
+     - model, and schematic with extracted presc45, loop
    * - Supply power in lock
-     - 19.1 mW
+     - 19.6 mW
      - tt
      - at most 36 mW
-     - schematic, loop
+     - schematic, extracted presc45, loop
    * - Cold start to lock
      - 7.97 us
      - tt, 125 C and ss, -40 C
@@ -515,9 +530,10 @@ follows the divider's pre-roll edges, is delayed by 200 ps at 0.2 us, and the ru
 0.62 us later. Lock means every feedback edge within 25 ps of its reference
 edge and vctrl moving less than 5 mV over the last 20 reference cycles.
 
-``doc/plots/lock_tt.png`` shows the run at tt (schematic, bench loop, CI run
-of 2026-12-22, drawn by ``scripts/plot_lock.py``). The table gives the
-loop's figures at each corner from the same run.
+``doc/plots/lock_tt.png`` shows the run at tt (schematic with the extracted
+presc45, bench loop, CI run of 2026-12-22, drawn by
+``scripts/plot_lock.py``). The table gives the loop's figures at each
+corner from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -535,39 +551,40 @@ loop's figures at each corner from the same run.
      - 5
      - 17
    * - Worst edge error, last 20 cycles
-     - 10.2 ps
-     - 30.9 ps
-     - 17.3 ps
+     - 10.0 ps
+     - 32.8 ps
+     - 16.0 ps
    * - Mean edge error, last 20 cycles
-     - 8.9 ps
-     - -28.6 ps
-     - 14.3 ps
+     - 8.7 ps
+     - -30.6 ps
+     - 13.8 ps
    * - Cycles within 25 ps before the step
      - 25
      - 0
-     - 0
+     - 14
    * - Model against transistors
-     - 11.2 %
-     - 16.7 %
-     - 13.6 %
+     - 12.0 %
+     - 13.5 %
+     - 7.5 %
    * - Supply power
-     - 19.1 mW
-     - 15.5 mW
-     - 23.4 mW
+     - 19.6 mW
+     - 16.0 mW
+     - 24.1 mW
 
 The filter's zero at 0.40 MHz leaves a slow tail after the step, so the mean
 error at the end of the run still includes part of the step. At tt the
-error before the step was within 5.6 ps, which the pfdcp bench's 4.0 ps at
-mid-window matches within 2 ps. At ss and ff the loop had not settled from
-its start when the step came, and ss stays outside the lock window. Both
-stand in ``signoff/pending``.
+error before the step was within 5.7 ps, which the pfdcp bench's 4.0 ps at
+mid-window matches within 2 ps, and at ff within 14.6 ps for 14
+cycles. At ss the loop had not settled from its start when the step came,
+and it stays outside the lock window; it stands in ``signoff/pending``.
 
 The cycles bench starts the same deck in lock and runs ten reference cycles.
 It counted 32 oscillator cycles in every divider cycle at tt, ss and ff, and
 a leading and a lagging feedback error were each corrected with the right
-sign (schematic, bench cycles, CI run of 2026-12-22). ``make cycles-n31``,
-``make loop-n31`` and ``make settle-n31`` run the same benches at N = 31. In
-runs made while the loop was designed, at tt, the ten-cycle bench counted
+sign (schematic with the extracted presc45, bench cycles, CI run of
+2026-12-22). ``make cycles-n31``, ``make loop-n31`` and ``make settle-n31``
+run the same benches at N = 31. In runs made while the loop was designed,
+before presc45 was drawn, at tt, the ten-cycle bench counted
 31 with both corrections right (filter C1 at 38.6 pF), the loop locked with
 a mean error of 10.8 ps (same filter), and the settling run locked at tt, ss
 and ff with mean errors of 5.5 ps, -2.0 ps and 7.1 ps (earlier pump).
@@ -687,18 +704,18 @@ traces from the step to 0.6 us after it, as a percentage of the step.
 =========
 
 The loop bench's supply power in lock, over the last 20 reference cycles
-with every analog block on transistors, is 19.1 mW at tt, 15.5 mW at ss and
-23.4 mW at ff (schematic, bench loop, CI run of 2026-12-22). The divider
-chain alone takes 0.82 mW to 1.37 mW over the corners and temperatures
-(schematic, bench divider, same run). The specification's limit is 36 mW
+with every analog block on transistors, is 19.6 mW at tt, 16.0 mW at ss and
+24.1 mW at ff (schematic with the extracted presc45, bench loop, CI run of
+2026-12-22). The divider chain alone takes 1.22 mW to 2.00 mW over the
+corners and temperatures (the same netlists, bench divider, same run). The specification's limit is 36 mW
 at tt.
 
 11. Simulation cost
 ===================
 
 Each bench prints its own CPU time as ``cpu_s``. The table gives the CPU
-time of the CI run of 2026-12-22, in which the benches shared 8 cores, with
-each run's cap.
+time of the CI run of 2026-12-22 on commit c312df5, in which the benches
+shared 8 cores, with each run's cap.
 
 .. list-table::
    :header-rows: 1
@@ -710,52 +727,61 @@ each run's cap.
      - All runs
    * - osc
      - 6
-     - 117 s
+     - 132 s
      - 120 s
-     - 609 s
+     - 697 s
    * - divider
      - 6
-     - 101 s
+     - 127 s
      - 120 s
-     - 428 s
+     - 444 s
    * - pfdcp
      - 19
-     - 79 s
+     - 92 s
      - 60 s
-     - 919 s
+     - 1070 s
    * - loop, with the model's fit and comparison
      - 3
-     - 1078 s
+     - 1300 s
      - 1080 s
-     - 3118 s
+     - 3262 s
    * - cycles
      - 3
-     - 159 s
+     - 173 s
      - 180 s
-     - 471 s
+     - 511 s
    * - settle
      - 3
-     - 150 s
+     - 171 s
      - 180 s
-     - 436 s
+     - 477 s
    * - model
      - 3
-     - 242 s
+     - 253 s
      - 300 s
-     - 698 s
+     - 720 s
    * - logic
      - 1
-     - 28 s
+     - 33 s
      - 120 s
-     - 28 s
+     - 33 s
+   * - prescaler (presc45 configuration)
+     - 6
+     - 70 s
+     - 100 s
+     - 399 s
 
-The benches took 112 CPU-minutes in all, and the faults' reruns 15.5
-CPU-minutes more, 127 against a budget of 180. Each of the three faults
-failed its row (``cold_lock`` at tt for the bank slip, ``static_phase_error``
-at every corner for the PFD slip and ``logic_bench`` for the search slip).
-Two pfdcp mismatch samples took 73 s and 79 s against their 60 s cap, and
-the loop at ff came within 2 s of its cap, in a run whose machine was fully
-loaded.
+The benches took 127 CPU-minutes in all (120 for ``signoff/intact.toml``
+and 6.6 for the prescaler), and the faults' reruns 15.1 CPU-minutes more,
+142 against a budget of 180. Each of the three faults of
+``signoff/intact.toml`` failed its row (``cold_lock`` at tt for the bank
+slip, ``static_phase_error`` at every corner for the PFD slip and
+``logic_bench`` for the search slip), and the layout fault of
+``signoff/presc45.toml`` failed ``lvs``. Five runs went over their caps: the
+loop at ff (1300 s; its pre-roll failed at a 6.5 ps step and was run again
+at 5 ps), two pfdcp mismatch samples (92 s and 86 s, retried at a finer
+step), one osc run (132 s) and one divider run (127 s), in a run whose
+machine was fully loaded. They stand in ``signoff/pending``.
 
 12. Open items
 ==============
@@ -763,14 +789,15 @@ loaded.
 ``signoff/pending`` lists every row that is not met and every part that is
 not built, each with its figure or reason. In this release they are:
 
-- the loop at ss, which ends 30.9 ps off and does not lock;
+- the loop at ss, which ends 32.8 ps off and does not lock;
 - the static phase error over mismatch, 32.8 ps in the worst of 16 samples;
-- the phase step at ss and ff, which comes before the loop has held ten
-  cycles within 25 ps, and the loop's static error of 14.3 ps at ff and
-  -28.6 ps at ss against the 10 ps design target;
+- the phase step at ss, which comes before the loop has held ten cycles
+  within 25 ps, and the loop's static error of 13.8 ps at ff and -30.6 ps
+  at ss against the 10 ps design target;
 - the pump's enable transient, which the loop benches avoid by enabling the
   pump from the first solution;
 - the pump's isolation capacitor, which the model's C2 leaves out;
 - the noise budget and the jitter row;
 - the OpenROAD flow of ``pll_ctrl`` and its slack and routing rows;
-- the corner crossings.
+- the corner crossings;
+- the five runs over their CPU caps (section 11).

@@ -94,7 +94,8 @@ test or run that covers it.
        at 1.05 times the fastest setting of the same corner and temperature.
      - The divider bench counts at N = 31 and 32, driven through
        vco_buffer, at -40 C and 125 C of every corner. The least headroom is
-       34.6 %, at ss, -40 C (signoff run, schematic).
+       17.2 %, at ss, -40 C (CI run of 2026-12-22, extracted presc45 with
+       schematic counters).
    * - DR7
      - A window that scales with VDD left 0.24 V of headroom above VH after
        a supply step to 1.71 V.
@@ -126,9 +127,11 @@ test or run that covers it.
      - The per-run CPU caps added up to 435 minutes against 240.
      - medium
      - 200 CPU minutes for the whole run, with caps for each run.
-     - Every bench prints its own CPU time (cpu_s). In the CI run osc took
-       at most 67 s and divider 63 s against 120 s, and the whole loop at
-       tt 1111 s against 1200 s. The loop at ss and ff is not run yet.
+     - Every bench prints its own CPU time (cpu_s). In the CI run of
+       2026-12-22 on commit c312df5 the whole run took 142 CPU-minutes with
+       the faults against 180. Five runs went over their caps (loop at ff
+       1300 s against 1080 s, two pfdcp samples, one osc and one divider
+       run); they stand in ``signoff/pending``.
    * - DR11
      - fb_div2 was both Gray-counted and synchronised, and a 3.5 to 4.4 GHz
        bank had a 0.77 % step.
@@ -144,9 +147,10 @@ test or run that covers it.
      - high
      - A kind-analog configuration for presc45 runs the divider bench on
        the extracted cell and reports area and slow-corner speed.
-     - Bench ``prescaler`` of ``signoff run signoff/presc45.toml`` on the
-       extracted cell at tt, ss and ff, -40 C and 125 C: least headroom
-       16.5 % (ss, -40 C), area 216.7 um2. The divider, loop, cycles,
+     - Bench ``prescaler`` of ``signoff run signoff/presc45.toml`` (CI run
+       of 2026-12-22) on the extracted cell at tt, ss and ff, -40 C and
+       125 C: least headroom 16.5 % (ss, -40 C), area 216.7 um2. The
+       divider, loop, cycles,
        settle and model benches of ``signoff/intact.toml`` simulate the same
        extraction.
    * - DR13

@@ -36,7 +36,7 @@ the logic's cold start, drift and wake cases.
 ## Results
 
 Every figure below comes from `signoff run signoff/intact.toml` in the CI
-run of 2026-12-22 on a clean clone, at the corners of
+run of 2026-12-22 on a clean clone of commit c312df5, at the corners of
 `signoff/intact.limits.toml` (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V
 -40 °C), and the prescaler rows from `signoff run signoff/presc45.toml` in
 the same run. The prescaler presc45 is drawn, and every bench that holds it
@@ -57,13 +57,13 @@ at the same corner. Each row gives its worst value.
 | ref_spur | pfdcp.spur_dbc | -76.8 dBc | ss | at most -42 dBc | schematic, pfdcp |
 | static_phase_error | pfdcp.spe_ps | 9.3 ps | ss | at most 25 ps | schematic, pfdcp |
 | static_phase_error_mismatch | pfdcp.spe_ps | 32.8 ps, not met | tt, sample 9 | at most 25 ps | schematic, pfdcp, pending |
-| lock_tt | loop.locked | 1 | tt | 1 | schematic, loop |
-| lock_every_corner | loop.locked | 0, not met | ss | 1 | schematic, loop, pending |
+| lock_tt | loop.locked | 1 | tt | 1 | schematic with extracted presc45, loop |
+| lock_every_corner | loop.locked | 0, not met | ss | 1 | schematic with extracted presc45, loop, pending |
 | settle_lock | settle.locked | 1 | every corner | 1 | schematic and fitted stand-ins, settle |
-| cycle_count | cycles.count | 32 | every corner | 32 | schematic, cycles |
-| cycle_correction | cycles.correction | 1 | every corner | 1 | schematic, cycles |
-| model_agreement | loop.model_error_pct | 16.7 % | ss | at most 20 % | model and schematic, loop |
-| power | loop.power_mw | 19.1 mW | tt | at most 36 mW | schematic, loop |
+| cycle_count | cycles.count | 32 | every corner | 32 | schematic with extracted presc45, cycles |
+| cycle_correction | cycles.correction | 1 | every corner | 1 | schematic with extracted presc45, cycles |
+| model_agreement | loop.model_error_pct | 13.5 % | ss | at most 20 % | model, and schematic with extracted presc45, loop |
+| power | loop.power_mw | 19.6 mW | tt | at most 36 mW | schematic with extracted presc45, loop |
 | cold_lock | model.cold_lock_us | 7.97 µs | tt and ss | at most 10 µs | model, model |
 | phase_margin | model.pm_deg | 60.0° | ff, -40 °C | at least 55° | model, model |
 | drift_band_changes | model.drift_band_changes | 0 | every corner | 0 | model, model |
@@ -76,17 +76,15 @@ at the same corner. Each row gives its worst value.
 | jitter | noise.jitter_ps | not built | | at most 1.5 ps | pending |
 | setup_slack, hold_slack, route_violations | flow | not built | | 0 | pending |
 
-The loop at ss ends 30.9 ps off, and the static phase error over mismatch
+The loop at ss ends 32.8 ps off, and the static phase error over mismatch
 reaches 32.8 ps. Both stand in `signoff/pending` with their attempts, as do
-the noise budget, the flow, the drawn prescaler and the corner crossings.
-The benches took 112 CPU-minutes in that run, and the faults' reruns 15.5
-more, 127 in all against a budget of 180. That run ended in `SIGNOFF FAIL`
-only because `signoff/pending` still held a row for `model_agreement`, which
-the run met. With that row removed, a second clean-clone run of `.ci/run`
-the same day gave the same figures and ended in `SIGNOFF OPEN` (117
-CPU-minutes with the faults). The datasheet
-(`doc/datasheet.rst`) gives the loop values at each corner, the registers
-and the figures behind each row.
+the noise budget, the flow, the corner crossings and five runs that went
+over their CPU caps. In that run (commit c312df5) the benches took 127
+CPU-minutes and the faults' reruns 15.1 more, 142 in all against a budget of
+180; `signoff/intact.toml` ended in `SIGNOFF OPEN` and
+`signoff/presc45.toml` in `SIGNOFF PASS`, and `.ci/run` exited 0. The
+datasheet (`doc/datasheet.rst`) gives the loop values at each corner, the
+registers and the figures behind each row.
 
 ## Commands
 
