@@ -523,12 +523,13 @@ every node by the corner's vdd over 1.8 V and holds it with ``.ic``. Two
 pump-off pre-rolls find the tank's settled state, its frequency and the
 divider's edges, and the preset vctrl is corrected from them. The main run
 has the pump on from its first solution, because the pump's enable takes
-about 120 ns to settle (failures, section 4.2), and its divider nodes start
-from the pre-roll's state, because the prescaler's dynamic nodes settle at
-either level in a first solution (failures, section 5.3). The reference
-follows the divider's pre-roll edges, is delayed by 200 ps at 0.2 us, and the run ends
-0.62 us later. Lock means every feedback edge within 25 ps of its reference
-edge and vctrl moving less than 5 mV over the last 20 reference cycles.
+about 120 ns to settle (failures, section 4.2). Its divider nodes start
+from the pre-roll's start state, because the prescaler's dynamic nodes
+settle at either level in a first solution (failures, section 5.3). The
+reference follows the divider's pre-roll edges, is delayed by 200 ps at
+0.2 us, and the run ends 0.62 us later. Lock means every feedback edge
+within 25 ps of its reference edge and vctrl moving less than 5 mV over the
+last 20 reference cycles.
 
 ``doc/plots/lock_tt.png`` shows the run at tt (schematic with the extracted
 presc45, bench loop, CI run of 2026-12-22, drawn by
@@ -707,15 +708,16 @@ The loop bench's supply power in lock, over the last 20 reference cycles
 with every analog block on transistors, is 19.6 mW at tt, 16.0 mW at ss and
 24.1 mW at ff (schematic with the extracted presc45, bench loop, CI run of
 2026-12-22). The divider chain alone takes 1.22 mW to 2.00 mW over the
-corners and temperatures (the same netlists, bench divider, same run). The specification's limit is 36 mW
-at tt.
+corners and temperatures (extracted presc45 with schematic counters, bench
+divider, same run). The specification's limit is 36 mW at tt.
 
 11. Simulation cost
 ===================
 
 Each bench prints its own CPU time as ``cpu_s``. The table gives the CPU
 time of the CI run of 2026-12-22 on commit c312df5, in which the benches
-shared 8 cores, with each run's cap.
+shared 8 cores, with each run's cap. The prescaler's cap is its budget of
+10 CPU-minutes for the extraction and all six runs.
 
 .. list-table::
    :header-rows: 1
@@ -768,7 +770,7 @@ shared 8 cores, with each run's cap.
    * - prescaler (presc45 configuration)
      - 6
      - 70 s
-     - 100 s
+     - 600 s for all six
      - 399 s
 
 The benches took 127 CPU-minutes in all (120 for ``signoff/intact.toml``

@@ -150,9 +150,8 @@ test or run that covers it.
      - Bench ``prescaler`` of ``signoff run signoff/presc45.toml`` (CI run
        of 2026-12-22) on the extracted cell at tt, ss and ff, -40 C and
        125 C: least headroom 16.5 % (ss, -40 C), area 216.7 um2. The
-       divider, loop, cycles,
-       settle and model benches of ``signoff/intact.toml`` simulate the same
-       extraction.
+       divider, loop, cycles, settle and model benches of
+       ``signoff/intact.toml`` simulate the same extraction.
    * - DR13
      - A write of nsel during SEARCH, just before the comparators are
        sampled, ends the search inside the window for the old N and marks a

@@ -418,8 +418,8 @@ pre-roll, so the loop started 748 ps off, was still 62 ps off at the step,
 and model_agreement was missed at tt (100.6 %) and ss (47.4 %).
 
 Fix, first part: the main run takes the divider's nodes (prescaler, swallow
-and program counter) from the pre-roll's state instead of its own first
-solution. The tt loop then held 25 cycles within 5.7 ps before the step and
+and program counter) from the pre-roll's start state instead of its own
+first solution. The tt loop then held 25 cycles within 5.7 ps before the step and
 locked, but model_agreement stayed at 92.5 % (tt) and 47.4 % (ss).
 
 Second cause: the comparison put the model's step at the transistors' step

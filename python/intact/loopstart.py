@@ -221,7 +221,7 @@ def main_setup(start, edges, stop, folder, vdd, pump=True, saves=()):
         pumped = typical_start(replace(setup, tank=(), guess=start.rest), folder, vdd, "loop_start")
         # The divider's dynamic nodes settle at either level in a first solution, and the
         # reference edges follow the pre-roll's first frames, so the divider starts from
-        # the pre-roll's state.
+        # the pre-roll's start state.
         divider = {node: volts * vdd / 1.8 for node, volts in start.rest.items()
                    if node.split(".")[0] in DIVIDER}
         setup.start = {node: divider.get(node, volts) + start.offsets.get(node, 0.0)
