@@ -1,26 +1,25 @@
-* -----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * bias.spice : VDD/R reference, beta multiplier and varactor bias
-* -----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
+
 .subckt bias en ivco icp icmp vb vdd vss
 
-* ----------------------------------------------------------------- enable
-xenp  enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ local inverter
+* ---------------------------------------------------------------- enable
+xenp  enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
 xenn  enb    en     vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58  ps=1.58
 
-* ----------------------------------------------------------------- beta multiplier
-* Unit nfet w=4 l=4 at 10 uA, Vov near 0.28 V.  Rs sets 10 uA with K = 4.
-xbn1  nbeta  nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58  $ K = 1 side
+* ---------------------------------------------------------------- beta multiplier
+xbn1  nbeta  nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58  $ K = 1 side, Vov near 0.28 V
 xbn2  pbeta  nbeta  nsrc   vss  sky130_fd_pr__nfet_01v8      w=4    l=4     m=4  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ K = 4 side
-xbrs  nsrc   vss    vss         sky130_fd_pr__res_high_po    w=1.41 l=51.78  $ Rs near 12.2 kohm
-* Long pfet_01v8 has |Vth| near 1 V in the kit, so analog pfets are lvt.
-xbp1  nbeta  pbeta  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4          ad=4.64  as=4.64  pd=32.58 ps=32.58  $ mirror to K = 1 side
-xbp2  pbeta  pbeta  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4          ad=4.64  as=4.64  pd=32.58 ps=32.58  $ diode
+xbrs  nsrc   vss    vss         sky130_fd_pr__res_high_po    w=1.41 l=51.78                                        $ Rs near 12.2 kohm, 10 uA with K = 4
+* Analog pfets are lvt because a long pfet_01v8 has |Vth| near 1 V in this PDK.
+xbp1  nbeta  pbeta  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4          ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbp2  pbeta  pbeta  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4          ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * start-up
-* A weak long pull-up holds start high until nbeta rises, then the injector stops.
-xsup  start  enb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=4          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ under 1 uA when running
-xsun  start  nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58  $ overrides pull-up once biased
-xsuo  start  enb    vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58  ps=1.58  $ start held low when off
+xsup  start  enb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=4          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ weak, under 1 uA when running
+xsun  start  nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58  $ overrides the pull-up once biased
+xsuo  start  enb    vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58  ps=1.58
 xsui  pbeta  start  nbeta  vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.5        ad=0.145 as=0.145 pd=1.58  ps=1.58  $ injector
 
 * shutdown
@@ -30,76 +29,71 @@ xbsn  nbeta  enb    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15      
 * comparator current
 xcmp  icmp   nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 1:1 copy, 10 uA
 
-* ----------------------------------------------------------------- VDD/R references
-* Each Rref hangs from vdd and an amplifier holds its lower end at vdiv,
-* so Iref = VDD/(3 Rref).  A follower passes Iref straight into the sink
-* diode, so no pfet mirror adds error.  The pump branch tracks the filter
-* R exactly.  The oscillator branch adds a PTAT offset to cancel most of
-* the resistor's +0.05 %/C.
+* ---------------------------------------------------------------- VDD/R references
+* An amplifier holds the lower end of each Rref at vdiv, so Iref = VDD/(3 Rref).
+* A follower passes Iref straight into its sink diode without a pfet mirror.
 xdvs  dtop   enb    vdd    vdd  sky130_fd_pr__pfet_01v8      w=8    l=0.15  m=2  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ about 200 ohm, trimmed out by Rref
-xdv1  dtop   vdiv   vss         sky130_fd_pr__res_high_po    w=1.41 l=118.92  $ same type and width as filter R, kit width 1.41 um
+xdv1  dtop   vdiv   vss         sky130_fd_pr__res_high_po    w=1.41 l=118.92                                       $ same type and width as the filter R
 xdv2  vdiv   dmid   vss         sky130_fd_pr__res_high_po    w=1.41 l=118.92
 xdv3  dmid   vss    vss         sky130_fd_pr__res_high_po    w=1.41 l=118.92
 
 * pump reference
-xrfp  vdd    rbcp   vss         sky130_fd_pr__res_high_po    w=1.41 l=171.38  $ 39.8 kohm, 15 uA at tt
+xrfp  vdd    rbcp   vss         sky130_fd_pr__res_high_po    w=1.41 l=171.38                                       $ 39.8 kohm, 15 uA at tt
 xfcp  rbcp   gcp    ncp    vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=1          ad=2.32  as=2.32  pd=16.58 ps=16.58  $ low Vov for headroom
 xtcp  tcp    nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=2          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 10 uA tail
-xicn  mcp    rbcp   tcp    vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=1          ad=2.32  as=2.32  pd=16.58 ps=16.58  $ matched pair
+xicn  mcp    rbcp   tcp    vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=1          ad=2.32  as=2.32  pd=16.58 ps=16.58
 xicq  gcp    vdiv   tcp    vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=1          ad=2.32  as=2.32  pd=16.58 ps=16.58
 xilm  mcp    mcp    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=1          ad=0.58  as=0.58  pd=4.58  ps=4.58
 xilo  gcp    mcp    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=1          ad=0.58  as=0.58  pd=4.58  ps=4.58
-xccp  gcp    vss                sky130_fd_pr__cap_mim_m3_1   w=30   l=30  $ dominant pole, 1.8 pF
-* Both load gates go to vdd when off, because vdiv and rbcp then sit at vdd
-* and the pair would pass current from the loads into the pull-down.
+xccp  gcp    vss                sky130_fd_pr__cap_mim_m3_1   w=30   l=30                                           $ dominant pole, 1.8 pF
+* Both load gates are pulled to vdd when off. vdiv and rbcp then sit at vdd,
+* and the pair would otherwise pass load current into the pull-down.
 xocp  gcp    enb    vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58  ps=1.58
 xomp  mcp    en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * oscillator reference
-* The 1:8 input pair in weak inversion offsets by n*Vt*ln8, about 80 mV.
-xrfv  vdd    rbvc   vss         sky130_fd_pr__res_high_po    w=1.41 l=149.38  $ 34.7 kohm, 20 uA at tt
+* The 1:8 input pair in weak inversion adds an offset of n Vt ln 8 (about 80 mV),
+* which cancels most of the resistor's +0.05 %/C.
+xrfv  vdd    rbvc   vss         sky130_fd_pr__res_high_po    w=1.41 l=149.38                                       $ 34.7 kohm, 20 uA at tt
 xfvc  rbvc   gvc    nvc    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1          ad=2.9   as=2.9   pd=20.58 ps=20.58  $ low Vov for headroom
 xtvc  tvc    nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=2          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 10 uA tail
 xivn  mvc    rbvc   tvc    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5   m=8  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ wide side, small gate area for the Rref pole
 xivq  gvc    vdiv   tvc    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5        ad=1.16  as=1.16  pd=8.58  ps=8.58  $ narrow side
 xivm  mvc    mvc    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=1          ad=0.58  as=0.58  pd=4.58  ps=4.58
 xivo  gvc    mvc    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=1          ad=0.58  as=0.58  pd=4.58  ps=4.58
-xcvc  gvc    vss                sky130_fd_pr__cap_mim_m3_1   w=30   l=30  $ dominant pole, 1.8 pF
+xcvc  gvc    vss                sky130_fd_pr__cap_mim_m3_1   w=30   l=30                                           $ dominant pole, 1.8 pF
 xovc  gvc    enb    vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58  ps=1.58
 xomv  mvc    en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58  ps=1.58
 
-* ----------------------------------------------------------------- output sinks
-* Unit nfets keep Vdsat near 0.15 V for clients at 1.71 V.  The pump unit
-* is w=16 l=4 for 1 % copy error (one sigma).  The oscillator unit stays
-* w=8 l=2, because ten larger gates on nvc cost 20 degrees of margin in
-* the oscillator loop.
-xdcp  ncp    ncp    vss    vss  sky130_fd_pr__nfet_01v8      w=16   l=4          ad=4.64  as=4.64  pd=32.58 ps=32.58  $ pump diode, 15 uA
+* ---------------------------------------------------------------- output sinks
+* Sink units keep Vdsat near 0.15 V for clients at 1.71 V.
+xdcp  ncp    ncp    vss    vss  sky130_fd_pr__nfet_01v8      w=16   l=4          ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 15 uA, w=16 l=4 for 1 % copy error
 xscp  ncp    enb    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-xicp  icp    ncp    vss    vss  sky130_fd_pr__nfet_01v8      w=16   l=4     m=3  ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 45 uA, the pump copies it x10 to 450 uA
+xicp  icp    ncp    vss    vss  sky130_fd_pr__nfet_01v8      w=16   l=4     m=3  ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 45 uA, copied ten times in the pump
 
-xdvc  nvc    nvc    vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=2     m=2  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ oscillator diode, 20 uA
+* The oscillator unit stays at w=8 l=2, because ten larger gates on nvc cost
+* 20 degrees of margin in the oscillator reference loop.
+xdvc  nvc    nvc    vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=2     m=2  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 20 uA
 xsvc  nvc    enb    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-* The oscillator sink is cascoded, because its port sits anywhere from
-* 0.9 V to 1.35 V on the core's diode and l=2 alone moved ivco by 2.5 %.
+* The oscillator sink is cascoded because its port sits anywhere from 0.9 V
+* to 1.35 V on the core's diode, and l=2 alone moved ivco by 2.5 %.
 xvco  ncas   nvc    vss    vss  sky130_fd_pr__nfet_01v8      w=8.25 l=2     m=10 ad=2.39  as=2.39  pd=17.08 ps=17.08  $ 100 uA, 3 % wide for the lower Vds
 xvcc  ivco   vcas   ncas   vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=0.5   m=4  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ cascode, Vov near 0.1 V
-* vcas is a starved nfet diode fed from the flat oscillator reference, so
-* its Vgs tracks the cascode's over temperature.
+* vcas is a starved nfet diode on the flat oscillator reference, so it tracks
+* the cascode's Vgs over temperature.
 xcbp  vcas   pvb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1          ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 5 uA, a sixth of the vb branch
 xcbn  vcas   vcas   vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=4          ad=0.29  as=0.29  pd=2.58  ps=2.58  $ vcas near 1 V, sink Vds near 0.4 V
 
-* ----------------------------------------------------------------- varactor bias
-* A Vgs multiplier on a weak-inversion nfet: vb = Vgs*(1 + Rtop/Rbot).
-* Vgs near 0.6 V falls about 0.11 %/C there, so vb near 1.35 V drifts
-* about -1.5 mV/C.  Output resistance is (1 + Rtop/Rbot)/gm, 4 to 7 kohm.
-* Fed from the oscillator reference, whose current is nearly flat in
-* temperature, because the beta multiplier's rise would halve the slope.
+* ---------------------------------------------------------------- varactor bias
+* vb is a Vgs multiplier on a weak-inversion nfet, vb = Vgs (1 + Rtop/Rbot), and
+* falls about 1.5 mV/C near 1.35 V. It is fed from the oscillator reference
+* because the beta multiplier's rising current would halve that slope.
 xvbs  pvb    nvc    vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=2     m=3  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 30 uA
 xvbd  pvb    pvb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=1     m=3  ad=2.32  as=2.32  pd=16.58 ps=16.58
 xvbo  pvb    en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
 xvbp  vb     pvb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=1     m=3  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 30 uA, wide for 0.25 V headroom
 xvbn  vb     vbg    vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=1     m=12 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ weak inversion at 26 uA
-xvbt  vb     vbg    vss         sky130_fd_pr__res_high_po    w=0.35 l=206  $ Rtop 206 kohm, 1.35 V under the varactor divider
-xvbb  vbg    vss    vss         sky130_fd_pr__res_high_po    w=0.35 l=150  $ Rbot, 150 kohm
+xvbt  vb     vbg    vss         sky130_fd_pr__res_high_po    w=0.35 l=206                                          $ Rtop 206 kohm, vb at 1.35 V under the varactor divider
+xvbb  vbg    vss    vss         sky130_fd_pr__res_high_po    w=0.35 l=150                                          $ Rbot 150 kohm
 
 .ends bias

@@ -5,21 +5,17 @@
 .subckt pfd ref fb up upb dn dnb vdd vss
 
 * ---------------------------------------------------------------- reference flop
-* ra is charged while ref is low and cleared by rst, so after a reset the flop
-* waits for the next rising edge. rb falls on that edge and rq rises.
-* Stacked PMOS at 1.5 um charge ra within a quarter period at ss.
-xrpa1  rx   rst  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+xrpa1  rx   rst  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   $ stacked, charges ra in a quarter period at ss
 xrpa2  ra   ref  rx   vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
 xrna   ra   rst  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ clears ra in about 30 ps
 xrpb   rb   ra   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   $ resets rb, sets the pulse end
-* Series pair of 1.5 um pulls rb down as fast as one 0.75 um device.
-xrnb1  rb   ref  ry   vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+xrnb1  rb   ref  ry   vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   $ series pair, as fast as one 0.75 um
 xrnb2  ry   ra   vss  vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
 xrpq   rq   rb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94   ps=3.94   $ 2:1 for equal edges
 xrnq   rq   rb   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 
 * ---------------------------------------------------------------- feedback flop
-* Same sizes as the reference flop, so both paths have equal delay.
+* Sizes match the reference flop for equal delay.
 xfpa1  fx   rst  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
 xfpa2  fa   fb   fx   vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
 xfna   fa   rst  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
@@ -30,9 +26,9 @@ xfpq   fq   fbn  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  a
 xfnq   fq   fbn  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 
 * ---------------------------------------------------------------- reset and delay
-* The NAND and three inverters hold both outputs high for about 280 ps at tt
-* (360 ps at ss), long enough for the pump switches to settle, which removes
-* the dead zone. Weak 1/0.5 um inverters give most of the delay.
+* The reset pulse holds both outputs high long enough for the pump switches
+* to settle, which removes the dead zone. The weak 1/0.5 um inverters set most
+* of the delay.
 xnp1   rn   rq   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 xnp2   rn   fq   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 xnn1   rn   rq   rz   vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
@@ -41,15 +37,13 @@ xd1p   d1   rn   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    a
 xd1n   d1   rn   vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 xd2p   d2   d1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 xd2n   d2   d1   vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
-* rst drives four gates in both flops
-xd3p   rst  d2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+xd3p   rst  d2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ four rst gates in both flops
 xd3n   rst  d2   vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 * ---------------------------------------------------------------- up outputs
-* up takes three inverters from rb and upb two plus an always-on pass gate,
-* so that both reach the pump's PMOS switches (15 um each) together. Each
-* PMOS pair must make before it breaks, or the pump's source node jumps in
-* the gap and dumps its charge at the next switch. Falling edges are
+* An always-on pass gate on the upb path matches the third inverter on up.
+* The pump's pfet pair must make before it breaks, or its source node jumps
+* in the gap and dumps its charge at the next switch. Falling edges are
 * therefore strong and rising edges weak, which moves the crossing low.
 xu1p   u1   rq   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725   as=0.725   pd=5.58   ps=5.58
 xu1n   u1   rq   vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1
@@ -63,8 +57,8 @@ xv2p   upb  v2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  ad=0.9744  a
 xv2n   upb  v2   vss  vss  sky130_fd_pr__nfet_01v8  w=4.48  l=0.15  ad=1.299   as=1.299   pd=9.54   ps=9.54   $ strong fall
 
 * ---------------------------------------------------------------- down outputs
-* The NMOS pairs need the crossing high, so rising edges are strong and
-* falling edges weak.
+* The pump's nfet pairs need the crossing high, so rising edges are strong
+* and falling edges weak.
 xw1p   w1   fq   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725   as=0.725   pd=5.58   ps=5.58
 xw1n   w1   fq   vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1
 xw2p   dn   w1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.48  l=0.15  ad=1.299   as=1.299   pd=9.54   ps=9.54   $ strong rise

@@ -5,68 +5,69 @@
 .subckt pll_top vdd vss clk_ref cmp_clk band0 band1 band2 band3 band4 nsel
 + en_bias en_vco en_cp en_div clk_out_p clk_out_n ref_div2 fb_div2 cmp_hi cmp_lo
 
-* bias and window
+* ---------------------------------------------------------------- bias and window
 xbias      en_bias ivco icp icmp vb vdd vss                     bias
 xcmp       vint cmp_clk cmp_hi cmp_lo en_bias vdd vss           window_cmp
 
-* oscillator
+* ---------------------------------------------------------------- oscillator
 xcoil      p n vss                                              coil
 xcore      p n vdd vss ivco en_vco                              vco_core
 xbank      p n band0 band1 band2 band3 band4 vss                vco_bank
 xvaractor  p n vctrl vb vss                                     vco_varactor
 xbuffer    p n ck_div clk_out_p clk_out_n vdd vss               vco_buffer
 
-* feedback divider
+* ---------------------------------------------------------------- feedback divider
 xpresc     ck_div mc q4 s0 vdd vss                              presc45
 xswallow   q4 s0 load nsel mc vdd vss                           swallow
 xpcount    q4 nsel fb load vdd vss                              pcount
 
-* phase detector and filter
-* The feedback goes through a second refbuf so that both PFD inputs see the
-* same squarer and the same divide-by-two for the lock detector.
+* ---------------------------------------------------------------- phase detector and filter
+* The feedback passes through a second refbuf, so both PFD inputs see the
+* same squarer and the lock detector the same divide-by-two.
 xrefbuf    clk_ref ref ref_div2 vdd vss                         refbuf
 xfbbuf     fb fbk fb_div2 vdd vss                               refbuf
 xpfd       ref fbk up upb dn dnb vdd vss                        pfd
 xpump      up upb dn dnb vctrl icp en_cp vdd vss                chargepump
 xfilter    vctrl vint vss                                       loopfilter
 
-* wire estimates, 0.15 fF/um of route
-cw_p       p        vss  9f       $ 60 um, tank to core, bank, varactor, buffer
-cw_n       n        vss  9f       $ 60 um
-cw_vctrl   vctrl    vss  22.5f    $ 150 um, pump and filter to varactor
-cw_vint    vint     vss  15f      $ 100 um, filter to comparators
-cw_vb      vb       vss  22.5f    $ 150 um
-cw_ivco    ivco     vss  22.5f    $ 150 um
-cw_icp     icp      vss  30f      $ 200 um
-cw_icmp    icmp     vss  30f      $ 200 um
-cw_ckdiv   ck_div   vss  3f       $ 20 um, buffer abuts prescaler
-cw_mc      mc       vss  3f       $ 20 um
-cw_q4      q4       vss  4.5f     $ 30 um
-cw_s0      s0       vss  3f       $ 20 um
-cw_load    load     vss  4.5f     $ 30 um
-cw_fb      fb       vss  7.5f     $ 50 um
-cw_fbk     fbk      vss  3f       $ 20 um
-cw_ref     ref      vss  3f       $ 20 um
-cw_clkref  clk_ref  vss  15f      $ 100 um from the pad side
-cw_up      up       vss  3f       $ 20 um
-cw_upb     upb      vss  3f       $ 20 um
-cw_dn      dn       vss  3f       $ 20 um
-cw_dnb     dnb      vss  3f       $ 20 um
-cw_cmpclk  cmp_clk  vss  15f      $ 100 um to the control logic
-cw_cmphi   cmp_hi   vss  15f      $ 100 um
-cw_cmplo   cmp_lo   vss  15f      $ 100 um
-cw_refd2   ref_div2 vss  15f      $ 100 um
-cw_fbd2    fb_div2  vss  15f      $ 100 um
-cw_outp    clk_out_p vss 15f      $ 100 um to the link's clock pins
-cw_outn    clk_out_n vss 15f      $ 100 um
-cw_band0   band0    vss  15f      $ 100 um from the control logic
-cw_band1   band1    vss  15f      $ 100 um
-cw_band2   band2    vss  15f      $ 100 um
-cw_band3   band3    vss  15f      $ 100 um
-cw_band4   band4    vss  15f      $ 100 um
-cw_nsel    nsel     vss  15f      $ 100 um
-cw_enbias  en_bias  vss  15f      $ 100 um
-cw_envco   en_vco   vss  15f      $ 100 um
-cw_encp    en_cp    vss  15f      $ 100 um
-cw_endiv   en_div   vss  15f      $ 100 um, no divider enable in this cut
+* ---------------------------------------------------------------- wire estimates, 0.15 fF/um
+cw_p       p         vss  9f       $ 60 um, tank to core, bank, varactor, buffer
+cw_n       n         vss  9f       $ 60 um
+cw_vctrl   vctrl     vss  22.5f    $ 150 um, pump and filter to varactor
+cw_vint    vint      vss  15f      $ 100 um, filter to comparators
+cw_vb      vb        vss  22.5f    $ 150 um
+cw_ivco    ivco      vss  22.5f    $ 150 um
+cw_icp     icp       vss  30f      $ 200 um
+cw_icmp    icmp      vss  30f      $ 200 um
+cw_ckdiv   ck_div    vss  3f       $ 20 um, buffer abuts prescaler
+cw_mc      mc        vss  3f       $ 20 um
+cw_q4      q4        vss  4.5f     $ 30 um
+cw_s0      s0        vss  3f       $ 20 um
+cw_load    load      vss  4.5f     $ 30 um
+cw_fb      fb        vss  7.5f     $ 50 um
+cw_fbk     fbk       vss  3f       $ 20 um
+cw_ref     ref       vss  3f       $ 20 um
+cw_clkref  clk_ref   vss  15f      $ 100 um from the pad side
+cw_up      up        vss  3f       $ 20 um
+cw_upb     upb       vss  3f       $ 20 um
+cw_dn      dn        vss  3f       $ 20 um
+cw_dnb     dnb       vss  3f       $ 20 um
+cw_cmpclk  cmp_clk   vss  15f      $ 100 um to the control logic
+cw_cmphi   cmp_hi    vss  15f      $ 100 um
+cw_cmplo   cmp_lo    vss  15f      $ 100 um
+cw_refd2   ref_div2  vss  15f      $ 100 um
+cw_fbd2    fb_div2   vss  15f      $ 100 um
+cw_outp    clk_out_p vss  15f      $ 100 um to the link's clock pins
+cw_outn    clk_out_n vss  15f      $ 100 um
+cw_band0   band0     vss  15f      $ 100 um from the control logic
+cw_band1   band1     vss  15f      $ 100 um
+cw_band2   band2     vss  15f      $ 100 um
+cw_band3   band3     vss  15f      $ 100 um
+cw_band4   band4     vss  15f      $ 100 um
+cw_nsel    nsel      vss  15f      $ 100 um
+cw_enbias  en_bias   vss  15f      $ 100 um
+cw_envco   en_vco    vss  15f      $ 100 um
+cw_encp    en_cp     vss  15f      $ 100 um
+cw_endiv   en_div    vss  15f      $ 100 um, the divider has no enable
+
 .ends pll_top

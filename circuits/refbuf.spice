@@ -12,24 +12,23 @@ xs2p   s2        s1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58
 xs2n   s2        s1   vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------- PFD driver
-* Inverter pair with a fan-out of two, about 30 ps edges into the PFD input
-* and 20 um of route. The feedback passes through a second refbuf, so both
-* PFD inputs see the same driver.
+* A fan-out of two gives edges of about 30 ps into the PFD input and 20 um
+* of route.
 xo1p   o1        s2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94
 xo1n   o1        s2   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
 xo2p   out       o1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3   ps=7.3
 xo2n   out       o1   vss  vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94
 
 * ---------------------------------------------------------------- divider clocks
-* Own clock inverters, so the flop adds one small gate load to s1
+* Separate clock inverters keep the flop's load on s1 to one small gate.
 xc1p   ckb       s1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
 xc1n   ckb       s1   vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58  ps=1.58
 xc2p   ck        ckb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
 xc2n   ck        ckb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58  ps=1.58
 
 * ---------------------------------------------------------------- master latch, open while ck is low
-* Static clocked-inverter latches keep their state when the reference stops.
-* Keepers are minimum width so that the forward inverters overwrite them.
+* The latches are static so that they keep their state when the reference
+* stops. Keepers are minimum width so that the forward inverters overwrite them.
 xm1p1  m1a       sb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
 xm1p2  m         ck   m1a  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
 xm1n2  m         ckb  m1b  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58  ps=1.58
@@ -54,8 +53,7 @@ xl3n2  s         ckb  l3b  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12
 xl3n1  l3b       sb   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------- divided output
-* Drives 100 um of route to the control logic
-xq1p   ref_div2  s    vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58
+xq1p   ref_div2  s    vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58  $ 100 um of route to the control logic
 xq1n   ref_div2  s    vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 .ends refbuf

@@ -1,38 +1,36 @@
 * ---------------------------------------------------------------------------
 * vco_varactor.spice : AC-coupled MOS varactor groups on vctrl
 * ---------------------------------------------------------------------------
+
 .subckt vco_varactor p n vctrl vb vss
 
-* Two groups a side, with gates biased about 0.4 V apart, stretch the C-V step over
-* the window and 0.35 V beyond it. Nwells sit on vctrl, so a rising vctrl lowers the
-* capacitance and raises the frequency.
+* ---------------------------------------------------------------- group bias
+* Two groups a side, with gates biased about 0.4 V apart, stretch the C-V step
+* over the window and 0.35 V beyond it.
+xdivh  vb   vbl    vss  sky130_fd_pr__res_high_po   w=0.35 l=50   $ low group at 0.75 vb, 7 uA from vb
+xdivl  vbl  vss    vss  sky130_fd_pr__res_high_po   w=0.35 l=150
 
-* group bias
-* low group at 0.75 vb, 7 uA from vb
-xdivh   vb    vbl   vss  sky130_fd_pr__res_high_po w=0.35 l=50
-xdivl   vbl   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=150
+* ---------------------------------------------------------------- coupling
+xccph  p    gph         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6       $ 2 pF, keeps 80 % of the tuning
+xccpl  p    gpl         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
+xccnh  n    gnh         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
+xccnl  n    gnl         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 
-* coupling
-* 2 pF against about 0.2 pF of varactor keeps 80 % of the tuning
-xccph   p     gph   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xccpl   p     gpl   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xccnh   n     gnh   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xccnl   n     gnl   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* ---------------------------------------------------------------- gate bias
+* The gates settle with a time constant near 50 ns after a start or a band
+* change, because the swing rectifies on the C-V curve.
+xrph   gph  vb     vss  sky130_fd_pr__res_high_po   w=0.35 l=20   $ about 20 kohm, under 1 % of tank Q
+xrnh   gnh  vb     vss  sky130_fd_pr__res_high_po   w=0.35 l=20
+xrpl   gpl  vbl    vss  sky130_fd_pr__res_high_po   w=0.35 l=20
+xrnl   gnl  vbl    vss  sky130_fd_pr__res_high_po   w=0.35 l=20
 
-* gate bias
-* About 20 kohm costs under 1 % of tank Q. The gates still settle with a time constant
-* near 50 ns after a start or a band change, because the swing rectifies on the C-V curve.
-xrph    gph   vb    vss  sky130_fd_pr__res_high_po w=0.35 l=20
-xrnh    gnh   vb    vss  sky130_fd_pr__res_high_po w=0.35 l=20
-xrpl    gpl   vbl   vss  sky130_fd_pr__res_high_po w=0.35 l=20
-xrnl    gnl   vbl   vss  sky130_fd_pr__res_high_po w=0.35 l=20
-
-* varactors
-* 43 fingers a group give about 200 MHz/V at 4 GHz with the 1.3 V swing.
-* Short 3 um fingers halve the series loss per farad of tuning against 5 x 0.5 um.
-xvph    gph   vctrl vss  sky130_fd_pr__cap_var_lvt w=3 l=0.25 m=43
-xvpl    gpl   vctrl vss  sky130_fd_pr__cap_var_lvt w=3 l=0.25 m=43
-xvnh    gnh   vctrl vss  sky130_fd_pr__cap_var_lvt w=3 l=0.25 m=43
-xvnl    gnl   vctrl vss  sky130_fd_pr__cap_var_lvt w=3 l=0.25 m=43
+* ---------------------------------------------------------------- varactors
+* The nwells sit on vctrl, so a rising vctrl lowers the capacitance and raises
+* the frequency. Short 3 um fingers halve the series loss per farad of tuning
+* against 5 x 0.5 um fingers.
+xvph   gph  vctrl  vss  sky130_fd_pr__cap_var_lvt   w=3    l=0.25 m=43  $ about 200 MHz/V at 4 GHz with the 1.3 V swing
+xvpl   gpl  vctrl  vss  sky130_fd_pr__cap_var_lvt   w=3    l=0.25 m=43
+xvnh   gnh  vctrl  vss  sky130_fd_pr__cap_var_lvt   w=3    l=0.25 m=43
+xvnl   gnl  vctrl  vss  sky130_fd_pr__cap_var_lvt   w=3    l=0.25 m=43
 
 .ends vco_varactor

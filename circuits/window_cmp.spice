@@ -1,9 +1,10 @@
-* -----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * window_cmp.spice : clocked window comparators on the filter node
-* -----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
+
 .subckt window_cmp vint cmp_clk cmp_hi cmp_lo en vdd vss
 
-* ----------------------------------------------------------------- clock gate
+* ---------------------------------------------------------------- clock gate
 xcgp1  clkn    cmp_clk  vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58  $ nand of clock and enable
 xcgp2  clkn    en       vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xcgn1  clkn    cmp_clk  cgmid  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -13,8 +14,8 @@ xcbn   clk     clkn     vss    vss  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15  
 xenp   enb     en       vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xenn   enb     en       vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ----------------------------------------------------------------- threshold ladder
-* 25 equal units: 11 above VH, 5 between, 9 below VL.  About 20 uA at 1.8 V.
+* ---------------------------------------------------------------- threshold ladder
+* 25 equal units (11 above VH, 5 between, 9 below VL) draw about 20 uA at 1.8 V.
 xlsw   ltop    enb      vdd    vdd  sky130_fd_pr__pfet_01v8      w=4    l=0.15 m=4 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ cuts the ladder when off, about 210 ohm
 xr01   ltop    l01      vss         sky130_fd_pr__res_high_po    w=1.41 l=13.63  $ short by the switch resistance
 xr02   l01     l02      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
@@ -41,31 +42,30 @@ xr22   l21     l22      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
 xr23   l22     l23      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
 xr24   l23     l24      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
 xr25   l24     vss      vss         sky130_fd_pr__res_high_po    w=1.41 l=14.55
-* Tap capacitors absorb the comparator kickback, which would otherwise
+* The tap capacitors absorb the comparators' kickback, which would otherwise
 * move the 20 kohm taps by several mV at the decision.
 xchv   vh      vss                  sky130_fd_pr__cap_mim_m3_1   w=30   l=30  $ 1.8 pF
 xclv   vl      vss                  sky130_fd_pr__cap_mim_m3_1   w=30   l=30  $ 1.8 pF
 
-* ----------------------------------------------------------------- high comparator
-* StrongARM latch, vint on the positive input.  lvt inputs keep the pair on
-* at VL = 0.62 V at 1.71 V.  w=2 l=0.5 with the small latch gives about
-* 8 mV sigma offset and under 11 fC of kickback a decision.
-xhtl   htail   clk      vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58  $ tail switch
-xhip   hxp     vint     htail  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5      ad=0.58  as=0.58  pd=4.58 ps=4.58  $ input pair
+* ---------------------------------------------------------------- high comparator
+* StrongARM latch with vint on the positive input. The lvt input pair stays on
+* at VL = 0.62 V with a 1.71 V supply, and w=2 l=0.5 with the small latch gives
+* about 8 mV of offset (1 sigma) and under 11 fC of kickback a decision.
+xhtl   htail   clk      vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58
+xhip   hxp     vint     htail  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5      ad=0.58  as=0.58  pd=4.58 ps=4.58
 xhin   hxn     vh       htail  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5      ad=0.58  as=0.58  pd=4.58 ps=4.58
-xhnp   hon     hop      hxp    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58  $ cross-coupled pair
+xhnp   hon     hop      hxp    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xhnn   hop     hon      hxn    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xhpp   hon     hop      vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xhpn   hop     hon      vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58
-xhr1   hon     clk      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58  $ precharge
+xhr1   hon     clk      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhr2   hop     clk      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhr3   hxp     clk      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhr4   hxn     clk      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SR latch behind equal inverters, cleared while en is low
-* The inverters give both latch outputs the same load at every decision.
-* Gates straight on hon/hop load them by state, which showed as 22 mV
-* of hysteresis.
+* The inverters give hon and hop the same load at every decision. Latch gates
+* straight on them load them by state, which showed as 22 mV of hysteresis.
 xhvs   hs      hon      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15     ad=0.24  as=0.24  pd=2.26 ps=2.26  $ set = not hon
 xhws   hs      hon      vss    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15     ad=0.12  as=0.12  pd=1.42 ps=1.42
 xhvr   hr      hop      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15     ad=0.24  as=0.24  pd=2.26 ps=2.26  $ reset = not hop
@@ -80,27 +80,24 @@ xhs7   hqd     hs       vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15  
 xhs8   hqb     hq       hqd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58
 xhs9   hqb     hs       vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhsa   hqb     hq       vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xhop   cmp_hi  hqb      vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58  $ output buffer
+xhop   cmp_hi  hqb      vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58
 xhon   cmp_hi  hqb      vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58
 
-* ----------------------------------------------------------------- low comparator
+* ---------------------------------------------------------------- low comparator
 * Same cell with vint on the negative input, so cmp_lo is high below VL.
-xltl   ltail   clk      vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58  $ tail switch
-xlip   lxp     vl       ltail  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5      ad=0.58  as=0.58  pd=4.58 ps=4.58  $ input pair
+xltl   ltail   clk      vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58
+xlip   lxp     vl       ltail  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5      ad=0.58  as=0.58  pd=4.58 ps=4.58
 xlin   lxn     vint     ltail  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5      ad=0.58  as=0.58  pd=4.58 ps=4.58
-xlnp   lon     lop      lxp    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58  $ cross-coupled pair
+xlnp   lon     lop      lxp    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xlnn   lop     lon      lxn    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xlpp   lon     lop      vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xlpn   lop     lon      vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58
-xlr1   lon     clk      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58  $ precharge
+xlr1   lon     clk      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlr2   lop     clk      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlr3   lxp     clk      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlr4   lxn     clk      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SR latch behind equal inverters, cleared while en is low
-* The inverters give both latch outputs the same load at every decision.
-* Gates straight on lon/lop load them by state, which showed as 22 mV
-* of hysteresis.
 xlvs   ls      lon      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15     ad=0.24  as=0.24  pd=2.26 ps=2.26  $ set = not lon
 xlws   ls      lon      vss    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15     ad=0.12  as=0.12  pd=1.42 ps=1.42
 xlvr   lr      lop      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15     ad=0.24  as=0.24  pd=2.26 ps=2.26  $ reset = not lop
@@ -115,7 +112,7 @@ xls7   lqd     ls       vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15  
 xls8   lqb     lq       lqd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58
 xls9   lqb     ls       vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlsa   lqb     lq       vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlop   cmp_lo  lqb      vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58  $ output buffer
+xlop   cmp_lo  lqb      vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58
 xlon   cmp_lo  lqb      vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15     ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 .ends window_cmp
