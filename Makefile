@@ -73,6 +73,27 @@ model: setup layout
 search-plot: setup
 	$(PYTHON) scripts/plot_search.py doc/plots/band_search_cold.png
 
+# ---------------------------------------------------------------- corner crossings, outside CI
+# signoff sim exits 1 while a row is open and empties its --out folder, so each
+# bench gets its own folder, and its log and exit code are kept beside it.
+CROSSINGS        := ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSSING_BENCHES := osc divider pfdcp model cycles
+CROSSING_DIR      = build/crossings/$(1)
+
+.PHONY: crossings $(CROSSINGS)
+
+crossings: $(CROSSINGS)
+	$(PYTHON) scripts/crossings_table.py
+
+$(CROSSINGS): setup layout
+	mkdir -p $(call CROSSING_DIR,$@)
+	@for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $@ --samples 0 -j 1 \
+			--out $(call CROSSING_DIR,$@)/$$bench > $(call CROSSING_DIR,$@)/$$bench.log 2>&1; \
+		echo $$? > $(call CROSSING_DIR,$@)/$$bench.status; \
+		echo "$@ $$bench: exit $$(cat $(call CROSSING_DIR,$@)/$$bench.status)"; \
+	done
+
 # ---------------------------------------------------------------- main job: lock at typical
 lock: setup layout
 	signoff sim $(CONFIG) loop --corner tt --out build/lock \
@@ -93,11 +114,35 @@ signoff: setup layout
 clean:
 	rm -rf build
 
+# ---------------------------------------------------------------- result tables
+# RESULTS names a whole run's build/signoff folder, and RUN the words that name the run.
+.PHONY: results
+RESULTS ?= build/signoff
+
+results:
+	$(PYTHON) scripts/results_tables.py $(RESULTS) "$(RUN)"
+
 # ---------------------------------------------------------------- control logic
 .PHONY: logic
 
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
+
+# ---------------------------------------------------------------- control logic, routed
+.PHONY: flow
+
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt
+
+# ---------------------------------------------------------------- noise budget, typical corner
+# signoff sim exits 1 while a row is open, so the plot script, which needs the
+# bench's jitter_ps, decides whether the target fails.
+.PHONY: noise
+
+noise: setup layout
+	signoff sim $(CONFIG) noise --corner tt --out build/noise_sim \
+		|| echo "noise: signoff sim left rows open or failed; the bench's own figures decide"
+	$(PYTHON) scripts/plot_noise.py build/noise_sim/spec/noise/tt doc/plots/phase_noise_tt.png
 
 # ---------------------------------------------------------------- drawn prescaler
 .PHONY: layout layout-plot

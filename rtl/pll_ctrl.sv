@@ -166,25 +166,31 @@ module pll_ctrl
   assign manual_next  = write_ctrl ? pwdata[CTRL_MANUAL] : manual_q;
   assign invalidate   = start_cal | nsel_write | manual_on | band_write;
   assign user_restart = invalidate | manual_off;
-  assign standby_any  = standby | standby_q;
 
-  // ================================================================ comparator synchronisers
+  // ================================================================ input synchronisers
+  // The standby pin comes from the system without a clock of its own.
   logic [1:0] cmp_hi_pipe;
   logic [1:0] cmp_lo_pipe;
+  logic [1:0] standby_pipe;
   logic       cmp_hi_sync;
   logic       cmp_lo_sync;
+  logic       standby_sync;
 
   always_ff @(posedge clk_ctl or negedge reset_n)
     if (!reset_n) begin
-      cmp_hi_pipe <= '0;
-      cmp_lo_pipe <= '0;
+      cmp_hi_pipe  <= '0;
+      cmp_lo_pipe  <= '0;
+      standby_pipe <= '0;
     end else begin
-      cmp_hi_pipe <= {cmp_hi_pipe[0], cmp_hi};
-      cmp_lo_pipe <= {cmp_lo_pipe[0], cmp_lo};
+      cmp_hi_pipe  <= {cmp_hi_pipe[0], cmp_hi};
+      cmp_lo_pipe  <= {cmp_lo_pipe[0], cmp_lo};
+      standby_pipe <= {standby_pipe[0], standby};
     end
 
-  assign cmp_hi_sync = cmp_hi_pipe[1];
-  assign cmp_lo_sync = cmp_lo_pipe[1];
+  assign cmp_hi_sync  = cmp_hi_pipe[1];
+  assign cmp_lo_sync  = cmp_lo_pipe[1];
+  assign standby_sync = standby_pipe[1];
+  assign standby_any  = standby_sync | standby_q;
 
   // ================================================================ phase counters
   function automatic logic [COUNT_BITS-1:0] to_gray(input logic [COUNT_BITS-1:0] value);

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# flow.py : control logic through the stock OpenROAD flow
+# ---------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from intact import cpu_seconds, flow, run_bench             # noqa: E402
+
+CHECKS = {"max": "setup", "min": "hold"}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise flow.FlowError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
+    folder = Path(folder)
+    work = folder / "orfs"
+
+    # synthesis to routed layout
+    flow.run_flow(work, folder / "flow.log")
+
+    # flow's own reports
+    logs = flow.logs_folder(work)
+    finish = flow.read_finish(logs / "6_report.json")
+    route_violations = flow.read_route(logs / "5_2_route.json")
+
+    # each corner on its own
+    corners = flow.run_corners(work, folder)
+    for (corner, delay), slack in corners.items():
+        print(f"# {corner} {CHECKS[delay]} slack {slack:.4f} ns")
+    worst = flow.worst_of_corners(corners)
+    apart = max(abs(worst[name] - finish[name]) for name in worst)
+    print(f"# per-corner worst and 6_report.json differ by {apart * 1000:.1f} ps")
+
+    print(f"setup_slack_ns = {finish['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {finish['hold_slack_ns']:.4f}")
+    print(f"route_violations = {route_violations}")
+    print(f"cell_area_um2 = {finish['cell_area_um2']:.1f}")
+    print(f"cells = {finish['cells']}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    run_bench(main, "flow")

@@ -1,0 +1,29 @@
+# ---------------------------------------------------------------------------
+# config.mk : pll_ctrl through the stock flow on sky130hd
+# ---------------------------------------------------------------------------
+INTACT_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+INTACT_RTL  := $(abspath $(INTACT_FLOW)/../rtl)
+HD_LIB      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# ================================================================ design
+export DESIGN_NAME        = pll_ctrl
+export PLATFORM           = sky130hd
+export VERILOG_FILES      = $(INTACT_RTL)/pll_ctrl_pkg.sv $(INTACT_RTL)/pll_ctrl.sv
+export SDC_FILE           = $(INTACT_FLOW)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# ================================================================ corners
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES     = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ================================================================ floorplan
+export DIE_AREA           = 0 0 130 130
+export CORE_AREA          = 10 10 120 120
+export PLACE_DENSITY      = 0.55
+
+# ================================================================ repair and routing
+export HOLD_SLACK_MARGIN  = 0.10
+export TNS_END_PERCENT    = 100
+export OR_SEED            = 1
+export NUM_CORES          = 2

@@ -1,0 +1,198 @@
+# ---------------------------------------------------------------------------
+# flow.py : OpenROAD flow run, metrics and per-corner slack
+# ---------------------------------------------------------------------------
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+SCRIPT = ROOT / "flow" / "run.sh"
+PLATFORM = "sky130hd"
+DESIGN = "pll_ctrl"
+VARIANT = "base"
+
+LIBERTY = {
+    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
+    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+}
+
+SETUP = "finish__timing__setup__ws"
+HOLD = "finish__timing__hold__ws"
+CELL_AREA = "finish__design__instance__area__stdcell"
+CELLS = "finish__design__instance__count__stdcell"
+DRC_ERRORS = "detailedroute__route__drc_errors"
+ANTENNA_NETS = "detailedroute__antenna__violating__nets"
+
+CORNER_HEADER = re.compile(r"^== scene (\S+) (max|min)$")
+TABLE_HEAD = re.compile(r"^(Group\s+Slack|-+)$")
+GROUP_ROW = re.compile(r"^(\S+)\s+(\S+)$")
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- folders
+def logs_folder(work):
+    return Path(work) / "logs" / PLATFORM / DESIGN / VARIANT
+
+
+def results_folder(work):
+    return Path(work) / "results" / PLATFORM / DESIGN / VARIANT
+
+
+# ---------------------------------------------------------------- metrics
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FlowError(f"{what} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise FlowError(f"{what} is not finite: {value!r}")
+    return float(value)
+
+
+def _count(value, what):
+    value = _number(value, what)
+    if value < 0 or not value.is_integer():
+        raise FlowError(f"{what} is not a count: {value!r}")
+    return int(value)
+
+
+def read_metrics(path, fields):
+    """The named fields of one of the flow's JSON metric files."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path} is missing; the flow stopped before it")
+    try:
+        metrics = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{path.name} is not JSON: {error}") from None
+    if not isinstance(metrics, dict):
+        raise FlowError(f"{path.name} holds no table of metrics")
+    missing = [field for field in fields if field not in metrics]
+    if missing:
+        raise FlowError(f"{path.name} lacks {', '.join(missing)}")
+    return {field: metrics[field] for field in fields}
+
+
+def read_finish(path):
+    """Worst slack over both corners, and the cells, from 6_report.json."""
+    metrics = read_metrics(path, (SETUP, HOLD, CELL_AREA, CELLS))
+    return {
+        "setup_slack_ns": _number(metrics[SETUP], SETUP),
+        "hold_slack_ns": _number(metrics[HOLD], HOLD),
+        "cell_area_um2": _number(metrics[CELL_AREA], CELL_AREA),
+        "cells": _count(metrics[CELLS], CELLS),
+    }
+
+
+def read_route(path):
+    """Detailed-route DRC errors plus antenna-violating nets, from 5_2_route.json."""
+    metrics = read_metrics(path, (DRC_ERRORS, ANTENNA_NETS))
+    return _count(metrics[DRC_ERRORS], DRC_ERRORS) + _count(metrics[ANTENNA_NETS], ANTENNA_NETS)
+
+
+# ---------------------------------------------------------------- per-corner slack
+def corner_script(results, liberty_folder):
+    """Tcl that reports the slack of every path group at each corner."""
+    results = Path(results)
+    lines = [f"define_corners {' '.join(LIBERTY)}"]
+    for corner, name in LIBERTY.items():
+        lines.append(f"read_liberty -corner {corner} {Path(liberty_folder) / name}")
+    lines += [f"read_db {results / '6_final.odb'}", f"read_sdc {results / '6_final.sdc'}"]
+    for corner in LIBERTY:
+        lines.append(f"read_spef -corner {corner} {results / '6_final.spef'}")
+    for corner in LIBERTY:
+        for delay in ("max", "min"):
+            lines.append(f'puts "== scene {corner} {delay}"')
+            lines.append(f"report_checks -path_delay {delay} -scenes {corner} -format slack_only -digits 4")
+    return "\n".join(lines) + "\n"
+
+
+def parse_corners(text):
+    """Worst slack of each corner and check, {(corner, 'max' or 'min'): ns}."""
+    worst = {}
+    section = None
+    for line in text.splitlines():
+        line = line.strip()
+        header = CORNER_HEADER.match(line)
+        if header:
+            section = (header.group(1), header.group(2))
+            if section in worst:
+                raise FlowError(f"scene {section[0]} {section[1]} is reported twice")
+            worst[section] = None
+            continue
+        if section is None or not line or line.startswith("[") or TABLE_HEAD.match(line):
+            continue
+        row = GROUP_ROW.match(line)
+        if not row:
+            raise FlowError(f"scene {section[0]} {section[1]}: unread line {line!r}")
+        try:
+            slack = float(row.group(2))
+        except ValueError:
+            raise FlowError(f"scene {section[0]} {section[1]}: unread slack {line!r}") from None
+        if not math.isfinite(slack):
+            raise FlowError(f"scene {section[0]} {section[1]}: slack {line!r} is not finite")
+        if worst[section] is None or slack < worst[section]:
+            worst[section] = slack
+    expected = [(corner, delay) for corner in LIBERTY for delay in ("max", "min")]
+    for key in expected:
+        if key not in worst:
+            raise FlowError(f"no report for scene {key[0]} {key[1]}")
+        if worst[key] is None:
+            raise FlowError(f"scene {key[0]} {key[1]} reports no path group")
+    return {key: worst[key] for key in expected}
+
+
+def worst_of_corners(corners):
+    """Worst setup and hold slack over the corners."""
+    return {
+        "setup_slack_ns": min(slack for (_, delay), slack in corners.items() if delay == "max"),
+        "hold_slack_ns": min(slack for (_, delay), slack in corners.items() if delay == "min"),
+    }
+
+
+# ---------------------------------------------------------------- runs
+def _tool(name):
+    if shutil.which(name) is None:
+        raise FlowError(f"{name} is not installed")
+
+
+def run_flow(work, log):
+    """flow/run.sh into work; fails with the log's name when the flow fails."""
+    _tool("make")
+    _tool("openroad")
+    _tool("yosys")
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise FlowError(f"{name} is not set")
+    with open(log, "w") as output:
+        done = subprocess.run(["bash", str(SCRIPT), str(work)], cwd=ROOT, stdout=output,
+                              stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise FlowError(f"flow/run.sh exited with {done.returncode}; see {Path(log).name}")
+
+
+def run_corners(work, folder):
+    """Per-corner worst slack of the routed design, in its own openroad session."""
+    _tool("openroad")
+    results = results_folder(work)
+    for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
+        if not (results / name).is_file():
+            raise FlowError(f"{name} is missing from {results}")
+    liberty_folder = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    script = Path(folder) / "corners.tcl"
+    script.write_text(corner_script(results, liberty_folder))
+    done = subprocess.run(["openroad", "-no_init", "-exit", str(script)], cwd=folder,
+                          capture_output=True, text=True)
+    log = Path(folder) / "corners.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise FlowError(f"openroad exited with {done.returncode}; see {log.name}")
+    if re.search(r"^\[ERROR", done.stdout + done.stderr, re.MULTILINE):
+        raise FlowError(f"openroad reported an error; see {log.name}")
+    return parse_corners(done.stdout)
