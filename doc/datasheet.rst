@@ -240,167 +240,27 @@ the model bench (both schematic, CI run of 2026-12-22).
 
 Over -40 C and 125 C of each corner Icp runs from 359.7 uA (ss, 125 C) to
 565.9 uA (ff, -40 C), Icp times R from 5.52 V (ss, -40 C) to 6.50 V (ff,
-125 C), and the reset pulse from 250 ps (ff, -40 C) to 414 ps (ss, 125 C),
-under the 0.45 ns and 0.7 ns that the static phase error budget allows at tt
-and ss.
+125 C), and the reset pulse from 250 ps (ff, -40 C) to 414 ps (ss, 125 C).
+
+The bias block makes the VDD/R reference with a follower that passes Iref
+straight into the sink diode, so no PMOS mirror adds error and the pump's
+branch tracks the filter's R. Its reference node sits near 1.35 V and drifts
+by about -1.5 mV/C, because the follower's Vgs of about 0.6 V falls by
+0.11 %/C. A beta multiplier of 4/4 um NMOS units at 10 uA biases the
+amplifiers and comparators, and a weak long pull-up holds its start-up
+injector on until the multiplier's gate line rises.
 
 5. Performance
 ==============
 
-The table gives every row of the specification with its worst value over
-the corners (tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors
-high, ff 1.89 V -40 C with them low) and over -40 C and 125 C where the row
-names both. Every figure comes from ``signoff run signoff/intact.toml`` in
-the CI run of 2026-12-22 on a clean clone.
+Each row's worst value is taken over the corners (tt 1.8 V 27 C, ss 1.71 V
+125 C with resistors and capacitors high, ff 1.89 V -40 C with them low) and
+over -40 C and 125 C where the row names both. The table is generated from
+the run's ``spec/values.csv`` by ``scripts/results_tables.py`` and is not
+edited by hand. A status of open means that the row stands in
+``signoff/pending`` with its reason.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Worst value
-     - At
-     - Limit
-     - Source, bench
-   * - Lowest frequency in the window
-     - 3.761 GHz
-     - ff, -40 C
-     - at most 3.875 GHz
-     - schematic, osc
-   * - Highest frequency in the window
-     - 4.156 GHz
-     - ss, 125 C
-     - at least 4.0 GHz
-     - schematic, osc
-   * - Least band overlap
-     - 141 % of a step
-     - ss, 125 C
-     - at least 30 %
-     - schematic, osc
-   * - Divider headroom
-     - 17.2 %
-     - ss, -40 C
-     - at least 5 %
-     - extracted presc45, schematic counters, divider
-   * - Divider highest frequency (stretch)
-     - 4.96 GHz
-     - ss, 125 C
-     - none
-     - extracted presc45, schematic counters, divider
-   * - Prescaler headroom
-     - 16.5 %
-     - ss, -40 C
-     - at least 5 %
-     - extracted, prescaler (presc45 configuration)
-   * - Prescaler highest frequency (stretch)
-     - 4.96 GHz
-     - ss, -40 C and 125 C
-     - none
-     - extracted, prescaler (presc45 configuration)
-   * - Prescaler area (stretch)
-     - 216.7 um2
-     - drawn cell
-     - none
-     - layout
-   * - Reference spur
-     - -76.8 dBc
-     - ss, VDD - 0.30 V
-     - at most -42 dBc (stretch -45 dBc)
-     - schematic, pfdcp
-   * - Static phase error
-     - 9.3 ps
-     - ss, 0.25 V
-     - at most 25 ps
-     - schematic, pfdcp
-   * - Static phase error, 16 mismatch samples
-     - 32.8 ps, not met
-     - tt, sample 9
-     - at most 25 ps
-     - schematic, pfdcp
-   * - Lock on transistors at tt
-     - locked
-     - tt
-     - locked
-     - schematic, extracted presc45, loop
-   * - Lock on transistors at every corner
-     - not locked at ss
-     - ss
-     - locked
-     - schematic, extracted presc45, loop
-   * - Settling run, fitted stand-ins
-     - locked
-     - every corner
-     - locked
-     - schematic and behavioural, settle
-   * - Oscillator cycles per divider cycle
-     - 32
-     - every corner
-     - 32
-     - schematic, extracted presc45, cycles
-   * - Correction of a lead and a lag
-     - both right
-     - every corner
-     - both right
-     - schematic, extracted presc45, cycles
-   * - Model against transistors, phase step
-     - 13.5 %
-     - ss
-     - at most 20 %
-     - model, and schematic with extracted presc45, loop
-   * - Supply power in lock
-     - 19.6 mW
-     - tt
-     - at most 36 mW
-     - schematic, extracted presc45, loop
-   * - Cold start to lock
-     - 7.97 us
-     - tt, 125 C and ss, -40 C
-     - at most 10 us
-     - model, model
-   * - Phase margin
-     - 60.0 deg
-     - ff, -40 C, vctrl 0.38 V
-     - at least 55 deg
-     - model, model
-   * - Band changes over drift
-     - 0
-     - every corner
-     - 0
-     - model, model
-   * - Lock losses over drift
-     - 0
-     - every corner
-     - 0
-     - model, model
-   * - Searches on wake
-     - 0
-     - every corner
-     - 0
-     - model, model
-   * - Failed assertions
-     - 0
-     - every corner
-     - 0
-     - model, model
-   * - Logic bench failures, scenarios
-     - 0 of 14 scenarios
-     - no corner
-     - 0, at least 8
-     - logic, logic
-   * - Unknown outputs after reset
-     - 0
-     - no corner
-     - 0
-     - logic (Icarus), logic
-   * - Integrated jitter
-     - not built
-     -
-     - at most 1.5 ps (stretch 1.2 ps)
-     - estimate, noise
-   * - Setup and hold slack, route violations
-     - not built
-     -
-     - at least 0 ns, 0
-     - OpenROAD, flow
+.. include:: results.rst
 
 The osc bench also reports a least differential swing of 1.05 V (ss,
 -40 C), a largest band step of 0.61 % of f, and a least reach beyond a
@@ -634,6 +494,34 @@ the signed errors and the worst spur (schematic, bench pfdcp, CI run of
      - 7.2 ps
      - 8.5 ps
      - -78.3 dBc
+
+The UP source is 80 PMOS units of 5/1 um, ten times the bias diode, and at
+1 um length the ratio moves by under 2 % over the corners. The DN source is
+40 NMOS units of 8/1 um, whose gate a replica loop sets, so they need not
+match the diode and stay near saturation down to vctrl = 0.25 V. The replica
+amplifier must cover vctrl from 0.25 V to VDD - 0.30 V, so an LVT NMOS pair
+serves the top and a PMOS pair the bottom, each in weak inversion at
+3.75 uA a side, and their drain currents are summed through mirrors. With
+equal tails in the replica amplifier and the dummy buffer the two loops
+oscillated near 8 MHz at 125 C with the filter on vctrl, so the buffer's
+tails are larger and it settles well inside the replica loop.
+
+The varactors put 0.15 V to 0.2 V peak to peak of the tank's second
+harmonic on vctrl. With the switches on vctrl, the charge that their large
+source nodes shared at each reference edge followed the oscillator's phase
+and moved the static phase error by 14 ps. The switches therefore drive a
+node 500 ohm and 0.3 pF from vctrl, which cuts the ripple there sevenfold
+and the phase dependence to under 1 ps. A larger resistor would isolate
+more, but a phase error's charge then lifts the node and the sources near
+their limits lose current. Dummy switches of three PMOS units and one NMOS
+unit take back the switches' channel charge. Without them the error fell
+from +2 ps at 0.25 V to -17 ps at VDD - 0.30 V at ss, and with them it stays
+within 10 ps at every corner (table above).
+
+The PFD holds both outputs high for the reset pulse through a NAND and three
+inverters. UP takes three inverters from the flip-flop and its complement
+two plus an always-on pass gate, so that both reach the pump's 15 um PMOS
+switches together.
 
 Over 16 mismatch samples at tt the error runs from 2.7 ps to 32.8 ps, and
 four samples exceed 25 ps. Between pulses the pump's dummy buffer carries

@@ -16,8 +16,9 @@ came from a second reading of the plan after the first loop was built, and
 were also found by reading, with no simulation.
 
 The project's benches cover a finding once they run in ``signoff run``. A
-finding whose part is not built yet names that part, and the part's rule is
-listed in ``signoff/pending`` until it exists.
+run named below as signoff run is the CI run whose results the datasheet
+gives in section 5, and a logic bench scenario runs in the same run's
+``logic`` bench.
 
 2. Findings
 ===========
@@ -62,7 +63,7 @@ test or run that covers it.
      - C2 holds 0.24 pF of MIM and the varactor's share. The filter values
        are set from the measured Kvco and varactor load.
      - The varactors' load was measured at 0.60 pF to 0.95 pF, and the
-       filter was set from it (datasheet, section 3). The loop bench at tt
+       filter was set from it (datasheet, section 4). The loop bench at tt
        runs the real vco_varactor on vctrl and locks (signoff run,
        schematic). The model fits the varactor's load on vctrl with the tank
        running and the filter from its admittance at every corner.
@@ -105,7 +106,9 @@ test or run that covers it.
        corner in exploratory decks, and 0.3600 and 0.5600 VDD at tt after the
        resistors took the kit's width. The osc bench prints the reach beyond each
        window edge, at least 36.9 MHz above VH (ss, 125 C, signoff run,
-       schematic). The supply-step drift run is pending on the model.
+       schematic). The model bench's supply-step runs from 1.89 V to 1.71 V keep
+       the band with no loss of lock at every corner
+       (``drift_band_changes``, ``drift_lock_losses``, signoff run).
    * - DR8
      - Kvco times 0.35 V credits 52 MHz of reach above the window where a
        MOS varactor gives about 23 MHz.
