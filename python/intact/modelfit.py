@@ -61,7 +61,7 @@ CMP_SPREAD       = 0.015
 BIAS_ON_AT       = 5e-9
 BIAS_STOP        = 4e-6
 VCO_ON_AT        = 0.2e-9
-VCO_STOP         = 30e-9
+VCO_STOPS        = (30e-9, 60e-9)
 VCO_NOISE        = 0.2e-6
 SETTLE_TOLERANCE = 0.01
 SWING_FRACTION   = 0.9
@@ -870,13 +870,22 @@ def measure_vco_start(folder, vdd, code, vctrl):
     # from rounding error. A steady drive near the tank's thermal noise (about 50 uV
     # across its 250 ohm) stands in for that noise instead.
     body += f"inoise    p n sin(0 {VCO_NOISE:.3g} {TARGET_HZ:.4g})\n"
-    control = (f"tran {osc.STEP:.3g} {VCO_STOP:.4e}\n"
-               "let vdiff = v(p) - v(n)\n"
-               "wrdata vco_start.txt vdiff")
     extra = preset(vdd)
-    spice.run(deck("oscillator start-up", body, control, extra=extra), "fit_vco", folder)
-    data = table(folder, "vco_start.txt")
-    return swing_start(data["time"], data["vdiff"], VCO_ON_AT)
+
+    # At ss, -40 C and 1.71 V the tank is still growing at 30 ns, so an
+    # unsettled swing gets one more run at twice the length.
+    for index, stop in enumerate(VCO_STOPS):
+        suffix = "" if index == 0 else "_long"
+        control = (f"tran {osc.STEP:.3g} {stop:.4e}\n"
+                   "let vdiff = v(p) - v(n)\n"
+                   f"wrdata vco_start{suffix}.txt vdiff")
+        spice.run(deck("oscillator start-up", body, control, extra=extra), f"fit_vco{suffix}", folder)
+        data = table(folder, f"vco_start{suffix}.txt")
+        try:
+            return swing_start(data["time"], data["vdiff"], VCO_ON_AT)
+        except FitError:
+            if index == len(VCO_STOPS) - 1:
+                raise
 
 
 # ================================================================= the fit
