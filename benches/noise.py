@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# noise.py : phase-noise budget and integrated jitter estimate
+# ---------------------------------------------------------------------------
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from intact import corner, cpu_seconds, run_bench, spice    # noqa: E402
+from intact import model, modelfit                          # noqa: E402
+from intact import noise                                    # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+SPECTRA = "phase_noise.csv"
+
+
+def main():
+    where = corner()
+    vdd, temp = where["vdd"], where["temp"]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise spice.SimulationError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
+    folder = Path(folder)
+
+    # loop values at this corner
+    params = model.read_params(modelfit.fit(folder / "fit", vdd, temp, where["name"], light=True))
+    lock = noise.lock_point(params, temp, vdd)
+
+    # oscillator: impulse sensitivity, then device noise over the cycle
+    inductance = noise.coil_inductance(ROOT / "circuits" / "coil.spice")
+    isf = noise.measure_isf(folder, vdd, lock, inductance)
+    osc = noise.measure_oscillator(folder, vdd, lock, isf)
+
+    # pump, bias and filter into vctrl, and the reference-side buffers
+    loop = noise.measure_loop(folder, vdd, lock)
+    edge, stages, trip = noise.measure_refbuf(folder, vdd)
+    edges = {"reference_buffer": edge, "feedback_buffer": edge}
+
+    # budget over the band
+    grid = noise.band_grid()
+    spectra = noise.budget(grid, lock, osc, loop, edges)
+    noise.write_spectra(folder / SPECTRA, grid, spectra)
+    total = sum(spectra.values())
+    jitter = noise.rms_jitter(grid, total, lock["carrier_hz"])
+    parts = noise.shares(spectra, grid, lock["carrier_hz"])
+
+    figures = {
+        "jitter_ps": jitter * 1e12,
+        "band": lock["band"],
+        "vctrl_lock_v": lock["vctrl"],
+        "icp_ua": lock["icp"] * 1e6,
+        "kvco_mhz_v": lock["kvco"] * 1e-6,
+        "c2_pf": lock["c2"] * 1e12,
+        "reset_ps": lock["reset_s"] * 1e12,
+        "gamma_rms": isf["gamma_rms"],
+        "gamma_dc": isf["gamma_dc"],
+        "q_max_pc": isf["q_max"] * 1e12,
+        "tank_amplitude_v": isf["amplitude"],
+        "kick_fc": noise.KICK_CHARGE * 1e15,
+        "kick_linearity_pct": isf["linearity"] * 100,
+        "refbuf_edge_fs": edge * 1e15,
+    }
+    for offset in (100e3, 1e6, 10e6):
+        free = sum(noise.oscillator_ssb(offset, noise.on_grid(osc[0], velocity, np.array([offset])))[0]
+                   for name, velocity in osc[1].items() if name != noise.BENCH)
+        figures[f"oscillator_free_dbc_{offset / 1e6:g}mhz".replace(".", "p")] = 10 * math.log10(free)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, part in parts.items():
+        print(f"{name}_share_pct = {part['share_pct']:.4g}")
+        print(f"{name}_jitter_ps = {part['jitter_s'] * 1e12:.4g}")
+
+    notes = [f"corner {where['name']} vdd {vdd} temp {temp}",
+             "random jitter and phase noise are estimates from .noise and impulse sensitivity, "
+             "not from a noisy transient; the reference source is taken as noiseless",
+             f"lock band {lock['band']} at {lock['vctrl']:.4f} V, Icp {lock['icp'] * 1e6:.1f} uA, "
+             f"Kvco {lock['kvco'] * 1e-6:.1f} MHz/V, R {lock['r']:.0f} ohm, C1 {lock['c1'] * 1e12:.2f} pF, "
+             f"C2 with varactors {lock['c2'] * 1e12:.3f} pF, reset pulse {lock['reset_s'] * 1e12:.0f} ps",
+             f"ISF from {noise.KICKS} kicks of {noise.KICK_CHARGE * 1e15:g} fC into p, q_max {isf['q_max'] * 1e12:.3f} pC, "
+             f"worst departure from linear {isf['linearity'] * 100:.2f} % at {isf['linearity_phase']:.2f} rad",
+             f"refbuf switching input {trip:.4f} V, stage jitter "
+             + ", ".join(f"{node} {value * 1e15:.1f} fs" for node, value in stages.items()),
+             "pump and bias noise is scaled by the reset pulse over the reference period, "
+             "at low frequency too, where the square of that ratio would apply",
+             f"largest source {noise.largest(parts)}",
+             "PFD, prescaler and counters are not in the budget: their dynamic stages have no DC switching point",
+             f"cpu_s {cpu_seconds():.1f}"]
+    (folder / "noise_notes.txt").write_text("\n".join(notes) + "\n")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    run_bench(main, "noise")

@@ -1,0 +1,264 @@
+# ---------------------------------------------------------------------------
+# test_noise.py : noise budget integration, shaping and ISF extraction
+# ---------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from intact import noise
+from intact.noise import NoiseError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "noise"
+CARRIER = 4.0e9
+REFERENCE = 125e6
+RATIO = 32
+
+
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx without its default absolute floor, which hides femtoseconds."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
+# ================================================================ integration and jitter
+def test_flat_density_integrates_to_its_width():
+    grid = noise.band_grid()
+    level = 1e-12
+    assert noise.integrate(grid, np.full_like(grid, level)) == approx(
+        level * (noise.BAND_HIGH - noise.BAND_LOW), rel=1e-4)
+
+
+def test_jitter_of_a_flat_density_and_the_carrier():
+    grid = noise.band_grid()
+    level = 1e-12
+    expected = math.sqrt(2 * level * (noise.BAND_HIGH - noise.BAND_LOW)) / (2 * math.pi * CARRIER)
+    assert noise.rms_jitter(grid, np.full_like(grid, level), CARRIER) == approx(expected, rel=1e-4)
+    # twice the carrier halves the jitter
+    assert noise.rms_jitter(grid, np.full_like(grid, level), 2 * CARRIER) == approx(expected / 2, rel=1e-4)
+
+
+def test_first_order_density_integrates_to_its_arctangent():
+    grid = noise.band_grid()
+    corner = 2e6
+    level = 1e-10
+    density = level / (1 + (grid / corner) ** 2)
+    expected = level * corner * (math.atan(noise.BAND_HIGH / corner) - math.atan(noise.BAND_LOW / corner))
+    assert noise.integrate(grid, density) == approx(expected, rel=1e-4)
+
+
+def test_integration_refuses_bad_input():
+    with pytest.raises(NoiseError):
+        noise.integrate([1e4, 1e3], [1.0, 1.0])
+    with pytest.raises(NoiseError):
+        noise.integrate([1e4, 1e5], [1.0, -1.0])
+    with pytest.raises(NoiseError):
+        noise.integrate([1e4, 1e5], [1.0, float("nan")])
+
+
+# ================================================================ shaping
+def test_closed_loop_transfers():
+    error, closed = noise.transfers(np.array([1e6, 1e-6, 1.0 + 0j]))
+    assert abs(error[0]) == approx(1e-6, rel=1e-3) and abs(closed[0]) == approx(1.0)
+    assert abs(error[1]) == approx(1.0) and abs(closed[1]) == approx(1e-6, rel=1e-3)
+    assert error[2] == approx(0.5) and closed[2] == approx(0.5)
+
+
+def test_free_oscillator_single_sideband():
+    # phase velocity density S gives S_phi = S / (2 pi f)^2, and L is half of it
+    assert noise.oscillator_ssb(1e6, 8.0) == approx(4.0 / (2 * math.pi * 1e6) ** 2, rel=1e-9)
+
+
+def test_pump_current_reaches_the_output_through_two_pi_over_icp():
+    icp = 400e-6
+    power = 1e-22
+    level = noise.current_ssb(power, icp, RATIO, np.array([1.0]))[0]
+    assert level == approx(0.5 * power * (2 * math.pi / icp) ** 2 * RATIO ** 2)
+
+
+def test_edge_jitter_tracked_by_the_loop_returns_unchanged():
+    # a loop that tracks every offset up to half the reference passes each edge's
+    # timing jitter to the output edges unchanged
+    edge = 1e-12
+    grid = np.geomspace(1e-3, REFERENCE / 2, 4000)
+    level = noise.edge_ssb(edge, REFERENCE, RATIO, np.ones_like(grid))
+    assert noise.rms_jitter(grid, level, RATIO * REFERENCE) == approx(edge, rel=1e-3)
+
+
+def test_on_grid_is_exact_for_a_power_law():
+    frequency = np.array([1e4, 1e6, 1e8])
+    grid = np.geomspace(2e4, 5e7, 7)
+    assert noise.on_grid(frequency, 1.0 / frequency, grid) == approx(1.0 / grid, rel=1e-9)
+
+
+# ================================================================ impulse sensitivity
+def synthetic_runs(period=1 / CARRIER, size=0.01, step=1e-12):
+    """A reference sine, and the same sine with a known phase step at every kick."""
+    kicks = noise.kick_times(period)
+    stop = kicks[-1] + noise.ISF_TAIL
+    time = np.arange(0.0, stop, step)
+    phase_at_kick = np.mod(2 * math.pi * kicks / period, 2 * math.pi)
+    steps = size * np.cos(phase_at_kick) + 0.3 * size
+    excess = np.zeros_like(time)
+    for kick, jump in zip(kicks, steps):
+        excess += np.where(time >= kick, jump, 0.0)
+    reference = np.sin(2 * math.pi * time / period)
+    kicked = np.sin(2 * math.pi * time / period + excess)
+    return time, reference, kicked, kicks, phase_at_kick, steps
+
+
+def test_phase_steps_recover_known_steps_and_phases():
+    time, reference, kicked, kicks, phases, steps = synthetic_runs()
+    found_phases, found_steps = noise.phase_steps(time, reference, time, kicked, kicks)
+    assert found_phases == approx(phases, abs=1e-3)
+    # a phase advance is positive; the opposite sign would fail here
+    assert found_steps == approx(steps, abs=2e-4)
+
+
+def test_phase_steps_refuse_a_run_without_cycles():
+    time = np.linspace(0, 80e-9, 1000)
+    with pytest.raises(NoiseError):
+        noise.phase_steps(time, np.ones_like(time), time, np.ones_like(time), noise.kick_times(0.25e-9))
+
+
+def test_isf_figures_of_a_cosine():
+    phases = np.linspace(0, 2 * math.pi, 48, endpoint=False)
+    figures = noise.isf_figures(phases, 0.5 + np.cos(phases))
+    assert figures["gamma_dc"] == approx(0.5, abs=1e-3)
+    assert figures["gamma_rms"] == approx(math.sqrt(0.25 + 0.5), rel=2e-3)
+
+
+def test_periodic_interpolation_wraps():
+    assert noise.periodic([0.5, 3.0, 6.0], [1.0, 2.0, 3.0], 6.0 + 0.5 * (2 * math.pi + 0.5 - 6.0)) == \
+        approx(2.0)
+
+
+def test_linearity_picks_the_worst_kick_in_both_orders():
+    assert noise.linearity([1.0, 2.0], [2.0, 4.4]) == approx((0.1, 1))
+    assert noise.linearity([2.0, 1.0], [4.4, 2.0]) == approx((0.1, 0))
+    with pytest.raises(NoiseError):
+        noise.linearity([0.0, 0.0], [0.0, 0.0])
+
+
+def test_tank_charge_and_coil():
+    inductance = noise.coil_inductance(ROOT / "circuits" / "coil.spice")
+    assert inductance == approx(1.0e-9)
+    omega = 2 * math.pi * CARRIER
+    assert noise.tank_charge(CARRIER, 0.75, inductance) == approx(2 * 0.75 / (omega ** 2 * 1e-9))
+
+
+# ================================================================ noise over the cycle
+def test_differential_slow_noise_does_not_move_the_phase():
+    phases = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    h_p, h_n = np.cos(phases), np.cos(phases + math.pi)
+    white, low = 1e-22, 1e-21
+    power = np.tile([low, white], (16, 1))
+    # the same current leaves n that enters p, so the sum is silent
+    velocity = noise.oscillator_velocity(h_p, h_n, power, power, np.zeros_like(power), 1)
+    assert velocity[1] == approx(2 * white)
+    assert velocity[0] == approx(2 * white)
+
+
+def test_common_slow_noise_moves_the_phase_through_the_mean():
+    phases = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    h_p, h_n = 0.1 + np.cos(phases), 0.1 + np.cos(phases + math.pi)
+    white, low = 1e-22, 1e-21
+    power = np.tile([low, white], (16, 1))
+    velocity = noise.oscillator_velocity(h_p, h_n, power, power, 4 * power, 1)
+    assert velocity[1] == approx(np.mean((h_p + h_n) ** 2) * white)
+    assert velocity[0] == approx(np.mean((h_p + h_n) ** 2) * white + (0.2 ** 2) * (low - white))
+
+
+# ================================================================ sources and choices
+def test_largest_source_in_both_orders():
+    first = {"pump": {"share_pct": 60.0}, "oscillator_tail": {"share_pct": 40.0}}
+    second = {"oscillator_tail": {"share_pct": 60.0}, "pump": {"share_pct": 40.0}}
+    assert noise.largest(first) == "pump"
+    assert noise.largest(second) == "oscillator_tail"
+    with pytest.raises(NoiseError):
+        noise.largest({})
+
+
+def test_shares_add_to_the_total():
+    grid = noise.band_grid()
+    parts = noise.shares({"a": np.full_like(grid, 3e-12), "b": np.full_like(grid, 1e-12)}, grid, CARRIER)
+    assert parts["a"]["share_pct"] == approx(75.0)
+    assert parts["b"]["share_pct"] == approx(25.0)
+    total = math.hypot(parts["a"]["jitter_s"], parts["b"]["jitter_s"])
+    assert total == approx(noise.rms_jitter(grid, np.full_like(grid, 4e-12), CARRIER))
+
+
+def test_device_groups():
+    assert noise.group_of("xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt", noise.OSC_GROUPS) == "core"
+    assert noise.group_of("xcore.xtail.msky130_fd_pr__nfet_01v8", noise.OSC_GROUPS) == "tail"
+    assert noise.group_of("xcoil.rp", noise.OSC_GROUPS) == "coil"
+    assert noise.group_of("xrcontrol.rbody", noise.OSC_GROUPS) == noise.BENCH
+    assert noise.group_of("xfilter.xr1.rbody", noise.LOOP_GROUPS) == "filter_resistor"
+
+
+# ================================================================ simulator output
+def test_raw_file_device_totals():
+    frequency, devices = noise.read_noise_raw(CASES / "noise_small.raw")
+    assert frequency == approx([1e4, 1e6])
+    assert sorted(devices) == ["xfilter.xr1.rbody", "xpump.xpup.msky130_fd_pr__pfet_01v8"]
+    assert devices["xpump.xpup.msky130_fd_pr__pfet_01v8"] == approx([5e-11, math.hypot(4e-12, 3e-11)])
+
+
+def test_loop_sources_group_in_power():
+    _, groups = noise.loop_sources(CASES / "noise_small.raw")
+    assert groups["pump"] == approx([25e-22, 4e-12 ** 2 + 3e-11 ** 2])
+    assert groups["filter_resistor"] == approx([1.44e-24, 1.44e-24])
+
+
+@pytest.mark.parametrize("name", ["noise_garbled.raw", "noise_unbalanced.raw", "noise_short.raw",
+                                  "noise_absent.raw"])
+def test_bad_raw_files_fail(name):
+    with pytest.raises(NoiseError):
+        noise.read_noise_raw(CASES / name)
+
+
+def test_spectra_round_trip(tmp_path):
+    grid = np.array([1e4, 1e6])
+    noise.write_spectra(tmp_path / "spectra.csv", grid, {"pump": np.array([1e-10, 1e-11])})
+    frequency, columns = noise.read_spectra(tmp_path / "spectra.csv")
+    assert frequency == approx(grid)
+    assert columns["pump"] == approx([-100.0, -110.0])
+    assert columns["total"] == approx([-100.0, -110.0])
+    _, columns = noise.read_spectra(CASES / "spectra_small.csv")
+    assert columns["oscillator_tail"][1] == approx(-120.0)
+
+
+@pytest.mark.parametrize("name", ["spectra_garbled.csv", "spectra_absent.csv"])
+def test_bad_spectra_fail(name):
+    with pytest.raises(NoiseError):
+        noise.read_spectra(CASES / name)
+
+
+# ================================================================ reference-side edges
+def test_switching_input_and_slew():
+    level = np.linspace(0, 1.8, 181)
+    output = np.clip(0.9 - 20 * (level - 0.85), 0, 1.8)
+    assert noise.switching_input(level, output, 0.9) == approx(0.85, abs=1e-6)
+    with pytest.raises(NoiseError):
+        noise.switching_input(level, np.zeros_like(level), 0.9)
+    time = np.linspace(0, 1e-9, 1001)
+    ramp = np.clip((time - 0.4e-9) * 18e9, 0, 1.8)
+    assert noise.edge_slew(time, ramp, 0.9, "rise", 0.0) == approx(18e9, rel=1e-6)
+    with pytest.raises(NoiseError):
+        noise.edge_slew(time, ramp, 0.9, "fall", 0.0)
+
+
+def test_stage_jitter_is_noise_over_slew():
+    frequency = noise.band_grid(1e3, 1e9, 400)
+    density = np.full_like(frequency, 1e-9)
+    expected = math.sqrt(1e-18 * (1e9 - 1e3)) / 1e10
+    assert noise.stage_jitter(frequency, [density], 1e10) == approx(expected, rel=1e-4)
+
+
+def test_refbuf_stages_from_its_netlist():
+    found = noise.stage_devices(noise.REFBUF_CELL, [node for node, _ in noise.REFBUF_PATH])
+    assert sorted(found["s1"]) == ["xs1n", "xs1p"]
+    assert sorted(found["out"]) == ["xo2n", "xo2p"]
+    with pytest.raises(NoiseError):
+        noise.stage_devices(noise.REFBUF_CELL, ["nowhere"])
