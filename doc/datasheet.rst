@@ -187,6 +187,20 @@ states. The table lists them. Unlisted bits and addresses read 0.
      - RO
      - 0x31
 
+``pll_ctrl`` is placed and routed by the kit's stock OpenROAD flow on
+sky130hd (``flow/run.sh``, bench ``flow``) in a 130 um by 130 um die. clk_ctl
+is timed at 16 ns, ref_div2 at 16 ns and fb_div2 at 13 ns, because fb_div2
+reaches 72.9 MHz while the search tries the fastest band with N = 31. The
+three clocks are asynchronous groups. The APB ports get 5 ns of input and
+output delay on each side of the bus cycle, and cmp_hi, cmp_lo, standby and
+rst_n enter through two-flop synchronisers and are not timed from their
+pins. The slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners are timed together with a derate of 0.95 early and 1.05 late. The
+routed block holds 843 cells in 7879 um2, tap cells included (schematic
+flow run of 2026-12-22). The longest path runs through the lock detector,
+from the synchronised Gray counts through two Gray-to-binary conversions and
+two subtractions into the difference's zero register.
+
 4. Loop
 =======
 

@@ -441,3 +441,62 @@ is the trace's edge nearest step_at, and the cycles before are taken half a
 period ahead of it. On that run's traces model_error_pct is 12.0 % at tt,
 13.5 % at ss and 7.5 % at ff, unchanged when step_at is moved by 60 ps
 either way.
+
+6. Logic flow, noise budget and corner crossings
+================================================
+
+These were found while the control logic went through the OpenROAD flow
+and each block's shortest bench ran at the corner crossings (``make
+crossings``).
+
+6.1 Unsynchronised standby pin
+------------------------------
+
+The flow's constraints showed that the standby pin went straight into the
+sequencer's next-state logic, although the system drives it with no clock
+of its own. Fix: standby enters through a two-flop synchroniser like the
+comparator outputs, and the SDC takes it out of the APB port budgets. The
+logic bench's standby cases still pass, because they wait four cycles.
+
+6.2 Lowest band above 3.875 GHz with low MIM capacitance
+--------------------------------------------------------
+
+At ss, 1.71 V and -40 C with the resistors and capacitors at their low
+corner, the slowest band ran at 3.878 GHz with vctrl at VL, 3.4 MHz above
+the reach_low limit. Slow transistors with low MIM capacitance is the
+fastest pairing of the tank, and no sign-off corner holds it. Fix: the bank's
+MIM units went from 4.4 um to 4.6 um a side (about 9 % more). The same
+crossing then reached 3.823 GHz, and the highest band still reached
+4.079 GHz at ff with high passives and 125 C, the nearest to its limit.
+
+6.3 Beta multiplier start-up left on at -40 C
+---------------------------------------------
+
+The start-up pull-up, an LVT PMOS of 0.42/4 um, outran its pull-down at
+-40 C, so the start node stayed at 0.84 V at ff and at 1.49 V at ff with
+high resistors. In the second case the injector stayed on and added current
+to the beta multiplier. Fix: the pull-up's length went to 20 um. The start
+node then sits at 34 mV at ff with high resistors and 16 mV at ss and
+-40 C, and the bias still starts within 0.5 us at both.
+
+6.4 Loop start with the bias scaled from tt
+-------------------------------------------
+
+The ten-cycle bench at ss and -40 C failed with too few divider edges in its
+pre-roll. The whole-deck start scales the tt solution by the corner's vdd
+over 1.8 V and holds every node with ``.ic``. That put ivco at 1.069 V
+against 0.901 V at the corner's own operating point, and vb at 1.278 V
+against 1.208 V at ss. The bias drifted back at about 1 mV/ns with the tail
+starved, and the tank decayed before the divider could count. Fix: the
+bias block's nodes and the tail mirror's are only guessed with
+``.nodeset``, so the first solution puts them at the corner's own operating
+point while every other node stays held. The same bench then counted 32
+with both corrections right.
+
+6.5 Oscillator start-up fit too short at ss and -40 C
+-----------------------------------------------------
+
+The model fit reads the tank's start-up time from a 30 ns run, and at ss,
+-40 C and 1.71 V the swing was still growing at 30 ns (28.3 ns to settle,
+against 20.4 ns at ss and 125 C). Fix: an unsettled run is repeated once at
+60 ns.
