@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, cycles, lock, run_bench          # noqa: E402
+from intact import corner, cycles, lock, run_bench, run_folder  # noqa: E402
 from intact.loopdeck import REF_PERIOD, VARIANTS, probes    # noqa: E402
 from intact.loopstart import (FIRST_REF, main_setup, prepare, reference_edges, retried,  # noqa: E402
                               simulate)
@@ -72,7 +72,7 @@ def main():
 
 
 def run(args, vdd, step):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder()
     ref_node, fb_node = probes(args.variant)
     # The reference follows the pre-roll's divider for the first five cycles,
     # so the first pre-roll, which only trims a slow drift, is left out and

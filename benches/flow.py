@@ -2,22 +2,18 @@
 # ---------------------------------------------------------------------------
 # flow.py : control logic through the stock OpenROAD flow
 # ---------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import cpu_seconds, flow, run_bench             # noqa: E402
+from intact import cpu_seconds, flow, run_bench, run_folder  # noqa: E402
 
 CHECKS = {"max": "setup", "min": "hold"}
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not Path(folder).is_dir():
-        raise flow.FlowError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
-    folder = Path(folder)
+    folder = run_folder()
     work = folder / "orfs"
 
     # synthesis to routed layout

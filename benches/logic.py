@@ -2,13 +2,12 @@
 # ---------------------------------------------------------------------------
 # logic.py : control logic scenarios around the model, reset test
 # ---------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import cpu_seconds, logic, run_bench            # noqa: E402
+from intact import cpu_seconds, logic, run_bench, run_folder  # noqa: E402
 
 CASES = (
     "registers",
@@ -22,10 +21,7 @@ CASES = (
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not Path(folder).is_dir():
-        raise logic.LogicError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
-    folder = Path(folder)
+    folder = run_folder()
 
     # scenarios, every one run and counted
     executable = logic.build_scenarios(folder)

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, lock, model, modelfit, run_bench  # noqa: E402
+from intact import corner, lock, model, modelfit, run_bench, run_folder  # noqa: E402
 from intact.loopdeck import REF_PERIOD, VARIANTS, probes    # noqa: E402
 from intact.loopstart import main_setup, prepare, reference_edges, retried, simulate  # noqa: E402
 from intact.measure import crossings                        # noqa: E402
@@ -40,7 +40,7 @@ def main():
 
 def run(args, stop, where, step):
     vdd = where["vdd"]
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder()
     ref_node, fb_node = probes(args.variant)
     start = prepare(args.variant, folder, vdd, step)
 

@@ -2,13 +2,12 @@
 # ---------------------------------------------------------------------------
 # model.py : fitted real-number model bench
 # ---------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, cpu_seconds, run_bench, spice    # noqa: E402
+from intact import corner, cpu_seconds, run_bench, run_folder  # noqa: E402
 from intact import model                                    # noqa: E402
 from intact import modelfit                                 # noqa: E402
 
@@ -24,10 +23,7 @@ DRIFT_STOP_US = 200.0
 def main():
     where = corner()
     vdd, temp = where["vdd"], where["temp"]
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not Path(folder).is_dir():
-        raise spice.SimulationError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
-    folder = Path(folder)
+    folder = run_folder()
 
     # fit at the corner, then one build for every scenario
     params_path = modelfit.fit(folder / "fit", vdd, temp, where["name"])

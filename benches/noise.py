@@ -3,7 +3,6 @@
 # noise.py : phase-noise budget and integrated jitter estimate
 # ---------------------------------------------------------------------------
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, cpu_seconds, run_bench, spice    # noqa: E402
+from intact import corner, cpu_seconds, run_bench, run_folder  # noqa: E402
 from intact import model, modelfit                          # noqa: E402
 from intact import noise                                    # noqa: E402
 
@@ -22,10 +21,7 @@ SPECTRA = "phase_noise.csv"
 def main():
     where = corner()
     vdd, temp = where["vdd"], where["temp"]
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not Path(folder).is_dir():
-        raise spice.SimulationError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
-    folder = Path(folder)
+    folder = run_folder()
 
     # loop values at this corner
     params = model.read_params(modelfit.fit(folder / "fit", vdd, temp, where["name"], light=True))

@@ -2,13 +2,12 @@
 # ---------------------------------------------------------------------------
 # osc.py : oscillator range, gain, swing, drift and pushing bench
 # ---------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, cpu_seconds, run_bench, spice    # noqa: E402
+from intact import corner, cpu_seconds, run_bench, run_folder, spice  # noqa: E402
 from intact import oscillator as osc                        # noqa: E402
 
 TEMP_ENDS = (-40.0, 125.0)
@@ -30,10 +29,7 @@ def other_end(temp):
 def main():
     environment = corner()
     vdd, temp = environment["vdd"], environment["temp"]
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not Path(folder).is_dir():
-        raise spice.SimulationError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
-    folder = Path(folder)
+    folder = run_folder()
     header = spice.includes()
     levels = osc.control_levels(vdd)
 

@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # pfdcp.py : PFD and pump bench, static phase error and spur
 # ---------------------------------------------------------------------------
-import os
 import resource
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, oscillator, run_bench, spice     # noqa: E402
+from intact import corner, oscillator, run_bench, run_folder, spice  # noqa: E402
 from intact import pfdcp                                    # noqa: E402
 from intact.measure import crossings                        # noqa: E402
 
@@ -405,7 +404,7 @@ def two_offsets(folder, deck, files, vdd):
 def main():
     where = corner()
     vdd = where["vdd"]
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder()
     common = oscillator.KICK_COMMON_MODE * vdd
     names = list(points(vdd))
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from intact import corner, cpu_seconds, run_bench, spice    # noqa: E402
+from intact import corner, cpu_seconds, run_bench, run_folder  # noqa: E402
 from intact import settle                                   # noqa: E402
 
 SETTINGS = {32: 0, 31: 1}   # N and its nsel
@@ -16,10 +16,7 @@ SETTINGS = {32: 0, 31: 1}   # N and its nsel
 
 def main():
     vdd = corner()["vdd"]
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not Path(folder).is_dir():
-        raise spice.SimulationError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
-    folder = Path(folder)
+    folder = run_folder()
     text = os.environ.get("INTACT_SETTLE_N", "32")
     if not text.isdigit() or int(text) not in SETTINGS:
         raise settle.SettleError(f"INTACT_SETTLE_N is {text!r}, not 32 or 31")

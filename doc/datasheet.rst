@@ -25,7 +25,7 @@ schematic, the model or an extracted layout. The prescaler presc45 is drawn,
 and every bench that holds it simulates its extraction. The other blocks are
 schematics, and the real-number model is fitted to block simulations of the
 same netlists. The rows that are not met and the
-parts not built are listed in ``signoff/pending`` and in section 12.
+parts not built are listed in ``signoff/pending`` and in section 14.
 
 2. Ports
 ========
@@ -293,6 +293,9 @@ sits in triode near 0.2 V, so the output follows the supply. The pushing is
 -158 MHz/V to -217 MHz/V (worst at band 0), and the 1.71 V end is the
 faster at every band. The model's oscillator table holds both supply ends.
 
+.. image:: plots/tuning_tt.png
+   :width: 80 %
+
 The local Kvco falls at the pump's limits. The table gives the least local
 Kvco, over the bands that hold 4.0 GHz and 3.875 GHz inside the window, at
 vctrl = 0.25 V and at VDD - 0.30 V (schematic, bench osc, CI run of
@@ -345,6 +348,9 @@ the first drawing took the slow corner's speed from 5.74 GHz to 3.63 GHz
 (INTACT failures and fixes, section 5.1). The ck input then loads
 vco_buffer with 12.3 fF at tt (extracted, one transient at 4 GHz outside
 the benches), against the buffer's 18 fF dummy.
+
+.. image:: plots/presc45_layout.png
+   :width: 80 %
 
 The table gives the highest input that counts correctly at both moduli, as
 schematic and as extracted, and the extracted block's headroom over the
@@ -409,6 +415,9 @@ last 20 reference cycles.
 presc45, bench loop, CI run of 2026-12-22, drawn by
 ``scripts/plot_lock.py``). The table gives the loop's figures at each
 corner from the same run.
+
+.. image:: plots/lock_tt.png
+   :width: 80 %
 
 .. list-table::
    :header-rows: 1
@@ -594,6 +603,9 @@ the built-in table (model, drawn by ``scripts/plot_search.py``). The
 built-in table is generated from a typical-corner fit by
 ``python3 -m intact.model`` and lets the logic bench run with no fit.
 
+.. image:: plots/band_search_cold.png
+   :width: 80 %
+
 The loop bench compares the model with the transistors on the same 200 ps
 phase step. It fits the model at the corner's own temperature and supply,
 starts the model at the transistor loop's band and locked vctrl, and takes
@@ -603,7 +615,43 @@ its first late reference edge on the transistors' first late edge.
 ``model_error_pct`` is the largest difference of the two feedback-error
 traces from the step to 0.6 us after it, as a percentage of the step.
 
-10. Power
+10. Noise
+=========
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the integrated jitter is an estimate from simulated
+sensitivities and device noise (bench noise, ``python/intact/noise.py``).
+The bench fits the loop at tt as the model bench does and takes Icp, Kvco,
+R, C1, C2 with the varactors' load and the reset pulse from that fit. One
+transient of the oscillator in its lock band gives the impulse sensitivity
+function from @KICKS@ charge kicks of @KICK_FC@ fC spread over a cycle, against
+the same run without kicks. ``.noise`` with the tank nodes held at 16 phases
+of the cycle gives each device's noise current into the tank, which the
+sensitivity weights over the cycle, with the cycle's mean sensitivity for
+flicker noise. ``.noise`` at the lock point gives the pump's noise with both
+switches on, scaled by the reset pulse over the reference period, the
+filter resistor's and the bias's through the pump mirror. The refbufs' noise
+at their switching point over their slew gives the reference and feedback
+edges' jitter. Each source is shaped by the fitted loop and integrated from
+10 kHz to 62.5 MHz at 4.0 GHz.
+
+The reference source is taken as noiseless. The PFD, the prescaler and the
+counters are left out, because their latching stages have no DC switching
+point for ``.noise``, and so is the output buffer's own edge jitter. The
+pump's flicker noise is scaled by the duty rather than its square, which
+overstates it at low offsets.
+
+``doc/plots/phase_noise_tt.png`` shows the phase noise by source (estimate,
+schematic, bench noise, @RUN@, drawn by ``scripts/plot_noise.py``). The
+table gives each source's share of the integrated variance from the same
+run.
+
+.. image:: plots/phase_noise_tt.png
+   :width: 80 %
+
+@NOISE_TABLE@
+
+11. Power
 =========
 
 The loop bench's supply power in lock, over the last 20 reference cycles
@@ -613,7 +661,27 @@ with every analog block on transistors, is 19.6 mW at tt, 16.0 mW at ss and
 corners and temperatures (extracted presc45 with schematic counters, bench
 divider, same run). The specification's limit is 36 mW at tt.
 
-11. Simulation cost
+12. Corner crossings
+====================
+
+Each block's shortest bench was run once outside CI at four crossings of
+the specification's ranges that no sign-off corner holds: ss at 1.71 V and
+-40 C with high passives, ff at 1.71 V and 125 C with low passives, ss at
+1.71 V and 125 C with low passives, and ff at 1.89 V and -40 C with high
+passives (``benches/crossings.toml``, ``make crossings``). The benches were
+osc, divider, pfdcp (nominal), model and cycles. ``doc/crossings.rst`` holds
+every figure, generated by ``scripts/crossings_table.py`` from the runs of
+2026-12-22 on the schematic with the extracted presc45.
+
+In the first pass the slowest band missed reach_low at ss with low passives
+(3.878 GHz at -40 C), the ten-cycle bench could not start at ss and -40 C,
+and the model's oscillator start-up fit was too short there (INTACT failures
+and fixes, sections 6.2 to 6.5). After the fixes every row met its limit at
+every crossing. The closest to their limits were the divider's headroom at
+ss with low passives (8.0 % against 5 %), reach_low there (3.823 GHz) and
+reach_high at ff with high passives (4.079 GHz).
+
+13. Simulation cost
 ===================
 
 Each bench prints its own CPU time as ``cpu_s``. The table gives the CPU
@@ -687,7 +755,7 @@ at 5 ps), two pfdcp mismatch samples (92 s and 86 s, retried at a finer
 step), one osc run (132 s) and one divider run (127 s), in a run whose
 machine was fully loaded. They stand in ``signoff/pending``.
 
-12. Open items
+14. Open items
 ==============
 
 ``signoff/pending`` lists every row that is not met and every part that is
@@ -704,4 +772,4 @@ not built, each with its figure or reason. In this release they are:
 - the noise budget and the jitter row;
 - the OpenROAD flow of ``pll_ctrl`` and its slack and routing rows;
 - the corner crossings;
-- the five runs over their CPU caps (section 11).
+- the five runs over their CPU caps (section 13).

@@ -464,10 +464,16 @@ logic bench's standby cases still pass, because they wait four cycles.
 At ss, 1.71 V and -40 C with the resistors and capacitors at their low
 corner, the slowest band ran at 3.878 GHz with vctrl at VL, 3.4 MHz above
 the reach_low limit. Slow transistors with low MIM capacitance is the
-fastest pairing of the tank, and no sign-off corner holds it. Fix: the bank's
-MIM units went from 4.4 um to 4.6 um a side (about 9 % more). The same
-crossing then reached 3.823 GHz, and the highest band still reached
-4.079 GHz at ff with high passives and 125 C, the nearest to its limit.
+fastest pairing of the tank, and no sign-off corner holds it.
+
+Attempt: the bank's MIM units went from 4.4 um to 4.6 um a side (about 9 %
+more). The crossing then reached 3.823 GHz, and every osc row still held at
+tt, ss, ff and the other crossings. With the model refitted to that bank,
+cold_lock at ss rose to 9.89 us against 10 us, and the logic bench's search
+at tt kept band 8 with vint settling 6 mV below VL, because both samples
+came while vint was still falling through the window. A longer confirming
+wait would cost about 0.9 us of cold lock, which ss no longer had. The bank
+went back to 4.4 um, and the crossing stands in ``signoff/pending``.
 
 6.3 Beta multiplier start-up left on at -40 C
 ---------------------------------------------

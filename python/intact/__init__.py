@@ -4,6 +4,7 @@
 import os
 import resource
 import sys
+from pathlib import Path
 
 
 class CornerError(RuntimeError):
@@ -23,6 +24,14 @@ def corner():
         raise CornerError(f"{missing.args[0]} is not set; run the bench through signoff") from None
     except ValueError as garbled:
         raise CornerError(f"corner variable is not a number: {garbled}") from None
+
+
+def run_folder():
+    """Run folder that signoff set for this bench."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise CornerError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
+    return Path(folder)
 
 
 def run_bench(main, name):

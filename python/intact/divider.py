@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from intact import corner, cpu_seconds, spice
+from intact import corner, cpu_seconds, run_folder, spice
 from intact.measure import MeasureError, crossings
 
 # ---------------------------------------------------------------- sweep
@@ -491,10 +491,7 @@ def measure(folder, vdd):
 def bench(name, measure, order):
     """Prints, in order, what measure gives at the corner of the environment, and cpu_s."""
     vdd = corner()["vdd"]
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not Path(folder).is_dir():
-        raise spice.SimulationError("SIGNOFF_DIR is not set to a folder; run the bench through signoff")
-    figures = measure(Path(folder), vdd)
+    figures = measure(run_folder(), vdd)
     figures["cpu_s"] = cpu_seconds()
     if figures["fmax_bound"]:
         print(f"{name}: every probe up to {CEILING_GHZ:g} GHz passed, so fmax_ghz is a lower bound",

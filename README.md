@@ -105,26 +105,33 @@ first (Debian and Python packages, through `scripts/setup.sh`):
 | `make test` | Runs the measurement tests (`tests/`, pytest); `.ci/run` calls it |
 
 `make osc`, `make divider`, `make pfdcp`, `make loop`, `make cycles`, `make
-settle`, `make model`, `make logic` and `make prescaler` run one bench at one
-corner (`CORNER=ss`, for example). `make layout` draws the prescaler's GDS
-into `build/layout/`, which every bench that holds the prescaler needs, and
-`make layout-plot` redraws `doc/plots/presc45_layout.png`. `make loop-n31`, `make cycles-n31` and `make
-settle-n31` run the same benches at N = 31, outside CI. `make search-plot`
-draws the model's band search at cold start, and `make plots` redraws the
-tuning curves and the lock transient. `.ci/run` runs the tests, draws the
-prescaler, then runs `signoff run` on each configuration in `signoff/`, and
-prints `signoff/pending`.
+settle`, `make model`, `make noise`, `make logic`, `make flow` and `make
+prescaler` run one bench at one corner (`CORNER=ss`, for example). `make
+layout` draws the prescaler's GDS into `build/layout/`, which every bench
+that holds the prescaler needs, and `make layout-plot` redraws
+`doc/plots/presc45_layout.png`. `make loop-n31`, `make cycles-n31` and `make
+settle-n31` run the same benches at N = 31, and `make crossings` runs each
+block's shortest bench at four corner crossings and writes
+`doc/crossings.rst`, all outside CI. `make noise` also redraws
+`doc/plots/phase_noise_tt.png`, `make search-plot` draws the model's band
+search at cold start, and `make plots` redraws the tuning curves and the
+lock transient. `make results RESULTS=build/signoff RUN="..."` rebuilds the
+result tables of this file and of the datasheet from a whole run. `.ci/run`
+runs the tests, draws the prescaler, then runs `signoff run` on each
+configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Sign-off
 
 The project needs the `signoff` command of this machine, with ngspice, the
-sky130A kit under `$PDK_ROOT`, Verilator, Icarus Verilog, and Python 3 with
-numpy and the klayout module (`$PYTHON_EXE` where plain `python3` lacks it).
-`signoff run signoff/intact.toml` judges every row of the specification at
-the tt, ss and ff corners, and `signoff run signoff/presc45.toml` judges the
-drawn prescaler: its DRC, LVS and extracted speed. Only a run whose last line is `SIGNOFF PASS` is signed off. Until
-then the run ends in `SIGNOFF OPEN`, and every row or part that is not met or
-not built stands in `signoff/pending` with its figure or reason.
+sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`,
+Verilator, Icarus Verilog, and Python 3 with numpy and the klayout module
+(`$PYTHON_EXE` where plain `python3` lacks it). `signoff run
+signoff/intact.toml` judges every row of the specification at the tt, ss and
+ff corners, and `signoff run signoff/presc45.toml` judges the drawn
+prescaler: its DRC, LVS and extracted speed. Only a run whose last line is
+`SIGNOFF PASS` is signed off. Until then the run ends in `SIGNOFF OPEN`, and
+every row or part that is not met or not built stands in `signoff/pending`
+with its figure or reason.
 
 ## Layout of the repository
 
@@ -135,8 +142,9 @@ not built stands in `signoff/pending` with its figure or reason.
 | `model/` | Real-number SystemVerilog block models around `pll_ctrl`, with assertions |
 | `behavioural/` | Phase-domain oscillator and divider for bring-up and the settling run |
 | `layout/` | The prescaler's drawing, a klayout.db script |
-| `benches/` | Command benches run by `signoff`: `osc`, `divider`, `prescaler`, `pfdcp`, `loop`, `cycles`, `settle`, `model`, `logic` |
-| `python/intact/` | One measuring module a block, the model's fit and the deck writing |
+| `benches/` | Command benches run by `signoff`: `osc`, `divider`, `prescaler`, `pfdcp`, `loop`, `cycles`, `settle`, `model`, `noise`, `logic`, `flow`; the corner crossings' configuration |
+| `flow/` | The OpenROAD flow script, configuration and constraints of `pll_ctrl` |
+| `python/intact/` | One measuring module a block, the model's fit, the noise budget, the deck writing and the result tables |
 | `tests/` | Tests of the measuring code, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review, failures and plots |
