@@ -488,16 +488,21 @@ node then sits at 34 mV at ff with high resistors and 16 mV at ss and
 6.4 Loop start with the bias scaled from tt
 -------------------------------------------
 
-The ten-cycle bench at ss and -40 C failed with too few divider edges in its
+The ten-cycle bench at ss and -40 C fails with too few divider edges in its
 pre-roll. The whole-deck start scales the tt solution by the corner's vdd
-over 1.8 V and holds every node with ``.ic``. That put ivco at 1.069 V
+over 1.8 V and holds every node with ``.ic``. That puts ivco at 1.069 V
 against 0.901 V at the corner's own operating point, and vb at 1.278 V
-against 1.208 V at ss. The bias drifted back at about 1 mV/ns with the tail
-starved, and the tank decayed before the divider could count. Fix: the
-bias block's nodes and the tail mirror's are only guessed with
-``.nodeset``, so the first solution puts them at the corner's own operating
-point while every other node stays held. The same bench then counted 32
-with both corrections right.
+against 1.208 V at ss. The bias drifts back at about 1 mV/ns with the tail
+starved, and the tank decays before the divider can count.
+
+Attempt: the bias block's nodes and the tail mirror's were only guessed
+with ``.nodeset``, so that the first solution put them at the corner's own
+operating point. The ten-cycle bench at ss and -40 C then counted 32 with
+both corrections right, but in the whole run the settling run at tt ended
+with vctrl moving 5.14 mV over its last 20 cycles against 5 mV, the loop at
+ff held no cycle within 25 ps before the step (29.8 ps), and the loop at ss
+still ended 33.5 ps off. The start went back to holding every node, and the
+crossing stands in ``signoff/pending``.
 
 6.5 Oscillator start-up fit too short at ss and -40 C
 -----------------------------------------------------

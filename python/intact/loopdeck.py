@@ -191,17 +191,11 @@ def deck(setup, includes_text, vdd, name="loop", title="INTACT closed loop"):
             lines.append(f".ic v(p)={setup.tank[0]:.5f} v(n)={setup.tank[1]:.5f}")
         # the varactor model's cosh overflows on a cold first Newton step
         lines.append(".nodeset v(vb)={0.72*vdd} v(ivco)={0.62*vdd}")
-    held = {node: volts for node, volts in setup.start.items()
-            if node not in OWN_START and not bias_node(node)}
+    held = {node: volts for node, volts in setup.start.items() if node not in OWN_START}
     if held:
         lines += ["", "* start from the typical corner's first solution, scaled to this supply"]
         lines += [f".ic v({node})={volts:.5f}" for node, volts in sorted(held.items())]
-    # The bias nodes are only guessed, so that they start at the corner's own
-    # operating point. Scaled from tt they sat 70 mV off on vb at ss and left
-    # the tank starved at ss, -40 C.
-    guessed = {node: volts for node, volts in setup.start.items() if bias_node(node)}
-    guessed.update(setup.guess)
-    guessed = {node: volts for node, volts in guessed.items() if node not in OWN_START + ("vb", "ivco")}
+    guessed = {node: volts for node, volts in setup.guess.items() if node not in OWN_START + ("vb", "ivco")}
     if guessed:
         lines += [f".nodeset v({node})={volts:.5f}" for node, volts in sorted(guessed.items())]
     out = f"{name}.txt"
@@ -232,12 +226,6 @@ def deck(setup, includes_text, vdd, name="loop", title="INTACT closed loop"):
 # corner's supply) leaves only the devices' internal nodes to solve.
 
 OWN_START = ("vctrl", "vint", "p", "n")
-BIAS_OUTPUTS = ("ivco", "icp", "icmp", "vb", "xcore.gate", "xcore.fold")
-
-
-def bias_node(node):
-    """A node of the bias block or of the oscillator's tail mirror."""
-    return node.startswith("xbias.") or node in BIAS_OUTPUTS
 START_FILE = "start.raw"
 
 TYPICAL = (
