@@ -624,7 +624,7 @@ sensitivities and device noise (bench noise, ``python/intact/noise.py``).
 The bench fits the loop at tt as the model bench does and takes Icp, Kvco,
 R, C1, C2 with the varactors' load and the reset pulse from that fit. One
 transient of the oscillator in its lock band gives the impulse sensitivity
-function from @KICKS@ charge kicks of @KICK_FC@ fC spread over a cycle, against
+function from 24 charge kicks of 20 fC spread over a cycle, against
 the same run without kicks. ``.noise`` with the tank nodes held at 16 phases
 of the cycle gives each device's noise current into the tank, which the
 sensitivity weights over the cycle, with the cycle's mean sensitivity for
@@ -641,15 +641,48 @@ point for ``.noise``, and so is the output buffer's own edge jitter. The
 pump's flicker noise is scaled by the duty rather than its square, which
 overstates it at low offsets.
 
+In the same run the sensitivity function's rms was 0.368 and its mean
+0.017, from 2.38 pC of tank charge at 0.75 V amplitude, and four kicks
+repeated at twice the charge moved the phase within 1 % of twice as far.
+The free-running oscillator came to -104.8 dBc/Hz at 1 MHz. The pump's
+share uses the fit's reset pulse of 248 ps and Icp of 360 uA, the lesser of
+UP and DN from the charge of a cycle.
+
 ``doc/plots/phase_noise_tt.png`` shows the phase noise by source (estimate,
-schematic, bench noise, @RUN@, drawn by ``scripts/plot_noise.py``). The
+schematic, bench noise, CI run of 2026-12-22 on commit 0c4f73e, drawn by ``scripts/plot_noise.py``). The
 table gives each source's share of the integrated variance from the same
 run.
 
 .. image:: plots/phase_noise_tt.png
    :width: 80 %
 
-@NOISE_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Jitter alone
+     - Share of the variance
+   * - Pump, during the reset pulse
+     - 0.738 ps
+     - 94.1 %
+   * - Oscillator tail and its mirror
+     - 0.144 ps
+     - 3.6 %
+   * - Filter resistor R
+     - 0.065 ps
+     - 0.7 %
+   * - Reference refbuf
+     - 0.057 ps
+     - 0.6 %
+   * - Feedback refbuf
+     - 0.057 ps
+     - 0.6 %
+   * - Bias through the pump mirror
+     - 0.045 ps
+     - 0.3 %
+   * - Every other oscillator group
+     - 0.030 ps
+     - 0.2 %
 
 11. Power
 =========
@@ -680,11 +713,13 @@ corner holds it. Bank units of 4.6 um instead of 4.4 um met it, but took
 cold_lock at ss to 9.89 us and let the band search keep a band with vint
 settling just below VL, so the bank was left at 4.4 um and the crossing
 stands in ``signoff/pending`` (INTACT failures and fixes, section 6.2).
-In a first pass the ten-cycle bench could not start at ss and -40 C, and
-the model's oscillator start-up fit was too short there. Both were mended
-(sections 6.4 and 6.5 of the same document), and the runs in
-``doc/crossings.rst`` are from after those fixes. Every other row met its
-limit at every crossing. The closest were the divider's headroom at ss with
+The ten-cycle bench cannot start at ss and -40 C, because the whole-deck
+start scales the bias from tt and leaves the tail starved (section 6.4 of
+the same document). Guessing the bias nodes at the corner's own operating
+point mended it but moved the sign-off runs, so it was not kept, and the
+case stands in ``signoff/pending``. The model's oscillator start-up fit was
+too short there and was mended (section 6.5). Every other row met its limit
+at every crossing. The closest were the divider's headroom at ss with
 low passives (7.9 % against 5 %) and reach_high at ff with high passives
 (4.082 GHz).
 
