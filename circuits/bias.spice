@@ -17,7 +17,7 @@ xbp1  nbeta  pbeta  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4         
 xbp2  pbeta  pbeta  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4          ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * start-up
-xsup  start  enb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20         ad=0.12  as=0.12  pd=1.42  ps=1.42  $ weak, so xsun releases the start at ff, -40 C
+xsup  start  enb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=4          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ weak, under 1 uA when running
 xsun  start  nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58  $ overrides the pull-up once biased
 xsuo  start  enb    vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58  ps=1.58
 xsui  pbeta  start  nbeta  vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.5        ad=0.145 as=0.145 pd=1.58  ps=1.58  $ injector

@@ -196,8 +196,8 @@ output delay on each side of the bus cycle, and cmp_hi, cmp_lo, standby and
 rst_n enter through two-flop synchronisers and are not timed from their
 pins. The slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
 corners are timed together with a derate of 0.95 early and 1.05 late. The
-routed block holds 843 cells in 7879 um2, tap cells included (schematic
-flow run of 2026-12-22). The longest path runs through the lock detector,
+routed block holds 843 cells in 7879 um2, tap cells included (bench flow,
+CI run of 2026-12-22 on commit c15a4f0). The longest path runs through the lock detector,
 from the synchronised Gray counts through two Gray-to-binary conversions and
 two subtractions into the difference's zero register.
 
@@ -649,7 +649,7 @@ share uses the fit's reset pulse of 248 ps and Icp of 360 uA, the lesser of
 UP and DN from the charge of a cycle.
 
 ``doc/plots/phase_noise_tt.png`` shows the phase noise by source (estimate,
-schematic, bench noise, CI run of 2026-12-22 on commit 0c4f73e, drawn by ``scripts/plot_noise.py``). The
+schematic, bench noise, CI run of 2026-12-22 on commit c15a4f0, drawn by ``scripts/plot_noise.py``). The
 table gives each source's share of the integrated variance from the same
 run.
 

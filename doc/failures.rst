@@ -478,12 +478,17 @@ went back to 4.4 um, and the crossing stands in ``signoff/pending``.
 6.3 Beta multiplier start-up left on at -40 C
 ---------------------------------------------
 
-The start-up pull-up, an LVT PMOS of 0.42/4 um, outran its pull-down at
--40 C, so the start node stayed at 0.84 V at ff and at 1.49 V at ff with
-high resistors. In the second case the injector stayed on and added current
-to the beta multiplier. Fix: the pull-up's length went to 20 um. The start
-node then sits at 34 mV at ff with high resistors and 16 mV at ss and
--40 C, and the bias still starts within 0.5 us at both.
+The start-up pull-up, an LVT PMOS of 0.42/4 um, outruns its pull-down at
+-40 C, so the start node stays at 0.84 V at ff and at 1.49 V at ff with
+high resistors. In the second case the injector stays on and adds current
+to the beta multiplier.
+
+Attempt: the pull-up's length went to 20 um. The start node then sat at
+34 mV at ff with high resistors and 16 mV at ss and -40 C, and the bias
+still started within 0.5 us at both. In the whole run the settling run at tt
+then ended with vctrl moving 5.14 mV over its last 20 cycles against 5 mV
+(3.07 mV before), so the pull-up went back to 4 um and the case stands in
+``signoff/pending``.
 
 6.4 Loop start with the bias scaled from tt
 -------------------------------------------
@@ -498,10 +503,9 @@ starved, and the tank decays before the divider can count.
 Attempt: the bias block's nodes and the tail mirror's were only guessed
 with ``.nodeset``, so that the first solution put them at the corner's own
 operating point. The ten-cycle bench at ss and -40 C then counted 32 with
-both corrections right, but in the whole run the settling run at tt ended
-with vctrl moving 5.14 mV over its last 20 cycles against 5 mV, the loop at
-ff held no cycle within 25 ps before the step (29.8 ps), and the loop at ss
-still ended 33.5 ps off. The start went back to holding every node, and the
+both corrections right, but in the whole run the loop at ff held no cycle
+within 25 ps before the step (29.8 ps against 14 cycles before), and the
+loop at ss still ended 33.5 ps off. The start went back to holding every node, and the
 crossing stands in ``signoff/pending``.
 
 6.5 Oscillator start-up fit too short at ss and -40 C
