@@ -469,6 +469,7 @@ fastest pairing of the tank, and no sign-off corner holds it.
 Attempt: the bank's MIM units went from 4.4 um to 4.6 um a side (about 9 %
 more). The crossing then reached 3.823 GHz, and every osc row still held at
 tt, ss, ff and the other crossings. With the model refitted to that bank,
+and with the 20 um start-up pull-up of section 6.3 in the same netlists,
 cold_lock at ss rose to 9.89 us against 10 us, and the logic bench's search
 at tt kept band 8 with vint settling 6 mV below VL, because both samples
 came while vint was still falling through the window. A longer confirming
@@ -505,8 +506,8 @@ with ``.nodeset``, so that the first solution put them at the corner's own
 operating point. The ten-cycle bench at ss and -40 C then counted 32 with
 both corrections right, but in the whole run the loop at ff held no cycle
 within 25 ps before the step (29.8 ps against 14 cycles before), and the
-loop at ss still ended 33.5 ps off. The start went back to holding every node, and the
-crossing stands in ``signoff/pending``.
+loop at ss still ended 33.5 ps off. The start went back to holding every
+node, and the crossing stands in ``signoff/pending``.
 
 6.5 Oscillator start-up fit too short at ss and -40 C
 -----------------------------------------------------

@@ -199,20 +199,20 @@ def test_device_groups():
 
 # ================================================================ simulator output
 def test_raw_file_device_totals():
-    frequency, devices = noise.read_noise_raw(CASES / "noise_small.raw")
+    frequency, devices = noise.read_noise_raw(CASES / "noise_small_ascii_raw.txt")
     assert frequency == approx([1e4, 1e6])
     assert sorted(devices) == ["xfilter.xr1.rbody", "xpump.xpup.msky130_fd_pr__pfet_01v8"]
     assert devices["xpump.xpup.msky130_fd_pr__pfet_01v8"] == approx([5e-11, math.hypot(4e-12, 3e-11)])
 
 
 def test_loop_sources_group_in_power():
-    _, groups = noise.loop_sources(CASES / "noise_small.raw")
+    _, groups = noise.loop_sources(CASES / "noise_small_ascii_raw.txt")
     assert groups["pump"] == approx([25e-22, 4e-12 ** 2 + 3e-11 ** 2])
     assert groups["filter_resistor"] == approx([1.44e-24, 1.44e-24])
 
 
-@pytest.mark.parametrize("name", ["noise_garbled.raw", "noise_unbalanced.raw", "noise_short.raw",
-                                  "noise_absent.raw"])
+@pytest.mark.parametrize("name", ["noise_garbled_ascii_raw.txt", "noise_unbalanced_ascii_raw.txt", "noise_short_ascii_raw.txt",
+                                  "noise_absent_ascii_raw.txt"])
 def test_bad_raw_files_fail(name):
     with pytest.raises(NoiseError):
         noise.read_noise_raw(CASES / name)
