@@ -731,9 +731,9 @@ low passives (7.9 % against 5 %) and reach_high at ff with high passives
 ===================
 
 Each bench prints its own CPU time as ``cpu_s``. The table gives the CPU
-time of the CI run of 2026-12-22 on commit c312df5, in which the benches
-shared 8 cores, with each run's cap. The prescaler's cap is its budget of
-10 CPU-minutes for the extraction and all six runs.
+time of the CI run of 2026-12-22, in which the benches shared 8 cores, with
+each run's cap. The prescaler's cap is its budget of 10 CPU-minutes for the
+extraction and all six runs.
 
 .. list-table::
    :header-rows: 1
@@ -745,61 +745,69 @@ shared 8 cores, with each run's cap. The prescaler's cap is its budget of
      - All runs
    * - osc
      - 6
-     - 132 s
+     - 112 s
      - 120 s
-     - 697 s
+     - 615 s
    * - divider
      - 6
-     - 127 s
+     - 108 s
      - 120 s
-     - 444 s
+     - 406 s
    * - pfdcp
      - 19
-     - 92 s
+     - 74 s
      - 60 s
-     - 1070 s
+     - 912 s
    * - loop, with the model's fit and comparison
      - 3
-     - 1300 s
+     - 1146 s
      - 1080 s
-     - 3262 s
+     - 2876 s
    * - cycles
      - 3
-     - 173 s
+     - 144 s
      - 180 s
-     - 511 s
+     - 426 s
    * - settle
      - 3
-     - 171 s
+     - 139 s
      - 180 s
-     - 477 s
+     - 414 s
    * - model
      - 3
-     - 253 s
+     - 215 s
      - 300 s
-     - 720 s
+     - 620 s
+   * - noise
+     - 1
+     - 162 s
+     - 300 s
+     - 162 s
    * - logic
      - 1
-     - 33 s
+     - 29 s
      - 120 s
-     - 33 s
+     - 29 s
+   * - flow
+     - 1
+     - 273 s
+     - 900 s
+     - 273 s
    * - prescaler (presc45 configuration)
      - 6
-     - 70 s
+     - 64 s
      - 600 s for all six
-     - 399 s
+     - 360 s
 
-The benches took 127 CPU-minutes in all (120 for ``signoff/intact.toml``
-and 6.6 for the prescaler), and the faults' reruns 15.1 CPU-minutes more,
-142 against a budget of 180. Each of the three faults of
+The benches took 118.2 CPU-minutes in all (112.2 for
+``signoff/intact.toml`` and 6.0 for the prescaler), and the faults' reruns
+14.2 CPU-minutes more, 132.4 against a budget of 180. Each of the three faults of
 ``signoff/intact.toml`` failed its row (``cold_lock`` at tt for the bank
 slip, ``static_phase_error`` at every corner for the PFD slip and
 ``logic_bench`` for the search slip), and the layout fault of
-``signoff/presc45.toml`` failed ``lvs``. Five runs went over their caps: the
-loop at ff (1300 s; its pre-roll failed at a 6.5 ps step and was run again
-at 5 ps), two pfdcp mismatch samples (92 s and 86 s, retried at a finer
-step), one osc run (132 s) and one divider run (127 s), in a run whose
-machine was fully loaded. They stand in ``signoff/pending``.
+``signoff/presc45.toml`` failed ``lvs``. Three runs went over their caps:
+two pfdcp mismatch samples (72 s and 74 s) and the loop at ff (1146 s). They
+stand in ``signoff/pending``.
 
 14. Open items
 ==============

@@ -131,10 +131,10 @@ test or run that covers it.
      - medium
      - 200 CPU minutes for the whole run, with caps for each run.
      - Every bench prints its own CPU time (cpu_s). In the CI run of
-       2026-12-22 on commit c312df5 the whole run took 142 CPU-minutes with
-       the faults against 180. Five runs went over their caps (loop at ff
-       1300 s against 1080 s, two pfdcp samples, one osc and one divider
-       run); they stand in ``signoff/pending``.
+       2026-12-22 on commit a739e0b the whole run took 132.4 CPU-minutes
+       with the faults against 180. Three runs went over their caps (two
+       pfdcp samples of 72 s and 74 s against 60 s, and the loop at ff,
+       1146 s against 1080 s); they stand in ``signoff/pending``.
    * - DR11
      - fb_div2 was both Gray-counted and synchronised, and a 3.5 to 4.4 GHz
        bank had a 0.77 % step.
