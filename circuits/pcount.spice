@@ -76,7 +76,7 @@ xnl1   load  y3    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as
 xnl2   load  y2    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * fb rises with y1, one TSPC delay after q4. The inverter pair is sized as
 * refbuf's PFD driver to match the reference path.
-xpo1   fbn   y1    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xpo1   fbn   y1    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ sized as the reference buffer's PFD driver
 xno1   fbn   y1    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xpo2   fb    fbn   vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=3.36 ad=0.9744 as=0.9744 pd=7.3  ps=7.3  nf=1 $ 10 fF and 50 um of wire
 xno2   fb    fbn   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1

@@ -40,8 +40,8 @@ xna4   a     za    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=3    ad=0.87   as
 xpb1   xb    na    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58  ps=3.58  nf=1
 xpb2   xb    c     vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58  ps=3.58  nf=1
 xnb3   xb    ckl   gb    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ three in series, widened
-xnb1   gb    na    tb    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1
-xnb2   tb    c     vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1
+xnb1   gb    na    tb    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ three in series, widened
+xnb2   tb    c     vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ three in series, widened
 * NMOS-like p-dynamic
 xpb4   zb    xb    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1
 xnb4   zb    ckl   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1
@@ -54,8 +54,8 @@ xnb5   b     zb    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=3    ad=0.87   as
 xpc1   xc    a     vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58  ps=3.58  nf=1
 xpc2   xc    mc    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.5  ad=0.435  as=0.435  pd=3.58  ps=3.58  nf=1
 xnc3   xc    ckl   gc    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ three in series, widened
-xnc1   gc    a     tc    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1
-xnc2   tc    mc    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1
+xnc1   gc    a     tc    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ three in series, widened
+xnc2   tc    mc    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1 $ three in series, widened
 * NMOS-like p-dynamic
 xpc4   zc    xc    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1
 xnc4   zc    ckl   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0.6525 pd=5.08  ps=5.08  nf=1
@@ -78,7 +78,7 @@ xps1   ps    mc    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as
 xps2   ps    s0b   vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  nf=1
 xps3   xs    q4    ps    vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  nf=1
 xns1   xs    mc    gs    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1 $ minimum, data at 1 GHz
-xns2   gs    s0b   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1
+xns2   gs    s0b   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1 $ minimum, data at 1 GHz
 * n-dynamic
 xps6   ys    q4    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  nf=1
 xns6   ys    xs    hs    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  nf=1
