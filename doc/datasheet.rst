@@ -259,9 +259,9 @@ Over -40 C and 125 C of each corner Icp runs from 359.7 uA (ss, 125 C) to
 
 The bias block makes the VDD/R reference with a follower that passes Iref
 straight into the sink diode, so no PMOS mirror adds error and the pump's
-branch tracks the filter's R. Its reference node sits near 1.35 V and drifts
-by about -1.5 mV/C, because the follower's Vgs of about 0.6 V falls by
-0.11 %/C. A beta multiplier of 4/4 um NMOS units at 10 uA biases the
+branch tracks the filter's R. By design estimate, not a bench figure, its
+reference node sits near 1.35 V and drifts by about -1.5 mV/C, because the
+follower's Vgs of about 0.6 V falls by 0.11 %/C. A beta multiplier of 4/4 um NMOS units at 10 uA biases the
 amplifiers and comparators, and a weak long pull-up holds its start-up
 injector on until the multiplier's gate line rises.
 
@@ -526,12 +526,14 @@ match the diode and stay near saturation down to vctrl = 0.25 V. The replica
 amplifier must cover vctrl from 0.25 V to VDD - 0.30 V, so an LVT NMOS pair
 serves the top and a PMOS pair the bottom, each in weak inversion at
 3.75 uA a side, and their drain currents are summed through mirrors. With
-equal tails in the replica amplifier and the dummy buffer the two loops
-oscillated near 8 MHz at 125 C with the filter on vctrl, so the buffer's
-tails are larger and it settles well inside the replica loop.
+equal tails in the replica amplifier and the dummy buffer, the two loops
+oscillated near 8 MHz at 125 C with the filter on vctrl in a design run, so
+the buffer's tails are larger and it settles well inside the replica loop.
 
-The varactors put 0.15 V to 0.2 V peak to peak of the tank's second
-harmonic on vctrl. With the switches on vctrl, the charge that their large
+The figures in this paragraph and the next come from runs made while the
+pump was designed (INTACT failures and fixes, sections 4.6 to 4.8), not
+from the CI run. The varactors put about 0.2 V peak to peak of the tank's
+second harmonic on vctrl. With the switches on vctrl, the charge that their large
 source nodes shared at each reference edge followed the oscillator's phase
 and moved the static phase error by 14 ps. The switches therefore drive a
 node 500 ohm and 0.3 pF from vctrl, which cuts the ripple there sevenfold
@@ -713,8 +715,9 @@ the bias there carries the injector's current that these runs left out.
 One row is missed there. At ss with low passives the slowest band reaches
 only 3.878 GHz at -40 C against at most 3.875 GHz, because slow transistors
 with low MIM capacitance is the tank's fastest pairing and no sign-off
-corner holds it. Bank units of 4.6 um instead of 4.4 um met it, but took
-cold_lock at ss to 9.89 us and let the band search keep a band with vint
+corner holds it. Bank units of 4.6 um instead of 4.4 um met it, but, in a
+run that also held the 20 um start-up pull-up, took cold_lock at ss to
+9.89 us and let the band search keep a band with vint
 settling just below VL, so the bank was left at 4.4 um and the crossing
 stands in ``signoff/pending`` (INTACT failures and fixes, section 6.2).
 The ten-cycle bench cannot start at ss and -40 C, because the whole-deck
