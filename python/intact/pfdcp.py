@@ -2,9 +2,11 @@
 # pfdcp.py : PFD and pump charge, offset, ripple and spur measures
 # ---------------------------------------------------------------------------
 import math
+from pathlib import Path
 
 import numpy as np
 
+from . import oscillator, spice
 from .measure import MeasureError, crossings
 from .spice import SimulationError, read_table
 
@@ -221,3 +223,455 @@ def _pulses_in(time, wave, vdd, edges, period):
             raise PfdcpError(f"no complete pulse in the cycle at {edge:g} s")
         pulses.append((float(rises[0]), float(falls[falls > rises[0]][0])))
     return pulses
+
+
+# ---------------------------------------------------------------------------
+# Bench decks and runs
+# ---------------------------------------------------------------------------
+REF_PERIOD = 8e-9
+TANK = 4.0e9            # 32 times the reference
+FIRST_EDGE = 2e-9
+CYCLES = 5
+SETTLE = 2              # the dummy and matching loops settle within 0.3 fC in two cycles
+SWITCH = 3              # feedback moves by OFFSET_STEP from this cycle
+SECOND = 4              # a cycle after the move, within 10 % of settled
+OFFSET_STEP = 16e-12
+FIRST_OFFSET = -12e-12  # with OFFSET_STEP, brackets the zero at every corner
+STEP = 10e-12           # 25 steps a tank cycle; 8 ps read within 0.05 ps of 5 ps, 12.5 ps stalled
+PREROLL_STEP = STEP
+RETRY = 0.73            # finer step, off the first one's grid
+IDLE_STEP = 20e-12
+IDLE_CYCLES = 2         # enough to place the feedback and read the reset pulse
+GAIN_STEP = 0.02        # vctrl either side of a point for the local Kvco
+TANK_PREROLL = 100e-9   # varactor gates settle with a time constant near 30 ns
+# A stop time on a whole number of steps can end in "timestep too small" with
+# the kit's varactor model, so every stop is moved off the grid.
+OFF_GRID = 0.37
+TEMPERATURES = (-40, 125)
+REF_EDGE = 100e-12
+DRIVE_EDGE = 60e-12     # estimated y1 edge of the program counter's TSPC latch
+# The feedback path, driver and buffer, is about 68 ps slower than the 50 ohm
+# reference path, so its source edge is placed early by that much.
+FB_SOURCE_DELAY = -68e-12
+SHIFT_SPAN = 200e-12
+TANK_SOURCE = 10        # ohm, the tank at twice its frequency
+
+UP_CURRENT = "@m.xpump.xsup.msky130_fd_pr__pfet_01v8[id]"
+DN_CURRENT = "@m.xpump.xsdn.msky130_fd_pr__nfet_01v8[id]"
+# Varactor nodes that hold the tank's state: each group's gate, and the node
+# inside the kit's varactor between its charge and its series resistance.
+TANK_NODES = {
+    "gph": "xvaractor.gph", "gpl": "xvaractor.gpl", "gnh": "xvaractor.gnh", "gnl": "xvaractor.gnl",
+    "iph": "xvaractor.xvph.p2", "ipl": "xvaractor.xvpl.p2", "inh": "xvaractor.xvnh.p2", "inl": "xvaractor.xvnl.p2",
+}
+SAVES = ["v(ref)", "v(fbk)", "v(up)", "v(dn)", "v(vctrl)", "v(vint)", UP_CURRENT, DN_CURRENT]
+
+
+def points(vdd):
+    """Control voltages of the three operating points."""
+    return {"low": 0.25, "mid": 0.46 * vdd, "high": vdd - 0.30}
+
+
+# ---------------------------------------------------------------- circuit
+def circuit(tank_lines):
+    """Blocks under test, then wires and drivers.
+
+    Mismatch draws follow the order of kit instances. The filter and the
+    varactors come first, as in the tank pre-roll, so that the pre-roll's
+    state belongs to the same sample, and every deck keeps this order.
+    """
+    return f"""
+* blocks under test
+xfilter    vctrl vint vss                            loopfilter
+xvaractor  p n vctrl vb vss                          vco_varactor
+xrefbuf    clk_ref ref ref_div2 vdd vss              refbuf
+xfbbuf     fb fbk fb_div2 vdd vss                    refbuf
+xpfd       ref fbk up upb dn dnb vdd vss             pfd
+xpump      up upb dn dnb vctrl icp en_cp vdd vss     chargepump
+xbias      en_bias ivco icp icmp vb vdd vss          bias
+
+* wire estimates as in the top level
+cw_p       p        vss  9f
+cw_n       n        vss  9f
+cw_vctrl   vctrl    vss  22.5f
+cw_vint    vint     vss  15f
+cw_vb      vb       vss  22.5f
+cw_ivco    ivco     vss  22.5f
+cw_icp     icp      vss  30f
+cw_icmp    icmp     vss  30f
+cw_fb      fb       vss  7.5f
+cw_fbk     fbk      vss  3f
+cw_ref     ref      vss  3f
+cw_clkref  clk_ref  vss  15f
+cw_up      up       vss  3f
+cw_upb     upb      vss  3f
+cw_dn      dn       vss  3f
+cw_dnb     dnb      vss  3f
+cw_refd2   ref_div2 vss  15f
+cw_fbd2    fb_div2  vss  15f
+cload_refd2 ref_div2 vss 5f
+cload_fbd2  fb_div2  vss 5f
+
+* tank side of the varactors
+{tank_lines}
+
+* feedback driver, the program counter's output stage
+xpo1  fbn  y1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94
+xno1  fbn  y1   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+xpo2  fb   fbn  vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3   ps=7.3
+xno2  fb   fbn  vss  vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94
+
+* oscillator tail and comparator bias clients
+xlivco  ivco  ivco  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  m=5
+xlicmp  icmp  icmp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+"""
+
+
+def supplies():
+    return """
+* supply and enables through driver resistance
+vsupply   vdd 0 {vdd}
+vground   vss 0 0
+ven_bias  en_bias_d 0 {vdd}
+ren_bias  en_bias_d en_bias 1k
+ven_cp    en_cp_d 0 {vdd}
+ren_cp    en_cp_d en_cp 1k
+"""
+
+
+def clock(edges, vdd, edge):
+    """PWL clock whose rising edges cross vdd/2 at the given times."""
+    points_ = [(0.0, 0.0)]
+    for rise in edges:
+        for time, level in ((rise - edge / 2, 0.0), (rise + edge / 2, vdd),
+                            (rise + REF_PERIOD / 2 - edge / 2, vdd), (rise + REF_PERIOD / 2 + edge / 2, 0.0)):
+            if time > points_[-1][0]:
+                points_.append((time, level))
+    return " ".join(f"{time:.6e} {level:.4g}" for time, level in points_)
+
+
+def sources(vdd, cycles, switch=None):
+    """Reference through 50 ohm, and the feedback through its driver.
+
+    The feedback source runs SHIFT_SPAN early and is delayed by the parameter
+    shift, so each run sets its own offset without a new netlist. From cycle
+    switch on, the feedback comes OFFSET_STEP later.
+    """
+    ref = [FIRST_EDGE + k * REF_PERIOD for k in range(cycles)]
+    fb = [edge + FB_SOURCE_DELAY - SHIFT_SPAN + (OFFSET_STEP if switch is not None and k >= switch else 0.0)
+          for k, edge in enumerate(ref)]
+    return f"""
+* reference, 50 ohm source
+vrefsrc  refsrc 0 pwl({clock(ref, vdd, REF_EDGE)})
+rrefsrc  refsrc clk_ref 50
+
+* feedback, from the latch node that drives the output stage
+vy1src   y1src 0 pwl({clock(fb, vdd, DRIVE_EDGE)}) td={{shift}}
+ry1src   y1src y1 500
+"""
+
+
+def tank(common, amplitude):
+    if amplitude is None:
+        return (f"vtankp tankp 0 {common:.4f}\nrtankp tankp p {TANK_SOURCE}\n"
+                f"vtankn tankn 0 {common:.4f}\nrtankn tankn n {TANK_SOURCE}")
+    return (f"vtankp tankp 0 sin({common:.4f} {{amp}} {TANK:.6g} 0 0 {{phase}})\nrtankp tankp p {TANK_SOURCE}\n"
+            f"vtankn tankn 0 sin({common:.4f} {{-amp}} {TANK:.6g} 0 0 {{phase}})\nrtankn tankn n {TANK_SOURCE}")
+
+
+def header():
+    return spice.includes()
+
+
+# ---------------------------------------------------------------- decks
+def dc_deck(vdd, vmid):
+    """Pump currents with UP and DN both on into vctrl held at mid-window,
+    the filter's R, and vb, at the corner and at both temperatures.
+
+    With both switches on only the difference of the two currents crosses
+    the pump's output resistor, so its output stays within millivolts of
+    vctrl, as in the reset overlap of a locked cycle.
+    """
+    body = circuit(tank(oscillator.KICK_COMMON_MODE * vdd, None))
+    body = body.replace("xpump      up upb dn dnb vctrl", "xpump      on off on off vctrl")
+    body = body.replace("xfilter    vctrl vint vss", "xfilter    rtop rbottom vss")
+    body = body.replace("cw_vint    vint", "cw_vint    rbottom")
+    lines = []
+    for tag, temp in (("corner", None), *zip(("cold", "hot"), TEMPERATURES)):
+        if temp is not None:
+            lines.append(f"option temp={temp}")
+        lines += ["op",
+                  f"let r_{tag} = 0.1 / -i(vrtop)",
+                  f"let up_{tag} = @m.xpump.xpup.msky130_fd_pr__pfet_01v8[id]",
+                  f"let dn_{tag} = @m.xpump.xndn.msky130_fd_pr__nfet_01v8[id]",
+                  f"let net_{tag} = i(vhold)",
+                  f"let vbias_{tag} = v(vb)",
+                  f"print r_{tag} up_{tag} dn_{tag} net_{tag} vbias_{tag}"]
+    return f"""* pfdcp pump currents, filter resistor and varactor bias
+{header()}.option method=trap
+{supplies()}
+vrefsrc  clk_ref 0 0
+vy1src   y1 0 0
+von      on 0 {{vdd}}
+voff     off 0 0
+vhold    vctrl 0 {vmid:.4f}
+vrtop    rtop 0 {vmid + 0.05:.4f}
+vrbottom rbottom 0 {vmid - 0.05:.4f}
+{body}
+.nodeset v(vb)={{0.72*vdd}}
+.control
+set num_threads=1
+save all @m.xpump.xpup.msky130_fd_pr__pfet_01v8[id] @m.xpump.xndn.msky130_fd_pr__nfet_01v8[id]
+{chr(10).join(lines)}
+quit
+.endc
+.end
+"""
+
+
+def tank_deck(common, runs, step=PREROLL_STEP):
+    """Filter and varactor waveforms over the last tank periods of a pre-roll."""
+    saves = ["v(vctrl)", "v(vint)"] + [f"v({node})" for node in TANK_NODES.values()]
+    lines = []
+    for index, (vset, amp, vb) in enumerate(runs):
+        lines += [f"alterparam vset={vset:.5f}", f"alterparam amp={amp:.5f}", f"alterparam vbias={vb:.5f}",
+                  "reset", "save " + " ".join(saves),
+                  f"tran {step:.4e} {TANK_PREROLL + OFF_GRID * step:.6e} {TANK_PREROLL - 2 / TANK:.6e} {step:.4e}",
+                  f"wrdata pfdcp_tank_{index}.txt " + " ".join(saves), "destroy all"]
+    return f"""* pfdcp tank pre-roll
+{header()}.option method=trap
+.param vset=0.8 amp=0.6 vbias=1.3 phase=0
+vvb    vb 0 {{vbias}}
+{tank(common, 1)}
+xfilter    vctrl vint 0                              loopfilter
+xvaractor  p n vctrl vb 0                            vco_varactor
+cw_vctrl   vctrl 0 22.5f
+cw_vint    vint  0 15f
+.ic v(vctrl)={{vset}} v(vint)={{vset}}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(lines)}
+quit
+.endc
+.end
+"""
+
+
+def main_deck(vdd, common, runs, driven=True, cycles=CYCLES, step=STEP, switch=SWITCH):
+    """One locked run for each point: vctrl, feedback offset, tank amplitude and gate voltages."""
+    stop = FIRST_EDGE + (cycles - 1) * REF_PERIOD + REF_PERIOD / 2 + 0.5e-9 + OFF_GRID * step
+    lines = []
+    for run in runs:
+        lines += [f"alterparam vset={run['vset']:.5f}",
+                  f"alterparam vstart={run.get('vctrl', run['vset']):.5f}",
+                  f"alterparam istart={run.get('vint', run['vset']):.5f}",
+                  f"alterparam shift={SHIFT_SPAN + run.get('offset', 0.0):.4e}"]
+        if driven:
+            lines += [f"alterparam amp={run['amp']:.5f}", f"alterparam phase={run['phase']:.3f}"]
+        lines += [f"alterparam {name}={run[name]:.5f}" for name in TANK_NODES]
+        lines.append("reset")
+        # reset restores the netlist's temperature
+        if "temp" in run:
+            lines.append(f"option temp={run['temp']}")
+        lines += ["save " + " ".join(SAVES),
+                  f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+                  f"wrdata {run['file']} " + " ".join(SAVES), "destroy all"]
+    gate_params = " ".join(f"{name}=1" for name in TANK_NODES)
+    gate_ic = " ".join(f"v({node})={{{name}}}" for name, node in TANK_NODES.items())
+    return f"""* pfdcp locked runs
+{header()}.option method=trap
+.param vset=0.8 vstart=0.8 istart=0.8 amp=0.6 phase=0 shift={SHIFT_SPAN:.4e} {gate_params}
+{supplies()}
+{sources(vdd, cycles, switch)}
+{circuit(tank(common, 1 if driven else None))}
+.ic v(vctrl)={{vstart}} v(vint)={{istart}}
+.ic {gate_ic}
+.nodeset v(vb)={{0.72*vdd}}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(lines)}
+quit
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- measurements
+def oscillator_gain(folder, vdd):
+    """Band nearest 4.0 GHz at mid-window, and its local Kvco (Hz/V) and swing (V) at each point."""
+    header = spice.includes()
+    codes = [0, 8, 16, 24, 31]
+    coarse = oscillator.run_curves(header, vdd, codes, folder, "pfdcp_coarse", levels=[points(vdd)["mid"]])
+    freqs = np.array([coarse[code][0]["freq"] for code in codes])
+    if not np.all(np.diff(freqs) < 0):
+        raise PfdcpError("mid-window frequency does not fall with the band code")
+    band = int(round(np.interp(-32 / REF_PERIOD, -freqs, codes)))
+    levels = []
+    for vset in points(vdd).values():
+        levels += [vset - GAIN_STEP, vset + GAIN_STEP]
+    rows = oscillator.run_curves(header, vdd, [band], folder, "pfdcp_gain", levels=levels)[band]
+    gains, swings = {}, {}
+    for index, name in enumerate(points(vdd)):
+        below, above = rows[2 * index], rows[2 * index + 1]
+        gains[name] = (above["freq"] - below["freq"]) / (2 * GAIN_STEP)
+        swings[name] = 0.5 * (above["swing"] + below["swing"])
+        if gains[name] <= 0:
+            raise PfdcpError(f"band {band} does not rise with vctrl at {name}")
+    return band, gains, swings
+
+
+def dc_figures(folder, vdd):
+    """Pump currents (A), filter resistor (ohm) and vb (V) by temperature tag."""
+    text = spice.run(dc_deck(vdd, points(vdd)["mid"]), "pfdcp_dc", folder)
+    found = spice.values(text)
+    figures = {}
+    for tag in ("corner", "cold", "hot"):
+        row = {}
+        for key in ("r", "up", "dn", "net", "vbias"):
+            name = f"{key}_{tag}"
+            if name not in found:
+                raise spice.SimulationError(f"pfdcp_dc: {name} not printed")
+            row[key] = found[name]
+        figures[tag] = row
+    return figures
+
+
+def tank_state(folder, common, runs):
+    """Start of each locked run: tank phase, vctrl, vint and varactor gates.
+
+    The run starts where vctrl crosses its mean rising in the pre-roll's last
+    tank period. The pump's operating point is solved at that vctrl, so its
+    dummy and matching loops start at the mean and not on a ripple peak,
+    which they would follow for several cycles.
+    """
+    stepped(lambda step: tank_deck(common, runs, step), PREROLL_STEP, "pfdcp_tank", folder)
+    period = 1 / TANK
+    out = []
+    for index in range(len(runs)):
+        data = load(Path(folder) / f"pfdcp_tank_{index}.txt",
+                          ["v(vctrl)", "v(vint)"] + [f"v({node})" for node in TANK_NODES.values()])
+        time = data["time"]
+        last = time >= time[-1] - period
+        mean = float(np.trapezoid(data["v(vctrl)"][last], time[last]) / (time[last][-1] - time[last][0]))
+        rises = crossings(time[last], data["v(vctrl)"][last], mean, "rise")
+        if not rises.size:
+            raise PfdcpError(f"pfdcp_tank: vctrl does not cross its mean in run {index}")
+        start = float(rises[0])
+        row = {"phase": 360.0 * ((start / period) % 1.0)}
+        for name, node in {"vctrl": "vctrl", "vint": "vint", **TANK_NODES}.items():
+            row[name] = float(np.interp(start, time, data[f"v({node})"]))
+        out.append(row)
+    return out
+
+
+def resting(vset, dc):
+    """Varactor nodes with the tank idle: gates at vb and at the low group's 0.75 vb, and
+    the inner nodes at vctrl. Without them the operating point at ss needed source stepping."""
+    vb = dc["vbias"]
+    return {"gph": vb, "gnh": vb, "gpl": 0.75 * vb, "gnl": 0.75 * vb,
+            "iph": vset, "ipl": vset, "inh": vset, "inl": vset}
+
+
+def stepped(deck, step, name, folder):
+    """Run deck(step), and once more with a finer step where the first stalls.
+
+    Now and then the kit's varactor model overflows its cosh on a Newton
+    step and the transient stops with "timestep too small" (seen in one of
+    sixteen mismatch samples). A step off the first one's grid gets past it.
+    """
+    try:
+        return spice.run(deck(step), name, folder)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    return spice.run(deck(RETRY * step), f"{name}_retry", folder)
+
+
+def idle(folder, deck, files, vdd):
+    """Path offset and reset pulse of runs with the tank idle and the feedback fixed."""
+    stepped(deck, IDLE_STEP, "pfdcp_idle", folder)
+    return [operating_point(load(Path(folder) / file, SAVES), vdd, REF_PERIOD, IDLE_CYCLES - 1,
+                                  UP_CURRENT, DN_CURRENT) for file in files]
+
+
+def two_offsets(folder, deck, files, vdd):
+    """Zero-charge offset and the ripple there, from a settled cycle at each of two offsets."""
+    stepped(deck, STEP, "pfdcp_locked", folder)
+    results = []
+    for file in files:
+        data = load(Path(folder) / file, SAVES)
+        first = operating_point(data, vdd, REF_PERIOD, SETTLE, UP_CURRENT, DN_CURRENT, SETTLE + 1)
+        second = operating_point(data, vdd, REF_PERIOD, SECOND, UP_CURRENT, DN_CURRENT, SECOND + 1)
+        zero, weight = zero_between((first["offset"], first["charge"]), (second["offset"], second["charge"]))
+        phasors = [phasor(data["time"], data["v(vctrl)"], point["last_edge"] - REF_PERIOD / 2,
+                          REF_PERIOD, smooth=1 / TANK) for point in (first, second)]
+        results.append({**first, "zero": zero, "second_offset": second["offset"],
+                        "second_charge": second["charge"],
+                        "ripple": abs(phasors[0] + weight * (phasors[1] - phasors[0]))})
+    return results
+
+
+def measure(folder, vdd, corner_temp):
+    """Every figure of the bench at one corner, in print order."""
+    common = oscillator.KICK_COMMON_MODE * vdd
+    names = list(points(vdd))
+
+    band, gains, swings = oscillator_gain(folder, vdd)
+    dc = dc_figures(folder, vdd)
+
+    # Tank idle at both temperatures: the reset pulse, and the feedback path's
+    # delay against the reference's, taken at the corner's own temperature or
+    # between the two. It only places the two offsets around the zero.
+    runs = [dict(vset=points(vdd)["mid"], temp=temp, file=f"pfdcp_idle_{tag}.txt",
+                 **resting(points(vdd)["mid"], dc[tag]))
+            for tag, temp in zip(("cold", "hot"), TEMPERATURES)]
+    found = idle(folder, lambda step: main_deck(vdd, common, runs, driven=False, cycles=IDLE_CYCLES, step=step,
+                                                switch=None), [run["file"] for run in runs], vdd)
+    pulses = {"cold": found[0], "hot": found[1]}
+    own = [result["offset"] for result, temp in zip(found, TEMPERATURES) if temp == corner_temp]
+    path = own[0] if own else 0.5 * (found[0]["offset"] + found[1]["offset"])
+
+    # Tank driven from its settled state, feedback at two offsets
+    runs = [(points(vdd)[name], swings[name] / 2, dc["corner"]["vbias"]) for name in names]
+    states = tank_state(folder, common, runs)
+    driven = [dict(vset=points(vdd)[name], amp=swings[name] / 2, file=f"pfdcp_{name}.txt",
+                   offset=FIRST_OFFSET - path, **states[index])
+              for index, name in enumerate(names)]
+    results = dict(zip(names, two_offsets(folder, lambda step: main_deck(vdd, common, driven, step=step),
+                                          [run["file"] for run in driven], vdd)))
+    pulses["corner"] = results["mid"]
+
+    spe = {name: results[name]["zero"] for name in names}
+    spurs = {name: spur_dbc(gains[name], results[name]["ripple"], 1 / REF_PERIOD) for name in names}
+    _, spe_worst = worst(spe, "magnitude")
+    _, spur_worst = worst(spurs, "max")
+
+    figures = {}
+    figures["spe_ps"] = f"{abs(spe_worst) * 1e12:.3f}"
+    figures["spur_dbc"] = f"{spur_worst:.2f}"
+    for name in names:
+        result = results[name]
+        figures[f"spe_{name}_ps"] = f"{spe[name] * 1e12:.3f}"
+        figures[f"spur_{name}_dbc"] = f"{spurs[name]:.2f}"
+        figures[f"ripple_{name}_mv"] = f"{result['ripple'] * 1e3:.4f}"
+        figures[f"kvco_{name}_mhz_v"] = f"{gains[name] * 1e-6:.2f}"
+        figures[f"offset_{name}_ps"] = f"{result['offset'] * 1e12:.3f}"
+        figures[f"charge_{name}_fc"] = f"{result['charge'] * 1e15:.4f}"
+        figures[f"offset_{name}_2_ps"] = f"{result['second_offset'] * 1e12:.3f}"
+        figures[f"charge_{name}_2_fc"] = f"{result['second_charge'] * 1e15:.4f}"
+    for tag, suffix in (("corner", ""), ("cold", "_cold"), ("hot", "_hot")):
+        row, pulse = dc[tag], pulses[tag]
+        figures[f"icp_up{suffix}_ua"] = f"{row['up'] * 1e6:.2f}"
+        figures[f"icp_dn{suffix}_ua"] = f"{row['dn'] * 1e6:.2f}"
+        figures[f"mismatch{suffix}_pct"] = f"{200 * (row['up'] - row['dn']) / (row['up'] + row['dn']):.3f}"
+        figures[f"r{suffix}_kohm"] = f"{row['r'] * 1e-3:.4f}"
+        figures[f"icp_r{suffix}_v"] = f"{0.5 * (row['up'] + row['dn']) * row['r']:.4f}"
+        figures[f"reset{suffix}_ps"] = f"{max(pulse['up_width'], pulse['dn_width']) * 1e12:.1f}"
+    figures["reset_up_ps"] = f"{pulses['corner']['up_width'] * 1e12:.1f}"
+    figures["reset_dn_ps"] = f"{pulses['corner']['dn_width'] * 1e12:.1f}"
+    figures["band"] = f"{band}"
+    return figures
