@@ -36,11 +36,10 @@ xsdnd   dum    dnb    ds     vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  a
 xndn    ds     ng     vss    vss  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  mult=40  m=40  $ saturated at vctrl = 0.25 V, gate set by the replica loop
 
 * ---------------------------------------------------------------- channel charge
-* Dummies shorted on output take back the channel charge that a switch releases
-* as it turns off. The pfet charge grows with vctrl and the nfet charge falls,
-* so three pfet units are balanced against one nfet unit.
-xcup    output up     output vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   mult=3   m=3
-xcdn    output dnb    output vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   mult=1   m=1
+* Half-size dummies shorted on output take back the half of each switch's
+* channel charge that goes to output as it turns off.
+xcup    output up     output vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   mult=5   m=5
+xcdn    output dnb    output vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   mult=5   m=5
 
 * ---------------------------------------------------------------- output isolation
 * The switches drive a node isolated from vctrl, because the tank's second
@@ -88,33 +87,56 @@ xnm2    ng     b2     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     a
 xcc     rep    cz                 sky130_fd_pr__cap_mim_m3_1   w=31.5  l=31.5  $ 2 pF
 xrz     cz     ng     vss         sky130_fd_pr__res_high_po    w=1.41  l=21.6  $ about 5 kohm, no overshoot on a vctrl step
 
-* ---------------------------------------------------------------- dummy buffer, NMOS pair
-* The buffer is the matching amplifier with dum fed back, at four times its
-* tail current, so it settles well inside the matching loop. With equal tails
-* the two loops oscillated near 8 MHz at 125 C.
-xbn1    e1     dum    te     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
-xbn2    e2     output te     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
-xbtn    te     nb     vss    vss  sky130_fd_pr__nfet_01v8      w=2.5   l=0.5   ad=0.725   as=0.725   pd=5.58   ps=5.58   mult=4   m=4   $ four times the matching tail
-xbd1    e1     e1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58
-xbm1    f1     e1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58
-xbd4    f1     f1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58
-xbm4    dum    f1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58
-xbd2    e2     e2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58
-xbm2    dum    e2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58
+* ---------------------------------------------------------------- dummy buffer, cascode bias
+* Every mirror output of the first stage is cascoded. Unequal drain
+* voltages across the l = 1 mirrors gave 6 mV to 11 mV of systematic offset.
+xvcs    vcn    pg     vdd    vdd  sky130_fd_pr__pfet_01v8      w=5     l=1     ad=1.45    as=1.45    pd=10.58  ps=10.58
+xvn1    vcn    vcn    vn     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ two diodes, cascode sources near one Vgs
+xvn2    vn     vn     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58
+xvps    vcp    nb     vss    vss  sky130_fd_pr__nfet_01v8      w=2.5   l=0.5   ad=0.725   as=0.725   pd=5.58   ps=5.58
+xvp1    vp     vp     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=2   m=2   $ at the pfet mirrors' current density
+xvp2    vcp    vcp    vp     vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=2   m=2
 
-* ---------------------------------------------------------------- dummy buffer, PMOS pair
-* Near 0.25 V only this half drives dum, so the UP and DN difference current
-* over its gm sets the offset there. It runs at twice the NMOS half's current,
-* with every device doubled to keep its headroom.
-xbp1    g1     dum    tq     vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   ad=2.32    as=2.32    pd=16.58  ps=16.58  mult=4   m=4
-xbp2    g2     output tq     vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   ad=2.32    as=2.32    pd=16.58  ps=16.58  mult=4   m=4
-xbtp    tq     pg     vdd    vdd  sky130_fd_pr__pfet_01v8      w=5     l=1     ad=1.45    as=1.45    pd=10.58  ps=10.58  mult=16  m=16
+* ---------------------------------------------------------------- dummy buffer, first stage, NMOS pair
+* The buffer must carry the UP and DN difference between pulses (1 % is
+* 4.5 uA) with dum within a millivolt of output, so it has two stages. The
+* first is a complementary pair summed on z.
+xbn1    e1     output te     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=4   m=4   $ 16 um2 a side for offset
+xbn2    e2     dum    te     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=4   m=4
+xbtn    te     nb     vss    vss  sky130_fd_pr__nfet_01v8      w=2.5   l=0.5   ad=0.725   as=0.725   pd=5.58   ps=5.58
+xbd1    e1     e1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58
+xbm1    k1     e1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58
+xbk1    f1     vcp    k1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=0.5   ad=1.74    as=1.74    pd=12.58  ps=12.58
+xbd4    f1     f1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58
+xbm4    kn     f1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58
+xbd2    e2     e2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58
+xbm2    kp     e2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58
+
+* ---------------------------------------------------------------- dummy buffer, first stage, PMOS pair
+* Near 0.25 V only this half works, so it runs at twice the NMOS half's
+* current with every device doubled.
+xbp1    g1     output tq     vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  mult=4   m=4   $ 32 um2 a side for offset
+xbp2    g2     dum    tq     vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  mult=4   m=4
+xbtp    tq     pg     vdd    vdd  sky130_fd_pr__pfet_01v8      w=5     l=1     ad=1.45    as=1.45    pd=10.58  ps=10.58  mult=4   m=4
 xbd3    g1     g1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
-xbm3    h3     g1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
+xbm3    k3     g1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
+xbk3    h3     vcn    k3     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
 xbd5    h3     h3     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=2   m=2
-xbm5    dum    h3     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=2   m=2
+xbm5    kp     h3     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=2   m=2
 xbd6    g2     g2     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
-xbm6    dum    g2     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
+xbm6    kn     g2     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
+
+* ---------------------------------------------------------------- dummy buffer, summing cascodes
+xbkp    z      vcp    kp     vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=0.5   ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=3   m=3
+xbkn    z      vcn    kn     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=3   m=3
+
+* ---------------------------------------------------------------- dummy buffer, output stage
+* z is parked at vdd while disabled, so the output device stays off.
+xbo     dum    z      vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=5     l=0.5   ad=1.45    as=1.45    pd=10.58  ps=10.58  mult=2   m=2   $ sets z inside both cascodes' range
+xbs     dum    nb     vss    vss  sky130_fd_pr__nfet_01v8      w=2.5   l=0.5   ad=0.725   as=0.725   pd=5.58   ps=5.58   mult=8   m=8   $ 90 uA, four times the tail reference
+xzoff   z      en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
+xbcc    dum    bc                 sky130_fd_pr__cap_mim_m3_1   w=27.4  l=27.4  $ 1.5 pF Miller, near 50 MHz at mid-window
+xbrz    bc     z      vss         sky130_fd_pr__res_high_po    w=1.41  l=8.5   $ 2 kohm, zero above the output pole
 
 * ---------------------------------------------------------------- dummy hold capacitor
 xcd     dum    vss                sky130_fd_pr__cap_mim_m3_1   w=20    l=20    $ 0.8 pF, dum within 10 mV at 25 ps of UP and DN skew
