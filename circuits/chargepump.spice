@@ -27,13 +27,16 @@ xngoff  ng     enb    vss    vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  a
 
 * ---------------------------------------------------------------- output sources and switches
 * Each switch pair steers its current to output or to dum, which the dummy
-* buffer holds at the output's voltage.
-xpup    us     pg     vdd    vdd  sky130_fd_pr__pfet_01v8      w=5     l=1     ad=1.45    as=1.45    pd=10.58  ps=10.58  mult=80  m=80  $ ten times the diode, l=1 holds the ratio within 2 %
+* buffer holds at the output's voltage. The source and sink are drawn as
+* finger pairs that share each drain, so us and ds carry half the drain area
+* and perimeter of single fingers. Every millivolt between dum and output
+* moves a charge of the source nodes' capacitance at each switching event.
+xpup    us     pg     vdd    vdd  sky130_fd_pr__pfet_01v8      w=5     l=1     ad=0.725   as=1.45    pd=5.29   ps=10.58  mult=80  m=80  $ ten times the diode, l=1 holds the ratio within 2 %; shared drains
 xsup    output upb    us     vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   mult=10  m=10
 xsupd   dum    up     us     vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   mult=10  m=10
 xsdn    output dn     ds     vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   mult=10  m=10
 xsdnd   dum    dnb    ds     vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   mult=10  m=10
-xndn    ds     ng     vss    vss  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  mult=40  m=40  $ saturated at vctrl = 0.25 V, gate set by the replica loop
+xndn    ds     ng     vss    vss  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=1.16    as=2.32    pd=8.29   ps=16.58  mult=40  m=40  $ saturated at vctrl = 0.25 V, gate set by the replica loop; shared drains
 
 * ---------------------------------------------------------------- channel charge
 * Half-size dummies shorted on output take back the half of each switch's
@@ -90,27 +93,29 @@ xrz     cz     ng     vss         sky130_fd_pr__res_high_po    w=1.41  l=21.6  $
 * ---------------------------------------------------------------- dummy buffer, cascode bias
 * Every mirror output of the first stage is cascoded. Unequal drain
 * voltages across the l = 1 mirrors gave 6 mV to 11 mV of systematic offset.
+* The lower diodes are l = 2, as are the mirrors whose drains they set.
 xvcs    vcn    pg     vdd    vdd  sky130_fd_pr__pfet_01v8      w=5     l=1     ad=1.45    as=1.45    pd=10.58  ps=10.58
 xvn1    vcn    vcn    vn     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ two diodes, cascode sources near one Vgs
-xvn2    vn     vn     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58
+xvn2    vn     vn     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=2     ad=1.16    as=1.16    pd=8.58   ps=8.58                  $ Vgs of the l=2 nfet mirrors
 xvps    vcp    nb     vss    vss  sky130_fd_pr__nfet_01v8      w=2.5   l=0.5   ad=0.725   as=0.725   pd=5.58   ps=5.58
-xvp1    vp     vp     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=2   m=2   $ at the pfet mirrors' current density
+xvp1    vp     vp     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=2     ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=2   m=2   $ at the l=2 pfet mirrors' current density
 xvp2    vcp    vcp    vp     vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=2   m=2
 
 * ---------------------------------------------------------------- dummy buffer, first stage, NMOS pair
 * The buffer must carry the UP and DN difference between pulses (1 % is
 * 4.5 uA) with dum within a millivolt of output, so it has two stages. The
-* first is a complementary pair summed on z.
+* first is a complementary pair summed on z. Its mirrors are l = 2, twice
+* the gate area of l = 1 for 0.7 of the offset each adds at the input.
 xbn1    e1     output te     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=4   m=4   $ 16 um2 a side for offset
 xbn2    e2     dum    te     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=4   m=4
 xbtn    te     nb     vss    vss  sky130_fd_pr__nfet_01v8      w=2.5   l=0.5   ad=0.725   as=0.725   pd=5.58   ps=5.58
-xbd1    e1     e1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58
-xbm1    k1     e1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58
+xbd1    e1     e1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=2     ad=1.74    as=1.74    pd=12.58  ps=12.58                 $ l=2 for mirror offset
+xbm1    k1     e1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=2     ad=1.74    as=1.74    pd=12.58  ps=12.58
 xbk1    f1     vcp    k1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=0.5   ad=1.74    as=1.74    pd=12.58  ps=12.58
-xbd4    f1     f1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58
-xbm4    kn     f1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58
-xbd2    e2     e2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58
-xbm2    kp     e2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58
+xbd4    f1     f1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=2     ad=1.16    as=1.16    pd=8.58   ps=8.58                  $ l=2 for mirror offset
+xbm4    kn     f1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=2     ad=1.16    as=1.16    pd=8.58   ps=8.58
+xbd2    e2     e2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=2     ad=1.74    as=1.74    pd=12.58  ps=12.58                 $ l=2 for mirror offset
+xbm2    kp     e2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=2     ad=1.74    as=1.74    pd=12.58  ps=12.58
 
 * ---------------------------------------------------------------- dummy buffer, first stage, PMOS pair
 * Near 0.25 V only this half works, so it runs at twice the NMOS half's
@@ -118,13 +123,13 @@ xbm2    kp     e2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     a
 xbp1    g1     output tq     vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  mult=4   m=4   $ 32 um2 a side for offset
 xbp2    g2     dum    tq     vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  mult=4   m=4
 xbtp    tq     pg     vdd    vdd  sky130_fd_pr__pfet_01v8      w=5     l=1     ad=1.45    as=1.45    pd=10.58  ps=10.58  mult=4   m=4
-xbd3    g1     g1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
-xbm3    k3     g1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
+xbd3    g1     g1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=2     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2   $ l=2 for mirror offset
+xbm3    k3     g1     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=2     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
 xbk3    h3     vcn    k3     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
-xbd5    h3     h3     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=2   m=2
-xbm5    kp     h3     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=1     ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=2   m=2
-xbd6    g2     g2     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
-xbm6    kn     g2     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
+xbd5    h3     h3     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=2     ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=2   m=2   $ l=2 for mirror offset
+xbm5    kp     h3     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=2     ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=2   m=2
+xbd6    g2     g2     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=2     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2   $ l=2 for mirror offset
+xbm6    kn     g2     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=2     ad=1.16    as=1.16    pd=8.58   ps=8.58   mult=2   m=2
 
 * ---------------------------------------------------------------- dummy buffer, summing cascodes
 xbkp    z      vcp    kp     vdd  sky130_fd_pr__pfet_01v8_lvt  w=6     l=0.5   ad=1.74    as=1.74    pd=12.58  ps=12.58  mult=3   m=3
