@@ -91,7 +91,7 @@ xcbn  vcas   vcas   vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=4         
 xvbs  pvb    nvc    vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=2     m=3  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 30 uA
 xvbd  pvb    pvb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=1     m=3  ad=2.32  as=2.32  pd=16.58 ps=16.58
 xvbo  pvb    en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-xvbp  vb     pvb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=1     m=3  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 30 uA, wide for 0.25 V headroom
+xvbp  vb     pvb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=1     m=10 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 100 uA, 73 uA of it for the varactor divider; wide for 0.25 V headroom
 xvbn  vb     vbg    vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=1     m=12 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ weak inversion at 26 uA
 xvbt  vb     vbg    vss         sky130_fd_pr__res_high_po    w=0.35 l=206                                          $ Rtop 206 kohm, vb at 1.35 V under the varactor divider
 xvbb  vbg    vss    vss         sky130_fd_pr__res_high_po    w=0.35 l=150                                          $ Rbot 150 kohm
