@@ -6,6 +6,7 @@ import argparse
 import os
 import resource
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -14,13 +15,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from intact import corner, lock, model, modelfit, run_bench, run_folder  # noqa: E402
 from intact.loopdeck import REF_PERIOD, VARIANTS, probes    # noqa: E402
-from intact.loopstart import main_setup, prepare, reference_edges, retried, simulate  # noqa: E402
+from intact.loopstart import SETTLED, main_setup, prepare, reference_edges, retried, simulate  # noqa: E402
 from intact.measure import crossings                        # noqa: E402
 
 STEP_AT = 0.2e-6
 STEP = 200e-12        # reference delayed, so the feedback leads
 AFTER_STEP = 0.62e-6   # the last reference edge must fall 0.6 us after the step
 TRACE = "step_trace.csv"
+DRIFT_STOP = 0.2e-6   # pump-off twin of the main run, up to the step
+DRIFT_WATCH = ("vb", "xvaractor.vbl", "xvaractor.gpl", "xvaractor.gph")
 
 
 def main():
@@ -48,6 +51,14 @@ def run(args, stop, where, step):
     edges = [edge + (STEP if edge > args.step_at else 0.0) for edge in reference_edges(start, stop)]
     setup = main_setup(start, edges, stop, folder, vdd, pump=not args.pump_off,
                        saves=[vector for vector in args.save.split(",") if vector])
+
+    # The drift run holds the main run's start and differs only in en_cp.
+    watched = DRIFT_WATCH if args.variant == "transistor" else ()
+    drift = replace(setup, cp_on=-1, stop=min(stop, DRIFT_STOP),
+                    saves=("v(ck_div)",) + tuple(f"v({node})" for node in watched))
+    data = simulate(drift, folder, "drift", vdd)
+    ramp = lock.oscillator_drift(data, vdd, start.gain, SETTLED)
+
     data = simulate(setup, folder, "loop", vdd)
     time = data["time"]
     figures = lock.judge(time, data[f"v({ref_node})"], data[f"v({fb_node})"], data["v(vctrl)"], vdd)
@@ -79,6 +90,8 @@ def run(args, stop, where, step):
     print(f"mean_error_ps = {figures['mean_error_ps']:.3f}")
     print(f"prestep_cycles = {held}")
     print(f"prestep_error_ps = {worst * 1e12:.3f}")
+    print(f"drift_mhz_us = {abs(ramp) * 1e-12:.4f}")
+    print(f"drift_gain_mhz_v = {start.gain * 1e-6:.2f}")
     print(f"step_at_us = {step_edge * 1e6:.4f}")
     print(f"step_ps = {STEP * 1e12:.1f}")
     print(f"vctrl_move_mv = {figures['vctrl_move_mv']:.3f}")

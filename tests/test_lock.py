@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from intact.lock import bench_figures, cycle_errors, held_before, judge, read_trace, write_trace
+from intact.lock import (bench_figures, cycle_errors, held_before, judge, oscillator_drift, read_trace,
+                         write_trace)
 from intact.measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -167,3 +168,41 @@ def test_bench_figures_missing_fail(tmp_path):
         bench_figures(CASES / "loop_log_failed.txt", ("locked",))
     with pytest.raises(MeasureError):
         bench_figures(tmp_path / "absent.log", ("locked",))
+
+
+# ---------------------------------------------------------------------------
+# Oscillator drift at fixed vctrl
+# ---------------------------------------------------------------------------
+GAIN = 200e6          # Hz/V
+SETTLE = 0.3e-6       # vctrl's relaxation
+
+
+def drift_run(ramp, lift=0.0, stop=0.2e-6):
+    """Tank clock whose frequency ramps at fixed vctrl while vctrl relaxes by lift."""
+    t = np.arange(0, stop, 10e-12)
+    vctrl = 0.8 + lift * np.exp(-t / SETTLE)
+    cycles = 4e9 * t + ramp * t ** 2 / 2 + GAIN * (0.8 * t + lift * SETTLE * (1 - np.exp(-t / SETTLE)))
+    clock = VDD / 2 * (1 + np.sin(2 * np.pi * cycles))
+    return {"time": t, "v(ck_div)": clock, "v(vctrl)": vctrl}
+
+
+@pytest.mark.parametrize("ramp", [3e12, -3e12, 0.4e12])
+def test_drift_sign_and_size(ramp):
+    assert oscillator_drift(drift_run(ramp), VDD, GAIN, 40e-9) == pytest.approx(ramp, rel=0.02)
+
+
+def test_drift_takes_out_vctrl():
+    # 60 mV relaxing over 0.3 us moves the tank some 40 MHz/us on its own
+    data = drift_run(1e12, lift=0.06)
+    assert oscillator_drift(data, VDD, GAIN, 40e-9) == pytest.approx(1e12, rel=0.02)
+    assert oscillator_drift(data, VDD, GAIN / 2, 40e-9) < -10e12
+
+
+def test_drift_short_or_missing_fails():
+    data = drift_run(1e12)
+    with pytest.raises(MeasureError):
+        oscillator_drift(data, VDD, GAIN, 0.19e-6)
+    with pytest.raises(MeasureError):
+        oscillator_drift({key: value for key, value in data.items() if key != "v(vctrl)"}, VDD, GAIN, 40e-9)
+    with pytest.raises(MeasureError):
+        oscillator_drift(data, VDD, float("nan"), 40e-9)

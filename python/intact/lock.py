@@ -150,6 +150,47 @@ def read_trace(path):
 
 
 # ---------------------------------------------------------------------------
+# Oscillator drift at fixed vctrl
+# ---------------------------------------------------------------------------
+DRIFT_EDGES = 200    # oscillator cycles the ramp is fitted over, at least
+
+
+def oscillator_drift(data, vdd, gain, start, clock="v(ck_div)", minimum=DRIFT_EDGES):
+    """Frequency ramp of the oscillator at fixed vctrl after start, in Hz/s.
+
+    The cycles counted from the first edge after start, less those that
+    vctrl's own movement explains through the local gain (Hz/V), are fitted
+    with a quadratic in time, whose doubled square term is the ramp. Counting
+    cycles keeps every edge in the fit, where frequencies a window would
+    each carry two edges' error.
+    """
+    missing = [name for name in ("time", clock, "v(vctrl)") if name not in data]
+    if missing:
+        raise MeasureError(f"the drift run holds no {', '.join(missing)}")
+    if not (np.isfinite(gain) and gain != 0):
+        raise MeasureError("the local gain must be finite and non-zero")
+    time = np.asarray(data["time"], dtype=float)
+    vctrl = np.asarray(data["v(vctrl)"], dtype=float)
+    if vctrl.shape != time.shape:
+        raise MeasureError(f"vctrl has {vctrl.size} points against {time.size} times")
+
+    edges = crossings(time, data[clock], vdd / 2, "rise")
+    edges = edges[edges >= start]
+    if edges.size < minimum:
+        raise MeasureError(f"only {edges.size} oscillator edges after {start * 1e9:.0f} ns, "
+                           f"{minimum} are needed")
+
+    # cycles at fixed vctrl
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (vctrl[1:] + vctrl[:-1]) / 2)))
+    moved = gain * (np.interp(edges, time, area) - np.interp(edges[0], time, area))
+    held = np.arange(edges.size) - moved
+
+    span = (edges - edges[0]) * 1e6
+    curve = np.polyfit(span, held, 2)
+    return float(2 * curve[0] * 1e12)
+
+
+# ---------------------------------------------------------------------------
 # Figures a bench printed
 # ---------------------------------------------------------------------------
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")

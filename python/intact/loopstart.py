@@ -45,6 +45,7 @@ class Start:
     frequency: float = 0.0
     step: float = STEP_TIME
     rest: dict = field(default_factory=dict)   # first solution at tt with the pump off
+    gain: float = 0.0                          # local oscillator gain at vctrl, Hz/V
 
 
 def division():
@@ -56,7 +57,7 @@ def division():
 
 
 def preset(variant, folder, ratio):
-    """Band, vctrl, stand-in fit and local gain that put the oscillator at ratio x 125 MHz."""
+    """Band, vctrl, stand-in fit and window gain that put the oscillator at ratio x 125 MHz."""
     fit = Fit(ndiv=ratio)
     if VARIANTS[variant]["osc"] == "phase":
         slope = (fit.freq[3] - fit.freq[1]) / (fit.vctrl[3] - fit.vctrl[1])
@@ -64,6 +65,21 @@ def preset(variant, folder, ratio):
     from intact import oscillator
     band, vctrl, slope = oscillator.lock_point(folder, ratio / REF_PERIOD)
     return band, vctrl, fit, slope
+
+
+def local_gain(variant, folder, band, vctrl, vdd, slope):
+    """Gain at vctrl from the lock band's three window points, a quadratic through them.
+
+    The window's chord is kept for the stand-ins, whose curve is linear there.
+    """
+    if VARIANTS[variant]["osc"] == "phase":
+        return slope
+    from intact import oscillator
+    levels = oscillator.control_levels(vdd)
+    window = [levels["vl"], levels["mid"], levels["vh"]]
+    freq = [oscillator.tuning_point(spice.read_table(Path(folder) / oscillator.point_file(
+        "osc_lock_fine_band", band, index)), level)["freq"] for index, level in enumerate(window)]
+    return float(np.polyval(np.polyder(np.polyfit(window, freq, 2)), vctrl))
 
 
 # ---------------------------------------------------------------- runs
@@ -188,10 +204,12 @@ def prepare(variant, folder, vdd, step=STEP_TIME, settle=True, preroll=PREROLL, 
         mean = float(np.mean(data["v(vctrl)"][span])) if settled.size > 2 else setup.vctrl
     # The main run starts the same way at the corrected frequency, so its
     # edges come later in proportion.
+    vctrl = corrected(frequency, mean, target, slope, "pre-roll")
     return Start(variant=variant, band=band, nsel=nsel, ratio=ratio, fit=fit, tank=setup.tank,
-                 vctrl=corrected(frequency, mean, target, slope, "pre-roll"), offsets=offsets,
+                 vctrl=vctrl, offsets=offsets,
                  fb_edges=fb_edges * frequency / target, ref_delay=ref_delay, frequency=frequency,
-                 step=step, rest=typical if transistor else {})
+                 step=step, rest=typical if transistor else {},
+                 gain=local_gain(variant, folder, band, vctrl, vdd, slope))
 
 
 def reference_edges(start, stop):
