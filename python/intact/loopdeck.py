@@ -314,6 +314,64 @@ def source_nodes(deck_text):
 
 
 # ---------------------------------------------------------------------------
+# Bias at the corner's own operating point
+# ---------------------------------------------------------------------------
+# The bias block and the varactors' gate network converge alone at every
+# corner. Scaled from tt, their nodes sit up to 50 mV off at ss, and the
+# gates then settle over some 0.2 us, which drifts the oscillator at fixed
+# vctrl, so every run takes these nodes from this solution instead.
+
+BIAS_FILE = "bias.raw"
+LOAD_SET = ("xbias.ncas",)   # follows ivco, which the core sets
+
+
+def bias_deck(includes_text, vctrl):
+    """Deck that writes the operating point of the bias and the varactor gates."""
+    lines = [
+        "* INTACT bias and varactor gates, operating point",
+        includes_text.rstrip(),
+        "",
+        "vsupply vdd 0 {vdd}",
+        "ven en_bias 0 {vdd}",
+        "xbias en_bias ivco icp icmp vb vdd 0 bias",
+        "xicp icp icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xicmp icmp icmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "rivco vdd ivco 6k",
+        "",
+        "* the tank and vctrl reach the gates only through capacitors",
+        "vp p 0 {vdd/2}",
+        "vn n 0 {vdd/2}",
+        f"vc vctrl 0 {vctrl:.5f}",
+        "xvaractor p n vctrl vb 0 vco_varactor",
+        ".nodeset v(vb)={0.72*vdd} v(ivco)={0.62*vdd}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "op",
+        f"write {BIAS_FILE}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def bias_nodes(solution):
+    """The bias block's and the varactor gate network's nodes of a solution."""
+    kept = {}
+    for node, volts in solution.items():
+        if node in LOAD_SET or "#" in node:
+            continue
+        if node == "vb" or node.startswith("xbias."):
+            kept[node] = volts
+        elif node.startswith("xvaractor.") and not node.endswith((".p2", ".cg_int1")):
+            kept[node] = volts
+    if "vb" not in kept or "xvaractor.vbl" not in kept:
+        raise ValueError("the bias solution holds no vb or vbl")
+    return kept
+
+
+# ---------------------------------------------------------------------------
 # Slow nodes of the tank
 # ---------------------------------------------------------------------------
 # The varactor gates and the bank's switch nodes hang on coupling capacitors

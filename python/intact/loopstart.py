@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from intact import spice
-from intact.loopdeck import (DIVIDER, REF_EDGE, REF_PERIOD, SLOW_NODES, VARIANTS, Fit, Setup,
-                             deck, probes, read_start, settled_offsets, start_deck, typical_header)
+from intact.loopdeck import (BIAS_FILE, DIVIDER, REF_EDGE, REF_PERIOD, SLOW_NODES, VARIANTS, Fit, Setup,
+                             bias_deck, bias_nodes, deck, probes, read_start, start_deck, typical_header)
 from intact.measure import crossings
 
 # ---------------------------------------------------------------- timing
@@ -26,6 +26,9 @@ SETTLED = 40e-9       # and after this in the second
 STEP_TIME = 6.5e-12
 FALLBACK_STEP = 5e-12
 KICK = 0.05           # volts either side of the tank's rest point at the start
+KICK_SPAN = (2e-9, 6e-9)   # the swing is up and its rectified charge moved by then
+KICK_ROUNDS = 2
+KICKED = ("vb", "xvaractor.vbl") + SLOW_NODES
 MAX_CORRECTION = 0.15  # volts of vctrl a run may move the preset
 
 
@@ -46,6 +49,7 @@ class Start:
     step: float = STEP_TIME
     rest: dict = field(default_factory=dict)   # first solution at tt with the pump off
     gain: float = 0.0                          # local oscillator gain at vctrl, Hz/V
+    bias: dict = field(default_factory=dict)   # bias and varactor gates at this corner
 
 
 def division():
@@ -108,6 +112,42 @@ def typical_start(setup, folder, vdd, name):
     return read_start(Path(folder) / "start.raw", text, vdd)
 
 
+def corner_bias(folder, vctrl):
+    """Bias and varactor gate nodes at the corner's own operating point."""
+    text = bias_deck(spice.includes(), vctrl)
+    spice.run(text, "bias", folder)
+    return bias_nodes(read_start(Path(folder) / BIAS_FILE, text, 1.8))
+
+
+def window_mean(data, vector, span):
+    time = data["time"]
+    inside = (time >= span[0]) & (time <= span[1])
+    if np.count_nonzero(inside) < 10:
+        raise spice.SimulationError(f"{vector} has too few points between {span[0]:g} and {span[1]:g} s")
+    return float(np.trapezoid(data[vector][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def kicked(setup, folder, vdd):
+    """Start offsets of the slow nodes that cancel the kick's rectified charge.
+
+    The kick gives the tank its swing within a few nanoseconds, and the swing
+    lifts vb, vbl, the varactor gates and the bank's switch nodes at once,
+    which then settle over 0.1 us to 0.3 us. Short runs read each jump, and
+    the node starts that far below its operating point. vctrl jumps to much
+    the same level from any start, so it keeps the preset.
+    """
+    offsets = {}
+    saves = tuple(f"v({node})" for node in KICKED)
+    for round in range(KICK_ROUNDS):
+        trial = replace(setup, stop=KICK_SPAN[1], saves=saves,
+                        start={node: volts + offsets.get(node, 0.0) for node, volts in setup.start.items()})
+        data = simulate(trial, folder, f"kick{round}", vdd)
+        for node in KICKED:
+            offsets[node] = offsets.get(node, 0.0) - (window_mean(data, f"v({node})", KICK_SPAN)
+                                                      - setup.start[node])
+    return offsets
+
+
 def tank_frequency(data, vdd, start):
     """Oscillator frequency from ck_div after start, and how far vctrl sat above vint meanwhile.
 
@@ -168,17 +208,19 @@ def prepare(variant, folder, vdd, step=STEP_TIME, settle=True, preroll=PREROLL, 
         setup.tank = (rest["p"] + KICK, rest["n"] - KICK)
         setup.start = rest
 
-    # first pre-roll: settled values of the slow nodes and a first frequency
+    # kick offsets from the corner's own bias, then a first frequency
+    bias = {}
     if transistor and settle:
-        setup.saves = ("v(ck_div)",) + tuple(f"v({node})" for node in SLOW_NODES)
+        bias = corner_bias(folder, vctrl)
+        setup.start = {**rest, **bias}
+        offsets = kicked(setup, folder, vdd)
+        rest = setup.start
+        setup.start = {node: volts + offsets.get(node, 0.0) for node, volts in rest.items()}
+        setup.saves = ("v(ck_div)",)
         data = simulate(setup, folder, "settle", vdd)
-        offsets = settled_offsets(data["time"], {node: data[f"v({node})"] for node in SLOW_NODES},
-                                  rest, SETTLE_SPAN)
-        # The swing's growth pumps charge through the varactors into the filter.
-        # Every later run repeats it, so the preset is corrected from where it started.
+        # What lift remains is read with the frequency and taken out by the local gain.
         frequency, lift = tank_frequency(data, vdd, FIRST_REF)
         setup.vctrl = corrected(frequency - lift * slope, setup.vctrl, target, slope, "first pre-roll")
-        setup.start = {node: volts + offsets.get(node, 0.0) for node, volts in rest.items()}
     setup.saves = ("v(ck_div)",) if transistor else ()
     setup.stop = preroll
 
@@ -209,7 +251,7 @@ def prepare(variant, folder, vdd, step=STEP_TIME, settle=True, preroll=PREROLL, 
                  vctrl=vctrl, offsets=offsets,
                  fb_edges=fb_edges * frequency / target, ref_delay=ref_delay, frequency=frequency,
                  step=step, rest=typical if transistor else {},
-                 gain=local_gain(variant, folder, band, vctrl, vdd, slope))
+                 gain=local_gain(variant, folder, band, vctrl, vdd, slope), bias=bias)
 
 
 def reference_edges(start, stop):
@@ -237,6 +279,7 @@ def main_setup(start, edges, stop, folder, vdd, pump=True, saves=()):
                   saves=tuple(saves), tank=start.tank, step=start.step)
     if VARIANTS[start.variant]["osc"] == "transistor":
         pumped = typical_start(replace(setup, tank=(), guess=start.rest), folder, vdd, "loop_start")
+        pumped.update(start.bias)
         # The divider's dynamic nodes settle at either level in a first solution, and the
         # reference edges follow the pre-roll's first frames, so the divider starts from
         # the pre-roll's start state.
