@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from intact.loopdeck import pwl_clock, read_start, settled_offsets, typical_header
-from intact.loopstart import Start, reference_edges
+from intact.loopdeck import bias_nodes, pwl_clock, read_start, typical_header
+from intact.loopstart import Start, reference_edges, window_mean
 from intact.measure import crossings
 from intact.spice import SimulationError
 
@@ -119,22 +119,30 @@ def test_start_garbled_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Slow nodes and the main run's reference
+# Corner bias and the main run's reference
 # ---------------------------------------------------------------------------
-def test_settled_offset_of_a_decay_either_sign():
-    time = np.linspace(0, 48e-9, 4801)
-    waves = {"rising": 1.35 - 0.10 * np.exp(-time / 50e-9),
-             "falling": 0.05 + 0.08 * np.exp(-time / 30e-9)}
-    offsets = settled_offsets(time, waves, {}, 8e-9)
-    assert offsets["rising"] == pytest.approx(0.10, abs=2e-3)
-    assert offsets["falling"] == pytest.approx(-0.08, abs=2e-3)
+def test_bias_nodes_kept_and_dropped():
+    solution = {"vb": 1.26, "xbias.pvb": 1.11, "xbias.ncas": 0.4, "xvaractor.vbl": 0.945,
+                "xvaractor.gpl": 0.945, "xvaractor.xvpl.p2": 0.7, "xvaractor.xvpl.cg_int1": 0.0,
+                "xbias.xm1#dbody": 0.3, "ivco": 1.1, "xpump.ds": 0.8}
+    assert bias_nodes(solution) == {"vb": 1.26, "xbias.pvb": 1.11, "xvaractor.vbl": 0.945,
+                                    "xvaractor.gpl": 0.945}
 
 
-def test_flat_or_growing_node_keeps_its_start():
-    time = np.linspace(0, 48e-9, 4801)
-    waves = {"flat": np.full_like(time, 1.2), "ramp": 0.5 + 1e6 * time,
-             "slow": 1.35 - 0.5 * np.exp(-time / 60e-9)}
-    assert settled_offsets(time, waves, {}, 8e-9) == {}
+def test_bias_nodes_need_vb_and_vbl():
+    with pytest.raises(ValueError):
+        bias_nodes({"vb": 1.26, "xbias.pvb": 1.11})
+    with pytest.raises(ValueError):
+        bias_nodes({"xvaractor.vbl": 0.945})
+
+
+def test_window_mean_of_a_ripple():
+    time = np.linspace(0, 10e-9, 10001)
+    data = {"time": time, "v(vb)": 1.2 + 0.3 * np.sin(2 * np.pi * 4e9 * time) + 1e6 * time}
+    # 4 ns hold sixteen whole cycles, and the ramp adds its midpoint
+    assert window_mean(data, "v(vb)", (2e-9, 6e-9)) == pytest.approx(1.2 + 4e-3, abs=2e-4)
+    with pytest.raises(SimulationError):
+        window_mean(data, "v(vb)", (20e-9, 30e-9))
 
 
 def start_with(edges):

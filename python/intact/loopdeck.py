@@ -382,36 +382,3 @@ SLOW_NODES = (
     "xvaractor.gph", "xvaractor.gpl", "xvaractor.gnh", "xvaractor.gnl",
     *(f"xbank.x{bit}{side}" for bit in range(5) for side in "pn"),
 )
-
-
-MAX_OFFSET = 0.12     # volts; a larger one comes from a node that rings, not one that decays
-
-
-def settled_offsets(time, waves, start, span):
-    """Start offsets that put each slow node on its settled value.
-
-    Three equal windows at the end of the run give the node's final value
-    and decay ratio (Aitken's extrapolation), and the decay traced back to
-    the first instant gives the offset. A node that does not decay like one
-    exponential, or whose offset would pass MAX_OFFSET, keeps its start.
-    """
-    time = np.asarray(time, dtype=float)
-    stop = time[-1]
-    offsets = {}
-    for node, wave in waves.items():
-        means = []
-        for k in (3, 2, 1):
-            grid = np.linspace(stop - k * span, stop - (k - 1) * span, 401)
-            means.append(float(np.mean(np.interp(grid, time, wave))))
-        first, second, third = means
-        if abs(second - first) < 1e-3:
-            continue
-        ratio = (third - second) / (second - first)
-        if not 0.05 < ratio < 0.95:
-            continue
-        final = third + (third - second) * ratio / (1 - ratio)
-        centre = stop - 2.5 * span
-        jumped = final + (first - final) * ratio ** (-centre / span)
-        if abs(final - jumped) <= MAX_OFFSET:
-            offsets[node] = final - jumped
-    return offsets

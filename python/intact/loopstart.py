@@ -15,7 +15,6 @@ from intact.measure import crossings
 
 # ---------------------------------------------------------------- timing
 SETTLE = 48e-9        # first pre-roll: slow nodes and a first frequency
-SETTLE_SPAN = 8e-9    # windows that trace the slow nodes' decay
 PREROLL = 64e-9       # second pre-roll: frequency and divider phase
 FIRST_REF = 24e-9     # frequency is read after this in the first pre-roll
 SETTLED = 40e-9       # and after this in the second
@@ -185,10 +184,11 @@ def retried(run):
 def prepare(variant, folder, vdd, step=STEP_TIME, settle=True, preroll=PREROLL, read_from=SETTLED):
     """Preset, slow nodes and divider phase for a main run that starts in lock.
 
-    A first pre-roll with the pump off gives the slow nodes' settled
-    offsets and a first correction of vctrl. A second one, started with
-    both, gives the frequency, the last correction and the divider's edges.
-    Without the first, the second starts from the preset.
+    The bias and the varactor gates start from the corner's own operating
+    point, and the slow nodes below it by the kick's jump. A first pre-roll
+    with the pump off then gives a first correction of vctrl, and a second
+    one the frequency, the last correction and the divider's edges. Without
+    the first (settle false), the second starts from the typical solution.
     """
     nsel, ratio = division()
     ref_node, fb_node = probes(variant)
