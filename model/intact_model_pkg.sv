@@ -44,6 +44,7 @@ package intact_model_pkg;
   real   reset_temp [MAX_TEMPS];
   real   reset_s    [MAX_TEMPS];
   real   filter_r, filter_c1, filter_c2;
+  real   isolation_r, isolation_c;
   real   cvar_v     [MAX_POINTS];
   real   cvar_f     [MAX_POINTS];
   real   cmp_temp   [MAX_TEMPS];
@@ -319,10 +320,10 @@ package intact_model_pkg;
   endfunction
 
   // ================================================================ reader
-  localparam string REQUIRED [18] = '{
+  localparam string REQUIRED [19] = '{
     "corner", "vdd_nom", "temp_nom", "ref_hz", "osc_points", "osc", "pump_points", "pump_up",
-    "pump_dn", "reset_s", "filter", "cvar_points", "cvar", "cmp", "div_delay_s", "ref_delay_s",
-    "bias_start_s", "vco_start_s"
+    "pump_dn", "reset_s", "filter", "isolation", "cvar_points", "cvar", "cmp", "div_delay_s",
+    "ref_delay_s", "bias_start_s", "vco_start_s"
   };
 
   function automatic void complain(string where, string what);
@@ -477,6 +478,14 @@ package intact_model_pkg;
           filter_r = values[0];
           filter_c1 = values[1];
           filter_c2 = values[2];
+        end
+      end
+      "isolation": begin
+        if (values.size() != 2) complain(where, "isolation needs R and C");
+        else if (values[0] <= 0.0 || values[1] <= 0.0) complain(where, "isolation R and C must be positive");
+        else begin
+          isolation_r = values[0];
+          isolation_c = values[1];
         end
       end
       "cvar": begin

@@ -21,13 +21,16 @@ module loopfilter_model
   // C2 dv/dt = i - (v - vi)/R and C1 dvi/dt = (v - vi)/R, solved exactly for
   // a constant current over each interval. The charge Q = C1 vi + C2 v grows
   // by i t, and d = v - vi relaxes to i tau / C2 with tau = R C1 C2 / (C1 + C2).
-  // C2 holds the varactor load at the interval's start.
+  // C2 holds the varactor load at the interval's start and the pump's output
+  // capacitance. That capacitance sits behind the isolation resistor, whose
+  // time constant (about 0.2 ns) is far under the 1 ns step, so here it is
+  // taken as on vctrl. The phase margin counts the resistor.
   task automatic advance();
     real span, c2, tau, charge, d, d_end, sum;
     span = (now_ns() - last_ns) * 1e-9;
     last_ns = now_ns();
     if (span <= 0.0) return;
-    c2 = filter_c2 + cvar_at(vctrl);
+    c2 = filter_c2 + cvar_at(vctrl) + isolation_c;
     sum = filter_c1 + c2;
     tau = filter_r * filter_c1 * c2 / sum;
     charge = filter_c1 * vint + c2 * vctrl + held * span;

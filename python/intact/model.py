@@ -39,7 +39,7 @@ class ModelError(RuntimeError):
 # ================================================================ parameter file
 SCALARS = ("vdd_nom", "temp_nom", "ref_hz", "div_delay_s", "ref_delay_s", "bias_start_s", "vco_start_s")
 REQUIRED = ("corner", "osc_points", "osc", "pump_points", "pump_up", "pump_dn", "reset_s",
-            "filter", "cvar_points", "cvar", "cmp") + SCALARS
+            "filter", "isolation", "cvar_points", "cvar", "cmp") + SCALARS
 
 
 def _numbers(words, where):
@@ -113,6 +113,11 @@ def read_params(path):
         elif key == "filter":
             _length(values, 3, where)
             params["filter"] = tuple(values)
+        elif key == "isolation":
+            _length(values, 2, where)
+            if min(values) <= 0:
+                raise ModelError(f"{where}: isolation R and C must be positive")
+            params["isolation"] = tuple(values)
         elif key == "cvar":
             if "cvar_points" not in params:
                 raise ModelError(f"{where}: cvar before cvar_points")
@@ -247,28 +252,41 @@ def window(params, temp, vdd):
 
 
 # ================================================================ phase margin
-def open_loop(frequency, icp, kvco, n, r, c1, c2):
-    """Loop gain of the charge-pump loop at a frequency in Hz."""
+def open_loop(frequency, icp, kvco, n, r, c1, c2, isolation=(0.0, 0.0)):
+    """Loop gain of the charge-pump loop at a frequency in Hz.
+
+    The pump drives its own output capacitance, which reaches vctrl through the
+    isolation resistor: isolation is that (R, C).
+    """
     s = 2j * math.pi * frequency
     impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
-    return icp * kvco * impedance / (n * s)
+    r_iso, c_iso = isolation
+    transfer = impedance / (1 + s * c_iso * (r_iso + impedance))
+    return icp * kvco * transfer / (n * s)
 
 
-def phase_margin(icp, kvco, n, r, c1, c2):
+def phase_margin(icp, kvco, n, r, c1, c2, isolation=(0.0, 0.0)):
     """Phase margin in degrees and crossover in Hz."""
-    if min(icp, kvco, n, r, c1, c2) <= 0:
+    if min(icp, kvco, n, r, c1, c2) <= 0 or min(isolation) < 0:
         raise ModelError("phase margin needs positive loop values")
+
+    def gain(frequency):
+        return open_loop(frequency, icp, kvco, n, r, c1, c2, isolation)
+
     low, high = 1e3, 1e10
-    if abs(open_loop(high, icp, kvco, n, r, c1, c2)) > 1 or abs(open_loop(low, icp, kvco, n, r, c1, c2)) < 1:
+    if abs(gain(high)) > 1 or abs(gain(low)) < 1:
         raise ModelError("loop gain does not cross unity between 1 kHz and 10 GHz")
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if abs(open_loop(middle, icp, kvco, n, r, c1, c2)) > 1:
+        if abs(gain(middle)) > 1:
             low = middle
         else:
             high = middle
     crossover = math.sqrt(low * high)
-    angle = math.degrees(cmath.phase(open_loop(crossover, icp, kvco, n, r, c1, c2)))
+    angle = math.degrees(cmath.phase(gain(crossover)))
+    # past the isolation's pole the angle wraps beyond -180 degrees
+    if angle > 0:
+        angle -= 360.0
     return 180.0 + angle, crossover
 
 
@@ -278,7 +296,7 @@ def margin_at(params, code, v, temp, vdd, n, scale=1.0):
     icp = min(pump_current(params, v, temp, vdd))
     r, c1, c2 = params["filter"]
     kvco = local_kvco(params, code, v, temp, vdd, scale)
-    pm, crossover = phase_margin(icp, kvco, n, r, c1, c2 + cvar(params, v))
+    pm, crossover = phase_margin(icp, kvco, n, r, c1, c2 + cvar(params, v), params["isolation"])
     return {"pm_deg": pm, "crossover_hz": crossover, "kvco_hz_v": kvco, "icp_a": icp,
             "band": code, "vctrl": v, "temp": temp, "vdd": vdd, "n": n}
 

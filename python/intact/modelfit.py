@@ -2,6 +2,7 @@
 # modelfit.py : block measurements that fit the real-number model
 # ---------------------------------------------------------------------------
 import math
+import os
 import resource
 from pathlib import Path
 
@@ -49,10 +50,10 @@ CVAR_SETTLE      = 2.0e-9
 CVAR_DELTA       = 0.02
 PUMP_FIRST       = 1e-9
 PUMP_PERIOD      = 6e-9
-PUMP_OFFSET      = 0.25e-9
+PUMP_OFFSET      = 25e-12
 PUMP_BEFORE      = 1.5e-9
 PUMP_AFTER       = 4.5e-9
-PUMP_MAX_STEP    = 200e-12
+PUMP_MAX_STEP    = 20e-12
 CMP_PERIOD       = 16e-9
 CMP_FIRST        = 20e-9
 CMP_SPAN         = 0.018
@@ -72,7 +73,7 @@ SWING_CREEP = 0.10
 KEYS = {
     "corner": 1, "vdd_nom": 1, "temp_nom": 1, "ref_hz": 1,
     "osc_points": None, "osc": None, "pump_points": None, "pump_up": None, "pump_dn": None,
-    "reset_s": 2, "filter": 3, "cvar_points": None, "cvar": None, "cmp": 3,
+    "reset_s": 2, "filter": 3, "isolation": 2, "cvar_points": None, "cvar": None, "cmp": 3,
     "div_delay_s": 1, "ref_delay_s": 1, "bias_start_s": 1, "vco_start_s": 1,
 }
 REPEATED = ("osc", "pump_up", "pump_dn", "reset_s", "cmp")
@@ -160,6 +161,31 @@ def filter_values(freq, admittance):
     return a / c1, c1, c2
 
 
+def isolation_values(freq, admittance):
+    """Series R and shunt C of the pump's output isolation, from its admittance at vctrl.
+
+    Y (1 + jwRC) = jwC is linear in C and RC. Each equation is weighted by 1/|Y|.
+    """
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if freq.ndim != 1 or freq.shape != admittance.shape or freq.size < 2:
+        raise FitError("isolation fit needs two or more frequencies")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(admittance))) or np.any(freq <= 0):
+        raise FitError("isolation admittance holds a value that is not finite or positive")
+    omega = 2 * math.pi * freq
+    weight = 1.0 / np.abs(admittance)
+    columns = np.stack([1j * omega + 0j, -1j * omega * admittance], axis=1) * weight[:, None]
+    target = admittance * weight
+    matrix = np.concatenate([columns.real, columns.imag])
+    vector = np.concatenate([target.real, target.imag])
+    scale = np.abs(matrix).max(axis=0)
+    solution, *_ = np.linalg.lstsq(matrix / scale, vector, rcond=None)
+    farads, product = solution / scale
+    if not (farads > 0 and product > 0):
+        raise FitError("isolation admittance does not fit R in series with C")
+    return product / farads, farads
+
+
 def high_intervals(time, value, level):
     """(rise, fall) crossing pairs of every whole pulse above level."""
     rises = measure.crossings(time, value, level, "rise")
@@ -172,17 +198,21 @@ def high_intervals(time, value, level):
     return pairs
 
 
-def overlap_widths(time, first, second, level, start=0.0):
-    """Widths of the times both waveforms are above level, for pulses starting after start."""
+def switch_widths(time, upb, dn, vdd, edges, before, after):
+    """Widths of the UP switch's pulse (upb low) and the DN switch's pulse (dn high) in
+    the window around each edge."""
+    time = np.asarray(time, dtype=float)
     widths = []
-    for rise_a, fall_a in high_intervals(time, first, level):
-        for rise_b, fall_b in high_intervals(time, second, level):
-            begin, end = max(rise_a, rise_b), min(fall_a, fall_b)
-            if end > begin and begin >= start:
-                widths.append(end - begin)
-    if not widths:
-        raise FitError("the two outputs are never high together")
-    return np.array(widths)
+    for wave in (vdd - np.asarray(upb, dtype=float), np.asarray(dn, dtype=float)):
+        found = []
+        pairs = high_intervals(time, wave, 0.5 * vdd)
+        for edge in edges:
+            inside = [fall - rise for rise, fall in pairs if edge - before <= rise <= edge + after]
+            if len(inside) != 1:
+                raise FitError(f"{len(inside)} switch pulses in the cycle at {edge:g} s, not one")
+            found.append(inside[0])
+        widths.append(np.array(found))
+    return widths[0], widths[1]
 
 
 def causal_delay(chain):
@@ -399,21 +429,68 @@ def cycle_charges(time, current, edges, before, after):
     return np.interp(edges + after, time, area) - np.interp(edges - before, time, area)
 
 
-def pump_split(ahead, level, behind, offset):
-    """UP and DN currents from the charges of cycles with the reference ahead by offset,
-    in step, and behind by offset.
+def pump_split(charges, offsets):
+    """UP and DN currents from the charges of cycles with the feedback late, in step and early.
 
-    Ahead, UP runs offset longer than in step, and behind, DN does, so each current is
-    its charge difference over the offset.
+    charges and offsets hold one (late, in step, early) triple for each pump row, the
+    offset being the feedback edge minus the reference edge at the PFD. A late feedback
+    edge widens UP, so UP is the charge's slope on the late side and DN on the early side.
     """
-    ahead, level, behind = (np.asarray(values, dtype=float) for values in (ahead, level, behind))
-    if not ahead.shape == level.shape == behind.shape:
-        raise FitError("pump charges of unequal length")
-    up = (ahead - level) / offset
-    down = (level - behind) / offset
+    charges = np.asarray(charges, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if charges.ndim != 2 or charges.shape[1] != 3 or charges.shape != offsets.shape:
+        raise FitError("pump charges and offsets must be equal lists of triples")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(offsets))):
+        raise FitError("a pump charge or offset is not finite")
+    late, level, early = offsets.T
+    if not (np.all(late > level) and np.all(level > early)):
+        raise FitError("the feedback offsets are not late, in step and early")
+    up = (charges[:, 0] - charges[:, 1]) / (late - level)
+    down = (charges[:, 1] - charges[:, 2]) / (level - early)
     if not (np.all(up > 0) and np.all(down > 0)):
         raise FitError("a pump current came out negative; a sign or an edge is reversed")
     return list(up), list(down)
+
+
+def pump_switches(text, cell="chargepump"):
+    """MOSFETs of the pump that switch current onto its isolated output, by polarity.
+
+    The output is the node that the resistor from the vctrl port reaches, and a switch
+    has its drain there and its source elsewhere, which leaves out the shorted dummies.
+    """
+    lines, inside, ports = [], False, None
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if line.startswith("+") and lines and inside:
+            lines[-1] += " " + line[1:]
+            continue
+        words = line.lower().split()
+        if words[:2] == [".subckt", cell]:
+            inside, ports = True, words[2:]
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and not words[0].startswith("*"):
+            lines.append(line.lower())
+    if ports is None or "vctrl" not in ports:
+        raise FitError(f"no subcircuit {cell} with a vctrl port")
+    outputs = set()
+    for words in (line.split() for line in lines):
+        if words[0].startswith("x") and any("__res_" in word for word in words) and "vctrl" in words[1:3]:
+            outputs.add(words[1] if words[2] == "vctrl" else words[2])
+    if len(outputs) != 1:
+        raise FitError(f"{cell}: {len(outputs)} resistors from vctrl, not one")
+    output = outputs.pop()
+    found = {"pfet": [], "nfet": []}
+    for words in (line.split() for line in lines):
+        model = next((word for word in words if word.startswith("sky130_fd_pr__") and "fet" in word), None)
+        if model is None or len(words) < 6:
+            continue
+        drain, source = words[1], words[3]
+        if drain == output and source != output:
+            found["pfet" if "pfet" in model else "nfet"].append(f"@m.xpump.{words[0]}.m{model}[id]")
+    if not found["pfet"] or not found["nfet"]:
+        raise FitError(f"{cell}: no pfet and nfet switch onto {output}")
+    return found
 
 
 # ================================================================= parameter file
@@ -634,69 +711,98 @@ def measure_pump(folder, vdd, temps):
     """UP and DN currents on the pump grid, the reset pulse and both refbuf delays,
     at each temperature.
 
-    Each current is the charge that the PFD and pump deliver for a known phase offset,
-    with vctrl held at a grid point from the operating point on. Static currents with
-    one switch on are not used, because the dummy branch then takes a full source
-    current and the matching loop leaves its operating point. A staircase of vctrl in
-    one transient was not used either, because the pump needs far longer than a
-    reference cycle to settle after a step.
+    Each current is the slope of the switches' charge against the phase offset, from
+    settled cycles with the feedback in step, late and early by PUMP_OFFSET. The pump
+    drives the loop filter, whose vint is held at a grid point, so its output moves
+    within a cycle as in the loop. Static currents with one switch on are not used,
+    because the dummy branch then takes a full source current and the matching loop
+    leaves its operating point. The reset pulse is the time that the switches onto the
+    output are driven on (upb low, dn high) in a cycle in step.
     """
     grid = pump_grid(vdd)
-    ref_edges, fb_edges, triple = pump_schedule()
+    ref_edges, fb_edges, measured = pump_schedule()
     stop = ref_edges[-1] + PUMP_AFTER + 0.2e-9
+    switches = pump_switches(_cells_text())
+    probes = switches["pfet"] + switches["nfet"]
     body = f"""vsupply   vdd 0 dc {vdd}
 vground   vss 0 0
 {drive("en_bias", vdd)}
 {drive("en_vco", 0.0)}
 {drive("en_cp", vdd)}
-{control_source(grid[0])}
+vcontrol  control 0 dc {grid[0]:.4f}
+xrcontrol control vint 0 {CONTROL_RESISTOR}
 vrefsrc   refsrc 0 pwl({loopdeck.pwl_clock(ref_edges, vdd, edge=EDGE, period=PUMP_PERIOD)})
 rrefsrc   refsrc clk_ref {CLOCK_OHM}
 vfbsrc    fbsrc 0 pwl({loopdeck.pwl_clock(fb_edges, vdd, edge=EDGE, period=PUMP_PERIOD)})
 rfbsrc    fbsrc fb {CLOCK_OHM}
-{blocks(("xbias", "xcoil", "xcore", "xrefbuf", "xfbbuf", "xpfd", "xpump"))}
+{blocks(("xbias", "xcoil", "xcore", "xrefbuf", "xfbbuf", "xpfd", "xpump", "xfilter"))}
 """
+    saves = "v(clk_ref) v(ref) v(fb) v(fbk) v(upb) v(dn) " + " ".join(probes)
     lines = []
     for temp in temps:
         lines.append(f"option temp={temp:g}")
         for index, level in enumerate(grid):
-            lines += [f"alter vcontrol dc={level:.4f}", f"tran 5p {stop:.4e} 0 {PUMP_MAX_STEP:.3g}",
-                      f"wrdata pulse_{_tag(temp)}_{index}.txt v(clk_ref) v(ref) v(fb) v(fbk) v(up) v(dn) i(vcontrol)",
-                      "destroy all"]
-    # At the default trtol the charge of a cycle read up to 10 % off against a run in
-    # 10 ps steps. With trtol=1 it agrees within 1 % even with 200 ps steps allowed.
-    extra = f"{preset(vdd)}\n.option trtol=1"
-    spice.run(deck("pump charge against the phase offset", body, "\n".join(lines), extra=extra),
+            lines += [f"alter vcontrol dc={level:.4f}", "save " + saves,
+                      f"tran 5p {stop:.4e} 0 {PUMP_MAX_STEP:.3g}",
+                      f"wrdata pulse_{_tag(temp)}_{index}.txt {saves}", "destroy all"]
+    spice.run(deck("pump charge against the phase offset", body, "\n".join(lines), extra=preset(vdd)),
               "fit_pulse", folder)
     up, dn, reset, ref_delay, fb_delay = {}, {}, {}, {}, {}
     for temp in temps:
-        charges, widths, delays, fb_delays = [], [], [], []
+        charges, offsets, widths, delays, fb_delays = [], [], [], [], []
         for index in range(len(grid)):
             data = table(folder, f"pulse_{_tag(temp)}_{index}.txt")
-            measured = [ref_edges[cycle] for cycle in triple]
-            charges.append(cycle_charges(data["time"], data["i(vcontrol)"], measured, PUMP_BEFORE, PUMP_AFTER))
+            current = sum(data[probe] for probe in switches["pfet"]) - sum(data[probe] for probe in switches["nfet"])
+            edges = [ref_edges[cycle] for cycle in measured]
+            charges.append(cycle_charges(data["time"], current, edges, PUMP_BEFORE, PUMP_AFTER))
+            offsets.append(_pfd_offsets(data, vdd, edges))
+            up_width, dn_width = switch_widths(data["time"], data["v(upb)"], data["v(dn)"], vdd,
+                                               [edges[1]], PUMP_BEFORE, PUMP_AFTER)
+            widths.append(0.5 * (up_width[0] + dn_width[0]))
             start = ref_edges[1] - PUMP_BEFORE
-            widths += list(overlap_widths(data["time"], data["v(up)"], data["v(dn)"], 0.5 * vdd, start))
             delays.append(_edge_delay(data, ("v(clk_ref)", "v(ref)"), vdd, start))
             fb_delays.append(_edge_delay(data, ("v(fb)", "v(fbk)"), vdd, start))
-        ahead, level, behind = zip(*charges)
-        up[temp], dn[temp] = pump_split(ahead, level, behind, PUMP_OFFSET)
+        up[temp], dn[temp] = pump_split(charges, offsets)
         reset[temp] = float(np.median(widths))
         ref_delay[temp] = float(np.mean(delays))
         fb_delay[temp] = float(np.mean(fb_delays))
     return grid, up, dn, reset, ref_delay, fb_delay
 
 
+def _cells_text():
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not Path(path).is_file():
+        raise FitError("SIGNOFF_NETLIST does not name the cells' netlist")
+    return Path(path).read_text()
+
+
+def _pfd_offsets(data, vdd, edges):
+    """Feedback edge minus reference edge at the PFD's inputs, in the cycle of each edge."""
+    offsets = []
+    for edge in edges:
+        found = []
+        for net in ("v(ref)", "v(fbk)"):
+            rises = measure.crossings(data["time"], data[net], 0.5 * vdd, "rise")
+            rises = rises[(rises > edge - PUMP_BEFORE) & (rises < edge + PUMP_AFTER)]
+            if rises.size != 1:
+                raise FitError(f"{rises.size} rising edges of {net} in the cycle at {edge:g} s")
+            found.append(rises[0])
+        offsets.append(found[1] - found[0])
+    return offsets
+
+
 def pump_schedule():
     """Reference and feedback edges of one pump transient, and its measured cycles.
 
-    A first cycle in step clears whatever state the PFD's operating point left, then
-    come cycles with the reference ahead, in step and behind.
+    Every offset is held for two cycles and measured in the second, because a cycle
+    carries about a tenth of the change of offset over from the one before. Cycles in
+    step come first, then late feedback, then early. Returns the measured cycles as
+    (late, in step, early).
     """
-    ref_edges = [PUMP_FIRST + cycle * PUMP_PERIOD for cycle in range(4)]
-    offsets = (0.0, PUMP_OFFSET, 0.0, -PUMP_OFFSET)
+    offsets = (0.0, 0.0, PUMP_OFFSET, PUMP_OFFSET, -PUMP_OFFSET, -PUMP_OFFSET)
+    ref_edges = [PUMP_FIRST + cycle * PUMP_PERIOD for cycle in range(len(offsets))]
     fb_edges = [edge + offset for edge, offset in zip(ref_edges, offsets)]
-    return ref_edges, fb_edges, (1, 2, 3)
+    return ref_edges, fb_edges, (3, 1, 5)
 
 
 def _frequency_table(folder, name):
@@ -747,6 +853,40 @@ xrcontrol control vctrl 0 {CONTROL_RESISTOR}
     current = -(data["ire"] + 1j * data["iim"])
     volts = data["vre"] + 1j * data["vim"]
     return filter_values(data["frequency"], current / volts)
+
+
+def measure_isolation(folder, vdd):
+    """R and C of the pump's isolated output, from its admittance at vctrl.
+
+    The pump is enabled with its switches steered to the dummy branch, as between
+    pulses, so its amplifiers load the output as they do in lock.
+    """
+    body = f"""vsupply   vdd 0 dc {vdd}
+vground   vss 0 0
+{drive("en_bias", vdd)}
+{drive("en_vco", 0.0)}
+{drive("en_cp", vdd)}
+{drive("up", 0.0)}
+{drive("upb", vdd)}
+{drive("dn", 0.0)}
+{drive("dnb", vdd)}
+vcontrol  control 0 dc {osc.control_levels(vdd)["mid"]:.4f} ac 1
+xrcontrol control vctrl 0 {CONTROL_RESISTOR}
+{blocks(("xbias", "xcoil", "xcore", "xpump"), skip_wires=("cw_vctrl",))}
+"""
+    # the wire on vctrl belongs to the filter's C2, so it is left out here
+    control = ("ac dec 10 100k 1g\n"
+               "let ire = real(i(vcontrol))\nlet iim = imag(i(vcontrol))\n"
+               "let vre = real(v(vctrl))\nlet vim = imag(v(vctrl))\n"
+               "wrdata isolation_ac.txt ire iim vre vim")
+    spice.run(deck("pump output admittance", body, control, extra=preset(vdd)), "fit_isolation", folder)
+    data = _frequency_table(folder, "isolation_ac.txt")
+    for key in ("frequency", "ire", "iim", "vre", "vim"):
+        if key not in data:
+            raise FitError(f"isolation admittance lacks {key}")
+    current = -(data["ire"] + 1j * data["iim"])
+    volts = data["vre"] + 1j * data["vim"]
+    return isolation_values(data["frequency"], current / volts)
 
 
 def measure_cvar(folder, vdd, code, levels):
@@ -940,6 +1080,7 @@ def fit(folder, vdd, temp, corner_name, light=False):
 
     # filter and varactor
     resistance, c1, c2 = measure_filter(folder, vdd)
+    isolation = measure_isolation(folder, vdd)
     levels = osc.control_levels(vdd)
     cvar_points = [levels[name] for name in CVAR_LEVELS]
     cvar = measure_cvar(folder, vdd, band, cvar_points)
@@ -981,8 +1122,10 @@ def fit(folder, vdd, temp, corner_name, light=False):
         osc_records += [[other, supply, code] + list(rows[code]) for code in sorted(rows)]
     comments.append(f"lock band {band} at {lock_vctrl:.3f} V; cvar with that band running, "
                     f"{CVAR_SETTLE * 1e9:g} ns after a {CVAR_DELTA * 1e3:g} mV step")
-    comments.append(f"pump currents from the charge of PFD cycles {PUMP_OFFSET * 1e12:g} ps apart")
+    comments.append(f"pump currents from the switches' charge in settled PFD cycles {PUMP_OFFSET * 1e12:g} ps "
+                    "apart, driving the filter with vint held; reset from upb low and dn high")
     comments.append("filter C2 is the MIM and the wire on vctrl, and the varactor load is cvar")
+    comments.append("isolation is the pump's series R and output C at vctrl, with its amplifiers running")
     comments.append("div_delay_s runs from the ck_div edge, ref_delay_s from the clk_ref pin")
     ordered = sorted(up)
     params = {
@@ -992,7 +1135,7 @@ def fit(folder, vdd, temp, corner_name, light=False):
         "pump_up": [[other] + list(up[other]) for other in ordered],
         "pump_dn": [[other] + list(dn[other]) for other in ordered],
         "reset_s": [[other, reset[other]] for other in ordered],
-        "filter": [resistance, c1, c2],
+        "filter": [resistance, c1, c2], "isolation": list(isolation),
         "cvar_points": [len(cvar_points)] + cvar_points, "cvar": cvar,
         "cmp": [[other, *trips[other]] for other in ordered],
         "div_delay_s": [div_delay], "ref_delay_s": [ref_delay[temp]],

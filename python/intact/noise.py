@@ -618,7 +618,7 @@ def lock_point(params, temp, vdd, ratio=modelfit.MODULUS):
         "band": band, "vctrl": vctrl, "ratio": ratio, "reference_hz": params["ref_hz"], "carrier_hz": target,
         "icp": min(model.pump_current(params, vctrl, temp, vdd)),
         "kvco": model.local_kvco(params, band, vctrl, temp, vdd),
-        "r": resistance, "c1": c1, "c2": c2 + model.cvar(params, vctrl),
+        "r": resistance, "c1": c1, "c2": c2 + model.cvar(params, vctrl), "isolation": params["isolation"],
         "reset_s": float(np.interp(temp, [row[0] for row in resets], [row[1] for row in resets])),
     }
 
@@ -698,7 +698,8 @@ def measure_refbuf(folder, vdd, points=451, fine_points=201):
 
 def budget(grid, lock, osc, loop, edge_jitter):
     """L(f) at the output of every source, shaped by the closed loop at the lock point."""
-    gain = model.open_loop(grid, lock["icp"], lock["kvco"], lock["ratio"], lock["r"], lock["c1"], lock["c2"])
+    gain = model.open_loop(grid, lock["icp"], lock["kvco"], lock["ratio"], lock["r"], lock["c1"], lock["c2"],
+                           lock["isolation"])
     error, closed = transfers(gain)
     duty = lock["reset_s"] * lock["reference_hz"]
     spectra = {}
