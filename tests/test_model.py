@@ -71,6 +71,9 @@ def _broken(tmp_path, old, new):
     ("filter      10.3e3 19.3e-12 0.1e-12", "filter      10.3e3 19.3e-12"),
     ("filter      10.3e3 19.3e-12 0.1e-12", "filter      10.3e3 19.3x-12 0.1e-12"),
     ("vco_start_s 20e-9", "vco_begin_s 20e-9"),
+    ("isolation    620 0.39e-12", ""),
+    ("isolation    620 0.39e-12", "isolation    620"),
+    ("isolation    620 0.39e-12", "isolation    620 -0.39e-12"),
     ("ref_delay_s 120e-12", ""),
     ("osc  27 1.8  7  4.1600e+09 4.2600e+09 4.3600e+09", "osc  27 1.8  7  4.1600e+09 4.2600e+09"),
     ("osc  27 1.8  7  4.1600e+09 4.2600e+09 4.3600e+09", ""),
@@ -114,9 +117,36 @@ def test_phase_margin_falls_either_side_of_the_peak():
     assert higher < peak - 3 and lower < peak - 3
 
 
+def test_isolation_lumps_into_c2_at_low_frequency():
+    icp, kvco, n, r, c1, c2, _ = _peak_case()
+    lumped, _ = model.phase_margin(icp, kvco, n, r, c1, c2 + 0.4e-12)
+    isolated, _ = model.phase_margin(icp, kvco, n, r, c1, c2, (1e-3, 0.4e-12))
+    assert isolated == pytest.approx(lumped, abs=1e-3)
+
+
+def test_isolation_resistor_costs_its_own_phase():
+    # behind 600 ohm the 0.4 pF lags by up to w R C at crossover, 0.35 deg at 4 MHz
+    icp, kvco, n, r, c1, c2, _ = _peak_case()
+    lumped, crossover = model.phase_margin(icp, kvco, n, r, c1, c2 + 0.4e-12)
+    isolated, _ = model.phase_margin(icp, kvco, n, r, c1, c2, (600.0, 0.4e-12))
+    bound = math.degrees(2 * math.pi * crossover * 600.0 * 0.4e-12)
+    assert 0.5 * bound < lumped - isolated < bound
+    doubled, _ = model.phase_margin(icp, kvco, n, r, c1, c2, (1200.0, 0.4e-12))
+    assert lumped - doubled == pytest.approx(2 * (lumped - isolated), rel=0.1)
+
+
+def test_isolation_capacitor_lowers_the_margin():
+    icp, kvco, n, r, c1, c2, _ = _peak_case()
+    bare, _ = model.phase_margin(icp, kvco, n, r, c1, c2)
+    loaded, _ = model.phase_margin(icp, kvco, n, r, c1, c2, (500.0, 0.3e-12))
+    assert loaded < bare - 1
+
+
 def test_phase_margin_refuses_bad_values():
     with pytest.raises(model.ModelError):
         model.phase_margin(450e-6, -1.0, 32, 10e3, 19e-12, 0.8e-12)
+    with pytest.raises(model.ModelError):
+        model.phase_margin(450e-6, 200e6, 32, 10e3, 19e-12, 0.8e-12, (-500.0, 0.3e-12))
 
 
 def test_margin_takes_the_lesser_pump_current(params):

@@ -90,6 +90,32 @@ def test_filter_values_keep_c1_and_c2_apart():
     assert (c1, c2) == (pytest.approx(1e-12, rel=1e-6), pytest.approx(4e-12, rel=1e-6))
 
 
+def isolation_admittance(freq, resistance, farads):
+    omega = 2j * np.pi * np.asarray(freq)
+    return omega * farads / (1 + omega * resistance * farads)
+
+
+def test_isolation_values_known_network():
+    freq = np.logspace(5, 9, 41)
+    resistance, farads = fit.isolation_values(freq, isolation_admittance(freq, 620.0, 0.39e-12))
+    assert resistance == pytest.approx(620.0, rel=1e-3)
+    assert farads == pytest.approx(0.39e-12, rel=1e-3)
+    _, doubled = fit.isolation_values(freq, isolation_admittance(freq, 620.0, 0.78e-12))
+    assert doubled / farads == pytest.approx(2.0, rel=1e-3)
+
+
+def test_isolation_values_refuse_garbled_input():
+    freq = np.logspace(5, 9, 41)
+    values = isolation_admittance(freq, 620.0, 0.39e-12)
+    with pytest.raises(fit.FitError):
+        fit.isolation_values(freq[:1], values[:1])
+    with pytest.raises(fit.FitError):
+        fit.isolation_values(freq, -values)
+    values[3] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.isolation_values(freq, values)
+
+
 def test_filter_values_refuse_garbled_input():
     freq = np.logspace(5, 8.5, 36)
     values = admittance(freq, 10.3e3, 19.3e-12, 0.12e-12)
@@ -113,20 +139,29 @@ def pulses(starts, width, stop=40e-9, step=2e-12, edge=30e-12, vdd=1.8):
     return time, value
 
 
-def test_overlap_widths_give_the_reset_pulse_either_way_round():
+def test_switch_widths_read_upb_low_and_dn_high():
     starts = [2e-9, 10e-9, 18e-9]
-    time, up = pulses(starts, 0.52e-9)
-    _, dn = pulses([start + 0.24e-9 for start in starts], 0.28e-9)
-    assert fit.overlap_widths(time, up, dn, 0.9) == pytest.approx([0.28e-9] * 3, abs=2e-12)
-    assert fit.overlap_widths(time, dn, up, 0.9) == pytest.approx([0.28e-9] * 3, abs=2e-12)
-    assert fit.overlap_widths(time, up, dn, 0.9, start=5e-9).size == 2
+    time, up = pulses(starts, 0.24e-9)
+    _, upb = pulses(starts, 0.31e-9)
+    upb = 1.8 - upb
+    _, dn = pulses([start - 0.01e-9 for start in starts], 0.30e-9)
+    up_width, dn_width = fit.switch_widths(time, upb, dn, 1.8, starts, 1e-9, 4e-9)
+    assert up_width == pytest.approx([0.31e-9] * 3, abs=2e-12)
+    assert dn_width == pytest.approx([0.30e-9] * 3, abs=2e-12)
+    # up itself is the dummy switch's gate, and half as wide would be caught
+    narrow, _ = fit.switch_widths(time, 1.8 - up, dn, 1.8, starts, 1e-9, 4e-9)
+    assert narrow == pytest.approx([0.24e-9] * 3, abs=2e-12)
 
 
-def test_overlap_widths_refuse_outputs_never_high_together():
-    time, up = pulses([2e-9, 10e-9], 0.3e-9)
-    _, dn = pulses([5e-9, 13e-9], 0.3e-9)
+def test_switch_widths_refuse_a_missing_or_extra_pulse():
+    starts = [2e-9, 10e-9]
+    time, upb = pulses(starts, 0.3e-9)
+    _, dn = pulses(starts, 0.3e-9)
     with pytest.raises(fit.FitError):
-        fit.overlap_widths(time, up, dn, 0.9)
+        fit.switch_widths(time, 1.8 - upb, dn, 1.8, [6e-9], 1e-9, 1e-9)
+    _, double = pulses([2e-9, 3e-9], 0.3e-9)
+    with pytest.raises(fit.FitError):
+        fit.switch_widths(time, 1.8 - upb, double, 1.8, [2e-9], 1e-9, 4e-9)
 
 
 def test_cycle_charges_of_a_known_current():
@@ -138,29 +173,92 @@ def test_cycle_charges_of_a_known_current():
         fit.cycle_charges(time, current, [36e-9], 2e-9, 6e-9)
 
 
-def test_pump_split_known_currents_and_reversed_sign():
-    up, dn, offset, reset = 450e-6, 430e-6, 0.25e-9, 0.3e-9
-    level = (up - dn) * reset
-    ahead = level + up * offset
-    behind = level - dn * offset
-    got_up, got_dn = fit.pump_split([ahead], [level], [behind], offset)
-    assert got_up == pytest.approx([up])
-    assert got_dn == pytest.approx([dn])
-    with pytest.raises(fit.FitError):
-        fit.pump_split([behind], [level], [ahead], offset)
-    with pytest.raises(fit.FitError):
-        fit.pump_split([-ahead], [-level], [-behind], offset)
+def _charges(up, dn, reset, late, level, early):
+    def charge(offset):
+        return (up - dn) * reset + (up if offset > 0 else dn) * offset
+    return [charge(late), charge(level), charge(early)], [late, level, early]
 
 
-def test_pump_schedule_puts_the_reference_ahead_then_behind():
-    ref, fb, (ahead, level, behind) = fit.pump_schedule()
-    assert fb[0] == pytest.approx(ref[0])
-    assert fb[ahead] - ref[ahead] == pytest.approx(fit.PUMP_OFFSET)
+def test_pump_split_known_currents():
+    charges, offsets = _charges(450e-6, 400e-6, 0.3e-9, 25.4e-12, 0.0, -24.6e-12)
+    up, dn = fit.pump_split([charges], [offsets])
+    assert up == pytest.approx([450e-6])
+    assert dn == pytest.approx([400e-6])
+    charges, offsets = _charges(225e-6, 400e-6, 0.3e-9, 25e-12, 0.0, -25e-12)
+    up, dn = fit.pump_split([charges], [offsets])
+    assert up == pytest.approx([225e-6]) and dn == pytest.approx([400e-6])
+
+
+def test_pump_split_refuses_swapped_offsets_reversed_sign_or_garbled_input():
+    charges, offsets = _charges(450e-6, 400e-6, 0.3e-9, 25e-12, 0.0, -25e-12)
+    with pytest.raises(fit.FitError):
+        fit.pump_split([charges[::-1]], [offsets[::-1]])
+    with pytest.raises(fit.FitError):
+        fit.pump_split([[-charge for charge in charges]], [offsets])
+    with pytest.raises(fit.FitError):
+        fit.pump_split([charges[:2]], [offsets[:2]])
+    with pytest.raises(fit.FitError):
+        fit.pump_split([[charges[0], math.nan, charges[2]]], [offsets])
+
+
+def test_pump_schedule_holds_each_offset_for_two_cycles():
+    ref, fb, (late, level, early) = fit.pump_schedule()
+    assert fb[late] - ref[late] == pytest.approx(fit.PUMP_OFFSET)
+    assert fb[late - 1] - ref[late - 1] == pytest.approx(fit.PUMP_OFFSET)
     assert fb[level] == pytest.approx(ref[level])
-    assert ref[behind] - fb[behind] == pytest.approx(fit.PUMP_OFFSET)
-    windows = [(edge - fit.PUMP_BEFORE, edge + fit.PUMP_AFTER) for edge in ref]
-    assert all(end <= start + 1e-15 for (_, end), (start, _) in zip(windows[1:], windows[2:]))
-    assert windows[1][0] >= ref[0] + 1e-9
+    assert fb[level - 1] == pytest.approx(ref[level - 1])
+    assert ref[early] - fb[early] == pytest.approx(fit.PUMP_OFFSET)
+    assert ref[early - 1] - fb[early - 1] == pytest.approx(fit.PUMP_OFFSET)
+    windows = sorted((ref[cycle] - fit.PUMP_BEFORE, ref[cycle] + fit.PUMP_AFTER) for cycle in (late, level, early))
+    assert all(end <= start + 1e-15 for (_, end), (start, _) in zip(windows, windows[1:]))
+
+
+
+def test_pump_body_holds_vctrl_at_the_level_without_the_filter():
+    ref, fb, _ = fit.pump_schedule()
+    lines = fit.pump_body(1.8, 0.828, ref, fb).splitlines()
+    names = [line.split()[0] for line in lines if line.strip()]
+    assert "vcontrol  control 0 dc 0.8280" in lines
+    assert "xrcontrol" in names and "xpump" in names and "xpfd" in names
+    assert "xfilter" not in names and "cw_vint" not in names
+    assert "cw_vctrl" in names
+    pump = next(line for line in lines if line.startswith("xpump"))
+    assert "vctrl" in pump.split() and "vint" not in " ".join(lines).split()
+
+
+def test_pump_body_refuses_a_block_missing_from_the_top(monkeypatch):
+    ref, fb, _ = fit.pump_schedule()
+    monkeypatch.setattr(fit, "PUMP_BLOCKS", fit.PUMP_BLOCKS + ("xnothing",))
+    with pytest.raises(fit.FitError):
+        fit.pump_body(1.8, 0.828, ref, fb)
+
+PUMP_TEXT = """.subckt chargepump up upb dn dnb vctrl iref en vdd vss
+xsup    output upb    us     vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  mult=10  m=10
+xsupd   dum    up     us     vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  mult=10  m=10
+xsdn    output dn     ds     vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  mult=10  m=10
+xcup    output up     output vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  mult=3   m=3
+xriso   output vctrl  vss         sky130_fd_pr__res_high_po    w=1.41  l=2.0   $ 500 ohm
+xrz     cz     ng     vss         sky130_fd_pr__res_high_po    w=1.41  l=21.6
+.ends chargepump
+"""
+
+
+def test_pump_switches_found_behind_the_isolation_resistor():
+    found = fit.pump_switches(PUMP_TEXT)
+    assert found == {"pfet": ["@m.xpump.xsup.msky130_fd_pr__pfet_01v8[id]"],
+                     "nfet": ["@m.xpump.xsdn.msky130_fd_pr__nfet_01v8[id]"]}
+    split = PUMP_TEXT.replace("xsdn    output dn     ds     vss  sky130_fd_pr__nfet_01v8",
+                              "xsdn    output dn     ds     vss  sky130_fd_pr__nfet_01v8_lvt")
+    assert fit.pump_switches(split)["nfet"] == ["@m.xpump.xsdn.msky130_fd_pr__nfet_01v8_lvt[id]"]
+
+
+def test_pump_switches_refuse_a_netlist_without_isolation_or_switch():
+    with pytest.raises(fit.FitError):
+        fit.pump_switches(PUMP_TEXT.replace("output vctrl  vss", "output vout   vss"))
+    with pytest.raises(fit.FitError):
+        fit.pump_switches(PUMP_TEXT.replace("xsdn    output", "xsdn    other "))
+    with pytest.raises(fit.FitError):
+        fit.pump_switches(PUMP_TEXT.replace("chargepump", "pump"))
 
 
 @pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])

@@ -54,6 +54,7 @@ PUMP_OFFSET      = 25e-12
 PUMP_BEFORE      = 1.5e-9
 PUMP_AFTER       = 4.5e-9
 PUMP_MAX_STEP    = 20e-12
+PUMP_BLOCKS      = ("xbias", "xcoil", "xcore", "xrefbuf", "xfbbuf", "xpfd", "xpump")
 CMP_PERIOD       = 16e-9
 CMP_FIRST        = 20e-9
 CMP_SPAN         = 0.018
@@ -707,14 +708,37 @@ def oscillator_rows(folder, vdd, codes, grid, name, temp=None):
     return rows_from_curves(curves)
 
 
+def pump_body(vdd, level, ref_edges, fb_edges):
+    """PFD and pump driven by both clocks, with the pump's vctrl port held at level.
+
+    vctrl is held and not left on the filter with vint held, because each offset's net
+    charge then moves vctrl by its mean current through R, and the matching and dummy
+    loops take about ten cycles to follow. Two cycles of an offset read that transient
+    (the late side 20 % high at tt), where with vctrl held they are within 3 % of the
+    settled charge.
+    """
+    return f"""vsupply   vdd 0 dc {vdd}
+vground   vss 0 0
+{drive("en_bias", vdd)}
+{drive("en_vco", 0.0)}
+{drive("en_cp", vdd)}
+{control_source(level)}
+vrefsrc   refsrc 0 pwl({loopdeck.pwl_clock(ref_edges, vdd, edge=EDGE, period=PUMP_PERIOD)})
+rrefsrc   refsrc clk_ref {CLOCK_OHM}
+vfbsrc    fbsrc 0 pwl({loopdeck.pwl_clock(fb_edges, vdd, edge=EDGE, period=PUMP_PERIOD)})
+rfbsrc    fbsrc fb {CLOCK_OHM}
+{blocks(PUMP_BLOCKS)}
+"""
+
+
 def measure_pump(folder, vdd, temps):
     """UP and DN currents on the pump grid, the reset pulse and both refbuf delays,
     at each temperature.
 
     Each current is the slope of the switches' charge against the phase offset, from
-    settled cycles with the feedback in step, late and early by PUMP_OFFSET. The pump
-    drives the loop filter, whose vint is held at a grid point, so its output moves
-    within a cycle as in the loop. Static currents with one switch on are not used,
+    settled cycles with the feedback in step, late and early by PUMP_OFFSET. The pump's
+    vctrl port is held at a grid point, and its output moves within a cycle behind
+    its own isolation as in the loop. Static currents with one switch on are not used,
     because the dummy branch then takes a full source current and the matching loop
     leaves its operating point. The reset pulse is the time that the switches onto the
     output are driven on (upb low, dn high) in a cycle in step.
@@ -724,19 +748,7 @@ def measure_pump(folder, vdd, temps):
     stop = ref_edges[-1] + PUMP_AFTER + 0.2e-9
     switches = pump_switches(_cells_text())
     probes = switches["pfet"] + switches["nfet"]
-    body = f"""vsupply   vdd 0 dc {vdd}
-vground   vss 0 0
-{drive("en_bias", vdd)}
-{drive("en_vco", 0.0)}
-{drive("en_cp", vdd)}
-vcontrol  control 0 dc {grid[0]:.4f}
-xrcontrol control vint 0 {CONTROL_RESISTOR}
-vrefsrc   refsrc 0 pwl({loopdeck.pwl_clock(ref_edges, vdd, edge=EDGE, period=PUMP_PERIOD)})
-rrefsrc   refsrc clk_ref {CLOCK_OHM}
-vfbsrc    fbsrc 0 pwl({loopdeck.pwl_clock(fb_edges, vdd, edge=EDGE, period=PUMP_PERIOD)})
-rfbsrc    fbsrc fb {CLOCK_OHM}
-{blocks(("xbias", "xcoil", "xcore", "xrefbuf", "xfbbuf", "xpfd", "xpump", "xfilter"))}
-"""
+    body = pump_body(vdd, grid[0], ref_edges, fb_edges)
     saves = "v(clk_ref) v(ref) v(fb) v(fbk) v(upb) v(dn) " + " ".join(probes)
     lines = []
     for temp in temps:
@@ -1123,7 +1135,7 @@ def fit(folder, vdd, temp, corner_name, light=False):
     comments.append(f"lock band {band} at {lock_vctrl:.3f} V; cvar with that band running, "
                     f"{CVAR_SETTLE * 1e9:g} ns after a {CVAR_DELTA * 1e3:g} mV step")
     comments.append(f"pump currents from the switches' charge in settled PFD cycles {PUMP_OFFSET * 1e12:g} ps "
-                    "apart, driving the filter with vint held; reset from upb low and dn high")
+                    "apart, with vctrl held; reset from upb low and dn high")
     comments.append("filter C2 is the MIM and the wire on vctrl, and the varactor load is cvar")
     comments.append("isolation is the pump's series R and output C at vctrl, with its amplifiers running")
     comments.append("div_delay_s runs from the ck_div edge, ref_delay_s from the clk_ref pin")
