@@ -23,7 +23,7 @@ STEP = 200e-12        # reference delayed, so the feedback leads
 AFTER_STEP = 0.62e-6   # the last reference edge must fall 0.6 us after the step
 TRACE = "step_trace.csv"
 DRIFT_STOP = 0.2e-6   # pump-off twin of the main run, up to the step
-DRIFT_WATCH = ("vb", "xvaractor.vbl", "xvaractor.gpl", "xvaractor.gph")
+DRIFT_WATCH = ("vb", "vbl", "xvaractor.gpl", "xvaractor.gph")
 
 
 def main():

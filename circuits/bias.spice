@@ -2,7 +2,7 @@
 * bias.spice : VDD/R reference, beta multiplier and varactor bias
 * ---------------------------------------------------------------------------
 
-.subckt bias en ivco icp icmp vb vdd vss
+.subckt bias en ivco icp icmp vb vbl vdd vss
 
 * ---------------------------------------------------------------- enable
 xenp  enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -87,13 +87,22 @@ xcbn  vcas   vcas   vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=4         
 * ---------------------------------------------------------------- varactor bias
 * vb is a Vgs multiplier on a weak-inversion nfet, vb = Vgs (1 + Rtop/Rbot), and
 * falls about 1.5 mV/C near 1.35 V. It is fed from the oscillator reference
-* because the beta multiplier's rising current would halve that slope.
+* because the beta multiplier's rising current would halve that slope. vbl, the
+* low varactor group's bias, is a second multiplier at 0.75 vb with the same
+* nfet, current and divider load, so it falls 0.75 times as fast and its source
+* impedance, near 3 kohm, settles the group's gates as fast as vb settles the
+* high group's. A resistive tap of vb with that impedance drew 73 uA from vb and
+* halved vb's slope, and one of 34 kohm left a 0.35 us tail after a start.
 xvbs  pvb    nvc    vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=2     m=3  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 30 uA
 xvbd  pvb    pvb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=1     m=3  ad=2.32  as=2.32  pd=16.58 ps=16.58
 xvbo  pvb    en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-xvbp  vb     pvb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=1     m=10 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 100 uA, 73 uA of it for the varactor divider; wide for 0.25 V headroom
-xvbn  vb     vbg    vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=1     m=12 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ weak inversion at 26 uA
-xvbt  vb     vbg    vss         sky130_fd_pr__res_high_po    w=0.35 l=206                                          $ Rtop 206 kohm, vb at 1.35 V under the varactor divider
-xvbb  vbg    vss    vss         sky130_fd_pr__res_high_po    w=0.35 l=150                                          $ Rbot 150 kohm
+xvbp  vb     pvb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=1     m=3  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 30 uA, wide for 0.25 V headroom
+xvbn  vb     vbg    vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=1     m=12 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ weak inversion at 19 uA
+xvbt  vb     vbg    vss         sky130_fd_pr__res_high_po    w=0.35 l=69                                           $ Rtop, vb at 1.34 V
+xvbb  vbg    vss    vss         sky130_fd_pr__res_high_po    w=0.35 l=50                                           $ Rbot; the divider's 11 uA load sets the slope
+xlbp  vbl    pvb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=1     m=3  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 30 uA, as xvbp
+xlbn  vbl    vlg    vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=1     m=12 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ as xvbn, same Vgs and slope
+xlbt  vbl    vlg    vss         sky130_fd_pr__res_high_po    w=0.35 l=38                                           $ Rtop, vbl at 0.75 vb
+xlbb  vlg    vss    vss         sky130_fd_pr__res_high_po    w=0.35 l=50                                           $ Rbot, 11 uA as in vb's divider
 
 .ends bias

@@ -6,14 +6,14 @@
 + en_bias en_vco en_cp en_div clk_out_p clk_out_n ref_div2 fb_div2 cmp_hi cmp_lo
 
 * ---------------------------------------------------------------- bias and window
-xbias      en_bias ivco icp icmp vb vdd vss                     bias
+xbias      en_bias ivco icp icmp vb vbl vdd vss                 bias
 xcmp       vint cmp_clk cmp_hi cmp_lo en_bias vdd vss           window_cmp
 
 * ---------------------------------------------------------------- oscillator
 xcoil      p n vss                                              coil
 xcore      p n vdd vss ivco en_vco                              vco_core
 xbank      p n band0 band1 band2 band3 band4 vss                vco_bank
-xvaractor  p n vctrl vb vss                                     vco_varactor
+xvaractor  p n vctrl vb vbl vss                                 vco_varactor
 xbuffer    p n ck_div clk_out_p clk_out_n vdd vss               vco_buffer
 
 * ---------------------------------------------------------------- feedback divider

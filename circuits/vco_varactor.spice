@@ -2,16 +2,11 @@
 * vco_varactor.spice : AC-coupled MOS varactor groups on vctrl
 * ---------------------------------------------------------------------------
 
-.subckt vco_varactor p n vctrl vb vss
+.subckt vco_varactor p n vctrl vb vbl vss
 
 * ---------------------------------------------------------------- group bias
-* Two groups a side, with gates biased about 0.4 V apart, stretch the C-V step
-* over the window and 0.35 V beyond it.
-* Ten units a side put 3.4 kohm behind vbl, so the low group's common mode
-* settles as fast as the high group's on vb. One unit gave 34 kohm and a
-* 0.2 us tail that drifted the oscillator after a start.
-xdivh  vb   vbl    vss  sky130_fd_pr__res_high_po   w=0.35 l=50   m=10 mult=10  $ low group at 0.75 vb, 73 uA from vb
-xdivl  vbl  vss    vss  sky130_fd_pr__res_high_po   w=0.35 l=150  m=10 mult=10
+* Two groups a side, with gates biased about 0.4 V apart (vb and vbl from the
+* bias block), stretch the C-V step over the window and 0.35 V beyond it.
 
 * ---------------------------------------------------------------- coupling
 xccph  p    gph         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6       $ 2 pF, keeps 80 % of the tuning

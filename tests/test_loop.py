@@ -122,10 +122,10 @@ def test_start_garbled_fails(tmp_path):
 # Corner bias and the main run's reference
 # ---------------------------------------------------------------------------
 def test_bias_nodes_kept_and_dropped():
-    solution = {"vb": 1.26, "xbias.pvb": 1.11, "xbias.ncas": 0.4, "xvaractor.vbl": 0.945,
+    solution = {"vb": 1.26, "xbias.pvb": 1.11, "xbias.ncas": 0.4, "vbl": 0.945,
                 "xvaractor.gpl": 0.945, "xvaractor.xvpl.p2": 0.7, "xvaractor.xvpl.cg_int1": 0.0,
                 "xbias.xm1#dbody": 0.3, "ivco": 1.1, "xpump.ds": 0.8}
-    assert bias_nodes(solution) == {"vb": 1.26, "xbias.pvb": 1.11, "xvaractor.vbl": 0.945,
+    assert bias_nodes(solution) == {"vb": 1.26, "xbias.pvb": 1.11, "vbl": 0.945,
                                     "xvaractor.gpl": 0.945}
 
 
@@ -133,7 +133,7 @@ def test_bias_nodes_need_vb_and_vbl():
     with pytest.raises(ValueError):
         bias_nodes({"vb": 1.26, "xbias.pvb": 1.11})
     with pytest.raises(ValueError):
-        bias_nodes({"xvaractor.vbl": 0.945})
+        bias_nodes({"vbl": 0.945})
 
 
 def test_window_mean_of_a_ripple():

@@ -333,7 +333,7 @@ def bias_deck(includes_text, vctrl):
         "",
         "vsupply vdd 0 {vdd}",
         "ven en_bias 0 {vdd}",
-        "xbias en_bias ivco icp icmp vb vdd 0 bias",
+        "xbias en_bias ivco icp icmp vb vbl vdd 0 bias",
         "xicp icp icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xicmp icmp icmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "rivco vdd ivco 6k",
@@ -342,7 +342,7 @@ def bias_deck(includes_text, vctrl):
         "vp p 0 {vdd/2}",
         "vn n 0 {vdd/2}",
         f"vc vctrl 0 {vctrl:.5f}",
-        "xvaractor p n vctrl vb 0 vco_varactor",
+        "xvaractor p n vctrl vb vbl 0 vco_varactor",
         ".nodeset v(vb)={0.72*vdd} v(ivco)={0.62*vdd}",
         "",
         ".control",
@@ -362,11 +362,11 @@ def bias_nodes(solution):
     for node, volts in solution.items():
         if node in LOAD_SET or "#" in node:
             continue
-        if node == "vb" or node.startswith("xbias."):
+        if node in ("vb", "vbl") or node.startswith("xbias."):
             kept[node] = volts
         elif node.startswith("xvaractor.") and not node.endswith((".p2", ".cg_int1")):
             kept[node] = volts
-    if "vb" not in kept or "xvaractor.vbl" not in kept:
+    if "vb" not in kept or "vbl" not in kept:
         raise ValueError("the bias solution holds no vb or vbl")
     return kept
 

@@ -27,7 +27,7 @@ FALLBACK_STEP = 5e-12
 KICK = 0.05           # volts either side of the tank's rest point at the start
 KICK_SPAN = (2e-9, 6e-9)   # the swing is up and its rectified charge moved by then
 KICK_ROUNDS = 2
-KICKED = ("vb", "xvaractor.vbl") + SLOW_NODES
+KICKED = ("vb", "vbl") + SLOW_NODES
 MAX_CORRECTION = 0.15  # volts of vctrl a run may move the preset
 
 

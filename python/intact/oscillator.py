@@ -81,7 +81,7 @@ vsupply vdd 0 dc {vdd}
 ven en 0 dc {vdd}
 
 * bias, with diode stand-ins for the pump and comparator clients
-xbias en ivco icp icmp vb vdd 0 bias
+xbias en ivco icp icmp vb vbl vdd 0 bias
 xicp icp icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xicmp icmp icmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -96,7 +96,7 @@ xrcontrol control vctrl 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
 xcoil p n 0 coil
 xcore p n vdd 0 ivco en vco_core
 xbank p n band0 band1 band2 band3 band4 0 vco_bank
-xvaractor p n vctrl vb 0 vco_varactor
+xvaractor p n vctrl vb vbl 0 vco_varactor
 xbuffer p n ck_div clk_out_p clk_out_n vdd 0 vco_buffer
 
 * loads

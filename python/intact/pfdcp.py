@@ -283,12 +283,12 @@ def circuit(tank_lines):
     return f"""
 * blocks under test
 xfilter    vctrl vint vss                            loopfilter
-xvaractor  p n vctrl vb vss                          vco_varactor
+xvaractor  p n vctrl vb vbl vss                      vco_varactor
 xrefbuf    clk_ref ref ref_div2 vdd vss              refbuf
 xfbbuf     fb fbk fb_div2 vdd vss                    refbuf
 xpfd       ref fbk up upb dn dnb vdd vss             pfd
 xpump      up upb dn dnb vctrl icp en_cp vdd vss     chargepump
-xbias      en_bias ivco icp icmp vb vdd vss          bias
+xbias      en_bias ivco icp icmp vb vbl vdd vss      bias
 
 * wire estimates as in the top level
 cw_p       p        vss  9f
@@ -406,7 +406,8 @@ def dc_deck(vdd, vmid):
                   f"let dn_{tag} = @m.xpump.xndn.msky130_fd_pr__nfet_01v8[id]",
                   f"let net_{tag} = i(vhold)",
                   f"let vbias_{tag} = v(vb)",
-                  f"print r_{tag} up_{tag} dn_{tag} net_{tag} vbias_{tag}"]
+                  f"let vbiasl_{tag} = v(vbl)",
+                  f"print r_{tag} up_{tag} dn_{tag} net_{tag} vbias_{tag} vbiasl_{tag}"]
     return f"""* pfdcp pump currents, filter resistor and varactor bias
 {header()}.option method=trap
 {supplies()}
@@ -418,7 +419,7 @@ vhold    vctrl 0 {vmid:.4f}
 vrtop    rtop 0 {vmid + 0.05:.4f}
 vrbottom rbottom 0 {vmid - 0.05:.4f}
 {body}
-.nodeset v(vb)={{0.72*vdd}}
+.nodeset v(vb)={{0.72*vdd}} v(vbl)={{0.54*vdd}}
 .control
 set num_threads=1
 save all @m.xpump.xpup.msky130_fd_pr__pfet_01v8[id] @m.xpump.xndn.msky130_fd_pr__nfet_01v8[id]
@@ -433,18 +434,20 @@ def tank_deck(common, runs, step=PREROLL_STEP):
     """Filter and varactor waveforms over the last tank periods of a pre-roll."""
     saves = ["v(vctrl)", "v(vint)"] + [f"v({node})" for node in TANK_NODES.values()]
     lines = []
-    for index, (vset, amp, vb) in enumerate(runs):
+    for index, (vset, amp, vb, vbl) in enumerate(runs):
         lines += [f"alterparam vset={vset:.5f}", f"alterparam amp={amp:.5f}", f"alterparam vbias={vb:.5f}",
+                  f"alterparam vbiasl={vbl:.5f}",
                   "reset", "save " + " ".join(saves),
                   f"tran {step:.4e} {TANK_PREROLL + OFF_GRID * step:.6e} {TANK_PREROLL - 2 / TANK:.6e} {step:.4e}",
                   f"wrdata pfdcp_tank_{index}.txt " + " ".join(saves), "destroy all"]
     return f"""* pfdcp tank pre-roll
 {header()}.option method=trap
-.param vset=0.8 amp=0.6 vbias=1.3 phase=0
+.param vset=0.8 amp=0.6 vbias=1.3 vbiasl=1.0 phase=0
 vvb    vb 0 {{vbias}}
+vvbl   vbl 0 {{vbiasl}}
 {tank(common, 1)}
 xfilter    vctrl vint 0                              loopfilter
-xvaractor  p n vctrl vb 0                            vco_varactor
+xvaractor  p n vctrl vb vbl 0                        vco_varactor
 cw_vctrl   vctrl 0 22.5f
 cw_vint    vint  0 15f
 .ic v(vctrl)={{vset}} v(vint)={{vset}}
@@ -488,7 +491,7 @@ def main_deck(vdd, common, runs, driven=True, cycles=CYCLES, step=STEP, switch=S
 {circuit(tank(common, 1 if driven else None))}
 .ic v(vctrl)={{vstart}} v(vint)={{istart}}
 .ic {gate_ic}
-.nodeset v(vb)={{0.72*vdd}}
+.nodeset v(vb)={{0.72*vdd}} v(vbl)={{0.54*vdd}}
 .control
 set num_threads=1
 set wr_singlescale
@@ -531,7 +534,7 @@ def dc_figures(folder, vdd):
     figures = {}
     for tag in ("corner", "cold", "hot"):
         row = {}
-        for key in ("r", "up", "dn", "net", "vbias"):
+        for key in ("r", "up", "dn", "net", "vbias", "vbiasl"):
             name = f"{key}_{tag}"
             if name not in found:
                 raise spice.SimulationError(f"pfdcp_dc: {name} not printed")
@@ -569,10 +572,10 @@ def tank_state(folder, common, runs):
 
 
 def resting(vset, dc):
-    """Varactor nodes with the tank idle: gates at vb and at the low group's 0.75 vb, and
+    """Varactor nodes with the tank idle: gates at vb and at the low group's vbl, and
     the inner nodes at vctrl. Without them the operating point at ss needed source stepping."""
-    vb = dc["vbias"]
-    return {"gph": vb, "gnh": vb, "gpl": 0.75 * vb, "gnl": 0.75 * vb,
+    vb, vbl = dc["vbias"], dc["vbiasl"]
+    return {"gph": vb, "gnh": vb, "gpl": vbl, "gnl": vbl,
             "iph": vset, "ipl": vset, "inh": vset, "inl": vset}
 
 
@@ -636,7 +639,7 @@ def measure(folder, vdd, corner_temp):
     path = own[0] if own else 0.5 * (found[0]["offset"] + found[1]["offset"])
 
     # Tank driven from its settled state, feedback at two offsets
-    runs = [(points(vdd)[name], swings[name] / 2, dc["corner"]["vbias"]) for name in names]
+    runs = [(points(vdd)[name], swings[name] / 2, dc["corner"]["vbias"], dc["corner"]["vbiasl"]) for name in names]
     states = tank_state(folder, common, runs)
     driven = [dict(vset=points(vdd)[name], amp=swings[name] / 2, file=f"pfdcp_{name}.txt",
                    offset=FIRST_OFFSET - path, **states[index])

@@ -107,8 +107,8 @@ def load_deck(header, vdd, code, level, stepped):
     """Oscillator at one band and vctrl, with the varactors' vctrl current on a meter."""
     body = oscillator.netlist(vdd)
     for old, new in (
-        ("xvaractor p n vctrl vb 0 vco_varactor",
-         "xvaractor p n vctrl_var vb 0 vco_varactor\nvmeter vctrl vctrl_var dc 0"),
+        ("xvaractor p n vctrl vb vbl 0 vco_varactor",
+         "xvaractor p n vctrl_var vb vbl 0 vco_varactor\nvmeter vctrl vctrl_var dc 0"),
         (f"vcontrol control 0 dc {0.5 * vdd}", f"vcontrol control 0 dc {level:.5f}"
          + (f" pwl(0 {level:.5f} {LOAD_AT:.4g} {level:.5f} {LOAD_AT + LOAD_EDGE:.4g}"
             f" {level + LOAD_STEP:.5f})" if stepped else "")),
