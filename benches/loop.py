@@ -52,9 +52,10 @@ def run(args, stop, where, step):
     setup = main_setup(start, edges, stop, folder, vdd, pump=not args.pump_off,
                        saves=[vector for vector in args.save.split(",") if vector])
 
-    # The drift run holds the main run's start and differs only in en_cp.
+    # The drift run holds the main run's start with the pump off and vctrl
+    # held at the preset, so that only the slow nodes move the oscillator.
     watched = DRIFT_WATCH if args.variant == "transistor" else ()
-    drift = replace(setup, cp_on=-1, stop=min(stop, DRIFT_STOP),
+    drift = replace(setup, cp_on=-1, follow=0.0, hold=True, stop=min(stop, DRIFT_STOP),
                     saves=("v(ck_div)",) + tuple(f"v({node})" for node in watched))
     data = simulate(drift, folder, "drift", vdd)
     ramp = lock.oscillator_drift(data, vdd, start.gain, SETTLED)
@@ -69,7 +70,9 @@ def run(args, stop, where, step):
     errors, counts = lock.cycle_errors(ref_edges, fb_edges, REF_PERIOD)
     lock.write_trace(folder / TRACE, ref_edges, errors)
     step_edge = next(edge for edge in edges if edge > args.step_at) + start.ref_delay
-    held, worst = lock.held_before(ref_edges, errors, counts, step_edge - REF_PERIOD / 2)
+    # cycles whose reference copied fb are not counted as held
+    own = ref_edges > start.follow
+    held, worst = lock.held_before(ref_edges[own], errors[own], counts[own], step_edge - REF_PERIOD / 2)
 
     span = time >= time[-1] - lock.CYCLES * REF_PERIOD
     supply = -np.trapezoid(data["i(vsupply)"][span], time[span]) / (time[span][-1] - time[span][0])
@@ -93,6 +96,7 @@ def run(args, stop, where, step):
     print(f"drift_mhz_us = {abs(ramp) * 1e-12:.4f}")
     print(f"drift_gain_mhz_v = {start.gain * 1e-6:.2f}")
     print(f"step_at_us = {step_edge * 1e6:.4f}")
+    print(f"follow_us = {start.follow * 1e6:.4f}")
     print(f"step_ps = {STEP * 1e12:.1f}")
     print(f"vctrl_move_mv = {figures['vctrl_move_mv']:.3f}")
     print(f"vctrl_lock_v = {figures['vctrl_v']:.4f}")

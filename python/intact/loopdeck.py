@@ -53,6 +53,8 @@ class Setup:
     tank: tuple = None                          # p and n at the first solution; () holds neither
     saves: tuple = ()                           # vectors written beside the standard ones
     guess: dict = field(default_factory=dict)   # node sets for the first solution
+    follow: float = 0.0         # the reference pin copies the divider's fb up to this time
+    hold: bool = False          # vctrl held at the preset by an ideal source
 
 
 def top_body(path=TOP):
@@ -160,7 +162,8 @@ def deck(setup, includes_text, vdd, name="loop", title="INTACT closed loop"):
         "",
         "* reference, 50 ohm source",
         f"vrefsrc refsrc 0 pwl({pwl_clock(setup.ref_edges, vdd)})" if setup.ref_edges else "vrefsrc refsrc 0 0",
-        "rrefsrc refsrc clk_ref 50",
+        *((f"bfollow refmux 0 v = time < {setup.follow:.6e} ? v(fb) : v(refsrc)",
+           "rrefsrc refmux clk_ref 50") if setup.follow > 0 else ("rrefsrc refsrc clk_ref 50",)),
         "",
         "* control inputs through driver resistance",
         *(f"vband{bit} band{bit}_d 0 {'{vdd}' if level else 0}\nrband{bit} band{bit}_d band{bit} 1k"
@@ -183,6 +186,7 @@ def deck(setup, includes_text, vdd, name="loop", title="INTACT closed loop"):
         "",
         "* preset filter",
         f".ic v(vctrl)={setup.vctrl:.5f} v(vint)={setup.vctrl:.5f}",
+        *((f"vhold vctrl 0 {setup.vctrl:.5f}",) if setup.hold else ()),
     ]
     if VARIANTS[setup.variant]["osc"] == "transistor":
         if setup.tank is None:
