@@ -18,11 +18,11 @@ from intact.loopdeck import REF_PERIOD, VARIANTS, probes    # noqa: E402
 from intact.loopstart import SETTLED, main_setup, prepare, reference_edges, retried, simulate  # noqa: E402
 from intact.measure import crossings                        # noqa: E402
 
-STEP_AT = 0.2e-6
+STEP_AT = 0.32e-6    # the start's transient dies away within 0.22 us at ss
 STEP = 200e-12        # reference delayed, so the feedback leads
 AFTER_STEP = 0.62e-6   # the last reference edge must fall 0.6 us after the step
 TRACE = "step_trace.csv"
-DRIFT_STOP = 0.2e-6   # pump-off twin of the main run, up to the step
+DRIFT_STOP = 0.2e-6   # pump-off twin of the main run with vctrl held
 DRIFT_WATCH = ("vb", "vbl", "xvaractor.gpl", "xvaractor.gph")
 
 
@@ -55,7 +55,7 @@ def run(args, stop, where, step):
     # The drift run holds the main run's start with the pump off and vctrl
     # held at the preset, so that only the slow nodes move the oscillator.
     watched = DRIFT_WATCH if args.variant == "transistor" else ()
-    drift = replace(setup, cp_on=-1, follow=0.0, hold=True, stop=min(stop, DRIFT_STOP),
+    drift = replace(setup, cp_on=-1, hold=True, stop=min(stop, DRIFT_STOP),
                     saves=("v(ck_div)",) + tuple(f"v({node})" for node in watched))
     data = simulate(drift, folder, "drift", vdd)
     ramp = lock.oscillator_drift(data, vdd, start.gain, SETTLED)
@@ -70,9 +70,7 @@ def run(args, stop, where, step):
     errors, counts = lock.cycle_errors(ref_edges, fb_edges, REF_PERIOD)
     lock.write_trace(folder / TRACE, ref_edges, errors)
     step_edge = next(edge for edge in edges if edge > args.step_at) + start.ref_delay
-    # cycles whose reference copied fb are not counted as held
-    own = ref_edges > start.follow
-    held, worst = lock.held_before(ref_edges[own], errors[own], counts[own], step_edge - REF_PERIOD / 2)
+    held, worst = lock.held_before(ref_edges, errors, counts, step_edge - REF_PERIOD / 2)
 
     span = time >= time[-1] - lock.CYCLES * REF_PERIOD
     supply = -np.trapezoid(data["i(vsupply)"][span], time[span]) / (time[span][-1] - time[span][0])
@@ -96,7 +94,6 @@ def run(args, stop, where, step):
     print(f"drift_mhz_us = {abs(ramp) * 1e-12:.4f}")
     print(f"drift_gain_mhz_v = {start.gain * 1e-6:.2f}")
     print(f"step_at_us = {step_edge * 1e6:.4f}")
-    print(f"follow_us = {start.follow * 1e6:.4f}")
     print(f"step_ps = {STEP * 1e12:.1f}")
     print(f"vctrl_move_mv = {figures['vctrl_move_mv']:.3f}")
     print(f"vctrl_lock_v = {figures['vctrl_v']:.4f}")

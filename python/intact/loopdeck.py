@@ -53,7 +53,6 @@ class Setup:
     tank: tuple = None                          # p and n at the first solution; () holds neither
     saves: tuple = ()                           # vectors written beside the standard ones
     guess: dict = field(default_factory=dict)   # node sets for the first solution
-    follow: float = 0.0         # the reference pin copies the divider's fb up to this time
     hold: bool = False          # vctrl held at the preset by an ideal source
 
 
@@ -162,8 +161,7 @@ def deck(setup, includes_text, vdd, name="loop", title="INTACT closed loop"):
         "",
         "* reference, 50 ohm source",
         f"vrefsrc refsrc 0 pwl({pwl_clock(setup.ref_edges, vdd)})" if setup.ref_edges else "vrefsrc refsrc 0 0",
-        *((f"bfollow refmux 0 v = time < {setup.follow:.6e} ? v(fb) : v(refsrc)",
-           "rrefsrc refmux clk_ref 50") if setup.follow > 0 else ("rrefsrc refsrc clk_ref 50",)),
+        "rrefsrc refsrc clk_ref 50",
         "",
         "* control inputs through driver resistance",
         *(f"vband{bit} band{bit}_d 0 {'{vdd}' if level else 0}\nrband{bit} band{bit}_d band{bit} 1k"

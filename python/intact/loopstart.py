@@ -27,6 +27,7 @@ FALLBACK_STEP = 5e-12
 KICK = 0.05           # volts either side of the tank's rest point at the start
 KICK_SPAN = (2e-9, 6e-9)   # the swing is up and its rectified charge moved by then
 KICK_ROUNDS = 2
+KICK_RETRY = 0.93     # step of a stalled kick run, off the main runs' grid
 KICKED = ("vb", "vbl") + SLOW_NODES
 MAX_CORRECTION = 0.15  # volts of vctrl a run may move the preset
 
@@ -49,8 +50,6 @@ class Start:
     rest: dict = field(default_factory=dict)   # first solution at tt with the pump off
     gain: float = 0.0                          # local oscillator gain at vctrl, Hz/V
     bias: dict = field(default_factory=dict)   # bias and varactor gates at this corner
-    pumped: dict = field(default_factory=dict)  # start of the main run, pump on
-    follow: float = 0.0                        # the main run's reference copies fb up to this time
 
 
 def division():
@@ -142,7 +141,11 @@ def kicked(setup, folder, vdd):
     for round in range(KICK_ROUNDS):
         trial = replace(setup, stop=KICK_SPAN[1], saves=saves,
                         start={node: volts + offsets.get(node, 0.0) for node, volts in setup.start.items()})
-        data = simulate(trial, folder, f"kick{round}", vdd)
+        try:
+            data = simulate(trial, folder, f"kick{round}", vdd)
+        except spice.SimulationError:
+            # The kick only reads node means, so a stalled one may take another step.
+            data = simulate(replace(trial, step=KICK_RETRY * trial.step), folder, f"kick{round}_retry", vdd)
         for node in KICKED:
             offsets[node] = offsets.get(node, 0.0) - (window_mean(data, f"v({node})", KICK_SPAN)
                                                       - setup.start[node])
@@ -188,11 +191,9 @@ def prepare(variant, folder, vdd, step=STEP_TIME, settle=True, preroll=PREROLL, 
 
     The bias and the varactor gates start from the corner's own operating
     point, and the slow nodes below it by the kick's jump. A first pre-roll
-    with the pump off then gives a first correction of vctrl and the
-    reference buffer's delay, and a second one, from the main run's own start
-    with the pump on and the reference pin copying fb, the frequency, the
-    last correction and the divider's edges. Without the first (settle
-    false), the second starts from the typical solution with the pump off.
+    with the pump off then gives a first correction of vctrl, and a second
+    one the frequency, the last correction and the divider's edges. Without
+    the first (settle false), the second starts from the typical solution.
     """
     nsel, ratio = division()
     ref_node, fb_node = probes(variant)
@@ -214,7 +215,6 @@ def prepare(variant, folder, vdd, step=STEP_TIME, settle=True, preroll=PREROLL, 
 
     # kick offsets from the corner's own bias, then a first frequency
     bias = {}
-    ref_delay = None
     if transistor and settle:
         bias = corner_bias(folder, vctrl)
         setup.start = {**rest, **bias}
@@ -223,28 +223,20 @@ def prepare(variant, folder, vdd, step=STEP_TIME, settle=True, preroll=PREROLL, 
         setup.start = {node: volts + offsets.get(node, 0.0) for node, volts in rest.items()}
         setup.saves = ("v(ck_div)",)
         data = simulate(setup, folder, "settle", vdd)
-        ref_delay = reference_delay(data, ref_node, grid, vdd)
         # What lift remains is read with the frequency and taken out by the local gain.
         frequency, lift = tank_frequency(data, vdd, FIRST_REF)
         setup.vctrl = corrected(frequency - lift * slope, setup.vctrl, target, slope, "first pre-roll")
     setup.saves = ("v(ck_div)",) if transistor else ()
     setup.stop = preroll
 
-    # Second pre-roll: frequency and divider phase. With the transistor
-    # oscillator it is the main run's own start, pump on, and the reference
-    # pin copies the divider's output, so the pump sees the edges of a locked
-    # loop. With the pump off instead, the pump's output drifted vctrl some
-    # 100 mV above vint and the oscillator ran 15 MHz fast for 60 ns, so that
-    # the main run began 150 ps off its reference.
-    pumped = {}
-    if transistor and settle:
-        pumped = pumped_start(setup, typical, bias, offsets, folder, vdd)
-        setup = replace(setup, cp_on=0, follow=preroll + REF_PERIOD, start=pumped)
+    # second pre-roll: frequency and divider phase
     data = simulate(setup, folder, "preroll", vdd)
     time = data["time"]
     fb_edges = crossings(time, data[f"v({fb_node})"], vdd / 2, "rise")
-    if ref_delay is None:
-        ref_delay = reference_delay(data, ref_node, grid, vdd)
+    ref_seen = crossings(time, data[f"v({ref_node})"], vdd / 2, "rise")
+    if ref_seen.size == 0:
+        raise spice.SimulationError("the reference buffer gave no edge in the pre-roll")
+    ref_delay = float(np.median(ref_seen[:len(grid)] - np.array(grid)[:ref_seen.size]))
     settled = fb_edges[fb_edges > FIRST_REF]
     if settled.size < 2:
         raise spice.SimulationError("the divider gave too few edges in the pre-roll")
@@ -260,36 +252,11 @@ def prepare(variant, folder, vdd, step=STEP_TIME, settle=True, preroll=PREROLL, 
     # The main run starts the same way at the corrected frequency, so its
     # edges come later in proportion.
     vctrl = corrected(frequency, mean, target, slope, "pre-roll")
-    fb_edges = fb_edges * frequency / target
-    # The main run's reference copies fb up to three quarters of a cycle after
-    # the last pre-roll edge, where both its own clock and fb are low.
-    follow = float(fb_edges[-1] - ref_delay + 0.75 * REF_PERIOD) if pumped else 0.0
     return Start(variant=variant, band=band, nsel=nsel, ratio=ratio, fit=fit, tank=setup.tank,
                  vctrl=vctrl, offsets=offsets,
-                 fb_edges=fb_edges, ref_delay=ref_delay, frequency=frequency,
+                 fb_edges=fb_edges * frequency / target, ref_delay=ref_delay, frequency=frequency,
                  step=step, rest=typical if transistor else {},
-                 gain=local_gain(variant, folder, band, vctrl, vdd, slope), bias=bias,
-                 pumped=pumped, follow=follow)
-
-
-def reference_delay(data, ref_node, grid, vdd):
-    """Median delay from the reference source's edges to the PFD's reference input."""
-    ref_seen = crossings(data["time"], data[f"v({ref_node})"], vdd / 2, "rise")
-    if ref_seen.size == 0:
-        raise spice.SimulationError("the reference buffer gave no edge in the pre-roll")
-    return float(np.median(ref_seen[:len(grid)] - np.array(grid)[:ref_seen.size]))
-
-
-def pumped_start(setup, typical, bias, offsets, folder, vdd):
-    """Start of a run with the pump on from its first solution.
-
-    The divider's dynamic nodes settle at either level in a first solution, so
-    the divider starts from the pump-off start state, as in the pre-rolls.
-    """
-    pumped = typical_start(replace(setup, cp_on=0, tank=(), guess=typical), folder, vdd, "loop_start")
-    pumped.update(bias)
-    divider = {node: volts * vdd / 1.8 for node, volts in typical.items() if node.split(".")[0] in DIVIDER}
-    return {node: divider.get(node, volts) + offsets.get(node, 0.0) for node, volts in pumped.items()}
+                 gain=local_gain(variant, folder, band, vctrl, vdd, slope), bias=bias)
 
 
 def reference_edges(start, stop):
@@ -311,22 +278,18 @@ def reference_edges(start, stop):
 
 
 def main_setup(start, edges, stop, folder, vdd, pump=True, saves=()):
-    """Main run with the pump on from its first solution.
-
-    Its start is the second pre-roll's, and up to start.follow its reference
-    copies fb as in that pre-roll.
-    """
+    """Main run with the pump on from its first solution."""
     setup = Setup(variant=start.variant, band=start.band, nsel=start.nsel, vctrl=start.vctrl,
                   ref_edges=list(edges), cp_on=0 if pump else -1, stop=stop, fit=start.fit,
-                  saves=tuple(saves), tank=start.tank, step=start.step, follow=start.follow)
+                  saves=tuple(saves), tank=start.tank, step=start.step)
     if VARIANTS[start.variant]["osc"] == "transistor":
-        if not start.pumped:
-            pumped = typical_start(replace(setup, tank=(), guess=start.rest), folder, vdd, "loop_start")
-            pumped.update(start.bias)
-            divider = {node: volts * vdd / 1.8 for node, volts in start.rest.items()
-                       if node.split(".")[0] in DIVIDER}
-            setup.start = {node: divider.get(node, volts) + start.offsets.get(node, 0.0)
-                           for node, volts in pumped.items()}
-        else:
-            setup.start = dict(start.pumped)
+        pumped = typical_start(replace(setup, tank=(), guess=start.rest), folder, vdd, "loop_start")
+        pumped.update(start.bias)
+        # The divider's dynamic nodes settle at either level in a first solution, and the
+        # reference edges follow the pre-roll's first frames, so the divider starts from
+        # the pre-roll's start state.
+        divider = {node: volts * vdd / 1.8 for node, volts in start.rest.items()
+                   if node.split(".")[0] in DIVIDER}
+        setup.start = {node: divider.get(node, volts) + start.offsets.get(node, 0.0)
+                       for node, volts in pumped.items()}
     return setup
