@@ -42,9 +42,9 @@ loop: setup layout
 RUN = build/$(1)/spec/$(2)/$(CORNER)
 
 loop-n31: setup layout
-	INTACT_NSEL=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop_n31 \
+	INTACT_NSEL=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop_n31_$(CORNER) \
 		|| echo "loop-n31: signoff sim left rows open or failed; the bench's own figures decide"
-	$(PYTHON) scripts/expect.py $(call RUN,loop_n31,loop)/command.log locked=1 division=31
+	$(PYTHON) scripts/expect.py $(call RUN,loop_n31_$(CORNER),loop)/command.log locked=1 division=31
 
 cycles: setup layout
 	signoff sim $(CONFIG) cycles --corner $(CORNER)

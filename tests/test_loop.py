@@ -10,6 +10,7 @@ import pytest
 
 from conftest import ROOT
 from intact.loopdeck import bias_nodes, pwl_clock, read_start, typical_header
+from intact import loopstart
 from intact.loopstart import Start, reference_edges, window_mean
 from intact.measure import crossings
 from intact.spice import SimulationError
@@ -174,3 +175,33 @@ def test_close_reference_edges_both_rise():
     assert np.all(np.diff(time) > 0)
     rises = crossings(time, level, 0.9, "rise")
     assert rises == pytest.approx([1.5e-9, 3.5e-9, 11.5e-9], abs=1e-13)
+
+
+# ---------------------------------------------------------------------------
+# Step fallbacks
+# ---------------------------------------------------------------------------
+def test_retried_walks_the_steps_in_order():
+    seen = []
+
+    def run(step):
+        seen.append(step)
+        if step > 5.5e-12:
+            raise SimulationError("stalled")
+        return step
+
+    assert loopstart.retried(run) == 5e-12
+    assert seen == [6.5e-12, 6e-12, 5e-12]
+
+
+def test_retried_stops_at_the_first_step_that_runs():
+    seen = []
+    assert loopstart.retried(lambda step: seen.append(step) or step) == 6.5e-12
+    assert seen == [6.5e-12]
+
+
+def test_retried_raises_when_every_step_fails():
+    def run(step):
+        raise SimulationError("stalled")
+
+    with pytest.raises(SimulationError):
+        loopstart.retried(run)

@@ -21,9 +21,9 @@ SETTLED = 40e-9       # and after this in the second
 # 38 steps a tank cycle. The tank reads about 0.1 % slow against 50 steps,
 # which the pre-rolls take out because they run with the same step. Where
 # the varactor model stalls a run at this step, every run starts again at
-# 50 steps a cycle.
+# 6 ps, and then at 50 steps a cycle.
 STEP_TIME = 6.5e-12
-FALLBACK_STEP = 5e-12
+FALLBACK_STEPS = (6e-12, 5e-12)   # off the first grid, then 50 steps a cycle
 KICK = 0.05           # volts either side of the tank's rest point at the start
 KICK_SPAN = (2e-9, 6e-9)   # the swing is up and its rectified charge moved by then
 KICK_ROUNDS = 2
@@ -178,12 +178,14 @@ def corrected(frequency, vctrl, target, slope, name):
 
 # ---------------------------------------------------------------- start
 def retried(run):
-    """run(step) at STEP_TIME, and once more at FALLBACK_STEP where a simulation fails."""
-    try:
-        return run(STEP_TIME)
-    except spice.SimulationError as error:
-        print(f"{error}; every run starts again at a {FALLBACK_STEP:.3g} s step", file=sys.stderr)
-        return run(FALLBACK_STEP)
+    """run(step) at STEP_TIME, and again at each FALLBACK_STEPS where a simulation fails."""
+    steps = (STEP_TIME, *FALLBACK_STEPS)
+    for step, following in zip(steps, steps[1:]):
+        try:
+            return run(step)
+        except spice.SimulationError as error:
+            print(f"{error}; every run starts again at a {following:.3g} s step", file=sys.stderr)
+    return run(steps[-1])
 
 
 def prepare(variant, folder, vdd, step=STEP_TIME, settle=True, preroll=PREROLL, read_from=SETTLED):
