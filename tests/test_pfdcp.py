@@ -113,6 +113,35 @@ def test_zero_between_rejects_falling_or_flat_charge():
         pfdcp.zero_between((-10e-12, 2e-15), (-10e-12, 3e-15))
 
 
+def test_charge_slope_of_two_offsets():
+    # 6.4 fC less at -12.7 ps and 1.1 fC more at +3.3 ps: 7.5 fC over 16 ps
+    slope = pfdcp.charge_slope((-12.7e-12, -6.4e-15), (3.3e-12, 1.1e-15))
+    assert slope == pytest.approx(468.75e-6, rel=1e-6)
+    assert pfdcp.charge_slope((3.3e-12, 1.1e-15), (-12.7e-12, -6.4e-15)) == pytest.approx(slope)
+
+
+def test_charge_slope_rejects_reversed_equal_or_garbled_points():
+    with pytest.raises(PfdcpError):
+        pfdcp.charge_slope((-12.7e-12, 6.4e-15), (3.3e-12, -1.1e-15))
+    with pytest.raises(PfdcpError):
+        pfdcp.charge_slope((3.3e-12, -6.4e-15), (3.3e-12, 1.1e-15))
+    with pytest.raises(PfdcpError):
+        pfdcp.charge_slope((-12.7e-12, math.nan), (3.3e-12, 1.1e-15))
+    with pytest.raises((PfdcpError, ValueError, TypeError)):
+        pfdcp.charge_slope((-12.7e-12,), (3.3e-12, 1.1e-15))
+
+
+def test_charge_slope_of_locked_cycles_is_the_pump_current():
+    first = point(cycles(-10e-12))
+    second = point(cycles(8e-12))
+    slope = pfdcp.charge_slope((first["offset"], first["charge"]), (second["offset"], second["charge"]))
+    assert slope == pytest.approx(CURRENT, rel=0.01)
+
+
+def test_reading_cycles_follow_the_move():
+    assert pfdcp.SETTLE < pfdcp.SWITCH <= pfdcp.SECOND - 8 < pfdcp.CYCLES
+
+
 def test_second_cycle_selected():
     waves = cycles(10e-12, count=6)
     first = pfdcp.operating_point(waves, VDD, PERIOD, 2, UP, DN, 3)

@@ -70,6 +70,14 @@ def zero_charge_offset(offset, charge, current):
 def zero_between(first, second):
     """Offset of zero net charge on the line through two (offset, charge) points,
     and the weight of the second point there."""
+    (offset_a, charge_a), (offset_b, _) = first, second
+    slope = charge_slope(first, second)
+    zero = offset_a - charge_a / slope
+    return zero, (zero - offset_a) / (offset_b - offset_a)
+
+
+def charge_slope(first, second):
+    """Pump current (A) that an added offset steers, from two (offset, charge) points."""
     (offset_a, charge_a), (offset_b, charge_b) = first, second
     for value in (offset_a, charge_a, offset_b, charge_b):
         if not math.isfinite(value):
@@ -79,8 +87,7 @@ def zero_between(first, second):
     slope = (charge_b - charge_a) / (offset_b - offset_a)
     if slope <= 0:
         raise PfdcpError(f"charge does not rise with the feedback offset ({slope:g} A)")
-    zero = offset_a - charge_a / slope
-    return zero, (zero - offset_a) / (offset_b - offset_a)
+    return slope
 
 
 # ---------------------------------------------------------------- pulses
@@ -231,10 +238,13 @@ def _pulses_in(time, wave, vdd, edges, period):
 REF_PERIOD = 8e-9
 TANK = 4.0e9            # 32 times the reference
 FIRST_EDGE = 2e-9
-CYCLES = 5
-SETTLE = 2              # the dummy and matching loops settle within 0.3 fC in two cycles
-SWITCH = 3              # feedback moves by OFFSET_STEP from this cycle
-SECOND = 4              # a cycle after the move, within 10 % of settled
+# Each offset's mean current steps vctrl through R, and the pump's dummy and
+# matching loops take about eight cycles to follow. Charges read in the second
+# cycle gave a slope 10 % high at mid-window and 17 % low at 0.25 V.
+CYCLES = 18
+SETTLE = 8              # first offset read here, its charge moving about 1 % a cycle
+SWITCH = 9              # feedback moves by OFFSET_STEP from this cycle
+SECOND = 17             # eight cycles after the move
 OFFSET_STEP = 16e-12
 FIRST_OFFSET = -12e-12  # with OFFSET_STEP, brackets the zero at every corner
 STEP = 10e-12           # 25 steps a tank cycle; 8 ps read within 0.05 ps of 5 ps, 12.5 ps stalled
@@ -602,7 +612,7 @@ def idle(folder, deck, files, vdd):
 
 
 def two_offsets(folder, deck, files, vdd):
-    """Zero-charge offset and the ripple there, from a settled cycle at each of two offsets."""
+    """Zero-charge offset, charge slope and the ripple there, from a settled cycle at each of two offsets."""
     stepped(deck, STEP, "pfdcp_locked", folder)
     results = []
     for file in files:
@@ -612,7 +622,8 @@ def two_offsets(folder, deck, files, vdd):
         zero, weight = zero_between((first["offset"], first["charge"]), (second["offset"], second["charge"]))
         phasors = [phasor(data["time"], data["v(vctrl)"], point["last_edge"] - REF_PERIOD / 2,
                           REF_PERIOD, smooth=1 / TANK) for point in (first, second)]
-        results.append({**first, "zero": zero, "second_offset": second["offset"],
+        slope = charge_slope((first["offset"], first["charge"]), (second["offset"], second["charge"]))
+        results.append({**first, "zero": zero, "slope": slope, "second_offset": second["offset"],
                         "second_charge": second["charge"],
                         "ripple": abs(phasors[0] + weight * (phasors[1] - phasors[0]))})
     return results
@@ -666,6 +677,7 @@ def measure(folder, vdd, corner_temp):
         figures[f"charge_{name}_fc"] = f"{result['charge'] * 1e15:.4f}"
         figures[f"offset_{name}_2_ps"] = f"{result['second_offset'] * 1e12:.3f}"
         figures[f"charge_{name}_2_fc"] = f"{result['second_charge'] * 1e15:.4f}"
+        figures[f"icp_slope_{name}_ua"] = f"{result['slope'] * 1e6:.2f}"
     for tag, suffix in (("corner", ""), ("cold", "_cold"), ("hot", "_hot")):
         row, pulse = dc[tag], pulses[tag]
         figures[f"icp_up{suffix}_ua"] = f"{row['up'] * 1e6:.2f}"
