@@ -201,17 +201,20 @@ def test_pump_split_refuses_swapped_offsets_reversed_sign_or_garbled_input():
         fit.pump_split([[charges[0], math.nan, charges[2]]], [offsets])
 
 
-def test_pump_schedule_holds_each_offset_for_two_cycles():
+def test_pump_schedule_holds_each_offset_until_the_pump_settles():
     ref, fb, (late, level, early) = fit.pump_schedule()
-    assert fb[late] - ref[late] == pytest.approx(fit.PUMP_OFFSET)
-    assert fb[late - 1] - ref[late - 1] == pytest.approx(fit.PUMP_OFFSET)
-    assert fb[level] == pytest.approx(ref[level])
-    assert fb[level - 1] == pytest.approx(ref[level - 1])
-    assert ref[early] - fb[early] == pytest.approx(fit.PUMP_OFFSET)
-    assert ref[early - 1] - fb[early - 1] == pytest.approx(fit.PUMP_OFFSET)
+    assert fit.PUMP_HOLD * fit.PUMP_PERIOD >= 30e-9
+    offsets = [b - a for a, b in zip(ref, fb)]
+    for cycle, offset in ((late, fit.PUMP_OFFSET), (level, 0.0), (early, -fit.PUMP_OFFSET)):
+        held = offsets[cycle - fit.PUMP_HOLD + 1:cycle + 1]
+        assert len(held) == fit.PUMP_HOLD
+        assert held == pytest.approx([offset] * fit.PUMP_HOLD, abs=1e-15)
+        if cycle + 1 < len(offsets):
+            assert offsets[cycle + 1] != pytest.approx(offset, abs=1e-15)
+    assert early == len(ref) - 1
     windows = sorted((ref[cycle] - fit.PUMP_BEFORE, ref[cycle] + fit.PUMP_AFTER) for cycle in (late, level, early))
     assert all(end <= start + 1e-15 for (_, end), (start, _) in zip(windows, windows[1:]))
-
+    assert windows[0][0] >= 0.0
 
 
 def test_pump_body_holds_vctrl_at_the_level_without_the_filter():

@@ -51,6 +51,7 @@ CVAR_DELTA       = 0.02
 PUMP_FIRST       = 1e-9
 PUMP_PERIOD      = 6e-9
 PUMP_OFFSET      = 25e-12
+PUMP_HOLD        = 5
 PUMP_BEFORE      = 1.5e-9
 PUMP_AFTER       = 4.5e-9
 PUMP_MAX_STEP    = 20e-12
@@ -711,11 +712,11 @@ def oscillator_rows(folder, vdd, codes, grid, name, temp=None):
 def pump_body(vdd, level, ref_edges, fb_edges):
     """PFD and pump driven by both clocks, with the pump's vctrl port held at level.
 
-    vctrl is held and not left on the filter with vint held, because each offset's net
-    charge then moves vctrl by its mean current through R, and the matching and dummy
-    loops take about ten cycles to follow. Two cycles of an offset read that transient
-    (the late side 20 % high at tt), where with vctrl held they are within 3 % of the
-    settled charge.
+    vctrl is held and the filter and varactors are left out. On the filter each
+    offset's mean current steps vctrl through R, and the matching and dummy loops
+    then take about twelve cycles of 8 ns to settle. Settled, the mean of UP and DN agrees
+    within 4 % with a run on the filter with the tank's ripple on vctrl, at 0.25 V,
+    mid-window and VDD - 0.30 V.
     """
     return f"""vsupply   vdd 0 dc {vdd}
 vground   vss 0 0
@@ -806,15 +807,16 @@ def _pfd_offsets(data, vdd, edges):
 def pump_schedule():
     """Reference and feedback edges of one pump transient, and its measured cycles.
 
-    Every offset is held for two cycles and measured in the second, because a cycle
-    carries about a tenth of the change of offset over from the one before. Cycles in
-    step come first, then late feedback, then early. Returns the measured cycles as
-    (late, in step, early).
+    Every offset is held for PUMP_HOLD cycles and measured in the last. After a change
+    of offset the matching and dummy loops take about 40 ns to follow the new mean
+    current, and charges read in the second cycle gave currents 5 % to 11 % low at
+    0.25 V. Cycles in step come first, then late feedback, then early. Returns the
+    measured cycles as (late, in step, early).
     """
-    offsets = (0.0, 0.0, PUMP_OFFSET, PUMP_OFFSET, -PUMP_OFFSET, -PUMP_OFFSET)
+    offsets = [0.0] * PUMP_HOLD + [PUMP_OFFSET] * PUMP_HOLD + [-PUMP_OFFSET] * PUMP_HOLD
     ref_edges = [PUMP_FIRST + cycle * PUMP_PERIOD for cycle in range(len(offsets))]
     fb_edges = [edge + offset for edge, offset in zip(ref_edges, offsets)]
-    return ref_edges, fb_edges, (3, 1, 5)
+    return ref_edges, fb_edges, (2 * PUMP_HOLD - 1, PUMP_HOLD - 1, 3 * PUMP_HOLD - 1)
 
 
 def _frequency_table(folder, name):
