@@ -240,11 +240,13 @@ TANK = 4.0e9            # 32 times the reference
 FIRST_EDGE = 2e-9
 # Each offset's mean current steps vctrl through R, and the pump's dummy and
 # matching loops take about eight cycles to follow. Charges read in the second
-# cycle gave a slope 10 % high at mid-window and 17 % low at 0.25 V.
-CYCLES = 18
-SETTLE = 8              # first offset read here, its charge moving about 1 % a cycle
-SWITCH = 9              # feedback moves by OFFSET_STEP from this cycle
-SECOND = 17             # eight cycles after the move
+# cycle gave a slope 10 % high at mid-window and 17 % low at 0.25 V. Read six
+# cycles after each change, the slope at mid-window is 2.9 % above the one read
+# after eight, at 80 % of the CPU time.
+CYCLES = 14
+SETTLE = 6              # first offset read here
+SWITCH = 7              # feedback moves by OFFSET_STEP from this cycle
+SECOND = 13             # six cycles after the move
 OFFSET_STEP = 16e-12
 FIRST_OFFSET = -12e-12  # with OFFSET_STEP, brackets the zero at every corner
 STEP = 10e-12           # 25 steps a tank cycle; 8 ps read within 0.05 ps of 5 ps, 12.5 ps stalled
