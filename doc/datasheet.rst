@@ -265,6 +265,14 @@ follower's Vgs of about 0.6 V falls by 0.11 %/C. A beta multiplier of 4/4 um NMO
 amplifiers and comparators, and a weak long pull-up holds its start-up
 injector on until the multiplier's gate line rises.
 
+The varactors' two groups a side take their gate bias from vb and vbl,
+each a Vgs multiplier on a weak-inversion NMOS fed from the oscillator
+reference. vb sits near 1.34 V and vbl at 0.75 vb, and both fall with
+temperature (about 1.5 mV/C and 1.1 mV/C), which offsets part of the tank's
+own drift. Each has a source impedance of 3 kohm to 4 kohm, so the gates
+settle after a start or a band change with the time constant of their
+20 kohm feeds.
+
 5. Performance
 ==============
 
@@ -408,9 +416,20 @@ about 120 ns to settle (failures, section 4.2). Its divider nodes start
 from the pre-roll's start state, because the prescaler's dynamic nodes
 settle at either level in a first solution (failures, section 5.3). The
 reference follows the divider's pre-roll edges, is delayed by 200 ps at
-0.2 us, and the run ends 0.62 us later. Lock means every feedback edge
+0.32 us, and the run ends 0.62 us later. Lock means every feedback edge
 within 25 ps of its reference edge and vctrl moving less than 5 mV over the
 last 20 reference cycles.
+
+The bias block and the varactors' gates start from the corner's own
+operating point, and the slow nodes below it by the jump that the tank's
+first swing gives them. What the start leaves unsettled is printed. A twin
+of the main run with the pump off and vctrl held at the preset gives the
+oscillator's drift at fixed vctrl from 40 ns to 0.2 us (``drift_mhz_us``),
+and ``prestep_cycles`` counts the cycles held within 25 ps just before the
+step. The pump starts with a net UP current for about 100 ns (failures,
+section 7.2), so the loop leaves its reference by up to 160 ps in the first
+60 ns and recovers within about 0.22 us at ss, and the step comes after
+that.
 
 ``doc/plots/lock_tt.png`` shows the run at tt (schematic with the extracted
 presc45, bench loop, CI run of 2026-12-22, drawn by
@@ -525,10 +544,18 @@ The UP source is 80 PMOS units of 5/1 um, ten times the bias diode, and at
 match the diode and stay near saturation down to vctrl = 0.25 V. The replica
 amplifier must cover vctrl from 0.25 V to VDD - 0.30 V, so an LVT NMOS pair
 serves the top and a PMOS pair the bottom, each in weak inversion at
-3.75 uA a side, and their drain currents are summed through mirrors. With
-equal tails in the replica amplifier and the dummy buffer, the two loops
-oscillated near 8 MHz at 125 C with the filter on vctrl in a design run, so
-the buffer's tails are larger and it settles well inside the replica loop.
+3.75 uA a side, and their drain currents are summed through mirrors.
+
+The dummy buffer holds dum, where each switch pair steers its current
+between pulses, at the output node's voltage. Every millivolt between the
+two moves a charge of the source nodes' capacitance at each switching
+event, about 1.2 ps a millivolt at mid-window. The buffer must carry the UP
+and DN difference between pulses (1 % is 4.5 uA), so it has two stages. The
+first is a complementary pair with 16 um2 and 32 um2 input devices and
+cascoded l = 2 mirrors, summed on one node, and the second a PMOS output
+with a 90 uA sink and a 1.5 pF Miller capacitor. The source and sink units
+share their drains, which halves the drain capacitance on the source
+nodes.
 
 The figures in this paragraph and the next come from runs made while the
 pump was designed (INTACT failures and fixes, sections 4.6 to 4.8), not
@@ -577,8 +604,11 @@ the model reads. The oscillator is measured at every band at the corner's
 temperature and supply, and at bands 0 and 31 at -40 C, 27 C and 125 C and
 at 1.71 V and 1.89 V. The other bands there are scaled by their ratio, which
 lay within 0.15 of a band step of a full table in the runs that checked it.
-The pump's currents come from the charge of PFD cycles with the reference
-ahead, in step and behind, at -40 C, 27 C and 125 C. The filter is fitted
+The pump's currents come from the charge of PFD cycles with the feedback in
+step, 25 ps late and 25 ps early, each held for five cycles so that the
+pump's dummy-buffer and replica loops have followed, with vctrl held, at
+-40 C, 27 C and 125 C. The pump's output isolation is fitted from its
+admittance with the amplifiers running. The filter is fitted
 from its admittance, and the varactors' load from 20 mV steps on vctrl with
 the tank running. The model then runs its scenarios: cold starts at -40 C
 and 125 C, drift ramps from each temperature end with vint at each window
@@ -592,14 +622,8 @@ phase margin over the bands that hold each output inside the window, at both
 window edges, at -40 C, 27 C and 125 C and both supply ends, and at the most
 extreme vctrl that the drift and supply-step runs reached. The loop gain
 there takes the lesser of the UP and DN currents, because the pulse that
-widens with the phase error is the weaker one in lock. Those currents are
-the slope of the pump's charge against the phase offset, 359 uA at
-mid-window at tt, below the 451 uA that the pfdcp bench reads with both
-switches held on, so the margin is taken at the lower gain that the loop
-sees. The model's C2 leaves
-out the pump's 0.3 pF output isolation capacitor behind 500 ohm. Counted
-by hand at the fitted values, it lowers the worst margin by about 1.3
-degrees at ff and by about 5 degrees at tt mid-window.
+widens with the phase error is the weaker one in lock, and the pump's
+output isolation (about 700 ohm and 0.4 pF) in series with C2.
 
 ``doc/plots/band_search_cold.png`` shows a cold start at tt and 27 C with
 the built-in table (model, drawn by ``scripts/plot_search.py``). The

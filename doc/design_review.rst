@@ -235,3 +235,64 @@ the run that now covers it.
    * - R6
      - ``make lock`` failed after the loop had locked.
      - The target judges the bench's own figures and draws its plot.
+
+4. Review of the loop at every corner
+=====================================
+
+The netlists, the pending list, the failure notes and a clean-clone CI run
+of the first whole loop were read as a design review would, and the loop
+was run outside CI at N = 31 at ss and ff and for 2 us at ss. Seven
+findings followed. The table gives the three repaired in this release with
+the run that covers each, and the four left for the power-up and standby
+work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Finding
+     - Case
+     - Fix and covering run
+   * - R7
+     - The loop at ss did not settle within its run, because the low
+       varactor group's bias, a 34 kohm tap of vb, drifted the oscillator
+       after the start.
+     - vbl comes from its own Vgs multiplier in the bias block (failures,
+       section 7.1), and the phase step comes at 0.32 us, after the start's
+       transient (section 7.2). The loop bench prints ``prestep_cycles``
+       and ``drift_mhz_us`` at tt, ss and ff, and ``lock_every_corner`` is
+       judged at all three (signoff run). The drift at fixed vctrl and the
+       step at N = 31 at ss stand in ``signoff/pending``.
+   * - R8
+     - Four of 16 mismatch samples put the static phase error over 25 ps,
+       through the dummy buffer's offset and the PFD's unequal output
+       chains.
+     - Two-stage dummy buffer with larger input pairs, shared drains on the
+       sources and half-size channel-charge dummies (failures, section 7.5).
+       The PFD's chains were not changed, for the reason given there. The
+       pfdcp bench's 16 samples at tt judge
+       ``static_phase_error_mismatch``, and its nominal runs ``spe_ps`` and
+       the spur at every corner (signoff run).
+   * - R12
+     - The model's fitted pump and the pfdcp bench's charge slope differed
+       by 10 % to 20 % on the same netlists.
+     - Both read each offset after the pump's own loops have followed
+       (failures, section 7.4), and the model's C2 and phase margin count
+       the pump's output isolation. The pfdcp bench prints
+       ``icp_slope_mid_ua``, the Icp that the datasheet gives, and the
+       model bench's ``pm_deg`` includes the isolation (signoff run).
+   * - R9
+     - The enables sidestep what the chip does, and vco_buffer and the
+       reference path draw current in standby.
+     - Open, for the power-up and standby work (``pump_enable_transient``
+       in ``signoff/pending``, and the standby rows listed as not built).
+   * - R10
+     - The beta multiplier's start-up stays on at ff and -40 C.
+     - Open (``bias_startup_cold``).
+   * - R11
+     - The oscillator follows its supply at -158 to -217 MHz/V, and every
+       bench has an ideal supply.
+     - Open, for the power-up and standby work.
+   * - R13
+     - The bias block's icmp output has no client.
+     - Open, for the power-up and standby work.

@@ -516,3 +516,127 @@ The model fit reads the tank's start-up time from a 30 ns run, and at ss,
 -40 C and 1.71 V the swing was still growing at 30 ns (28.3 ns to settle,
 against 20.4 ns at ss and 125 C). Fix: an unsettled run is repeated once at
 60 ns.
+
+7. Lock at every corner, mismatch and the pump's gain
+=====================================================
+
+These were found while the loop was brought to lock at ss, the static
+phase error was taken over mismatch, and the model's pump was set against
+the pfdcp bench. The figures come from design runs on the schematic with
+the extracted presc45, at the corner named, unless a CI run is named.
+
+7.1 Low varactor group's bias drifted after a start
+---------------------------------------------------
+
+The loop at ss ended 30.6 ps off and unlocked, with the end error scaling
+with C1, as a type-II loop shows while it tracks a frequency ramp. The low
+varactor group's gates were biased from a 50/150 um resistive tap of vb,
+about 34 kohm, through 18 kohm into about 2.3 pF each. In a pump-off run at
+ss that bias fell 44 mV with a time constant near 0.35 us, and the
+oscillator at fixed vctrl got about 7 MHz faster over the first
+microsecond.
+
+Attempt: a tap of ten units a side (3.4 kohm) with 70 uA more in vb's
+branch. The loop then locked at ss (-8.7 ps), but the tap drew 73 uA from vb
+and halved vb's temperature slope, from 1.48 mV/C to 1.02 mV/C. The
+oscillator at 125 C moved 14 MHz down, and the model's run from 125 C to
+-40 C with the supply stepped from 1.89 V to 1.71 V lost lock in band 8,
+with vctrl at 0 V.
+
+Fix: vbl comes from its own Vgs multiplier in the bias block, a copy of vb's
+with the same nfet, current and divider load, set at 0.75 vb. vb's divider
+went from 206/150 um to 69/50 um, so that its own 11 uA load replaces the
+tap's. A DC run of the bias block and the varactors at tt gives vb at
+1.4448 V, 1.3425 V and 1.2012 V at -40 C, 27 C and 125 C (1.4478 V,
+1.3453 V and 1.2038 V before) and vbl within 3 mV of 0.75 of the old vb.
+Both nodes have a source impedance near 3 kohm to 4 kohm. The model bench
+at tt then held every drift row with a phase margin of 57.7 degrees.
+
+7.2 Start transient of the loop bench
+-------------------------------------
+
+At every corner the main run drifted up to 160 ps from its reference within
+the first 60 ns and took about 0.15 us to recover, so at ss the phase step
+at 0.2 us met a loop still 30 ps to 36 ps off. A second pre-roll whose
+reference pin copied fb, with the pump on from its first solution, showed
+the cause. With the PFD seeing identical edges, vctrl still rose 150 mV in
+30 ns, so the pump starts with a net UP current of 15 uA to 20 uA for about
+100 ns, which is the same gate line as its enable transient
+(section 4.2).
+
+Attempt: that pre-roll as the main run's start, with the reference copying
+fb up to the pre-roll's last edge. The oscillator, free of the loop, ran
+1.4 % fast when the reference took over, and no cycle was held before the
+step at tt or ss. It was dropped.
+
+Fix: the phase step moved to 0.32 us. At N = 32 the loop then held 21, 13
+and 27 cycles within 25 ps before the step at tt, ss and ff. At N = 31 at
+ss it was still 29.6 ps off at the step, which stands in
+``signoff/pending`` until the pump's enable is made clean.
+
+7.3 Drift at fixed vctrl read with vctrl free
+---------------------------------------------
+
+The loop bench's drift twin first ran the main run's start with the pump
+off and vctrl free. vctrl then sat 45 mV to 90 mV above vint, because the
+pump's output with en_cp low sources a few microamperes, and the figure
+read vctrl's own movement through the local gain (7.0 MHz/us at tt,
+19.5 MHz/us at ff). Fix: the twin holds vctrl at the preset with a source.
+
+It then reads 5.8 MHz/us at tt, 6.8 MHz/us at ss and 11.2 MHz/us at ff,
+against 0.5 MHz/us. The varactor gates start about 20 mV below vb after
+the kick, and vb and the gates recover together with a time constant near
+60 ns (vb's 4 kohm and the gates' 20 kohm into 4.6 pF). Starting vb and vbl
+at their operating point and reading the gates' kick 16 ns to 24 ns after
+the start over three rounds gave 4.9 MHz/us at tt, at about 60 CPU-seconds
+more, and was not kept. The figure stands in ``signoff/pending``.
+
+7.4 Pump charge read before its loops followed
+----------------------------------------------
+
+The model's fitted pump gave 434 uA UP and 409 uA DN at tt mid-window, and
+the pfdcp bench's charge slope 466 uA, on the same netlists. Each change of
+the mean charge a cycle steps vctrl through R, and the pump's dummy-buffer
+and replica loops take about eight cycles to follow. The pfdcp bench read
+its charges one to three cycles after each change, which put its slope
+10.5 % high at mid-window and 17 % low at 0.25 V, and the fit read the
+second cycle of each offset.
+
+Fix: the fit holds each offset for five cycles and reads the last, and the
+pfdcp bench reads each offset six cycles after the change. Scratch decks
+with the filter, the varactors driven at the tank's swing and vint held,
+run for 10 to 14 cycles an offset, came within 4 % of the fit with vctrl
+held, so the filter and the tank's ripple are not what separated the two.
+At tt the fit gives 442.6 uA UP and 430.9 uA DN at mid-window and the pfdcp
+bench 434.1 uA, with 325.8/326.4 uA against 323.9 uA at 0.25 V and
+301.7/290.8 uA against 290.2 uA at VDD - 0.30 V. Read eight cycles after
+each change, the pfdcp slope at mid-window is 421.9 uA, 2.9 % lower, at
+1.2 times the CPU time.
+
+7.5 Static phase error over mismatch
+------------------------------------
+
+The single-stage dummy buffer carried the UP and DN difference between
+pulses through its offset (section 4.9), and four of 16 samples exceeded
+25 ps. The buffer now has a cascoded complementary first stage with l = 2
+mirrors and 16 um2 and 32 um2 input pairs, and an output stage with a
+1.5 pF Miller capacitor. The source and sink share their drains, which
+halves the drain area on the source nodes, and the channel-charge dummies
+are half size. Over the same 16 samples at tt the error then ran from
+1.96 ps to 21.5 ps.
+
+The PFD's UP switch still turns on through an inverter, a pass gate and an
+inverter, and DN through three inverters. With one flop type, the PMOS
+switch needs an even number of inversions from its flop's latch node and the
+NMOS switch an odd number, so one side must carry a pass gate where the
+other has an inverter, and the chains were left as they are.
+
+7.6 Retried runs over their CPU caps
+------------------------------------
+
+Two pfdcp mismatch samples stalled on the varactor model and were rerun at
+0.73 of the step, which took them to 82 and 86 CPU-seconds. The retry is now
+at 0.9 of the step. The loop at ff stalled at 6.5 ps in a pre-roll and
+restarted every run at 5 ps, which took 1775 CPU-seconds. A stalled run now
+restarts every run at 6 ps first, and a stalled kick run, which only reads
+node means, is retried alone.
