@@ -22,7 +22,7 @@ STEP_AT = 0.32e-6    # the start's transient dies away within 0.22 us at ss
 STEP = 200e-12        # reference delayed, so the feedback leads
 AFTER_STEP = 0.62e-6   # the last reference edge must fall 0.6 us after the step
 TRACE = "step_trace.csv"
-DRIFT_STOP = 0.2e-6   # pump-off twin of the main run with vctrl held
+DRIFT_STOP = 0.12e-6  # pump-off twin of the main run with vctrl held
 DRIFT_WATCH = ("vb", "vbl", "xvaractor.gpl", "xvaractor.gph")
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from intact import pfdcp
+from intact import pfdcp, spice
 from intact.pfdcp import PfdcpError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -255,3 +255,39 @@ def test_file_without_column_fails():
         pfdcp.load(CASES / "pfdcp_short.txt", ["v(vctrl)", "v(vint)"])
     data = pfdcp.load(CASES / "pfdcp_short.txt", ["v(vctrl)"])
     assert data["v(vctrl)"][0] == pytest.approx(0.8)
+
+
+# ---------------------------------------------------------------------------
+# Stalled runs
+# ---------------------------------------------------------------------------
+def stalling(monkeypatch, stalls, message="TRAN:  Timestep too small"):
+    calls = []
+
+    def run(deck, name, folder):
+        calls.append((deck, name))
+        if len(calls) <= stalls:
+            raise spice.SimulationError(f"{name}: doAnalyses: {message}")
+        return "ok"
+
+    monkeypatch.setattr(spice, "run", run)
+    return calls
+
+
+def test_stalled_run_retried_at_each_step(monkeypatch):
+    calls = stalling(monkeypatch, 2)
+    assert pfdcp.stepped(lambda step: step, 10e-12, "tank", ".") == "ok"
+    assert [name for _, name in calls] == ["tank", "tank_retry", "tank_retry1"]
+    assert [step for step, _ in calls] == pytest.approx([10e-12, 9e-12, 7.3e-12])
+
+
+def test_stall_at_every_step_fails(monkeypatch):
+    stalling(monkeypatch, 3)
+    with pytest.raises(spice.SimulationError):
+        pfdcp.stepped(lambda step: step, 10e-12, "tank", ".")
+
+
+def test_other_failure_not_retried(monkeypatch):
+    calls = stalling(monkeypatch, 1, message="singular matrix")
+    with pytest.raises(spice.SimulationError):
+        pfdcp.stepped(lambda step: step, 10e-12, "tank", ".")
+    assert len(calls) == 1

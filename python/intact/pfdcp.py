@@ -251,7 +251,7 @@ OFFSET_STEP = 16e-12
 FIRST_OFFSET = -12e-12  # with OFFSET_STEP, brackets the zero at every corner
 STEP = 10e-12           # 25 steps a tank cycle; 8 ps read within 0.05 ps of 5 ps, 12.5 ps stalled
 PREROLL_STEP = STEP
-RETRY = 0.9             # finer step, off the first one's grid; 0.73 took a retried run past 80 CPU-s
+RETRY = (0.9, 0.73)     # finer steps, off the first one's grid, cheapest first
 IDLE_STEP = 20e-12
 IDLE_CYCLES = 2         # enough to place the feedback and read the reset pulse
 GAIN_STEP = 0.02        # vctrl either side of a point for the local Kvco
@@ -592,18 +592,22 @@ def resting(vset, dc):
 
 
 def stepped(deck, step, name, folder):
-    """Run deck(step), and once more with a finer step where the first stalls.
+    """Run deck(step), and again at each finer step of RETRY where one stalls.
 
     Now and then the kit's varactor model overflows its cosh on a Newton
-    step and the transient stops with "timestep too small" (seen in one of
-    sixteen mismatch samples). A step off the first one's grid gets past it.
+    step and the transient stops with "timestep too small" (seen in one or
+    two of sixteen mismatch samples). A step off the first one's grid gets
+    past it, and in one sample only the second such step did.
     """
-    try:
-        return spice.run(deck(step), name, folder)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-    return spice.run(deck(RETRY * step), f"{name}_retry", folder)
+    names = [name] + [f"{name}_retry{index or ''}" for index in range(len(RETRY))]
+    scales = (1.0, *RETRY)
+    for scale, label in zip(scales[:-1], names):
+        try:
+            return spice.run(deck(scale * step), label, folder)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+    return spice.run(deck(scales[-1] * step), names[-1], folder)
 
 
 def idle(folder, deck, files, vdd):

@@ -16,7 +16,10 @@ VARIANT = "detector"
 STEP_AT = 0.2e-6
 STEP = 200e-12         # reference delayed, so the feedback leads
 STOP = 1.2e-6
-MAX_STEP = 100e-12     # edges set the step; a longer one between them costs nothing
+# The stand-in oscillator reads vctrl at each time point. At 100 ps the pump's
+# pulses reached it unevenly and moved the edges by up to 8 ps, so that vctrl
+# wandered 5.2 mV over the last 20 cycles at ff.
+MAX_STEP = 25e-12
 HELD_CYCLES = 10       # reference cycles judged ahead of the step
 EDGE_RATIO = 2         # stand-in divider ratio in the run, see scaled()
 
