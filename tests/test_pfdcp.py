@@ -291,3 +291,42 @@ def test_other_failure_not_retried(monkeypatch):
     with pytest.raises(spice.SimulationError):
         pfdcp.stepped(lambda step: step, 10e-12, "tank", ".")
     assert len(calls) == 1
+
+
+# ---------------------------------------------------------------------------
+# Bracket around the zero
+# ---------------------------------------------------------------------------
+def test_zero_inside_the_bracket_keeps_it():
+    # 400 uA, zero at -4 ps between -12 ps and +4 ps
+    first, second = (-12e-12, -3.2e-15), (4e-12, 3.2e-15)
+    assert pfdcp.recentred(first, second, 450e-6, 16e-12) is None
+
+
+def test_zero_far_below_moves_the_bracket_onto_it():
+    # 400 uA through a zero at -300 ps
+    first = (-12e-12, 400e-6 * 288e-12)
+    second = (4e-12, 400e-6 * 304e-12)
+    start = pfdcp.recentred(first, second, 450e-6, 16e-12)
+    assert start == pytest.approx(-308e-12, abs=1e-15)
+
+
+def test_zero_far_above_moves_the_bracket_up():
+    first = (-12e-12, -400e-6 * 112e-12)
+    second = (4e-12, -400e-6 * 96e-12)
+    assert pfdcp.recentred(first, second, 450e-6, 16e-12) == pytest.approx(92e-12, abs=1e-15)
+
+
+def test_falling_charge_takes_the_dc_current():
+    # the charge falls between the offsets, so the first point and 500 uA place the zero
+    first = (-12e-12, 500e-6 * 100e-12)
+    second = (4e-12, 500e-6 * 90e-12)
+    assert pfdcp.recentred(first, second, 500e-6, 16e-12) == pytest.approx(-120e-12, abs=1e-15)
+
+
+def test_bracket_needs_two_offsets_and_finite_charges():
+    with pytest.raises(PfdcpError):
+        pfdcp.recentred((4e-12, 1e-15), (4e-12, 2e-15), 450e-6, 16e-12)
+    with pytest.raises(PfdcpError):
+        pfdcp.recentred((-12e-12, math.nan), (4e-12, 2e-15), 450e-6, 16e-12)
+    with pytest.raises(PfdcpError):
+        pfdcp.recentred((-12e-12, 1e-15), (4e-12, 0.5e-15), 0.0, 16e-12)

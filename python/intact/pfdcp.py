@@ -76,6 +76,29 @@ def zero_between(first, second):
     return zero, (zero - offset_a) / (offset_b - offset_a)
 
 
+def recentred(first, second, current, margin):
+    """First offset of a bracket centred on the zero, where the zero lies more than
+    margin beyond the two (offset, charge) points; None where it lies within.
+
+    Where the charge does not rise between the two points, the zero is estimated
+    from the first one with current, the pump's DC current (A).
+    """
+    (offset_a, charge_a), (offset_b, charge_b) = first, second
+    for value in (offset_a, charge_a, offset_b, charge_b, margin):
+        if not math.isfinite(value):
+            raise PfdcpError("offsets, charges and margin must be finite")
+    if offset_b == offset_a:
+        raise PfdcpError("the two offsets are equal")
+    slope = (charge_b - charge_a) / (offset_b - offset_a)
+    if slope > 0:
+        zero = offset_a - charge_a / slope
+        if min(offset_a, offset_b) - margin <= zero <= max(offset_a, offset_b) + margin:
+            return None
+    else:
+        zero = zero_charge_offset(offset_a, charge_a, current)
+    return zero - 0.5 * (offset_b - offset_a)
+
+
 def charge_slope(first, second):
     """Pump current (A) that an added offset steers, from two (offset, charge) points."""
     (offset_a, charge_a), (offset_b, charge_b) = first, second
@@ -617,14 +640,22 @@ def idle(folder, deck, files, vdd):
                                   UP_CURRENT, DN_CURRENT) for file in files]
 
 
-def two_offsets(folder, deck, files, vdd):
-    """Zero-charge offset, charge slope and the ripple there, from a settled cycle at each of two offsets."""
-    stepped(deck, STEP, "pfdcp_locked", folder)
-    results = []
+def settled_points(folder, deck, files, vdd, name="pfdcp_locked"):
+    """Settled cycles at the two offsets of each run, with the run's data."""
+    stepped(deck, STEP, name, folder)
+    points = []
     for file in files:
         data = load(Path(folder) / file, SAVES)
         first = operating_point(data, vdd, REF_PERIOD, SETTLE, UP_CURRENT, DN_CURRENT, SETTLE + 1)
         second = operating_point(data, vdd, REF_PERIOD, SECOND, UP_CURRENT, DN_CURRENT, SECOND + 1)
+        points.append((data, first, second))
+    return points
+
+
+def two_offsets(points):
+    """Zero-charge offset, charge slope and the ripple there, from a settled cycle at each of two offsets."""
+    results = []
+    for data, first, second in points:
         zero, weight = zero_between((first["offset"], first["charge"]), (second["offset"], second["charge"]))
         phasors = [phasor(data["time"], data["v(vctrl)"], point["last_edge"] - REF_PERIOD / 2,
                           REF_PERIOD, smooth=1 / TANK) for point in (first, second)]
@@ -661,8 +692,25 @@ def measure(folder, vdd, corner_temp):
     driven = [dict(vset=points(vdd)[name], amp=swings[name] / 2, file=f"pfdcp_{name}.txt",
                    offset=FIRST_OFFSET - path, **states[index])
               for index, name in enumerate(names)]
-    results = dict(zip(names, two_offsets(folder, lambda step: main_deck(vdd, common, driven, step=step),
-                                          [run["file"] for run in driven], vdd)))
+    settled = settled_points(folder, lambda step: main_deck(vdd, common, driven, step=step),
+                            [run["file"] for run in driven], vdd)
+
+    # A zero far outside the two offsets is bracketed again around its estimate
+    current = 0.5 * (dc["corner"]["up"] + dc["corner"]["dn"])
+    moved = {}
+    for index, (_, first, second) in enumerate(settled):
+        centre = recentred((first["offset"], first["charge"]), (second["offset"], second["charge"]),
+                           current, OFFSET_STEP)
+        if centre is not None:
+            moved[index] = {**driven[index], "offset": driven[index]["offset"] + centre - first["offset"],
+                            "file": f"pfdcp_{names[index]}_moved.txt"}
+    if moved:
+        runs = list(moved.values())
+        again = settled_points(folder, lambda step: main_deck(vdd, common, runs, step=step),
+                               [run["file"] for run in runs], vdd, "pfdcp_locked_moved")
+        for index, point in zip(moved, again):
+            settled[index] = point
+    results = dict(zip(names, two_offsets(settled)))
     pulses["corner"] = results["mid"]
 
     spe = {name: results[name]["zero"] for name in names}
