@@ -21,8 +21,9 @@ the blocks, searches the band with the loop closed, and judges lock on
 phase.
 
 Every figure below names the run that made it and whether it comes from the
-schematic, the model or an extracted layout. A CI run of 2026-12-22 is the
-one on a clean clone of commit a739e0b unless another commit is named. The
+schematic, the model or an extracted layout. Most figures come from the
+clean-clone CI run of b4828aa (2026-12-23). A CI run of 2026-12-22 is the
+one on a clean clone of commit a739e0b. The
 prescaler presc45 is drawn, and every bench that holds it simulates its
 extraction. The other blocks are schematics, and the real-number model is
 fitted to block simulations of the same netlists. The rows that are not met
@@ -198,7 +199,7 @@ rst_n enter through two-flop synchronisers and are not timed from their
 pins. The slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
 corners are timed together with a derate of 0.95 early and 1.05 late. The
 routed block holds 843 cells in 7879 um2, tap cells included (bench flow,
-CI run of 2026-12-22). The longest path runs through the lock detector,
+clean-clone CI run of b4828aa). The longest path runs through the lock detector,
 from the synchronised Gray counts through two Gray-to-binary conversions and
 two subtractions into the difference's zero register.
 
@@ -208,18 +209,26 @@ two subtractions into the difference's zero register.
 The loop is a type-II, third-order charge-pump loop. The filter's R is two
 res_high_po segments of 6.7 kohm, C1 is fourteen MIM units (30.0 pF) and the
 MIM part of C2 is 0.10 pF, to which the varactors add 0.68 pF (ss) to
-0.91 pF (ff) on vctrl at mid-window (model fit of the CI run of
-2026-12-22). The pump's switches drive an internal node that is isolated from
-vctrl by 500 ohm and 0.3 pF, so the tank's second harmonic on vctrl does not
-reach them. Icp is a VDD/R reference current in a res_high_po of the
+0.91 pF (ff) on vctrl at mid-window (model fit of the clean-clone CI run of b4828aa). The pump's
+switches drive an internal node that is isolated from vctrl by 500 ohm and
+0.3 pF drawn, 610 ohm to 850 ohm and 0.41 pF to 0.50 pF as the fit reads
+them with the amplifiers running, so the tank's second harmonic on vctrl
+does not reach them. Icp is a VDD/R reference current in a res_high_po of the
 filter's width, copied ten times, so Icp times R holds within about 8 %.
 
 The filter's zero sits at 0.40 MHz at tt. The drift runs take vctrl down to
-0.38 V, where the local Kvco falls to about 70 MHz/V and the crossover to
+0.39 V, where the local Kvco falls to about 70 MHz/V and the crossover to
 1.2 MHz, so the zero was placed well under that crossover. At mid-window the
-crossover is near 4 MHz. The table gives the loop values of each corner from
-the pfdcp bench at the corner's own temperature, and the phase margin from
-the model bench (both schematic, CI run of 2026-12-22).
+crossover is near 4.5 MHz. The table gives the loop values of each corner
+from the pfdcp bench at the corner's own temperature, and the phase margin
+from the model bench (both schematic, clean-clone CI run of b4828aa). Icp is the
+pump current that an added phase offset steers, read from the net charge of
+settled cycles at two offsets around the lock point, after the pump's own
+loops have followed. The currents with both switches held on are higher,
+because the dummy branch then takes a full source current and the replica
+loop leaves its operating point. The model's fitted UP and DN currents
+(442.6 uA and 430.9 uA at tt, 27 C and mid-window in the same run) lie
+within 2.0 % of Icp.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +237,15 @@ the model bench (both schematic, CI run of 2026-12-22).
      - tt, 27 C
      - ss, 125 C
      - ff, -40 C
-   * - Icp, UP and DN
+   * - Icp at mid-window
+     - 434.1 uA
+     - 365.5 uA
+     - 498.5 uA
+   * - Icp at 0.25 V and VDD - 0.30 V
+     - 323.9 uA, 290.2 uA
+     - 258.0 uA, 229.5 uA
+     - 384.7 uA, 347.0 uA
+   * - UP and DN, both switches on
      - 450.8 uA, 450.9 uA
      - 359.7 uA, 359.7 uA
      - 565.9 uA, 566.0 uA
@@ -236,26 +253,29 @@ the model bench (both schematic, CI run of 2026-12-22).
      - 13.40 kohm
      - 16.03 kohm
      - 11.20 kohm
-   * - Icp times R
-     - 6.04 V
-     - 5.77 V
-     - 6.34 V
+   * - Icp times R at mid-window
+     - 5.82 V
+     - 5.86 V
+     - 5.58 V
    * - Reset pulse
      - 313 ps
-     - 414 ps
+     - 413 ps
      - 250 ps
    * - Lock band, Kvco at mid-window
      - 11, 189 MHz/V
      - 6, 164 MHz/V
      - 17, 196 MHz/V
-   * - Least phase margin (model)
-     - 66.2 deg at 0.68 V
-     - 66.2 deg at 0.73 V
-     - 60.0 deg at 0.38 V
+   * - Least phase margin over temperature (model)
+     - 56.6 deg at 0.68 V
+     - 55.8 deg at 0.73 V
+     - 57.3 deg at 0.78 V
 
-Over -40 C and 125 C of each corner Icp runs from 359.7 uA (ss, 125 C) to
-565.9 uA (ff, -40 C), Icp times R from 5.52 V (ss, -40 C) to 6.50 V (ff,
-125 C), and the reset pulse from 250 ps (ff, -40 C) to 414 ps (ss, 125 C).
+Over -40 C and 125 C of each corner the current with both switches on runs
+from 359.7 uA (ss, 125 C) to 565.9 uA (ff, -40 C), that current times R from
+5.52 V (ss, -40 C) to 6.50 V (ff, 125 C), and the reset pulse from 250 ps
+(ff, -40 C) to 414 ps (ss, 125 C). The least phase margin counts the pump's
+output isolation and is taken over every usable band, both window edges,
+-40 C to 125 C and both supply ends.
 
 The bias block makes the VDD/R reference with a follower that passes Iref
 straight into the sink diode, so no PMOS mirror adds error and the pump's
@@ -295,11 +315,11 @@ fastest setting is 4.52 GHz (ff, -40 C). The settling run's mean error was
 =========================
 
 ``doc/plots/tuning_tt.png`` shows every band's tuning curve at tt, -40 C
-and 125 C (schematic, bench osc, drawn by ``scripts/plot_tuning.py``). The
-osc bench measures every band at the corner's supply and again at 1.71 V
+and 125 C (schematic, bench osc, clean-clone CI run of b4828aa, drawn by
+``scripts/plot_tuning.py``). The osc bench measures every band at the corner's supply and again at 1.71 V
 and 1.89 V, and prints the supply pushing at mid-window. The core's tail
 sits in triode near 0.2 V, so the output follows the supply. The pushing is
--158 MHz/V to -217 MHz/V (worst at band 0), and the 1.71 V end is the
+-158 MHz/V to -215 MHz/V (worst at band 0), and the 1.71 V end is the
 faster at every band. The model's oscillator table holds both supply ends.
 
 .. image:: plots/tuning_tt.png
@@ -307,12 +327,12 @@ faster at every band. The model's oscillator table holds both supply ends.
 
 The local Kvco falls at the pump's limits. The table gives the least local
 Kvco, over the bands that hold 4.0 GHz and 3.875 GHz inside the window, at
-vctrl = 0.25 V and at VDD - 0.30 V (schematic, bench osc, CI run of
-2026-12-22). With the model's fitted pump gain and filter, the margin falls
-under 55 degrees where Kvco is below 36 MHz/V (tt), 27 MHz/V (ss) or
-53 MHz/V (ff) at 0.25 V, and below 34 MHz/V, 26 MHz/V or 47 MHz/V at
-VDD - 0.30 V. It would do so at ff and -40 C at 0.25 V, which the drift
-runs never reach: their lowest vctrl is 0.38 V (section 9).
+vctrl = 0.25 V and at VDD - 0.30 V (schematic, bench osc, clean-clone CI
+run of b4828aa). With the model's fitted pump gain, filter and isolation of
+the same run, the margin falls under 55 degrees where Kvco is below
+31 MHz/V (tt), 28 MHz/V (ss) or 50 MHz/V (ff) at 0.25 V, and below
+31 MHz/V, 25 MHz/V or 44 MHz/V at VDD - 0.30 V. It would do so at ff and -40 C at 0.25 V, which the drift
+runs never reach: their lowest vctrl is 0.39 V (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -321,23 +341,23 @@ runs never reach: their lowest vctrl is 0.38 V (section 9).
      - Kvco at 0.25 V
      - Kvco at VDD - 0.30 V
    * - tt, -40 C
-     - 52.7 MHz/V
-     - 90.1 MHz/V
+     - 52.1 MHz/V
+     - 90.3 MHz/V
    * - tt, 125 C
-     - 84.4 MHz/V
-     - 59.2 MHz/V
+     - 84.7 MHz/V
+     - 58.9 MHz/V
    * - ss, -40 C
-     - 69.9 MHz/V
+     - 68.8 MHz/V
      - 63.6 MHz/V
    * - ss, 125 C
-     - 105 MHz/V
-     - 38.5 MHz/V
+     - 106 MHz/V
+     - 38.2 MHz/V
    * - ff, -40 C
-     - 34.8 MHz/V
+     - 34.6 MHz/V
      - 109 MHz/V
    * - ff, 125 C
-     - 59.3 MHz/V
-     - 78.3 MHz/V
+     - 59.6 MHz/V
+     - 77.9 MHz/V
 
 The divider bench drives presc45, swallow and pcount from vco_buffer, counts
 at N = 31 and N = 32 and searches the highest input that both count
@@ -432,9 +452,8 @@ section 7.2), so the loop leaves its reference by up to 160 ps in the first
 that.
 
 ``doc/plots/lock_tt.png`` shows the run at tt (schematic with the extracted
-presc45, bench loop, CI run of 2026-12-22, drawn by
-``scripts/plot_lock.py``). The table gives the loop's figures at each
-corner from the same run.
+presc45, bench loop, clean-clone CI run of b4828aa, drawn by ``scripts/plot_lock.py``).
+The table gives the loop's figures at each corner from the same run.
 
 .. image:: plots/lock_tt.png
    :width: 80 %
@@ -448,50 +467,99 @@ corner from the same run.
      - ff
    * - Locked
      - yes
-     - no
+     - yes
      - yes
    * - Band
      - 11
      - 5
      - 17
    * - Worst edge error, last 20 cycles
-     - 10.0 ps
-     - 32.8 ps
-     - 16.0 ps
+     - 5.7 ps
+     - 7.6 ps
+     - 9.6 ps
    * - Mean edge error, last 20 cycles
-     - 8.7 ps
-     - -30.6 ps
-     - 13.8 ps
+     - 4.8 ps
+     - -7.2 ps
+     - 8.1 ps
    * - Cycles within 25 ps before the step
-     - 25
-     - 0
-     - 14
+     - 21
+     - 13
+     - 27
+   * - Drift at fixed vctrl after the start
+     - 9.9 MHz/us
+     - 10.2 MHz/us
+     - 21.2 MHz/us
    * - Model against transistors
-     - 12.0 %
-     - 13.5 %
-     - 7.5 %
+     - 9.9 %
+     - 7.4 %
+     - 4.7 %
    * - Supply power
-     - 19.6 mW
-     - 16.0 mW
-     - 24.1 mW
+     - 19.5 mW
+     - 15.9 mW
+     - 23.9 mW
 
 The filter's zero at 0.40 MHz leaves a slow tail after the step, so the mean
-error at the end of the run still includes part of the step. At tt the
-error before the step was within 5.7 ps, which the pfdcp bench's 4.0 ps at
-mid-window matches within 2 ps, and at ff within 14.6 ps for 14
-cycles. At ss the loop had not settled from its start when the step came,
-and it stays outside the lock window; it stands in ``signoff/pending``.
+error over the last 20 cycles still holds part of the step. The pfdcp
+bench at mid-window, where the loop locks, reads 0.7 ps at tt, -6.2 ps at
+ss and 4.6 ps at ff, within 5 ps of the loop's mean error at each corner.
+The drift at fixed vctrl is over its 0.5 MHz/us target at every corner
+and stands in ``signoff/pending`` (failures, section 7.3).
+
+The same bench at N = 31 (``INTACT_NSEL=1``, as ``make loop-n31`` runs it)
+was run outside CI on the netlists of this release, with the bench as of
+commit 24e44c3, which differs from this release's in the drift twin's
+length and in restarting a stalled run at 6 ps before 5 ps. The table gives
+its figures (schematic with the extracted presc45).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at N = 31
+     - tt
+     - ss
+     - ff
+   * - Locked
+     - yes
+     - yes
+     - yes
+   * - Band
+     - 18
+     - 11
+     - 25
+   * - Worst edge error, last 20 cycles
+     - 5.8 ps
+     - 7.6 ps
+     - 8.2 ps
+   * - Mean edge error, last 20 cycles
+     - 4.9 ps
+     - -7.5 ps
+     - 6.8 ps
+   * - Cycles within 25 ps before the step
+     - 28
+     - 0
+     - 26
+   * - Model against transistors
+     - 3.8 %
+     - 10.5 %
+     - 4.6 %
+   * - Time step
+     - 6.5 ps
+     - 6.5 ps
+     - 5 ps
+
+At ss and N = 31 the loop was 29.6 ps off when the step came, so the
+step met a loop that had not held ten cycles. It stands in
+``signoff/pending`` with the start's transient (failures, section 7.2).
 
 The cycles bench starts the same deck in lock and runs ten reference cycles.
 It counted 32 oscillator cycles in every divider cycle at tt, ss and ff, and
 a leading and a lagging feedback error were each corrected with the right
-sign (schematic with the extracted presc45, bench cycles, CI run of
-2026-12-22). ``make cycles-n31``, ``make loop-n31`` and ``make settle-n31``
-run the same benches at N = 31. In runs made while the loop was designed,
-before presc45 was drawn, at tt, the ten-cycle bench counted
-31 with both corrections right (filter C1 at 38.6 pF), the loop locked with
-a mean error of 10.8 ps (same filter), and the settling run locked at tt, ss
-and ff with mean errors of 5.5 ps, -2.0 ps and 7.1 ps (earlier pump).
+sign (schematic with the extracted presc45, bench cycles, clean-clone CI run of b4828aa).
+``make cycles-n31`` and ``make settle-n31`` run that bench and the settling
+run at N = 31. In runs made while the loop was designed, before presc45 was
+drawn, at tt, the ten-cycle bench counted 31 with both corrections right
+(filter C1 at 38.6 pF), and the settling run locked at tt, ss and ff with
+mean errors of 5.5 ps, -2.0 ps and 7.1 ps (earlier pump).
 
 The settling run replaces the oscillator and dividers by the XSPICE
 stand-ins of ``behavioural/``, fitted at the corner by the same script to
@@ -509,10 +577,13 @@ pcount's output stage, as in the loop. The varactors' tank side is driven
 by the lock band's measured swing. The static phase error is the offset
 between the ``ref`` and ``fbk`` edges at which the pump's net charge in a
 cycle is zero, found at vctrl = 0.25 V, mid-window and VDD - 0.30 V from two
-offsets in one run. The spur is the narrowband FM sideband of the ripple's
-fundamental on vctrl, with Kvco measured at the same vctrl. The table gives
-the signed errors and the worst spur (schematic, bench pfdcp, CI run of
-2026-12-22).
+offsets in one run, each read six cycles after the feedback moves, once the
+pump's dummy-buffer and replica loops have followed. Where that zero lies
+more than one offset step beyond the two, the run is repeated with the
+offsets placed around it. The spur is the narrowband FM sideband of the
+ripple's fundamental on vctrl, with Kvco measured at the same vctrl. The
+table gives the signed errors and the worst spur (schematic, bench pfdcp,
+clean-clone CI run of b4828aa).
 
 .. list-table::
    :header-rows: 1
@@ -523,20 +594,23 @@ the signed errors and the worst spur (schematic, bench pfdcp, CI run of
      - Error at VDD - 0.30 V
      - Worst spur
    * - tt
-     - -1.1 ps
-     - 4.0 ps
-     - 5.2 ps
-     - -80.3 dBc
+     - -2.8 ps
+     - 0.7 ps
+     - 1.3 ps
+     - -76.2 dBc
    * - ss
-     - -9.3 ps
-     - -1.2 ps
-     - -5.9 ps
-     - -76.8 dBc
+     - -12.0 ps
+     - -6.2 ps
+     - -9.6 ps
+     - -71.5 dBc
    * - ff
-     - 3.2 ps
-     - 7.2 ps
-     - 8.5 ps
-     - -78.3 dBc
+     - 2.7 ps
+     - 4.6 ps
+     - 4.9 ps
+     - -82.4 dBc
+
+At ss and 0.25 V the error is over the 10 ps design target, and it stands
+in ``signoff/pending``. The specification's limit is 25 ps.
 
 The UP source is 80 PMOS units of 5/1 um, ten times the bias diode, and at
 1 um length the ratio moves by under 2 % over the corners. The DN source is
@@ -566,21 +640,23 @@ and moved the static phase error by 14 ps. The switches therefore drive a
 node 500 ohm and 0.3 pF from vctrl, which cuts the ripple there sevenfold
 and the phase dependence to under 1 ps. A larger resistor would isolate
 more, but a phase error's charge then lifts the node and the sources near
-their limits lose current. Dummy switches of three PMOS units and one NMOS
-unit take back the switches' channel charge. Without them the error fell
-from +2 ps at 0.25 V to -17 ps at VDD - 0.30 V at ss, and with them it stays
-within 10 ps at every corner (table above).
+their limits lose current. Dummy switches take back the switches' channel
+charge. Without them the error fell from +2 ps at 0.25 V to -17 ps at
+VDD - 0.30 V at ss. They are now five units of each switch's size, half of
+the switch, because each switch releases about half of its channel charge
+into the output as it turns off.
 
 The PFD holds both outputs high for the reset pulse through a NAND and three
 inverters. UP takes three inverters from the flip-flop and its complement
 two plus an always-on pass gate, so that both reach the pump's 15 um PMOS
 switches together.
 
-Over 16 mismatch samples at tt the error runs from 2.7 ps to 32.8 ps, and
-four samples exceed 25 ps. Between pulses the pump's dummy buffer carries
-the difference of the UP and DN currents, so its offset moves the charge,
-and the PFD's true and complementary outputs skew in the worst sample. The
-row stands in ``signoff/pending`` with its attempts.
+Over 16 mismatch samples at tt the error runs from 1.5 ps to 22.9 ps
+(sample 6, clean-clone CI run of b4828aa), against the specification's 25 ps. The UP
+switch turns on through an inverter, a pass gate and an inverter and DN
+through three inverters, because with one flop type the PMOS switch needs
+an even number of inversions from its latch node and the NMOS switch an odd
+number.
 
 9. Model
 ========
@@ -668,15 +744,15 @@ point for ``.noise``, and so is the output buffer's own edge jitter. The
 pump's flicker noise is scaled by the duty rather than its square, which
 overstates it at low offsets.
 
-In the same run the sensitivity function's rms was 0.368 and its mean
-0.017, from 2.38 pC of tank charge at 0.75 V amplitude, and four kicks
-repeated at twice the charge moved the phase within 1 % of twice as far.
-The free-running oscillator came to -104.8 dBc/Hz at 1 MHz. The pump's
-share uses the fit's reset pulse of 248 ps and Icp of 360 uA, the lesser of
-UP and DN from the charge of a cycle.
+In the same run the sensitivity function's rms was 0.369 and its mean
+0.031, from 2.38 pC of tank charge at 0.75 V amplitude, and four kicks
+repeated at twice the charge moved the phase within 0.8 % of twice as far.
+The free-running oscillator came to -104.1 dBc/Hz at 1 MHz. The pump's
+share uses the fit's reset pulse of 312 ps and Icp of 431 uA, the lesser of
+UP and DN at the lock point, read after the pump's own loops have followed.
 
 ``doc/plots/phase_noise_tt.png`` shows the phase noise by source
-(estimate, schematic, bench noise, CI run of 2026-12-22, drawn by
+(estimate, schematic, bench noise, clean-clone CI run of b4828aa, drawn by
 ``scripts/plot_noise.py``). The table gives each source's share of the
 integrated variance from the same run.
 
@@ -690,34 +766,34 @@ integrated variance from the same run.
      - Jitter alone
      - Share of the variance
    * - Pump, during the reset pulse
-     - 0.738 ps
-     - 94.1 %
+     - 0.741 ps
+     - 93.8 %
    * - Oscillator tail and its mirror
-     - 0.144 ps
-     - 3.6 %
-   * - Filter resistor R
-     - 0.065 ps
-     - 0.7 %
+     - 0.149 ps
+     - 3.8 %
    * - Reference refbuf
-     - 0.057 ps
-     - 0.6 %
+     - 0.062 ps
+     - 0.7 %
    * - Feedback refbuf
-     - 0.057 ps
+     - 0.062 ps
+     - 0.7 %
+   * - Filter resistor R
+     - 0.059 ps
      - 0.6 %
    * - Bias through the pump mirror
-     - 0.045 ps
+     - 0.042 ps
      - 0.3 %
    * - Every other oscillator group
-     - 0.030 ps
-     - 0.2 %
+     - 0.029 ps
+     - 0.1 %
 
 11. Power
 =========
 
 The loop bench's supply power in lock, over the last 20 reference cycles
-with every analog block on transistors, is 19.6 mW at tt, 16.0 mW at ss and
-24.1 mW at ff (schematic with the extracted presc45, bench loop, CI run of
-2026-12-22). The divider chain alone takes 1.22 mW to 2.00 mW over the
+with every analog block on transistors, is 19.5 mW at tt, 15.9 mW at ss and
+23.9 mW at ff (schematic with the extracted presc45, bench loop, clean-clone
+CI run of b4828aa). The divider chain alone takes 1.22 mW to 2.00 mW over the
 corners and temperatures (extracted presc45 with schematic counters, bench
 divider, same run). The specification's limit is 36 mW at tt.
 
@@ -758,9 +834,9 @@ low passives (7.9 % against 5 %) and reach_high at ff with high passives
 ===================
 
 Each bench prints its own CPU time as ``cpu_s``. The table gives the CPU
-time of the CI run of 2026-12-22, in which the benches shared 8 cores, with
-each run's cap. The prescaler's cap is its budget of 10 CPU-minutes for the
-extraction and all six runs.
+time of the clean-clone CI run of b4828aa, in which the benches shared 8
+cores, with each run's cap. The prescaler's cap is its budget of 10
+CPU-minutes for the extraction and all six runs.
 
 .. list-table::
    :header-rows: 1
@@ -772,69 +848,73 @@ extraction and all six runs.
      - All runs
    * - osc
      - 6
-     - 112 s
+     - 127 s
      - 120 s
-     - 615 s
+     - 721 s
    * - divider
      - 6
-     - 108 s
+     - 110 s
      - 120 s
-     - 406 s
+     - 436 s
    * - pfdcp
      - 19
-     - 74 s
+     - 127 s
      - 60 s
-     - 912 s
+     - 1900 s
    * - loop, with the model's fit and comparison
      - 3
-     - 1146 s
+     - 1361 s
      - 1080 s
-     - 2876 s
+     - 3682 s
    * - cycles
      - 3
-     - 144 s
+     - 183 s
      - 180 s
-     - 426 s
+     - 491 s
    * - settle
      - 3
-     - 139 s
+     - 222 s
      - 180 s
-     - 414 s
+     - 619 s
    * - model
      - 3
-     - 215 s
+     - 386 s
      - 300 s
-     - 620 s
+     - 1146 s
    * - noise
      - 1
-     - 162 s
+     - 231 s
      - 300 s
-     - 162 s
+     - 231 s
    * - logic
      - 1
-     - 29 s
+     - 30 s
      - 120 s
-     - 29 s
+     - 30 s
    * - flow
      - 1
-     - 273 s
+     - 259 s
      - 900 s
-     - 273 s
+     - 259 s
    * - prescaler (presc45 configuration)
      - 6
-     - 64 s
+     - 62 s
      - 600 s for all six
-     - 360 s
+     - 355 s
 
-The benches took 118.2 CPU-minutes in all (112.2 for
-``signoff/intact.toml`` and 6.0 for the prescaler), and the faults' reruns
-14.2 CPU-minutes more, 132.4 against a budget of 180. Each of the three faults of
-``signoff/intact.toml`` failed its row (``cold_lock`` at tt for the bank
-slip, ``static_phase_error`` at every corner for the PFD slip and
-``logic_bench`` for the search slip), and the layout fault of
-``signoff/presc45.toml`` failed ``lvs``. Three runs went over their caps:
-two pfdcp mismatch samples (72 s and 74 s) and the loop at ff (1146 s). They
-stand in ``signoff/pending``.
+The benches took 164.5 CPU-minutes in all (158.6 for
+``signoff/intact.toml`` and 5.9 for the prescaler), and the faults' reruns
+26.9 CPU-minutes more, 191.4 against a budget of 180. Each of the three
+faults of ``signoff/intact.toml`` failed its row (``cold_lock`` for the bank
+slip, ``static_phase_error`` for the PFD slip and ``logic_bench`` for the
+search slip), and the layout fault of ``signoff/presc45.toml`` failed
+``lvs``. The bank slip reruns the model bench at every corner, 18.5
+CPU-minutes of the faults' 26.9. Every loop, pfdcp, model and settling run,
+four osc runs and the cycles run at ff went over their caps. The pump's
+charge is now read after its own loops have followed (failures, section
+7.4), which doubled the pfdcp and the model's pump fit, and the loop's step
+came later (section 7.2). The overruns and the whole run's total stand in
+``signoff/pending``.
 
 14. Open items
 ==============
@@ -842,19 +922,21 @@ stand in ``signoff/pending``.
 ``signoff/pending`` lists every row that is not met and every case that is
 open, each with its figure, reason and attempts. In this release they are:
 
-- the loop at ss, which ends about 31 ps off and does not lock within the
-  run;
-- the static phase error over mismatch, over 25 ps in four of 16 samples;
-- the phase step at ss, which comes before the loop has held ten cycles
-  within 25 ps, and the loop's static error above the 10 ps design target
-  at ss and ff;
+- the loop bench's start, whose oscillator drifts by several MHz/us at fixed
+  vctrl while the varactor gates and vb settle;
+- the phase step at N = 31 and ss, which comes before the loop has held
+  ten cycles within 25 ps, because the pump starts with a net UP current;
+- the pfdcp bench's nominal error at ss and 0.25 V, over the 10 ps design
+  target;
 - the pump's enable transient, which the loop benches avoid by enabling the
   pump from the first solution;
-- the pump's isolation capacitor, which the model's C2 leaves out;
 - the lowest band's reach at ss with low passives and -40 C, a corner
   crossing (section 12);
 - the ten-cycle bench's start at ss and -40 C, a corner crossing;
 - the beta multiplier's start-up node at -40 C, which stays high at ff;
 - the noise budget's scope, which leaves out the PFD, the prescaler, the
   counters and the output buffer's own edge jitter;
-- the runs over their CPU caps (section 13).
+- the runs over their CPU caps and the whole run over its budget
+  (section 13);
+- the rows of the power-up, standby and fractional-mode work, which are
+  not built yet.

@@ -640,3 +640,47 @@ at 0.9 of the step. The loop at ff stalled at 6.5 ps in a pre-roll and
 restarted every run at 5 ps, which took 1775 CPU-seconds. A stalled run now
 restarts every run at 6 ps first, and a stalled kick run, which only reads
 node means, is retried alone.
+
+7.7 Settling run unlocked at ff by its stand-in
+-----------------------------------------------
+
+In the clean-clone CI run of 0d5a4ac the settling run at ff ended with vctrl
+moving 5.23 mV over its last 20 cycles against 5 mV, so ``settle_lock`` was
+missed. Near the end the feedback error jumped from 5.0 ps to -2.7 ps in one
+cycle and vctrl dipped by 3 mV, which a loop with a 4.5 MHz crossover cannot
+do by itself. The XSPICE stand-in oscillator reads vctrl at each time point,
+and with a top step of 100 ps the pump's pulses reached it unevenly. At
+50 ps the run at ff moved 4.70 mV, and at 25 ps it moved 3.50 mV (2.64 mV at
+tt) at 244 CPU-seconds against 189 s, which was kept.
+
+7.8 The PFD slip fault gave no figure at ff
+-------------------------------------------
+
+With the pump's charge read six cycles after each change, the PFD slip
+(``tests/faults/pfd_pass_gate_rail.patch``) put the zero near -300 ps, far
+outside the two offsets, and at ff the settled charge fell between them.
+The bench then stopped with no figure, so signoff could not count the
+fault as caught, though tt (285 ps) and ss (155 ps) failed the row. Fix: a
+zero more than one offset step beyond the two offsets, or a charge that
+does not rise between them, moves both offsets around an estimate of the
+zero, taken from the first point with the DC pump current, and the run is
+repeated. The fault at ff then gave 3553 ps and failed the row. The nominal
+runs never move their offsets.
+
+In the same run one mismatch sample stalled on the varactor model at the
+step and at 0.9 of it, and gave no figure. A stalled run is now retried at
+0.9 and then at 0.73 of the step.
+
+7.9 Whole run over its CPU budget
+---------------------------------
+
+The clean-clone CI run of 0d5a4ac took about 214 CPU-minutes against 180,
+and that of b4828aa 191.4. Reading the pump's charge after its loops have
+followed doubled the pfdcp runs (19 of them, with the mismatch samples) and
+the model's pump fit (six runs, with the bank fault's three), and the
+loop's later step added about 0.12 us to each main run. The same benches
+took 10 % to 30 % more CPU time in the first run, in which every core was
+busy with the longest runs at once. Reading the pump six cycles after each
+change instead of eight, the loop's drift twin at 0.12 us and the loop's
+6 ps fallback step brought the total down, and the rest stands in
+``signoff/pending``.
