@@ -444,7 +444,7 @@ The bias block and the varactors' gates start from the corner's own
 operating point, and the slow nodes below it by the jump that the tank's
 first swing gives them. What the start leaves unsettled is printed. A twin
 of the main run with the pump off and vctrl held at the preset gives the
-oscillator's drift at fixed vctrl from 40 ns to 0.2 us (``drift_mhz_us``),
+oscillator's drift at fixed vctrl from 40 ns to 0.12 us (``drift_mhz_us``),
 and ``prestep_cycles`` counts the cycles held within 25 ps just before the
 step. The pump starts with a net UP current for about 100 ns (failures,
 section 7.2), so the loop leaves its reference by up to 160 ps in the first
@@ -651,8 +651,9 @@ inverters. UP takes three inverters from the flip-flop and its complement
 two plus an always-on pass gate, so that both reach the pump's 15 um PMOS
 switches together.
 
-Over 16 mismatch samples at tt the error runs from 1.5 ps to 22.9 ps
-(sample 6, clean-clone CI run of b4828aa), against the specification's 25 ps. The UP
+Over 16 mismatch samples at tt the error runs from 1.5 ps to 22.9 ps, the
+worst in sample 6 (clean-clone CI run of b4828aa), against the
+specification's 25 ps. The UP
 switch turns on through an inverter, a pass gate and an inverter and DN
 through three inverters, because with one flop type the PMOS switch needs
 an even number of inversions from its latch node and the NMOS switch an odd

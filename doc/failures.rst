@@ -589,7 +589,10 @@ the kick, and vb and the gates recover together with a time constant near
 60 ns (vb's 4 kohm and the gates' 20 kohm into 4.6 pF). Starting vb and vbl
 at their operating point and reading the gates' kick 16 ns to 24 ns after
 the start over three rounds gave 4.9 MHz/us at tt, at about 60 CPU-seconds
-more, and was not kept. The figure stands in ``signoff/pending``.
+more, and was not kept. The twin was then cut to 0.12 us for its CPU time.
+Over that shorter span the early part of the decay reads 9.9 MHz/us at tt,
+10.2 MHz/us at ss and 21.2 MHz/us at ff (clean-clone CI run of b4828aa).
+The figure stands in ``signoff/pending``.
 
 7.4 Pump charge read before its loops followed
 ----------------------------------------------
