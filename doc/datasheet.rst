@@ -914,8 +914,11 @@ CPU-minutes of the faults' 26.9. Every loop, pfdcp, model and settling run,
 four osc runs and the cycles run at ff went over their caps. The pump's
 charge is now read after its own loops have followed (failures, section
 7.4), which doubled the pfdcp and the model's pump fit, and the loop's step
-came later (section 7.2). The overruns and the whole run's total stand in
-``signoff/pending``.
+came later (section 7.2). The clean-clone CI run of c699fc2, with the
+same benches, took 175.4 CPU-minutes (143.4 for the benches of
+``signoff/intact.toml``, 26.5 for the faults and 5.5 for the prescaler),
+and there the osc and cycles runs and the loop at ss kept their caps. The
+overruns and the whole run's total stand in ``signoff/pending``.
 
 14. Open items
 ==============
