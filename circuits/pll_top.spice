@@ -36,6 +36,7 @@ cw_n       n         vss  9f       $ 60 um
 cw_vctrl   vctrl     vss  22.5f    $ 150 um, pump and filter to varactor
 cw_vint    vint      vss  15f      $ 100 um, filter to comparators
 cw_vb      vb        vss  22.5f    $ 150 um
+cw_vbl     vbl       vss  22.5f    $ 150 um, beside vb
 cw_ivco    ivco      vss  22.5f    $ 150 um
 cw_icp     icp       vss  30f      $ 200 um
 cw_icmp    icmp      vss  30f      $ 200 um

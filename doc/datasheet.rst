@@ -22,7 +22,8 @@ phase.
 
 Every figure below names the run that made it and whether it comes from the
 schematic, the model or an extracted layout. Most figures come from the
-clean-clone CI run of b4828aa (2026-12-23). A CI run of 2026-12-22 is the
+clean-clone CI run of b4828aa (2026-12-23), whose netlists lacked the
+22.5 fF wire load on vbl that the top level now carries. A CI run of 2026-12-22 is the
 one on a clean clone of commit a739e0b. The
 prescaler presc45 is drawn, and every bench that holds it simulates its
 extraction. The other blocks are schematics, and the real-number model is
@@ -287,11 +288,12 @@ injector on until the multiplier's gate line rises.
 
 The varactors' two groups a side take their gate bias from vb and vbl,
 each a Vgs multiplier on a weak-inversion NMOS fed from the oscillator
-reference. vb sits near 1.34 V and vbl at 0.75 vb, and both fall with
+reference. In a DC run of the bias block and the varactors at tt, outside
+the benches, vb sat at 1.34 V and vbl at 0.75 vb, and both fell with
 temperature (about 1.5 mV/C and 1.1 mV/C), which offsets part of the tank's
-own drift. Each has a source impedance of 3 kohm to 4 kohm, so the gates
-settle after a start or a band change with the time constant of their
-20 kohm feeds.
+own drift. By hand estimate each has a source impedance of 3 kohm to
+4 kohm, so the gates settle after a start or a band change with the time
+constant of their 20 kohm feeds.
 
 5. Performance
 ==============
@@ -448,8 +450,8 @@ oscillator's drift at fixed vctrl from 40 ns to 0.12 us (``drift_mhz_us``),
 and ``prestep_cycles`` counts the cycles held within 25 ps just before the
 step. The pump starts with a net UP current for about 100 ns (failures,
 section 7.2), so the loop leaves its reference by up to 160 ps in the first
-60 ns and recovers within about 0.22 us at ss, and the step comes after
-that.
+60 ns and recovers within about 0.22 us at ss (design runs, failures
+section 7.2), and the step comes after that.
 
 ``doc/plots/lock_tt.png`` shows the run at tt (schematic with the extracted
 presc45, bench loop, clean-clone CI run of b4828aa, drawn by ``scripts/plot_lock.py``).
@@ -623,7 +625,7 @@ serves the top and a PMOS pair the bottom, each in weak inversion at
 The dummy buffer holds dum, where each switch pair steers its current
 between pulses, at the output node's voltage. Every millivolt between the
 two moves a charge of the source nodes' capacitance at each switching
-event, about 1.2 ps a millivolt at mid-window. The buffer must carry the UP
+event. The buffer must carry the UP
 and DN difference between pulses (1 % is 4.5 uA), so it has two stages. The
 first is a complementary pair with 16 um2 and 32 um2 input devices and
 cascoded l = 2 mirrors, summed on one node, and the second a PMOS output

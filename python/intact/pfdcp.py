@@ -331,6 +331,7 @@ cw_n       n        vss  9f
 cw_vctrl   vctrl    vss  22.5f
 cw_vint    vint     vss  15f
 cw_vb      vb       vss  22.5f
+cw_vbl     vbl      vss  22.5f
 cw_ivco    ivco     vss  22.5f
 cw_icp     icp      vss  30f
 cw_icmp    icmp     vss  30f
