@@ -17,6 +17,8 @@ ORDER = (
     "kvco_max_mhz_v", "step_max_pct", "f_fastest_ghz", "reach_above_mhz",
     "reach_below_mhz", "drift_mhz", "reach_ratio", "pushing_mhz_v", "pushing_band",
     "kvco_floor_mhz_v", "kvco_floor_band", "kvco_ceiling_mhz_v", "kvco_ceiling_band",
+    "supply_spur_dbc", "supply_spur_dbc_mv", "supply_pushing_mhz_v", "supply_drift_mhz",
+    "supply_floor_dbc", "supply_band", "supply_vctrl_v", "supply_cpu_s",
     "cpu_s",
 )
 
@@ -44,6 +46,13 @@ def main():
                            levels=[levels["mid"]])
     figures.update(osc.drift_figures(curves, vdd, {code: other[code][0]["freq"] for code in bands}))
 
+    # lock setting for 4.0 GHz with a sine on the supply, then without it
+    figures["supply_band"], figures["supply_vctrl_v"] = osc.lock_setting(curves, vdd)
+    before = cpu_seconds()
+    ripple = osc.run_ripple(header, vdd, figures["supply_band"], figures["supply_vctrl_v"], folder)
+    figures.update(ripple)
+    figures["supply_cpu_s"] = cpu_seconds() - before
+
     # every band at both supply ends, vctrl held at this corner's mid-window
     ends = {}
     for supply in osc.SUPPLY_ENDS:
@@ -65,6 +74,10 @@ def main():
     notes = [f"corner {environment['name']} vdd {vdd} temp {temp} other {other_end(temp)}",
              f"chosen bands {bands}",
              f"bands holding an output {holding}",
+             f"supply ripple {osc.RIPPLE_V * 1e3:g} mV at {osc.RIPPLE_HZ / 1e6:g} MHz, band "
+             f"{figures['supply_band']} at {figures['supply_vctrl_v']:.4f} V, carrier "
+             f"{ripple['supply_carrier_ghz']:.5f} GHz, phase fit residual "
+             f"{ripple['supply_residual_mrad']:.3f} mrad rms, {figures['supply_cpu_s']:.1f} CPU-s",
              f"cpu_s {figures['cpu_s']:.1f}"]
     (folder / "osc_notes.txt").write_text("\n".join(notes) + "\n")
 

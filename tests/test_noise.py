@@ -77,6 +77,36 @@ def test_pump_current_reaches_the_output_through_two_pi_over_icp():
     assert level == approx(0.5 * power * (2 * math.pi / icp) ** 2 * RATIO ** 2)
 
 
+def test_free_supply_noise_jitter_and_pushing():
+    # S_phi = S_v Kvdd^2 / f^2, whose integral from f1 to f2 is S_v Kvdd^2 (1/f1 - 1/f2)
+    grid = noise.band_grid()
+    ssb = noise.supply_ssb(grid, -200e6, 1e-16, np.ones_like(grid))
+    assert ssb[0] == approx(0.5 * 1e-16 * 4e16 / grid[0] ** 2)
+    expected = math.sqrt(1e-16 * 4e16 * (1 / grid[0] - 1 / grid[-1])) / (2 * math.pi * CARRIER)
+    assert noise.rms_jitter(grid, ssb, CARRIER) == approx(expected, rel=1e-3)
+    doubled = noise.rms_jitter(grid, noise.supply_ssb(grid, 400e6, 1e-16, np.ones_like(grid)), CARRIER)
+    assert doubled == approx(2 * expected, rel=1e-3)
+    with pytest.raises(NoiseError):
+        noise.supply_ssb(grid, float("nan"), 1e-16, np.ones_like(grid))
+    with pytest.raises(NoiseError):
+        noise.supply_ssb(grid, 200e6, -1e-16, np.ones_like(grid))
+
+
+def test_loop_removes_supply_noise_inside_its_bandwidth():
+    lock = {"icp": 430e-6, "kvco": 180e6, "ratio": RATIO, "r": 13.4e3, "c1": 30e-12, "c2": 1.5e-12,
+            "isolation": (500.0, 0.3e-12), "carrier_hz": CARRIER}
+    grid = noise.band_grid()
+    locked = noise.supply_jitter(lock, -200e6, 1e-16, grid)
+    free = noise.rms_jitter(grid, noise.supply_ssb(grid, -200e6, 1e-16, np.ones_like(grid)), CARRIER)
+    assert 0 < locked < 0.2 * free
+    assert noise.supply_jitter(lock, -400e6, 1e-16, grid) == approx(2 * locked, rel=1e-9)
+    assert noise.supply_jitter(lock, -200e6, 4e-16, grid) == approx(2 * locked, rel=1e-9)
+    above = grid >= 20e6
+    tail = noise.rms_jitter(grid[above], noise.supply_ssb(grid[above], -200e6, 1e-16, np.ones(above.sum())),
+                            CARRIER)
+    assert tail < locked
+
+
 def test_edge_jitter_tracked_by_the_loop_returns_unchanged():
     # a loop that tracks every offset up to half the reference passes each edge's
     # timing jitter to the output edges unchanged

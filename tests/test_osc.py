@@ -277,3 +277,76 @@ def test_holding_bands_are_those_with_a_target_inside_the_window():
     assert osc.holding_band(curves, VDD, 3.875e9) in held
     with pytest.raises(osc.OscillatorError):
         osc.holding_bands(linear_curves(top=6e9, count=4), VDD)
+
+
+# ---------------------------------------------------------------- supply ripple
+def modulated(kvdd, tone=osc.RIPPLE_HZ, carrier=4.0e9, ramp=0.0, offset=0.0, step=4.5e-12,
+              stop=osc.RIPPLE_STOP):
+    """Tank voltage whose frequency follows kvdd times a 10 mV sine on vdd."""
+    time = np.arange(0.0, stop, step)
+    beta = kvdd * osc.RIPPLE_V / tone
+    phase = 2 * np.pi * (carrier * time + 0.5 * ramp * time ** 2) - beta * np.cos(2 * np.pi * tone * time)
+    return {"time": time, "vdiff": 0.7 * np.sin(phase) + offset}
+
+
+def test_spur_of_a_known_phase_deviation():
+    # -200 MHz/V and 10 mV at 125 MHz give beta = 0.016, -41.9 dBc
+    table = modulated(-200e6)
+    found = osc.tone_phase(table["time"], table["vdiff"], osc.RIPPLE_HZ, osc.RIPPLE_SETTLE)
+    assert found["beta"] == pytest.approx(0.016, rel=0.01)
+    assert osc.spur_dbc(found["beta"]) == pytest.approx(-41.94, abs=0.5)
+    assert found["freq"] == pytest.approx(4.0e9, rel=1e-6)
+
+
+def test_doubled_deviation_is_six_db_higher():
+    spurs = {kvdd: osc.ripple_figures(modulated(kvdd), modulated(0.0))["supply_spur_dbc"]
+             for kvdd in (-100e6, -200e6)}
+    assert spurs[-200e6] - spurs[-100e6] == pytest.approx(6.02, abs=0.1)
+
+
+def test_ripple_figures_pushing_sign_and_per_millivolt():
+    falling = osc.ripple_figures(modulated(-200e6), modulated(0.0))
+    assert falling["supply_pushing_mhz_v"] == pytest.approx(-200, rel=0.01)
+    assert falling["supply_spur_dbc_mv"] == pytest.approx(falling["supply_spur_dbc"] - 20, abs=1e-9)
+    rising = osc.ripple_figures(modulated(150e6), modulated(0.0))
+    assert rising["supply_pushing_mhz_v"] == pytest.approx(150, rel=0.01)
+
+
+def test_ripple_figures_ignore_duty_cycle_and_read_the_twin_drift():
+    figures = osc.ripple_figures(modulated(-200e6, offset=0.1), modulated(0.0, ramp=2e6 / osc.RIPPLE_STOP))
+    assert figures["supply_pushing_mhz_v"] == pytest.approx(-200, rel=0.01)
+    span = osc.RIPPLE_STOP - osc.RIPPLE_SETTLE
+    assert figures["supply_drift_mhz"] == pytest.approx(2.0 * span / osc.RIPPLE_STOP, rel=0.02)
+    assert figures["supply_floor_dbc"] < -90
+    falling = osc.ripple_figures(modulated(0.0), modulated(0.0, ramp=-2e6 / osc.RIPPLE_STOP))
+    assert falling["supply_drift_mhz"] == pytest.approx(-2.0 * span / osc.RIPPLE_STOP, rel=0.02)
+
+
+def test_ripple_figures_refuse_missing_or_short_records():
+    table = modulated(-200e6)
+    with pytest.raises(osc.OscillatorError):
+        osc.ripple_figures({"time": table["time"]}, modulated(0.0))
+    with pytest.raises(osc.OscillatorError):
+        osc.ripple_figures(table, {"vdiff": table["vdiff"]})
+    short = modulated(-200e6, stop=osc.RIPPLE_SETTLE + 1.5 / osc.RIPPLE_HZ)
+    with pytest.raises(osc.OscillatorError):
+        osc.ripple_figures(short, modulated(0.0))
+    with pytest.raises(osc.OscillatorError):
+        osc.tone_phase(table["time"], table["vdiff"][:-5], osc.RIPPLE_HZ, osc.RIPPLE_SETTLE)
+    flat = {"time": table["time"], "vdiff": np.full_like(table["time"], 0.3)}
+    with pytest.raises(osc.OscillatorError):
+        osc.ripple_figures(flat, modulated(0.0))
+    with pytest.raises(osc.OscillatorError):
+        osc.spur_dbc(0.0)
+
+
+def test_lock_setting_interpolates_inside_the_window():
+    curves = linear_curves()
+    code, vctrl = osc.lock_setting(curves, VDD)
+    assert code == osc.holding_band(curves, VDD, 4.0e9)
+    rows = curves[code]
+    assert rows[1]["freq"] <= 4.0e9 <= rows[3]["freq"]
+    freq = rows[2]["freq"] + 200e6 * (vctrl - LEVELS["mid"])
+    assert freq == pytest.approx(4.0e9, rel=1e-9)
+    with pytest.raises(osc.OscillatorError):
+        osc.lock_setting(linear_curves(top=6e9, count=4), VDD)

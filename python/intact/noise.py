@@ -299,6 +299,27 @@ def oscillator_ssb(frequency, velocity):
     return 0.5 * np.asarray(velocity) / (2 * math.pi * np.asarray(frequency)) ** 2
 
 
+# The supply's noise is an assumption stated with the figure, not a measurement.
+SUPPLY_NOISE_V2_HZ = (10e-9) ** 2
+
+
+def supply_ssb(frequency, kvdd, supply_power, error):
+    """L(f) at the output from white supply noise through the pushing kvdd (Hz/V)."""
+    if not (math.isfinite(kvdd) and math.isfinite(supply_power) and supply_power >= 0):
+        raise NoiseError("the pushing and the supply noise must be finite, the noise not negative")
+    frequency = np.asarray(frequency, dtype=float)
+    return 0.5 * supply_power * kvdd ** 2 / frequency ** 2 * np.abs(error) ** 2
+
+
+def supply_jitter(lock, kvdd, supply_power=SUPPLY_NOISE_V2_HZ, grid=None):
+    """rms jitter in seconds that white supply noise adds through the locked loop."""
+    grid = band_grid() if grid is None else np.asarray(grid, dtype=float)
+    gain = model.open_loop(grid, lock["icp"], lock["kvco"], lock["ratio"], lock["r"], lock["c1"], lock["c2"],
+                           lock["isolation"])
+    error, _ = transfers(gain)
+    return rms_jitter(grid, supply_ssb(grid, kvdd, supply_power, error), lock["carrier_hz"])
+
+
 def current_ssb(current_power, icp, ratio, closed):
     """L(f) at the output from a noise current into the filter."""
     return 0.5 * np.asarray(current_power) * (2 * math.pi / icp) ** 2 * ratio ** 2 * np.abs(closed) ** 2

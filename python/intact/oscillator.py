@@ -66,8 +66,8 @@ def control_levels(vdd):
 
 
 # ---------------------------------------------------------------- deck text
-def netlist(vdd):
-    """Oscillator, bias and loads as in the loop."""
+def netlist(vdd, ripple=None):
+    """Oscillator, bias and loads as in the loop; ripple is a (peak V, Hz) sine on vdd."""
     bits = "\n".join(
         f"vband{bit} drive{bit} 0 dc 0\nrband{bit} drive{bit} band{bit} 1k"
         for bit in range(5)
@@ -75,9 +75,12 @@ def netlist(vdd):
     wires = "\n".join(
         f"cw_{net} {net} 0 {length * WIRE_F_PER_UM:.4g}" for net, length in ROUTES_UM.items()
     )
+    supply = f"vsupply vdd 0 dc {vdd}"
+    if ripple is not None:
+        supply += f" sin({vdd} {ripple[0]:.6g} {ripple[1]:.6g})"
     return f"""
 * supplies and enable
-vsupply vdd 0 dc {vdd}
+{supply}
 ven en 0 dc {vdd}
 
 * bias, with diode stand-ins for the pump and comparator clients
@@ -400,6 +403,157 @@ def pushing_figures(low, high, supplies=SUPPLY_ENDS):
 def chosen_bands(curves, vdd):
     """Bands for the two divider settings, 4.000 and 3.875 GHz."""
     return sorted({holding_band(curves, vdd, 4.000e9), holding_band(curves, vdd, 3.875e9)})
+
+
+# ---------------------------------------------------------------- supply ripple
+RIPPLE_HZ      = 125e6
+RIPPLE_V       = 10e-3
+RIPPLE_PER_V   = 1e-3
+RIPPLE_SETTLE  = 2e-9
+RIPPLE_PERIODS = 4
+# A stop time on a whole number of steps ends in "timestep too small" with this kit.
+RIPPLE_STOP    = RIPPLE_SETTLE + RIPPLE_PERIODS / RIPPLE_HZ + 25.37 * STEP
+RIPPLE_FILE    = "supply_ripple.txt"
+STILL_FILE     = "supply_still.txt"
+
+
+def lock_setting(curves, vdd, target=TARGETS[0]):
+    """Band that holds target nearest mid-window, and vctrl there from its window points."""
+    names = list(control_levels(vdd))
+    code = holding_band(curves, vdd, target)
+    window = [names.index(name) for name in ("vl", "mid", "vh")]
+    volts = np.array([curves[code][index]["vctrl"] for index in window])
+    freq = np.array([curves[code][index]["freq"] for index in window])
+    if not (np.all(np.diff(freq) > 0) and freq[0] <= target <= freq[-1]):
+        raise OscillatorError(f"band {code} does not tune through {target / 1e9:.4f} GHz in the window")
+    return code, float(np.interp(target, freq, volts))
+
+
+def ripple_deck(header, vdd, code, vctrl, amplitude=RIPPLE_V, freq=RIPPLE_HZ):
+    """One session: the lock setting with a sine on vdd, then the same with the sine at zero."""
+    runs = []
+    for name, peak in ((RIPPLE_FILE, amplitude), (STILL_FILE, 0.0)):
+        runs += [f"alter @vsupply[sin] = [ {vdd} {peak:.6g} {freq:.6g} ]",
+                 f"tran {STEP:.3g} {RIPPLE_STOP:.6g}",
+                 "let vdiff = v(p) - v(n)",
+                 f"wrdata {name} vdiff",
+                 "destroy all"]
+    bits = "\n".join(f"alter vband{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5))
+    vcm = KICK_COMMON_MODE * vdd
+    return f"""* oscillator supply ripple
+{header}.option method=trap
+{netlist(vdd, ripple=(amplitude, freq))}
+.ic v(p)={vcm + KICK:.4f} v(n)={vcm - KICK:.4f}
+* The varactor model's cosh overflows on a cold first Newton step, so the bias nets are preset.
+.nodeset v(vb)={0.72 * vdd:.3f} v(ivco)={0.62 * vdd:.3f}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+{bits}
+alter vcontrol dc={vctrl:.4f}
+{chr(10).join(runs)}
+quit
+.endc
+.end
+"""
+
+
+def tone_phase(time, vdiff, tone_hz, start):
+    """Phase of vdiff against an ideal carrier at its mean frequency, fitted with a tone.
+
+    Each zero crossing is half a cycle of phase. A least-squares fit over the
+    crossings after start takes an offset for each edge direction (duty cycle),
+    the mean frequency, a frequency ramp, and the tone's cos and sin terms.
+    Returns the mean frequency, the frequency change over the record, the tone's
+    phase deviation in radians, its cos term and the rms residual.
+    """
+    time = np.asarray(time, dtype=float)
+    vdiff = np.asarray(vdiff, dtype=float)
+    if time.ndim != 1 or time.shape != vdiff.shape:
+        raise OscillatorError("time and vdiff must be equal 1-D arrays")
+    if not (tone_hz > 0 and math.isfinite(tone_hz)):
+        raise OscillatorError("the tone frequency must be positive")
+    inside = time >= start
+    if np.count_nonzero(inside) < 8 or time[-1] - start < 2.0 / tone_hz:
+        raise OscillatorError(f"the record after {start:g} s is shorter than two tone periods")
+    try:
+        rises = measure.crossings(time[inside], vdiff[inside], 0.0, "rise")
+        falls = measure.crossings(time[inside], vdiff[inside], 0.0, "fall")
+    except measure.MeasureError as error:
+        raise OscillatorError(f"bad waveform: {error}") from None
+    edges = np.concatenate([rises, falls])
+    falling = np.concatenate([np.zeros(rises.size), np.ones(falls.size)])
+    order = np.argsort(edges)
+    edges, falling = edges[order], falling[order]
+    if edges.size < 16 or np.any(falling[1:] == falling[:-1]):
+        raise OscillatorError("the zero crossings do not alternate between rising and falling")
+    span = edges[-1] - edges[0]
+    if span < 2.0 / tone_hz:
+        raise OscillatorError("the crossings span less than two tone periods")
+
+    # time runs from -1 to 1 over the record, to keep the fit well scaled
+    phase = math.pi * np.arange(edges.size)
+    half = 0.5 * span
+    scaled = (edges - edges[0]) / half - 1.0
+    angle = 2 * math.pi * tone_hz * edges
+    columns = np.column_stack([np.ones(edges.size), falling, scaled, scaled ** 2,
+                               np.cos(angle), np.sin(angle)])
+    solution, _, rank, _ = np.linalg.lstsq(columns, phase, rcond=None)
+    if rank < columns.shape[1]:
+        raise OscillatorError("the phase fit is singular")
+    residual = phase - columns @ solution
+    return {
+        "freq": float(solution[2] / (2 * math.pi * half)),
+        "drift": float(2 * solution[3] / (math.pi * half)),
+        "beta": float(math.hypot(solution[4], solution[5])),
+        "cos": float(solution[4]),
+        "residual": float(np.sqrt(np.mean(residual ** 2))),
+    }
+
+
+def spur_dbc(beta):
+    """Each first sideband of narrowband FM with a phase deviation of beta radians."""
+    if not (beta > 0 and math.isfinite(beta)):
+        raise OscillatorError("the phase deviation must be positive")
+    return 20 * math.log10(beta / 2)
+
+
+def ripple_figures(ripple, still, amplitude=RIPPLE_V, tone_hz=RIPPLE_HZ, start=RIPPLE_SETTLE):
+    """Spur, spur per millivolt, pushing and the ripple-free twin's drift and floor.
+
+    ripple and still are tables with time and vdiff, with and without the sine on vdd,
+    which is amplitude * sin(2 pi tone_hz t).
+    """
+    for tag, table in (("ripple", ripple), ("still", still)):
+        for key in ("time", "vdiff"):
+            if key not in table:
+                raise OscillatorError(f"the {tag} run lacks {key}")
+    if not amplitude > 0:
+        raise OscillatorError("the ripple amplitude must be positive")
+    driven = tone_phase(ripple["time"], ripple["vdiff"], tone_hz, start)
+    twin = tone_phase(still["time"], still["vdiff"], tone_hz, start)
+    spur = spur_dbc(driven["beta"])
+    # A sine on vdd moves the phase by -(Kvdd A / fm) cos, so the cos term carries the sign.
+    pushing = -math.copysign(driven["beta"], driven["cos"]) * tone_hz / amplitude
+    return {
+        "supply_spur_dbc": spur,
+        "supply_spur_dbc_mv": spur + 20 * math.log10(RIPPLE_PER_V / amplitude),
+        "supply_pushing_mhz_v": pushing / 1e6,
+        "supply_floor_dbc": 20 * math.log10(max(twin["beta"], 1e-15) / 2),
+        "supply_drift_mhz": twin["drift"] / 1e6,
+        "supply_carrier_ghz": driven["freq"] / 1e9,
+        "supply_residual_mrad": driven["residual"] * 1e3,
+    }
+
+
+def run_ripple(header, vdd, code, vctrl, folder, name="osc_supply_ripple"):
+    """Supply-ripple figures at one band and control voltage."""
+    folder = Path(folder)
+    spice.run(ripple_deck(header, vdd, code, vctrl), name, folder)
+    return ripple_figures(spice.read_table(folder / RIPPLE_FILE), spice.read_table(folder / STILL_FILE))
 
 
 # ---------------------------------------------------------------- runs
