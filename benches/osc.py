@@ -76,8 +76,10 @@ def main():
              f"bands holding an output {holding}",
              f"supply ripple {osc.RIPPLE_V * 1e3:g} mV at {osc.RIPPLE_HZ / 1e6:g} MHz, band "
              f"{figures['supply_band']} at {figures['supply_vctrl_v']:.4f} V, carrier "
-             f"{ripple['supply_carrier_ghz']:.5f} GHz, phase fit residual "
-             f"{ripple['supply_residual_mrad']:.3f} mrad rms, {figures['supply_cpu_s']:.1f} CPU-s",
+             f"{ripple['supply_carrier_ghz']:.5f} GHz, spur against an ideal carrier "
+             f"{ripple['supply_direct_dbc']:.2f} dBc, against the twin {ripple['supply_spur_dbc']:.2f} dBc "
+             f"with a residual of {ripple['supply_residual_mrad']:.3f} mrad rms, "
+             f"{figures['supply_cpu_s']:.1f} CPU-s",
              f"cpu_s {figures['cpu_s']:.1f}"]
     (folder / "osc_notes.txt").write_text("\n".join(notes) + "\n")
 

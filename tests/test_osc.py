@@ -281,11 +281,15 @@ def test_holding_bands_are_those_with_a_target_inside_the_window():
 
 # ---------------------------------------------------------------- supply ripple
 def modulated(kvdd, tone=osc.RIPPLE_HZ, carrier=4.0e9, ramp=0.0, offset=0.0, step=4.5e-12,
-              stop=osc.RIPPLE_STOP):
-    """Tank voltage whose frequency follows kvdd times a 10 mV sine on vdd."""
+              stop=osc.RIPPLE_STOP, ringing=0.0):
+    """Tank voltage whose frequency follows kvdd times a 10 mV sine on vdd.
+
+    ringing adds a decaying 110 MHz phase wobble of that many radians, as an unsettled start.
+    """
     time = np.arange(0.0, stop, step)
     beta = kvdd * osc.RIPPLE_V / tone
     phase = 2 * np.pi * (carrier * time + 0.5 * ramp * time ** 2) - beta * np.cos(2 * np.pi * tone * time)
+    phase += ringing * np.exp(-time / 15e-9) * np.sin(2 * np.pi * 110e6 * time)
     return {"time": time, "vdiff": 0.7 * np.sin(phase) + offset}
 
 
@@ -320,6 +324,13 @@ def test_ripple_figures_ignore_duty_cycle_and_read_the_twin_drift():
     assert figures["supply_floor_dbc"] < -90
     falling = osc.ripple_figures(modulated(0.0), modulated(0.0, ramp=-2e6 / osc.RIPPLE_STOP))
     assert falling["supply_drift_mhz"] == pytest.approx(-2.0 * span / osc.RIPPLE_STOP, rel=0.02)
+
+
+def test_twin_cancels_an_unsettled_start():
+    figures = osc.ripple_figures(modulated(-200e6, ringing=0.01), modulated(0.0, ringing=0.01))
+    assert figures["supply_spur_dbc"] == pytest.approx(-41.94, abs=0.1)
+    assert abs(figures["supply_direct_dbc"] - figures["supply_spur_dbc"]) > 0.5
+    assert figures["supply_floor_dbc"] > -60
 
 
 def test_ripple_figures_refuse_missing_or_short_records():

@@ -461,41 +461,44 @@ quit
 """
 
 
-def tone_phase(time, vdiff, tone_hz, start):
-    """Phase of vdiff against an ideal carrier at its mean frequency, fitted with a tone.
-
-    Each zero crossing is half a cycle of phase. A least-squares fit over the
-    crossings after start takes an offset for each edge direction (duty cycle),
-    the mean frequency, a frequency ramp, and the tone's cos and sin terms.
-    Returns the mean frequency, the frequency change over the record, the tone's
-    phase deviation in radians, its cos term and the rms residual.
-    """
+def crossing_phase(time, vdiff, start):
+    """Zero crossings after start, the phase at each (half a cycle apart) and which are falling."""
     time = np.asarray(time, dtype=float)
     vdiff = np.asarray(vdiff, dtype=float)
     if time.ndim != 1 or time.shape != vdiff.shape:
         raise OscillatorError("time and vdiff must be equal 1-D arrays")
-    if not (tone_hz > 0 and math.isfinite(tone_hz)):
-        raise OscillatorError("the tone frequency must be positive")
     inside = time >= start
-    if np.count_nonzero(inside) < 8 or time[-1] - start < 2.0 / tone_hz:
-        raise OscillatorError(f"the record after {start:g} s is shorter than two tone periods")
+    if np.count_nonzero(inside) < 8:
+        raise OscillatorError(f"too few samples after {start:g} s")
     try:
         rises = measure.crossings(time[inside], vdiff[inside], 0.0, "rise")
         falls = measure.crossings(time[inside], vdiff[inside], 0.0, "fall")
     except measure.MeasureError as error:
         raise OscillatorError(f"bad waveform: {error}") from None
     edges = np.concatenate([rises, falls])
-    falling = np.concatenate([np.zeros(rises.size), np.ones(falls.size)])
+    falling = np.concatenate([np.zeros(rises.size, dtype=bool), np.ones(falls.size, dtype=bool)])
     order = np.argsort(edges)
     edges, falling = edges[order], falling[order]
     if edges.size < 16 or np.any(falling[1:] == falling[:-1]):
         raise OscillatorError("the zero crossings do not alternate between rising and falling")
-    span = edges[-1] - edges[0]
-    if span < 2.0 / tone_hz:
+    return edges, math.pi * np.arange(edges.size), falling
+
+
+def fit_tone(edges, phase, falling, tone_hz):
+    """Least-squares fit of a phase record with a tone.
+
+    The fit takes an offset for each edge direction (duty cycle), the mean
+    frequency, a frequency ramp, and the tone's cos and sin terms. Returns the
+    mean frequency, the frequency change over the record, the tone's phase
+    deviation in radians, its cos term and the rms residual.
+    """
+    if not (tone_hz > 0 and math.isfinite(tone_hz)):
+        raise OscillatorError("the tone frequency must be positive")
+    span = edges[-1] - edges[0] if edges.size else 0.0
+    if edges.size < 16 or span < 2.0 / tone_hz:
         raise OscillatorError("the crossings span less than two tone periods")
 
     # time runs from -1 to 1 over the record, to keep the fit well scaled
-    phase = math.pi * np.arange(edges.size)
     half = 0.5 * span
     scaled = (edges - edges[0]) / half - 1.0
     angle = 2 * math.pi * tone_hz * edges
@@ -514,6 +517,31 @@ def tone_phase(time, vdiff, tone_hz, start):
     }
 
 
+def tone_phase(time, vdiff, tone_hz, start):
+    """Tone in the phase of vdiff against an ideal carrier at its mean frequency."""
+    return fit_tone(*crossing_phase(time, vdiff, start), tone_hz)
+
+
+def relative_phase(time, vdiff, twin_time, twin_vdiff, start):
+    """Phase of vdiff against its twin's, at vdiff's crossings inside the twin's record.
+
+    Rising edges are compared with the twin's rising edges and falling with falling,
+    so a duty-cycle error does not enter. Whole half cycles between the two counts
+    stay in the fit's offsets.
+    """
+    edges, phase, falling = crossing_phase(time, vdiff, start)
+    twin_edges, twin_phase, twin_falling = crossing_phase(twin_time, twin_vdiff, start)
+    keep = np.zeros(edges.size, dtype=bool)
+    relative = np.zeros(edges.size)
+    for direction in (False, True):
+        mine = falling == direction
+        theirs = twin_falling == direction
+        inside = mine & (edges >= twin_edges[theirs][0]) & (edges <= twin_edges[theirs][-1])
+        relative[inside] = phase[inside] - np.interp(edges[inside], twin_edges[theirs], twin_phase[theirs])
+        keep |= inside
+    return edges[keep], relative[keep], falling[keep]
+
+
 def spur_dbc(beta):
     """Each first sideband of narrowband FM with a phase deviation of beta radians."""
     if not (beta > 0 and math.isfinite(beta)):
@@ -525,7 +553,9 @@ def ripple_figures(ripple, still, amplitude=RIPPLE_V, tone_hz=RIPPLE_HZ, start=R
     """Spur, spur per millivolt, pushing and the ripple-free twin's drift and floor.
 
     ripple and still are tables with time and vdiff, with and without the sine on vdd,
-    which is amplitude * sin(2 pi tone_hz t).
+    which is amplitude * sin(2 pi tone_hz t). The floor is the tone in the twin's own
+    phase, and the direct spur the tone in the ripple run's own phase, each against
+    an ideal carrier at the run's mean frequency.
     """
     for tag, table in (("ripple", ripple), ("still", still)):
         for key in ("time", "vdiff"):
@@ -533,8 +563,11 @@ def ripple_figures(ripple, still, amplitude=RIPPLE_V, tone_hz=RIPPLE_HZ, start=R
                 raise OscillatorError(f"the {tag} run lacks {key}")
     if not amplitude > 0:
         raise OscillatorError("the ripple amplitude must be positive")
-    driven = tone_phase(ripple["time"], ripple["vdiff"], tone_hz, start)
+    # The spur is read against the twin, which cancels what the start leaves unsettled.
+    direct = tone_phase(ripple["time"], ripple["vdiff"], tone_hz, start)
     twin = tone_phase(still["time"], still["vdiff"], tone_hz, start)
+    driven = fit_tone(*relative_phase(ripple["time"], ripple["vdiff"], still["time"], still["vdiff"], start),
+                      tone_hz)
     spur = spur_dbc(driven["beta"])
     # A sine on vdd moves the phase by -(Kvdd A / fm) cos, so the cos term carries the sign.
     pushing = -math.copysign(driven["beta"], driven["cos"]) * tone_hz / amplitude
@@ -544,7 +577,8 @@ def ripple_figures(ripple, still, amplitude=RIPPLE_V, tone_hz=RIPPLE_HZ, start=R
         "supply_pushing_mhz_v": pushing / 1e6,
         "supply_floor_dbc": 20 * math.log10(max(twin["beta"], 1e-15) / 2),
         "supply_drift_mhz": twin["drift"] / 1e6,
-        "supply_carrier_ghz": driven["freq"] / 1e9,
+        "supply_direct_dbc": spur_dbc(direct["beta"]),
+        "supply_carrier_ghz": direct["freq"] / 1e9,
         "supply_residual_mrad": driven["residual"] * 1e3,
     }
 
