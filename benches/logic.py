@@ -29,6 +29,11 @@ def main():
     for name in CASES:
         results[name] = logic.run_scenario(executable, folder, name)
         print(f"# {name}: {results[name]['checks']} checks, {results[name]['failures']} failed")
+
+    # pll_ctrl alone through standby and wake, in both simulators
+    for name, result in logic.run_standby(folder).items():
+        results[name] = result
+        print(f"# {name}: {result['checks']} checks, {result['failures']} failed")
     totals = logic.tally(results)
 
     # four-state reset test

@@ -47,7 +47,7 @@ module intact_model
   // ================================================================ control logic
   logic [4:0] band_ctrl;
   logic       nsel;
-  logic       en_bias_ctrl, en_vco_ctrl, en_cp_ctrl, en_div;
+  logic       en_bias_ctrl, en_vco_ctrl, en_cp_ctrl, en_div_ctrl;
   logic       cmp_clk, cmp_hi, cmp_lo;
   logic       ref_div2, fb_div2;
 
@@ -71,20 +71,21 @@ module intact_model
     .en_bias  (en_bias_ctrl),
     .en_vco   (en_vco_ctrl),
     .en_cp    (en_cp_ctrl),
-    .en_div   (en_div),
+    .en_div   (en_div_ctrl),
     .cmp_clk  (cmp_clk),
     .lock     (lock),
     .lol      (lol)
   );
 
   logic [4:0] band;
-  logic       en_bias, en_vco, en_cp;
+  logic       en_bias, en_vco, en_cp, en_div;
 
   always_comb begin
     band    = preset ? 5'(preset_band) : band_ctrl;
     en_bias = preset || en_bias_ctrl;
     en_vco  = preset || en_vco_ctrl;
     en_cp   = preset || en_cp_ctrl;
+    en_div  = preset || en_div_ctrl;
   end
 
   // ================================================================ bias
@@ -127,6 +128,7 @@ module intact_model
 
   refbuf_model u_refbuf (
     .clk_ref  (clk_ref),
+    .en       (en_div),
     .ref_out  (ref_buffered),
     .ref_div2 (ref_div2)
   );
@@ -134,7 +136,8 @@ module intact_model
   pfd_pump_model u_pfd (
     .ref_in        (ref_buffered),
     .fbk           (fbk),
-    .en            (en_cp && !pump_hold),
+    .en            (en_cp),
+    .hold          (pump_hold),
     .bias_fraction (bias_fraction),
     .vctrl         (vctrl),
     .temp_c        (temp_c),

@@ -8,7 +8,8 @@ module pfd_pump_model
 (
   input  logic ref_in,
   input  logic fbk,
-  input  logic en,
+  input  logic en,                 // en_cp, flip-flops held in reset while low
+  input  logic hold,               // pump off, phase detector running
   input  real  bias_fraction,
   input  real  vctrl,
   input  real  temp_c,
@@ -35,15 +36,21 @@ module pfd_pump_model
   end
 
   // ================================================================ phase detector
-  // An edge during the reset pulse is lost, as in the flip-flops.
+  // An edge during the reset pulse is lost, as in the flip-flops, and so is
+  // every edge while en_cp holds both flip-flops in reset.
   always @(posedge ref_in) begin
     ref_time = now_ns() * 1e-9;
-    if (!resetting) up = 1'b1;
+    if (!resetting && en) up = 1'b1;
   end
 
   always @(posedge fbk) begin
     fb_time = now_ns() * 1e-9;
-    if (!resetting) dn = 1'b1;
+    if (!resetting && en) dn = 1'b1;
+  end
+
+  always @(negedge en) begin
+    up = 1'b0;
+    dn = 1'b0;
   end
 
   always @(posedge (up && dn)) begin
@@ -59,12 +66,13 @@ module pfd_pump_model
 
   // ================================================================ pump
   // The current is taken at each switching edge, so vctrl's ripple inside
-  // one pulse is not followed.
-  always @(up or dn or en) begin
+  // one pulse is not followed. The pump's bias settles under en_bias, which
+  // bias_fraction follows, and no charge moves before en_cp.
+  always @(up or dn or en or hold) begin
     real current;
     current = 0.0;
-    if (en && up) current += pump_up(vctrl, temp_c, vdd_v);
-    if (en && dn) current -= pump_dn(vctrl, temp_c, vdd_v);
+    if (en && !hold && up) current += pump_up(vctrl, temp_c, vdd_v);
+    if (en && !hold && dn) current -= pump_dn(vctrl, temp_c, vdd_v);
     i_pump = current * bias_fraction;
   end
 

@@ -7,6 +7,7 @@ module refbuf_model
   import intact_model_pkg::*;
 (
   input  logic clk_ref,
+  input  logic en,                 // en_div, output parked low while low
   output logic ref_out,
   output logic ref_div2
 );
@@ -21,8 +22,10 @@ module refbuf_model
     fork
       begin
         #(ref_delay_s * 1e9);
-        ref_out = 1'b1;
-        ref_div2 = ~ref_div2;
+        if (en) begin
+          ref_out = 1'b1;
+          ref_div2 = ~ref_div2;
+        end
       end
     join_none
   end
@@ -35,5 +38,7 @@ module refbuf_model
       end
     join_none
   end
+
+  always @(negedge en) ref_out = 1'b0;
 
 endmodule

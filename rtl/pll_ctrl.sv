@@ -29,7 +29,7 @@ module pll_ctrl
   output logic       lol
 );
 
-  localparam int TIMER_BITS = 6;
+  localparam int TIMER_BITS = 7;
   localparam int TRIAL_BITS = 3;
 
   pll_state_e state;
@@ -167,7 +167,7 @@ module pll_ctrl
   assign invalidate   = start_cal | nsel_write | manual_on | band_write;
   assign user_restart = invalidate | manual_off;
 
-  // ================================================================ input synchronisers
+  // ================================================================ standby synchroniser
   // The standby pin comes from the system without a clock of its own.
   logic [1:0] cmp_hi_pipe;
   logic [1:0] cmp_lo_pipe;
@@ -177,20 +177,52 @@ module pll_ctrl
   logic       standby_sync;
 
   always_ff @(posedge clk_ctl or negedge reset_n)
-    if (!reset_n) begin
-      cmp_hi_pipe  <= '0;
-      cmp_lo_pipe  <= '0;
-      standby_pipe <= '0;
-    end else begin
-      cmp_hi_pipe  <= {cmp_hi_pipe[0], cmp_hi};
-      cmp_lo_pipe  <= {cmp_lo_pipe[0], cmp_lo};
-      standby_pipe <= {standby_pipe[0], standby};
-    end
+    if (!reset_n) standby_pipe <= '0;
+    else          standby_pipe <= {standby_pipe[0], standby};
 
-  assign cmp_hi_sync  = cmp_hi_pipe[1];
-  assign cmp_lo_sync  = cmp_lo_pipe[1];
   assign standby_sync = standby_pipe[1];
   assign standby_any  = standby_sync | standby_q;
+
+  // ================================================================ standby clock gate
+  // In RESET and STANDBY the sequencer, the lock detector and the comparator
+  // synchronisers hold their values, so their clock (clk_seq) stops there.
+  // The registers, the reset synchroniser and the standby synchroniser stay
+  // on clk_ctl. A register write opens the gate for its own edge and the
+  // next one, because a write of CTRL or BAND_SET reaches the band and the
+  // calibration flags over two edges.
+  logic write_q;
+  logic idle;
+  logic clock_open;
+  logic clk_seq;
+
+  always_ff @(posedge clk_ctl or negedge reset_n)
+    if (!reset_n) write_q <= 1'b0;
+    else          write_q <= apb_write;
+
+  assign idle = (state == ST_RESET   && (!enable_q || standby_any))
+             || (state == ST_STANDBY && enable_q && standby_any);
+
+  // The latch is transparent while clk_ctl is low, so the gate can't change
+  // while clk_seq is high and cut a pulse short. The gate also stays open
+  // while reset is held, because Verilator applies an asynchronous reset
+  // only on its edge or on a clock, and reset_n starts low there.
+  always_latch
+    if (!clk_ctl) clock_open = !idle || apb_write || write_q || !reset_n;
+
+  assign clk_seq = clk_ctl & clock_open;
+
+  // ================================================================ comparator synchronisers
+  always_ff @(posedge clk_seq or negedge reset_n)
+    if (!reset_n) begin
+      cmp_hi_pipe <= '0;
+      cmp_lo_pipe <= '0;
+    end else begin
+      cmp_hi_pipe <= {cmp_hi_pipe[0], cmp_hi};
+      cmp_lo_pipe <= {cmp_lo_pipe[0], cmp_lo};
+    end
+
+  assign cmp_hi_sync = cmp_hi_pipe[1];
+  assign cmp_lo_sync = cmp_lo_pipe[1];
 
   // ================================================================ phase counters
   function automatic logic [COUNT_BITS-1:0] to_gray(input logic [COUNT_BITS-1:0] value);
@@ -235,7 +267,7 @@ module pll_ctrl
   logic [COUNT_BITS-1:0] fb_gray_meta;
   logic [COUNT_BITS-1:0] fb_gray_sync;
 
-  always_ff @(posedge clk_ctl or negedge reset_n)
+  always_ff @(posedge clk_seq or negedge reset_n)
     if (!reset_n) begin
       ref_gray_meta <= '0;
       ref_gray_sync <= '0;
@@ -277,7 +309,7 @@ module pll_ctrl
 
   // Every attempt, and every restart after a failed cycle, takes the present
   // difference as its zero, so lock returns after a slip of whole cycles.
-  always_ff @(posedge clk_ctl or negedge reset_n)
+  always_ff @(posedge clk_seq or negedge reset_n)
     if (!reset_n) begin
       lock_q         <= 1'b0;
       zero_q         <= '0;
@@ -454,7 +486,7 @@ module pll_ctrl
     end
   end
 
-  always_ff @(posedge clk_ctl or negedge reset_n)
+  always_ff @(posedge clk_seq or negedge reset_n)
     if (!reset_n) begin
       state        <= ST_RESET;
       timer_q      <= '0;
@@ -485,8 +517,8 @@ module pll_ctrl
       monitor_lo_q <= monitor_lo_next;
       en_bias      <= state_next != ST_RESET && state_next != ST_STANDBY;
       en_vco       <= state_next != ST_RESET && state_next != ST_STANDBY && state_next != ST_BIAS;
-      en_cp        <= state_next != ST_RESET && state_next != ST_STANDBY && state_next != ST_BIAS;
       en_div       <= state_next != ST_RESET && state_next != ST_STANDBY && state_next != ST_BIAS;
+      en_cp        <= state_next == ST_SEARCH || state_next == ST_TRACK || state_next == ST_FAIL;
     end
 
   // ================================================================ outputs

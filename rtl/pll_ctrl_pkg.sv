@@ -38,7 +38,10 @@ package pll_ctrl_pkg;
   localparam logic [7:0] ID_VALUE = 8'h31;
 
   // ================================================================ timing, clk_ctl cycles of 16 ns
-  localparam int BIAS_CYCLES    = 48;   // 0.768 us, first strobe 1.9 us after en_bias
+  // en_bias rises alone and the bias must settle within 1.5 us at every
+  // corner, then en_vco and en_div rise and the tank's swing builds up. en_cp
+  // rises on entering SEARCH, or TRACK on a wake without search.
+  localparam int BIAS_CYCLES    = 96;   // 1.536 us, first strobe 2.7 us after en_bias
   localparam int VCO_CYCLES     = 16;   // 0.256 us
   localparam int SETTLE_CYCLES  = 56;   // 0.896 us, 2.5 loop time constants
   localparam int STROBE_CYCLES  = 4;    // cmp_clk high, covers the synchronisers

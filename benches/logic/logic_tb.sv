@@ -66,8 +66,12 @@ module logic_tb;
   string trace;
   real   entered_ns [8];
   logic  cmp_clk_seen;
+  int    gated_edges;
 
   assign cmp_clk_seen = u_model.u_ctrl.cmp_clk;
+
+  initial gated_edges = 0;
+  always @(posedge u_model.u_ctrl.clk_seq) gated_edges++;
 
   function automatic string state_letter(pll_state_e value);
     case (value)
@@ -488,6 +492,7 @@ module logic_tb;
     real        waited_us;
     real        start;
     logic [4:0] kept;
+    int         edges;
     cold_start("27 C", locked);
     wait_us(3.0);
     kept  = u_model.u_ctrl.band;
@@ -498,9 +503,13 @@ module logic_tb;
     while ($realtime - start < 5000.0) begin
       @(posedge clk_ctl);
       if (u_model.u_ctrl.band != kept) band_moved = 1'b1;
+      if ($realtime - start < 1000.0) edges = gated_edges;
     end
     check(!lock, "lock high in STANDBY");
-    check(!u_model.u_ctrl.en_vco && !u_model.u_ctrl.en_bias, "enables high in STANDBY");
+    check(!u_model.u_ctrl.en_vco && !u_model.u_ctrl.en_bias && !u_model.u_ctrl.en_cp
+          && !u_model.u_ctrl.en_div, "enables high in STANDBY");
+    check(gated_edges == edges, $sformatf("%0d edges of the gated clock in STANDBY",
+                                          gated_edges - edges));
     standby = 1'b0;
     wait_lock(COLD_LOCK_US, waited_us);
     check(lock, "no lock within 10 us of the wake");

@@ -16,6 +16,10 @@ module pll_ctrl_checks
   input logic       en_vco,
   input logic       en_cp,
   input logic       en_div,
+  input logic       clock_open,
+  input logic       enable_q,
+  input logic       standby_any,
+  input logic       apb_write,
   input logic       lock_q,
   input logic       lol_q,
   input logic       cal_valid_q,
@@ -64,12 +68,29 @@ module pll_ctrl_checks
     else report("en_bias does not follow the state");
 
   assert property (@(posedge clk_ctl) disable iff (!reset_n)
-    (en_vco && en_cp && en_div) == (state != ST_RESET && state != ST_STANDBY && state != ST_BIAS))
-    else report("loop enables do not follow the state");
+    (en_vco && en_div) == (state != ST_RESET && state != ST_STANDBY && state != ST_BIAS))
+    else report("oscillator and divider enables do not follow the state");
 
   assert property (@(posedge clk_ctl) disable iff (!reset_n)
-    (en_vco == en_cp) && (en_cp == en_div))
-    else report("loop enables differ");
+    en_vco == en_div)
+    else report("oscillator and divider enables differ");
+
+  assert property (@(posedge clk_ctl) disable iff (!reset_n)
+    en_cp == (state == ST_SEARCH || state == ST_TRACK || state == ST_FAIL))
+    else report("pump enable does not follow the state");
+
+  assert property (@(posedge clk_ctl) disable iff (!reset_n)
+    en_cp |-> en_vco && en_bias)
+    else report("pump enabled ahead of the bias or the oscillator");
+
+  // ================================================================ clock gate
+  assert property (@(posedge clk_ctl) disable iff (!reset_n)
+    (state != ST_RESET && state != ST_STANDBY) |-> clock_open)
+    else report("sequencer clock gated outside RESET and STANDBY");
+
+  assert property (@(posedge clk_ctl) disable iff (!reset_n)
+    (state == ST_STANDBY && enable_q && standby_any && !apb_write && !$past(apb_write)) |-> !clock_open)
+    else report("sequencer clock running in STANDBY");
 
   assert property (@(posedge clk_ctl) disable iff (!reset_n)
     cmp_clk |-> (state == ST_SEARCH || state == ST_TRACK || state == ST_FAIL))

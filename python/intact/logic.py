@@ -17,7 +17,9 @@ MODEL = (
 )
 SCENARIO_BENCH = ("benches/logic/pll_ctrl_checks.sv", "benches/logic/logic_tb.sv")
 RESET_BENCH = ("benches/logic/reset_tb.sv",)
+STANDBY_BENCH = ("benches/logic/standby_tb.sv",)
 SCENARIO_TOP = "logic_tb"
+STANDBY_TOP = "standby_tb"
 
 BUILD_TIMEOUT = 300
 RUN_TIMEOUT = 120
@@ -105,22 +107,26 @@ def _run(command, folder, log, timeout):
     return done
 
 
-def build_scenarios(folder):
-    """Verilator executable of the scenario testbench around the model."""
+def _verilate(folder, top, sources, name):
     _tool("verilator")
     folder = Path(folder)
-    work = folder / "verilator"
+    work = folder / f"verilator_{name}"
     command = ["verilator", "--binary", "--timing", "--sched-zero-delay", "-O3",
                "--timescale", "1ns/1fs", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "-I" + str(ROOT / "model"), "--top-module", SCENARIO_TOP, "-j", "1",
-               "--Mdir", str(work), "-o", "logic_tb"]
-    command += _sources(RTL + MODEL + SCENARIO_BENCH)
-    log = folder / "verilator_build.log"
+               "-I" + str(ROOT / "model"), "--top-module", top, "-j", "1",
+               "--Mdir", str(work), "-o", top]
+    command += _sources(sources)
+    log = folder / f"verilator_{name}_build.log"
     done = _run(command, folder, log, BUILD_TIMEOUT)
-    executable = work / "logic_tb"
+    executable = work / top
     if done.returncode != 0 or not executable.is_file():
         raise LogicError(f"verilator build failed; see {log.name}")
     return executable
+
+
+def build_scenarios(folder):
+    """Verilator executable of the scenario testbench around the model."""
+    return _verilate(folder, SCENARIO_TOP, RTL + MODEL + SCENARIO_BENCH, "scenarios")
 
 
 def run_scenario(executable, folder, name):
@@ -128,6 +134,31 @@ def run_scenario(executable, folder, name):
     log = folder / f"{name}.log"
     done = _run([str(executable), f"+case={name}"], folder, log, RUN_TIMEOUT)
     return parse_case(name, done.stdout + done.stderr, done.returncode)
+
+
+def run_standby(folder):
+    """Standby clock gate and wake of pll_ctrl alone, in Verilator and in Icarus."""
+    _tool("iverilog")
+    _tool("vvp")
+    folder = Path(folder)
+    results = {}
+
+    executable = _verilate(folder, STANDBY_TOP, RTL + STANDBY_BENCH, "standby")
+    name = "standby_gate_verilator"
+    done = _run([str(executable), f"+case={name}"], folder, folder / f"{name}.log", RUN_TIMEOUT)
+    results[name] = parse_case(name, done.stdout + done.stderr, done.returncode)
+
+    image = folder / "standby_tb.vvp"
+    log = folder / "icarus_standby_build.log"
+    done = _run(["iverilog", "-g2012", "-o", str(image)] + _sources(RTL + STANDBY_BENCH), folder,
+                log, BUILD_TIMEOUT)
+    if done.returncode != 0 or not image.is_file():
+        raise LogicError(f"iverilog build failed; see {log.name}")
+    name = "standby_gate_icarus"
+    done = _run(["vvp", "-n", str(image), f"+case={name}"], folder, folder / f"{name}.log",
+                RUN_TIMEOUT)
+    results[name] = parse_case(name, done.stdout + done.stderr, done.returncode)
+    return results
 
 
 def run_reset(folder):
