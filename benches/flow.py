@@ -32,11 +32,19 @@ def main():
     apart = max(abs(worst[name] - finish[name]) for name in worst)
     print(f"# per-corner worst and 6_report.json differ by {apart * 1000:.1f} ps")
 
+    # standby: clk_ctl alone, clock gate closed, inputs still
+    power = flow.run_power(work, folder)
+    worst, current = flow.standby_current(power)
+    for corner, microamps in current.items():
+        print(f"# {corner} standby {power[corner] * 1e6:.2f} uW, {microamps:.2f} uA at "
+              f"{flow.SUPPLY_V[corner]:.2f} V")
+
     print(f"setup_slack_ns = {finish['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {finish['hold_slack_ns']:.4f}")
     print(f"route_violations = {route_violations}")
     print(f"cell_area_um2 = {finish['cell_area_um2']:.1f}")
     print(f"cells = {finish['cells']}")
+    print(f"standby_ua = {current[worst]:.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

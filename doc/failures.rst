@@ -687,3 +687,37 @@ busy with the longest runs at once. Reading the pump six cycles after each
 change instead of eight, the loop's drift twin at 0.12 us and the loop's
 6 ps fallback step brought the total down, and the rest stands in
 ``signoff/pending``.
+
+7.10 Gated flops left out of reset in Verilator
+-----------------------------------------------
+
+With clk_ctl gated to the sequencer in RESET, the logic bench's register
+case read BAND as 0 after reset instead of 16, and a BAND_SET write in
+automatic mode appeared to move the band. Verilator applies an asynchronous
+reset only on an edge of the reset or of the clock. Its two-state flops
+start at 0, so reset_n starts low with no falling edge, and the gated flops
+saw no clock edge while the gate was closed. Icarus starts the same nets at
+X and saw the falling edge. Fix: the clock gate also stays open while
+reset_n is low. This changes nothing in silicon, where the reset is a level,
+and the register case then passed in Verilator.
+
+7.11 Logic standby current over its limit with the stock clock tree
+-------------------------------------------------------------------
+
+The first routed block with the clock gate drew 86.9 uA at slow and
+99.0 uA at fast in standby, against 50 uA. The gated domain was still, but
+CTS had built every tree from clkbuf_16 cells, and the clk_ctl tree that
+feeds the 17 free-running flops held nine of them, three of which were
+delay buffers that matched its latency to the gated tree. Those alone drew
+more than the flops. Fix: the clock trees are built from clkbuf_2 cells,
+CTS inserts no delay buffers (hold repair covers the skew between the
+register tree and the gated tree), and the reset synchroniser moved onto
+the gated clock, which is open while reset is held. With clkbuf_2 alone the
+block drew 45.5 uA at slow and 50.3 uA at fast. With all three changes it
+drew 42.5 uA at slow and 46.8 uA at fast, with setup and hold met and no
+routing violations (flow bench at 12:52 UTC on 2026-12-23, not a CI run).
+
+The power script first held the latch output at 0 with set_case_analysis,
+and report_power then stopped with a segmentation fault in OpenROAD's
+activity search. The latch output is now given zero activity and zero duty
+with set_power_activity, which stops the gated tree in the report as well.

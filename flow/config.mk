@@ -26,4 +26,11 @@ export PLACE_DENSITY      = 0.55
 export HOLD_SLACK_MARGIN  = 0.10
 export TNS_END_PERCENT    = 100
 export OR_SEED            = 1
-export NUM_CORES          = 2
+export NUM_CORES          = 1
+
+# CTS picks clkbuf_16 on its own, and at 62.5 MHz the clk_ctl tree that
+# keeps running in standby then draws more than its flops. Its delay
+# buffers, which match the register tree to the gated tree, ran in standby
+# too, so they are left out and hold repair covers the skew.
+export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
+                            -buf_list sky130_fd_sc_hd__clkbuf_2 -delay_buffer_derate 0

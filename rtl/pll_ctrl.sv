@@ -36,12 +36,14 @@ module pll_ctrl
   pll_state_e state_next;
 
   // ================================================================ reset synchroniser
-  // Asserted asynchronously, released on clk_ctl, so that every flop of the
-  // control domain leaves reset on the same edge.
+  // Asserted asynchronously, released on clk_seq, so that every flop of the
+  // control domain leaves reset on the same edge. The clock gate is open
+  // while reset_n is low, so the release never waits for the gate.
   logic [1:0] reset_pipe;
   logic       reset_n;
+  logic       clk_seq;
 
-  always_ff @(posedge clk_ctl or negedge rst_n)
+  always_ff @(posedge clk_seq or negedge rst_n)
     if (!rst_n) reset_pipe <= '0;
     else        reset_pipe <= {reset_pipe[0], 1'b1};
 
@@ -184,16 +186,15 @@ module pll_ctrl
   assign standby_any  = standby_sync | standby_q;
 
   // ================================================================ standby clock gate
-  // In RESET and STANDBY the sequencer, the lock detector and the comparator
-  // synchronisers hold their values, so their clock (clk_seq) stops there.
-  // The registers, the reset synchroniser and the standby synchroniser stay
-  // on clk_ctl. A register write opens the gate for its own edge and the
+  // In RESET and STANDBY the sequencer, the lock detector, the comparator
+  // synchronisers and the reset synchroniser hold their values, so their
+  // clock (clk_seq) stops there. The registers and the standby synchroniser
+  // stay on clk_ctl. A register write opens the gate for its own edge and the
   // next one, because a write of CTRL or BAND_SET reaches the band and the
   // calibration flags over two edges.
   logic write_q;
   logic idle;
   logic clock_open;
-  logic clk_seq;
 
   always_ff @(posedge clk_ctl or negedge reset_n)
     if (!reset_n) write_q <= 1'b0;

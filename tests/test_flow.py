@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from intact import flow
-from intact.flow import (FlowError, corner_script, parse_corners, read_finish, read_route,
-                         worst_of_corners)
+from intact.flow import (FlowError, corner_script, parse_corners, parse_power, power_script,
+                         read_finish, read_route, standby_current, worst_of_corners)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
@@ -123,6 +123,97 @@ def test_corner_script_reads_each_liberty_and_scene():
     for corner in ("slow", "fast"):
         for delay in ("max", "min"):
             assert f"-path_delay {delay} -scenes {corner} " in script
+
+
+def test_group_name_with_a_space():
+    report = "== scene slow max\nGroup  Slack\n-----\ngated clock   5.8112\nclk_ctl   0.8080\n"
+    for corner, delay in (("slow", "min"), ("fast", "max"), ("fast", "min")):
+        report += f"== scene {corner} {delay}\ngated clock   1.5\nclk_ctl   2.5\n"
+    assert parse_corners(report)[("slow", "max")] == 0.808
+    assert parse_corners(report)[("fast", "min")] == 1.5
+
+
+# ---------------------------------------------------------------- standby power
+def test_power_total_of_each_corner():
+    assert parse_power(text("power_slow.log"), "slow") == pytest.approx(1.39e-4)
+    assert parse_power(text("power_fast.log"), "fast") == pytest.approx(1.93e-4)
+
+
+def test_fast_corner_is_worst_current():
+    worst, current = standby_current({"slow": 1.39e-4, "fast": 1.93e-4})
+    assert worst == "fast"
+    assert current["fast"] == pytest.approx(98.97, abs=0.01)
+    assert current["slow"] == pytest.approx(86.88, abs=0.01)
+
+
+def test_slow_corner_is_worst_current():
+    worst, current = standby_current({"fast": 1.39e-4, "slow": 1.93e-4})
+    assert worst == "slow"
+    assert current["slow"] == pytest.approx(120.63, abs=0.01)
+
+
+def test_current_takes_each_corner_supply():
+    # equal power: the lower supply draws more current
+    worst, current = standby_current({"slow": 1e-4, "fast": 1e-4})
+    assert worst == "slow"
+    assert current["slow"] / current["fast"] == pytest.approx(1.95 / 1.60)
+
+
+def test_missing_corner_power_fails():
+    with pytest.raises(FlowError, match="no standby power for fast"):
+        standby_current({"slow": 1.39e-4})
+
+
+def test_power_of_another_corner_fails():
+    with pytest.raises(FlowError, match="0 headers"):
+        parse_power(text("power_slow.log"), "fast")
+
+
+def test_power_without_table_fails():
+    header = text("power_slow.log").split("Group")[0]
+    with pytest.raises(FlowError, match="no table"):
+        parse_power(header, "slow")
+
+
+def test_power_without_total_fails():
+    cut = text("power_slow.log").split("\nTotal")[0]
+    with pytest.raises(FlowError, match="0 Total rows"):
+        parse_power(cut, "slow")
+
+
+def test_garbled_total_fails():
+    garbled = text("power_slow.log").replace("1.39e-04 100.0%", "nan 100.0%")
+    with pytest.raises(FlowError, match="not a power"):
+        parse_power(garbled, "slow")
+    garbled = text("power_slow.log").replace("1.39e-04 100.0%", "1.39e-04x 100.0%")
+    with pytest.raises(FlowError, match="garbled"):
+        parse_power(garbled, "slow")
+    short = text("power_slow.log").replace("5.10e-06   1.39e-04", "1.39e-04")
+    with pytest.raises(FlowError, match="garbled"):
+        parse_power(short, "slow")
+
+
+def test_total_that_is_not_the_sum_fails():
+    wrong = text("power_slow.log").replace("1.39e-04 100.0%", "2.78e-04 100.0%")
+    with pytest.raises(FlowError, match="not the sum"):
+        parse_power(wrong, "slow")
+
+
+def test_power_script_stops_the_gate_and_inputs():
+    script = power_script("/results", "/lib", "/run/standby.sdc", "fast")
+    assert "read_sdc /run/standby.sdc" in script
+    assert "set_power_activity -input -activity 0.0" in script
+    assert "set_power_activity -pins $gate -activity 0.0 -duty 0.0" in script
+    assert script.rstrip().endswith("report_power -corner fast")
+    assert "report_power -corner slow" not in script
+    with pytest.raises(FlowError, match="unknown corner"):
+        power_script("/results", "/lib", "/run/standby.sdc", "nokit")
+
+
+def test_standby_sdc_holds_clk_ctl_alone():
+    sdc = flow.standby_sdc()
+    assert re.findall(r"create_clock -name (\S+)", sdc) == ["clk_ctl"]
+    assert "-period 16.0" in sdc
 
 
 # ---------------------------------------------------------------- flow set-up

@@ -20,6 +20,11 @@ LIBERTY = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
+SUPPLY_V = {"slow": 1.60, "fast": 1.95}
+
+# In standby only clk_ctl runs, and the sequencer's clock gate is closed.
+STANDBY_CLOCK = ("clk_ctl", 16.0)
+GATE_NET = "clock_open"
 
 SETUP = "finish__timing__setup__ws"
 HOLD = "finish__timing__hold__ws"
@@ -30,7 +35,11 @@ ANTENNA_NETS = "detailedroute__antenna__violating__nets"
 
 CORNER_HEADER = re.compile(r"^== scene (\S+) (max|min)$")
 TABLE_HEAD = re.compile(r"^(Group\s+Slack|-+)$")
-GROUP_ROW = re.compile(r"^(\S+)\s+(\S+)$")
+# A group's name can hold a space ("gated clock"), and its slack starts
+# with a digit, a sign or a point.
+GROUP_ROW = re.compile(r"^(\S.*?)\s+([-+.0-9]\S*)$")
+POWER_HEAD = re.compile(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total$")
+POWER_TOTAL = re.compile(r"^Total\s+(.*)$")
 
 
 class FlowError(RuntimeError):
@@ -156,6 +165,83 @@ def worst_of_corners(corners):
     }
 
 
+# ---------------------------------------------------------------- standby power
+def standby_sdc():
+    """Clocks that run in standby: clk_ctl alone."""
+    name, period = STANDBY_CLOCK
+    return f"create_clock -name {name} -period {period:.1f} [get_ports {name}]\n"
+
+
+def power_script(results, liberty_folder, sdc, corner):
+    """Tcl that reports the routed block's power at one corner in standby.
+
+    The inputs are still, and the clock gate's latch output is still at 0,
+    so the gated clock and every flop behind it are still. The latch output
+    is set by its activity, because set_case_analysis on it crashed
+    report_power.
+    """
+    if corner not in LIBERTY:
+        raise FlowError(f"unknown corner {corner}")
+    results = Path(results)
+    lines = [f"define_corners {' '.join(LIBERTY)}"]
+    for name, liberty in LIBERTY.items():
+        lines.append(f"read_liberty -corner {name} {Path(liberty_folder) / liberty}")
+    lines += [f"read_db {results / '6_final.odb'}", f"read_sdc {sdc}"]
+    for name in LIBERTY:
+        lines.append(f"read_spef -corner {name} {results / '6_final.spef'}")
+    lines += [
+        f"set gate [get_pins -of_objects [get_nets {GATE_NET}] -filter \"direction == output\"]",
+        "if {[llength $gate] != 1} {",
+        f'    puts "\[ERROR\] {GATE_NET} has [llength $gate] drivers, not one"',
+        "    exit 1",
+        "}",
+        "set_power_activity -input -activity 0.0",
+        "set_power_activity -pins $gate -activity 0.0 -duty 0.0",
+        f'puts "== power {corner}"',
+        f"report_power -corner {corner}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse_power(text, corner):
+    """Total supply power in watts from one report_power of one corner."""
+    marker = f"== power {corner}"
+    lines = [line.strip() for line in text.splitlines()]
+    if lines.count(marker) != 1:
+        raise FlowError(f"power report of {corner}: {lines.count(marker)} headers, not one")
+    lines = lines[lines.index(marker) + 1:]
+    if not any(POWER_HEAD.match(line) for line in lines):
+        raise FlowError(f"power report of {corner} has no table")
+    totals = [POWER_TOTAL.match(line) for line in lines]
+    totals = [match.group(1).split() for match in totals if match]
+    if len(totals) != 1:
+        raise FlowError(f"power report of {corner}: {len(totals)} Total rows, not one")
+    columns = totals[0]
+    if len(columns) == 5 and columns[4].endswith("%"):
+        columns = columns[:4]
+    if len(columns) != 4:
+        raise FlowError(f"power report of {corner}: Total row {columns!r} is garbled")
+    try:
+        internal, switching, leakage, total = (float(value) for value in columns)
+    except ValueError:
+        raise FlowError(f"power report of {corner}: Total row {columns!r} is garbled") from None
+    if not all(math.isfinite(value) and value >= 0 for value in (internal, switching, leakage, total)):
+        raise FlowError(f"power report of {corner}: Total row {columns!r} is not a power")
+    if not math.isclose(internal + switching + leakage, total, rel_tol=0.02, abs_tol=1e-9):
+        raise FlowError(f"power report of {corner}: Total {total} is not the sum of its parts")
+    return total
+
+
+def standby_current(power):
+    """Worst supply current in uA over the corners, {corner: watts} in."""
+    missing = [corner for corner in LIBERTY if corner not in power]
+    if missing:
+        raise FlowError(f"no standby power for {', '.join(missing)}")
+    current = {corner: power[corner] / SUPPLY_V[corner] * 1e6 for corner in LIBERTY}
+    worst = max(current, key=current.get)
+    return worst, current
+
+
 # ---------------------------------------------------------------- runs
 def _tool(name):
     if shutil.which(name) is None:
@@ -196,3 +282,34 @@ def run_corners(work, folder):
     if re.search(r"^\[ERROR", done.stdout + done.stderr, re.MULTILINE):
         raise FlowError(f"openroad reported an error; see {log.name}")
     return parse_corners(done.stdout)
+
+
+def run_power(work, folder):
+    """Standby power of the routed block at each corner, {corner: watts}.
+
+    One openroad session a corner, because a second report_power after
+    set_power_activity in the same session printed zeros.
+    """
+    _tool("openroad")
+    results = results_folder(work)
+    for name in ("6_final.odb", "6_final.spef"):
+        if not (results / name).is_file():
+            raise FlowError(f"{name} is missing from {results}")
+    liberty_folder = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    folder = Path(folder)
+    sdc = folder / "standby.sdc"
+    sdc.write_text(standby_sdc())
+    power = {}
+    for corner in LIBERTY:
+        script = folder / f"power_{corner}.tcl"
+        script.write_text(power_script(results, liberty_folder, sdc, corner))
+        done = subprocess.run(["openroad", "-no_init", "-exit", str(script)], cwd=folder,
+                              capture_output=True, text=True)
+        log = folder / f"power_{corner}.log"
+        log.write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise FlowError(f"openroad exited with {done.returncode}; see {log.name}")
+        if re.search(r"^\[ERROR", done.stdout + done.stderr, re.MULTILINE):
+            raise FlowError(f"openroad reported an error; see {log.name}")
+        power[corner] = parse_power(done.stdout, corner)
+    return power
