@@ -7,7 +7,7 @@ PYTHON  ?= python3
 SIM      = build/signoff/intact.sim.$(1)/spec/$(1)
 STAMP   := build/.setup
 
-.PHONY: all setup test lock osc divider pfdcp loop plots signoff clean
+.PHONY: all setup test lock osc divider pfdcp wake loop plots signoff clean
 
 all: test
 
@@ -31,6 +31,9 @@ divider: setup layout
 
 pfdcp: setup
 	signoff sim $(CONFIG) pfdcp --corner $(CORNER)
+
+wake: setup
+	signoff sim $(CONFIG) wake --corner $(CORNER)
 
 loop: setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)

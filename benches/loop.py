@@ -47,7 +47,7 @@ def run(args, stop, where, step):
     ref_node, fb_node = probes(args.variant)
     start = prepare(args.variant, folder, vdd, step)
 
-    # main run: pump on from the first solution, aligned reference, phase step
+    # main run: pump bias on from the first solution, en_cp at CP_ON, aligned reference, phase step
     edges = [edge + (STEP if edge > args.step_at else 0.0) for edge in reference_edges(start, stop)]
     setup = main_setup(start, edges, stop, folder, vdd, pump=not args.pump_off,
                        saves=[vector for vector in args.save.split(",") if vector])

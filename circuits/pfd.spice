@@ -2,7 +2,11 @@
 * pfd.spice : tristate phase-frequency detector with reset delay
 * ---------------------------------------------------------------------------
 
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb up upb dn dnb en vdd vss
+
+* ---------------------------------------------------------------- enable
+xenp   enb  en   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xenn   enb  en   vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 
 * ---------------------------------------------------------------- reference flop
 xrpa1  rx   rst  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   $ stacked, charges ra in a quarter period at ss
@@ -35,8 +39,14 @@ xnn1   rn   rq   rz   vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    a
 xnn2   rz   fq   vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 xd1p   d1   rn   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 xd1n   d1   rn   vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
-xd2p   d2   d1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
-xd2n   d2   d1   vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
+
+* The second stage is a NOR with enb, so a low en holds rst high and both
+* flops in reset. The enb pfet sits at the supply end, where its node stays
+* at vdd while enabled.
+xd2e   d2e  enb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+xd2p   d2   d1   d2e  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ d1's load unchanged; ends rst 24 ps later
+xd2n   d2   d1   vss  vss  sky130_fd_pr__nfet_01v8  w=0.55  l=0.15  ad=0.1595  as=0.1595  pd=1.68   ps=1.68   $ 0.5 plus the enb nfet's drain, same pulse
+xd2o   d2   enb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, only parks d2
 xd3p   rst  d2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ four rst gates in both flops
 xd3n   rst  d2   vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 

@@ -26,8 +26,8 @@ xpcount    q4 nsel fb load vdd vss                              pcount
 * same squarer and the lock detector the same divide-by-two.
 xrefbuf    clk_ref ref ref_div2 vdd vss                         refbuf
 xfbbuf     fb fbk fb_div2 vdd vss                               refbuf
-xpfd       ref fbk up upb dn dnb vdd vss                        pfd
-xpump      up upb dn dnb vctrl icp en_cp vdd vss                chargepump
+xpfd       ref fbk up upb dn dnb en_cp vdd vss                  pfd
+xpump      up upb dn dnb vctrl icp en_bias vdd vss              chargepump
 xfilter    vctrl vint vss                                       loopfilter
 
 * ---------------------------------------------------------------- wire estimates, 0.15 fF/um

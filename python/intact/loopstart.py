@@ -30,6 +30,11 @@ KICK_ROUNDS = 2
 KICK_RETRY = 0.93     # step of a stalled kick run, off the main runs' grid
 KICKED = ("vb", "vbl") + SLOW_NODES
 MAX_CORRECTION = 0.15  # volts of vctrl a run may move the preset
+# The pump's bias runs from the first solution and its switches sit on dum
+# until en_cp, as in the chip. en_cp rises midway between two reference
+# edges a cycle before the pre-roll ends, while the reference still follows
+# the pre-roll's feedback.
+CP_ON = PREROLL - REF_PERIOD
 
 
 @dataclass
@@ -280,9 +285,9 @@ def reference_edges(start, stop):
 
 
 def main_setup(start, edges, stop, folder, vdd, pump=True, saves=()):
-    """Main run with the pump on from its first solution."""
+    """Main run with the pump's bias on from its first solution and en_cp released at CP_ON."""
     setup = Setup(variant=start.variant, band=start.band, nsel=start.nsel, vctrl=start.vctrl,
-                  ref_edges=list(edges), cp_on=0 if pump else -1, stop=stop, fit=start.fit,
+                  ref_edges=list(edges), cp_on=CP_ON if pump else -1, stop=stop, fit=start.fit,
                   saves=tuple(saves), tank=start.tank, step=start.step)
     if VARIANTS[start.variant]["osc"] == "transistor":
         pumped = typical_start(replace(setup, tank=(), guess=start.rest), folder, vdd, "loop_start")

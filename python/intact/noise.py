@@ -534,6 +534,7 @@ vground   vss 0 0
 vrefsrc   refsrc 0 dc {level:.6f} ac 1
 rrefsrc   refsrc clk_ref {modelfit.CLOCK_OHM}
 {modelfit.drive("fbk", 0.0) if load else ""}
+{modelfit.drive("en_cp", vdd) if load else ""}
 {modelfit.blocks(names)}
 """
 
