@@ -687,3 +687,32 @@ busy with the longest runs at once. Reading the pump six cycles after each
 change instead of eight, the loop's drift twin at 0.12 us and the loop's
 6 ps fallback step brought the total down, and the rest stands in
 ``signoff/pending``.
+
+7.10 Wake kick read from an open loop
+-------------------------------------
+
+The wake bench has no oscillator or divider in its loop, so any net charge
+a cycle ramps vctrl for the whole watch after en_cp. With the reference and
+feedback aligned at the PFD, the first version read 5.32 mV at tt and 27 C
+(schematic, design run), and the 1 ns mean of vctrl was still falling at
+the end of the watch. The pump took about 2.6 fC a cycle (DN) at that offset
+with the tank idle, against about 0.7 ps of static phase error in the pfdcp
+bench with its tank driven. The fix places the feedback at the offset of
+zero net charge, read from the pump's output current in a run of the lock
+part alone.
+
+Read after 5 of 12 lock cycles, that offset still ramped vctrl after the
+wake at ss and ff (12.0 mV at ss and 125 C, 12.1 mV and 13.5 mV at ff), while
+tt gave 5.1 mV and 2.3 mV. dum was ringing about output by up to 4 mV over
+the first 70 ns from the operating point, so the charge was read before the
+dummy buffer had settled. With 28 lock cycles and the charge read from the
+sixteenth, ss at 125 C fell to 4.9 mV, but ss at -40 C read 43.0 mV and ff
+10.5 mV and 13.4 mV. At ss and -40 C the first estimate overshot, because
+the charge rose with the offset about 2.7 times faster than the pump
+current, which the estimate assumed. A second lock run at the first
+estimate now gives the slope as a secant.
+
+In every run vctrl came back to the level of vint before the entry within
+about 0.1 mV once vb had returned, so the varactor charge that leaves in
+standby comes back on en_bias, and the pump's bias start parked on dum moved
+no charge that the runs could resolve.

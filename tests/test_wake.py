@@ -162,3 +162,22 @@ def test_net_charge_of_a_known_pulse_train():
     assert wake.net_charge(time, current, edges, 2) == pytest.approx(-2e-15, rel=0.02)
     with pytest.raises(WakeError):
         wake.net_charge(time, current, edges, 8)
+
+
+def test_lock_offset_takes_the_secant_slope(monkeypatch):
+    current, zero, path = 400e-6, 7e-12, 3e-12
+    for scale in (2.5, 0.5):
+        def point(folder, vdd, times, offset, name, scale=scale):
+            at = offset + path
+            return at, scale * current * (at - zero), current
+        monkeypatch.setattr(wake, "lock_point", point)
+        shift, charge, found = wake.lock_offset(None, VDD, TIMES)
+        assert shift + path == pytest.approx(zero, abs=1e-15)
+        assert charge == pytest.approx(scale * current * (path - zero))
+
+
+def test_lock_offset_fails_where_the_charge_falls(monkeypatch):
+    calls = iter([(0.0, 2e-15, 400e-6), (-5e-12, 4e-15, 400e-6)])
+    monkeypatch.setattr(wake, "lock_point", lambda *args: next(calls))
+    with pytest.raises(WakeError):
+        wake.lock_offset(None, VDD, TIMES)

@@ -1002,10 +1002,11 @@ ren_bias  en_bias_d en_bias {LOGIC_OHM}
 {drive("dnb", vdd)}
 {control_source(0.5 * vdd)}
 {blocks(("xbias", "xcoil", "xcore", "xvaractor", "xpump"),
-        rename={"xcore": {"vdd": "vdd_core"}, "xpump": {"vdd": "vdd_pump"}})}
+        rename={"xcore": {"vdd": "vdd_core"}, "xpump": {"vdd": "vdd_pump", "en_bias": "en_cp"}})}
 """
     # Each client is on its own supply, and with its enable low that supply carries
-    # only the diode current that the bias sets.
+    # only the diode current that the bias sets. The pump runs on en_bias in the
+    # chip, so here it takes the low en_cp to stay disabled.
     control = (f"tran 1n {BIAS_STOP:.4e} 0 2n\n"
                "let icore = -i(vcore)\nlet ipump = -i(vpump)\n"
                "wrdata bias_start.txt icore ipump")

@@ -19,7 +19,7 @@ BIAS_WAIT   = 96 * CLK_CTL      # en_bias to en_vco and en_div
 CP_WAIT     = 16 * CLK_CTL      # en_vco to en_cp
 STANDBY     = 1e-6
 WATCH       = 0.5e-6            # after the last enable
-LOCK_CYCLES = 12
+LOCK_CYCLES = 28
 LOGIC_EDGE  = 50e-12
 MEAN_SPAN   = 1e-9
 
@@ -42,7 +42,7 @@ DATA_FILE = "wake.txt"
 LOCK_SAVES  = ["v(ref)", "v(fbk)", "v(up)", "v(dn)", "v(vctrl)", "v(vint)", pfdcp.UP_CURRENT,
                pfdcp.DN_CURRENT, PUMP_OUT]
 LOCK_FILE   = "wake_lock.txt"
-LOCK_SETTLE = 5                 # cycles before the charge is read
+LOCK_SETTLE = 16                # cycles before the charge is read
 
 
 def timeline(entry=ENTRY):
@@ -191,16 +191,32 @@ quit
 """
 
 
-def lock_offset(folder, vdd, times):
-    """Feedback offset (s) of zero net charge, the aligned run's charge (C) and the pump current (A)."""
-    pfdcp.stepped(lambda step: deck(vdd, times, step, lock_only=True), STEP, "wake_lock", folder)
+def lock_point(folder, vdd, times, offset, name):
+    """Offset at the PFD (s), net charge a cycle (C) and pump current (A) of a lock-only run."""
+    pfdcp.stepped(lambda step: deck(vdd, times, step, offset=offset, lock_only=True), STEP, name, folder)
     data = pfdcp.load(Path(folder) / LOCK_FILE, LOCK_SAVES)
     point = pfdcp.operating_point(data, vdd, pfdcp.REF_PERIOD, LOCK_SETTLE, pfdcp.UP_CURRENT, pfdcp.DN_CURRENT)
     ref = crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
     # i(vpumpout) runs from the pump into vctrl
     charge = net_charge(data["time"], data[PUMP_OUT], ref, LOCK_SETTLE)
-    current = 0.5 * (point["up_current"] + point["dn_current"])
-    return pfdcp.zero_charge_offset(point["offset"], charge, current) - point["offset"], charge, current
+    return point["offset"], charge, 0.5 * (point["up_current"] + point["dn_current"])
+
+
+def lock_offset(folder, vdd, times):
+    """Source offset (s) of zero net charge, the aligned run's charge (C) and the pump current (A).
+
+    The charge's slope near the zero is not the pump current at every
+    corner, so a second run at the first estimate gives a secant.
+    """
+    offset, charge, current = lock_point(folder, vdd, times, 0.0, "wake_lock")
+    first = pfdcp.zero_charge_offset(offset, charge, current) - offset
+    moved, again, _ = lock_point(folder, vdd, times, first, "wake_lock_2")
+    if moved == offset or again == charge:
+        return first, charge, current
+    slope = (again - charge) / (moved - offset)
+    if slope <= 0:
+        raise WakeError(f"the net charge does not rise with the feedback offset ({slope:g} A)")
+    return first - again / slope, charge, current
 
 
 def measure(folder, vdd):
