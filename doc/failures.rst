@@ -712,7 +712,10 @@ the charge rose with the offset about 2.7 times faster than the pump
 current, which the estimate assumed. A second lock run at the first
 estimate now gives the slope as a secant.
 
-In every run vctrl came back to the level of vint before the entry within
-about 0.1 mV once vb had returned, so the varactor charge that leaves in
-standby comes back on en_bias, and the pump's bias start parked on dum moved
-no charge that the runs could resolve.
+In every run of 28 lock cycles, vctrl at en_cp's rise sat within 0.3 mV of
+vint's level at the entry (1.8 mV at ss and -40 C, where vctrl sat 41 mV
+below vint at the entry and that charge was shared with C1). The varactor
+charge that leaves in standby therefore comes back on en_bias, and the
+pump's bias start, parked on dum, moved no charge that the runs resolve.
+What the kick holds is the lock's own difference between vctrl and vint,
+which standby evens out, and the ramp of any net charge after en_cp.
