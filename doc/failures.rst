@@ -710,7 +710,13 @@ sixteenth, ss at 125 C fell to 4.9 mV, but ss at -40 C read 43.0 mV and ff
 10.5 mV and 13.4 mV. At ss and -40 C the first estimate overshot, because
 the charge rose with the offset about 2.7 times faster than the pump
 current, which the estimate assumed. A second lock run at the first
-estimate now gives the slope as a secant.
+estimate gave the slope as a secant, but the charge read in the lock part
+was not settled enough for a difference of a few femtocoulombs: ss read
+15.2 mV and 29.3 mV, ff 6.4 mV, tt 3.6 mV and 2.9 mV, and at ff and 125 C
+the charge fell as the offset rose, so the run stopped. The secant was
+dropped and the single estimate kept. The kick is open at ss and ff until
+the lock part settles, for which the pump's loops need more cycles than the
+CPU budget of a run allows, or the bench closes its loop.
 
 In every run of 28 lock cycles, vctrl at en_cp's rise sat within 0.3 mV of
 vint's level at the entry (1.8 mV at ss and -40 C, where vctrl sat 41 mV

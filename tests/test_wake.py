@@ -164,20 +164,14 @@ def test_net_charge_of_a_known_pulse_train():
         wake.net_charge(time, current, edges, 8)
 
 
-def test_lock_offset_takes_the_secant_slope(monkeypatch):
-    current, zero, path = 400e-6, 7e-12, 3e-12
-    for scale in (2.5, 0.5):
-        def point(folder, vdd, times, offset, name, scale=scale):
-            at = offset + path
-            return at, scale * current * (at - zero), current
-        monkeypatch.setattr(wake, "lock_point", point)
-        shift, charge, found = wake.lock_offset(None, VDD, TIMES)
-        assert shift + path == pytest.approx(zero, abs=1e-15)
-        assert charge == pytest.approx(scale * current * (path - zero))
 
-
-def test_lock_offset_fails_where_the_charge_falls(monkeypatch):
-    calls = iter([(0.0, 2e-15, 400e-6), (-5e-12, 4e-15, 400e-6)])
-    monkeypatch.setattr(wake, "lock_point", lambda *args: next(calls))
-    with pytest.raises(WakeError):
+def test_lock_offset_moves_the_feedback_by_the_charge_over_the_current(monkeypatch):
+    current, path = 400e-6, 3e-12
+    for charge in (-2e-15, 4e-15):
+        monkeypatch.setattr(wake, "lock_point", lambda *args, charge=charge: (path, charge, current))
+        shift, found, _ = wake.lock_offset(None, VDD, TIMES)
+        assert shift == pytest.approx(-charge / current)
+        assert found == charge
+    monkeypatch.setattr(wake, "lock_point", lambda *args: (path, 1e-15, 0.0))
+    with pytest.raises(pfdcp.PfdcpError):
         wake.lock_offset(None, VDD, TIMES)

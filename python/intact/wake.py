@@ -203,20 +203,9 @@ def lock_point(folder, vdd, times, offset, name):
 
 
 def lock_offset(folder, vdd, times):
-    """Source offset (s) of zero net charge, the aligned run's charge (C) and the pump current (A).
-
-    The charge's slope near the zero is not the pump current at every
-    corner, so a second run at the first estimate gives a secant.
-    """
+    """Source offset (s) of zero net charge, the aligned run's charge (C) and the pump current (A)."""
     offset, charge, current = lock_point(folder, vdd, times, 0.0, "wake_lock")
-    first = pfdcp.zero_charge_offset(offset, charge, current) - offset
-    moved, again, _ = lock_point(folder, vdd, times, first, "wake_lock_2")
-    if moved == offset or again == charge:
-        return first, charge, current
-    slope = (again - charge) / (moved - offset)
-    if slope <= 0:
-        raise WakeError(f"the net charge does not rise with the feedback offset ({slope:g} A)")
-    return first - again / slope, charge, current
+    return pfdcp.zero_charge_offset(offset, charge, current) - offset, charge, current
 
 
 def measure(folder, vdd):
