@@ -721,3 +721,41 @@ The power script first held the latch output at 0 with set_case_analysis,
 and report_power then stopped with a segmentation fault in OpenROAD's
 activity search. The latch output is now given zero activity and zero duty
 with set_power_activity, which stops the gated tree in the report as well.
+
+7.12 Wake kick read from an open loop
+-------------------------------------
+
+The wake bench has no oscillator or divider in its loop, so any net charge
+a cycle ramps vctrl for the whole watch after en_cp. With the reference and
+feedback aligned at the PFD, the first version read 5.32 mV at tt and 27 C
+(schematic, design run), and the 1 ns mean of vctrl was still falling at
+the end of the watch. The pump took about 2.6 fC a cycle (DN) at that offset
+with the tank idle, against about 0.7 ps of static phase error in the pfdcp
+bench with its tank driven. The fix places the feedback at the offset of
+zero net charge, read from the pump's output current in a run of the lock
+part alone.
+
+Read after 5 of 12 lock cycles, that offset still ramped vctrl after the
+wake at ss and ff (12.0 mV at ss and 125 C, 12.1 mV and 13.5 mV at ff), while
+tt gave 5.1 mV and 2.3 mV. dum was ringing about output by up to 4 mV over
+the first 70 ns from the operating point, so the charge was read before the
+dummy buffer had settled. With 28 lock cycles and the charge read from the
+sixteenth, ss at 125 C fell to 4.9 mV, but ss at -40 C read 43.0 mV and ff
+10.5 mV and 13.4 mV. At ss and -40 C the first estimate overshot, because
+the charge rose with the offset about 2.7 times faster than the pump
+current, which the estimate assumed. A second lock run at the first
+estimate gave the slope as a secant, but the charge read in the lock part
+was not settled enough for a difference of a few femtocoulombs: ss read
+15.2 mV and 29.3 mV, ff 6.4 mV, tt 3.6 mV and 2.9 mV, and at ff and 125 C
+the charge fell as the offset rose, so the run stopped. The secant was
+dropped and the single estimate kept. The kick is open at ss and ff until
+the lock part settles, for which the pump's loops need more cycles than the
+CPU budget of a run allows, or the bench closes its loop.
+
+In every run of 28 lock cycles, vctrl at en_cp's rise sat within 0.3 mV of
+vint's level at the entry (1.8 mV at ss and -40 C, where vctrl sat 41 mV
+below vint at the entry and that charge was shared with C1). The varactor
+charge that leaves in standby therefore comes back on en_bias, and the
+pump's bias start, parked on dum, moved no charge that the runs resolve.
+What the kick holds is the lock's own difference between vctrl and vint,
+which standby evens out, and the ramp of any net charge after en_cp.
