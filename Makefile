@@ -35,6 +35,12 @@ pfdcp: setup
 loop: setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# ---------------------------------------------------------------- standby and bias start, both temperatures
+.PHONY: startup
+
+startup: setup layout
+	signoff sim $(CONFIG) startup --corner $(CORNER)
+
 # ---------------------------------------------------------------- closed loop and ten cycles
 # signoff sim exits 1 while any row of a bench is open (the model's agreement,
 # the rows held at N = 32), so these targets judge the bench's own figures.

@@ -14,7 +14,7 @@ xcoil      p n vss                                              coil
 xcore      p n vdd vss ivco en_vco                              vco_core
 xbank      p n band0 band1 band2 band3 band4 vss                vco_bank
 xvaractor  p n vctrl vb vbl vss                                 vco_varactor
-xbuffer    p n ck_div clk_out_p clk_out_n vdd vss               vco_buffer
+xbuffer    p n ck_div clk_out_p clk_out_n en_vco vdd vss        vco_buffer
 
 * ---------------------------------------------------------------- feedback divider
 xpresc     ck_div mc q4 s0 vdd vss                              presc45
@@ -24,8 +24,8 @@ xpcount    q4 nsel fb load vdd vss                              pcount
 * ---------------------------------------------------------------- phase detector and filter
 * The feedback passes through a second refbuf, so both PFD inputs see the
 * same squarer and the lock detector the same divide-by-two.
-xrefbuf    clk_ref ref ref_div2 vdd vss                         refbuf
-xfbbuf     fb fbk fb_div2 vdd vss                               refbuf
+xrefbuf    clk_ref ref ref_div2 en_div vdd vss                  refbuf
+xfbbuf     fb fbk fb_div2 en_div vdd vss                        refbuf
 xpfd       ref fbk up upb dn dnb vdd vss                        pfd
 xpump      up upb dn dnb vctrl icp en_cp vdd vss                chargepump
 xfilter    vctrl vint vss                                       loopfilter
@@ -69,6 +69,6 @@ cw_nsel    nsel      vss  15f      $ 100 um
 cw_enbias  en_bias   vss  15f      $ 100 um
 cw_envco   en_vco    vss  15f      $ 100 um
 cw_encp    en_cp     vss  15f      $ 100 um
-cw_endiv   en_div    vss  15f      $ 100 um, the divider has no enable
+cw_endiv   en_div    vss  15f      $ 100 um, to both refbuf gates
 
 .ends pll_top

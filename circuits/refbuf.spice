@@ -2,12 +2,16 @@
 * refbuf.spice : reference squarer, PFD driver and divide-by-two
 * ---------------------------------------------------------------------------
 
-.subckt refbuf in out ref_div2 vdd vss
+.subckt refbuf in out ref_div2 en vdd vss
 
 * ---------------------------------------------------------------- squarer
-* 2:1 inverters switch near VDD/2 and load the 50 ohm source with about 5 fF
+* 2:1 inverters switch near VDD/2 and load the 50 ohm source with about 5 fF.
+* The first stage is a nand with en, so with en low s1 is held high, every later
+* node sits at a rail and the divide-by-two keeps its state.
 xs1p   s1        in   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58
-xs1n   s1        in   vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
+xs1e   s1        en   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ holds s1 only, minimum for its load on s1
+xs1n   s1        in   s1g  vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493   as=0.493   pd=3.98  ps=3.98  $ two in series, rising delay as the 1 um inverter's
+xs1g   s1g       en   vss  vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493   as=0.493   pd=3.98  ps=3.98  $ static gate at the rail, next to vss
 xs2p   s2        s1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58
 xs2n   s2        s1   vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
 

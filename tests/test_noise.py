@@ -258,7 +258,7 @@ def test_stage_jitter_is_noise_over_slew():
 
 def test_refbuf_stages_from_its_netlist():
     found = noise.stage_devices(noise.REFBUF_CELL, [node for node, _ in noise.REFBUF_PATH])
-    assert sorted(found["s1"]) == ["xs1n", "xs1p"]
+    assert sorted(found["s1"]) == ["xs1e", "xs1n", "xs1p"]
     assert sorted(found["out"]) == ["xo2n", "xo2p"]
     with pytest.raises(NoiseError):
         noise.stage_devices(noise.REFBUF_CELL, ["nowhere"])

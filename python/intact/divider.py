@@ -157,7 +157,7 @@ vnsel     nsel_in 0 dc 0
 rnsel     nsel_in nsel 1k
 
 * buffer and divider
-xbuffer   p n ck_div clk_out_p clk_out_n vdd 0    vco_buffer
+xbuffer   p n ck_div clk_out_p clk_out_n vdd vdd 0 vco_buffer
 xpresc    ck_div mc q4 s0 vdd_div 0               presc45
 xswallow  q4 s0 load nsel mc vdd_div 0            swallow
 xpcount   q4 nsel fb load vdd_div 0               pcount

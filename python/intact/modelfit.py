@@ -723,6 +723,7 @@ vground   vss 0 0
 {drive("en_bias", vdd)}
 {drive("en_vco", 0.0)}
 {drive("en_cp", vdd)}
+{drive("en_div", vdd)}
 {control_source(level)}
 vrefsrc   refsrc 0 pwl({loopdeck.pwl_clock(ref_edges, vdd, edge=EDGE, period=PUMP_PERIOD)})
 rrefsrc   refsrc clk_ref {CLOCK_OHM}

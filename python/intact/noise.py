@@ -533,6 +533,7 @@ def refbuf_body(vdd, level, load=True):
 vground   vss 0 0
 vrefsrc   refsrc 0 dc {level:.6f} ac 1
 rrefsrc   refsrc clk_ref {modelfit.CLOCK_OHM}
+{modelfit.drive("en_div", vdd)}
 {modelfit.drive("fbk", 0.0) if load else ""}
 {modelfit.blocks(names)}
 """

@@ -97,7 +97,7 @@ xcoil p n 0 coil
 xcore p n vdd 0 ivco en vco_core
 xbank p n band0 band1 band2 band3 band4 0 vco_bank
 xvaractor p n vctrl vb vbl 0 vco_varactor
-xbuffer p n ck_div clk_out_p clk_out_n vdd 0 vco_buffer
+xbuffer p n ck_div clk_out_p clk_out_n en vdd 0 vco_buffer
 
 * loads
 cload_p clk_out_p 0 {CLK_OUT_LOAD:.4g}

@@ -319,8 +319,8 @@ def circuit(tank_lines):
 * blocks under test
 xfilter    vctrl vint vss                            loopfilter
 xvaractor  p n vctrl vb vbl vss                      vco_varactor
-xrefbuf    clk_ref ref ref_div2 vdd vss              refbuf
-xfbbuf     fb fbk fb_div2 vdd vss                    refbuf
+xrefbuf    clk_ref ref ref_div2 vdd vdd vss          refbuf
+xfbbuf     fb fbk fb_div2 vdd vdd vss                refbuf
 xpfd       ref fbk up upb dn dnb vdd vss             pfd
 xpump      up upb dn dnb vctrl icp en_cp vdd vss     chargepump
 xbias      en_bias ivco icp icmp vb vbl vdd vss      bias
