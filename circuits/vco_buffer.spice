@@ -15,21 +15,24 @@ xccn   n          in             sky130_fd_pr__cap_mim_m3_1  w=7    l=7
 * ---------------------------------------------------------------- self-biased input inverters
 xi1pn  ap         ip   vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15     ad=1.16 as=1.16 pd=8.58  ps=8.58
 xi1pp  ap         ip   vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 m=2 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xrfp   ip         fp   vss       sky130_fd_pr__res_high_po   w=0.35 l=16  $ about 15 kohm, bias settles in 2 ns after a start
+xrfp   ip         fp   vss       sky130_fd_pr__res_high_po   w=0.35 l=9   $ with xrhp about 15 kohm, bias settles in 2 ns after a start
 xi1nn  an         in   vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15     ad=1.16 as=1.16 pd=8.58  ps=8.58
 xi1np  an         in   vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 m=2 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xrfn   in         fn   vss       sky130_fd_pr__res_high_po   w=0.35 l=16
+xrfn   in         fn   vss       sky130_fd_pr__res_high_po   w=0.35 l=9
 
 * ---------------------------------------------------------------- parking
 * With en low the feedback resistor is opened and each input is pulled to vdd,
 * so every stage sits at a rail, clk_out_p/n and ck_div are low, and no inverter
-* carries crowbar current. The switches carry no DC current while running, so
-* their resistance only adds to the 15 kohm of the bias's time constant.
-xsfpn  fp         en   ap   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15     ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, about 1 fF on ap
-xsfpp  fp         enb  ap   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15     ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ passes the trip point at ss, -40 C
+* carries crowbar current. The switch sits inside the resistor, where the swing
+* is filtered. At the inverter's output it rectified the rail-to-rail swing,
+* and at 6 GHz moved the mean of ck_div by 0.35 V and the divider's fmax by 13 %.
+xsfpn  fp         en   hp   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15     ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, carries no DC current
+xsfpp  fp         enb  hp   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15     ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ passes the trip point at ss, -40 C
+xrhp   hp         ap   vss       sky130_fd_pr__res_high_po   w=0.35 l=7   $ 9:7 split centres ck_div's mean at 6 GHz
 xpkp   ip         en   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15     ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, under 1 fF on the 30 fF input
-xsfnn  fn         en   an   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfnp  fn         enb  an   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsfnn  fn         en   hn   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsfnp  fn         enb  hn   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrhn   hn         an   vss       sky130_fd_pr__res_high_po   w=0.35 l=7
 xpkn   in         en   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- second stage
