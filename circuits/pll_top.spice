@@ -17,7 +17,10 @@ xvaractor  p n vctrl vb vbl vss                                 vco_varactor
 xbuffer    p n ck_div clk_out_p clk_out_n en_vco vdd vss        vco_buffer
 
 * ---------------------------------------------------------------- feedback divider
-xpresc     ck_div mc q4 s0 vdd vss                              presc45
+* presc45 runs from its own switched rail, so its latches draw no current in
+* standby, when its clock is parked at a rail.
+xdivsw     en_div q4 s0 vdd_presc vdd vss                       div_switch
+xpresc     ck_div mc q4 s0 vdd_presc vss                        presc45
 xswallow   q4 s0 load nsel mc vdd vss                           swallow
 xpcount    q4 nsel fb load vdd vss                              pcount
 
@@ -69,6 +72,6 @@ cw_nsel    nsel      vss  15f      $ 100 um
 cw_enbias  en_bias   vss  15f      $ 100 um
 cw_envco   en_vco    vss  15f      $ 100 um
 cw_encp    en_cp     vss  15f      $ 100 um
-cw_endiv   en_div    vss  15f      $ 100 um, to both refbuf gates
+cw_endiv   en_div    vss  15f      $ 100 um, to both refbuf gates and div_switch
 
 .ends pll_top

@@ -283,3 +283,22 @@ def test_chain_delay_refuses_a_wandering_delay_or_no_feedback():
     del case["v(q4)"]
     with pytest.raises(KeyError):
         divider.chain_delay(case, VDD)
+
+
+# ---------------------------------------------------------------- deck
+def instance(text, name):
+    lines = [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
+    assert len(lines) == 1
+    return lines[0]
+
+
+def test_prescaler_runs_from_its_switch_held_on(monkeypatch, tmp_path):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / variable.lower()).write_text("")
+        monkeypatch.setenv(variable, str(tmp_path / variable.lower()))
+    text = divider.deck_text(VDD)
+    switch = instance(text, "xdivsw")
+    presc = instance(text, "xpresc")
+    assert switch[-1] == "div_switch" and presc[-1] == "presc45"
+    assert switch[1] == switch[5] == "vdd_div"
+    assert presc[5] == switch[4] != "vdd_div"

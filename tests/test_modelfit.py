@@ -446,6 +446,7 @@ def test_osc_body_loads_ck_div_once():
     chained = fit.osc_body(1.8, 11, fit.control_source(0.83), extra_blocks=("xpresc",))
     names = [line.split()[0] for line in chained.splitlines() if line.strip()]
     assert "xpresc" in names and "cw_ckdiv" in names and "xcdiv" not in names
+    assert "xdivsw" in names and "ven_div" in names
 
 
 def test_band_drive_sets_the_code_bits():

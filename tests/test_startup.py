@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from intact import startup
+from intact import loopdeck, startup
 from intact.startup import StartupError
 
 VDD = 1.8
@@ -178,3 +178,19 @@ def test_device_model_of_an_absent_device_fails():
         startup.device_model(CELLS, "bias", "xmissing")
     with pytest.raises(StartupError):
         startup.device_model(CELLS.replace("sky130_fd_pr__nfet_01v8_lvt", "nmos"), "bias", "xsui")
+
+
+# ---------------------------------------------------------------- top level
+def test_prescaler_rail_is_switched_by_en_div():
+    body, _, _ = loopdeck.netlist("transistor", loopdeck.Fit())
+    lines = {line.split()[0]: line.split() for line in body}
+    switch, presc = lines["xdivsw"], lines["xpresc"]
+    assert switch[1] == "en_div" and switch[-1] == "div_switch"
+    assert presc[5] == switch[4] and presc[5] != "vdd"
+    assert switch[2:4] == presc[3:5]
+
+
+def test_stand_in_divider_drops_the_switch():
+    body, _, _ = loopdeck.netlist("detector", loopdeck.Fit())
+    names = {line.split()[0] for line in body}
+    assert not names & {"xdivsw", "xpresc", "xswallow", "xpcount"}

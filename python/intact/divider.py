@@ -156,9 +156,10 @@ rn        sn      n {SOURCE_OHM}
 vnsel     nsel_in 0 dc 0
 rnsel     nsel_in nsel 1k
 
-* buffer and divider
+* buffer and divider, presc45 behind its supply switch held on
 xbuffer   p n ck_div clk_out_p clk_out_n vdd vdd 0 vco_buffer
-xpresc    ck_div mc q4 s0 vdd_div 0               presc45
+xdivsw    vdd_div q4 s0 vdd_presc vdd_div 0       div_switch
+xpresc    ck_div mc q4 s0 vdd_presc 0             presc45
 xswallow  q4 s0 load nsel mc vdd_div 0            swallow
 xpcount   q4 nsel fb load vdd_div 0               pcount
 

@@ -17,7 +17,7 @@ LOGIC_EDGE = 50e-12
 
 # instances that each behavioural stand-in replaces
 OSCILLATOR = ("xcoil", "xcore", "xbank", "xvaractor", "xbuffer")
-DIVIDER = ("xpresc", "xswallow", "xpcount")
+DIVIDER = ("xdivsw", "xpresc", "xswallow", "xpcount")
 DETECTOR = ("xbias", "xcmp", "xrefbuf", "xfbbuf", "xpfd", "xpump")
 
 VARIANTS = {

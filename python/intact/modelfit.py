@@ -657,6 +657,10 @@ def osc_body(vdd, code, vctrl_source, extra_blocks=(), skip_wires=(), enable=Non
     if "xpresc" not in names:
         ck_div_load = f"xcdiv     ck_div 0 {PRESCALER_INPUT}"
         skip_wires = tuple(skip_wires) + ("cw_ckdiv",)
+    elif "xdivsw" not in names:
+        # presc45's supply comes through its switch, held on
+        names += ("xdivsw",)
+        ck_div_load = drive("en_div", vdd)
     return f"""vsupply   vdd 0 dc {vdd}
 vground   vss 0 0
 {drive("en_bias", vdd)}
