@@ -319,8 +319,8 @@ def circuit(tank_lines):
 * blocks under test
 xfilter    vctrl vint vss                            loopfilter
 xvaractor  p n vctrl vb vbl vss                      vco_varactor
-xrefbuf    clk_ref ref ref_div2 vdd vss              refbuf
-xfbbuf     fb fbk fb_div2 vdd vss                    refbuf
+xrefbuf    clk_ref ref ref_div2 en_div vdd vss       refbuf
+xfbbuf     fb fbk fb_div2 en_div vdd vss         refbuf
 xpfd       ref fbk up upb dn dnb en_cp vdd vss       pfd
 xpump      up upb dn dnb vctrl icp en_bias vdd vss   chargepump
 xbias      en_bias ivco icp icmp vb vbl vdd vss      bias
@@ -372,6 +372,8 @@ ven_bias  en_bias_d 0 {vdd}
 ren_bias  en_bias_d en_bias 1k
 ven_cp    en_cp_d 0 {vdd}
 ren_cp    en_cp_d en_cp 1k
+ven_div   en_div_d 0 {vdd}
+ren_div   en_div_d en_div 1k
 """
 
 
