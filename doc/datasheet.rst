@@ -105,8 +105,9 @@ The analog top level ``pll_top`` and the logic meet at the ports below.
 
 ``pll_ctrl`` is synthesisable SystemVerilog clocked by clk_ctl at 62.5 MHz.
 A write of CTRL with ``enable`` set starts the sequencer, which enables the
-bias for 0.768 us, then the oscillator, pump and divider for 0.256 us, and
-then searches the band with the loop closed. The search starts at band 16.
+bias alone for 1.536 us, then the oscillator, its buffer and the divider for
+0.256 us, and only then releases the pump and searches the band with the
+loop closed (section 12). The search starts at band 16.
 After each band change it waits 56 cycles (0.9 us), raises cmp_clk for four
 cycles and samples cmp_hi and cmp_lo through two-flop synchronisers. vint
 above VH means the band is too slow, so the code steps down, and vint below
@@ -116,9 +117,8 @@ inside, because vint can pass through the window on its way after a large
 band step. The search then sets ``cal_done`` and ``cal_valid``. After the
 fifth bit one more step of one code may land inside the window. Otherwise
 ``cal_fail`` is set, the sequencer stops in its FAIL state with the loop
-enabled, and lock stays low. The first comparator sample comes 1.9 us after
-en_bias, after the bias has settled within 1 % (1.39 us at ss, from the
-model fit).
+enabled, and lock stays low. The first comparator sample comes 2.7 us after
+en_bias.
 
 Lock is judged on phase. ref_div2 and fb_div2 each clock an 8-bit Gray
 counter with an asynchronous reset in its own domain, and only the Gray

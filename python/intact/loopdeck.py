@@ -256,7 +256,10 @@ def start_deck(setup, includes_text, name="start"):
     """Deck that writes every node of the first transient solution."""
     text, _, _ = deck(setup, includes_text, 1.8, name, title="INTACT closed loop, typical start")
     head, _, _ = text.partition(".control")
+    # The first solution finds no pivot at the varactors' inner nodes once the
+    # buffer's enable switches are in, and 1e12 ohm to ground gives it one.
     control = [
+        ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
