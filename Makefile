@@ -86,7 +86,7 @@ search-plot: setup
 # signoff sim exits 1 while a row is open and empties its --out folder, so each
 # bench gets its own folder, and its log and exit code are kept beside it.
 CROSSINGS        := ss_cold ff_hot_low ss_rc_low ff_rc_high
-CROSSING_BENCHES := osc divider pfdcp model cycles
+CROSSING_BENCHES := osc divider pfdcp model cycles startup wake
 CROSSING_DIR      = build/crossings/$(1)
 
 .PHONY: crossings $(CROSSINGS)

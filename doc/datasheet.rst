@@ -28,7 +28,7 @@ one on a clean clone of commit a739e0b. The
 prescaler presc45 is drawn, and every bench that holds it simulates its
 extraction. The other blocks are schematics, and the real-number model is
 fitted to block simulations of the same netlists. The rows that are not met
-and the open cases are listed in ``signoff/pending`` and in section 14.
+and the open cases are listed in ``signoff/pending`` and in section 15.
 
 2. Ports
 ========
@@ -86,10 +86,11 @@ The analog top level ``pll_top`` and the logic meet at the ports below.
      - 0 for N = 32, 1 for N = 31
    * - en_bias, en_vco, en_cp
      - in
-     - enables of the bias and comparators, oscillator and pump
+     - enables of the bias, the pump's bias and the comparators; of the
+       oscillator and its buffer; and of the PFD, which releases the pump
    * - en_div
      - in
-     - reserved, the divider has no enable in this release
+     - enable of the reference squarers and of the prescaler's supply
    * - cmp_clk
      - in
      - comparator clock, rising edge samples
@@ -283,8 +284,10 @@ straight into the sink diode, so no PMOS mirror adds error and the pump's
 branch tracks the filter's R. By design estimate, not a bench figure, its
 reference node sits near 1.35 V and drifts by about -1.5 mV/C, because the
 follower's Vgs of about 0.6 V falls by 0.11 %/C. A beta multiplier of 4/4 um NMOS units at 10 uA biases the
-amplifiers and comparators, and a weak long pull-up holds its start-up
-injector on until the multiplier's gate line rises.
+tails of the two references' amplifiers, and a weak long pull-up
+holds its start-up injector on until the multiplier's gate line rises. Its
+icmp output, a 10 uA copy meant for the comparators, has no client, because
+the window comparators are clocked and take no bias.
 
 The varactors' two groups a side take their gate bias from vb and vbl,
 each a Vgs multiplier on a weak-inversion NMOS fed from the oscillator
@@ -424,6 +427,38 @@ figures within its coarser search (4.99 GHz at ss, -40 C).
      - 7.64 GHz
      - 70.4 %
 
+The osc bench also runs the band and vctrl that it picks for 4.0 GHz with a
+10 mV, 125 MHz sine on vdd, and once more without it, both from the same
+solved state. The spur is the 125 MHz tone in the tank's phase against that
+ripple-free run, as 20 log10(beta/2). The ripple-free run cancels what the
+start leaves unsettled, which drifts by up to 7 MHz over the 32 ns record at
+125 C. In narrowband FM the spur scales with the ripple amplitude, so the
+table gives it for 1 mV of ripple, with the pushing seen at the lock
+setting (schematic, bench osc, design runs of 81a6e73).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spur per mV, -40 C
+     - Spur per mV, 125 C
+     - Pushing at lock
+   * - tt
+     - -62.2 dBc
+     - -62.0 dBc
+     - -194 to -200 MHz/V
+   * - ss
+     - -63.2 dBc
+     - -62.9 dBc
+     - -173 to -179 MHz/V
+   * - ff
+     - -61.8 dBc
+     - -61.9 dBc
+     - -201 to -204 MHz/V
+
+10 mV of ripple gives -41.8 dBc to -43.2 dBc, at the spur limit of
+-42 dBc, so the oscillator's supply must carry well under 10 mV at 125 MHz.
+
 7. Closed loop on transistors
 =============================
 
@@ -432,9 +467,10 @@ codes and voltages. The deck's own operating point does not converge at ss
 and ff, so the bench solves the same deck with the typical models, scales
 every node by the corner's vdd over 1.8 V and holds it with ``.ic``. Two
 pump-off pre-rolls find the tank's settled state, its frequency and the
-divider's edges, and the preset vctrl is corrected from them. The main run
-has the pump on from its first solution, because the pump's enable takes
-about 120 ns to settle (failures, section 4.2). Its divider nodes start
+divider's edges, and the preset vctrl is corrected from them. In the main run
+the pump's bias runs from the first solution and en_cp releases the PFD at
+56 ns, midway between two reference edges, as the chip enables the pump
+(section 12). Its divider nodes start
 from the pre-roll's start state, because the prescaler's dynamic nodes
 settle at either level in a first solution (failures, section 5.3). The
 reference follows the divider's pre-roll edges, is delayed by 200 ps at
@@ -448,10 +484,11 @@ first swing gives them. What the start leaves unsettled is printed. A twin
 of the main run with the pump off and vctrl held at the preset gives the
 oscillator's drift at fixed vctrl from 40 ns to 0.12 us (``drift_mhz_us``),
 and ``prestep_cycles`` counts the cycles held within 25 ps just before the
-step. The pump starts with a net UP current for about 100 ns (failures,
-section 7.2), so the loop leaves its reference by up to 160 ps in the first
-60 ns and recovers within about 0.22 us at ss (design runs, failures
-section 7.2), and the step comes after that.
+step. Before the pump's bias ran under en_bias, the pump started with a
+net UP current for about 100 ns, and the loop left its reference by up to
+160 ps in the first 60 ns (failures, section 7.2). With the bias settled
+before en_cp, design runs held 40 cycles within 25 ps before the step at tt
+(N = 32) and 39 at ss with N = 31, where the earlier start held none.
 
 ``doc/plots/lock_tt.png`` shows the run at tt (schematic with the extracted
 presc45, bench loop, clean-clone CI run of b4828aa, drawn by ``scripts/plot_lock.py``).
@@ -790,6 +827,13 @@ integrated variance from the same run.
      - 0.029 ps
      - 0.1 %
 
+White supply noise moves the phase through the pushing, as
+S_v Kvdd^2 / f^2, and the loop high-passes it. With 10 nV/sqrt(Hz) on vdd
+(an assumption) and Kvdd = -200 MHz/V, the fitted tt loop leaves 0.056 ps
+rms from 10 kHz to 62.5 MHz, which adds in power to 0.766 ps. The figure is
+computed by ``scripts/supply_jitter.py`` from the tt noise run and the osc
+runs of 81a6e73, and scales linearly with the noise density and with Kvdd.
+
 11. Power
 =========
 
@@ -800,7 +844,175 @@ CI run of b4828aa). The divider chain alone takes 1.22 mW to 2.00 mW over the
 corners and temperatures (extracted presc45 with schematic counters, bench
 divider, same run). The specification's limit is 36 mW at tt.
 
-12. Corner crossings
+12. Power-up, enables and standby
+=================================
+
+The blocks start in the order of the control logic's states, and every
+block parks at a rail while its enable is low. The table gives each state's
+enables and the wait before the next state. clk_seq is clk_ctl after the
+standby clock gate of ``pll_ctrl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - en_bias
+     - en_vco
+     - en_div
+     - en_cp
+     - clk_seq
+     - Leaves
+   * - RESET
+     - 0
+     - 0
+     - 0
+     - 0
+     - stopped
+     - to BIAS when CTRL.enable is set and standby is low
+   * - BIAS
+     - 1
+     - 0
+     - 0
+     - 0
+     - running
+     - to VCO after 96 cycles (1.536 us)
+   * - VCO
+     - 1
+     - 1
+     - 1
+     - 0
+     - running
+     - after 16 cycles (0.256 us), to SEARCH, or to TRACK when cal_valid or
+       manual_band is set
+   * - SEARCH
+     - 1
+     - 1
+     - 1
+     - 1
+     - running
+     - to TRACK with vint in the window, or to FAIL
+   * - TRACK, FAIL
+     - 1
+     - 1
+     - 1
+     - 1
+     - running
+     - on a restart, standby or disable
+   * - STANDBY
+     - 0
+     - 0
+     - 0
+     - 0
+     - stopped
+     - to BIAS when standby is released
+
+en_bias starts the bias block, the pump's bias lines, its amplifiers and its
+dummy buffer, and the window comparators. en_vco starts the oscillator's
+tail and releases vco_buffer. With en_vco low the buffer's feedback
+resistors are opened and its inputs pulled to vdd, so every stage sits at a
+rail and clk_out_p, clk_out_n and ck_div are low. en_div gates both refbuf
+squarers with a NAND and switches presc45's supply. presc45 is drawn, and
+its E-TSPC latches fight while the clock is stopped (0 to 1.1 mA by state
+and corner), so it runs from its own rail, vdd_presc, which a 180 um by
+0.18 um PMOS header (``div_switch``) connects to vdd. 7.2 pF of MIM
+capacitance on vdd_presc supplies the clock-edge charge. The rail's mean
+drop is 17 mV to 19 mV and its deepest dip 26 mV to 29 mV at tt and 4 GHz,
+and the rail is back within 95 % 1.4 ns after en_div rises (schematic with
+the extracted presc45, design runs). While en_div is low nfets hold
+vdd_presc, q4 and s0 at vss, so the counters see no floating input. en_cp
+releases the PFD, which holds both flops in reset while it is low. UP and DN
+then stay low, both pump currents flow into dum, and releasing en_cp moves
+no charge. The reset pulse is 313.8 ps at tt with the enable in place,
+against 313.3 ps before (bench pfdcp, design run).
+
+In RESET and STANDBY a latch-based clock gate stops clk_ctl to the
+sequencer, the lock detector and the comparator and reset synchronisers.
+The registers and the standby synchroniser stay on clk_ctl, and a register
+write opens the gate for two edges.
+
+The table gives the standby currents and the bias start at each corner and
+temperature, from the startup bench (schematic with the extracted presc45,
+clean-clone CI run of 647ce9d). The bench holds every enable low with the
+band code held and the reference running at 125 MHz through 50 ohm, reads
+the mean supply current over five reference cycles, and then raises
+en_bias. ``settle_us`` is the time from en_bias until icp, ivco, vb and vbl
+stay within 1 % of their final values, and the injector's share is the
+start-up injector's current at the end over the beta multiplier's branch.
+clk_out_p, clk_out_n and ck_div sit within 0.3 mV of vss in standby at
+every point (design runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Standby, -40 C
+     - Standby, 125 C
+     - Bias start, -40 C
+     - Bias start, 125 C
+   * - tt
+     - 0.13 uA
+     - 4.6 uA
+     - 0.51 us
+     - 0.47 us
+   * - ss
+     - 0.09 uA
+     - 1.0 uA
+     - 0.78 us
+     - 0.64 us
+   * - ff
+     - 0.22 uA
+     - 26.6 uA
+     - 0.33 us
+     - 0.36 us
+
+The injector's current at the end is under 1e-7 % of the branch at every
+point (same run). The limits are 50 uA for standby, 1.5 us for the bias start and 1 %
+for the injector. ``pll_ctrl`` draws 42.5 uA at its slow corner (1.60 V)
+and 46.8 uA at its fast corner (1.95 V) in standby, from the routed block's
+power report with only clk_ctl running at 62.5 MHz, the gate closed and the
+inputs still (bench flow, design run), against 50 uA.
+
+The wake bench starts refbuf, PFD, pump, filter, bias and varactors in lock
+with the tank held at its common mode and the feedback at the pump's
+zero-charge offset. Every enable falls on one clk_ctl edge. After 1 us of
+standby en_bias rises, en_vco and en_div follow 1.536 us later and en_cp
+0.256 us after that. The varactor charge that leaves vctrl in standby
+returns with vb, and at en_cp's rise vctrl sits within 0.3 mV of vint before
+the entry (1.8 mV at ss and -40 C). ``kick_mv`` is the largest move of
+vctrl's 1 ns mean from its value before the entry, up to 0.5 us after
+en_cp, and ``droop_mv`` the same move at the end of standby (schematic,
+clean-clone CI run of 647ce9d).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kick, -40 C
+     - Kick, 125 C
+     - Droop, -40 C
+     - Droop, 125 C
+   * - tt
+     - 10.2 mV
+     - 7.6 mV
+     - -21.6 mV
+     - -21.6 mV
+   * - ss
+     - 33.9 mV
+     - 8.7 mV
+     - 16.2 mV
+     - -5.1 mV
+   * - ff
+     - 8.2 mV
+     - 8.7 mV
+     - -19.8 mV
+     - -13.8 mV
+
+The limit for the kick is 10 mV. The bench holds the loop open, so the lock
+part's unsettled net charge ramps vctrl through the watch, and the two
+points over the limit are that ramp (failures, section 8.3). The row stands
+in ``signoff/pending``.
+
+13. Corner crossings
 ====================
 
 Each block's shortest bench was run once outside CI at four crossings of
@@ -833,7 +1045,7 @@ at every crossing. The closest were the divider's headroom at ss with
 low passives (7.9 % against 5 %) and reach_high at ff with high passives
 (4.082 GHz).
 
-13. Simulation cost
+14. Simulation cost
 ===================
 
 Each bench prints its own CPU time as ``cpu_s``. The table gives the CPU
@@ -922,7 +1134,7 @@ same benches, took 175.4 CPU-minutes (143.4 for the benches of
 and there the osc and cycles runs and the loop at ss kept their caps. The
 overruns and the whole run's total stand in ``signoff/pending``.
 
-14. Open items
+15. Open items
 ==============
 
 ``signoff/pending`` lists every row that is not met and every case that is
@@ -930,19 +1142,19 @@ open, each with its figure, reason and attempts. In this release they are:
 
 - the loop bench's start, whose oscillator drifts by several MHz/us at fixed
   vctrl while the varactor gates and vb settle;
-- the phase step at N = 31 and ss, which comes before the loop has held
-  ten cycles within 25 ps, because the pump starts with a net UP current;
 - the pfdcp bench's nominal error at ss and 0.25 V, over the 10 ps design
   target;
-- the pump's enable transient, which the loop benches avoid by enabling the
-  pump from the first solution;
+- the wake kick at ss and ff, which the open wake bench reads with the
+  lock part's unsettled charge ramping vctrl (section 12);
+- the bias block's icmp output, which has no client;
+- the corner crossings, which were not run again on this release's
+  netlists;
 - the lowest band's reach at ss with low passives and -40 C, a corner
-  crossing (section 12);
+  crossing (section 13);
 - the ten-cycle bench's start at ss and -40 C, a corner crossing;
 - the beta multiplier's start-up node at -40 C, which stays high at ff;
 - the noise budget's scope, which leaves out the PFD, the prescaler, the
   counters and the output buffer's own edge jitter;
 - the runs over their CPU caps and the whole run over its budget
-  (section 13);
-- the rows of the power-up, standby and fractional-mode work, which are
-  not built yet.
+  (section 14);
+- the rows of the fractional mode, which is not built yet.

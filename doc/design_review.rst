@@ -284,15 +284,38 @@ work.
    * - R9
      - The enables sidestep what the chip does, and vco_buffer and the
        reference path draw current in standby.
-     - Open, for the power-up and standby work (``pump_enable_transient``
-       in ``signoff/pending``, and the standby rows listed as not built).
+     - The pump's bias runs on en_bias and the PFD holds it on dum until
+       en_cp. vco_buffer parks on en_vco, en_div gates the refbufs and
+       switches presc45's supply (failures, sections 8.4 and 8.6). The
+       startup bench judges ``standby_current`` at every corner and
+       temperature, and the loop bench enables the pump as the chip does
+       (signoff run).
    * - R10
      - The beta multiplier's start-up stays on at ff and -40 C.
-     - Open (``bias_startup_cold``).
+     - The startup bench judges ``bias_start`` and ``startup_release`` at
+       every corner and temperature (signoff run). A start-up released by a
+       current comparison is not merged yet, so ``bias_startup_cold``
+       stays in ``signoff/pending``.
    * - R11
      - The oscillator follows its supply at -158 to -217 MHz/V, and every
        bench has an ideal supply.
-     - Open, for the power-up and standby work.
+     - The osc bench prints ``supply_spur_dbc`` with 10 mV of 125 MHz on
+       the supply (signoff run), and the datasheet gives the spur per
+       millivolt and the jitter of white supply noise (sections 6 and 10).
    * - R13
      - The bias block's icmp output has no client.
-     - Open, for the power-up and standby work.
+     - Open (``bias_icmp``). The datasheet no longer says it biases the
+       comparators.
+   * - W7
+     - pll_ctrl kept clocking its flops in standby.
+     - clk_ctl is gated to all but the registers and the standby
+       synchroniser (failures, sections 8.1 and 8.2). The flow bench judges
+       ``standby_logic_current``, and the logic bench's standby cases run
+       in Verilator and Icarus (signoff run).
+   * - W8
+     - A wake bench from standby with vctrl at its lock voltage fails on
+       the varactor bias.
+     - The wake bench starts in lock and goes through the sequencer's
+       standby entry and wake, and judges ``wake_kick`` at every corner and
+       temperature (signoff run). Two points are over the limit and the
+       row stands in ``signoff/pending`` (failures, section 8.3).

@@ -688,8 +688,11 @@ change instead of eight, the loop's drift twin at 0.12 us and the loop's
 6 ps fallback step brought the total down, and the rest stands in
 ``signoff/pending``.
 
-7.10 Gated flops left out of reset in Verilator
------------------------------------------------
+8. Start-up, enables and standby
+================================
+
+8.1 Gated flops left out of reset in Verilator
+----------------------------------------------
 
 With clk_ctl gated to the sequencer in RESET, the logic bench's register
 case read BAND as 0 after reset instead of 16, and a BAND_SET write in
@@ -701,8 +704,8 @@ X and saw the falling edge. Fix: the clock gate also stays open while
 reset_n is low. This changes nothing in silicon, where the reset is a level,
 and the register case then passed in Verilator.
 
-7.11 Logic standby current over its limit with the stock clock tree
--------------------------------------------------------------------
+8.2 Logic standby current over its limit with the stock clock tree
+------------------------------------------------------------------
 
 The first routed block with the clock gate drew 86.9 uA at slow and
 99.0 uA at fast in standby, against 50 uA. The gated domain was still, but
@@ -722,8 +725,8 @@ and report_power then stopped with a segmentation fault in OpenROAD's
 activity search. The latch output is now given zero activity and zero duty
 with set_power_activity, which stops the gated tree in the report as well.
 
-7.12 Wake kick read from an open loop
--------------------------------------
+8.3 Wake kick read from an open loop
+------------------------------------
 
 The wake bench has no oscillator or divider in its loop, so any net charge
 a cycle ramps vctrl for the whole watch after en_cp. With the reference and
@@ -759,3 +762,52 @@ charge that leaves in standby therefore comes back on en_bias, and the
 pump's bias start, parked on dum, moved no charge that the runs resolve.
 What the kick holds is the lock's own difference between vctrl and vint,
 which standby evens out, and the ramp of any net charge after en_cp.
+
+8.4 Buffer enable switch at the inverter output
+-----------------------------------------------
+
+vco_buffer's enable first opened each 15 kohm feedback resistor with a pass
+gate at the inverter's output. The switch rectified the rail-to-rail swing
+there, so ck_div's mean moved from 0.77 V to 1.12 V at 6 GHz, and the
+divider's fmax at tt and -40 C fell from 6.52 GHz to 5.66 GHz. A wider pass
+gate (5.97 GHz and 5.89 GHz) and a switch at the input end (5.39 GHz) did
+not recover it. Fix: the resistor is split 9:7 with the switch in the
+middle, where the swing is filtered, which gave a ck_div mean of 0.775 V and
+6.37 GHz (divider bench, design runs).
+
+8.5 Startup bench's first solution at ss and 125 C
+--------------------------------------------------
+
+With every enable low, the first solution at ss and 125 C reached the
+varactors' inner nodes only through a singular matrix in source stepping,
+which the bench rightly takes as a failure. Fix: each run starts from the
+typical corner's first solution scaled to the supply, as the loop benches
+do.
+
+8.6 Standby current of the drawn prescaler
+------------------------------------------
+
+With every enable low the startup bench read 285 uA to 559 uA against
+50 uA. Nearly all of it was presc45, whose E-TSPC latches fight while the
+clock is stopped at either rail, 0 to 1114 uA by the state they stop in and
+the corner. The layout stays as drawn, so presc45 now runs from vdd_presc,
+which a PMOS header on en_div switches (``div_switch``). A header of
+80 um at 0.15 um let the rail sag 32 mV to 37 mV and took the divider's
+fmax at tt and 125 C to 6.13 GHz. One of 160 um at 0.15 um kept the fmax,
+but its own off current was 15 uA at ff and 125 C, where standby read
+43.9 uA. The kept header is 180 um at 0.18 um, which leaks 0.19 uA, and
+standby reads 27.1 uA at ff and 125 C and under 5 uA elsewhere (startup
+bench, design runs). The divider's fmax fell by at most 0.7 %.
+
+8.7 Loop decks' first solution with the buffer's enable
+-------------------------------------------------------
+
+With the buffer's enable switches in, the first solution of the loop decks'
+typical start (the cycles bench at tt) failed in gmin and source stepping
+with a singular matrix at the varactors' inner nodes. The same deck
+converged when ngspice ran without the compatibility mode that the benches
+run in, and with the earlier buffer in that mode, and in that mode it
+converged or failed with the order of its node guesses alone. Fix: the
+start deck sets ``rshunt`` to 1e12 ohm, which gives every node a pivot and
+draws at most a few picoamperes. The cycles bench at tt then counted 32 with
+both corrections right (design run).

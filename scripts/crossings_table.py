@@ -24,6 +24,8 @@ CONTEXT = {
     "pfdcp":   ("icp_up_ua", "icp_dn_ua", "r_kohm", "reset_ps", "band"),
     "model":   ("cold_lock_cold_us", "cold_lock_hot_us", "pm_band", "pm_temp_c"),
     "cycles":  ("lock_error_ps", "lead_charge_mv", "lag_charge_mv", "band"),
+    "startup": ("clk_out_p_v", "ck_div_v", "branch_ua", "unsettled_pct"),
+    "wake":    ("droop_mv",),
 }
 
 VERDICT = re.compile(r"^row (?P<row>[\w.+-]+), (?P<status>met|missed|measured|not measured)"
