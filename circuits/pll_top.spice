@@ -45,6 +45,7 @@ cw_icp     icp       vss  30f      $ 200 um
 cw_icmp    icmp      vss  30f      $ 200 um
 cw_ckdiv   ck_div    vss  3f       $ 20 um, buffer abuts prescaler
 cw_mc      mc        vss  3f       $ 20 um
+cw_vddpr   vdd_presc vss  3f       $ 20 um, div_switch abuts presc45
 cw_q4      q4        vss  4.5f     $ 30 um
 cw_s0      s0        vss  3f       $ 20 um
 cw_load    load      vss  4.5f     $ 30 um

@@ -200,8 +200,8 @@ output delay on each side of the bus cycle, and cmp_hi, cmp_lo, standby and
 rst_n enter through two-flop synchronisers and are not timed from their
 pins. The slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
 corners are timed together with a derate of 0.95 early and 1.05 late. The
-routed block holds 843 cells in 7879 um2, tap cells included (bench flow,
-clean-clone CI run of b4828aa). The longest path runs through the lock detector,
+routed block holds 859 cells in 7826 um2, tap cells included, with clock
+trees of clkbuf_2 cells (bench flow, clean-clone CI run of 647ce9d). The longest path runs through the lock detector,
 from the synchronised Gray counts through two Gray-to-binary conversions and
 two subtractions into the difference's zero register.
 
@@ -434,7 +434,8 @@ ripple-free run, as 20 log10(beta/2). The ripple-free run cancels what the
 start leaves unsettled, which drifts by up to 7 MHz over the 32 ns record at
 125 C. In narrowband FM the spur scales with the ripple amplitude, so the
 table gives it for 1 mV of ripple, with the pushing seen at the lock
-setting (schematic, bench osc, design runs of 81a6e73).
+setting (schematic, bench osc, clean-clone CI run of 647ce9d; the pushing
+from design runs of 81a6e73).
 
 .. list-table::
    :header-rows: 1
@@ -445,10 +446,10 @@ setting (schematic, bench osc, design runs of 81a6e73).
      - Pushing at lock
    * - tt
      - -62.2 dBc
-     - -62.0 dBc
+     - -61.9 dBc
      - -194 to -200 MHz/V
    * - ss
-     - -63.2 dBc
+     - -63.0 dBc
      - -62.9 dBc
      - -173 to -179 MHz/V
    * - ff
@@ -456,7 +457,7 @@ setting (schematic, bench osc, design runs of 81a6e73).
      - -61.9 dBc
      - -201 to -204 MHz/V
 
-10 mV of ripple gives -41.8 dBc to -43.2 dBc, at the spur limit of
+10 mV of ripple gives -41.8 dBc to -43.0 dBc, at the spur limit of
 -42 dBc, so the oscillator's supply must carry well under 10 mV at 125 MHz.
 
 7. Closed loop on transistors
@@ -970,7 +971,7 @@ point (same run). The limits are 50 uA for standby, 1.5 us for the bias start an
 for the injector. ``pll_ctrl`` draws 42.5 uA at its slow corner (1.60 V)
 and 46.8 uA at its fast corner (1.95 V) in standby, from the routed block's
 power report with only clk_ctl running at 62.5 MHz, the gate closed and the
-inputs still (bench flow, design run), against 50 uA.
+inputs still (bench flow, clean-clone CI run of 647ce9d), against 50 uA.
 
 The wake bench starts refbuf, PFD, pump, filter, bias and varactors in lock
 with the tank held at its common mode and the feedback at the pump's
