@@ -2,7 +2,7 @@
 * bias.spice : VDD/R reference, beta multiplier and varactor bias
 * ---------------------------------------------------------------------------
 
-.subckt bias en ivco icp icmp vb vbl vdd vss
+.subckt bias en ivco icp vb vbl vdd vss
 
 * ---------------------------------------------------------------- enable
 xenp  enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -17,17 +17,18 @@ xbp1  nbeta  pbeta  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4         
 xbp2  pbeta  pbeta  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4          ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * start-up
-xsup  start  enb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=4          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ weak, under 1 uA when running
-xsun  start  nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58  $ overrides the pull-up once biased
+* A copy of the K = 1 branch is compared with a fixed pull-up. With no current
+* in the multiplier the pull-up wins, start rises and the injector opens. Once
+* running, the copy sinks 12 to 36 uA against the pull-up's 2.6 to 3.9 uA, so
+* start falls within 31 mV of vss and the injector stays off at every corner.
+xsup  start  enb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10         ad=0.12  as=0.12  pd=1.42  ps=1.42  $ fixed reference current
+xsun  start  nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=4    l=4     m=2  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ twice the K = 1 branch
 xsuo  start  enb    vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58  ps=1.58
-xsui  pbeta  start  nbeta  vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.5        ad=0.145 as=0.145 pd=1.58  ps=1.58  $ injector
+xsui  pbeta  start  nbeta  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58  $ injector, about 40 uA at the kick
 
 * shutdown
 xbsp  pbeta  en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
 xbsn  nbeta  enb    vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-
-* comparator current
-xcmp  icmp   nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 1:1 copy, 10 uA
 
 * ---------------------------------------------------------------- VDD/R references
 * An amplifier holds the lower end of each Rref at vdiv, so Iref = VDD/(3 Rref).

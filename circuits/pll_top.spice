@@ -6,7 +6,7 @@
 + en_bias en_vco en_cp en_div clk_out_p clk_out_n ref_div2 fb_div2 cmp_hi cmp_lo
 
 * ---------------------------------------------------------------- bias and window
-xbias      en_bias ivco icp icmp vb vbl vdd vss                 bias
+xbias      en_bias ivco icp vb vbl vdd vss                      bias
 xcmp       vint cmp_clk cmp_hi cmp_lo en_bias vdd vss           window_cmp
 
 * ---------------------------------------------------------------- oscillator
@@ -42,7 +42,6 @@ cw_vb      vb        vss  22.5f    $ 150 um
 cw_vbl     vbl       vss  22.5f    $ 150 um, beside vb
 cw_ivco    ivco      vss  22.5f    $ 150 um
 cw_icp     icp       vss  30f      $ 200 um
-cw_icmp    icmp      vss  30f      $ 200 um
 cw_ckdiv   ck_div    vss  3f       $ 20 um, buffer abuts prescaler
 cw_mc      mc        vss  3f       $ 20 um
 cw_vddpr   vdd_presc vss  3f       $ 20 um, div_switch abuts presc45

@@ -83,10 +83,9 @@ def netlist(vdd, ripple=None):
 {supply}
 ven en 0 dc {vdd}
 
-* bias, with diode stand-ins for the pump and comparator clients
-xbias en ivco icp icmp vb vbl vdd 0 bias
+* bias, with a diode stand-in for the pump
+xbias en ivco icp vb vbl vdd 0 bias
 xicp icp icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xicmp icmp icmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * band bits through 1 kohm
 {bits}

@@ -323,7 +323,7 @@ xrefbuf    clk_ref ref ref_div2 en_div vdd vss       refbuf
 xfbbuf     fb fbk fb_div2 en_div vdd vss         refbuf
 xpfd       ref fbk up upb dn dnb en_cp vdd vss       pfd
 xpump      up upb dn dnb vctrl icp en_bias vdd vss   chargepump
-xbias      en_bias ivco icp icmp vb vbl vdd vss      bias
+xbias      en_bias ivco icp vb vbl vdd vss           bias
 
 * wire estimates as in the top level
 cw_p       p        vss  9f
@@ -334,7 +334,6 @@ cw_vb      vb       vss  22.5f
 cw_vbl     vbl      vss  22.5f
 cw_ivco    ivco     vss  22.5f
 cw_icp     icp      vss  30f
-cw_icmp    icmp     vss  30f
 cw_fb      fb       vss  7.5f
 cw_fbk     fbk      vss  3f
 cw_ref     ref      vss  3f
@@ -357,9 +356,8 @@ xno1  fbn  y1   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as
 xpo2  fb   fbn  vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3   ps=7.3
 xno2  fb   fbn  vss  vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94
 
-* oscillator tail and comparator bias clients
+* oscillator tail
 xlivco  ivco  ivco  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  m=5
-xlicmp  icmp  icmp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 """
 
 
