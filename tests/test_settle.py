@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from intact import loopdeck, settle
+from intact import loopdeck, settle, spice
+from intact.measure import crossings
 
 LEVELS = [0.25, 0.648, 0.828, 1.008, 1.5, 1.8]
 FREQS = [3.90e9, 3.96e9, 4.00e9, 4.04e9, 4.10e9, 4.11e9]
@@ -182,6 +183,56 @@ def test_settle_deck_runs_the_scaled_stand_ins_with_the_pump_on():
     assert re.search(r"^xpump ", text, re.M) and not re.search(r"^xcore ", text, re.M)
     assert setup.ref_edges[0] < 8e-9
     assert setup.ref_edges[-1] < settle.STOP
+
+
+def test_counted_deck_joins_the_stand_ins_on_the_oscillator_events():
+    setup = settle.run_setup(FIT, 11, 0.828, 0)
+    text, _, _ = loopdeck.deck(setup, "", 1.8, "settle")
+    joined = settle.counted(text)
+    assert joined.splitlines()[0] == text.splitlines()[0]
+    assert not re.search(r"^xdiv ", joined, re.M)
+    assert re.search(r"^xvco vctrl ck_div clk_out_p clk_out_n fb vdd vss counted_phase "
+                     r"cvar=8e-13 ndiv=2 tdiv=2.4e-10 vhigh=1.8$", joined, re.M)
+    assert re.search(r"^acount +dck ", joined, re.M) and "adc_bridge" not in joined
+
+
+def test_counted_deck_refuses_a_deck_without_both_stand_ins():
+    setup = settle.run_setup(FIT, 11, 0.828, 0)
+    text, _, _ = loopdeck.deck(setup, "", 1.8, "settle")
+    divider = re.search(r"^xdiv .*\n", text, re.M).group(0)
+    with pytest.raises(settle.SettleError):
+        settle.counted(text.replace(divider, ""))
+    with pytest.raises(settle.SettleError):
+        settle.counted(text.replace(divider, divider.replace("xdiv ck_div", "xdiv other")))
+    with pytest.raises(settle.SettleError):
+        settle.counted(text + divider)
+
+
+def test_counted_stand_ins_give_evenly_spaced_feedback_at_the_run_step(tmp_path):
+    run = settle.scaled(FIT)
+    lines = [
+        "* counted stand-ins at a held vctrl",
+        settle.COUNTED,
+        f".model vco_tuning d_osc(cntl_array=[{' '.join(map(str, run.vctrl))}]"
+        f" freq_array=[{' '.join(f'{freq:.9g}' for freq in run.freq)}]"
+        " duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
+        "vdd vdd 0 1.8",
+        "vctrl vctrl 0 0.828",
+        f"xvco vctrl ck p n fb vdd 0 counted_phase cvar=1p ndiv=2 tdiv={run.tdiv:.4g} vhigh=1.8",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {settle.MAX_STEP:.3g} 100n 0 {settle.MAX_STEP:.3g}",
+        "wrdata counted.txt v(fb)",
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(lines) + "\n", "counted", tmp_path)
+    data = spice.read_table(tmp_path / "counted.txt")
+    edges = crossings(data["time"], data["v(fb)"], 0.9, "rise")
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 8e-9), abs=0.5e-12)
+    expected = settle.feedback_edges(run, 0.828, 100e-9)
+    assert edges == pytest.approx(expected[:edges.size], abs=0.5e-12)
 
 
 def bench(tmp_path, count):

@@ -2,6 +2,7 @@
 # settle.py : stand-in fits and the settling run on the real detector
 # ---------------------------------------------------------------------------
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -38,10 +39,11 @@ LOAD_WINDOW = 4.5e-9
 LOAD_AVERAGE = 1e-9
 LOAD_STEP_TIME = 4.5e-12
 
-# The stand-ins' own lag from a d_osc event to fb's event: 1 ps in d_osc, about 11 ps to
-# 55 % of the 20 ps ck ramp and 1 ps in the sensing bridge. fb's 40 ps edge adds half of
-# itself to the half-supply crossing.
-STANDIN_LAG = 13e-12
+# The counter adds half of the 20 ps ck ramp to tdiv, so that fb keeps the measured delay
+# from ck's half-supply crossing, and fb's 40 ps edge adds half of itself to its own
+# crossing. d_osc's own 1 ps does not reach its event (the run found 10 ps, not 11 ps).
+OSC_EDGE = 20e-12
+STANDIN_LAG = OSC_EDGE / 2
 DIVIDER_EDGE = 40e-12
 
 
@@ -177,6 +179,48 @@ def fit(folder, vdd, ndiv):
     return stand_in, band, vctrl, slope, delay
 
 
+# ---------------------------------------------------------------- counted stand-ins
+# The divider counts d_osc's own events. Through an adc_bridge it saw ck only at the run's
+# time points, which scattered the divided edges by up to 14 ps and moved vctrl by 5.1 mV
+# over the judged cycles at tt.
+COUNTED = """.subckt counted_phase vctrl ck clk_p clk_n fb vdd vss
++ cvar=0.35p ndiv=2 tdiv=300p vhigh=1.8
+cvar    vctrl vss {{cvar}}
+aosc    vctrl   dck             vco_tuning
+ainv    dck     dckb            invert
+aout    [dck dck dckb] [ck clk_p clk_n] drive
+acount  dck     dfb             count
+afb     [dfb]   [fb]            drive_fb
+.model invert   d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+.model drive    dac_bridge(out_low=0 out_high={{vhigh}} out_undef={{vhigh/2}}
++                          t_rise={osc_edge:.4g} t_fall={osc_edge:.4g})
+.model count    d_fdiv(div_factor={{ndiv}} high_cycles={{floor(ndiv/2)}} i_count=0
++                      rise_delay={{tdiv+{half:.4g}}} fall_delay={{tdiv+{half:.4g}}})
+.model drive_fb dac_bridge(out_low=0 out_high={{vhigh}} out_undef={{vhigh/2}}
++                          t_rise={divider_edge:.4g} t_fall={divider_edge:.4g})
+.ends counted_phase
+""".format(osc_edge=OSC_EDGE, half=OSC_EDGE / 2, divider_edge=DIVIDER_EDGE)
+
+OSC_LINE = re.compile(r"^xvco (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) vco_phase (cvar=\S+) (vhigh=\S+)$", re.M)
+DIV_LINE = re.compile(r"^xdiv (\S+) (\S+) \S+ \S+ divider_phase (ndiv=\S+) (tdiv=\S+) vhigh=\S+\n", re.M)
+
+
+def counted(text):
+    """Deck text with the stand-in pair joined, the divider counting the oscillator's events."""
+    oscillators, dividers = OSC_LINE.findall(text), DIV_LINE.findall(text)
+    if len(oscillators) != 1 or len(dividers) != 1:
+        raise SettleError("the deck holds no single vco_phase and divider_phase stand-in")
+    vctrl, ck, clk_p, clk_n, vdd, vss, cvar, vhigh = oscillators[0]
+    divided, fb, ndiv, tdiv = dividers[0]
+    if divided != ck:
+        raise SettleError(f"the stand-in divider counts {divided}, not the oscillator's {ck}")
+    title, _, rest = text.partition("\n")
+    rest = DIV_LINE.sub("", rest)
+    rest = OSC_LINE.sub(f"xvco {vctrl} {ck} {clk_p} {clk_n} {fb} {vdd} {vss} counted_phase "
+                        f"{cvar} {ndiv} {tdiv} {vhigh}", rest)
+    return f"{title}\n{COUNTED}{rest}"
+
+
 # ---------------------------------------------------------------- settling run
 def scaled(stand_in, ratio=EDGE_RATIO):
     """The stand-ins with the oscillator's table divided by ndiv/ratio and the divider at ratio.
@@ -244,6 +288,7 @@ def settle(folder, vdd, stand_in, band, vctrl, nsel, stop=STOP):
     ref_node, fb_node = probes(VARIANT)
     setup = run_setup(stand_in, band, vctrl, nsel, stop)
     text, table, saves = deck(setup, spice.includes(), vdd, "settle", title="INTACT settling run")
+    text = counted(text)
     spice.run(text, "settle", folder)
     data = spice.read_table(Path(folder) / table)
     missing = [vector for vector in saves if vector not in data]
