@@ -21,6 +21,8 @@ xbp2  pbeta  pbeta  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4         
 * in the multiplier the pull-up wins, start rises and the injector opens. Once
 * running, the copy sinks 12 to 36 uA against the pull-up's 2.6 to 3.9 uA, so
 * start falls within 31 mV of vss and the injector stays off at every corner.
+* During the kick start peaks up to 0.16 V above vdd for a few ns, as nbeta
+* rises under the injector's gate.
 xsup  start  enb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10         ad=0.12  as=0.12  pd=1.42  ps=1.42  $ fixed reference current
 xsun  start  nbeta  vss    vss  sky130_fd_pr__nfet_01v8      w=4    l=4     m=2  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ twice the K = 1 branch
 xsuo  start  enb    vss    vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58  ps=1.58

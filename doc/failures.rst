@@ -488,8 +488,18 @@ Attempt: the pull-up's length went to 20 um. The start node then sat at
 34 mV at ff with high resistors and 16 mV at ss and -40 C, and the bias
 still started within 0.5 us at both. In the whole run the settling run at tt
 then ended with vctrl moving 5.14 mV over its last 20 cycles against 5 mV
-(3.07 mV before), so the pull-up went back to 4 um and the case stands in
-``signoff/pending``.
+(3.07 mV before), so the pull-up went back to 4 um.
+
+Fix: the release compares currents instead of device strengths. Two 4/4 um
+NMOS units on nbeta, a copy of the K = 1 branch, pull the start node down
+against an LVT PMOS of 0.42/10 um whose gate sits at vss, and the injector
+is 1/0.5 um. Once the multiplier runs, the copy sinks 12 uA to 36 uA
+against the pull-up's 2.6 uA to 3.9 uA. In the bias block alone the start
+node then sat at 9 mV to 31 mV at tt, ss and ff at -40 C and 125 C and at
+the four corner crossings (design runs). The startup bench gave an
+injector share under 2e-14 % and a start within 0.80 us at tt, ss and ff
+at both temperatures (commits 9e19a27 and 53b52fb). The settling run's
+move was its stand-in divider's, not the bias's (section 7.10).
 
 6.4 Loop start with the bias scaled from tt
 -------------------------------------------
@@ -687,6 +697,23 @@ busy with the longest runs at once. Reading the pump six cycles after each
 change instead of eight, the loop's drift twin at 0.12 us and the loop's
 6 ps fallback step brought the total down, and the rest stands in
 ``signoff/pending``.
+
+7.10 Settling run moved by its stand-in divider
+-----------------------------------------------
+
+The stand-in divider read the stand-in oscillator's ck through an
+adc_bridge, and an XSPICE bridge sees an analog node only at the run's time
+points. Each divided edge therefore came up to one 25 ps step late. In the
+settling deck at tt, on the netlists with the current-comparison start-up,
+the delay from ck to fb spread over 9.6 ps (580.3 ps to 589.9 ps), the
+edges' worst error was 9.9 ps and vctrl moved 4.34 mV over the judged
+cycles against 5 mV (design run of the deck of commit 53b52fb with the
+former divider). The 20 um pull-up of section 6.3 hardly moved the bias at
+tt, so its 5.14 mV is put down to the same spread.
+Fix: the stand-ins are one pair in the settling deck, and the divider
+counts the oscillator's digital event node itself, with half the ck edge
+added to its delay so that fb keeps the measured delay from ck. The same
+run then gave 0.38 mV and 3.6 ps (bench settle, tt, commit 53b52fb).
 
 8. Start-up, enables and standby
 ================================

@@ -181,8 +181,8 @@ def fit(folder, vdd, ndiv):
 
 # ---------------------------------------------------------------- counted stand-ins
 # The divider counts d_osc's own events. Through an adc_bridge it saw ck only at the run's
-# time points, which scattered the divided edges by up to 14 ps and moved vctrl by 5.1 mV
-# over the judged cycles at tt.
+# 25 ps time points, which spread its delay over 9.6 ps and moved vctrl by 4.3 mV over the
+# judged cycles at tt, against 0.38 mV now.
 COUNTED = """.subckt counted_phase vctrl ck clk_p clk_n fb vdd vss
 + cvar=0.35p ndiv=2 tdiv=300p vhigh=1.8
 cvar    vctrl vss {{cvar}}
