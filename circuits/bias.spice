@@ -19,8 +19,9 @@ xbp2  pbeta  pbeta  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4         
 * start-up
 * A copy of the K = 1 branch is compared with a fixed pull-up. With no current
 * in the multiplier the pull-up wins, start rises and the injector opens. Once
-* running, the copy sinks 12 to 36 uA against the pull-up's 2.6 to 3.9 uA, so
-* start falls within 31 mV of vss and the injector stays off at every corner.
+* running, the copy can sink 12 to 38 uA against the pull-up's 1.5 to 3.9 uA,
+* at least 3.2 times more, so start falls within 31 mV of vss and the injector
+* stays off at every corner.
 * During the kick start peaks up to 0.16 V above vdd for a few ns, as nbeta
 * rises under the injector's gate.
 xsup  start  enb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10         ad=0.12  as=0.12  pd=1.42  ps=1.42  $ fixed reference current

@@ -289,14 +289,15 @@ and take no bias current.
 
 The multiplier's start-up compares two currents. A copy of the K = 1 branch
 (two 4/4 um NMOS units on the multiplier's gate line) pulls the start node
-down against a fixed pull-up, an LVT PMOS of 0.42/10 um with its gate at
-vss. With no current in the multiplier the pull-up wins, the start node
+down against a fixed pull-up, an LVT PMOS of 0.42/10 um whose gate is the
+inverted enable. With no current in the multiplier the pull-up wins, the start node
 rises and an injector passes current from the PMOS gate line into the NMOS
-gate line. Once the multiplier runs, the copy sinks 12 uA to 36 uA against
-the pull-up's 2.6 uA to 3.9 uA, the start node falls within 31 mV of vss
-and the injector is off (bias block alone at tt, ss and ff at -40 C and
-125 C and at the four corner crossings, design runs). The release therefore
-does not depend on the relative strength of devices of different types.
+gate line. Once the multiplier runs, the copy can sink 12 uA to 38 uA
+against the pull-up's 1.5 uA to 3.9 uA, at least 3.2 times as much, so the
+start node falls within 31 mV of vss and the injector is off. These
+figures come from DC runs of the bias block alone, outside the benches, at
+tt, ss and ff at -40 C and 125 C and at the four corner crossings
+(schematic, commit 53b52fb).
 
 The varactors' two groups a side take their gate bias from vb and vbl,
 each a Vgs multiplier on a weak-inversion NMOS fed from the oscillator
@@ -617,9 +618,10 @@ The tuning table is divided by N/2 and the stand-in divider divides by two,
 which keeps every feedback edge in place at a fifth of the time points.
 The stand-in divider counts the stand-in oscillator's digital edges
 directly, because a bridge that read ck only at the run's time points
-spread the divided edges over 9.6 ps (failures, section 7.10). At tt
-vctrl then moved 0.38 mV over the last 20 cycles, against 4.34 mV with the
-bridge (schematic, bench settle, commit 53b52fb).
+spread the divided edges over 9.6 ps (failures, section 7.10). vctrl then
+moved 0.38 mV, 0.60 mV and 0.37 mV over the last 20 cycles at tt, ss and
+ff, against 4.34 mV at tt with the bridge (schematic, bench settle, design
+runs at commit 53b52fb).
 
 8. PFD and pump
 ===============
@@ -981,8 +983,11 @@ every point (design runs).
      - 0.32 us
      - 0.35 us
 
-The injector's current at the end is under 1e-7 % of the branch at every
-point (same run). The limits are 50 uA for standby, 1.5 us for the bias start and 1 %
+The injector's current at the end is under 1.1e-14 % of the branch at
+every point (same runs). At the four corner crossings of section 13, each
+run at -40 C and 125 C, the injector's share stays under 1.9e-13 % and the
+bias starts within 0.80 us (bench startup, design runs on the netlists of
+commit 53b52fb). The limits are 50 uA for standby, 1.5 us for the bias start and 1 %
 for the injector. ``pll_ctrl`` draws 42.5 uA at its slow corner (1.60 V)
 and 46.8 uA at its fast corner (1.95 V) in standby, from the routed block's
 power report with only clk_ctl running at 62.5 MHz, the gate closed and the

@@ -296,12 +296,13 @@ work.
        current with a fixed pull-up (failures, section 6.3). The startup
        bench judges ``bias_start`` and ``startup_release`` at every corner
        and temperature (signoff run). At tt, ss and ff and at the four
-       corner crossings the injector's share was under 2e-14 % and the
-       start under 0.80 us (bench startup, design runs at commits 9e19a27
-       and 53b52fb). The settling move was the stand-in divider's
-       (failures, section 7.10), and the settling run at tt moved 0.38 mV
-       (bench settle, design run at 53b52fb). The other crossing benches
-       have not run again on these netlists (``crossings_rerun``).
+       corner crossings, each at -40 C and 125 C, the injector's share was
+       under 1.9e-13 % and the start under 0.80 us (bench startup, design
+       runs on the netlists of commit 53b52fb). The settling move was the
+       stand-in divider's (failures, section 7.10), and the settling run
+       moved 0.38 mV, 0.60 mV and 0.37 mV at tt, ss and ff (bench settle,
+       design runs at commit 53b52fb). The other crossing benches have not
+       run again on these netlists (``crossings_rerun``).
    * - R11
      - The oscillator follows its supply at -158 to -217 MHz/V, and every
        bench has an ideal supply.
@@ -312,8 +313,8 @@ work.
      - The bias block's icmp output has no client.
      - The output and its copy device are removed from the bias block,
        the top level and every deck. The osc, pfdcp, startup and settle
-       benches ran at tt on the netlists without it (design runs at commit
-       53b52fb).
+       benches ran at tt on the netlists without it (design runs on the
+       netlists of commit 53b52fb).
    * - W7
      - pll_ctrl kept clocking its flops in standby.
      - clk_ctl is gated to all but the registers and the standby

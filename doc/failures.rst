@@ -493,12 +493,13 @@ then ended with vctrl moving 5.14 mV over its last 20 cycles against 5 mV
 Fix: the release compares currents instead of device strengths. Two 4/4 um
 NMOS units on nbeta, a copy of the K = 1 branch, pull the start node down
 against an LVT PMOS of 0.42/10 um whose gate sits at vss, and the injector
-is 1/0.5 um. Once the multiplier runs, the copy sinks 12 uA to 36 uA
-against the pull-up's 2.6 uA to 3.9 uA. In the bias block alone the start
+is 1/0.5 um. Once the multiplier runs, the copy can sink 12 uA to 38 uA
+against the pull-up's 1.5 uA to 3.9 uA, at least 3.2 times as much. In the bias block alone the start
 node then sat at 9 mV to 31 mV at tt, ss and ff at -40 C and 125 C and at
-the four corner crossings (design runs). The startup bench gave an
-injector share under 2e-14 % and a start within 0.80 us at tt, ss and ff
-at both temperatures (commits 9e19a27 and 53b52fb). The settling run's
+the four corner crossings (DC design runs). The startup bench gave an
+injector share under 1.1e-14 % and a start within 0.80 us at tt, ss and ff
+at both temperatures, and under 1.9e-13 % and 0.80 us at the four corner
+crossings (design runs on the netlists of commit 53b52fb). The settling run's
 move was its stand-in divider's, not the bias's (section 7.10).
 
 6.4 Loop start with the bias scaled from tt
@@ -713,7 +714,8 @@ tt, so its 5.14 mV is put down to the same spread.
 Fix: the stand-ins are one pair in the settling deck, and the divider
 counts the oscillator's digital event node itself, with half the ck edge
 added to its delay so that fb keeps the measured delay from ck. The same
-run then gave 0.38 mV and 3.6 ps (bench settle, tt, commit 53b52fb).
+run then gave 0.38 mV and 3.6 ps, and ss and ff 0.60 mV and 0.37 mV (bench
+settle, design runs at commit 53b52fb).
 
 8. Start-up, enables and standby
 ================================
