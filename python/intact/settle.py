@@ -41,7 +41,7 @@ LOAD_STEP_TIME = 4.5e-12
 
 # The counter adds half of the 20 ps ck ramp to tdiv, so that fb keeps the measured delay
 # from ck's half-supply crossing, and fb's 40 ps edge adds half of itself to its own
-# crossing. d_osc's own 1 ps does not reach its event (the run found 10 ps, not 11 ps).
+# crossing. d_osc's 1 ps rise delay does not show in fb, which measures 10 ps, not 11 ps.
 OSC_EDGE = 20e-12
 STANDIN_LAG = OSC_EDGE / 2
 DIVIDER_EDGE = 40e-12
