@@ -11,7 +11,7 @@ from intact import corner, cpu_seconds, run_bench, run_folder, wake  # noqa: E40
 
 
 def main():
-    figures = wake.measure(run_folder(), corner()["vdd"])
+    figures = wake.measure(run_folder(), corner()["vdd"], corner()["process"])
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"cpu_s = {cpu_seconds():.1f}")

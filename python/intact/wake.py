@@ -32,17 +32,38 @@ ENTRY = pfdcp.FIRST_EDGE + (LOCK_CYCLES - 0.5) * pfdcp.REF_PERIOD
 MAX_STEP  = 0.5e-9
 STEP      = 10e-12
 PUMP_OUT  = "i(vpumpout)"
-SAVES     = ["v(vctrl)", "v(vint)", "v(ref)", "v(fbk)", "v(en_cp)", "v(en_bias)", "v(vb)", "v(vbl)"]
+SAVES     = ["v(vctrl)", "v(vint)", "v(ref)", "v(fbk)", "v(en_cp)", "v(en_bias)", "v(vb)", "v(vbl)", "v(lag)", "v(vlock)"]
 DATA_FILE = "wake.txt"
 
-# The bench has no loop, so a net charge per cycle in lock would ramp
-# vctrl through the whole watch. A short run of the lock part reads that
-# charge at the aligned offset, and the feedback then moves to the offset
-# of zero net charge, where the locked loop sits.
+# A short run of the lock part with the feedback fixed reads the net charge
+# at the aligned offset, and the closed run starts its feedback at the
+# offset of zero net charge. The loop then settles what is left.
 LOCK_SAVES  = ["v(ref)", "v(fbk)", "v(up)", "v(dn)", "v(vctrl)", "v(vint)", pfdcp.UP_CURRENT,
                pfdcp.DN_CURRENT, PUMP_OUT]
 LOCK_FILE   = "wake_lock.txt"
 LOCK_SETTLE = 16                # cycles before the charge is read
+
+# ---------------------------------------------------------------- behavioural oscillator and divider
+# The feedback follows vctrl through a phase integrator: lag (1 V a ps) is
+# the feedback edge's delay, and it moves at -Kvco (vctrl - v0) / f0, which
+# is the oscillator's frequency error through the divider. Kvco is the lock
+# band's local gain at mid-window from the pfdcp bench at each process
+# (schematic, clean-clone CI run of b4828aa at 27 C, 125 C and -40 C).
+KVCO       = {"tt": 189e6, "ss": 164e6, "ff": 196e6}
+LAG_CAP    = 1e-12
+LAG_LEAK   = 1e15               # ohm, a DC path that holds the lag for 1000 s
+# The oscillator's phase is held from the entry until en_cp rises, so that
+# the reference and the feedback meet the PFD in phase, as the limit sets.
+# The drift that a free-running oscillator would gather over the VCO wait
+# is printed apart.
+HOLD_EDGE  = 50e-12
+PWL_MARGIN = 1e-6
+# The oscillator's lock point follows vint through the lock part, so that
+# the loop finds its zero-charge offset in a few cycles and leaves C1 no
+# slow tail to settle. It is held from TRACK_CYCLES before the entry, and
+# the loop runs as in the chip from then on.
+TRACK_CYCLES = 8
+TRACK_GAIN   = 1e-2             # S, 0.1 ns on its 1 pF
 
 
 def timeline(entry=ENTRY):
@@ -136,17 +157,71 @@ def edges(times, period=pfdcp.REF_PERIOD, first=pfdcp.FIRST_EDGE):
     return [edge for edge in grid if edge < times["entry"] or times["vco"] < edge < times["stop"] - period / 2]
 
 
-def deck(vdd, times, step=STEP, offset=0.0, lock_only=False):
+def fixed_feedback(fb, vdd):
+    """Feedback source with its edges at fixed times."""
+    return f"""* feedback, from the latch node that drives the output stage
+vy1src   y1src 0 pwl({pfdcp.clock(fb, vdd, pfdcp.DRIVE_EDGE)})
+ry1src   y1src y1 500"""
+
+
+def lag_gain(kvco, f0=pfdcp.TANK):
+    """Current (A/V) into the lag node for each volt of vctrl above the lock point."""
+    if not (kvco > 0 and f0 > 0):
+        raise WakeError("Kvco and the oscillator frequency must be positive")
+    return LAG_CAP * 1e12 * kvco / f0
+
+
+def hold_wave(times):
+    """1 while the oscillator's phase runs, 0 from the entry until en_cp rises."""
+    points = [(0.0, 1), (times["entry"], 1), (times["entry"] + HOLD_EDGE, 0),
+              (times["cp"], 0), (times["cp"] + HOLD_EDGE, 1)]
+    return " ".join(f"{time:.6e} {level}" for time, level in points)
+
+
+def track_wave(release):
+    """1 while the lock point follows vint, 0 from release on."""
+    return f"0 1 {release:.6e} 1 {release + HOLD_EDGE:.6e} 0"
+
+
+def closed_feedback(fb, vdd, times, kvco, release):
+    """Feedback whose edges follow vctrl, from a behavioural oscillator and divider.
+
+    The divider's output is the fixed clock of fb read at time - lag, and lag
+    integrates the oscillator's frequency error. A second source with the
+    fixed clock sets the solver's breakpoints beside the moving edges.
+    """
+    clock = pfdcp.clock(fb, vdd, pfdcp.DRIVE_EDGE)
+    words = clock.split()
+    # pwl() in a B source runs its end segments on past its points, so flat
+    # ends are added beyond the run on both sides
+    pairs = [(-PWL_MARGIN, 0.0)]
+    pairs += [(float(words[index]), float(words[index + 1])) for index in range(0, len(words), 2)]
+    pairs.append((max(times["stop"], pairs[-1][0]) + PWL_MARGIN, float(words[-1])))
+    pairs = ", ".join(f"{time:.6e},{level:.4g}" for time, level in pairs)
+    return f"""* feedback, from the latch node that drives the output stage
+* behavioural: oscillator phase through the divider, lag in V a ps
+vhold    hold 0 pwl({hold_wave(times)})
+vtrack   track 0 pwl({track_wave(release)})
+block    vlock 0 i=-{TRACK_GAIN:.3e}*(v(vint)-v(vlock))*v(track)
+cvlock   vlock 0 {LAG_CAP:.3e}
+rvlock   vlock 0 {LAG_LEAK:.1e}
+blag     lag 0 i={lag_gain(kvco):.6e}*(v(vctrl)-v(vlock))*v(hold)
+clag     lag 0 {LAG_CAP:.3e}
+rlag     lag 0 {LAG_LEAK:.1e}
+by1src   y1src 0 v=pwl(time-v(lag)*1e-12, {pairs})
+ry1src   y1src y1 500
+vfbgrid  fbgrid 0 pwl({clock})
+rfbgrid  fbgrid 0 1meg"""
+
+
+def wake_deck(vdd, times, feedback, saves, name, stop, step=STEP, extra="", ic=""):
     """Lock, standby and wake of refbuf, PFD, pump, filter, bias and varactors.
 
     The tank is held at its common mode, because a driven tank over 3.5 us
-    costs far more than the budget. The divider stops in standby, so both
-    sources stop from the entry and restart on the grid after en_div rises,
-    with the feedback placed early by its path's delay and late by offset.
-    With lock_only, the run ends at the entry.
+    costs far more than the budget. extra holds lines added to the circuit,
+    and ic further initial conditions.
     """
     ref = edges(times)
-    fb = [edge + pfdcp.FB_SOURCE_DELAY + offset for edge in ref]
     common = oscillator.KICK_COMMON_MODE * vdd
     vmid = pfdcp.points(vdd)["mid"]
     body = pfdcp.circuit(pfdcp.tank(common, None))
@@ -154,7 +229,6 @@ def deck(vdd, times, step=STEP, offset=0.0, lock_only=False):
     if pump not in body:
         raise WakeError("the pfdcp circuit has no pump on vctrl")
     body = body.replace(pump, "xpump      up upb dn dnb pump_out ")
-    saves, name, stop = (LOCK_SAVES, LOCK_FILE, times["entry"]) if lock_only else (SAVES, DATA_FILE, times["stop"])
     return f"""* wake from standby, in lock
 {pfdcp.header()}.option method=trap
 
@@ -169,14 +243,12 @@ vground   vss 0 0
 vrefsrc  refsrc 0 pwl({pfdcp.clock(ref, vdd, pfdcp.REF_EDGE)})
 rrefsrc  refsrc clk_ref 50
 
-* feedback, from the latch node that drives the output stage
-vy1src   y1src 0 pwl({pfdcp.clock(fb, vdd, pfdcp.DRIVE_EDGE)})
-ry1src   y1src y1 500
+{feedback}
 {body}
 * pump output current
 vpumpout pump_out vctrl 0
-
-.ic v(vctrl)={vmid:.5f} v(vint)={vmid:.5f}
+{extra}
+.ic v(vctrl)={vmid:.5f} v(vint)={vmid:.5f} {ic}
 .nodeset v(vb)={{0.72*vdd}} v(vbl)={{0.54*vdd}}
 .control
 set num_threads=1
@@ -189,6 +261,36 @@ quit
 .endc
 .end
 """
+
+
+def source_edges(times, offset=0.0):
+    """Feedback source edges: the reference grid, early by the path's delay and late by offset.
+
+    The divider stops in standby, so both sources stop from the entry and
+    restart on the grid after en_div rises.
+    """
+    return [edge + pfdcp.FB_SOURCE_DELAY + offset for edge in edges(times)]
+
+
+def deck(vdd, times, step=STEP, offset=0.0, lock_only=False):
+    """Wake deck with the feedback fixed; with lock_only, the lock part alone."""
+    saves, name, stop = (LOCK_SAVES, LOCK_FILE, times["entry"]) if lock_only else (SAVES, DATA_FILE, times["stop"])
+    return wake_deck(vdd, times, fixed_feedback(source_edges(times, offset), vdd), saves, name, stop, step)
+
+
+def closed_deck(vdd, times, kvco, lag=0.0, step=STEP, track=TRACK_CYCLES, extra="", saves=SAVES, name=DATA_FILE):
+    """Wake deck with the loop closed through the behavioural oscillator and divider.
+
+    lag (s) is the feedback's start offset. The lock point follows vint
+    until track reference cycles before the entry.
+    """
+    release = times["entry"] - track * pfdcp.REF_PERIOD
+    if not pfdcp.FIRST_EDGE < release <= times["entry"]:
+        raise WakeError(f"the lock point is held at {release:g} s, outside the lock part")
+    vmid = pfdcp.points(vdd)["mid"]
+    feedback = closed_feedback(source_edges(times), vdd, times, kvco, release)
+    return wake_deck(vdd, times, feedback, saves, name, times["stop"], step, extra,
+                     f"v(lag)={lag * 1e12:.4f} v(vlock)={vmid:.5f}")
 
 
 def lock_point(folder, vdd, times, offset, name):
@@ -208,11 +310,31 @@ def lock_offset(folder, vdd, times):
     return pfdcp.zero_charge_offset(offset, charge, current) - offset, charge, current
 
 
-def measure(folder, vdd):
+def slope(time, wave, start, stop):
+    """Least-squares slope of wave over start to stop, per second."""
+    time, (wave,) = pfdcp._waves(time, wave)
+    inside = (time >= start) & (time <= stop)
+    if stop <= start or np.count_nonzero(inside) < 3:
+        raise WakeError(f"fewer than three points from {start:g} s to {stop:g} s")
+    return float(np.polyfit(time[inside] - start, wave[inside], 1)[0])
+
+
+def free_drift(time, vctrl, vlock, kvco, start, stop, f0=pfdcp.TANK):
+    """Feedback delay (s) that a free-running oscillator gathers from start to stop."""
+    time, (vctrl,) = pfdcp._waves(time, vctrl)
+    if not time[0] <= start < stop <= time[-1]:
+        raise WakeError(f"{start:g} s to {stop:g} s lies outside the run")
+    grid = np.linspace(start, stop, 20001)
+    return -kvco / f0 * float(np.trapezoid(np.interp(grid, time, vctrl) - vlock, grid))
+
+
+def measure(folder, vdd, process):
     """Every figure of the bench, in print order."""
+    if process not in KVCO:
+        raise WakeError(f"no Kvco for process {process!r}")
+    kvco = KVCO[process]
     times = timeline()
-    shift, aligned, current = lock_offset(folder, vdd, times)
-    pfdcp.stepped(lambda step: deck(vdd, times, step, offset=shift), STEP, "wake", folder)
+    pfdcp.stepped(lambda step: closed_deck(vdd, times, kvco, step=step), STEP, "wake", folder)
     data = pfdcp.load(Path(folder) / DATA_FILE, SAVES)
     time = data["time"]
     for name, key in (("en_bias", "bias"), ("en_cp", "cp")):
@@ -224,15 +346,32 @@ def measure(folder, vdd):
     if ref.size != fbk.size or ref.size != len(edges(times)):
         raise WakeError(f"{ref.size} reference and {fbk.size} feedback edges for {len(edges(times))} sources")
     found = figures(time, data["v(vctrl)"], times)
+
+    # what the lock part leaves unsettled, over its last eight cycles
+    tail = times["entry"] - TRACK_CYCLES * pfdcp.REF_PERIOD + HOLD_EDGE
+    vlock = float(data["v(vlock)"][-1])
+    lag = data["v(lag)"] * 1e-12
+    before = ref < times["entry"]
+    after = ref > times["cp"]
+    grid, mean = running_mean(time, data["v(vctrl)"])
     return {
         "kick_mv": f"{abs(found['kick']) * 1e3:.3f}",
         "kick_signed_mv": f"{found['kick'] * 1e3:.3f}",
         "kick_at_us": f"{found['kick_at'] * 1e6:.4f}",
         "droop_mv": f"{found['droop'] * 1e3:.3f}",
+        "cp_move_mv": f"{(mean_at(grid, mean, times['cp']) - found['before']) * 1e3:.3f}",
+        "end_move_mv": f"{(mean_at(grid, mean, times['stop']) - found['before']) * 1e3:.3f}",
         "lock_drift_mv": f"{found['drift'] * 1e3:.3f}",
         "lock_span_us": f"{found['drift_span'] * 1e6:.4f}",
         "vctrl_v": f"{found['before']:.4f}",
-        "lock_offset_ps": f"{float(np.mean(fbk - ref)) * 1e12:.2f}",
-        "aligned_charge_fc": f"{aligned * 1e15:.4f}",
-        "icp_ua": f"{current * 1e6:.2f}",
+        "vctrl_less_vint_mv": f"{(found['before'] - float(np.interp(times['entry'], time, data['v(vint)']))) * 1e3:.3f}",
+        "vint_slope_mv_us": f"{slope(time, data['v(vint)'], tail, times['entry']) * 1e-3:.3f}",
+        "lag_slope_ps_us": f"{slope(time, lag, tail, times['entry']) * 1e6:.3f}",
+        "lag_entry_ps": f"{float(np.interp(times['entry'], time, lag)) * 1e12:.3f}",
+        "lag_end_ps": f"{float(lag[-1]) * 1e12:.3f}",
+        "lock_offset_ps": f"{float(np.mean((fbk - ref)[before][-8:])) * 1e12:.2f}",
+        "wake_offset_ps": f"{float((fbk - ref)[after][0]) * 1e12:.2f}",
+        "wait_drift_ps": f"{free_drift(time, data['v(vctrl)'], vlock, kvco, times['vco'], times['cp']) * 1e12:.2f}",
+        "vlock_v": f"{vlock:.5f}",
+        "kvco_mhz_v": f"{kvco * 1e-6:.0f}",
     }
