@@ -22,6 +22,7 @@ WATCH       = 0.5e-6            # after the last enable
 LOCK_CYCLES = 28
 LOGIC_EDGE  = 50e-12
 MEAN_SPAN   = 1e-9
+BEFORE_SPAN = 8 * pfdcp.REF_PERIOD
 
 # Every enable moves half a reference cycle after an edge, so that no
 # running mean that a figure reads holds a reset pulse.
@@ -57,7 +58,8 @@ LAG_LEAK   = 1e15               # ohm, a DC path that holds the lag for 1000 s
 # The drift that a free-running oscillator would gather over the VCO wait
 # is printed apart.
 HOLD_EDGE  = 50e-12
-PWL_MARGIN = 1e-6
+BREAK_SPAN = 60e-12             # the lag's reach in a settled run
+BREAK_STEP = 15e-12
 # The oscillator's lock point follows vint through the lock part, so that
 # the loop finds its zero-charge offset in a few cycles and leaves C1 no
 # slow tail to settle. It is held from TRACK_CYCLES before the entry, and
@@ -91,8 +93,13 @@ def mean_at(grid, mean, when):
     return float(np.interp(when, grid, mean))
 
 
-def figures(time, vctrl, times, first_edge=pfdcp.FIRST_EDGE, period=pfdcp.REF_PERIOD):
-    """Kick, droop and the lock part's drift of vctrl (V), with the kick's time after en_cp."""
+def figures(time, vctrl, times, first_edge=pfdcp.FIRST_EDGE, period=pfdcp.REF_PERIOD, span=BEFORE_SPAN):
+    """Kick, droop and the lock part's drift of vctrl (V), with the kick's time after en_cp.
+
+    The level before the entry is the 1 ns mean averaged over the span
+    before it, because the locked loop can swing from cycle to cycle. The
+    kick against the 1 ns mean at the entry alone is given as well.
+    """
     for key in ("entry", "bias", "cp", "stop"):
         if key not in times:
             raise WakeError(f"the timeline lacks {key}")
@@ -101,12 +108,18 @@ def figures(time, vctrl, times, first_edge=pfdcp.FIRST_EDGE, period=pfdcp.REF_PE
     grid, mean = running_mean(time, vctrl)
     if grid[-1] < times["stop"] - 1e-12:
         raise WakeError(f"the run ends at {time[-1]:g} s, before {times['stop']:g} s")
-    before = mean_at(grid, mean, times["entry"])
+    point = mean_at(grid, mean, times["entry"])
+    held = (grid >= times["entry"] - span) & (grid <= times["entry"])
+    if span <= 0 or grid[0] > times["entry"] - span or np.count_nonzero(held) < 2:
+        raise WakeError(f"the lock part holds no {span:g} s before the entry")
+    before = float(np.mean(mean[held]))
     watched = (grid >= times["cp"]) & (grid <= times["stop"])
     if not np.any(watched):
         raise WakeError("no point after en_cp")
     moves = mean[watched] - before
     worst = int(np.argmax(np.abs(moves)))
+    swing = mean[held] - before
+    from_point = mean[watched] - point
 
     # first whole cycle of the lock part against its last
     settled = first_edge + 1.5 * period
@@ -116,9 +129,11 @@ def figures(time, vctrl, times, first_edge=pfdcp.FIRST_EDGE, period=pfdcp.REF_PE
         "kick": float(moves[worst]),
         "kick_at": float(grid[watched][worst] - times["cp"]),
         "droop": mean_at(grid, mean, times["bias"]) - before,
-        "drift": before - mean_at(grid, mean, settled),
+        "drift": point - mean_at(grid, mean, settled),
         "drift_span": times["entry"] - settled,
         "before": before,
+        "swing": float(swing[int(np.argmax(np.abs(swing)))]),
+        "kick_point": float(from_point[int(np.argmax(np.abs(from_point)))]),
     }
 
 
@@ -183,21 +198,47 @@ def track_wave(release):
     return f"0 1 {release:.6e} 1 {release + HOLD_EDGE:.6e} 0"
 
 
+def gate_wave(fb, times):
+    """1 while the divider runs: off a quarter cycle after the feedback falls
+    before the entry and after the last edge, on a quarter cycle after en_div."""
+    period = pfdcp.REF_PERIOD
+    last = max(fb)
+    points = [(0.0, 1), (times["entry"] + period / 4, 1), (times["entry"] + period / 4 + HOLD_EDGE, 0),
+              (times["vco"] + period / 4, 0), (times["vco"] + period / 4 + HOLD_EDGE, 1),
+              (last + 0.75 * period, 1), (last + 0.75 * period + HOLD_EDGE, 0)]
+    if not all(later[0] > earlier[0] for earlier, later in zip(points, points[1:])):
+        raise WakeError("the divider's gate is out of order")
+    return " ".join(f"{time:.6e} {level}" for time, level in points)
+
+
+def edge_sharpness(edge=pfdcp.DRIVE_EDGE, period=pfdcp.REF_PERIOD):
+    """k of vdd/2 (1 + tanh(k sin(2 pi t / period))) whose mid-swing slope is vdd per edge."""
+    return period / (np.pi * edge)
+
+
+def breakpoints(fb, span=BREAK_SPAN, spacing=BREAK_STEP):
+    """PWL text with a corner every spacing within span of each feedback edge.
+
+    The solver takes its steps from the sources' corners and knows nothing
+    of an edge made by a B source, so it stepped over the moving edges
+    unless corners held its steps short there.
+    """
+    count = int(round(span / spacing))
+    times = [edge + index * spacing for edge in fb for index in range(-count, count + 1)]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise WakeError("the feedback edges lie closer than the breakpoint span")
+    return "0 0 " + " ".join(f"{time:.6e} {index % 2}" for index, time in enumerate(times, start=1))
+
+
 def closed_feedback(fb, vdd, times, kvco, release):
     """Feedback whose edges follow vctrl, from a behavioural oscillator and divider.
 
-    The divider's output is the fixed clock of fb read at time - lag, and lag
-    integrates the oscillator's frequency error. A second source with the
-    fixed clock sets the solver's breakpoints beside the moving edges.
+    The divider's output is a smooth square wave on the feedback grid fb,
+    read at time - lag, and lag integrates the oscillator's frequency error.
+    A PWL clock with its corners at moving times scattered the edges by
+    about 3 ps, because the solver's steps straddled the corners.
     """
-    clock = pfdcp.clock(fb, vdd, pfdcp.DRIVE_EDGE)
-    words = clock.split()
-    # pwl() in a B source runs its end segments on past its points, so flat
-    # ends are added beyond the run on both sides
-    pairs = [(-PWL_MARGIN, 0.0)]
-    pairs += [(float(words[index]), float(words[index + 1])) for index in range(0, len(words), 2)]
-    pairs.append((max(times["stop"], pairs[-1][0]) + PWL_MARGIN, float(words[-1])))
-    pairs = ", ".join(f"{time:.6e},{level:.4g}" for time, level in pairs)
+    omega = 2 * np.pi / pfdcp.REF_PERIOD
     return f"""* feedback, from the latch node that drives the output stage
 * behavioural: oscillator phase through the divider, lag in V a ps
 vhold    hold 0 pwl({hold_wave(times)})
@@ -208,9 +249,10 @@ rvlock   vlock 0 {LAG_LEAK:.1e}
 blag     lag 0 i={lag_gain(kvco):.6e}*(v(vctrl)-v(vlock))*v(hold)
 clag     lag 0 {LAG_CAP:.3e}
 rlag     lag 0 {LAG_LEAK:.1e}
-by1src   y1src 0 v=pwl(time-v(lag)*1e-12, {pairs})
+vfbgate  fbgate 0 pwl({gate_wave(fb, times)})
+by1src   y1src 0 v={vdd / 2:.4f}*(1+tanh({edge_sharpness():.5f}*sin({omega:.9e}*(time-v(lag)*1e-12-{fb[0]:.6e}))))*v(fbgate)
 ry1src   y1src y1 500
-vfbgrid  fbgrid 0 pwl({clock})
+vfbgrid  fbgrid 0 pwl({breakpoints(fb)})
 rfbgrid  fbgrid 0 1meg"""
 
 
@@ -358,6 +400,8 @@ def measure(folder, vdd, process):
         "kick_mv": f"{abs(found['kick']) * 1e3:.3f}",
         "kick_signed_mv": f"{found['kick'] * 1e3:.3f}",
         "kick_at_us": f"{found['kick_at'] * 1e6:.4f}",
+        "kick_point_mv": f"{found['kick_point'] * 1e3:.3f}",
+        "lock_swing_mv": f"{found['swing'] * 1e3:.3f}",
         "droop_mv": f"{found['droop'] * 1e3:.3f}",
         "cp_move_mv": f"{(mean_at(grid, mean, times['cp']) - found['before']) * 1e3:.3f}",
         "end_move_mv": f"{(mean_at(grid, mean, times['stop']) - found['before']) * 1e3:.3f}",
