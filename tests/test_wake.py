@@ -1,10 +1,13 @@
 # ---------------------------------------------------------------------------
 # test_wake.py : wake sequence, vctrl kick and droop on known waveforms
 # ---------------------------------------------------------------------------
+import shutil
+
 import numpy as np
 import pytest
 
-from intact import pfdcp, wake
+from intact import pfdcp, spice, wake
+from intact.measure import crossings
 from intact.wake import WakeError
 
 VDD = 1.8
@@ -52,16 +55,15 @@ def test_deck_drives_every_enable_on_its_own_time(tmp_path, monkeypatch):
         (tmp_path / name).write_text("* empty\n")
         monkeypatch.setenv(name, str(tmp_path / name))
     times = wake.timeline()
-    text = wake.deck(VDD, times)
+    text = wake.closed_deck(VDD, times, 189e6)
     for name, rise in (("en_bias", "bias"), ("en_div", "vco"), ("en_cp", "cp")):
         line = next(line for line in text.splitlines() if line.startswith(f"v{name} "))
         assert f"{times['entry']:.6e} {VDD:.4g} {times['entry'] + wake.LOGIC_EDGE:.6e} 0" in line
         assert f"{times[rise]:.6e} 0 {times[rise] + wake.LOGIC_EDGE:.6e} {VDD:.4g}" in line
     assert "xpump      up upb dn dnb pump_out icp en_bias" in text
     assert "vpumpout pump_out vctrl 0" in text
-    short = wake.deck(VDD, times, lock_only=True)
-    stop = float(next(line for line in short.splitlines() if line.startswith("tran ")).split()[2])
-    assert times["entry"] < stop < times["entry"] + 1e-9
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
+    assert times["stop"] < stop < times["stop"] + 1e-9
 
 
 def test_enable_times_need_one_fall_and_one_rise():
@@ -153,25 +155,148 @@ def test_figures_fail_on_a_short_run_or_a_bad_timeline():
         wake.figures(time, vctrl, {key: value for key, value in TIMES.items() if key != "bias"})
 
 
-# ---------------------------------------------------------------- net charge in lock
-def test_net_charge_of_a_known_pulse_train():
-    period = pfdcp.REF_PERIOD
-    time = np.arange(0, 10 * period, 1e-12)
-    edges = [2e-9 + k * period for k in range(9)]
-    current = sum(np.where((time >= edge) & (time < edge + 100e-12), -20e-6, 0.0) for edge in edges)
-    assert wake.net_charge(time, current, edges, 2) == pytest.approx(-2e-15, rel=0.02)
+# ---------------------------------------------------------------- level before the entry
+def test_kick_is_judged_against_the_mean_of_a_swinging_lock():
+    time, vctrl = flat()
+    period = 4 * pfdcp.REF_PERIOD
+    square = np.where(((time - TIMES["entry"]) % period) < period / 2, 3e-3, -3e-3) * (time < TIMES["entry"])
+    found = wake.figures(time, vctrl + square, TIMES)
+    assert found["before"] == pytest.approx(LEVEL, abs=0.2e-3)
+    assert abs(found["swing"]) == pytest.approx(3e-3, abs=0.2e-3)
+    assert abs(found["kick"]) == pytest.approx(0.0, abs=0.2e-3)
+    assert abs(found["kick_point"]) == pytest.approx(3e-3, abs=0.2e-3)
+
+
+def test_level_before_the_entry_needs_the_whole_span():
+    time, vctrl = flat()
     with pytest.raises(WakeError):
-        wake.net_charge(time, current, edges, 8)
+        wake.figures(time, vctrl, TIMES, span=TIMES["entry"] + 1e-9)
+    with pytest.raises(WakeError):
+        wake.figures(time, vctrl, TIMES, span=0.0)
 
 
+# ---------------------------------------------------------------- behavioural oscillator and divider
+def test_lag_gain_is_kvco_over_the_oscillator_frequency():
+    assert wake.lag_gain(189e6) == pytest.approx(189e6 / 4e9)
+    assert wake.lag_gain(164e6, f0=3.875e9) == pytest.approx(164e6 / 3.875e9)
+    for kvco in (0.0, -189e6):
+        with pytest.raises(WakeError):
+            wake.lag_gain(kvco)
 
-def test_lock_offset_moves_the_feedback_by_the_charge_over_the_current(monkeypatch):
-    current, path = 400e-6, 3e-12
-    for charge in (-2e-15, 4e-15):
-        monkeypatch.setattr(wake, "lock_point", lambda *args, charge=charge: (path, charge, current))
-        shift, found, _ = wake.lock_offset(None, VDD, TIMES)
-        assert shift == pytest.approx(-charge / current)
-        assert found == charge
-    monkeypatch.setattr(wake, "lock_point", lambda *args: (path, 1e-15, 0.0))
+
+def test_edge_sharpness_gives_the_driver_edge_at_mid_swing():
+    k = wake.edge_sharpness(60e-12, 8e-9)
+    time = np.array([-1e-13, 1e-13])
+    wave = VDD / 2 * (1 + np.tanh(k * np.sin(2 * np.pi * time / 8e-9)))
+    assert np.diff(wave)[0] / np.diff(time)[0] == pytest.approx(VDD / 60e-12, rel=1e-3)
+
+
+def test_hold_track_and_gate_waves():
+    times = wake.timeline()
+    hold = [float(word) for word in wake.hold_wave(times).split()]
+    assert hold[1::2] == [1, 1, 0, 0, 1]
+    assert hold[2] == pytest.approx(times["entry"]) and hold[6] == pytest.approx(times["cp"])
+    track = [float(word) for word in wake.track_wave(1e-7).split()]
+    assert track[1::2] == [1, 1, 0] and track[2] == pytest.approx(1e-7)
+    fb = wake.source_edges(times)
+    gate = [float(word) for word in wake.gate_wave(fb, times).split()]
+    assert gate[1::2] == [1, 1, 0, 0, 1, 1, 0]
+    period = pfdcp.REF_PERIOD
+    assert gate[2] == pytest.approx(times["entry"] + period / 4)
+    assert gate[6] == pytest.approx(times["vco"] + period / 4)
+    assert gate[10] == pytest.approx(max(fb) + 0.75 * period)
+    with pytest.raises(WakeError):
+        wake.gate_wave([times["entry"] - 1e-6], times)
+
+
+def test_breakpoints_surround_every_edge():
+    fb = [10e-9, 18e-9]
+    words = wake.breakpoints(fb, 30e-12, 10e-12).split()
+    corners = np.array([float(word) for word in words[2::2]])
+    assert corners.size == 14
+    assert np.allclose(corners[:7], 10e-9 + np.arange(-3, 4) * 10e-12)
+    with pytest.raises(WakeError):
+        wake.breakpoints([10e-9, 10.05e-9], 30e-12, 10e-12)
+
+
+def test_closed_deck_integrates_vctrl_into_the_feedback(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    times = wake.timeline()
+    text = wake.closed_deck(VDD, times, 189e6, lag=3e-12)
+    assert "blag     lag 0 i=4.725000e-02*(v(vctrl)-v(vlock))*v(hold)" in text
+    assert "v(lag)=3.0000" in text and "vy1src" not in text
+    release = float(next(line for line in text.splitlines() if line.startswith("vtrack")).split()[5])
+    assert release == pytest.approx(times["entry"] - wake.TRACK_CYCLES * pfdcp.REF_PERIOD)
+    with pytest.raises(WakeError):
+        wake.closed_deck(VDD, times, 189e6, track=100)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_feedback_edges_follow_a_fixed_vctrl_in_ngspice(tmp_path):
+    period = pfdcp.REF_PERIOD
+    times = {"entry": 38e-9, "vco": 62e-9, "cp": 80e-9, "stop": 120e-9}
+    fb = [2e-9 + k * period for k in range(5)] + [66e-9 + k * period for k in range(6)]
+    kvco, above = 189e6, 10e-3
+    deck = f"""* behavioural feedback alone
+vvctrl vctrl 0 {0.8 + above}
+vvint  vint 0 0.8
+{wake.closed_feedback(fb, VDD, times, kvco, 20e-9)}
+.ic v(lag)=0 v(vlock)=0.8
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 116n 0 5p
+wrdata fb.txt v(y1src) v(lag)
+quit
+.endc
+.end
+"""
+    spice.run(deck, "fb", tmp_path)
+    data = spice.read_table(tmp_path / "fb.txt")
+    rate = -kvco / 4e9 * above
+
+    def lag(when):
+        return rate * (min(when, times["entry"]) + max(0.0, when - times["cp"]))
+
+    expected = []
+    for edge in fb:
+        when = edge
+        for _ in range(5):
+            when = edge + lag(when)
+        expected.append(when)
+    found = crossings(data["time"], data["v(y1src)"], VDD / 2, "rise")
+    assert found.size == len(fb)
+    assert np.allclose(found, expected, atol=0.2e-12)
+    assert np.interp(60e-9, data["time"], data["v(lag)"]) == pytest.approx(rate * 38e-9 * 1e12, rel=1e-3)
+    with pytest.raises(WakeError):
+        wake.closed_feedback([2e-9, 10.5e-9], VDD, times, kvco, 20e-9)
+
+
+# ---------------------------------------------------------------- unsettled start and free drift
+def test_slope_of_a_ramp_and_too_few_points():
+    time = np.linspace(0, 1e-6, 1001)
+    assert wake.slope(time, 2e3 * time + 0.5, 0.2e-6, 0.8e-6) == pytest.approx(2e3)
+    with pytest.raises(WakeError):
+        wake.slope(time, time, 0.5e-6, 0.5005e-6)
+
+
+def test_free_drift_takes_a_higher_vctrl_as_an_earlier_feedback():
+    time = np.linspace(0, 1e-6, 1001)
+    for step in (2e-3, -1e-3):
+        vctrl = np.where(time > 0.5e-6, 0.8 + step, 0.8)
+        drift = wake.free_drift(time, vctrl, 0.8, 189e6, 0.6e-6, 0.856e-6)
+        assert drift == pytest.approx(-189e6 / 4e9 * step * 0.256e-6, rel=1e-3)
+    with pytest.raises(WakeError):
+        wake.free_drift(time, vctrl, 0.8, 189e6, 0.9e-6, 1.1e-6)
+
+
+def test_garbled_waves_and_an_unknown_process_fail():
+    time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(pfdcp.PfdcpError):
-        wake.lock_offset(None, VDD, TIMES)
+        wake.slope(time, np.full_like(time, np.nan), 0.2e-6, 0.8e-6)
+    with pytest.raises(pfdcp.PfdcpError):
+        wake.free_drift(time, time[:-1], 0.8, 189e6, 0.2e-6, 0.8e-6)
+    with pytest.raises(WakeError):
+        wake.measure(None, VDD, "xx")

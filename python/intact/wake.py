@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import oscillator, pfdcp, spice
+from . import oscillator, pfdcp
 from .measure import MeasureError, crossings
 
 
@@ -32,17 +32,8 @@ ENTRY = pfdcp.FIRST_EDGE + (LOCK_CYCLES - 0.5) * pfdcp.REF_PERIOD
 # the solver's own error control places the steps around each pulse.
 MAX_STEP  = 0.5e-9
 STEP      = 10e-12
-PUMP_OUT  = "i(vpumpout)"
 SAVES     = ["v(vctrl)", "v(vint)", "v(ref)", "v(fbk)", "v(en_cp)", "v(en_bias)", "v(vb)", "v(vbl)", "v(lag)", "v(vlock)"]
 DATA_FILE = "wake.txt"
-
-# A short run of the lock part with the feedback fixed reads the net charge
-# at the aligned offset, and the closed run starts its feedback at the
-# offset of zero net charge. The loop then settles what is left.
-LOCK_SAVES  = ["v(ref)", "v(fbk)", "v(up)", "v(dn)", "v(vctrl)", "v(vint)", pfdcp.UP_CURRENT,
-               pfdcp.DN_CURRENT, PUMP_OUT]
-LOCK_FILE   = "wake_lock.txt"
-LOCK_SETTLE = 16                # cycles before the charge is read
 
 # ---------------------------------------------------------------- behavioural oscillator and divider
 # The feedback follows vctrl through a phase integrator: lag (1 V a ps) is
@@ -58,7 +49,9 @@ LAG_LEAK   = 1e15               # ohm, a DC path that holds the lag for 1000 s
 # The drift that a free-running oscillator would gather over the VCO wait
 # is printed apart.
 HOLD_EDGE  = 50e-12
-BREAK_SPAN = 60e-12             # the lag's reach in a settled run
+# Corners every 10 ps within 100 ps of each edge cost 64 s at tt and -40 C;
+# 15 ps within 60 ps cost 54 s and keep the edges within 0.1 ps of the lag.
+BREAK_SPAN = 60e-12
 BREAK_STEP = 15e-12
 # The oscillator's lock point follows vint through the lock part, so that
 # the loop finds its zero-charge offset in a few cycles and leaves C1 no
@@ -157,26 +150,11 @@ def enable(name, low, high, vdd):
     return f"v{name:<8} {name}_d 0 pwl({text})\nr{name:<8} {name}_d {name} 1k"
 
 
-def net_charge(time, current, ref_edges, settle, period=pfdcp.REF_PERIOD):
-    """Mean charge (C) of current over the whole cycles after the first settle reference edges."""
-    cycles = [edge for edge in ref_edges[settle:] if edge - period / 2 >= time[0] and edge + period / 2 <= time[-1]]
-    if len(cycles) < 2:
-        raise WakeError(f"{len(cycles)} whole cycles after {settle} settling cycles, not two or more")
-    return float(np.mean([pfdcp.cycle_charge(time, current, edge, period) for edge in cycles]))
-
-
 def edges(times, period=pfdcp.REF_PERIOD, first=pfdcp.FIRST_EDGE):
     """Reference edges of the lock part and from en_div's rise, on one grid."""
     count = int((times["stop"] - first) / period) + 1
     grid = [first + k * period for k in range(count)]
     return [edge for edge in grid if edge < times["entry"] or times["vco"] < edge < times["stop"] - period / 2]
-
-
-def fixed_feedback(fb, vdd):
-    """Feedback source with its edges at fixed times."""
-    return f"""* feedback, from the latch node that drives the output stage
-vy1src   y1src 0 pwl({pfdcp.clock(fb, vdd, pfdcp.DRIVE_EDGE)})
-ry1src   y1src y1 500"""
 
 
 def lag_gain(kvco, f0=pfdcp.TANK):
@@ -238,6 +216,9 @@ def closed_feedback(fb, vdd, times, kvco, release):
     A PWL clock with its corners at moving times scattered the edges by
     about 3 ps, because the solver's steps straddled the corners.
     """
+    cycles = (np.asarray(fb) - fb[0]) / pfdcp.REF_PERIOD
+    if not np.allclose(cycles, np.round(cycles), atol=1e-6):
+        raise WakeError("the feedback edges do not lie on one reference grid")
     omega = 2 * np.pi / pfdcp.REF_PERIOD
     return f"""* feedback, from the latch node that drives the output stage
 * behavioural: oscillator phase through the divider, lag in V a ps
@@ -305,19 +286,13 @@ quit
 """
 
 
-def source_edges(times, offset=0.0):
-    """Feedback source edges: the reference grid, early by the path's delay and late by offset.
+def source_edges(times):
+    """Feedback edges: the reference grid, early by the feedback path's delay.
 
     The divider stops in standby, so both sources stop from the entry and
     restart on the grid after en_div rises.
     """
-    return [edge + pfdcp.FB_SOURCE_DELAY + offset for edge in edges(times)]
-
-
-def deck(vdd, times, step=STEP, offset=0.0, lock_only=False):
-    """Wake deck with the feedback fixed; with lock_only, the lock part alone."""
-    saves, name, stop = (LOCK_SAVES, LOCK_FILE, times["entry"]) if lock_only else (SAVES, DATA_FILE, times["stop"])
-    return wake_deck(vdd, times, fixed_feedback(source_edges(times, offset), vdd), saves, name, stop, step)
+    return [edge + pfdcp.FB_SOURCE_DELAY for edge in edges(times)]
 
 
 def closed_deck(vdd, times, kvco, lag=0.0, step=STEP, track=TRACK_CYCLES, extra="", saves=SAVES, name=DATA_FILE):
@@ -333,23 +308,6 @@ def closed_deck(vdd, times, kvco, lag=0.0, step=STEP, track=TRACK_CYCLES, extra=
     feedback = closed_feedback(source_edges(times), vdd, times, kvco, release)
     return wake_deck(vdd, times, feedback, saves, name, times["stop"], step, extra,
                      f"v(lag)={lag * 1e12:.4f} v(vlock)={vmid:.5f}")
-
-
-def lock_point(folder, vdd, times, offset, name):
-    """Offset at the PFD (s), net charge a cycle (C) and pump current (A) of a lock-only run."""
-    pfdcp.stepped(lambda step: deck(vdd, times, step, offset=offset, lock_only=True), STEP, name, folder)
-    data = pfdcp.load(Path(folder) / LOCK_FILE, LOCK_SAVES)
-    point = pfdcp.operating_point(data, vdd, pfdcp.REF_PERIOD, LOCK_SETTLE, pfdcp.UP_CURRENT, pfdcp.DN_CURRENT)
-    ref = crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
-    # i(vpumpout) runs from the pump into vctrl
-    charge = net_charge(data["time"], data[PUMP_OUT], ref, LOCK_SETTLE)
-    return point["offset"], charge, 0.5 * (point["up_current"] + point["dn_current"])
-
-
-def lock_offset(folder, vdd, times):
-    """Source offset (s) of zero net charge, the aligned run's charge (C) and the pump current (A)."""
-    offset, charge, current = lock_point(folder, vdd, times, 0.0, "wake_lock")
-    return pfdcp.zero_charge_offset(offset, charge, current) - offset, charge, current
 
 
 def slope(time, wave, start, stop):
