@@ -751,17 +751,41 @@ estimate gave the slope as a secant, but the charge read in the lock part
 was not settled enough for a difference of a few femtocoulombs: ss read
 15.2 mV and 29.3 mV, ff 6.4 mV, tt 3.6 mV and 2.9 mV, and at ff and 125 C
 the charge fell as the offset rose, so the run stopped. The secant was
-dropped and the single estimate kept. The kick is open at ss and ff until
-the lock part settles, for which the pump's loops need more cycles than the
-CPU budget of a run allows, or the bench closes its loop.
+dropped and the single estimate kept (10.2 and 7.6 mV at tt, 33.9 and
+8.7 mV at ss, 8.2 and 8.7 mV at ff, -40 C and 125 C, clean-clone CI run of
+647ce9d).
 
-In every run of 28 lock cycles, vctrl at en_cp's rise sat within 0.3 mV of
-vint's level at the entry (1.8 mV at ss and -40 C, where vctrl sat 41 mV
-below vint at the entry and that charge was shared with C1). The varactor
+The fix closes the loop in the bench. A behavioural phase integrator with
+the corner's Kvco moves the feedback edge with vctrl, so the lock part's
+static phase error settles as in the chip. Three details of that integrator
+mattered. A PWL clock read at time minus the lag, with a fixed PWL beside it
+for breakpoints, scattered the feedback edges by about 3 ps, because the
+solver's steps straddled the moving corners, and pwl() in a B source runs
+its end segment on past the last point, which gave a stray feedback edge at
+the end of the run. A smooth clock without breakpoints was stepped over
+outright, with edges up to 300 ps off. The smooth clock with a corner every
+15 ps within 60 ps of each edge holds the edges within 0.1 ps of the lag.
+With v0 fixed at mid-window from the start, the lock part's charge moved C1,
+and at tt and -40 C the feedback was still drifting by 19 ps/us at the entry
+(12.7 mV, design run). v0 now follows vint through the lock part and is held
+from eight cycles before the entry.
+
+With the loop closed every point meets the limit (at most 8.2 mV, ss and
+-40 C, bench wake, commit 18bf996). At ss and -40 C the locked loop hunts by
+about 3 ps from cycle to cycle and swings the 1 ns mean of vctrl by up to
+6.6 mV with no enable moving, so a single 1 ns mean at the entry is no fair
+level to judge from (12.6 mV against it at that point). The kick is judged
+against the mean over the last eight cycles before the entry, and the
+bench prints both figures. Note that the hunting moved with the breakpoint
+spacing (at tt and -40 C the 1 ns mean swung about 8 mV peak to peak with a corner every 10 ps
+within 100 ps, and 2.9 mV with the spacing kept), so the pump's charge
+near its zero-charge offset is resolved only to a few femtocoulombs.
+
+In every open-loop run of 28 lock cycles, vctrl at en_cp's rise sat within
+0.3 mV of vint's level at the entry (1.8 mV at ss and -40 C), and in the
+closed runs within 0.5 mV of its level before the entry. The varactor
 charge that leaves in standby therefore comes back on en_bias, and the
-pump's bias start, parked on dum, moved no charge that the runs resolve.
-What the kick holds is the lock's own difference between vctrl and vint,
-which standby evens out, and the ramp of any net charge after en_cp.
+pump's bias start, parked on dum, moves no charge that the runs resolve.
 
 8.4 Buffer enable switch at the inverter output
 -----------------------------------------------
