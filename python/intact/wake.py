@@ -194,15 +194,19 @@ def edge_sharpness(edge=pfdcp.DRIVE_EDGE, period=pfdcp.REF_PERIOD):
     return period / (np.pi * edge)
 
 
-def breakpoints(fb, span=BREAK_SPAN, spacing=BREAK_STEP):
+def breakpoints(fb, span=BREAK_SPAN, spacing=BREAK_STEP, idle=()):
     """PWL text with a corner every spacing within span of each feedback edge.
 
     The solver takes its steps from the sources' corners and knows nothing
     of an edge made by a B source, so it stepped over the moving edges
-    unless corners held its steps short there.
+    unless corners held its steps short there. Edges within the idle
+    (start, stop) span, where the PFD is off, get one corner each.
     """
     count = int(round(span / spacing))
-    times = [edge + index * spacing for edge in fb for index in range(-count, count + 1)]
+    times = []
+    for edge in fb:
+        reach = 0 if idle and idle[0] < edge < idle[1] else count
+        times += [edge + index * spacing for index in range(-reach, reach + 1)]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise WakeError("the feedback edges lie closer than the breakpoint span")
     return "0 0 " + " ".join(f"{time:.6e} {index % 2}" for index, time in enumerate(times, start=1))
@@ -233,7 +237,7 @@ rlag     lag 0 {LAG_LEAK:.1e}
 vfbgate  fbgate 0 pwl({gate_wave(fb, times)})
 by1src   y1src 0 v={vdd / 2:.4f}*(1+tanh({edge_sharpness():.5f}*sin({omega:.9e}*(time-v(lag)*1e-12-{fb[0]:.6e}))))*v(fbgate)
 ry1src   y1src y1 500
-vfbgrid  fbgrid 0 pwl({breakpoints(fb)})
+vfbgrid  fbgrid 0 pwl({breakpoints(fb, idle=(times["vco"], times["cp"]))})
 rfbgrid  fbgrid 0 1meg"""
 
 
