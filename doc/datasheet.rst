@@ -990,7 +990,7 @@ clk_ctl edge. After 1 us of standby en_bias rises, en_vco and en_div follow
 en_cp, from its level over the last eight cycles before the entry, and
 ``droop_mv`` the same move at the end of standby. The table gives both
 (schematic with the behavioural oscillator and divider, bench wake, commit
-18bf996, design runs).
+973af7d, design runs).
 
 .. list-table::
    :header-rows: 1
@@ -1001,13 +1001,13 @@ en_cp, from its level over the last eight cycles before the entry, and
      - Droop, -40 C
      - Droop, 125 C
    * - tt
-     - 2.6 mV
+     - 2.1 mV
      - 2.1 mV
      - -20.8 mV
      - -14.3 mV
    * - ss
-     - 8.2 mV
-     - 0.7 mV
+     - 8.0 mV
+     - 0.8 mV
      - -15.0 mV
      - -10.5 mV
    * - ff
@@ -1021,7 +1021,7 @@ of its level before the entry at every point, so the varactor charge that
 leaves in standby returns with vb. At ss and -40 C the locked loop hunts by
 about 3 ps from cycle to cycle, which swings the 1 ns mean of vctrl by up to
 6.6 mV before the entry and after the wake alike. Judged against the 1 ns
-mean at the entry alone, that point reads 12.6 mV (failures, section 8.3).
+mean at the entry alone, that point reads 12.8 mV (failures, section 8.3).
 
 13. Corner crossings
 ====================

@@ -319,5 +319,5 @@ work.
        standby entry and wake, and judges ``wake_kick`` at every corner and
        temperature with its loop closed through a behavioural oscillator
        and divider. Every point meets the limit in design runs (at most
-       8.2 mV, ss and -40 C), judged against vctrl's level over the last
+       8.0 mV, ss and -40 C), judged against vctrl's level over the last
        eight cycles before the entry (failures, section 8.3).

@@ -770,16 +770,19 @@ and at tt and -40 C the feedback was still drifting by 19 ps/us at the entry
 (12.7 mV, design run). v0 now follows vint through the lock part and is held
 from eight cycles before the entry.
 
-With the loop closed every point meets the limit (at most 8.2 mV, ss and
--40 C, bench wake, commit 18bf996). At ss and -40 C the locked loop hunts by
-about 3 ps from cycle to cycle and swings the 1 ns mean of vctrl by up to
-6.6 mV with no enable moving, so a single 1 ns mean at the entry is no fair
-level to judge from (12.6 mV against it at that point). The kick is judged
+With the loop closed every point meets the limit (at most 8.0 mV, ss and
+-40 C, bench wake, commit 973af7d, design runs). At ss and -40 C the locked
+loop hunts by about 3 ps from cycle to cycle and swings the 1 ns mean of
+vctrl by up to 6.6 mV with no enable moving, so a single 1 ns mean at the
+entry is no fair level to judge from (12.8 mV against it at that point). The kick is judged
 against the mean over the last eight cycles before the entry, and the
 bench prints both figures. Note that the hunting moved with the breakpoint
 spacing (at tt and -40 C the 1 ns mean swung about 8 mV peak to peak with a corner every 10 ps
 within 100 ps, and 2.9 mV with the spacing kept), so the pump's charge
-near its zero-charge offset is resolved only to a few femtocoulombs.
+near its zero-charge offset is resolved only to a few femtocoulombs. One
+corner a feedback edge while en_cp is low, in place of nine, left the lock
+part unchanged but moved the kick at ss and -40 C from 8.2 mV to 8.0 mV and
+at tt and -40 C from 2.6 mV to 2.1 mV.
 
 In every open-loop run of 28 lock cycles, vctrl at en_cp's rise sat within
 0.3 mV of vint's level at the entry (1.8 mV at ss and -40 C), and in the
