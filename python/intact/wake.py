@@ -225,7 +225,9 @@ def closed_feedback(fb, vdd, times, kvco, release):
         raise WakeError("the feedback edges do not lie on one reference grid")
     omega = 2 * np.pi / pfdcp.REF_PERIOD
     return f"""* feedback, from the latch node that drives the output stage
-* behavioural: oscillator phase through the divider, lag in V a ps
+* behavioural oscillator and divider, not transistors: lag (1 V a ps)
+* integrates Kvco (vctrl - vlock) / f0, vlock follows vint until it is held,
+* and the divider's output is a smooth clock read at time - lag
 vhold    hold 0 pwl({hold_wave(times)})
 vtrack   track 0 pwl({track_wave(release)})
 block    vlock 0 i=-{TRACK_GAIN:.3e}*(v(vint)-v(vlock))*v(track)
