@@ -47,9 +47,12 @@ module intact_model
   // ================================================================ control logic
   logic [4:0] band_ctrl;
   logic       nsel;
+  logic [3:0] modulus;
+  logic       en_frac;
   logic       en_bias_ctrl, en_vco_ctrl, en_cp_ctrl, en_div_ctrl;
   logic       cmp_clk, cmp_hi, cmp_lo;
   logic       ref_div2, fb_div2;
+  logic       fbk;
 
   pll_ctrl u_ctrl (
     .clk_ctl  (clk_ctl),
@@ -66,8 +69,10 @@ module intact_model
     .cmp_lo   (cmp_lo),
     .ref_div2 (ref_div2),
     .fb_div2  (fb_div2),
+    .fb       (fbk),
     .band     (band_ctrl),
-    .nsel     (nsel),
+    .modulus  (modulus),
+    .en_frac  (en_frac),
     .en_bias  (en_bias_ctrl),
     .en_vco   (en_vco_ctrl),
     .en_cp    (en_cp_ctrl),
@@ -79,6 +84,9 @@ module intact_model
 
   logic [4:0] band;
   logic       en_bias, en_vco, en_cp, en_div;
+
+  // The divider model divides by 31 or 32 alone, so it takes code 3 as N = 31.
+  assign nsel = (modulus == 4'd3);
 
   always_comb begin
     band    = preset ? 5'(preset_band) : band_ctrl;
@@ -100,7 +108,6 @@ module intact_model
 
   // ================================================================ oscillator and divider
   logic running;
-  logic fbk;
 
   vco_model u_vco (
     .band       (band),

@@ -18,8 +18,10 @@ module pll_ctrl
   input  logic       cmp_lo,
   input  logic       ref_div2,
   input  logic       fb_div2,
+  input  logic       fb,
   output logic [4:0] band,
-  output logic       nsel,
+  output logic [3:0] modulus,
+  output logic       en_frac,
   output logic       en_bias,
   output logic       en_vco,
   output logic       en_cp,
@@ -59,6 +61,7 @@ module pll_ctrl
   //                      3    nsel          RW      0
   //                      4    recal_on_lol  RW      0
   //                      5    manual_band   RW      0
+  //                      6    frac          RW      0
   //   0x1      BAND_SET  4:0  band_set      RW      16
   //   0x2      STATUS    0    lock          RO      0
   //                      1    lol           RW1C    0
@@ -69,9 +72,17 @@ module pll_ctrl
   //   0x4      MONITOR   0    cmp_hi        RO      0
   //                      1    cmp_lo        RO      0
   //                      4:2  state         RO      0 (RESET)
-  //   0x7      ID        7:0  id            RO      0x31
+  //   0x5      N_INT     7:0  n_int         RW      32
+  //   0x7      ID        7:0  id            RO      0x32
+  //   0x8      FRAC_LOW  7:0  frac[7:0]     RW      0
+  //   0x9      FRAC_MID  7:0  frac[15:8]    RW      0
+  //   0xA      FRAC_TOP  7:0  frac[23:16]   RW      0
   //
   // Unlisted bits and addresses read 0. pready is always high.
+  //
+  // FRAC_LOW and FRAC_MID are held until FRAC_TOP is written, which loads
+  // all 24 bits at once. In fractional mode an N_INT below 32 acts as 31
+  // and one of 32 or more as 32, so the modulus stays within 28 to 36.
   logic       enable_q;
   logic       standby_q;
   logic       nsel_q;
@@ -87,15 +98,32 @@ module pll_ctrl
   logic       monitor_hi_q;
   logic       monitor_lo_q;
 
+  // Behind the clock gate, which opens for every write, so that they draw
+  // no clock power in standby.
+  logic                     frac_q;
+  logic [7:0]               n_int_q;
+  logic [7:0]               frac_low_q;
+  logic [7:0]               frac_mid_q;
+  logic [FRACTION_BITS-1:0] fraction_q;
+  logic [7:0]               frac_top;
+
   logic apb_write;
   logic write_ctrl;
   logic write_band_set;
   logic write_status;
+  logic write_n_int;
+  logic write_frac_low;
+  logic write_frac_mid;
+  logic write_frac_top;
 
   assign apb_write      = psel & penable & pwrite;
   assign write_ctrl     = apb_write && (paddr == ADDR_CTRL);
   assign write_band_set = apb_write && (paddr == ADDR_BAND_SET);
   assign write_status   = apb_write && (paddr == ADDR_STATUS);
+  assign write_n_int    = apb_write && (paddr == ADDR_N_INT);
+  assign write_frac_low = apb_write && (paddr == ADDR_FRAC_LOW);
+  assign write_frac_mid = apb_write && (paddr == ADDR_FRAC_MID);
+  assign write_frac_top = apb_write && (paddr == ADDR_FRAC_TOP);
 
   always_ff @(posedge clk_ctl or negedge reset_n)
     if (!reset_n) begin
@@ -127,6 +155,7 @@ module pll_ctrl
           prdata[CTRL_NSEL]    = nsel_q;
           prdata[CTRL_RECAL]   = recal_q;
           prdata[CTRL_MANUAL]  = manual_q;
+          prdata[CTRL_FRAC]    = frac_q;
         end
         ADDR_BAND_SET: prdata[4:0] = band_set_q;
         ADDR_STATUS: begin
@@ -138,18 +167,24 @@ module pll_ctrl
         end
         ADDR_BAND:     prdata[4:0] = band_q;
         ADDR_MONITOR:  prdata[4:0] = {state, monitor_lo_q, monitor_hi_q};
+        ADDR_N_INT:    prdata      = n_int_q;
         ADDR_ID:       prdata      = ID_VALUE;
+        ADDR_FRAC_LOW: prdata      = frac_low_q;
+        ADDR_FRAC_MID: prdata      = frac_mid_q;
+        ADDR_FRAC_TOP: prdata      = frac_top;
         default:       prdata      = '0;
       endcase
   end
 
-  assign pready = 1'b1;
+  assign pready   = 1'b1;
+  assign frac_top = fraction_q[FRACTION_BITS-1:16];
 
   // ================================================================ register events
   // A write acts in its own cycle, ahead of a search decision due on the same
   // edge, so that a band judged for the old N is never marked valid.
   logic start_cal;
   logic nsel_write;
+  logic frequency_write;
   logic manual_on;
   logic manual_off;
   logic band_write;
@@ -166,7 +201,7 @@ module pll_ctrl
   // automatic mode searches again from band 16.
   assign band_write   = write_band_set;
   assign manual_next  = write_ctrl ? pwdata[CTRL_MANUAL] : manual_q;
-  assign invalidate   = start_cal | nsel_write | manual_on | band_write;
+  assign invalidate   = start_cal | nsel_write | manual_on | band_write | frequency_write;
   assign user_restart = invalidate | manual_off;
 
   // ================================================================ standby synchroniser
@@ -211,6 +246,87 @@ module pll_ctrl
     if (!clk_ctl) clock_open = !idle || apb_write || write_q || !reset_n;
 
   assign clk_seq = clk_ctl & clock_open;
+
+  // ================================================================ fractional setting
+  // A write changes the frequency when it toggles frac, or in fractional
+  // mode when it moves the effective N_INT or the loaded fraction.
+  logic frac_next;
+  logic n_high;
+  logic frac_toggle;
+  logic n_int_change;
+  logic fraction_change;
+
+  assign frac_next       = write_ctrl ? pwdata[CTRL_FRAC] : frac_q;
+  assign n_high          = n_int_q >= 8'd32;
+  assign frac_toggle     = write_ctrl & (pwdata[CTRL_FRAC] ^ frac_q);
+  assign n_int_change    = write_n_int & frac_q & ((pwdata >= 8'd32) != n_high);
+  assign fraction_change = write_frac_top & frac_q & ({pwdata, frac_mid_q, frac_low_q} != fraction_q);
+  assign frequency_write = frac_toggle | n_int_change | fraction_change;
+
+  always_ff @(posedge clk_seq or negedge reset_n)
+    if (!reset_n) begin
+      frac_q      <= 1'b0;
+      n_int_q     <= N_INT_RESET;
+      frac_low_q  <= '0;
+      frac_mid_q  <= '0;
+      fraction_q  <= '0;
+    end else begin
+      if (write_ctrl)
+        frac_q <= pwdata[CTRL_FRAC];
+      if (write_n_int)
+        n_int_q <= pwdata;
+      if (write_frac_low)
+        frac_low_q <= pwdata;
+      if (write_frac_mid)
+        frac_mid_q <= pwdata;
+      if (write_frac_top)
+        fraction_q <= {pwdata, frac_mid_q, frac_low_q};
+    end
+
+  // ================================================================ setting handshake
+  // A new setting is sent only once the last one has been acknowledged,
+  // and sent_q stays still until then, so the modulator never takes a
+  // torn fraction.
+  localparam int SETTING_BITS = FRACTION_BITS + 2;
+
+  logic [SETTING_BITS-1:0] setting;
+  logic [SETTING_BITS-1:0] sent_q;
+  logic                    load_req_q;
+  logic                    load_ack;
+  logic [1:0]              load_ack_pipe;
+  logic                    load_busy;
+
+  assign setting   = {frac_q, n_high, fraction_q};
+  assign load_busy = load_req_q != load_ack_pipe[1];
+
+  always_ff @(posedge clk_seq or negedge reset_n)
+    if (!reset_n) begin
+      sent_q        <= {1'b0, 1'b1, FRACTION_BITS'(0)};
+      load_req_q    <= 1'b0;
+      load_ack_pipe <= '0;
+    end else begin
+      load_ack_pipe <= {load_ack_pipe[0], load_ack};
+      if (!load_busy && setting != sent_q) begin
+        sent_q     <= setting;
+        load_req_q <= ~load_req_q;
+      end
+    end
+
+  // ================================================================ modulator
+  logic       modulator_on;
+  logic [3:0] modulator_code;
+
+  sigma_delta #(.FRACTION_BITS(FRACTION_BITS)) u_modulator (
+    .fb       (fb),
+    .rst_n    (rst_n),
+    .load_req (load_req_q),
+    .load_ack (load_ack),
+    .frac_on  (sent_q[SETTING_BITS-1]),
+    .n_high   (sent_q[FRACTION_BITS]),
+    .fraction (sent_q[FRACTION_BITS-1:0]),
+    .active   (modulator_on),
+    .modulus  (modulator_code)
+  );
 
   // ================================================================ comparator synchronisers
   always_ff @(posedge clk_seq or negedge reset_n)
@@ -504,6 +620,7 @@ module pll_ctrl
       en_vco       <= 1'b0;
       en_cp        <= 1'b0;
       en_div       <= 1'b0;
+      en_frac      <= 1'b0;
     end else begin
       state        <= state_next;
       timer_q      <= timer_next;
@@ -520,12 +637,13 @@ module pll_ctrl
       en_vco       <= state_next != ST_RESET && state_next != ST_STANDBY && state_next != ST_BIAS;
       en_div       <= state_next != ST_RESET && state_next != ST_STANDBY && state_next != ST_BIAS;
       en_cp        <= state_next == ST_SEARCH || state_next == ST_TRACK || state_next == ST_FAIL;
+      en_frac      <= frac_next && state_next == ST_TRACK;
     end
 
   // ================================================================ outputs
   assign band    = band_q;
   assign cmp_clk = sampling_q;
-  assign nsel    = nsel_q;
+  assign modulus = modulator_on ? modulator_code : (nsel_q ? 4'd3 : 4'd4);
   assign lock    = lock_q;
   assign lol     = lol_q;
 

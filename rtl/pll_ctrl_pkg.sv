@@ -20,7 +20,11 @@ package pll_ctrl_pkg;
   localparam logic [3:0] ADDR_STATUS   = 4'h2;
   localparam logic [3:0] ADDR_BAND     = 4'h3;
   localparam logic [3:0] ADDR_MONITOR  = 4'h4;
+  localparam logic [3:0] ADDR_N_INT    = 4'h5;
   localparam logic [3:0] ADDR_ID       = 4'h7;
+  localparam logic [3:0] ADDR_FRAC_LOW = 4'h8;
+  localparam logic [3:0] ADDR_FRAC_MID = 4'h9;
+  localparam logic [3:0] ADDR_FRAC_TOP = 4'hA;
 
   localparam int CTRL_ENABLE      = 0;
   localparam int CTRL_STANDBY     = 1;
@@ -28,6 +32,7 @@ package pll_ctrl_pkg;
   localparam int CTRL_NSEL        = 3;
   localparam int CTRL_RECAL       = 4;
   localparam int CTRL_MANUAL      = 5;
+  localparam int CTRL_FRAC        = 6;
 
   localparam int STATUS_LOCK      = 0;
   localparam int STATUS_LOL       = 1;
@@ -35,7 +40,12 @@ package pll_ctrl_pkg;
   localparam int STATUS_CAL_FAIL  = 3;
   localparam int STATUS_CAL_VALID = 4;
 
-  localparam logic [7:0] ID_VALUE = 8'h31;
+  // 0x32 from the release with N_INT, FRAC and the modulus port
+  localparam logic [7:0] ID_VALUE = 8'h32;
+
+  // ================================================================ fractional mode
+  localparam int         FRACTION_BITS = 24;
+  localparam logic [7:0] N_INT_RESET   = 8'd32;
 
   // ================================================================ timing, clk_ctl cycles of 16 ns
   // en_bias rises alone and the bias must settle within 1.5 us at every

@@ -609,7 +609,9 @@ module logic_tb;
     check(value == 8'h00, $sformatf("MONITOR reset value %02h", value));
     read_register(ADDR_ID, value);
     check(value == ID_VALUE, $sformatf("ID value %02h", value));
-    for (int address = 5; address < 16; address++)
+    read_register(ADDR_N_INT, value);
+    check(value == N_INT_RESET, $sformatf("N_INT reset value %02h", value));
+    for (int address = 6; address < 16; address++)
       if (address != int'(ADDR_ID)) begin
         read_register(4'(address), value);
         check(value == 8'h00, $sformatf("unused address %0h reads %02h", address, value));

@@ -5,7 +5,7 @@
 module reset_tb;
   import pll_ctrl_pkg::*;
 
-  localparam int OUTPUT_BITS = 22;
+  localparam int OUTPUT_BITS = 26;
 
   logic       clk_ctl;
   logic       rst_n;
@@ -21,8 +21,10 @@ module reset_tb;
   logic       cmp_lo;
   logic       ref_div2;
   logic       fb_div2;
+  logic       fb;
   logic [4:0] band;
-  logic       nsel;
+  logic [3:0] modulus;
+  logic       en_frac;
   logic       en_bias;
   logic       en_vco;
   logic       en_cp;
@@ -37,12 +39,14 @@ module reset_tb;
   logic [OUTPUT_BITS-1:0] unknown;
   logic                   clocks_on;
 
-  assign outputs = {prdata, pready, band, nsel, en_bias, en_vco, en_cp, en_div, cmp_clk, lock, lol};
+  assign outputs = {prdata, pready, band, modulus, en_frac, en_bias, en_vco, en_cp, en_div, cmp_clk,
+                    lock, lol};
 
   // ================================================================ clocks
   always #8.0 if (clocks_on) clk_ctl = ~clk_ctl;
   always #8.0 if (clocks_on) ref_div2 = ~ref_div2;
   always #7.9 if (clocks_on) fb_div2 = ~fb_div2;
+  always #3.9 if (clocks_on) fb = ~fb;
 
   // ================================================================ sampling
   task automatic sample(input string label);
@@ -80,6 +84,7 @@ module reset_tb;
     clk_ctl   = 1'b0;
     ref_div2  = 1'b0;
     fb_div2   = 1'b0;
+    fb        = 1'b0;
     rst_n     = 1'b1;
     standby   = 1'b0;
     psel      = 1'b0;

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 
-RTL = ("rtl/pll_ctrl_pkg.sv", "rtl/pll_ctrl.sv")
+RTL = ("rtl/pll_ctrl_pkg.sv", "rtl/sigma_delta.sv", "rtl/pll_ctrl.sv")
 MODEL = (
     "model/intact_model_pkg.sv", "model/bias_model.sv", "model/vco_model.sv",
     "model/divider_model.sv", "model/refbuf_model.sv", "model/pfd_pump_model.sv",

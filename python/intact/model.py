@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 
 SOURCES = (
-    "rtl/pll_ctrl_pkg.sv", "rtl/pll_ctrl.sv",
+    "rtl/pll_ctrl_pkg.sv", "rtl/sigma_delta.sv", "rtl/pll_ctrl.sv",
     "model/intact_model_pkg.sv", "model/bias_model.sv", "model/vco_model.sv",
     "model/divider_model.sv", "model/refbuf_model.sv", "model/pfd_pump_model.sv",
     "model/loopfilter_model.sv", "model/window_cmp_model.sv", "model/intact_model.sv",
