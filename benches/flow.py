@@ -25,7 +25,7 @@ def main():
     route_violations = flow.read_route(logs / "5_2_route.json")
 
     # each corner on its own
-    corners = flow.run_corners(work, folder)
+    corners, modulus = flow.run_corners(work, folder)
     for (corner, delay), slack in corners.items():
         print(f"# {corner} {CHECKS[delay]} slack {slack:.4f} ns")
     worst = flow.worst_of_corners(corners)
@@ -45,6 +45,8 @@ def main():
     print(f"cell_area_um2 = {finish['cell_area_um2']:.1f}")
     print(f"cells = {finish['cells']}")
     print(f"standby_ua = {current[worst]:.2f}")
+    print(f"modulus_out_slow_ns = {modulus['slow']:.4f}")
+    print(f"modulus_out_fast_ns = {modulus['fast']:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

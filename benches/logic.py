@@ -18,6 +18,8 @@ CASES = (
     "standby_search", "standby_wake",
     "slip", "manual_band", "recal_lol",
 )
+MODULATOR_CASES = ("mean_zero", "mean_2m20", "mean_third", "mean_near_one")
+FRACTION_CASES = ("fraction_write", "fraction_restart")
 
 
 def main():
@@ -34,6 +36,16 @@ def main():
     for name, result in logic.run_standby(folder).items():
         results[name] = result
         print(f"# {name}: {result['checks']} checks, {result['failures']} failed")
+
+    # fractional registers and the modulator
+    for name, result in logic.run_fraction(folder, FRACTION_CASES).items():
+        results[name] = result
+        print(f"# {name}: {result['checks']} checks, {result['failures']} failed")
+    for name, result in logic.run_modulator(folder, MODULATOR_CASES).items():
+        results[name] = result
+        print(f"# {name}: {result['checks']} checks, {result['failures']} failed")
+        for line in result["notes"]:
+            print(f"#   {line}")
     totals = logic.tally(results)
 
     # four-state reset test

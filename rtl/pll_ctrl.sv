@@ -98,8 +98,6 @@ module pll_ctrl
   logic       monitor_hi_q;
   logic       monitor_lo_q;
 
-  // Behind the clock gate, which opens for every write, so that they draw
-  // no clock power in standby.
   logic                     frac_q;
   logic [7:0]               n_int_q;
   logic [7:0]               frac_low_q;
@@ -125,7 +123,7 @@ module pll_ctrl
   assign write_frac_mid = apb_write && (paddr == ADDR_FRAC_MID);
   assign write_frac_top = apb_write && (paddr == ADDR_FRAC_TOP);
 
-  always_ff @(posedge clk_ctl or negedge reset_n)
+  always_ff @(posedge clk_seq or negedge reset_n)
     if (!reset_n) begin
       enable_q   <= 1'b0;
       standby_q  <= 1'b0;
@@ -221,12 +219,11 @@ module pll_ctrl
   assign standby_any  = standby_sync | standby_q;
 
   // ================================================================ standby clock gate
-  // In RESET and STANDBY the sequencer, the lock detector, the comparator
-  // synchronisers and the reset synchroniser hold their values, so their
-  // clock (clk_seq) stops there. The registers and the standby synchroniser
-  // stay on clk_ctl. A register write opens the gate for its own edge and the
-  // next one, because a write of CTRL or BAND_SET reaches the band and the
-  // calibration flags over two edges.
+  // In RESET and STANDBY every flop but the standby synchroniser and write_q
+  // holds its value, so their clock (clk_seq) stops there. A register write
+  // opens the gate for its own edge, which stores it, and the next one,
+  // because a write of CTRL or BAND_SET reaches the band and the calibration
+  // flags over two edges, and a new fractional setting is sent on it.
   logic write_q;
   logic idle;
   logic clock_open;
@@ -313,9 +310,6 @@ module pll_ctrl
     end
 
   // ================================================================ modulator
-  logic       modulator_on;
-  logic [3:0] modulator_code;
-
   sigma_delta #(.FRACTION_BITS(FRACTION_BITS)) u_modulator (
     .fb       (fb),
     .rst_n    (rst_n),
@@ -324,8 +318,8 @@ module pll_ctrl
     .frac_on  (sent_q[SETTING_BITS-1]),
     .n_high   (sent_q[FRACTION_BITS]),
     .fraction (sent_q[FRACTION_BITS-1:0]),
-    .active   (modulator_on),
-    .modulus  (modulator_code)
+    .nsel     (nsel_q),
+    .modulus  (modulus)
   );
 
   // ================================================================ comparator synchronisers
@@ -446,7 +440,7 @@ module pll_ctrl
       end
     end
 
-  always_ff @(posedge clk_ctl or negedge reset_n)
+  always_ff @(posedge clk_seq or negedge reset_n)
     if (!reset_n)
       lol_q <= 1'b0;
     else if (lol_event)
@@ -643,7 +637,6 @@ module pll_ctrl
   // ================================================================ outputs
   assign band    = band_q;
   assign cmp_clk = sampling_q;
-  assign modulus = modulator_on ? modulator_code : (nsel_q ? 4'd3 : 4'd4);
   assign lock    = lock_q;
   assign lol     = lol_q;
 

@@ -11,9 +11,12 @@ module sigma_delta #(
   input  logic                     frac_on,
   input  logic                     n_high,
   input  logic [FRACTION_BITS-1:0] fraction,
-  output logic                     active,
+  input  logic                     nsel,
   output logic [3:0]               modulus
 );
+
+  localparam int SEGMENTS     = 3;
+  localparam int SEGMENT_BITS = FRACTION_BITS / SEGMENTS;
 
   // ================================================================ reset synchroniser
   logic [1:0] reset_pipe;
@@ -30,6 +33,7 @@ module sigma_delta #(
   // until it sees load_ack follow, so it is taken here as a whole.
   logic [1:0]               request_pipe;
   logic                     load;
+  logic                     active;
   logic                     n_high_q;
   logic [FRACTION_BITS-1:0] fraction_q;
 
@@ -52,16 +56,48 @@ module sigma_delta #(
       fraction_q <= fraction;
     end
 
+  // ================================================================ integer code
+  // nsel comes from the clk_ctl domain and is synchronised before it is
+  // decoded, so a write never shows a mixed code.
+  logic [1:0] nsel_pipe;
+
+  always_ff @(posedge fb or negedge reset_n)
+    if (!reset_n) nsel_pipe <= '0;
+    else          nsel_pipe <= {nsel_pipe[0], nsel};
+
   // ================================================================ accumulators
-  // Each stage adds the registered sum of the stage before, so no adder
-  // waits on another. The carries are realigned in the recombination below.
+  // Each stage adds the registered sum of the stage before. A 24-bit carry
+  // chain is too slow for fb at the slow corner, so each sum is cut into
+  // three segments, and a segment adds the carry that the one below made a
+  // cycle earlier. Segment s then runs s cycles late in every stage alike,
+  // which delays each stage's carry by two cycles and leaves the
+  // recombination below unchanged.
+  localparam int STEP_BITS = FRACTION_BITS + SEGMENTS;
+
+  // {carry out of each segment, sum}
+  function automatic logic [STEP_BITS-1:0] segmented_add(input logic [FRACTION_BITS-1:0] sum,
+                                                         input logic [FRACTION_BITS-1:0] addend,
+                                                         input logic [SEGMENTS-1:0]      links);
+    logic [FRACTION_BITS-1:0] total;
+    logic [SEGMENTS-1:0]      carries;
+    logic [SEGMENT_BITS:0]    part;
+    for (int s = 0; s < SEGMENTS; s++) begin
+      part = {1'b0, sum[s*SEGMENT_BITS +: SEGMENT_BITS]} + {1'b0, addend[s*SEGMENT_BITS +: SEGMENT_BITS]}
+           + (SEGMENT_BITS + 1)'(links[s]);
+      total[s*SEGMENT_BITS +: SEGMENT_BITS] = part[SEGMENT_BITS-1:0];
+      carries[s] = part[SEGMENT_BITS];
+    end
+    return {carries, total};
+  endfunction
+
   logic [FRACTION_BITS-1:0] sum1, sum2, sum3;
-  logic [FRACTION_BITS:0]   next1, next2, next3;
+  logic [SEGMENTS-2:0]      link1, link2, link3;
+  logic [STEP_BITS-1:0]     next1, next2, next3;
   logic [2:0]               carry1, carry2, carry3;
 
-  assign next1 = sum1 + fraction_q;
-  assign next2 = sum2 + sum1;
-  assign next3 = sum3 + sum2;
+  assign next1 = segmented_add(sum1, fraction_q, {link1, 1'b0});
+  assign next2 = segmented_add(sum2, sum1, {link2, 1'b0});
+  assign next3 = segmented_add(sum3, sum2, {link3, 1'b0});
 
   // Every load, and integer mode, starts again from the all-zero state.
   always_ff @(posedge fb or negedge reset_n)
@@ -69,6 +105,9 @@ module sigma_delta #(
       sum1   <= '0;
       sum2   <= '0;
       sum3   <= '0;
+      link1  <= '0;
+      link2  <= '0;
+      link3  <= '0;
       carry1 <= '0;
       carry2 <= '0;
       carry3 <= '0;
@@ -76,6 +115,9 @@ module sigma_delta #(
       sum1   <= '0;
       sum2   <= '0;
       sum3   <= '0;
+      link1  <= '0;
+      link2  <= '0;
+      link3  <= '0;
       carry1 <= '0;
       carry2 <= '0;
       carry3 <= '0;
@@ -83,9 +125,12 @@ module sigma_delta #(
       sum1   <= next1[FRACTION_BITS-1:0];
       sum2   <= next2[FRACTION_BITS-1:0];
       sum3   <= next3[FRACTION_BITS-1:0];
-      carry1 <= {carry1[1:0], next1[FRACTION_BITS]};
-      carry2 <= {carry2[1:0], next2[FRACTION_BITS]};
-      carry3 <= {carry3[1:0], next3[FRACTION_BITS]};
+      link1  <= next1[STEP_BITS-2:FRACTION_BITS];
+      link2  <= next2[STEP_BITS-2:FRACTION_BITS];
+      link3  <= next3[STEP_BITS-2:FRACTION_BITS];
+      carry1 <= {carry1[1:0], next1[STEP_BITS-1]};
+      carry2 <= {carry2[1:0], next2[STEP_BITS-1]};
+      carry3 <= {carry3[1:0], next3[STEP_BITS-1]};
     end
 
   // ================================================================ recombination
@@ -98,11 +143,11 @@ module sigma_delta #(
                  + 4'(carry3[2]);
   assign lowered = 4'(carry2[2]) + {2'b00, carry3[1], 1'b0};
 
-  // The code leaves a register, so the counters see it settle one clock
-  // to output after fb.
+  // The code leaves a register straight to the port, so the counters see
+  // it settle one clock to output after fb.
   always_ff @(posedge fb or negedge reset_n)
     if (!reset_n)     modulus <= 4'd4;
-    else if (!active) modulus <= 4'd3 + 4'(n_high_q);
+    else if (!active) modulus <= nsel_pipe[1] ? 4'd3 : 4'd4;
     else              modulus <= raised - lowered;
 
 endmodule

@@ -34,10 +34,17 @@ DRC_ERRORS = "detailedroute__route__drc_errors"
 ANTENNA_NETS = "detailedroute__antenna__violating__nets"
 
 CORNER_HEADER = re.compile(r"^== scene (\S+) (max|min)$")
+MODULUS_HEADER = re.compile(r"^== modulus (\S+) (max|min)$")
 TABLE_HEAD = re.compile(r"^(Group\s+Slack|-+)$")
 # A group's name can hold a space ("gated clock"), and its slack starts
 # with a digit, a sign or a point.
 GROUP_ROW = re.compile(r"^(\S.*?)\s+([-+.0-9]\S*)$")
+# The modulus port's latest settling at the slow corner and its earliest
+# change at the fast corner, each from fb at its pin.
+MODULUS_SCENES = (("slow", "max"), ("fast", "min"))
+MODULUS_START = re.compile(r"Startpoint: \S+\s+\(rising edge-triggered flip-flop clocked by fb\)")
+MODULUS_END = re.compile(r"Endpoint: modulus\[\d+\]\s+\(output port clocked by fb\)")
+ARRIVAL = re.compile(r"^(\S+)\s+data arrival time$")
 POWER_HEAD = re.compile(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total$")
 POWER_TOTAL = re.compile(r"^Total\s+(.*)$")
 
@@ -119,6 +126,10 @@ def corner_script(results, liberty_folder):
         for delay in ("max", "min"):
             lines.append(f'puts "== scene {corner} {delay}"')
             lines.append(f"report_checks -path_delay {delay} -scenes {corner} -format slack_only -digits 4")
+    for corner, delay in MODULUS_SCENES:
+        lines.append(f'puts "== modulus {corner} {delay}"')
+        lines.append(f"report_checks -path_delay {delay} -from [get_clocks fb] "
+                     f"-to [get_ports {{modulus[*]}}] -scenes {corner} -format full -digits 4")
     return "\n".join(lines) + "\n"
 
 
@@ -128,6 +139,9 @@ def parse_corners(text):
     section = None
     for line in text.splitlines():
         line = line.strip()
+        if MODULUS_HEADER.match(line):
+            section = None
+            continue
         header = CORNER_HEADER.match(line)
         if header:
             section = (header.group(1), header.group(2))
@@ -155,6 +169,48 @@ def parse_corners(text):
         if worst[key] is None:
             raise FlowError(f"scene {key[0]} {key[1]} reports no path group")
     return {key: worst[key] for key in expected}
+
+
+def parse_modulus(text):
+    """Clock-to-output time of the modulus port from fb, {'slow': ns, 'fast': ns}."""
+    sections = {}
+    current = None
+    for line in text.splitlines():
+        line = line.strip()
+        if CORNER_HEADER.match(line):
+            current = None
+            continue
+        header = MODULUS_HEADER.match(line)
+        if header:
+            current = (header.group(1), header.group(2))
+            if current in sections:
+                raise FlowError(f"modulus {current[0]} {current[1]} is reported twice")
+            sections[current] = []
+            continue
+        if current is not None:
+            sections[current].append(line)
+    times = {}
+    for corner, delay in MODULUS_SCENES:
+        what = f"modulus {corner} {delay}"
+        if (corner, delay) not in sections:
+            raise FlowError(f"no report for {what}")
+        body = "\n".join(sections[(corner, delay)])
+        if len(MODULUS_START.findall(body)) != 1:
+            raise FlowError(f"{what}: no single path from a flip-flop clocked by fb")
+        if len(MODULUS_END.findall(body)) != 1:
+            raise FlowError(f"{what}: the path does not end at a modulus port")
+        arrivals = [ARRIVAL.match(line) for line in sections[(corner, delay)]]
+        arrivals = [match.group(1) for match in arrivals if match]
+        if not arrivals:
+            raise FlowError(f"{what}: no data arrival time")
+        try:
+            arrival = float(arrivals[0])
+        except ValueError:
+            raise FlowError(f"{what}: unread arrival {arrivals[0]!r}") from None
+        if not math.isfinite(arrival) or arrival <= 0:
+            raise FlowError(f"{what}: arrival {arrivals[0]!r} is not a delay")
+        times[corner] = arrival
+    return times
 
 
 def worst_of_corners(corners):
@@ -264,7 +320,8 @@ def run_flow(work, log):
 
 
 def run_corners(work, folder):
-    """Per-corner worst slack of the routed design, in its own openroad session."""
+    """Per-corner worst slack of the routed design and the modulus port's
+    clock-to-output times, in one openroad session of their own."""
     _tool("openroad")
     results = results_folder(work)
     for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
@@ -281,7 +338,7 @@ def run_corners(work, folder):
         raise FlowError(f"openroad exited with {done.returncode}; see {log.name}")
     if re.search(r"^\[ERROR", done.stdout + done.stderr, re.MULTILINE):
         raise FlowError(f"openroad reported an error; see {log.name}")
-    return parse_corners(done.stdout)
+    return parse_corners(done.stdout), parse_modulus(done.stdout)
 
 
 def run_power(work, folder):

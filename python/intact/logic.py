@@ -18,8 +18,13 @@ MODEL = (
 SCENARIO_BENCH = ("benches/logic/pll_ctrl_checks.sv", "benches/logic/logic_tb.sv")
 RESET_BENCH = ("benches/logic/reset_tb.sv",)
 STANDBY_BENCH = ("benches/logic/standby_tb.sv",)
+FRACTION_BENCH = ("benches/logic/fraction_tb.sv",)
+MODULATOR_RTL = ("rtl/sigma_delta.sv",)
+MODULATOR_BENCH = ("benches/logic/sigma_delta_tb.sv",)
 SCENARIO_TOP = "logic_tb"
 STANDBY_TOP = "standby_tb"
+FRACTION_TOP = "fraction_tb"
+MODULATOR_TOP = "sigma_delta_tb"
 
 BUILD_TIMEOUT = 300
 RUN_TIMEOUT = 120
@@ -27,6 +32,7 @@ RUN_TIMEOUT = 120
 SUMMARY = re.compile(r"^case (\S+) checks=(\S+) failures=(\S+)$", re.MULTILINE)
 FAIL = re.compile(r"^fail (\S+): ", re.MULTILINE)
 RESET = re.compile(r"^reset x_outputs=(\S+)$", re.MULTILINE)
+NOTE = re.compile(r"^note \S+: (.*)$", re.MULTILINE)
 
 
 class LogicError(RuntimeError):
@@ -136,28 +142,53 @@ def run_scenario(executable, folder, name):
     return parse_case(name, done.stdout + done.stderr, done.returncode)
 
 
-def run_standby(folder):
-    """Standby clock gate and wake of pll_ctrl alone, in Verilator and in Icarus."""
+def _both_simulators(folder, top, sources, scenarios):
+    """Each scenario of one testbench of pll_ctrl alone, in Verilator and in Icarus."""
     _tool("iverilog")
     _tool("vvp")
     folder = Path(folder)
     results = {}
 
-    executable = _verilate(folder, STANDBY_TOP, RTL + STANDBY_BENCH, "standby")
-    name = "standby_gate_verilator"
-    done = _run([str(executable), f"+case={name}"], folder, folder / f"{name}.log", RUN_TIMEOUT)
-    results[name] = parse_case(name, done.stdout + done.stderr, done.returncode)
+    executable = _verilate(folder, top, sources, top)
+    for scenario in scenarios:
+        name = f"{scenario}_verilator"
+        done = _run([str(executable), f"+case={name}"], folder, folder / f"{name}.log", RUN_TIMEOUT)
+        results[name] = parse_case(name, done.stdout + done.stderr, done.returncode)
 
-    image = folder / "standby_tb.vvp"
-    log = folder / "icarus_standby_build.log"
-    done = _run(["iverilog", "-g2012", "-o", str(image)] + _sources(RTL + STANDBY_BENCH), folder,
-                log, BUILD_TIMEOUT)
+    image = folder / f"{top}.vvp"
+    log = folder / f"icarus_{top}_build.log"
+    done = _run(["iverilog", "-g2012", "-o", str(image)] + _sources(sources), folder, log,
+                BUILD_TIMEOUT)
     if done.returncode != 0 or not image.is_file():
         raise LogicError(f"iverilog build failed; see {log.name}")
-    name = "standby_gate_icarus"
-    done = _run(["vvp", "-n", str(image), f"+case={name}"], folder, folder / f"{name}.log",
-                RUN_TIMEOUT)
-    results[name] = parse_case(name, done.stdout + done.stderr, done.returncode)
+    for scenario in scenarios:
+        name = f"{scenario}_icarus"
+        done = _run(["vvp", "-n", str(image), f"+case={name}"], folder, folder / f"{name}.log",
+                    RUN_TIMEOUT)
+        results[name] = parse_case(name, done.stdout + done.stderr, done.returncode)
+    return results
+
+
+def run_standby(folder):
+    """Standby clock gate and wake of pll_ctrl alone, in Verilator and in Icarus."""
+    return _both_simulators(folder, STANDBY_TOP, RTL + STANDBY_BENCH, ("standby_gate",))
+
+
+def run_fraction(folder, scenarios):
+    """Fractional registers, handshake, restart and en_frac, in Verilator and in Icarus."""
+    return _both_simulators(folder, FRACTION_TOP, RTL + FRACTION_BENCH, scenarios)
+
+
+def run_modulator(folder, scenarios):
+    """Whole periods of sigma_delta alone, in Verilator only, since one period
+    can take 2^26 fb cycles."""
+    folder = Path(folder)
+    executable = _verilate(folder, MODULATOR_TOP, MODULATOR_RTL + MODULATOR_BENCH, MODULATOR_TOP)
+    results = {}
+    for name in scenarios:
+        done = _run([str(executable), f"+case={name}"], folder, folder / f"{name}.log", RUN_TIMEOUT)
+        results[name] = parse_case(name, done.stdout + done.stderr, done.returncode)
+        results[name]["notes"] = NOTE.findall(done.stdout)
     return results
 
 
