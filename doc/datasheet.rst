@@ -141,8 +141,67 @@ bias and oscillator waits to TRACK without a search when ``cal_valid`` is
 set, and searches otherwise. ``recal_on_lol`` starts a new search on lol.
 Clearing ``enable`` returns the sequencer to RESET and clears ``cal_valid``.
 
+In integer mode (``frac`` clear) the modulus port carries 4 (N = 32), or 3
+(N = 31) with nsel set. nsel is synchronised into the feedback clock fb, so
+the modulus follows a write of nsel three fb cycles later.
+
+In fractional mode (``frac`` set) the modulus comes from ``sigma_delta``, a
+third-order MASH 1-1-1 modulator clocked by fb. Its 24-bit fraction FRAC
+and its integer part N_INT set the output frequency to
+(N_INT + FRAC / 2^24) times the reference. The modulator gives
+N = N_INT + y each cycle, where y lies between -3 and +4, so N_INT 31 gives
+N from 28 to 35 and N_INT 32 from 29 to 36. An N_INT below 32 acts as 31
+and one of 32 or more acts as 32, so the modulus never leaves 28 to 36.
+N_INT reads back as written. The mean of N over a whole period of the
+modulator's state equals N_INT + FRAC / 2^24 exactly. The modulus (N - 28)
+leaves a register clocked by fb straight to the port. A 24-bit carry chain
+is too slow for fb at the slow corner, so each accumulator is cut into
+three 8-bit segments, each adding the carry that the segment below made one
+cycle earlier. This delays the output by two cycles and leaves its shaping
+unchanged.
+
+The setting (``frac``, the effective N_INT and FRAC) crosses into fb
+through a req/ack handshake. A new setting is sent only once the last one
+has been acknowledged, and is held still until then, so the modulator
+takes it whole, about five fb cycles after the write, and starts again from
+cleared accumulators. FRAC_LOW and FRAC_MID are held until FRAC_TOP is
+written, which loads all 24 bits at once, so FRAC is written from its low
+byte up. In RESET and STANDBY, where fb is stopped, a setting written is
+sent as soon as the sequencer's clock runs again, ahead of the oscillator.
+
+A write that changes the frequency restarts the search as a write of nsel
+does. Such a write toggles ``frac``, or in fractional mode changes the
+effective N_INT or writes FRAC_TOP with a new fraction. N_INT and FRAC
+written in integer mode take effect when ``frac`` is set. The search and
+the first lock run at the integer loop setting with the modulator on.
+en_frac selects the fractional loop setting (filter R times a, pump current
+divided by a^2). It rises on the clk_ctl edge that enters TRACK in
+fractional mode and falls on the edge that leaves TRACK, for standby, a
+restart, a disable or a reset.
+
+The table lists the ports of ``pll_ctrl`` that the fractional mode adds or
+changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - fb
+     - in
+     - feedback clock, the modulator's clock
+   * - modulus[3:0]
+     - out
+     - divider modulus N - 28 (0 to 8), replaces nsel
+   * - en_frac
+     - out
+     - fractional loop setting, high in TRACK in fractional mode
+
 The registers are an APB slave with 4-bit addresses, 8-bit data and no wait
-states. The table lists them. Unlisted bits and addresses read 0.
+states. The table lists them. Unlisted bits and addresses read 0. The ID
+reads 0x32 from the release that adds N_INT, FRAC, ``frac`` and the modulus
+port, so that software can tell the two register maps apart.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +214,8 @@ states. The table lists them. Unlisted bits and addresses read 0.
      - Reset
    * - 0x0
      - CTRL
-     - 0, 1, 2, 3, 4, 5
-     - enable, standby, start_cal, nsel, recal_on_lol, manual_band
+     - 0, 1, 2, 3, 4, 5, 6
+     - enable, standby, start_cal, nsel, recal_on_lol, manual_band, frac
      - RW (start_cal is write-only and reads 0)
      - 0
    * - 0x1
@@ -184,12 +243,37 @@ states. The table lists them. Unlisted bits and addresses read 0.
        3 SEARCH, 4 TRACK, 5 STANDBY, 6 FAIL)
      - RO
      - 0
+   * - 0x5
+     - N_INT
+     - 7:0
+     - integer part of N in fractional mode (below 32 acts as 31, 32 and
+       above as 32)
+     - RW
+     - 32
    * - 0x7
      - ID
      - 7:0
-     - 0x31
+     - 0x32
      - RO
-     - 0x31
+     - 0x32
+   * - 0x8
+     - FRAC_LOW
+     - 7:0
+     - FRAC bits 7:0, held until FRAC_TOP is written
+     - RW
+     - 0
+   * - 0x9
+     - FRAC_MID
+     - 7:0
+     - FRAC bits 15:8, held until FRAC_TOP is written
+     - RW
+     - 0
+   * - 0xA
+     - FRAC_TOP
+     - 7:0
+     - FRAC bits 23:16, loads all 24 bits
+     - RW
+     - 0
 
 ``pll_ctrl`` is placed and routed by the kit's stock OpenROAD flow on
 sky130hd (``flow/run.sh``, bench ``flow``) in a 130 um by 130 um die. clk_ctl
@@ -926,10 +1010,11 @@ then stay low, both pump currents flow into dum, and releasing en_cp moves
 no charge. The reset pulse is 313.8 ps at tt with the enable in place,
 against 313.3 ps before (bench pfdcp, design run).
 
-In RESET and STANDBY a latch-based clock gate stops clk_ctl to the
-sequencer, the lock detector and the comparator and reset synchronisers.
-The registers and the standby synchroniser stay on clk_ctl, and a register
-write opens the gate for two edges.
+In RESET and STANDBY a latch-based clock gate stops clk_ctl to every flop
+of the control side but the standby synchroniser and the flop that holds
+the gate open after a write. A register write opens the gate for its own
+edge, which stores it, and the next. The modulator's fb domain is still in
+standby, because the divider is off.
 
 The table gives the standby currents and the bias start at each corner and
 temperature, from the startup bench (schematic with the extracted presc45,

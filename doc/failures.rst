@@ -811,3 +811,45 @@ converged or failed with the order of its node guesses alone. Fix: the
 start deck sets ``rshunt`` to 1e12 ohm, which gives every node a pivot and
 draws at most a few picoamperes. The cycles bench at tt then counted 32 with
 both corrections right (design run).
+
+9. Fractional mode
+==================
+
+9.1 Modulator accumulators too slow for fb
+------------------------------------------
+
+With each 24-bit accumulator one carry chain of the platform's full-adder
+cells, the floorplan's timing repair left setup on fb (6.2 ns) 2.0 ns short
+at the slow corner, and the run was stopped. With the adders left to
+Yosys's own map and ABC, the routed block still missed by 1.71 ns, the
+adder's logic taking 6.4 ns after 1.06 ns of clock to output. Splitting
+each sum into three 8-bit segments, each adding the carry that the segment
+below made one cycle earlier, left a chain of eight maj3 cells of about
+0.7 ns each and missed by 0.57 ns. Fix: 4-bit segments, with the platform's
+full-adder map back. Every stage's segments lag alike, so each stage's
+carry comes five cycles late, and the recombination and the mean are
+unchanged (flow and logic benches, design runs).
+
+9.2 Modulus port over its window
+--------------------------------
+
+The counters need the modulus within 2.65 ns of fb, which leaves 2.45 ns
+after the clock uncertainty. The first layout chose the modulus with a
+multiplexer after the modulator's register, between the modulator and
+nsel, and it arrived 3.08 ns after fb at the slow corner. With the register
+straight to the port, and nsel synchronised into fb and decoded ahead of
+it, the port arrived at 2.64 ns, of which 1.22 ns was the fb tree of
+clkbuf_2 cells and 1.20 ns the register's set-type flop. Fix: CTS may also
+use clkbuf_8 (flow bench, design runs).
+
+9.3 Logic standby current with the new registers
+------------------------------------------------
+
+N_INT, FRAC, ``frac`` and the handshake add about 80 flops on the control
+side and 120 on fb. The first routed block drew 49.9 uA at slow and 49.6 uA
+at fast in standby, against 50 uA, from the larger die's clock tree on
+clk_ctl and the new cells' leakage. Fix: every register moved behind the
+clock gate, which a write opens for its own edge and the next, so only the
+standby synchroniser and the flop that holds the gate open after a write
+stay on clk_ctl. The block then drew 32.7 uA at its worst corner (flow
+bench, design run).

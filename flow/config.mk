@@ -13,11 +13,6 @@ export VERILOG_FILES      = $(INTACT_RTL)/pll_ctrl_pkg.sv $(INTACT_RTL)/sigma_de
 export SDC_FILE           = $(INTACT_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# The platform's full-adder map makes each of the modulator's 24-bit
-# accumulators a ripple chain, about 3 ns too slow for fb at the slow
-# corner, so adders are left to Yosys's carry-lookahead map and ABC.
-export ADDER_MAP_FILE     =
-
 # ================================================================ corners
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -37,6 +32,9 @@ export NUM_CORES          = 1
 # CTS picks clkbuf_16 on its own, and at 62.5 MHz the clk_ctl tree that
 # keeps running in standby then draws more than its flops. Its delay
 # buffers, which match the register tree to the gated tree, ran in standby
-# too, so they are left out and hold repair covers the skew.
+# too, so they are left out and hold repair covers the skew. clkbuf_8 is
+# allowed as well, because clkbuf_2 alone puts 1.2 ns of insertion delay
+# on fb at the slow corner, half of the modulus port's budget.
 export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
-                            -buf_list sky130_fd_sc_hd__clkbuf_2 -delay_buffer_derate 0
+                            -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_8} \
+                            -delay_buffer_derate 0

@@ -15,7 +15,7 @@ module sigma_delta #(
   output logic [3:0]               modulus
 );
 
-  localparam int SEGMENTS     = 3;
+  localparam int SEGMENTS     = 6;
   localparam int SEGMENT_BITS = FRACTION_BITS / SEGMENTS;
 
   // ================================================================ reset synchroniser
@@ -66,11 +66,11 @@ module sigma_delta #(
     else          nsel_pipe <= {nsel_pipe[0], nsel};
 
   // ================================================================ accumulators
-  // Each stage adds the registered sum of the stage before. A 24-bit carry
-  // chain is too slow for fb at the slow corner, so each sum is cut into
-  // three segments, and a segment adds the carry that the one below made a
-  // cycle earlier. Segment s then runs s cycles late in every stage alike,
-  // which delays each stage's carry by two cycles and leaves the
+  // Each stage adds the registered sum of the stage before. Even an 8-bit
+  // carry chain is too slow for fb at the slow corner, so each sum is cut
+  // into 4-bit segments, and a segment adds the carry that the one below
+  // made a cycle earlier. Segment s then runs s cycles late in every stage
+  // alike, which delays each stage's carry by five cycles and leaves the
   // recombination below unchanged.
   localparam int STEP_BITS = FRACTION_BITS + SEGMENTS;
 

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from intact import flow
-from intact.flow import (FlowError, corner_script, parse_corners, parse_power, power_script,
-                         read_finish, read_route, standby_current, worst_of_corners)
+from intact.flow import (FlowError, corner_script, parse_corners, parse_modulus, parse_power,
+                         power_script, read_finish, read_route, standby_current, worst_of_corners)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
@@ -131,6 +131,67 @@ def test_group_name_with_a_space():
         report += f"== scene {corner} {delay}\ngated clock   1.5\nclk_ctl   2.5\n"
     assert parse_corners(report)[("slow", "max")] == 0.808
     assert parse_corners(report)[("fast", "min")] == 1.5
+
+
+# ---------------------------------------------------------------- modulus port
+def test_modulus_times_of_both_corners():
+    assert parse_modulus(text("corners_modulus.log")) == {"slow": 3.0785, "fast": 0.7922}
+
+
+def test_modulus_sections_leave_the_scenes_alone():
+    corners = parse_corners(text("corners_modulus.log"))
+    assert corners[("slow", "max")] == -1.7116
+    assert corners[("fast", "min")] == 0.1183
+
+
+def test_corner_script_reports_the_modulus_port():
+    script = corner_script("/results", "/lib")
+    assert 'puts "== modulus slow max"' in script
+    assert 'puts "== modulus fast min"' in script
+    assert "-path_delay max -from [get_clocks fb] -to [get_ports {modulus[*]}] -scenes slow" in script
+    assert "-path_delay min -from [get_clocks fb] -to [get_ports {modulus[*]}] -scenes fast" in script
+
+
+def test_missing_modulus_section_fails():
+    report = text("corners_modulus.log").replace("== modulus fast min", "== modulus fast max")
+    with pytest.raises(FlowError, match="no report for modulus fast min"):
+        parse_modulus(report)
+
+
+def test_repeated_modulus_section_fails():
+    report = text("corners_modulus.log")
+    with pytest.raises(FlowError, match="twice"):
+        parse_modulus(report + report[report.index("== modulus slow max"):])
+
+
+def test_modulus_path_from_another_clock_fails():
+    report = text("corners_modulus.log").replace("flip-flop clocked by fb)", "flip-flop clocked by clk_ctl)", 1)
+    with pytest.raises(FlowError, match="clocked by fb"):
+        parse_modulus(report)
+
+
+def test_modulus_path_to_another_port_fails():
+    report = text("corners_modulus.log").replace("Endpoint: modulus[3]", "Endpoint: band[3]")
+    with pytest.raises(FlowError, match="modulus port"):
+        parse_modulus(report)
+
+
+def test_modulus_without_paths_fails():
+    report = "\n".join(["== modulus slow max", "No paths found.", "== modulus fast min", "No paths found."])
+    with pytest.raises(FlowError, match="no single path"):
+        parse_modulus(report)
+
+
+def test_garbled_modulus_arrival_fails():
+    report = text("corners_modulus.log").replace("3.0785   data arrival time", "3.07x5   data arrival time", 1)
+    with pytest.raises(FlowError, match="unread arrival"):
+        parse_modulus(report)
+
+
+def test_modulus_arrival_must_be_a_delay():
+    report = text("corners_modulus.log").replace("0.7922   data arrival time", "-0.7922   data arrival time", 1)
+    with pytest.raises(FlowError, match="not a delay"):
+        parse_modulus(report)
 
 
 # ---------------------------------------------------------------- standby power

@@ -170,10 +170,10 @@ module fraction_tb;
     end
 
   // ================================================================ whole period
-  // The load clears the modulator. Eight cycles on, the state is the mark,
+  // The load clears the modulator. Sixteen cycles on, the state is the mark,
   // and the sum ends when the whole state equals the mark again, so it
   // covers exactly one period.
-  localparam int STATE_BITS = 3 * 24 + 6 + 9;
+  localparam int STATE_BITS = 3 * 24 + 3 * 5 + 9;
 
   function automatic logic [STATE_BITS-1:0] modulator_state();
     return {u_ctrl.u_modulator.sum1, u_ctrl.u_modulator.sum2, u_ctrl.u_modulator.sum3,
@@ -190,7 +190,7 @@ module fraction_tb;
     codes   = 0;
     outside = 1'b0;
     check(modulator_state() == '0, "modulator not cleared by the load");
-    repeat (8) @(negedge fb);
+    repeat (16) @(negedge fb);
     mark = modulator_state();
     do begin
       @(negedge fb);

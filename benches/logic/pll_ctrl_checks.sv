@@ -16,6 +16,8 @@ module pll_ctrl_checks
   input logic       en_vco,
   input logic       en_cp,
   input logic       en_div,
+  input logic       en_frac,
+  input logic       frac_q,
   input logic       clock_open,
   input logic       enable_q,
   input logic       standby_any,
@@ -82,6 +84,10 @@ module pll_ctrl_checks
   assert property (@(posedge clk_ctl) disable iff (!reset_n)
     en_cp |-> en_vco && en_bias)
     else report("pump enabled ahead of the bias or the oscillator");
+
+  assert property (@(posedge clk_ctl) disable iff (!reset_n)
+    en_frac == (frac_q && state == ST_TRACK))
+    else report("en_frac does not follow frac in TRACK");
 
   // ================================================================ clock gate
   assert property (@(posedge clk_ctl) disable iff (!reset_n)

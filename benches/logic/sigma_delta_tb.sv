@@ -33,7 +33,7 @@ module sigma_delta_tb;
     end
   endfunction
 
-  localparam int STATE_BITS = 3 * FRACTION_BITS + 6 + 9;
+  localparam int STATE_BITS = 3 * FRACTION_BITS + 3 * 5 + 9;
 
   function automatic logic [STATE_BITS-1:0] modulator_state();
     return {u_modulator.sum1, u_modulator.sum2, u_modulator.sum3, u_modulator.link1,
@@ -42,8 +42,9 @@ module sigma_delta_tb;
   endfunction
 
   // ================================================================ one setting
-  // The load clears every accumulator, link and carry. Eight cycles on,
-  // the carry pipeline is full, and the state there is the mark. The sum
+  // The load clears every accumulator, link and carry. Sixteen cycles on,
+  // the links and carries hold what the sums made, and that state is the
+  // mark. The sum
   // runs from the code that the mark gives until the whole state equals
   // the mark again, so it covers exactly one period of the state, and the
   // code is a function of the state.
@@ -74,7 +75,7 @@ module sigma_delta_tb;
     check(u_modulator.active && u_modulator.fraction_q == value && u_modulator.n_high_q == high,
           "setting not loaded whole");
     check(modulator_state() == '0, "accumulators not cleared by the load");
-    repeat (8) @(negedge fb);
+    repeat (16) @(negedge fb);
     mark = modulator_state();
 
     cycles  = 0;
