@@ -32,9 +32,9 @@ export NUM_CORES          = 1
 # CTS picks clkbuf_16 on its own, and at 62.5 MHz the clk_ctl tree that
 # keeps running in standby then draws more than its flops. Its delay
 # buffers, which match the register tree to the gated tree, ran in standby
-# too, so they are left out and hold repair covers the skew. clkbuf_8 is
+# too, so they are left out and hold repair covers the skew. clkbuf_4 is
 # allowed as well, because clkbuf_2 alone puts 1.2 ns of insertion delay
 # on fb at the slow corner, half of the modulus port's budget.
 export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
-                            -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_8} \
+                            -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
                             -delay_buffer_derate 0
