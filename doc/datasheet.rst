@@ -275,19 +275,51 @@ port, so that software can tell the two register maps apart.
      - RW
      - 0
 
-``pll_ctrl`` is placed and routed by the kit's stock OpenROAD flow on
-sky130hd (``flow/run.sh``, bench ``flow``) in a 130 um by 130 um die. clk_ctl
-is timed at 16 ns, ref_div2 at 16 ns and fb_div2 at 13 ns, because fb_div2
-reaches 72.9 MHz while the search tries the fastest band with N = 31. The
-three clocks are asynchronous groups. The APB ports get 5 ns of input and
-output delay on each side of the bus cycle, and cmp_hi, cmp_lo, standby and
-rst_n enter through two-flop synchronisers and are not timed from their
-pins. The slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
-corners are timed together with a derate of 0.95 early and 1.05 late. The
-routed block holds 859 cells in 7826 um2, tap cells included, with clock
-trees of clkbuf_2 cells (bench flow, clean-clone CI run of 647ce9d). The longest path runs through the lock detector,
-from the synchronised Gray counts through two Gray-to-binary conversions and
-two subtractions into the difference's zero register.
+``pll_ctrl`` is placed and routed, with ``sigma_delta`` inside it, by the
+kit's stock OpenROAD flow on sky130hd (``flow/run.sh``, bench ``flow``) in a
+200 um by 200 um die. clk_ctl is timed at 16 ns, ref_div2 at 16 ns, fb at
+6.2 ns and fb_div2 at 12.4 ns, because the search can try the fastest band
+(4.52 GHz) at N = 28. The four clocks are asynchronous groups. The APB
+ports get 5 ns of input and output delay on each side of the bus cycle, and
+cmp_hi, cmp_lo, standby and rst_n enter through two-flop synchronisers and
+are not timed from their pins. The counters load the modulus within three
+q4 cycles of fb at the fastest setting (2.65 ns), so the modulus port has an
+output delay of 3.55 ns against fb for setup and 0 ns for hold. The slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners are timed
+together with a derate of 0.95 early and 1.05 late. The clock trees are
+built from clkbuf_2 and clkbuf_4 cells.
+
+The table gives the routed block's figures (routed layout, bench flow,
+design run of e8062bc). The clock-to-output times of the modulus port are
+measured from fb at the block's pin, the latest at the slow corner and the
+earliest at the fast one. The modulus port is the block's longest path,
+from the modulator's output register through the fb tree and an output
+buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack
+     - 0.124 ns
+     - 1.680 ns
+   * - Hold slack
+     - 0.289 ns
+     - 0.106 ns
+   * - Modulus port after fb
+     - 2.327 ns (latest)
+     - 0.621 ns (earliest)
+   * - Standby current
+     - 34.4 uA
+     - 31.6 uA
+   * - Cells, area
+     - 2037 cells in 18966 um2, tap cells included
+     -
+   * - Routing violations
+     - 0
+     -
 
 4. Loop
 =======
@@ -1053,10 +1085,11 @@ every point (design runs).
 
 The injector's current at the end is under 1e-7 % of the branch at every
 point (same run). The limits are 50 uA for standby, 1.5 us for the bias start and 1 %
-for the injector. ``pll_ctrl`` draws 42.5 uA at its slow corner (1.60 V)
-and 46.8 uA at its fast corner (1.95 V) in standby, from the routed block's
+for the injector. ``pll_ctrl`` draws 34.4 uA at its slow corner (1.60 V)
+and 31.6 uA at its fast corner (1.95 V) in standby, from the routed block's
 power report with only clk_ctl running at 62.5 MHz, the gate closed and the
-inputs still (bench flow, clean-clone CI run of 647ce9d), against 50 uA.
+inputs still (routed layout, bench flow, design run of e8062bc), against
+50 uA.
 
 The wake bench starts refbuf, PFD, pump, filter, bias and varactors in lock
 with the tank held at its common mode and the feedback at the pump's
@@ -1243,4 +1276,6 @@ open, each with its figure, reason and attempts. In this release they are:
   counters and the output buffer's own edge jitter;
 - the runs over their CPU caps and the whole run over its budget
   (section 14);
-- the rows of the fractional mode, which is not built yet.
+- the rows of the fractional mode other than the logic's: the modulator
+  and its registers are built (section 3), while the programmable
+  counters, the loop setting, the model and the noise runs are not.

@@ -839,8 +839,11 @@ multiplexer after the modulator's register, between the modulator and
 nsel, and it arrived 3.08 ns after fb at the slow corner. With the register
 straight to the port, and nsel synchronised into fb and decoded ahead of
 it, the port arrived at 2.64 ns, of which 1.22 ns was the fb tree of
-clkbuf_2 cells and 1.20 ns the register's set-type flop. Fix: CTS may also
-use clkbuf_8 (flow bench, design runs).
+clkbuf_2 cells and 1.20 ns the register's set-type flop. With clkbuf_8
+allowed it arrived at 2.35 ns, but the clk_ctl tree that runs in standby
+then took clkbuf_8 cells too and drew 46.6 uA. Fix: CTS may use clkbuf_4
+besides clkbuf_2, and the port arrives at 2.33 ns with 34.4 uA in standby
+(flow bench, design runs, the last of e8062bc).
 
 9.3 Logic standby current with the new registers
 ------------------------------------------------
@@ -852,4 +855,4 @@ clk_ctl and the new cells' leakage. Fix: every register moved behind the
 clock gate, which a write opens for its own edge and the next, so only the
 standby synchroniser and the flop that holds the gate open after a write
 stay on clk_ctl. The block then drew 32.7 uA at its worst corner (flow
-bench, design run).
+bench, design run, clock trees of clkbuf_2 cells).
