@@ -179,6 +179,50 @@ divided by a^2). It rises on the clk_ctl edge that enters TRACK in
 fractional mode and falls on the edge that leaves TRACK, for standby, a
 restart, a disable or a reset.
 
+The logic bench runs ``sigma_delta`` alone in Verilator at the settings in
+the table. Sixteen cycles after the load, the state of the accumulators,
+their segment carries and the carry pipeline is taken as a mark, and the
+modulus is summed until the whole state equals the mark again, so the sum
+covers exactly one period of the state. In every case the sum of N times
+2^24 equals the period times (N_INT 2^24 + FRAC) in integers, and N stays
+within N_INT - 3 to N_INT + 4 in every cycle (logic bench, design run of
+7c8f7b5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - N_INT
+     - FRAC
+     - Period (fb cycles)
+     - Sum of N
+     - N seen
+   * - 32
+     - 0
+     - 1
+     - 32
+     - 32
+   * - 32
+     - 0x000010 (2^-20)
+     - 2097152
+     - 67108866
+     - 29 to 35
+   * - 31
+     - 0x555555 (1/3)
+     - 33554432
+     - 1051372202
+     - 28 to 35
+   * - 32
+     - 0xFFFFF0 (1 - 2^-20)
+     - 2097152
+     - 69206014
+     - 30 to 36
+
+The same bench writes a new fraction while the modulator runs, in Verilator
+and in Icarus. The modulator takes only fractions that were written whole,
+and the mean over the new period is exact. It also checks the restart of
+the search on a frequency write and en_frac through TRACK, standby, wake,
+integer mode and disable.
+
 The table lists the ports of ``pll_ctrl`` that the fractional mode adds or
 changes.
 
