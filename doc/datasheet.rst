@@ -155,9 +155,9 @@ and one of 32 or more acts as 32, so the modulus never leaves 28 to 36.
 N_INT reads back as written. The mean of N over a whole period of the
 modulator's state equals N_INT + FRAC / 2^24 exactly. The modulus (N - 28)
 leaves a register clocked by fb straight to the port. A 24-bit carry chain
-is too slow for fb at the slow corner, so each accumulator is cut into
-three 8-bit segments, each adding the carry that the segment below made one
-cycle earlier. This delays the output by two cycles and leaves its shaping
+is too slow for fb at the slow corner, so each accumulator is cut into six
+4-bit segments, each adding the carry that the segment below made one cycle
+earlier. This delays the output by five cycles and leaves its shaping
 unchanged.
 
 The setting (``frac``, the effective N_INT and FRAC) crosses into fb
