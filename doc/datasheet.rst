@@ -141,8 +141,111 @@ bias and oscillator waits to TRACK without a search when ``cal_valid`` is
 set, and searches otherwise. ``recal_on_lol`` starts a new search on lol.
 Clearing ``enable`` returns the sequencer to RESET and clears ``cal_valid``.
 
+In integer mode (``frac`` clear) the modulus port carries 4 (N = 32), or 3
+(N = 31) with nsel set. nsel is synchronised into the feedback clock fb, so
+the modulus follows a write of nsel three fb cycles later.
+
+In fractional mode (``frac`` set) the modulus comes from ``sigma_delta``, a
+third-order MASH 1-1-1 modulator clocked by fb. Its 24-bit fraction FRAC
+and its integer part N_INT set the output frequency to
+(N_INT + FRAC / 2^24) times the reference. The modulator gives
+N = N_INT + y each cycle, where y lies between -3 and +4, so N_INT 31 gives
+N from 28 to 35 and N_INT 32 from 29 to 36. An N_INT below 32 acts as 31
+and one of 32 or more acts as 32, so the modulus never leaves 28 to 36.
+N_INT reads back as written. The mean of N over a whole period of the
+modulator's state equals N_INT + FRAC / 2^24 exactly. The modulus (N - 28)
+leaves a register clocked by fb straight to the port. A 24-bit carry chain
+is too slow for fb at the slow corner, so each accumulator is cut into six
+4-bit segments, each adding the carry that the segment below made one cycle
+earlier. This delays the output by five cycles and leaves its shaping
+unchanged.
+
+The setting (``frac``, the effective N_INT and FRAC) crosses into fb
+through a req/ack handshake. A new setting is sent only once the last one
+has been acknowledged, and is held still until then, so the modulator
+takes it whole, about five fb cycles after the write, and starts again from
+cleared accumulators. FRAC_LOW and FRAC_MID are held until FRAC_TOP is
+written, which loads all 24 bits at once, so FRAC is written from its low
+byte up. In RESET and STANDBY, where fb is stopped, a setting written is
+sent as soon as the sequencer's clock runs again, ahead of the oscillator.
+
+A write that changes the frequency restarts the search as a write of nsel
+does. Such a write toggles ``frac``, or in fractional mode changes the
+effective N_INT or writes FRAC_TOP with a new fraction. N_INT and FRAC
+written in integer mode take effect when ``frac`` is set. The search and
+the first lock run at the integer loop setting with the modulator on.
+en_frac selects the fractional loop setting (filter R times a, pump current
+divided by a^2). It rises on the clk_ctl edge that enters TRACK in
+fractional mode and falls on the edge that leaves TRACK, for standby, a
+restart, a disable or a reset.
+
+The logic bench runs ``sigma_delta`` alone in Verilator at the settings in
+the table. Sixteen cycles after the load, the state of the accumulators,
+their segment carries and the carry pipeline is taken as a mark, and the
+modulus is summed until the whole state equals the mark again, so the sum
+covers exactly one period of the state. In every case the sum of N times
+2^24 equals the period times (N_INT 2^24 + FRAC) in integers, and N stays
+within N_INT - 3 to N_INT + 4 in every cycle (logic bench, design run of
+7c8f7b5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - N_INT
+     - FRAC
+     - Period (fb cycles)
+     - Sum of N
+     - N seen
+   * - 32
+     - 0
+     - 1
+     - 32
+     - 32
+   * - 32
+     - 0x000010 (2^-20)
+     - 2097152
+     - 67108866
+     - 29 to 35
+   * - 31
+     - 0x555555 (1/3)
+     - 33554432
+     - 1051372202
+     - 28 to 35
+   * - 32
+     - 0xFFFFF0 (1 - 2^-20)
+     - 2097152
+     - 69206014
+     - 30 to 36
+
+The same bench writes a new fraction while the modulator runs, in Verilator
+and in Icarus. The modulator takes only fractions that were written whole,
+and the mean over the new period is exact. It also checks the restart of
+the search on a frequency write and en_frac through TRACK, standby, wake,
+integer mode and disable.
+
+The table lists the ports of ``pll_ctrl`` that the fractional mode adds or
+changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - fb
+     - in
+     - feedback clock, the modulator's clock
+   * - modulus[3:0]
+     - out
+     - divider modulus N - 28 (0 to 8), replaces nsel
+   * - en_frac
+     - out
+     - fractional loop setting, high in TRACK in fractional mode
+
 The registers are an APB slave with 4-bit addresses, 8-bit data and no wait
-states. The table lists them. Unlisted bits and addresses read 0.
+states. The table lists them. Unlisted bits and addresses read 0. The ID
+reads 0x32 from the release that adds N_INT, FRAC, ``frac`` and the modulus
+port, so that software can tell the two register maps apart.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +258,8 @@ states. The table lists them. Unlisted bits and addresses read 0.
      - Reset
    * - 0x0
      - CTRL
-     - 0, 1, 2, 3, 4, 5
-     - enable, standby, start_cal, nsel, recal_on_lol, manual_band
+     - 0, 1, 2, 3, 4, 5, 6
+     - enable, standby, start_cal, nsel, recal_on_lol, manual_band, frac
      - RW (start_cal is write-only and reads 0)
      - 0
    * - 0x1
@@ -184,26 +287,83 @@ states. The table lists them. Unlisted bits and addresses read 0.
        3 SEARCH, 4 TRACK, 5 STANDBY, 6 FAIL)
      - RO
      - 0
+   * - 0x5
+     - N_INT
+     - 7:0
+     - integer part of N in fractional mode (below 32 acts as 31, 32 and
+       above as 32)
+     - RW
+     - 32
    * - 0x7
      - ID
      - 7:0
-     - 0x31
+     - 0x32
      - RO
-     - 0x31
+     - 0x32
+   * - 0x8
+     - FRAC_LOW
+     - 7:0
+     - FRAC bits 7:0, held until FRAC_TOP is written
+     - RW
+     - 0
+   * - 0x9
+     - FRAC_MID
+     - 7:0
+     - FRAC bits 15:8, held until FRAC_TOP is written
+     - RW
+     - 0
+   * - 0xA
+     - FRAC_TOP
+     - 7:0
+     - FRAC bits 23:16, loads all 24 bits
+     - RW
+     - 0
 
-``pll_ctrl`` is placed and routed by the kit's stock OpenROAD flow on
-sky130hd (``flow/run.sh``, bench ``flow``) in a 130 um by 130 um die. clk_ctl
-is timed at 16 ns, ref_div2 at 16 ns and fb_div2 at 13 ns, because fb_div2
-reaches 72.9 MHz while the search tries the fastest band with N = 31. The
-three clocks are asynchronous groups. The APB ports get 5 ns of input and
-output delay on each side of the bus cycle, and cmp_hi, cmp_lo, standby and
-rst_n enter through two-flop synchronisers and are not timed from their
-pins. The slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
-corners are timed together with a derate of 0.95 early and 1.05 late. The
-routed block holds 859 cells in 7826 um2, tap cells included, with clock
-trees of clkbuf_2 cells (bench flow, clean-clone CI run of 647ce9d). The longest path runs through the lock detector,
-from the synchronised Gray counts through two Gray-to-binary conversions and
-two subtractions into the difference's zero register.
+``pll_ctrl`` is placed and routed, with ``sigma_delta`` inside it, by the
+kit's stock OpenROAD flow on sky130hd (``flow/run.sh``, bench ``flow``) in a
+200 um by 200 um die. clk_ctl is timed at 16 ns, ref_div2 at 16 ns, fb at
+6.2 ns and fb_div2 at 12.4 ns, because the search can try the fastest band
+(4.52 GHz) at N = 28. The four clocks are asynchronous groups. The APB
+ports get 5 ns of input and output delay on each side of the bus cycle, and
+cmp_hi, cmp_lo, standby and rst_n enter through two-flop synchronisers and
+are not timed from their pins. The counters load the modulus within three
+q4 cycles of fb at the fastest setting (2.65 ns), so the modulus port has an
+output delay of 3.55 ns against fb for setup and 0 ns for hold. The slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners are timed
+together with a derate of 0.95 early and 1.05 late. The clock trees are
+built from clkbuf_2 and clkbuf_4 cells.
+
+The table gives the routed block's figures (routed layout, bench flow,
+design run of e8062bc). The clock-to-output times of the modulus port are
+measured from fb at the block's pin, the latest at the slow corner and the
+earliest at the fast one. The modulus port is the block's longest path,
+from the modulator's output register through the fb tree and an output
+buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack
+     - 0.124 ns
+     - 1.680 ns
+   * - Hold slack
+     - 0.289 ns
+     - 0.106 ns
+   * - Modulus port after fb
+     - 2.327 ns (latest)
+     - 0.621 ns (earliest)
+   * - Standby current
+     - 34.4 uA
+     - 31.6 uA
+   * - Cells, area
+     - 2037 cells in 18966 um2, tap cells included
+     -
+   * - Routing violations
+     - 0
+     -
 
 4. Loop
 =======
@@ -942,10 +1102,11 @@ then stay low, both pump currents flow into dum, and releasing en_cp moves
 no charge. The reset pulse is 313.8 ps at tt with the enable in place,
 against 313.3 ps before (bench pfdcp, design run).
 
-In RESET and STANDBY a latch-based clock gate stops clk_ctl to the
-sequencer, the lock detector and the comparator and reset synchronisers.
-The registers and the standby synchroniser stay on clk_ctl, and a register
-write opens the gate for two edges.
+In RESET and STANDBY a latch-based clock gate stops clk_ctl to every flop
+of the control side but the standby synchroniser and the flop that holds
+the gate open after a write. A register write opens the gate for its own
+edge, which stores it, and the next. The modulator's fb domain is still in
+standby, because the divider is off.
 
 The table gives the standby currents and the bias start at each corner and
 temperature, from the startup bench (schematic with the extracted presc45,
@@ -988,10 +1149,11 @@ every point (same runs). At the four corner crossings of section 13, each
 run at -40 C and 125 C, the injector's share stays under 1.9e-13 % and the
 bias starts within 0.80 us (bench startup, design runs on the netlists of
 commit 53b52fb). The limits are 50 uA for standby, 1.5 us for the bias start and 1 %
-for the injector. ``pll_ctrl`` draws 42.5 uA at its slow corner (1.60 V)
-and 46.8 uA at its fast corner (1.95 V) in standby, from the routed block's
+for the injector. ``pll_ctrl`` draws 34.4 uA at its slow corner (1.60 V)
+and 31.6 uA at its fast corner (1.95 V) in standby, from the routed block's
 power report with only clk_ctl running at 62.5 MHz, the gate closed and the
-inputs still (bench flow, clean-clone CI run of 647ce9d), against 50 uA.
+inputs still (routed layout, bench flow, design run of e8062bc), against
+50 uA.
 
 The wake bench starts refbuf, PFD, pump, filter, bias and varactors in lock
 with the tank held at its common mode. The loop is closed through a
@@ -1185,4 +1347,6 @@ open, each with its figure, reason and attempts. In this release they are:
   counters and the output buffer's own edge jitter;
 - the runs over their CPU caps and the whole run over its budget
   (section 14);
-- the rows of the fractional mode, which is not built yet.
+- the rows of the fractional mode other than the logic's: the modulator
+  and its registers are built (section 3), while the programmable
+  counters, the loop setting, the model and the noise runs are not.

@@ -8,7 +8,8 @@ HD_LIB      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # ================================================================ design
 export DESIGN_NAME        = pll_ctrl
 export PLATFORM           = sky130hd
-export VERILOG_FILES      = $(INTACT_RTL)/pll_ctrl_pkg.sv $(INTACT_RTL)/pll_ctrl.sv
+export VERILOG_FILES      = $(INTACT_RTL)/pll_ctrl_pkg.sv $(INTACT_RTL)/sigma_delta.sv \
+                            $(INTACT_RTL)/pll_ctrl.sv
 export SDC_FILE           = $(INTACT_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -18,9 +19,9 @@ export SLOW_LIB_FILES     = $(HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES     = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ================================================================ floorplan
-export DIE_AREA           = 0 0 130 130
-export CORE_AREA          = 10 10 120 120
-export PLACE_DENSITY      = 0.55
+export DIE_AREA           = 0 0 200 200
+export CORE_AREA          = 10 10 190 190
+export PLACE_DENSITY      = 0.60
 
 # ================================================================ repair and routing
 export HOLD_SLACK_MARGIN  = 0.10
@@ -31,6 +32,9 @@ export NUM_CORES          = 1
 # CTS picks clkbuf_16 on its own, and at 62.5 MHz the clk_ctl tree that
 # keeps running in standby then draws more than its flops. Its delay
 # buffers, which match the register tree to the gated tree, ran in standby
-# too, so they are left out and hold repair covers the skew.
+# too, so they are left out and hold repair covers the skew. clkbuf_4 is
+# allowed as well, because clkbuf_2 alone puts 1.2 ns of insertion delay
+# on fb at the slow corner, half of the modulus port's budget.
 export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
-                            -buf_list sky130_fd_sc_hd__clkbuf_2 -delay_buffer_derate 0
+                            -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
+                            -delay_buffer_derate 0
