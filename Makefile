@@ -145,13 +145,14 @@ flow: setup
 
 # ---------------------------------------------------------------- noise budget, typical corner
 # signoff sim exits 1 while a row is open, so the plot script, which needs the
-# bench's jitter_ps, decides whether the target fails.
+# bench's jitter_ps and frac_jitter_ps, decides whether the target fails.
 .PHONY: noise
 
 noise: setup layout
 	signoff sim $(CONFIG) noise --corner tt --out build/noise_sim \
 		|| echo "noise: signoff sim left rows open or failed; the bench's own figures decide"
 	$(PYTHON) scripts/plot_noise.py build/noise_sim/spec/noise/tt doc/plots/phase_noise_tt.png
+	$(PYTHON) scripts/plot_noise.py build/noise_sim/spec/noise/tt doc/plots/phase_noise_frac_tt.png fractional
 
 # ---------------------------------------------------------------- drawn prescaler
 .PHONY: layout layout-plot

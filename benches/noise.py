@@ -16,6 +16,7 @@ from intact import noise                                    # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SPECTRA = "phase_noise.csv"
+FRACTIONAL_SPECTRA = "phase_noise_frac.csv"
 
 
 def main():
@@ -45,6 +46,17 @@ def main():
     jitter = noise.rms_jitter(grid, total, lock["carrier_hz"])
     parts = noise.shares(spectra, grid, lock["carrier_hz"])
 
+    # fractional mode from the same sources, at the scaled setting
+    period = 1.0 / lock["carrier_hz"]
+    on_time, fraction = noise.worst_on_time(noise.FRACTIONAL_ORDER, period, lock["reset_s"])
+    frac_spectra, setting = noise.fractional_budget(grid, lock, osc, loop, edges, on_time=on_time)
+    noise.write_spectra(folder / FRACTIONAL_SPECTRA, grid, frac_spectra)
+    frac_jitter = noise.rms_jitter(grid, sum(frac_spectra.values()), lock["carrier_hz"])
+    frac_parts = noise.shares(frac_spectra, grid, lock["carrier_hz"])
+    frac_margin, frac_crossover = model.phase_margin(setting["icp"], setting["kvco"], setting["ratio"],
+                                                     setting["r"], setting["c1"], setting["c2"],
+                                                     setting["isolation"])
+
     figures = {
         "jitter_ps": jitter * 1e12,
         "band": lock["band"],
@@ -60,6 +72,12 @@ def main():
         "kick_fc": noise.KICK_CHARGE * 1e15,
         "kick_linearity_pct": isf["linearity"] * 100,
         "refbuf_edge_fs": edge * 1e15,
+        "frac_jitter_ps": frac_jitter * 1e12,
+        "frac_icp_ua": setting["icp"] * 1e6,
+        "frac_r_kohm": setting["r"] * 1e-3,
+        "frac_on_time_ps": on_time * 1e12,
+        "frac_pm_deg": frac_margin,
+        "frac_crossover_mhz": frac_crossover * 1e-6,
     }
     for offset in (100e3, 1e6, 10e6):
         free = sum(noise.oscillator_ssb(offset, noise.on_grid(osc[0], velocity, np.array([offset])))[0]
@@ -71,6 +89,9 @@ def main():
     for name, part in parts.items():
         print(f"{name}_share_pct = {part['share_pct']:.4g}")
         print(f"{name}_jitter_ps = {part['jitter_s'] * 1e12:.4g}")
+    for name, part in frac_parts.items():
+        print(f"frac_{name}_share_pct = {part['share_pct']:.4g}")
+        print(f"frac_{name}_jitter_ps = {part['jitter_s'] * 1e12:.4g}")
 
     notes = [f"corner {where['name']} vdd {vdd} temp {temp}",
              "random jitter and phase noise are estimates from .noise and impulse sensitivity, "
@@ -85,6 +106,16 @@ def main():
              "pump and bias noise is scaled by the reset pulse over the reference period, "
              "at low frequency too, where the square of that ratio would apply",
              f"largest source {noise.largest(parts)}",
+             f"fractional mode: MASH order {noise.FRACTIONAL_ORDER} at {lock['reference_hz'] / 1e6:g} MHz, "
+             f"setting taken as this fit's loop with R x {noise.FRACTIONAL_SCALE ** 0.5:.3f} "
+             f"({setting['r'] / 1e3:.1f} kohm) and Icp / {noise.FRACTIONAL_SCALE:g} ({setting['icp'] * 1e6:.1f} uA), "
+             "not measured on the circuits' fractional setting",
+             f"fractional pump noise on for {on_time * 1e12:.0f} ps a cycle, the reset pulse and the mean phase "
+             f"spread of the worst of {len(noise.FRACTIONS)} fractions ({fraction:g}), with both switches' noise",
+             "fractional pump noise: the output units' own noise scaled by the units on, the rest of the pump "
+             "and its bias by the square of Icp; UP and DN mismatch folding the modulator's noise is not included",
+             f"fractional largest source {noise.largest(frac_parts)}, model phase margin {frac_margin:.1f} deg "
+             f"at {frac_crossover / 1e6:.2f} MHz",
              "PFD, prescaler and counters are not in the budget: their dynamic stages have no DC switching point",
              f"cpu_s {cpu_seconds():.1f}"]
     (folder / "noise_notes.txt").write_text("\n".join(notes) + "\n")

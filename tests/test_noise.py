@@ -225,6 +225,9 @@ def test_device_groups():
     assert noise.group_of("xcoil.rp", noise.OSC_GROUPS) == "coil"
     assert noise.group_of("xrcontrol.rbody", noise.OSC_GROUPS) == noise.BENCH
     assert noise.group_of("xfilter.xr1.rbody", noise.LOOP_GROUPS) == "filter_resistor"
+    assert noise.group_of("xpump.xndn.msky130_fd_pr__nfet_01v8", noise.LOOP_GROUPS) == "pump_units"
+    assert noise.group_of("xpump.xndnr.msky130_fd_pr__nfet_01v8", noise.LOOP_GROUPS) == "pump"
+    assert noise.group_of("xpump.xpdio.msky130_fd_pr__pfet_01v8", noise.LOOP_GROUPS) == "pump"
 
 
 # ================================================================ simulator output
@@ -237,7 +240,7 @@ def test_raw_file_device_totals():
 
 def test_loop_sources_group_in_power():
     _, groups = noise.loop_sources(CASES / "noise_small_ascii_raw.txt")
-    assert groups["pump"] == approx([25e-22, 4e-12 ** 2 + 3e-11 ** 2])
+    assert groups["pump_units"] == approx([25e-22, 4e-12 ** 2 + 3e-11 ** 2])
     assert groups["filter_resistor"] == approx([1.44e-24, 1.44e-24])
 
 
@@ -292,3 +295,156 @@ def test_refbuf_stages_from_its_netlist():
     assert sorted(found["out"]) == ["xo2n", "xo2p"]
     with pytest.raises(NoiseError):
         noise.stage_devices(noise.REFBUF_CELL, ["nowhere"])
+
+
+# ================================================================ fractional mode
+def test_first_order_quantization_is_white():
+    grid = np.array([1e4, 1e6, 3e7])
+    white = (2 * math.pi) ** 2 / (12 * REFERENCE)
+    assert noise.quantization_phase(grid, REFERENCE, 1) == approx(np.full(3, white))
+
+
+def test_quantization_shaping_at_known_offsets():
+    white = (2 * math.pi) ** 2 / (12 * REFERENCE)
+    # 2 sin(pi f / fref) is 1 at fref / 6 and 2 at fref / 2
+    assert noise.quantization_phase(REFERENCE / 6, REFERENCE, 3) == approx(white)
+    assert noise.quantization_phase(REFERENCE / 2, REFERENCE, 2) == approx(4 * white)
+    assert noise.quantization_phase(REFERENCE / 2, REFERENCE, 3) == approx(16 * white)
+    # low offsets fall as f^(2(L-1))
+    low = noise.quantization_phase(np.array([1e5, 2e5]), REFERENCE, 3)
+    assert low[1] / low[0] == approx(16, rel=1e-4)
+
+
+def test_quantization_refuses_bad_input():
+    with pytest.raises(NoiseError):
+        noise.quantization_phase(1e6, REFERENCE, 0)
+    with pytest.raises(NoiseError):
+        noise.quantization_phase(1e6, REFERENCE, 2.0)
+    with pytest.raises(NoiseError):
+        noise.quantization_phase(1e6, -REFERENCE, 3)
+    with pytest.raises(NoiseError):
+        noise.quantization_phase(float("nan"), REFERENCE, 3)
+
+
+def test_mash_sequences_of_known_fractions():
+    assert list(noise.mash_sequence(0.25, 1, steps=8)) == [0, 0, 0, 1, 0, 0, 0, 1]
+    assert list(noise.mash_sequence(0.5, 2, steps=8)) == [0, 1, 1, 0, 0, 1, 1, 0]
+    third = noise.mash_sequence(0.3, 3)
+    assert third.min() >= -3 and third.max() <= 4
+    assert np.mean(third) == approx(0.3, rel=2e-3)
+
+
+def test_on_time_of_a_known_sequence():
+    period, reset = 250e-12, 300e-12
+    # 0, 1 alternating at 0.5 leaves the edge a quarter period either side of its mean
+    spread = noise.phase_spread(np.tile([0, 1], 50), 0.5)
+    assert np.abs(spread) == approx(np.full(100, 0.25))
+    assert noise.mean_on_time(spread, period, reset) == approx(reset + 0.25 * period)
+    # one cycle in four at 0.25: errors -0.25, -0.5, -0.75, 0 about a mean of -0.375
+    spread = noise.phase_spread(np.tile([0, 0, 0, 1], 25), 0.25)
+    assert noise.mean_on_time(spread, period, reset) == approx(reset + 0.25 * period)
+
+
+def test_third_order_spreads_further_than_second():
+    period, reset = 250e-12, 300e-12
+    second, _ = noise.worst_on_time(2, period, reset, fractions=(0.3, 0.7))
+    third, _ = noise.worst_on_time(3, period, reset, fractions=(0.3, 0.7))
+    assert reset < second < third < reset + 2 * period
+
+
+def test_worst_on_time_in_both_orders():
+    period, reset = 250e-12, 300e-12
+    # fraction 0.5 is a short cycle with a smaller spread than 0.3
+    assert noise.worst_on_time(3, period, reset, fractions=(0.5, 0.3))[1] == 0.3
+    assert noise.worst_on_time(3, period, reset, fractions=(0.3, 0.5))[1] == 0.3
+
+
+def test_garbled_modulator_input_fails():
+    with pytest.raises(NoiseError):
+        noise.mash_sequence(1.0, 3)
+    with pytest.raises(NoiseError):
+        noise.mash_sequence(-0.1, 3)
+    with pytest.raises(NoiseError):
+        noise.mash_sequence(0.3, 0)
+    with pytest.raises(NoiseError):
+        noise.phase_spread([1.0], 0.5)
+    with pytest.raises(NoiseError):
+        noise.phase_spread([0.0, float("nan")], 0.5)
+    # a sequence that does not average to the fraction drifts without bound
+    with pytest.raises(NoiseError):
+        noise.phase_spread(np.ones(1000), 0.5)
+    with pytest.raises(NoiseError):
+        noise.mean_on_time([0.1, -0.1], 0.0, 300e-12)
+    with pytest.raises(NoiseError):
+        noise.mean_on_time([], 250e-12, 300e-12)
+
+
+def fitted_lock():
+    return {"band": 11, "vctrl": 0.84, "ratio": RATIO, "reference_hz": REFERENCE, "carrier_hz": CARRIER,
+            "icp": 432e-6, "kvco": 184e6, "r": 13.4e3, "c1": 28.7e-12, "c2": 0.93e-12,
+            "isolation": (725.0, 0.46e-12), "reset_s": 312e-12}
+
+
+def test_fractional_setting_scales_r_and_icp():
+    setting = noise.fractional_lock(fitted_lock(), 10.0)
+    assert setting["r"] == approx(13.4e3 * math.sqrt(10))
+    assert setting["icp"] == approx(43.2e-6)
+    assert setting["c1"] == 28.7e-12 and setting["c2"] == 0.93e-12
+    with pytest.raises(NoiseError):
+        noise.fractional_lock(fitted_lock(), 0.0)
+
+
+def test_resistor_current_at_both_ends_of_its_branch():
+    power, resistance, c1 = 1e-24, 13.4e3, 28.7e-12
+    # well above the zero the current is 4kT / R, well below it 4kT R (w C1)^2
+    high, low = noise.resistor_current([power, power], [1e10, 1e2], resistance, c1, 10.0)
+    assert high == approx(power / math.sqrt(10), rel=1e-3)
+    assert low == approx(power * math.sqrt(10), rel=1e-3)
+
+
+def synthetic_sources(units, rest):
+    frequency = np.geomspace(1e3, 1e9, 13)
+    flat = np.ones_like(frequency)
+    osc = (frequency, {"tail": 1e4 * flat})
+    loop = (frequency, {"pump_units": units * flat, "pump": rest * flat, "bias": 1e-26 * flat,
+                        "filter_resistor": 1e-26 * flat})
+    return osc, loop
+
+
+def test_fractional_budget_at_unit_scale_is_the_integer_one_and_the_modulator():
+    grid = noise.band_grid(points=60)
+    lock = fitted_lock()
+    osc, loop = synthetic_sources(1e-22, 3e-22)
+    integer = noise.budget(grid, lock, osc, loop, {"reference_buffer": 100e-15})
+    spectra, setting = noise.fractional_budget(grid, lock, osc, loop, {"reference_buffer": 100e-15},
+                                               scale=1.0, on_time=lock["reset_s"])
+    assert setting["r"] == lock["r"] and setting["icp"] == lock["icp"]
+    for name, spectrum in integer.items():
+        assert spectra[name] == approx(spectrum)
+    _, closed = noise.transfers(noise.model.open_loop(grid, lock["icp"], lock["kvco"], RATIO, lock["r"],
+                                                      lock["c1"], lock["c2"], lock["isolation"]))
+    expected = noise.quantization_phase(grid, REFERENCE, 3) * np.abs(closed) ** 2
+    assert spectra["modulator"] == approx(expected)
+
+
+def test_pump_units_scale_with_the_units_and_the_rest_with_the_current():
+    grid = noise.band_grid(points=60)
+    lock = fitted_lock()
+    edges = {"reference_buffer": 100e-15}
+    units, _ = noise.fractional_budget(grid, lock, *synthetic_sources(1e-22, 0.0), edges, scale=10.0,
+                                       on_time=lock["reset_s"])
+    rest, _ = noise.fractional_budget(grid, lock, *synthetic_sources(0.0, 1e-22), edges, scale=10.0,
+                                      on_time=lock["reset_s"])
+    assert units["pump"] == approx(10 * rest["pump"])
+    # twice the on-time, twice the pump's noise
+    longer, _ = noise.fractional_budget(grid, lock, *synthetic_sources(1e-22, 0.0), edges, scale=10.0,
+                                        on_time=2 * lock["reset_s"])
+    assert longer["pump"] == approx(2 * units["pump"])
+
+
+def test_fractional_budget_needs_the_pump_units():
+    grid = noise.band_grid(points=60)
+    osc, loop = synthetic_sources(1e-22, 1e-22)
+    del loop[1]["pump_units"]
+    with pytest.raises(NoiseError):
+        noise.fractional_budget(grid, fitted_lock(), osc, loop, {}, on_time=312e-12)

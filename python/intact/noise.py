@@ -50,7 +50,10 @@ OSC_GROUPS = (
     ("buffer",        r"^xbuffer\."),
     ("bias",          r"^xbias\."),
 )
+# The output sources and their switches are the units that the fractional
+# setting turns off; the rest of the pump reaches the output through them.
 LOOP_GROUPS = (
+    ("pump_units",      r"^xpump\.x(pup|ndn|sup|sdn)\."),
     ("pump",            r"^xpump\."),
     ("bias",            r"^xbias\."),
     ("filter_resistor", r"^xfilter\."),
@@ -732,6 +735,9 @@ def budget(grid, lock, osc, loop, edge_jitter):
             free = oscillator_ssb(grid, on_grid(frequency, velocity, grid))
             spectra[f"oscillator_{name}"] = free * np.abs(error) ** 2
     frequency, groups = loop
+    groups = dict(groups)
+    if "pump_units" in groups:
+        groups["pump"] = groups.get("pump", 0.0) + groups.pop("pump_units")
     for name in ("pump", "bias", "filter_resistor"):
         if name not in groups:
             raise NoiseError(f"the loop deck reported no {name} noise")
@@ -743,3 +749,130 @@ def budget(grid, lock, osc, loop, edge_jitter):
     for name, jitter in edge_jitter.items():
         spectra[name] = edge_ssb(jitter, lock["reference_hz"], lock["ratio"], closed)
     return spectra
+
+
+# ================================================================ fractional mode
+FRACTIONAL_ORDER   = 3
+FRACTIONAL_SCALE   = 10.0        # a^2: R times a, Icp over a^2
+FRACTION_BITS      = 24
+FRACTION_STEPS     = 8192        # divider cycles of each modulator run
+# fractions of the on-time search, fixed so every run reads the same sequences
+FRACTIONS          = (0.0625, 0.1, 0.1875, 0.25, 0.3, 0.375, 0.5, 0.6, 0.7, 0.8125, 0.9, 0.9375)
+
+
+def quantization_phase(frequency, reference, order):
+    """Two-sided phase noise of an order-L modulator at the divider, rad^2/Hz of oscillator phase."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not (isinstance(order, int) and order >= 1):
+        raise NoiseError("the modulator's order must be a whole number of at least 1")
+    if not (math.isfinite(reference) and reference > 0) or np.any(~np.isfinite(frequency)):
+        raise NoiseError("the reference and the frequencies must be finite, the reference positive")
+    shaping = (2 * np.sin(math.pi * frequency / reference)) ** (2 * (order - 1))
+    return (2 * math.pi) ** 2 / (12 * reference) * shaping
+
+
+def mash_sequence(fraction, order, steps=FRACTION_STEPS, bits=FRACTION_BITS):
+    """Modulus offsets of a MASH 1-1-...-1 modulator, one a divider cycle, from empty accumulators."""
+    if not (isinstance(order, int) and 1 <= order <= 4):
+        raise NoiseError("the MASH order must be 1 to 4")
+    size = 1 << bits
+    word = int(round(fraction * size))
+    if not 0 <= word < size:
+        raise NoiseError(f"fraction {fraction!r} is not in [0, 1)")
+    sums = [0] * order
+    carries = np.zeros((order, steps), dtype=np.int64)
+    for step in range(steps):
+        feed = word
+        for stage in range(order):
+            total = sums[stage] + feed
+            carries[stage, step] = total >> bits
+            sums[stage] = total & (size - 1)
+            feed = sums[stage]
+
+    # each later stage's carry goes through (1 - z^-1) once more
+    output = carries[0].copy()
+    for stage in range(1, order):
+        term = carries[stage]
+        for _ in range(stage):
+            term = np.diff(term, prepend=0)
+        output += term
+    return output
+
+
+def phase_spread(offsets, fraction):
+    """Feedback edge's phase error in oscillator periods, about its mean, from a modulus sequence."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise NoiseError("a modulus sequence needs two or more finite values")
+    phase = np.cumsum(offsets - fraction)
+    if abs(phase[-1]) > 0.5 * offsets.size ** 0.5 + 8:
+        raise NoiseError("the modulus sequence does not average to the fraction")
+    return phase - np.mean(phase)
+
+
+def mean_on_time(spread, period, reset):
+    """Mean time that a pump branch is on in a reference cycle: the reset pulse and the phase error."""
+    spread = np.asarray(spread, dtype=float)
+    if spread.size == 0 or not np.all(np.isfinite(spread)):
+        raise NoiseError("the phase spread is empty or not finite")
+    if not (period > 0 and reset >= 0):
+        raise NoiseError("the period must be positive and the reset pulse not negative")
+    return reset + period * float(np.mean(np.abs(spread)))
+
+
+def worst_on_time(order, period, reset, fractions=FRACTIONS):
+    """Longest mean on-time over the fractions, and the fraction that gave it."""
+    times = {fraction: mean_on_time(phase_spread(mash_sequence(fraction, order), fraction), period, reset)
+             for fraction in fractions}
+    fraction = max(sorted(times), key=lambda key: times[key])
+    return times[fraction], fraction
+
+
+def fractional_lock(lock, scale=FRACTIONAL_SCALE):
+    """The fractional setting: R times a, Icp over a^2, every capacitance as in integer mode."""
+    if not scale > 0:
+        raise NoiseError("the setting's scale must be positive")
+    return {**lock, "r": lock["r"] * math.sqrt(scale), "icp": lock["icp"] / scale}
+
+
+def resistor_current(power, frequency, resistance, c1, scale):
+    """A filter resistor's noise current into vctrl, rescaled to the resistor times a.
+
+    The current is the resistor's noise voltage over its branch to C1, so
+    4kTR is taken back out at the integer setting and put in at a R.
+    """
+    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
+    a = math.sqrt(scale)
+    branch = np.abs(resistance + 1 / (1j * omega * c1)) ** 2
+    scaled = np.abs(a * resistance + 1 / (1j * omega * c1)) ** 2
+    return np.asarray(power, dtype=float) * a * branch / scaled
+
+
+def fractional_budget(grid, lock, osc, loop, edge_jitter, order=FRACTIONAL_ORDER, scale=FRACTIONAL_SCALE,
+                      on_time=None):
+    """L(f) of every source in fractional mode, and the setting that shaped it.
+
+    The output units' own noise falls with the units that stay on; everything
+    that reaches the output through them (the rest of the pump and its bias)
+    falls with the square of the current. The pump's noise flows for the
+    mean on-time rather than the reset pulse alone.
+    """
+    setting = fractional_lock(lock, scale)
+    if on_time is None:
+        on_time, _ = worst_on_time(order, 1.0 / lock["carrier_hz"], lock["reset_s"])
+    setting["reset_s"] = on_time
+    frequency, groups = loop
+    for name in ("pump_units", "pump", "bias", "filter_resistor"):
+        if name not in groups:
+            raise NoiseError(f"the loop deck reported no {name} noise")
+    scaled = {
+        "pump": groups["pump_units"] / scale + groups["pump"] / scale ** 2,
+        "bias": groups["bias"] / scale ** 2,
+        "filter_resistor": resistor_current(groups["filter_resistor"], frequency, lock["r"], lock["c1"], scale),
+    }
+    spectra = budget(grid, setting, osc, (frequency, scaled), edge_jitter)
+    gain = model.open_loop(grid, setting["icp"], setting["kvco"], setting["ratio"], setting["r"], setting["c1"],
+                           setting["c2"], setting["isolation"])
+    _, closed = transfers(gain)
+    spectra["modulator"] = quantization_phase(grid, lock["reference_hz"], order) * np.abs(closed) ** 2
+    return spectra, setting

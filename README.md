@@ -125,8 +125,8 @@ that holds the prescaler needs, and `make layout-plot` redraws
 settle-n31` run the same benches at N = 31, and `make crossings` runs each
 block's shortest bench at four corner crossings and writes
 `doc/crossings.rst`, all outside CI. `make noise` also redraws
-`doc/plots/phase_noise_tt.png`, `make search-plot` draws the model's band
-search at cold start, and `make plots` redraws the tuning curves and the
+`doc/plots/phase_noise_tt.png` and `doc/plots/phase_noise_frac_tt.png`,
+`make search-plot` draws the model's band search at cold start, and `make plots` redraws the tuning curves and the
 lock transient. `make results RESULTS=build/signoff RUN="..."` rebuilds the
 result tables of this file and of the datasheet from a whole run. `.ci/run`
 runs the tests, draws the prescaler, then runs `signoff run` on each
