@@ -785,15 +785,16 @@ point for ``.noise``, and so is the output buffer's own edge jitter. The
 pump's flicker noise is scaled by the duty rather than its square, which
 overstates it at low offsets.
 
-In the same run the sensitivity function's rms was 0.369 and its mean
-0.031, from 2.38 pC of tank charge at 0.75 V amplitude, and four kicks
-repeated at twice the charge moved the phase within 0.8 % of twice as far.
-The free-running oscillator came to -104.1 dBc/Hz at 1 MHz. The pump's
-share uses the fit's reset pulse of 312 ps and Icp of 431 uA, the lesser of
-UP and DN at the lock point, read after the pump's own loops have followed.
+In the noise run at tt of da16959 (schematic, design run) the sensitivity
+function's rms was 0.369 and its mean 0.030, from 2.38 pC of tank charge at
+0.75 V amplitude, and four kicks repeated at twice the charge moved the phase
+within 0.85 % of twice as far. The free-running oscillator came to
+-104.1 dBc/Hz at 1 MHz. The pump's share uses the fit's reset pulse of
+312 ps and Icp of 432 uA, the lesser of UP and DN at the lock point, read
+after the pump's own loops have followed. The integrated jitter is 0.762 ps.
 
 ``doc/plots/phase_noise_tt.png`` shows the phase noise by source
-(estimate, schematic, bench noise, clean-clone CI run of b4828aa, drawn by
+(estimate, schematic, bench noise at tt, design run of da16959, drawn by
 ``scripts/plot_noise.py``). The table gives each source's share of the
 integrated variance from the same run.
 
@@ -807,17 +808,17 @@ integrated variance from the same run.
      - Jitter alone
      - Share of the variance
    * - Pump, during the reset pulse
-     - 0.741 ps
-     - 93.8 %
+     - 0.738 ps
+     - 93.9 %
    * - Oscillator tail and its mirror
-     - 0.149 ps
+     - 0.148 ps
      - 3.8 %
    * - Reference refbuf
-     - 0.062 ps
-     - 0.7 %
+     - 0.061 ps
+     - 0.6 %
    * - Feedback refbuf
-     - 0.062 ps
-     - 0.7 %
+     - 0.061 ps
+     - 0.6 %
    * - Filter resistor R
      - 0.059 ps
      - 0.6 %
@@ -834,6 +835,76 @@ S_v Kvdd^2 / f^2, and the loop high-passes it. With 10 nV/sqrt(Hz) on vdd
 rms from 10 kHz to 62.5 MHz, which adds in power to 0.766 ps. The figure is
 computed by ``scripts/supply_jitter.py`` from the tt noise run and the osc
 runs of 81a6e73, and scales linearly with the noise density and with Kvdd.
+
+In fractional mode a third-order MASH 1-1-1 modulator at 125 MHz sets the
+divider's modulus every cycle, and the loop runs at its fractional setting,
+with the filter's R times a and Icp divided by a^2 (a^2 = 10). The same
+noise run estimates this mode's jitter from its own data, with no further
+simulation. The setting is taken as the run's fitted loop with R times 3.162
+(42.4 kohm) and Icp divided by 10 (43.2 uA), with C1, C2 and the pump's
+isolation unchanged, and is not measured on the circuits' fractional
+setting. The modulator's quantization noise at the divider, referred to the
+oscillator's phase, is (2 pi)^2 / (12 fref) (2 sin(pi f / fref))^(2(L - 1))
+rad^2/Hz with L = 3, two-sided, and it reaches the output through the closed
+loop as the reference edges do. The modulator moves the feedback edge by up
+to 1.9 oscillator periods about its mean, so the pump's noise flows for
+longer than the reset pulse. The bench runs the modulator from empty
+accumulators for 8192 cycles at twelve fixed fractions and takes the longest
+mean on-time, the reset pulse plus the mean magnitude of the phase error:
+500 ps at a fraction of 0.25, against 312 ps in integer mode. The pump's
+noise with both switches on is applied over the whole on-time, although only
+one branch is on during the phase error. The output units' own noise falls
+with the number of units left on (its power over a^2), and the rest of the
+pump and its bias, which reach the output through the units, fall with the
+square of the current (power over a^4). The filter resistor's noise is taken
+at R times a, and the oscillator and the refbufs keep their integer-mode
+noise behind the narrower loop. At the lock point the model gives this
+setting 57.9 deg of phase margin at a 1.43 MHz crossover (tt, mid-window
+only).
+
+The estimate leaves out the pump's UP and DN mismatch, which folds the
+modulator's noise down to low offsets and makes fractional spurs, the
+switches of the fractional setting and the sampling of the PFD, besides the
+blocks that the integer budget leaves out.
+``doc/plots/phase_noise_frac_tt.png`` shows the fractional phase noise by
+source (estimate, schematic, bench noise at tt, design run of da16959, drawn
+by ``scripts/plot_noise.py``). The table gives each source's share from the
+same run. The integrated jitter is 1.23 ps, against the specification's 2.0
+ps.
+
+.. image:: plots/phase_noise_frac_tt.png
+   :width: 80 %
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, fractional mode
+     - Jitter alone
+     - Share of the variance
+   * - Pump, during the on-time
+     - 0.944 ps
+     - 58.9 %
+   * - Modulator's quantization noise
+     - 0.642 ps
+     - 27.2 %
+   * - Oscillator tail and its mirror
+     - 0.410 ps
+     - 11.1 %
+   * - Filter resistor R times a
+     - 0.187 ps
+     - 2.3 %
+   * - Every other oscillator group
+     - 0.078 ps
+     - 0.4 %
+   * - Reference refbuf
+     - 0.034 ps
+     - 0.1 %
+   * - Feedback refbuf
+     - 0.034 ps
+     - 0.1 %
+   * - Bias through the pump mirror
+     - 0.012 ps
+     - under 0.1 %
 
 11. Power
 =========
@@ -1158,4 +1229,8 @@ open, each with its figure, reason and attempts. In this release they are:
   counters and the output buffer's own edge jitter;
 - the runs over their CPU caps and the whole run over its budget
   (section 14);
-- the rows of the fractional mode, which is not built yet.
+- the fractional jitter estimate's loop setting, which is scaled from the
+  fitted integer loop and not measured on the fractional setting's
+  circuits, and the pump mismatch that it leaves out;
+- the rows of the fractional mode's divider and cold lock, which are not
+  built yet.

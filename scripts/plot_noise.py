@@ -23,7 +23,7 @@ MINOR_PCT = 1.0
 #              spectra file              figure prefix  title
 MODES = {
     "integer":    ("phase_noise.csv",      "",            "integer N = 32"),
-    "fractional": ("phase_noise_frac.csv", "frac_",       "fractional, MASH 1-1-1, R x a, Icp / a^2, a^2 = 10"),
+    "fractional": ("phase_noise_frac.csv", "frac_",       "fractional, MASH 1-1-1, fitted loop with R x a, Icp / a^2, a^2 = 10"),
 }
 
 
@@ -56,7 +56,7 @@ def main(run_folder, output, mode="integer"):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left", fontsize=8)
     axes.set_title(f"INTACT phase noise at tt, {title}\n"
-                   f"estimate: {figures[f'{prefix}jitter_ps']:.2f} ps rms, 10 kHz to 62.5 MHz "
+                   f"estimate: {figures[f'{prefix}jitter_ps']:.2f} ps rms, 10 kHz to 62.5 MHz\n"
                    "(schematic, .noise and impulse sensitivity, reference source noiseless)", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
