@@ -51,7 +51,7 @@ OSC_GROUPS = (
     ("bias",          r"^xbias\."),
 )
 # The output sources and their switches are the units that the fractional
-# setting turns off; the rest of the pump reaches the output through them.
+# setting turns off. The rest of the pump reaches the output through them.
 LOOP_GROUPS = (
     ("pump_units",      r"^xpump\.x(pup|ndn|sup|sdn)\."),
     ("pump",            r"^xpump\."),
@@ -756,6 +756,7 @@ FRACTIONAL_ORDER   = 3
 FRACTIONAL_SCALE   = 10.0        # a^2: R times a, Icp over a^2
 FRACTION_BITS      = 24
 FRACTION_STEPS     = 8192        # divider cycles of each modulator run
+SPREAD_LIMIT       = 8.0         # oscillator periods, beyond any MASH of order 4 or less
 # fractions of the on-time search, fixed so every run reads the same sequences
 FRACTIONS          = (0.0625, 0.1, 0.1875, 0.25, 0.3, 0.375, 0.5, 0.6, 0.7, 0.8125, 0.9, 0.9375)
 
@@ -805,8 +806,8 @@ def phase_spread(offsets, fraction):
     if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
         raise NoiseError("a modulus sequence needs two or more finite values")
     phase = np.cumsum(offsets - fraction)
-    if abs(phase[-1]) > 0.5 * offsets.size ** 0.5 + 8:
-        raise NoiseError("the modulus sequence does not average to the fraction")
+    if np.max(np.abs(phase)) > SPREAD_LIMIT:
+        raise NoiseError("the modulus sequence drifts from the fraction")
     return phase - np.mean(phase)
 
 
