@@ -785,7 +785,7 @@ point for ``.noise``, and so is the output buffer's own edge jitter. The
 pump's flicker noise is scaled by the duty rather than its square, which
 overstates it at low offsets.
 
-In the noise run at tt of da16959 (schematic, design run) the sensitivity
+In the noise run at tt of f8a7734 (schematic, design run) the sensitivity
 function's rms was 0.369 and its mean 0.030, from 2.38 pC of tank charge at
 0.75 V amplitude, and four kicks repeated at twice the charge moved the phase
 within 0.85 % of twice as far. The free-running oscillator came to
@@ -794,7 +794,7 @@ within 0.85 % of twice as far. The free-running oscillator came to
 after the pump's own loops have followed. The integrated jitter is 0.762 ps.
 
 ``doc/plots/phase_noise_tt.png`` shows the phase noise by source
-(estimate, schematic, bench noise at tt, design run of da16959, drawn by
+(estimate, schematic, bench noise at tt, design run of f8a7734, drawn by
 ``scripts/plot_noise.py``). The table gives each source's share of the
 integrated variance from the same run.
 
@@ -867,7 +867,7 @@ modulator's noise down to low offsets and makes fractional spurs, the
 switches of the fractional setting and the sampling of the PFD, besides the
 blocks that the integer budget leaves out.
 ``doc/plots/phase_noise_frac_tt.png`` shows the fractional phase noise by
-source (estimate, schematic, bench noise at tt, design run of da16959, drawn
+source (estimate, schematic, bench noise at tt, design run of f8a7734, drawn
 by ``scripts/plot_noise.py``). The table gives each source's share from the
 same run. The integrated jitter is 1.23 ps, against the specification's 2.0
 ps.
