@@ -869,8 +869,8 @@ blocks that the integer budget leaves out.
 ``doc/plots/phase_noise_frac_tt.png`` shows the fractional phase noise by
 source (estimate, schematic, bench noise at tt, design run of f8a7734, drawn
 by ``scripts/plot_noise.py``). The table gives each source's share from the
-same run. The integrated jitter is 1.23 ps, against the specification's 2.0
-ps.
+same run. The integrated jitter is 1.23 ps, against the specification's
+2.0 ps.
 
 .. image:: plots/phase_noise_frac_tt.png
    :width: 80 %
