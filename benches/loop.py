@@ -79,7 +79,8 @@ def run(args, stop, where, step):
     # The bring-up variants have no transistor oscillator to fit, so they skip it.
     agreement = None
     if args.variant == "transistor":
-        params = modelfit.fit(folder / "fit", vdd, where["temp"], where["name"], light=True)
+        params = modelfit.fit(folder / "fit", vdd, where["temp"], where["name"], light=True,
+                              lock=(start.band, figures["vctrl_v"]))
         nsel = 1 if start.ratio == 31 else 0
         agreement = model.compare(folder / "model", params, folder / TRACE, start.band, nsel,
                                   figures["vctrl_v"], step_edge, STEP)

@@ -415,6 +415,53 @@ def test_shaped_rows_interpolate_the_shape_in_code():
         fit.shaped_rows(mids, {}, 1)
 
 
+def test_band_mid_frequencies_follow_a_bank_linear_in_code():
+    def tank(code):
+        return 1.0 / (2 * math.pi * math.sqrt(1.6e-9 * (0.9e-12 + code * 12e-15)))
+
+    measured = {code: tank(code) for code in (31, 11, 0)}
+    placed = fit.band_mid_frequencies(measured)
+    assert sorted(placed) == list(range(32))
+    for code in range(32):
+        assert placed[code] == pytest.approx(tank(code), rel=1e-12)
+    # a straight line in f would sit 0.1 % off mid-way
+    assert abs(placed[21] - (tank(11) + tank(31)) / 2) > 5e-4 * tank(21)
+
+
+def test_band_mid_frequencies_refuse_too_few_rising_or_short_input():
+    with pytest.raises(fit.FitError):
+        fit.band_mid_frequencies({11: 4.0e9})
+    with pytest.raises(fit.FitError):
+        fit.band_mid_frequencies({0: 3.9e9, 31: 4.2e9})
+    with pytest.raises(fit.FitError):
+        fit.band_mid_frequencies({0: 4.2e9, 20: 3.9e9})
+    with pytest.raises(fit.FitError):
+        fit.band_mid_frequencies({0: 4.2e9, 31: float("nan")})
+
+
+def test_bracket_keeps_the_segment_and_one_point_either_side():
+    grid = [0.15, 0.25, 0.648, 0.828, 1.008, 1.5, 1.6]
+    assert fit.bracket(grid, 0.8398) == [0.648, 0.828, 1.008, 1.5]
+    assert fit.bracket(grid, 0.70) == [0.25, 0.648, 0.828, 1.008]
+    assert fit.bracket(grid, 0.828) == [0.648, 0.828, 1.008, 1.5]
+    assert fit.bracket(grid, 0.15) == [0.15, 0.25, 0.648]
+    assert fit.bracket(grid, 1.6) == [1.008, 1.5, 1.6]
+
+
+def test_bracket_refuses_a_point_off_the_grid_or_a_falling_grid():
+    with pytest.raises(fit.FitError):
+        fit.bracket([0.25, 0.648, 1.5], 1.7)
+    with pytest.raises(fit.FitError):
+        fit.bracket([1.5, 0.648, 0.25], 0.8)
+    with pytest.raises(fit.FitError):
+        fit.bracket([0.8], 0.8)
+
+
+def test_light_fit_needs_the_step_band(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.fit(tmp_path, 1.8, 27.0, "tt", light=True)
+
+
 @pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
 def test_osc_grid_rises_and_holds_the_window(vdd):
     grid = fit.osc_grid(vdd)

@@ -413,6 +413,36 @@ def shaped_rows(mid_freqs, curves, mid_index):
     return rows
 
 
+def band_mid_frequencies(measured, codes=CODES):
+    """Mid-window frequency of every band from a few, with 1/f^2 linear in code between them.
+
+    The bank adds capacitance in proportion to its code, so 1/f^2 of the tank
+    is close to linear in code.
+    """
+    known = sorted(measured)
+    if len(known) < 2:
+        raise FitError("placing the bands needs two or more measured bands")
+    inverse = [measured[code] ** -2 for code in known]
+    if not all(math.isfinite(value) and value > 0 for value in inverse):
+        raise FitError("a measured mid-window frequency is not positive")
+    if np.any(np.diff(inverse) <= 0):
+        raise FitError("the measured bands do not fall in frequency with the code")
+    if codes[0] < known[0] or codes[-1] > known[-1]:
+        raise FitError(f"bands {known[0]} to {known[-1]} do not span codes {codes[0]} to {codes[-1]}")
+    return {code: float(np.interp(code, known, inverse)) ** -0.5 for code in codes}
+
+
+def bracket(grid, value):
+    """Grid points of the segment that holds value, and one more on either side."""
+    grid = [float(point) for point in grid]
+    if len(grid) < 2 or any(b <= a for a, b in zip(grid, grid[1:])):
+        raise FitError("the grid must rise and hold two or more points")
+    if not grid[0] <= value <= grid[-1]:
+        raise FitError(f"{value:.4f} V lies outside the grid {grid[0]:.4f} to {grid[-1]:.4f} V")
+    segment = min(max(int(np.searchsorted(grid, value, side="right")) - 1, 0), len(grid) - 2)
+    return grid[max(segment - 1, 0):segment + 3]
+
+
 # ================================================================= pump rows
 def pump_grid(vdd):
     """Control voltages of the pump rows: the linear range, its ends and a little beyond."""
@@ -737,7 +767,7 @@ rfbsrc    fbsrc fb {CLOCK_OHM}
 """
 
 
-def measure_pump(folder, vdd, temps):
+def measure_pump(folder, vdd, temps, grid=None):
     """UP and DN currents on the pump grid, the reset pulse and both refbuf delays,
     at each temperature.
 
@@ -749,7 +779,7 @@ def measure_pump(folder, vdd, temps):
     leaves its operating point. The reset pulse is the time that the switches onto the
     output are driven on (upb low, dn high) in a cycle in step.
     """
-    grid = pump_grid(vdd)
+    grid = list(pump_grid(vdd) if grid is None else grid)
     ref_edges, fb_edges, measured = pump_schedule()
     stop = ref_edges[-1] + PUMP_AFTER + 0.2e-9
     switches = pump_switches(_cells_text())
@@ -1049,12 +1079,13 @@ def measure_vco_start(folder, vdd, code, vctrl):
 
 
 # ================================================================= the fit
-def fit(folder, vdd, temp, corner_name, light=False):
+def fit(folder, vdd, temp, corner_name, light=False, lock=None):
     """Measure the blocks at this corner and write the model's parameter file.
 
     light measures only what a phase step at the corner's own temperature and supply
-    needs, and copies those records to the other temperatures and supplies.
-    Returns the path of the file.
+    needs, and copies those records to the other temperatures and supplies. lock
+    gives that step's band and vctrl, and the pump and varactor rows then hold the
+    grid segment around vctrl and one point either side. Returns the path of the file.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1063,18 +1094,27 @@ def fit(folder, vdd, temp, corner_name, light=False):
     mid = grid.index(osc.control_levels(vdd)["mid"])
     temps = (temp,) if light else tuple(sorted(set(TEMPS) | {temp}))
     comments = [f"corner {corner_name}, {vdd:g} V, {temp:g} C, {'light' if light else 'full'} fit"]
+    step_vctrl = None
 
     # oscillator
     others = {}
     if light:
-        coarse = oscillator_rows(folder, vdd, CODES, [grid[mid]], "fit_osc_mid")
-        band = lock_band(coarse, 0)
-        near = sorted({CODES[0], band - 1, band, band + 1, CODES[-1]} & set(CODES))
-        curves = oscillator_rows(folder, vdd, near, grid, "fit_osc_near")
-        reference = shaped_rows({code: row[0] for code, row in coarse.items()}, curves, mid)
-        comments.append("osc: bands " + ", ".join(str(code) for code in near) + " measured on the grid, "
-                        "the others at mid-window only, with a curve shape interpolated in code")
-        record.note("oscillator near lock")
+        # The phase step never leaves its band, so only that band is measured
+        # on the grid, and the end bands at mid-window place the others.
+        if lock is None:
+            raise FitError("a light fit needs the band and vctrl of the step")
+        band, step_vctrl = lock
+        if band not in CODES:
+            raise FitError(f"band {band} is not a band code")
+        curves = oscillator_rows(folder, vdd, [band], grid, "fit_osc_band")
+        ends = [code for code in (CODES[0], CODES[-1]) if code != band]
+        coarse = oscillator_rows(folder, vdd, ends, [grid[mid]], "fit_osc_ends")
+        mids = band_mid_frequencies({band: curves[band][mid], **{code: row[0] for code, row in coarse.items()}})
+        reference = shaped_rows(mids, curves, mid)
+        comments.append(f"osc: band {band} measured on the grid and bands {CODES[0]} and {CODES[-1]} at "
+                        "mid-window; the other bands are placed with 1/f^2 linear in code and take "
+                        f"band {band}'s curve shape, and no phase step reaches them")
+        record.note("oscillator, lock band")
     else:
         reference = oscillator_rows(folder, vdd, CODES, grid, "fit_osc")
         band = lock_band(reference, mid)
@@ -1095,7 +1135,8 @@ def fit(folder, vdd, temp, corner_name, light=False):
     lock_vctrl = float(np.interp(TARGET_HZ, reference[band], grid))
 
     # pump and PFD
-    pump_points, up, dn, reset, ref_delay, fb_delay = measure_pump(folder, vdd, temps)
+    pump_levels = bracket(pump_grid(vdd), step_vctrl) if light else pump_grid(vdd)
+    pump_points, up, dn, reset, ref_delay, fb_delay = measure_pump(folder, vdd, temps, pump_levels)
     record.note("pump and PFD")
 
     # filter and varactor
@@ -1103,6 +1144,8 @@ def fit(folder, vdd, temp, corner_name, light=False):
     isolation = measure_isolation(folder, vdd)
     levels = osc.control_levels(vdd)
     cvar_points = [levels[name] for name in CVAR_LEVELS]
+    if light:
+        cvar_points = bracket(cvar_points, step_vctrl)
     cvar = measure_cvar(folder, vdd, band, cvar_points)
     record.note("filter and varactor load")
 
