@@ -35,8 +35,10 @@ def main():
     header = spice.includes()
     levels = osc.control_levels(vdd)
 
-    # every band at six control voltages
-    curves = osc.run_curves(header, vdd, osc.CODES, folder, "osc_tuning")
+    # every band from floor to ceiling, and the fastest band at the rail
+    curves = osc.run_curves(header, vdd, osc.CODES, folder, "osc_tuning", levels=osc.swept_levels(vdd))
+    fastest = osc.run_curves(header, vdd, [osc.CODES[0]], folder, "osc_fastest", levels=[levels["rail"]])
+    curves[osc.CODES[0]] += fastest[osc.CODES[0]]
     figures = osc.band_figures(curves, vdd)
     osc.write_csv(curves, folder / "tuning.csv")
 

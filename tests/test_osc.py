@@ -117,6 +117,24 @@ def test_band_figures_picks_the_worst_overlap(slow_band):
     assert shifted["step_max_pct"] > base["step_max_pct"]
 
 
+def test_band_figures_need_the_rail_on_band_0_only():
+    full = linear_curves()
+    trimmed = {code: rows if code == 0 else rows[:-1] for code, rows in full.items()}
+    assert osc.band_figures(trimmed, VDD) == osc.band_figures(full, VDD)
+    assert osc.holding_bands(trimmed, VDD) == osc.holding_bands(full, VDD)
+    with pytest.raises(osc.OscillatorError):
+        osc.band_figures({code: rows[:-1] for code, rows in full.items()}, VDD)
+    with pytest.raises(osc.OscillatorError):
+        osc.band_figures({**trimmed, 5: trimmed[5][:-1]}, VDD)
+    dead = {**trimmed, 7: [dict(row, freq=float("nan")) for row in trimmed[7]]}
+    with pytest.raises(osc.OscillatorError):
+        osc.band_figures(dead, VDD)
+
+
+def test_swept_levels_stop_at_the_ceiling():
+    assert osc.swept_levels(VDD) == [LEVELS[name] for name in ("floor", "vl", "mid", "vh", "ceiling")]
+
+
 def test_band_figures_order_of_bands_does_not_matter():
     curves = linear_curves(slow={7: -20e6})
     reversed_curves = {code: curves[code] for code in sorted(curves, reverse=True)}

@@ -53,6 +53,11 @@ CK_DIV_LOAD = 15e-15 + 20 * WIRE_F_PER_UM
 CLK_OUT_LOAD = 50e-15
 
 
+def swept_levels(vdd):
+    """Control voltages of every band's curve; the rail is only read on the fastest band."""
+    return [volts for name, volts in control_levels(vdd).items() if name != "rail"]
+
+
 def control_levels(vdd):
     """Control voltages of each tuning curve, lowest first."""
     return {
@@ -214,6 +219,13 @@ def tuning_point(table, level):
     }
 
 
+def _check_rows(curves, names):
+    """Every band holds a row at each level up to the ceiling, and may hold one at the rail."""
+    for code, rows in curves.items():
+        if len(rows) not in (len(names) - 1, len(names)):
+            raise OscillatorError(f"band {code} has {len(rows)} points, not {len(names) - 1} or {len(names)}")
+
+
 def _at(curves, code, name, levels):
     index = list(levels).index(name)
     return curves[code][index]["freq"]
@@ -222,15 +234,17 @@ def _at(curves, code, name, levels):
 def band_figures(curves, vdd):
     """Range, overlap, step, gain and swing figures from every band's curve.
 
-    curves maps each band code to rows at the levels of control_levels(vdd).
+    curves maps each band code to rows at the levels of control_levels(vdd), and
+    only band 0 needs its last row, at the rail.
     """
     names = list(control_levels(vdd))
     codes = sorted(curves)
     if codes != list(range(len(codes))) or len(codes) < 2:
         raise OscillatorError("curves must hold consecutive band codes from 0")
+    _check_rows(curves, names)
+    if len(curves[codes[0]]) != len(names):
+        raise OscillatorError(f"band {codes[0]} lacks its point at the rail")
     for code in codes:
-        if len(curves[code]) != len(names):
-            raise OscillatorError(f"band {code} has {len(curves[code])} points, not {len(names)}")
         for row in curves[code]:
             if not (math.isfinite(row["freq"]) and row["freq"] > 0):
                 raise OscillatorError(f"band {code} has a frequency that is not positive")
@@ -334,9 +348,8 @@ def holding_bands(curves, vdd, targets=TARGETS):
     names = list(control_levels(vdd))
     low, high = names.index("vl"), names.index("vh")
     held = []
+    _check_rows(curves, names)
     for code, rows in curves.items():
-        if len(rows) != len(names):
-            raise OscillatorError(f"band {code} has {len(rows)} points, not {len(names)}")
         if any(rows[low]["freq"] <= target <= rows[high]["freq"] for target in targets):
             held.append(code)
     if not held:
