@@ -180,6 +180,20 @@ def test_close_reference_edges_both_rise():
 # ---------------------------------------------------------------------------
 # Step fallbacks
 # ---------------------------------------------------------------------------
+def test_kept_runs_once_for_each_key_and_hands_out_copies():
+    calls = []
+
+    def make():
+        calls.append(1)
+        return {"vb": 1.3}
+
+    first = loopstart.kept(make, "test_kept", "a")
+    first["vb"] = 0.0
+    assert loopstart.kept(make, "test_kept", "a") == {"vb": 1.3}
+    assert loopstart.kept(make, "test_kept", "b") == {"vb": 1.3}
+    assert len(calls) == 2
+
+
 def test_retried_walks_the_steps_in_order():
     seen = []
 

@@ -181,6 +181,21 @@ def corrected(frequency, vctrl, target, slope, name):
     return vctrl + correction
 
 
+# ---------------------------------------------------------------- runs kept across a retry
+# The lock point, the typical first solution and the corner's bias do not run
+# at the main runs' step, so a run started again at a finer step takes them
+# from the first attempt.
+_KEPT = {}
+
+
+def kept(make, *key):
+    """make() once for each key within this process; dict results come back as copies."""
+    if key not in _KEPT:
+        _KEPT[key] = make()
+    value = _KEPT[key]
+    return dict(value) if isinstance(value, dict) else value
+
+
 # ---------------------------------------------------------------- start
 def retried(run):
     """run(step) at STEP_TIME, and again at each FALLBACK_STEPS where a simulation fails."""
@@ -206,7 +221,7 @@ def prepare(variant, folder, vdd, step=STEP_TIME, settle=True, preroll=PREROLL, 
     ref_node, fb_node = probes(variant)
     transistor = VARIANTS[variant]["osc"] == "transistor"
     target = ratio / REF_PERIOD
-    band, vctrl, fit, slope = preset(variant, folder, ratio)
+    band, vctrl, fit, slope = kept(lambda: preset(variant, folder, ratio), "preset", variant, str(folder), ratio)
     grid = [FIRST_REF / 2 + REF_PERIOD * k for k in range(int(max(preroll, SETTLE) / REF_PERIOD))]
     setup = Setup(variant=variant, band=band, nsel=nsel, vctrl=vctrl, ref_edges=grid,
                   cp_on=-1, stop=SETTLE, fit=fit, step=step)
@@ -215,7 +230,7 @@ def prepare(variant, folder, vdd, step=STEP_TIME, settle=True, preroll=PREROLL, 
     offsets = {}
     if transistor:
         setup.tank = ()
-        rest = typical_start(setup, folder, 1.8, "rest_start")
+        rest = kept(lambda: typical_start(setup, folder, 1.8, "rest_start"), "rest", str(folder), band, ratio)
         typical, rest = rest, {node: volts * vdd / 1.8 for node, volts in rest.items()}
         setup.tank = (rest["p"] + KICK, rest["n"] - KICK)
         setup.start = rest
@@ -223,7 +238,7 @@ def prepare(variant, folder, vdd, step=STEP_TIME, settle=True, preroll=PREROLL, 
     # kick offsets from the corner's own bias, then a first frequency
     bias = {}
     if transistor and settle:
-        bias = corner_bias(folder, vctrl)
+        bias = kept(lambda: corner_bias(folder, vctrl), "bias", str(folder), vctrl)
         setup.start = {**rest, **bias}
         offsets = kicked(setup, folder, vdd)
         rest = setup.start
