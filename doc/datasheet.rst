@@ -1135,6 +1135,62 @@ same benches, took 175.4 CPU-minutes (143.4 for the benches of
 and there the osc and cycles runs and the loop at ss kept their caps. The
 overruns and the whole run's total stand in ``signoff/pending``.
 
+The loop bench's cost by part comes from two single-core runs at tt
+(schematic, bench loop), of 2203771 and of 0cd576e, whose transistor figures
+are the same. Between them the model's light fit was cut to the step's own
+band on the grid, bands 0 and 31 at mid-window, and the pump and varactor
+rows on the grid segment around the step's vctrl with one point either side,
+because the step never leaves that band or segment. Its model_error_pct was
+11.321 % before and 11.319 % after. Each part is timed from its files, and
+the parts add up to the run's cpu_s within 35 s. The machine's load moved the
+shorter runs by up to a third between the two, so the table is read part by
+part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the loop run at tt
+     - 2203771
+     - 0cd576e
+   * - lock point, first solutions and corner bias
+     - 16 s
+     - 12 s
+   * - kick runs, two rounds of 6 ns
+     - 24 s
+     - 13 s
+   * - pre-rolls, 48 ns and 64 ns
+     - 163 s
+     - 111 s
+   * - drift twin, 0.12 us
+     - 140 s
+     - 139 s
+   * - main run, 0.94 us
+     - 1017 s
+     - 973 s
+   * - model's light fit
+     - 142 s
+     - 85 s
+   * - model build and comparison, with the rest
+     - 34 s
+     - 32 s
+   * - whole run (cpu_s)
+     - 1536 s
+     - 1364 s
+
+The main run alone nearly fills the loop's cap of 1080 s. It takes 146690
+steps, one every 6.4 ps on average, so its cost is set by the 6.5 ps step and
+the run's length.
+
+A single-core model run of 0cd576e at tt (schematic, bench model) took
+437 s, of which 257 s went to the pump fit, 116 s to the oscillator rows and
+about 33 s to building and running the model. The pump fit's top step of 20 ps cannot be
+raised, because 30 ps moved its UP currents by up to 10 % and 40 ps by up to
+46 %. The osc bench measures the rail point on band 0 only, since no other
+band's rail point enters a figure. At tt and -40 C its tuning runs took 67.5 s
+against 73.2 s (schematic, bench osc, 1567f24 against 2203771), with every
+figure the same. A tuning plot drawn from such a run ends the curves of
+bands 1 to 31 at VDD - 0.30 V.
+
 15. Open items
 ==============
 
