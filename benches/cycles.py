@@ -81,8 +81,12 @@ def run(args, vdd, step):
                     read_from=FIRST_REF)
 
     # ten cycles: in lock, then the feedback leading, then lagging
-    edges = reference_edges(start, 1.0)
+    # The grid reaches past the judged cycles by the pre-roll's edge count,
+    # which bounds the edges that come before them.
+    edges = reference_edges(start, start.fb_edges[-1] + (start.fb_edges.size + CYCLES + 2) * REF_PERIOD)
     first = first_judged(edges)
+    if len(edges) < first + CYCLES + 1:
+        raise MeasureError(f"{len(edges)} reference edges hold no {CYCLES} cycles after edge {first}")
     edges = edges[:first + CYCLES + 1]
     stop = edges[-1] + 1e-9        # the last sample lies just ahead of the last edge
     setup = main_setup(start, shifted(edges, first), stop, folder, vdd, pump=not args.pump_off,

@@ -158,6 +158,13 @@ def test_reference_follows_the_divider_then_a_grid():
     assert edges[4] == pytest.approx(33.0e-9)
 
 
+def test_reference_edges_of_a_shorter_run_are_the_longer_run_s_first():
+    start = start_with([1.3e-9, 9.2e-9, 17.15e-9, 25.1e-9, 33.1e-9])
+    short = reference_edges(start, 130e-9)
+    assert short == reference_edges(start, 2e-6)[:len(short)]
+    assert short[-1] < 130e-9 <= short[-1] + 8e-9
+
+
 def test_reference_skips_an_edge_it_cannot_meet():
     edges = reference_edges(start_with([0.12e-9, 2.1e-9, 10.05e-9, 25.1e-9, 33.1e-9]), 45e-9)
     assert edges[0] == pytest.approx(2.0e-9)
