@@ -1191,6 +1191,13 @@ against 73.2 s (schematic, bench osc, 1567f24 against 2203771), with every
 figure the same. A tuning plot drawn from such a run ends the curves of
 bands 1 to 31 at VDD - 0.30 V.
 
+The cycles bench built its reference grid up to 1 s before it kept the
+first few edges, which took about 24 s between the pre-roll and the main
+run. It now builds the grid only past the judged cycles. Its runs at tt
+(schematic, bench cycles, 0cd576e and 0f81eb6) took 209 s and 135 s with
+every figure the same, and the machine's load gave the rest of the
+difference.
+
 15. Open items
 ==============
 
