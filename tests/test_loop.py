@@ -158,6 +158,13 @@ def test_reference_follows_the_divider_then_a_grid():
     assert edges[4] == pytest.approx(33.0e-9)
 
 
+def test_reference_edges_of_a_shorter_run_are_the_longer_run_s_first():
+    start = start_with([1.3e-9, 9.2e-9, 17.15e-9, 25.1e-9, 33.1e-9])
+    short = reference_edges(start, 130e-9)
+    assert short == reference_edges(start, 2e-6)[:len(short)]
+    assert short[-1] < 130e-9 <= short[-1] + 8e-9
+
+
 def test_reference_skips_an_edge_it_cannot_meet():
     edges = reference_edges(start_with([0.12e-9, 2.1e-9, 10.05e-9, 25.1e-9, 33.1e-9]), 45e-9)
     assert edges[0] == pytest.approx(2.0e-9)
@@ -180,6 +187,20 @@ def test_close_reference_edges_both_rise():
 # ---------------------------------------------------------------------------
 # Step fallbacks
 # ---------------------------------------------------------------------------
+def test_kept_runs_once_for_each_key_and_hands_out_copies():
+    calls = []
+
+    def make():
+        calls.append(1)
+        return {"vb": 1.3}
+
+    first = loopstart.kept(make, "test_kept", "a")
+    first["vb"] = 0.0
+    assert loopstart.kept(make, "test_kept", "a") == {"vb": 1.3}
+    assert loopstart.kept(make, "test_kept", "b") == {"vb": 1.3}
+    assert len(calls) == 2
+
+
 def test_retried_walks_the_steps_in_order():
     seen = []
 
