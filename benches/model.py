@@ -5,6 +5,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from intact import corner, cpu_seconds, run_bench, run_folder  # noqa: E402
@@ -18,6 +20,15 @@ WAKE_STOP_US = 45.0
 NSEL_STOP_US = 120.0
 RAMP_US = 50.0
 DRIFT_STOP_US = 200.0
+
+# fractional mode: N_INT and FRAC, with each run's length
+FRACTIONS = {
+    "third": (31, 0x555555, 80.0),      # 31 + 1/3
+    "near":  (32, 0x003C00, 400.0),     # 32 + 0.00092, spurs at 114 kHz
+}
+FRAC_SETTLE = 10e-6                     # from lock to the measured span
+FRAC_SPAN = 50e-6
+FRAC_EVERY = 4
 
 
 def main():
@@ -75,11 +86,46 @@ def main():
     trace, values = scenario("wake", scenario="wake", temp=temp, vdd=vdd, stop_us=WAKE_STOP_US)
     failures += int(values["assertion_failures"])
     figures["wake_searches"] = model.wake_searches(trace)
+
+    # fractional mode: cold starts at both temperature ends, then the locked output
+    frac_lock, frac_ppm, spurs = [], [], []
+    for label, (n_int, word, stop_us) in FRACTIONS.items():
+        target = model.programmed_hz(params["ref_hz"], n_int, word)
+        for end in TEMP_ENDS:
+            trace, values = scenario(f"frac_{label}_{end:+.0f}", scenario="cold", temp=end, vdd=vdd,
+                                     stop_us=stop_us, frac=word, n_int=n_int, every=FRAC_EVERY)
+            failures += int(values["assertion_failures"])
+            locked = model.cold_lock_time(trace)
+            frac_lock.append(locked * 1e6)
+            figures[f"frac_lock_{label}_{'cold' if end < 0 else 'hot'}_us"] = locked * 1e6
+            start, stop = model.lock_span(trace, min(locked, stop_us * 1e-6 - FRAC_SETTLE - FRAC_SPAN),
+                                          FRAC_SETTLE, FRAC_SPAN)
+            frac_ppm.append(model.frequency_error_ppm(trace, target, start, stop))
+            if label == "near":
+                level, offset = model.largest_spur(trace, start, stop)
+                span = (trace["time_s"] >= start) & (trace["time_s"] <= stop)
+                vctrl = float(np.mean(trace["vctrl"][span]))
+                spurs.append((level, offset, model.pump_mismatch_pct(params, vctrl, end, vdd), vctrl, end))
+    figures["frac_lock_us"] = max(frac_lock)
+    figures["frac_freq_ppm"] = max(frac_ppm, key=abs)
+    level, offset, mismatch, vctrl, end = max(spurs)
+    figures["frac_spur_dbc"] = level
+    figures["frac_spur_offset_khz"] = offset * 1e-3
+    figures["frac_spur_mismatch_pct"] = mismatch
+    figures["frac_spur_vctrl_v"] = vctrl
+    figures["frac_spur_temp_c"] = end
     figures["assertion_failures"] = failures
 
-    # phase margin at the window ends and at the drift runs' extremes
+    # phase margin at the window ends and at the drift runs' extremes, in both loop settings
     supplies = sorted({vdd, *SUPPLY_STEP})
-    worst = model.worst_margin(params, sorted({*TEMP_ENDS, temp}), supplies, extremes)
+    temps = sorted({*TEMP_ENDS, temp})
+    integer = model.worst_margin(params, temps, supplies, extremes)
+    ratios = [n_int + word / 2 ** model.FRAC_BITS for n_int, word, _ in FRACTIONS.values()]
+    fractional = model.worst_margin(params, temps, supplies, extremes, ratios=ratios, frac=True)
+    worst = min(integer, fractional, key=lambda case: case["pm_deg"])
+    figures["pm_int_deg"] = integer["pm_deg"]
+    figures["pm_frac_deg"] = fractional["pm_deg"]
+    figures["pm_frac_crossover_mhz"] = fractional["crossover_hz"] * 1e-6
     figures["pm_deg"] = worst["pm_deg"]
     figures["pm_vctrl_v"] = worst["vctrl"]
     figures["pm_band"] = worst["band"]
@@ -92,6 +138,9 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    r_scale, icp_scale = params["frac_setting"]
+    print(f"note: the fractional setting scales R by {r_scale:.4g} and Icp by {icp_scale:.4g}, "
+          "the design ratios, not measured on transistors")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

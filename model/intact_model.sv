@@ -26,7 +26,9 @@ module intact_model
   output real        vctrl,
   output real        vint,
   output real        fout_hz,
-  output real        phase_error_s
+  output real        phase_error_s,
+  output real        fb_edge_s,
+  output real        fb_cycles
 );
 
   // ================================================================ parameters and presets
@@ -46,7 +48,9 @@ module intact_model
 
   // ================================================================ control logic
   logic [4:0] band_ctrl;
-  logic       nsel;
+  logic [3:0] modulus;
+  logic       en_frac;
+  logic       fb;
   logic       en_bias_ctrl, en_vco_ctrl, en_cp_ctrl, en_div_ctrl;
   logic       cmp_clk, cmp_hi, cmp_lo;
   logic       ref_div2, fb_div2;
@@ -66,8 +70,10 @@ module intact_model
     .cmp_lo   (cmp_lo),
     .ref_div2 (ref_div2),
     .fb_div2  (fb_div2),
+    .fb       (fb),
     .band     (band_ctrl),
-    .nsel     (nsel),
+    .modulus  (modulus),
+    .en_frac  (en_frac),
     .en_bias  (en_bias_ctrl),
     .en_vco   (en_vco_ctrl),
     .en_cp    (en_cp_ctrl),
@@ -116,9 +122,12 @@ module intact_model
 
   divider_model u_divider (
     .fin_hz  (fout_hz),
-    .nsel    (nsel),
+    .modulus (modulus),
+    .fb      (fb),
     .fbk     (fbk),
-    .fb_div2 (fb_div2)
+    .fb_div2 (fb_div2),
+    .edge_s  (fb_edge_s),
+    .cycles  (fb_cycles)
   );
 
   // ================================================================ reference, PFD, pump, filter
@@ -138,6 +147,7 @@ module intact_model
     .fbk           (fbk),
     .en            (en_cp),
     .hold          (pump_hold),
+    .en_frac       (en_frac),
     .bias_fraction (bias_fraction),
     .vctrl         (vctrl),
     .temp_c        (temp_c),
@@ -148,10 +158,11 @@ module intact_model
   );
 
   loopfilter_model u_filter (
-    .i_pump (i_pump),
-    .vdd_v  (vdd_v),
-    .vctrl  (vctrl),
-    .vint   (vint)
+    .i_pump  (i_pump),
+    .vdd_v   (vdd_v),
+    .en_frac (en_frac),
+    .vctrl   (vctrl),
+    .vint    (vint)
   );
 
   // ================================================================ window comparators

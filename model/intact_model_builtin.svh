@@ -11,8 +11,9 @@
 //   filter C2 is the MIM and the wire on vctrl, and the varactor load is cvar
 //   isolation is the pump's series R and output C at vctrl, with its amplifiers running
 //   div_delay_s runs from the ck_div edge, ref_delay_s from the clk_ref pin
+//   frac_setting holds the design ratios of R and Icp in the fractional setting, not measured
 // Read when no +params file is given.
-localparam string BUILTIN [66] = '{
+localparam string BUILTIN [67] = '{
     "corner       tt",
     "vdd_nom      1.8",
     "temp_nom     27",
@@ -70,6 +71,7 @@ localparam string BUILTIN [66] = '{
     "reset_s      125 3.293683963e-10",
     "filter       13395.06693 2.868664659e-11 1.288166651e-13",
     "isolation    725.2144328 4.586531481e-13",
+    "frac_setting 3.16227766 0.1",
     "cvar_points  5 0.25 0.648 0.828 1.008 1.5",
     "cvar         1.038062182e-12 8.592145924e-13 8.037138192e-13 7.412908432e-13 5.172654359e-13",
     "cmp          -40 0.6451430432 1.008267925",

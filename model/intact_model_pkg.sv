@@ -45,6 +45,7 @@ package intact_model_pkg;
   real   reset_s    [MAX_TEMPS];
   real   filter_r, filter_c1, filter_c2;
   real   isolation_r, isolation_c;
+  real   frac_r_scale, frac_icp_scale;   // fractional loop setting against the integer one
   real   cvar_v     [MAX_POINTS];
   real   cvar_f     [MAX_POINTS];
   real   cmp_temp   [MAX_TEMPS];
@@ -320,10 +321,10 @@ package intact_model_pkg;
   endfunction
 
   // ================================================================ reader
-  localparam string REQUIRED [19] = '{
+  localparam string REQUIRED [20] = '{
     "corner", "vdd_nom", "temp_nom", "ref_hz", "osc_points", "osc", "pump_points", "pump_up",
-    "pump_dn", "reset_s", "filter", "isolation", "cvar_points", "cvar", "cmp", "div_delay_s",
-    "ref_delay_s", "bias_start_s", "vco_start_s"
+    "pump_dn", "reset_s", "filter", "isolation", "frac_setting", "cvar_points", "cvar", "cmp",
+    "div_delay_s", "ref_delay_s", "bias_start_s", "vco_start_s"
   };
 
   function automatic void complain(string where, string what);
@@ -486,6 +487,14 @@ package intact_model_pkg;
         else begin
           isolation_r = values[0];
           isolation_c = values[1];
+        end
+      end
+      "frac_setting": begin
+        if (values.size() != 2) complain(where, "frac_setting needs the R and Icp scales");
+        else if (values[0] <= 0.0 || values[1] <= 0.0) complain(where, "frac_setting scales must be positive");
+        else begin
+          frac_r_scale = values[0];
+          frac_icp_scale = values[1];
         end
       end
       "cvar": begin

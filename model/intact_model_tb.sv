@@ -27,7 +27,7 @@ module intact_model_tb;
   real        temp_c, vdd_v, osc_scale;
   logic       pump_hold;
   logic       lock, lol;
-  real        vctrl, vint, fout_hz, phase_error_s;
+  real        vctrl, vint, fout_hz, phase_error_s, fb_edge_s, fb_cycles;
 
   intact_model u_model (.*);
 
@@ -78,7 +78,10 @@ module intact_model_tb;
   end
 
   // ================================================================ register access
-  logic [7:0] ctrl_value;
+  logic [7:0]  ctrl_value;
+  int          n_int;
+  logic [23:0] frac_word;
+  bit          frac_mode;
 
   task automatic apb_write(logic [3:0] address, logic [7:0] data);
     @(negedge clk_ctl);
@@ -105,6 +108,20 @@ module intact_model_tb;
     apb_write(ADDR_CTRL, ctrl_value);
   endtask
 
+  // N_INT and FRAC first, the mode bit with the enable that follows
+  task automatic program_fraction();
+    apb_write(ADDR_N_INT, 8'(n_int));
+    apb_write(ADDR_FRAC_LOW, frac_word[7:0]);
+    apb_write(ADDR_FRAC_MID, frac_word[15:8]);
+    apb_write(ADDR_FRAC_TOP, frac_word[23:16]);
+    ctrl_value[CTRL_FRAC] = 1'b1;
+  endtask
+
+  function automatic real programmed_n();
+    if (frac_mode) return real'(n_int) + real'(frac_word) / 16777216.0;
+    return ctrl_value[CTRL_NSEL] ? 31.0 : 32.0;
+  endfunction
+
   // ================================================================ trace
   // One row every few reference cycles and at every change of a discrete
   // signal. err_max_s is the largest error magnitude of the pairs since the
@@ -114,7 +131,8 @@ module intact_model_tb;
   logic [31:0] last_flags;
 
   function automatic logic [31:0] flags();
-    return {u_model.band, lock, lol, 1'b0, u_model.u_ctrl.state, u_model.nsel, 8'(mark), 12'(0)};
+    return {u_model.band, lock, lol, u_model.en_frac, u_model.u_ctrl.state, ctrl_value[CTRL_NSEL],
+            8'(mark), 12'(0)};
   endfunction
 
   always @(posedge clk_ref) begin
@@ -126,10 +144,10 @@ module intact_model_tb;
     end
     ref_edges++;
     if (trace != 0 && (ref_edges % every == 0 || flags() != last_flags)) begin
-      $fwrite(trace, "%.9e %.6e %.6e %.6f %.6f %0d %0d %0d %0d %.3f %.4f %0d %.7f %0d %.7e %.9e\n",
+      $fwrite(trace, "%.9e %.6e %.6e %.6f %.6f %0d %0d %0d %0d %.3f %.4f %.9f %.7f %0d %.7e %.9e %0d %.15e %.1f\n",
               now_ns() * 1e-9, phase_error_s, err_max, vctrl, vint, u_model.band, lock, lol,
-              int'(u_model.u_ctrl.state), temp_c, vdd_v, u_model.nsel, osc_scale, mark, fout_hz,
-              u_model.u_pfd.pair_ref_s);
+              int'(u_model.u_ctrl.state), temp_c, vdd_v, programmed_n(), osc_scale, mark, fout_hz,
+              u_model.u_pfd.pair_ref_s, u_model.en_frac, fb_edge_s, fb_cycles);
       err_max = 0.0;
       last_flags = flags();
     end
@@ -161,10 +179,8 @@ module intact_model_tb;
   // osc_scale moves the lock point until vint sits on the chosen window edge
   task automatic place_on_edge(bit high);
     real target_v, scale, start;
-    int  n;
     target_v = high ? window_high(temp_c, vdd_v) : window_low(temp_c, vdd_v);
-    n = u_model.nsel ? 31 : 32;
-    scale = n * ref_hz / osc_freq(int'(u_model.band), target_v, temp_c, vdd_v);
+    scale = programmed_n() * ref_hz / osc_freq(int'(u_model.band), target_v, temp_c, vdd_v);
     start = osc_scale;
     for (int i = 1; i <= 100; i++) begin
       #(PLACE_NS / 100);
@@ -181,6 +197,7 @@ module intact_model_tb;
     rst_n = 1'b0;
     #(40.0);
     rst_n = 1'b1;
+    if (frac_mode) program_fraction();
     write_ctrl(CTRL_ENABLE, 1'b1);
   endtask
 
@@ -275,6 +292,8 @@ module intact_model_tb;
     drift_on = 1'b0;
     woke_valid = 1'b0;
     ctrl_value = '0;
+    n_int = 32;
+    frac_word = '0;
     mark = 0;
     ref_edges = 0;
     last_pairs = 0;
@@ -301,12 +320,14 @@ module intact_model_tb;
     if (!$value$plusargs("step_ps=%f", step_ns)) step_ns = 0.0;
     step_ns *= 1e-3;
     if (!$value$plusargs("every=%d", every)) every = 8;
+    frac_mode = $value$plusargs("frac=%d", frac_word);
+    if (frac_mode && !$value$plusargs("n_int=%d", n_int)) $fatal(1, "+frac needs +n_int");
     temp_c = temp_start;
     vdd_v = vdd_start;
 
     trace = $fopen(trace_path, "w");
     if (trace == 0) $fatal(1, "cannot write %s", trace_path);
-    $fwrite(trace, "time_s err_s err_max_s vctrl vint band lock lol state temp_c vdd_v nsel osc_scale mark fout_hz pair_ref_s\n");
+    $fwrite(trace, "time_s err_s err_max_s vctrl vint band lock lol state temp_c vdd_v n osc_scale mark fout_hz pair_ref_s en_frac fb_edge_s fb_cycles\n");
 
     if (scenario != "step") begin
       ref_go = 1'b1;

@@ -8,6 +8,7 @@ module loopfilter_model
 (
   input  real  i_pump,             // into vctrl
   input  real  vdd_v,
+  input  logic en_frac,            // R switched up by its segment
   output real  vctrl,
   output real  vint
 );
@@ -16,6 +17,7 @@ module loopfilter_model
 
   real  held;                      // current since the last update
   real  last_ns;
+  real  resistance;                // in force since the last update
 
   // ================================================================ state equations
   // C2 dv/dt = i - (v - vi)/R and C1 dvi/dt = (v - vi)/R, solved exactly for
@@ -32,7 +34,7 @@ module loopfilter_model
     if (span <= 0.0) return;
     c2 = filter_c2 + cvar_at(vctrl) + isolation_c;
     sum = filter_c1 + c2;
-    tau = filter_r * filter_c1 * c2 / sum;
+    tau = resistance * filter_c1 * c2 / sum;
     charge = filter_c1 * vint + c2 * vctrl + held * span;
     d_end = held * tau / c2;
     d = d_end + (vctrl - vint - d_end) * $exp(-span / tau);
@@ -46,6 +48,8 @@ module loopfilter_model
     real volts;
     held = 0.0;
     last_ns = 0.0;
+    load();
+    resistance = filter_r;
     volts = 0.0;
     void'($value$plusargs("preset_vctrl=%f", volts));
     vctrl = volts;
@@ -55,6 +59,11 @@ module loopfilter_model
   always @(i_pump) begin
     advance();
     held = i_pump;
+  end
+
+  always @(en_frac) begin
+    advance();
+    resistance = filter_r * (en_frac ? frac_r_scale : 1.0);
   end
 
   initial forever begin

@@ -10,6 +10,7 @@ module pfd_pump_model
   input  logic fbk,
   input  logic en,                 // en_cp, flip-flops held in reset while low
   input  logic hold,               // pump off, phase detector running
+  input  logic en_frac,            // fractional loop setting
   input  real  bias_fraction,
   input  real  vctrl,
   input  real  temp_c,
@@ -67,13 +68,14 @@ module pfd_pump_model
   // ================================================================ pump
   // The current is taken at each switching edge, so vctrl's ripple inside
   // one pulse is not followed. The pump's bias settles under en_bias, which
-  // bias_fraction follows, and no charge moves before en_cp.
-  always @(up or dn or en or hold) begin
+  // bias_fraction follows, and no charge moves before en_cp. The fractional
+  // setting scales both currents by the same design ratio.
+  always @(up or dn or en or hold or en_frac) begin
     real current;
     current = 0.0;
     if (en && !hold && up) current += pump_up(vctrl, temp_c, vdd_v);
     if (en && !hold && dn) current -= pump_dn(vctrl, temp_c, vdd_v);
-    i_pump = current * bias_fraction;
+    i_pump = current * bias_fraction * (en_frac ? frac_icp_scale : 1.0);
   end
 
 endmodule

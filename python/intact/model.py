@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 
 SOURCES = (
-    "rtl/pll_ctrl_pkg.sv", "rtl/pll_ctrl.sv",
+    "rtl/pll_ctrl_pkg.sv", "rtl/sigma_delta.sv", "rtl/pll_ctrl.sv",
     "model/intact_model_pkg.sv", "model/bias_model.sv", "model/vco_model.sv",
     "model/divider_model.sv", "model/refbuf_model.sv", "model/pfd_pump_model.sv",
     "model/loopfilter_model.sv", "model/window_cmp_model.sv", "model/intact_model.sv",
@@ -39,7 +39,7 @@ class ModelError(RuntimeError):
 # ================================================================ parameter file
 SCALARS = ("vdd_nom", "temp_nom", "ref_hz", "div_delay_s", "ref_delay_s", "bias_start_s", "vco_start_s")
 REQUIRED = ("corner", "osc_points", "osc", "pump_points", "pump_up", "pump_dn", "reset_s",
-            "filter", "isolation", "cvar_points", "cvar", "cmp") + SCALARS
+            "filter", "isolation", "frac_setting", "cvar_points", "cvar", "cmp") + SCALARS
 
 
 def _numbers(words, where):
@@ -118,6 +118,11 @@ def read_params(path):
             if min(values) <= 0:
                 raise ModelError(f"{where}: isolation R and C must be positive")
             params["isolation"] = tuple(values)
+        elif key == "frac_setting":
+            _length(values, 2, where)
+            if min(values) <= 0:
+                raise ModelError(f"{where}: frac_setting scales must be positive")
+            params["frac_setting"] = tuple(values)
         elif key == "cvar":
             if "cvar_points" not in params:
                 raise ModelError(f"{where}: cvar before cvar_points")
@@ -290,15 +295,19 @@ def phase_margin(icp, kvco, n, r, c1, c2, isolation=(0.0, 0.0)):
     return 180.0 + angle, crossover
 
 
-def margin_at(params, code, v, temp, vdd, n, scale=1.0):
+def margin_at(params, code, v, temp, vdd, n, scale=1.0, frac=False):
+    """Margin at one operating point; frac takes the fractional setting's R and Icp."""
     # In lock the weaker current's pulse is the one that widens with the
     # phase, so the lesser of UP and DN sets the loop gain.
     icp = min(pump_current(params, v, temp, vdd))
     r, c1, c2 = params["filter"]
+    if frac:
+        r_scale, icp_scale = params["frac_setting"]
+        r, icp = r * r_scale, icp * icp_scale
     kvco = local_kvco(params, code, v, temp, vdd, scale)
     pm, crossover = phase_margin(icp, kvco, n, r, c1, c2 + cvar(params, v), params["isolation"])
     return {"pm_deg": pm, "crossover_hz": crossover, "kvco_hz_v": kvco, "icp_a": icp,
-            "band": code, "vctrl": v, "temp": temp, "vdd": vdd, "n": n}
+            "band": code, "vctrl": v, "temp": temp, "vdd": vdd, "n": n, "frac": frac}
 
 
 def usable_bands(params, temp, vdd, n):
@@ -309,22 +318,23 @@ def usable_bands(params, temp, vdd, n):
             if osc_freq(params, code, low, temp, vdd) <= target <= osc_freq(params, code, high, temp, vdd)]
 
 
-def worst_margin(params, temps, supplies, extremes=()):
+def worst_margin(params, temps, supplies, extremes=(), ratios=(32, 31), frac=False):
     """Least phase margin at the window ends of every usable band and at the given extremes.
 
     extremes holds dicts with band, vctrl, temp, vdd, n and scale, taken from
-    the drift and supply-step runs.
+    the drift and supply-step runs. ratios are the division ratios whose
+    bands are taken, and frac takes the fractional loop setting.
     """
     cases = []
     for temp in temps:
         for vdd in supplies:
-            for n in (32, 31):
+            for n in ratios:
                 for code in usable_bands(params, temp, vdd, n):
                     for v in window(params, temp, vdd):
-                        cases.append(margin_at(params, code, v, temp, vdd, n))
+                        cases.append(margin_at(params, code, v, temp, vdd, n, frac=frac))
     for extreme in extremes:
         cases.append(margin_at(params, extreme["band"], extreme["vctrl"], extreme["temp"],
-                               extreme["vdd"], extreme["n"], extreme.get("scale", 1.0)))
+                               extreme["vdd"], extreme["n"], extreme.get("scale", 1.0), frac=frac))
     if not cases:
         raise ModelError("no band reaches the output inside the window")
     return min(cases, key=lambda case: case["pm_deg"])
@@ -332,7 +342,8 @@ def worst_margin(params, temps, supplies, extremes=()):
 
 # ================================================================ traces
 TRACE_COLUMNS = ("time_s", "err_s", "err_max_s", "vctrl", "vint", "band", "lock", "lol", "state",
-                 "temp_c", "vdd_v", "nsel", "osc_scale", "mark", "fout_hz", "pair_ref_s")
+                 "temp_c", "vdd_v", "n", "osc_scale", "mark", "fout_hz", "pair_ref_s", "en_frac",
+                 "fb_edge_s", "fb_cycles")
 
 
 def read_trace(path):
@@ -425,7 +436,7 @@ def vctrl_extremes(trace):
     for index in (counted[np.argmin(trace["vctrl"][counted])], counted[np.argmax(trace["vctrl"][counted])]):
         picks.append({"band": int(trace["band"][index]), "vctrl": float(trace["vctrl"][index]),
                       "temp": float(trace["temp_c"][index]), "vdd": float(trace["vdd_v"][index]),
-                      "n": 31 if trace["nsel"][index] > 0.5 else 32,
+                      "n": float(trace["n"][index]),
                       "scale": float(trace["osc_scale"][index])})
     return picks
 
@@ -440,6 +451,117 @@ def wake_searches(trace):
     entries = int(searching[first])
     entries += int(np.count_nonzero(searching[first + 1:] & ~searching[first:-1]))
     return entries
+
+
+# ================================================================ fractional runs
+FRAC_BITS = 24
+SPUR_PAD = 8               # zero padding of the phase spectrum, against scalloping
+SPUR_LOWEST_BINS = 4       # offsets under this many bins of the span are the trend's
+
+
+def frac_word(fraction):
+    """FRAC register value nearest a fraction in [0, 1)."""
+    if not 0 <= fraction < 1:
+        raise ModelError("a fraction must lie in [0, 1)")
+    return min(int(round(fraction * 2 ** FRAC_BITS)), 2 ** FRAC_BITS - 1)
+
+
+def programmed_hz(ref_hz, n_int, word):
+    return ref_hz * (n_int + word / 2 ** FRAC_BITS)
+
+
+def divided_edges(trace, start, stop):
+    """Divided edges between start and stop: their times and the oscillator cycles up to each."""
+    time, cycles = trace["fb_edge_s"], trace["fb_cycles"]
+    keep = (time >= start) & (time <= stop) & (cycles > 0)
+    time, first = np.unique(time[keep], return_index=True)
+    cycles = cycles[keep][first]
+    if time.size < 16:
+        raise ModelError(f"fewer than 16 divided edges from {start * 1e6:.3f} us to {stop * 1e6:.3f} us")
+    steps = np.diff(cycles)
+    if np.any(steps < 1) or np.any(steps != np.round(steps)):
+        raise ModelError("the divided edges' cycle counts do not rise by whole cycles")
+    return time, cycles
+
+
+def mean_frequency(trace, start, stop):
+    """Mean oscillator frequency from the least-squares slope of cycles against time."""
+    time, cycles = divided_edges(trace, start, stop)
+    slope, _ = np.polyfit(time - time[0], cycles - cycles[0], 1)
+    return float(slope)
+
+
+def frequency_error_ppm(trace, target_hz, start, stop):
+    if target_hz <= 0:
+        raise ModelError("the programmed frequency must be positive")
+    return (mean_frequency(trace, start, stop) / target_hz - 1.0) * 1e6
+
+
+def phase_spectrum(time, cycles):
+    """Offsets in Hz and the output's phase-modulation sidebands in dBc.
+
+    The oscillator's phase is known exactly at each divided edge. A straight
+    line through it (the mean frequency) is taken out, the rest is put on an
+    even grid at the mean edge spacing, and a Hann window and zero padding keep
+    a tone's level within 0.1 dB wherever it falls between bins. A tone of
+    peak phase beta gives a sideband of beta/2 against the carrier.
+    """
+    time = np.asarray(time, dtype=float)
+    cycles = np.asarray(cycles, dtype=float)
+    slope, offset = np.polyfit(time - time[0], cycles - cycles[0], 1)
+    phase = 2 * np.pi * (cycles - cycles[0] - offset - slope * (time - time[0]))
+    count = time.size
+    grid = np.linspace(time[0], time[-1], count)
+    even = np.interp(grid, time, phase)
+    even -= np.polyval(np.polyfit(grid - grid[0], even, 1), grid - grid[0])
+    window = np.hanning(count)
+    spectrum = np.fft.rfft(even * window, n=SPUR_PAD * count)
+    beta = 2 * np.abs(spectrum) / np.sum(window)
+    offsets = np.fft.rfftfreq(SPUR_PAD * count, d=(grid[-1] - grid[0]) / (count - 1))
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(beta / 2)
+    return offsets, level
+
+
+def largest_spur(trace, start, stop):
+    """Largest sideband of the output between a few bins of the span and half the edge rate.
+
+    Returns its level in dBc and its offset in Hz.
+    """
+    time, cycles = divided_edges(trace, start, stop)
+    offsets, level = phase_spectrum(time, cycles)
+    span = time[-1] - time[0]
+    inside = np.nonzero(offsets >= SPUR_LOWEST_BINS / span)[0]
+    if inside.size < 3:
+        raise ModelError("the span is too short for a spectrum")
+    # a spur is a local peak of the padded spectrum
+    peaks = [index for index in inside[1:-1] if level[index] >= level[index - 1] and level[index] >= level[index + 1]]
+    if not peaks:
+        raise ModelError("the phase spectrum holds no peak")
+    best = max(peaks, key=lambda index: level[index])
+    return float(level[best]), float(offsets[best])
+
+
+def lock_span(trace, lock_s, settle, least):
+    """Start and end of the locked span used for the output's frequency and spurs.
+
+    It starts settle after lock's last rise and runs to the end, and must last
+    at least least.
+    """
+    end = float(trace["time_s"][-1])
+    start = lock_s + settle
+    if end - start < least:
+        raise ModelError(f"only {(end - start) * 1e6:.1f} us of lock after settling, "
+                         f"not {least * 1e6:.0f} us")
+    return start, end
+
+
+def pump_mismatch_pct(params, v, temp, vdd):
+    """UP less DN in percent of their mean, at vctrl."""
+    up, dn = pump_current(params, v, temp, vdd)
+    if up + dn <= 0:
+        raise ModelError("the pump gives no current there")
+    return (up - dn) / (0.5 * (up + dn)) * 100.0
 
 
 # ================================================================ build and run

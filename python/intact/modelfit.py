@@ -68,6 +68,13 @@ VCO_STOPS        = (30e-9, 60e-9)
 VCO_NOISE        = 0.2e-6
 SETTLE_TOLERANCE = 0.01
 SWING_FRACTION   = 0.9
+
+# ---------------------------------------------------------------- fractional loop setting
+# R times a and Icp over a squared, a^2 = 10 (13.4 to 42.4 kohm, 8 of 80 UP and
+# 4 of 40 DN units). These are the design ratios: the switched setting is not
+# in the netlists that the fit measures.
+FRAC_R_SCALE   = math.sqrt(10.0)
+FRAC_ICP_SCALE = 0.1
 # The swing still creeps up by a few percent at the end of the run while the varactor
 # gates settle (about 50 ns), so full swing is taken as the swing at the end.
 SWING_CREEP = 0.10
@@ -75,7 +82,8 @@ SWING_CREEP = 0.10
 KEYS = {
     "corner": 1, "vdd_nom": 1, "temp_nom": 1, "ref_hz": 1,
     "osc_points": None, "osc": None, "pump_points": None, "pump_up": None, "pump_dn": None,
-    "reset_s": 2, "filter": 3, "isolation": 2, "cvar_points": None, "cvar": None, "cmp": 3,
+    "reset_s": 2, "filter": 3, "isolation": 2, "frac_setting": 2, "cvar_points": None, "cvar": None,
+    "cmp": 3,
     "div_delay_s": 1, "ref_delay_s": 1, "bias_start_s": 1, "vco_start_s": 1,
 }
 REPEATED = ("osc", "pump_up", "pump_dn", "reset_s", "cmp")
@@ -1147,6 +1155,7 @@ def fit(folder, vdd, temp, corner_name, light=False):
     comments.append("filter C2 is the MIM and the wire on vctrl, and the varactor load is cvar")
     comments.append("isolation is the pump's series R and output C at vctrl, with its amplifiers running")
     comments.append("div_delay_s runs from the ck_div edge, ref_delay_s from the clk_ref pin")
+    comments.append("frac_setting holds the design ratios of R and Icp in the fractional setting, not measured")
     ordered = sorted(up)
     params = {
         "corner": [corner_name], "vdd_nom": [vdd], "temp_nom": [temp], "ref_hz": [REF_HZ],
@@ -1156,6 +1165,7 @@ def fit(folder, vdd, temp, corner_name, light=False):
         "pump_dn": [[other] + list(dn[other]) for other in ordered],
         "reset_s": [[other, reset[other]] for other in ordered],
         "filter": [resistance, c1, c2], "isolation": list(isolation),
+        "frac_setting": [FRAC_R_SCALE, FRAC_ICP_SCALE],
         "cvar_points": [len(cvar_points)] + cvar_points, "cvar": cvar,
         "cmp": [[other, *trips[other]] for other in ordered],
         "div_delay_s": [div_delay], "ref_delay_s": [ref_delay[temp]],
