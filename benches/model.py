@@ -106,6 +106,7 @@ def main():
                 span = (trace["time_s"] >= start) & (trace["time_s"] <= stop)
                 vctrl = float(np.mean(trace["vctrl"][span]))
                 spurs.append((level, offset, model.pump_mismatch_pct(params, vctrl, end, vdd), vctrl, end))
+                figures[f"frac_spur_{'cold' if end < 0 else 'hot'}_dbc"] = level
     figures["frac_lock_us"] = max(frac_lock)
     figures["frac_freq_ppm"] = max(frac_ppm, key=abs)
     level, offset, mismatch, vctrl, end = max(spurs)
