@@ -78,6 +78,9 @@ def _broken(tmp_path, old, new):
     ("osc  27 1.8  7  4.1600e+09 4.2600e+09 4.3600e+09", "osc  27 1.8  7  4.1600e+09 4.2600e+09"),
     ("osc  27 1.8  7  4.1600e+09 4.2600e+09 4.3600e+09", ""),
     ("osc_points  3  0.5 1.0 1.5", "osc_points  3  0.5 1.5 1.0"),
+    ("frac_setting 3.16227766 0.1", ""),
+    ("frac_setting 3.16227766 0.1", "frac_setting 3.16227766"),
+    ("frac_setting 3.16227766 0.1", "frac_setting 3.16227766 -0.1"),
 ])
 def test_garbled_or_missing_params_fail(tmp_path, old, new):
     with pytest.raises(model.ModelError):
@@ -163,6 +166,23 @@ def test_worst_margin_picks_the_lower_extreme_in_either_order(params):
     second = model.worst_margin(params, [], [], [steep, near])
     assert first["pm_deg"] == second["pm_deg"]
     assert first["kvco_hz_v"] == pytest.approx(600e6)
+
+
+def test_fractional_setting_moves_the_crossover_and_keeps_the_margin():
+    icp, kvco, n, r, c1, c2, omega = _peak_case()
+    scale = math.sqrt(10.0)
+    pm, crossover = model.phase_margin(icp, kvco, n, r, c1, c2)
+    frac_pm, frac_crossover = model.phase_margin(icp / 10, kvco, n, r * scale, c1, c2)
+    assert frac_pm == pytest.approx(pm, abs=1e-6)
+    assert frac_crossover == pytest.approx(crossover / scale, rel=1e-6)
+
+
+def test_margin_takes_the_fractional_setting(params):
+    integer = model.margin_at(params, 5, 0.9, 27, 1.8, 32)
+    fractional = model.margin_at(params, 5, 0.9, 27, 1.8, 32, frac=True)
+    assert fractional["icp_a"] == pytest.approx(integer["icp_a"] * 0.1)
+    assert fractional["crossover_hz"] < 0.45 * integer["crossover_hz"]
+    assert fractional["frac"] and not integer["frac"]
 
 
 # ================================================================ traces
@@ -380,3 +400,107 @@ def test_builtin_table_reads_back(tmp_path):
     params = model.builtin_params(tmp_path)
     assert params["corner"] == "tt" and params["vdd_nom"] == pytest.approx(1.8)
     assert sorted({code for _, _, code, _ in params["osc"]}) == list(range(32))
+
+
+# ================================================================ fractional runs
+F0 = 4.0e9
+MODULUS = 32
+
+
+def _edges(frequency, span, tones=(), count=None):
+    """Divided edges of an oscillator at frequency with phase tones (beta in rad, offset in Hz)."""
+    count = count or int(span * frequency / MODULUS)
+    cycles = MODULUS * np.arange(1, count + 1, dtype=float)
+    time = cycles / frequency
+    # the edge is where the phase reaches the count; two Newton steps are exact here
+    for _ in range(3):
+        phase = frequency * time + sum(beta / (2 * np.pi) * np.sin(2 * np.pi * offset * time)
+                                       for beta, offset in tones)
+        slope = frequency + sum(beta * offset * np.cos(2 * np.pi * offset * time) for beta, offset in tones)
+        time -= (phase - cycles) / slope
+    return time, cycles
+
+
+def _edge_trace(time, cycles, every=1):
+    """A model trace whose rows fall on every few edges, each row after its edge."""
+    rows = np.arange(0, time.size, every)
+    trace = _trace(time[rows] + 1e-9, fb_edge_s=time[rows], fb_cycles=cycles[rows])
+    return trace
+
+
+def test_frac_word_and_programmed_frequency():
+    word = model.frac_word(1 / 3)
+    assert word == 0x555555
+    assert model.programmed_hz(125e6, 31, word) == pytest.approx(125e6 * (31 + 1 / 3), rel=1e-8)
+    assert model.frac_word(0.0) == 0
+    for bad in (1.0, -0.1):
+        with pytest.raises(model.ModelError):
+            model.frac_word(bad)
+
+
+@pytest.mark.parametrize("ppm", [2.5, -2.5, 0.0])
+def test_frequency_error_of_known_edges(ppm):
+    time, cycles = _edges(F0 * (1 + ppm * 1e-6), 60e-6)
+    trace = _edge_trace(time, cycles, every=4)
+    error = model.frequency_error_ppm(trace, F0, 5e-6, 60e-6)
+    assert error == pytest.approx(ppm, abs=1e-3)
+
+
+def test_frequency_error_ignores_phase_tones():
+    time, cycles = _edges(F0, 60e-6, tones=((0.05, 114e3),))
+    assert model.frequency_error_ppm(_edge_trace(time, cycles), F0, 0, 60e-6) == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("beta, offset", [(0.02, 114.44e3), (0.04, 114.44e3), (0.003, 1.731e6)])
+def test_spur_of_a_known_tone(beta, offset):
+    time, cycles = _edges(F0, 200e-6, tones=((beta, offset),))
+    level, found = model.largest_spur(_edge_trace(time, cycles, every=4), 0, 200e-6)
+    assert level == pytest.approx(20 * math.log10(beta / 2), abs=0.3)
+    assert found == pytest.approx(offset, abs=2e3)
+
+
+def test_spur_takes_the_larger_tone_in_either_order():
+    for first, second in ((0.01, 0.003), (0.003, 0.01)):
+        time, cycles = _edges(F0, 200e-6, tones=((first, 60e3), (second, 400e3)))
+        level, offset = model.largest_spur(_edge_trace(time, cycles), 0, 200e-6)
+        assert level == pytest.approx(20 * math.log10(max(first, second) / 2), abs=0.3)
+        assert offset == pytest.approx(60e3 if first > second else 400e3, abs=2e3)
+
+
+def test_divided_edges_refuse_garbled_counts():
+    time, cycles = _edges(F0, 10e-6)
+    trace = _edge_trace(time, cycles)
+    backwards = dict(trace, fb_cycles=trace["fb_cycles"][::-1].copy())
+    uneven = dict(trace, fb_cycles=trace["fb_cycles"] + np.linspace(0, 0.5, time.size))
+    for broken in (backwards, uneven):
+        with pytest.raises(model.ModelError):
+            model.mean_frequency(broken, 0, 10e-6)
+    with pytest.raises(model.ModelError):
+        model.largest_spur(trace, 5e-6, 5.01e-6)
+    # rows repeated on one edge count once
+    doubled = {name: np.repeat(values, 2) for name, values in trace.items()}
+    assert model.mean_frequency(doubled, 0, 10e-6) == pytest.approx(F0, rel=1e-9)
+
+
+def test_lock_span_needs_enough_lock():
+    trace = _trace(TIME)
+    assert model.lock_span(trace, 8e-6, 10e-6, 20e-6) == pytest.approx((18e-6, 40e-6))
+    with pytest.raises(model.ModelError):
+        model.lock_span(trace, 8e-6, 10e-6, 25e-6)
+
+
+def test_fractional_lock_time_of_a_synthetic_trace():
+    lock = _steps([6e-6], [1], TIME)
+    en_frac = _steps([4e-6], [1], TIME)
+    # quantization wanders the phase by a few oscillator periods
+    wander = 0.6e-9 * np.sin(np.arange(TIME.size))
+    trace = _trace(TIME, lock=lock, en_frac=en_frac, err_max_s=np.abs(wander))
+    assert model.cold_lock_time(trace) == pytest.approx(6e-6)
+    slipped = _trace(TIME, lock=lock, en_frac=en_frac, err_max_s=_steps([30e-6, 30.2e-6], [1.2e-9, 0], TIME))
+    assert model.cold_lock_time(slipped) == pytest.approx(40e-6)
+
+
+def test_pump_mismatch_sign_and_size(params):
+    assert model.pump_mismatch_pct(params, 0.25, 27, 1.8) == pytest.approx(10 / 445 * 100)
+    assert model.pump_mismatch_pct(params, 1.5, 27, 1.8) == pytest.approx(-10 / 445 * 100)
+    assert model.pump_mismatch_pct(params, 0.9, 27, 1.8) == pytest.approx(0.0)
