@@ -706,8 +706,8 @@ The model in ``model/`` is real-number SystemVerilog, one block model for
 each group of circuits, around the unchanged ``pll_ctrl``. The oscillator
 advances its phase in steps of at most 1 ns and waits exactly to each
 divided edge. Its frequency comes from the band table f(code, vctrl,
-temperature, supply). The divider divides by 32 or 31 with its measured
-delay. The PFD and pump take the measured UP and DN currents against vctrl
+temperature, supply). The divider divides by N = 28 + m, where m is the
+control logic's 4-bit modulus, with its measured delay. The PFD and pump take the measured UP and DN currents against vctrl
 and the reset pulse, so their mismatch is the circuit's own. The filter
 integrates its state equations with the varactors' load added to C2. The
 comparators sample vint on cmp_clk against their measured trip points, and
@@ -730,7 +730,8 @@ from its admittance, and the varactors' load from 20 mV steps on vctrl with
 the tank running. The model then runs its scenarios: cold starts at -40 C
 and 125 C, drift ramps from each temperature end with vint at each window
 edge and the same with a supply step from 1.89 V to 1.71 V, N changed from
-32 to 31 and back, and standby and wake.
+32 to 31 and back, standby and wake, and the fractional cold starts
+described below.
 
 ``cold_lock_us`` is the time from enable to the last rise of lock after
 which lock holds for 20 us with no lol, because a window of one count over
@@ -758,6 +759,115 @@ The model's reference grid has its own phase, so its trace is moved to put
 its first late reference edge on the transistors' first late edge.
 ``model_error_pct`` is the largest difference of the two feedback-error
 traces from the step to 0.6 us after it, as a percentage of the step.
+
+In fractional mode the model builds ``rtl/sigma_delta.sv`` inside
+``pll_ctrl`` from the same source as the logic bench, clocked by the
+divided edge. The divider model takes the modulus port at each divided
+edge for the cycle that the edge starts. The modulator's code changes one
+clock-to-output after fb, so it counts one divider cycle late, as the
+programmable counters may (``divider_model`` parameter ``LATENCY``, 1 by
+default, 2 for one cycle more). While ``en_frac`` is high the pump model's
+UP and DN currents are multiplied by 0.1 and the filter's R by 3.162
+(a^2 = 10). These are the design ratios of the fractional setting
+(42.4 kohm against 13.4 kohm, 8 of 80 UP and 4 of 40 DN units), not a
+measurement, because the switched setting is not in the netlists that the
+fit measures. The fit writes them to the parameter file as
+``frac_setting``, and the bench prints a note that says so.
+
+The model bench runs a cold start with band search in fractional mode at
+two settings, each at -40 C and 125 C. The table lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - N_INT, FRAC
+     - Output
+     - Run length
+   * - near one third
+     - 31, 0x555555
+     - 3.916667 GHz
+     - 80 us
+   * - near an integer (within 2^-10)
+     - 32, 0x003C00
+     - 4.000114 GHz
+     - 400 us
+
+``frac_lock_us`` is judged as ``cold_lock_us`` is, and is the worst of the
+four runs. The search and the first lock run at the integer setting with
+the modulator on, and ``en_frac`` rises on entering TRACK. The phase error
+of the PFD pairs after lock stayed within 0.58 ns in every run, under the
+1 ns bound that the judgement holds, because the third-order modulator
+moves the divided edge by up to two oscillator periods.
+
+The output's mean frequency is the least-squares slope of the oscillator's
+cycle count against time at the divided edges, where the model knows the
+oscillator's phase exactly. It is taken from 10 us after lock to the run's
+end (at least 50 us). ``frac_freq_ppm`` is its largest difference from the
+programmed frequency over the four runs. ``frac_spur_dbc`` is the largest
+phase-modulation sideband of the output in the near-integer runs, from the
+phase at the divided edges over at least 380 us with a Hann window. It
+covers offsets from 10 kHz to 15.6 MHz, because the trace keeps one edge
+in four, and a tone beyond that folds into the span. The pump's UP/DN
+mismatch is the fitted one at the run's mean vctrl and temperature, scaled
+with the setting, and the bench prints it with the sideband.
+``pm_deg`` is the worse of the two settings, each taken over the same
+cases, with the fractional setting at N = 31.333 and 32.001. Because R
+rises by a and Icp falls by a^2, the loop gain keeps its shape at a
+frequency a times lower, and only the pump's output isolation differs.
+
+The table gives the figures of the model bench at each corner (model, design
+runs of commit 7120e4e at tt and 10ba77b at ss and ff, which differ in tests
+alone). The fractional runs took 4.5 CPU-seconds a corner, and the whole
+bench 423 s at tt, 409 s at ss and 423 s at ff on a shared machine, where
+the fit took 384 s at tt, 231 s of it for the pump.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - frac_lock_us (limit 10 us)
+     - 8.93 (near, 125 C)
+     - 9.89 (both, -40 C)
+     - 8.93 (near, -40 C)
+   * - frac_freq_ppm
+     - 0.094
+     - -0.028
+     - 0.155
+   * - frac_spur_dbc, offset
+     - -39.6 dBc, 114.5 kHz (-40 C)
+     - -50.0 dBc, 114.5 kHz (125 C)
+     - -33.8 dBc, 114.5 kHz (-40 C)
+   * - UP/DN mismatch used
+     - 12.6 % at 0.90 V
+     - 0.8 % at 0.61 V
+     - 24.0 % at 0.92 V
+   * - sideband at the other temperature
+     - -51.6 dBc (125 C)
+     - -54.4 dBc (-40 C)
+     - -45.5 dBc (125 C)
+   * - pm_deg, integer setting
+     - 56.6 deg
+     - 56.0 deg
+     - 57.0 deg
+   * - pm_deg, fractional setting, crossover
+     - 56.9 deg, 1.44 MHz
+     - 56.4 deg, 1.37 MHz
+     - 57.3 deg, 1.58 MHz
+
+The sideband sits at the fraction's offset, FRAC/2^24 times the reference
+(114.4 kHz), inside the fractional loop's bandwidth. It follows the fitted
+mismatch: the PFD and pump give the error a gain that differs by sign when
+UP and DN differ, which folds the modulator's noise into a tone at that
+offset. The fitted pump at tt and -40 C gives 456 uA UP against 399 uA DN
+at 0.83 V, against 447 uA and 432 uA at 27 C, and at ff and -40 C 570 uA
+against 442 uA at 0.87 V. The pfdcp bench reads UP and
+DN with both switches on within 0.02 % at the corner's own temperature
+(section 4) and is not run at -40 C at tt, so the fitted mismatch there is
+not checked by a second bench.
 
 10. Noise
 =========
@@ -1158,4 +1268,7 @@ open, each with its figure, reason and attempts. In this release they are:
   counters and the output buffer's own edge jitter;
 - the runs over their CPU caps and the whole run over its budget
   (section 14);
-- the rows of the fractional mode, which is not built yet.
+- the rows of the fractional mode that are not built yet;
+- the model's fractional loop setting, which takes the design ratios and
+  not a measurement, and its near-integer sideband, -33.8 dBc at ff and
+  -40 C with the fitted pump's 24 % UP/DN mismatch there (section 9).

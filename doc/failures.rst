@@ -811,3 +811,27 @@ converged or failed with the order of its node guesses alone. Fix: the
 start deck sets ``rshunt`` to 1e12 ohm, which gives every node a pivot and
 draws at most a few picoamperes. The cycles bench at tt then counted 32 with
 both corrections right (design run).
+
+9. Fractional mode in the model
+===============================
+
+The model runs the modulator's RTL inside the control logic, a divider that
+takes its modulus once a divider cycle, and the fractional loop setting
+scaled by its design ratios.
+
+9.1 Near-integer sideband with the fitted pump at -40 C
+-------------------------------------------------------
+
+At N_INT = 32 and FRAC = 0x003C00 the model bench at tt gave a sideband of
+-39.6 dBc at 114.5 kHz at -40 C and -51.6 dBc at 125 C (model, run of
+7120e4e). The offset is the fraction times the reference, inside the
+fractional loop's 1.4 MHz crossover, so the loop does not filter it. The
+fitted pump at tt and -40 C gives UP 13 % above DN near mid-window (2.6 %
+at 125 C), and with UP and DN unequal the charge of a pair has one gain for
+a leading edge and another for a lagging one, which folds the modulator's
+noise into a tone at that offset. At ff and -40 C, with UP 24 % above DN,
+it was -33.8 dBc, and at ss, where the fitted mismatch at the lock point is
+0.8 % (125 C), -50.0 dBc. Fix: none in this
+release. The fitted mismatch at -40 C is not checked by a second bench
+(the pfdcp bench runs at the corner's own temperature), and the sideband
+stands in ``signoff/pending`` with it.

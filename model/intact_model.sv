@@ -26,9 +26,7 @@ module intact_model
   output real        vctrl,
   output real        vint,
   output real        fout_hz,
-  output real        phase_error_s,
-  output real        fb_edge_s,
-  output real        fb_cycles
+  output real        phase_error_s
 );
 
   // ================================================================ parameters and presets
@@ -107,6 +105,7 @@ module intact_model
   // ================================================================ oscillator and divider
   logic running;
   logic fbk;
+  real  fb_edge_s, fb_cycles;        // last divided edge and the oscillator cycles up to it
 
   vco_model u_vco (
     .band       (band),

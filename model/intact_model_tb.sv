@@ -27,7 +27,7 @@ module intact_model_tb;
   real        temp_c, vdd_v, osc_scale;
   logic       pump_hold;
   logic       lock, lol;
-  real        vctrl, vint, fout_hz, phase_error_s, fb_edge_s, fb_cycles;
+  real        vctrl, vint, fout_hz, phase_error_s;
 
   intact_model u_model (.*);
 
@@ -147,7 +147,7 @@ module intact_model_tb;
       $fwrite(trace, "%.9e %.6e %.6e %.6f %.6f %0d %0d %0d %0d %.3f %.4f %.9f %.7f %0d %.7e %.9e %0d %.15e %.1f\n",
               now_ns() * 1e-9, phase_error_s, err_max, vctrl, vint, u_model.band, lock, lol,
               int'(u_model.u_ctrl.state), temp_c, vdd_v, programmed_n(), osc_scale, mark, fout_hz,
-              u_model.u_pfd.pair_ref_s, u_model.en_frac, fb_edge_s, fb_cycles);
+              u_model.u_pfd.pair_ref_s, u_model.en_frac, u_model.fb_edge_s, u_model.fb_cycles);
       err_max = 0.0;
       last_flags = flags();
     end
