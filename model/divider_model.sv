@@ -6,10 +6,12 @@
 module divider_model
   import intact_model_pkg::*;
 #(
-  // The counters take the modulus port at each divided edge for the cycle
-  // that the edge starts. The port then holds what the modulator made on
-  // the edge before, one divider cycle late. LATENCY = 2 holds it one more.
-  parameter int LATENCY = 1
+  // LATENCY = 0 reads the modulus port three q4 cycles (12 oscillator
+  // cycles) after each divided edge for the cycle that the edge starts, as
+  // the transistor counters do, so the modulator's code from that fb edge
+  // counts at once. LATENCY = 1 reads it at the edge, where the port still
+  // holds the code of the edge before, and LATENCY = 2 holds it one more.
+  parameter int LATENCY = 0
 ) (
   input  real        fin_hz,
   input  logic [3:0] modulus,      // N - 28
@@ -22,6 +24,7 @@ module divider_model
 
   localparam real STEP_NS = 1.0;
   localparam int  BASE    = 28;
+  localparam real READ_AT = 12.0;  // oscillator cycles after the edge
 
   real   phase;                    // oscillator cycles since the last divided edge
   real   count;
@@ -30,7 +33,7 @@ module divider_model
   int    held;
 
   initial begin
-    if (LATENCY < 1 || LATENCY > 2) $fatal(1, "divider_model: LATENCY must be 1 or 2");
+    if (LATENCY < 0 || LATENCY > 2) $fatal(1, "divider_model: LATENCY must be 0, 1 or 2");
     fb = 1'b0;
     fbk = 1'b0;
     fb_div2 = 1'b0;
@@ -66,13 +69,24 @@ module divider_model
   end
 
   // ================================================================ modulus load
-  function automatic void take_modulus();
-    if (LATENCY == 1) count = real'(BASE + int'(modulus));
-    else begin
+  task automatic take_modulus();
+    if (LATENCY == 2) begin
       count = real'(held);
       held = BASE + int'(modulus);
-    end
-  endfunction
+    end else count = real'(BASE + int'(modulus));
+    if (LATENCY == 0) read_late(READ_AT / frequency * 1e9);
+  endtask
+
+  // The read lands long before the cycle's last step, which is re-timed
+  // from the new count.
+  task automatic read_late(real delay_ns);
+    fork
+      begin
+        #(delay_ns);
+        count = real'(BASE + int'(modulus));
+      end
+    join_none
+  endtask
 
   // ================================================================ output edge
   // fb and fbk share the edge: the refbuf-matching delay is not split out.
