@@ -762,13 +762,14 @@ traces from the step to 0.6 us after it, as a percentage of the step.
 
 In fractional mode the model builds ``rtl/sigma_delta.sv`` inside
 ``pll_ctrl`` from the same source as the logic bench, clocked by the
-divided edge. The divider model takes the modulus port at each divided
-edge for the cycle that the edge starts. The modulator's code changes one
-clock-to-output after fb, so it counts one divider cycle late, as the
-programmable counters may (``divider_model`` parameter ``LATENCY``, 1 by
-default, 2 for one cycle more). While ``en_frac`` is high the pump model's
-UP and DN currents are multiplied by 0.1 and the filter's R by 3.162
-(a^2 = 10). These are the design ratios of the fractional setting
+divided edge. The divider model reads the modulus port three q4 cycles
+(12 oscillator cycles) after each divided edge and divides the cycle that
+the edge starts by it, as the programmable counters do, so the code that
+the modulator makes on an fb edge sets the cycle that follows that edge.
+The ``divider_model`` parameter ``LATENCY`` is 0 for that read, 1 for a
+read at the edge (one divider cycle late) and 2 for one cycle more. While
+``en_frac`` is high the pump model's UP and DN currents are multiplied by
+0.1 and the filter's R by 3.162 (a^2 = 10). These are the design ratios of the fractional setting
 (42.4 kohm against 13.4 kohm, 8 of 80 UP and 4 of 40 DN units), not a
 measurement, because the switched setting is not in the netlists that the
 fit measures. The fit writes them to the parameter file as
@@ -794,9 +795,9 @@ two settings, each at -40 C and 125 C. The table lists them.
      - 400 us
 
 ``frac_lock_us`` is judged as ``cold_lock_us`` is, and is the worst of the
-four runs. The search and the first lock run at the integer setting with
-the modulator on, and ``en_frac`` rises on entering TRACK. The phase error
-of the PFD pairs after lock stayed within 0.58 ns in every run, under the
+four runs. The search runs at the integer setting with the modulator on,
+and ``en_frac`` rises on entering TRACK, 2.05 us before lock. The phase
+error of the PFD pairs after lock stayed within 0.60 ns in every run, under the
 1 ns bound that the judgement holds, because the third-order modulator
 moves the divided edge by up to two oscillator periods.
 
@@ -809,18 +810,18 @@ phase-modulation sideband of the output in the near-integer runs, from the
 phase at the divided edges over at least 380 us with a Hann window. It
 covers offsets from 10 kHz to 15.6 MHz, because the trace keeps one edge
 in four, and a tone beyond that folds into the span. The pump's UP/DN
-mismatch is the fitted one at the run's mean vctrl and temperature, scaled
-with the setting, and the bench prints it with the sideband.
+mismatch is the fitted one at the run's mean vctrl and temperature, the
+same in both settings because both currents are scaled alike, and the
+bench prints it with the sideband.
 ``pm_deg`` is the worse of the two settings, each taken over the same
 cases, with the fractional setting at N = 31.333 and 32.001. Because R
 rises by a and Icp falls by a^2, the loop gain keeps its shape at a
 frequency a times lower, and only the pump's output isolation differs.
 
 The table gives the figures of the model bench at each corner (model, design
-runs of commit 7120e4e at tt and 10ba77b at ss and ff, which differ in tests
-alone). The fractional runs took 4.5 CPU-seconds a corner, and the whole
-bench 423 s at tt, 409 s at ss and 423 s at ff on a shared machine, where
-the fit took 384 s at tt, 231 s of it for the pump.
+runs of commit c6c7169). The fractional runs took about 4.5 CPU-seconds a
+corner. The whole bench took 491 s at tt, 427 s at ss and 498 s at ff on a
+busy shared machine, where the pump's fit alone took 228 s to 280 s.
 
 .. list-table::
    :header-rows: 1
@@ -832,22 +833,22 @@ the fit took 384 s at tt, 231 s of it for the pump.
    * - frac_lock_us (limit 10 us)
      - 8.93 (near, 125 C)
      - 9.89 (both, -40 C)
-     - 8.93 (near, -40 C)
+     - 7.01 (third, both)
    * - frac_freq_ppm
-     - 0.094
-     - -0.028
-     - 0.155
+     - 0.0032
+     - -0.0026
+     - 0.0072
    * - frac_spur_dbc, offset
      - -39.6 dBc, 114.5 kHz (-40 C)
-     - -50.0 dBc, 114.5 kHz (125 C)
-     - -33.8 dBc, 114.5 kHz (-40 C)
+     - -49.7 dBc, 114.5 kHz (125 C)
+     - -31.7 dBc, 114.3 kHz (-40 C)
    * - UP/DN mismatch used
      - 12.6 % at 0.90 V
      - 0.8 % at 0.61 V
-     - 24.0 % at 0.92 V
+     - 30.1 % at 0.75 V
    * - sideband at the other temperature
      - -51.6 dBc (125 C)
-     - -54.4 dBc (-40 C)
+     - -54.0 dBc (-40 C)
      - -45.5 dBc (125 C)
    * - pm_deg, integer setting
      - 56.6 deg
@@ -863,11 +864,11 @@ The sideband sits at the fraction's offset, FRAC/2^24 times the reference
 mismatch: the PFD and pump give the error a gain that differs by sign when
 UP and DN differ, which folds the modulator's noise into a tone at that
 offset. The fitted pump at tt and -40 C gives 456 uA UP against 399 uA DN
-at 0.83 V, against 447 uA and 432 uA at 27 C, and at ff and -40 C 570 uA
-against 442 uA at 0.87 V. The pfdcp bench reads UP and
-DN with both switches on within 0.02 % at the corner's own temperature
-(section 4) and is not run at -40 C at tt, so the fitted mismatch there is
-not checked by a second bench.
+at 0.83 V, against 447 uA and 432 uA at 27 C, and at ff and -40 C about
+553 uA against 408 uA at 0.75 V. The pfdcp bench reads UP and DN with both
+switches on within 0.02 % at the corner's own temperature (section 4) and
+is not run at -40 C at tt or ff, so the fitted mismatch there is not
+checked by a second bench.
 
 10. Noise
 =========
@@ -1270,5 +1271,5 @@ open, each with its figure, reason and attempts. In this release they are:
   (section 14);
 - the rows of the fractional mode that are not built yet;
 - the model's fractional loop setting, which takes the design ratios and
-  not a measurement, and its near-integer sideband, -33.8 dBc at ff and
-  -40 C with the fitted pump's 24 % UP/DN mismatch there (section 9).
+  not a measurement, and its near-integer sideband, -31.7 dBc at ff and
+  -40 C with the fitted pump's 30 % UP/DN mismatch there (section 9).

@@ -823,15 +823,15 @@ scaled by its design ratios.
 -------------------------------------------------------
 
 At N_INT = 32 and FRAC = 0x003C00 the model bench at tt gave a sideband of
--39.6 dBc at 114.5 kHz at -40 C and -51.6 dBc at 125 C (model, run of
-7120e4e). The offset is the fraction times the reference, inside the
+-39.6 dBc at 114.5 kHz at -40 C and -51.6 dBc at 125 C (model, design run
+of c6c7169). The offset is the fraction times the reference, inside the
 fractional loop's 1.4 MHz crossover, so the loop does not filter it. The
 fitted pump at tt and -40 C gives UP 13 % above DN near mid-window (2.6 %
 at 125 C), and with UP and DN unequal the charge of a pair has one gain for
 a leading edge and another for a lagging one, which folds the modulator's
-noise into a tone at that offset. At ff and -40 C, with UP 24 % above DN,
-it was -33.8 dBc, and at ss, where the fitted mismatch at the lock point is
-0.8 % (125 C), -50.0 dBc. Fix: none in this
-release. The fitted mismatch at -40 C is not checked by a second bench
-(the pfdcp bench runs at the corner's own temperature), and the sideband
-stands in ``signoff/pending`` with it.
+noise into a tone at that offset. At ff and -40 C, with UP 30 % above DN at
+the lock point, it was -31.7 dBc, and at ss, where the fitted mismatch at
+the lock point is 0.8 % (125 C), -49.7 dBc. Fix: none in this release. The
+fitted mismatch at -40 C is not checked by a second bench (the pfdcp bench
+runs at the corner's own temperature), and the sideband stands in
+``signoff/pending`` with it.
