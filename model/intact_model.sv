@@ -46,13 +46,12 @@ module intact_model
 
   // ================================================================ control logic
   logic [4:0] band_ctrl;
-  logic       nsel;
   logic [3:0] modulus;
   logic       en_frac;
+  logic       fb;
   logic       en_bias_ctrl, en_vco_ctrl, en_cp_ctrl, en_div_ctrl;
   logic       cmp_clk, cmp_hi, cmp_lo;
   logic       ref_div2, fb_div2;
-  logic       fbk;
 
   pll_ctrl u_ctrl (
     .clk_ctl  (clk_ctl),
@@ -69,7 +68,7 @@ module intact_model
     .cmp_lo   (cmp_lo),
     .ref_div2 (ref_div2),
     .fb_div2  (fb_div2),
-    .fb       (fbk),
+    .fb       (fb),
     .band     (band_ctrl),
     .modulus  (modulus),
     .en_frac  (en_frac),
@@ -84,9 +83,6 @@ module intact_model
 
   logic [4:0] band;
   logic       en_bias, en_vco, en_cp, en_div;
-
-  // The divider model divides by 31 or 32 alone, so it takes code 3 as N = 31.
-  assign nsel = (modulus == 4'd3);
 
   always_comb begin
     band    = preset ? 5'(preset_band) : band_ctrl;
@@ -108,6 +104,8 @@ module intact_model
 
   // ================================================================ oscillator and divider
   logic running;
+  logic fbk;
+  real  fb_edge_s, fb_cycles;        // last divided edge and the oscillator cycles up to it
 
   vco_model u_vco (
     .band       (band),
@@ -123,9 +121,12 @@ module intact_model
 
   divider_model u_divider (
     .fin_hz  (fout_hz),
-    .nsel    (nsel),
+    .modulus (modulus),
+    .fb      (fb),
     .fbk     (fbk),
-    .fb_div2 (fb_div2)
+    .fb_div2 (fb_div2),
+    .edge_s  (fb_edge_s),
+    .cycles  (fb_cycles)
   );
 
   // ================================================================ reference, PFD, pump, filter
@@ -145,6 +146,7 @@ module intact_model
     .fbk           (fbk),
     .en            (en_cp),
     .hold          (pump_hold),
+    .en_frac       (en_frac),
     .bias_fraction (bias_fraction),
     .vctrl         (vctrl),
     .temp_c        (temp_c),
@@ -155,10 +157,11 @@ module intact_model
   );
 
   loopfilter_model u_filter (
-    .i_pump (i_pump),
-    .vdd_v  (vdd_v),
-    .vctrl  (vctrl),
-    .vint   (vint)
+    .i_pump  (i_pump),
+    .vdd_v   (vdd_v),
+    .en_frac (en_frac),
+    .vctrl   (vctrl),
+    .vint    (vint)
   );
 
   // ================================================================ window comparators
