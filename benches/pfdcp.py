@@ -2,6 +2,7 @@
 # ---------------------------------------------------------------------------
 # pfdcp.py : PFD and pump bench, static phase error and spur
 # ---------------------------------------------------------------------------
+import os
 import sys
 from pathlib import Path
 
@@ -12,7 +13,10 @@ from intact import corner, cpu_seconds, pfdcp, run_bench, run_folder  # noqa: E4
 
 def main():
     where = corner()
-    figures = pfdcp.measure(run_folder(), where["vdd"], where["temp"])
+    sample = pfdcp.mismatch_sample(os.environ.get("SIGNOFF_HEADER", ""))
+    figures, notes = pfdcp.measure(run_folder(), where["vdd"], where["temp"], frac=not sample)
+    for line in notes:
+        print(f"# {line}")
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"cpu_s = {cpu_seconds():.1f}")

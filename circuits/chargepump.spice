@@ -2,7 +2,7 @@
 * chargepump.spice : current-steering charge pump with replica amplifier
 * ---------------------------------------------------------------------------
 
-.subckt chargepump up upb dn dnb vctrl iref en vdd vss
+.subckt chargepump up upb dn dnb vctrl iref en en_frac vdd vss
 
 * ---------------------------------------------------------------- enable
 xenp    enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
@@ -31,12 +31,30 @@ xngoff  ng     enb    vss    vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  a
 * finger pairs that share each drain, so us and ds carry half the drain area
 * and perimeter of single fingers. Every millivolt between dum and output
 * moves a charge of the source nodes' capacitance at each switching event.
-xpup    us     pg     vdd    vdd  sky130_fd_pr__pfet_01v8      w=5     l=1     ad=0.725   as=1.45    pd=5.29   ps=10.58  mult=80  m=80  $ ten times the diode, l=1 holds the ratio within 2 %; shared drains
+xpup    us     pg     vdd    vdd  sky130_fd_pr__pfet_01v8      w=5     l=1     ad=0.725   as=1.45    pd=5.29   ps=10.58  mult=8   m=8   $ 1:1 with the diode, on in both settings; shared drains
+xpupf   us     pgf    vdd    vdd  sky130_fd_pr__pfet_01v8      w=5     l=1     ad=0.725   as=1.45    pd=5.29   ps=10.58  mult=72  m=72  $ with xpup ten times the diode, l=1 holds the ratio within 2 %
 xsup    output upb    us     vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   mult=10  m=10
 xsupd   dum    up     us     vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   mult=10  m=10
 xsdn    output dn     ds     vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   mult=10  m=10
 xsdnd   dum    dnb    ds     vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   mult=10  m=10
-xndn    ds     ng     vss    vss  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=1.16    as=2.32    pd=8.29   ps=16.58  mult=40  m=40  $ saturated at vctrl = 0.25 V, gate set by the replica loop; shared drains
+xndn    ds     ng     vss    vss  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=1.16    as=2.32    pd=8.29   ps=16.58  mult=4   m=4   $ on in both settings, gate set by the replica loop; shared drains
+xndnf   ds     ngf    vss    vss  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=1.16    as=2.32    pd=8.29   ps=16.58  mult=36  m=36  $ with xndn saturated at vctrl = 0.25 V
+
+* ---------------------------------------------------------------- fractional setting
+* The nine tenths of each source that the fractional setting drops take their
+* gates from pg and ng through pass gates, and are parked at the rails while
+* en_frac is high. The switches, dummies and the dummy buffer are shared by
+* both settings. Pass gates that held nine tenths of the switches off with
+* the units cut the fractional setting's error to under 6 ps at tt, but
+* slowed the PFD's shaped edges and moved the integer setting's by -17 ps.
+xfenp   fenb   en_frac vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xfenn   fenb   en_frac vss   vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
+xpgfn   pg     fenb   pgf    vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xpgfp   pg     en_frac pgf   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xpgfo   pgf    fenb   vdd    vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xngfn   ng     fenb   ngf    vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xngfp   ng     en_frac ngf   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xngfo   ngf    en_frac vss   vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 
 * ---------------------------------------------------------------- channel charge
 * Half-size dummies shorted on output take back the half of each switch's

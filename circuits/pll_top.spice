@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt pll_top vdd vss clk_ref cmp_clk band0 band1 band2 band3 band4 nsel
-+ en_bias en_vco en_cp en_div clk_out_p clk_out_n ref_div2 fb_div2 cmp_hi cmp_lo
++ en_bias en_vco en_cp en_div en_frac clk_out_p clk_out_n ref_div2 fb_div2 cmp_hi cmp_lo
 
 * ---------------------------------------------------------------- bias and window
 xbias      en_bias ivco icp icmp vb vbl vdd vss                 bias
@@ -30,8 +30,8 @@ xpcount    q4 nsel fb load vdd vss                              pcount
 xrefbuf    clk_ref ref ref_div2 en_div vdd vss                  refbuf
 xfbbuf     fb fbk fb_div2 en_div vdd vss                        refbuf
 xpfd       ref fbk up upb dn dnb en_cp vdd vss                  pfd
-xpump      up upb dn dnb vctrl icp en_bias vdd vss              chargepump
-xfilter    vctrl vint vss                                       loopfilter
+xpump      up upb dn dnb vctrl icp en_bias en_frac vdd vss      chargepump
+xfilter    vctrl vint vss en_frac vdd                           loopfilter
 
 * ---------------------------------------------------------------- wire estimates, 0.15 fF/um
 cw_p       p         vss  9f       $ 60 um, tank to core, bank, varactor, buffer
@@ -74,5 +74,6 @@ cw_enbias  en_bias   vss  15f      $ 100 um
 cw_envco   en_vco    vss  15f      $ 100 um
 cw_encp    en_cp     vss  15f      $ 100 um
 cw_endiv   en_div    vss  15f      $ 100 um, to both refbuf gates and div_switch
+cw_enfrac  en_frac   vss  15f      $ 100 um, to pump and filter
 
 .ends pll_top

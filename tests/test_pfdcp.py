@@ -140,6 +140,7 @@ def test_charge_slope_of_locked_cycles_is_the_pump_current():
 
 def test_reading_cycles_follow_the_move():
     assert pfdcp.SETTLE < pfdcp.SWITCH <= pfdcp.SECOND - 6 < pfdcp.CYCLES
+    assert pfdcp.FRAC_SETTLE < pfdcp.FRAC_SWITCH <= pfdcp.FRAC_SECOND - 4 < pfdcp.FRAC_CYCLES
 
 
 def test_second_cycle_selected():
@@ -330,3 +331,76 @@ def test_bracket_needs_two_offsets_and_finite_charges():
         pfdcp.recentred((-12e-12, math.nan), (4e-12, 2e-15), 450e-6, 16e-12)
     with pytest.raises(PfdcpError):
         pfdcp.recentred((-12e-12, 1e-15), (4e-12, 0.5e-15), 0.0, 16e-12)
+
+
+# ---------------------------------------------------------------------------
+# Loop settings
+# ---------------------------------------------------------------------------
+def test_row_figures_take_the_worse_setting():
+    spe = {"int": {"low": -3e-12, "mid": 1e-12}, "frac": {"low": 8e-12, "high": -5e-12}}
+    spurs = {"int": {"low": -70.0, "mid": -60.0}, "frac": {"low": -80.0, "high": -65.0}}
+    rows = pfdcp.settings_worst(spe, spurs)
+    assert rows["spe"] == {"int": -3e-12, "frac": 8e-12}
+    assert rows["spur"] == {"int": -60.0, "frac": -65.0}
+    assert (rows["spe_from"], rows["spur_from"]) == ("frac", "int")
+
+
+def test_worse_setting_in_both_orders():
+    for first, second in (("int", "frac"), ("frac", "int")):
+        spe = {first: {"mid": -9e-12}, second: {"mid": 4e-12}}
+        spurs = {first: {"mid": -75.0}, second: {"mid": -55.0}}
+        rows = pfdcp.settings_worst(spe, spurs)
+        assert rows["spe_from"] == first and rows["spe"][first] == -9e-12
+        assert rows["spur_from"] == second and rows["spur"][second] == -55.0
+
+
+def test_settings_need_both_and_finite_values():
+    good = {"int": {"mid": 1e-12}, "frac": {"mid": 2e-12}}
+    spurs = {"int": {"mid": -70.0}, "frac": {"mid": -72.0}}
+    with pytest.raises(PfdcpError):
+        pfdcp.settings_worst({"int": {"mid": 1e-12}}, spurs)
+    with pytest.raises(PfdcpError):
+        pfdcp.settings_worst(good, {**spurs, "half": {"mid": -70.0}})
+    with pytest.raises(PfdcpError):
+        pfdcp.settings_worst(good, {"int": {"mid": math.nan}, "frac": {"mid": -72.0}})
+    with pytest.raises(PfdcpError):
+        pfdcp.settings_worst({"int": {}, "frac": {"mid": 2e-12}}, spurs)
+
+
+def test_en_frac_drive_by_setting():
+    assert "ven_frac  en_frac_d 0 0\n" in pfdcp.supplies()
+    assert "ven_frac  en_frac_d 0 {vdd}\n" in pfdcp.supplies(True)
+    assert "ven_frac  en_frac_d 0 pwl(0 0 1e-06 1.8)\n" in pfdcp.supplies("pwl(0 0 1e-06 1.8)")
+    assert pfdcp.supplies().count("ren_frac  en_frac_d en_frac 1k") == 1
+
+
+def test_decks_hold_the_setting(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    run = dict(vset=0.8, amp=0.5, phase=0.0, file="run.txt", **{name: 1.0 for name in pfdcp.TANK_NODES})
+    for frac, level in ((False, "0"), (True, "{vdd}")):
+        text = pfdcp.main_deck(VDD, 0.9, [run], frac=frac)
+        assert f"ven_frac  en_frac_d 0 {level}\n" in text
+        assert "xpump      up upb dn dnb vctrl icp en_bias en_frac vdd vss" in text
+        assert "xfilter    vctrl vint vss en_frac vdd" in text
+    text = pfdcp.dc_deck(VDD, 0.83)
+    assert text.index("alter ven_frac dc = 1.8") < text.index("let r_frac") < text.index("alter ven_frac dc = 0")
+    assert text.index("alter ven_frac dc = 0") < text.index("option temp=-40")
+
+
+def test_mismatch_sample_read_from_the_header(tmp_path):
+    assert pfdcp.mismatch_sample(CASES / "pfdcp_header_sample.spice") is True
+    assert pfdcp.mismatch_sample(CASES / "pfdcp_header_nominal.spice") is False
+    with pytest.raises(PfdcpError):
+        pfdcp.mismatch_sample(CASES / "pfdcp_header_unset.spice")
+    with pytest.raises(PfdcpError):
+        pfdcp.mismatch_sample(tmp_path / "absent.spice")
+    twice = tmp_path / "twice.spice"
+    twice.write_text(".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n")
+    with pytest.raises(PfdcpError):
+        pfdcp.mismatch_sample(twice)
+    odd = tmp_path / "odd.spice"
+    odd.write_text(".param MC_MM_SWITCH=2\n")
+    with pytest.raises(PfdcpError):
+        pfdcp.mismatch_sample(odd)

@@ -175,3 +175,49 @@ def test_lock_offset_moves_the_feedback_by_the_charge_over_the_current(monkeypat
     monkeypatch.setattr(wake, "lock_point", lambda *args: (path, 1e-15, 0.0))
     with pytest.raises(pfdcp.PfdcpError):
         wake.lock_offset(None, VDD, TIMES)
+
+
+# ---------------------------------------------------------------- loop setting change
+CHANGE = 0.3e-6
+
+
+def test_setting_move_picks_the_largest_move_of_either_sign():
+    for first, second in ((5e-3, -3e-3), (-5e-3, 3e-3), (3e-3, -5e-3), (-3e-3, 5e-3)):
+        time, vctrl = flat(stop=CHANGE + wake.WATCH + 2e-9)
+        vctrl = vctrl + bump(time, CHANGE + 0.1e-6, first) + bump(time, CHANGE + 0.4e-6, second)
+        move, at = wake.setting_move(time, vctrl, CHANGE)
+        worst, when = (first, 0.1e-6) if abs(first) > abs(second) else (second, 0.4e-6)
+        assert move == pytest.approx(worst, rel=0.02)
+        assert at == pytest.approx(when, abs=1e-9)
+
+
+def test_setting_move_is_judged_against_the_mean_before_the_change():
+    time, vctrl = flat(stop=CHANGE + wake.WATCH + 2e-9)
+    vctrl = vctrl + np.where(time > CHANGE + 5e-9, -4e-3, 0.0) + bump(time, CHANGE - 0.1e-6, 9e-3)
+    move, _ = wake.setting_move(time, vctrl, CHANGE)
+    assert move == pytest.approx(-4e-3, rel=1e-3)
+
+
+def test_setting_move_needs_the_whole_watch():
+    time, vctrl = flat(stop=CHANGE + 0.4e-6)
+    with pytest.raises(WakeError):
+        wake.setting_move(time, vctrl, CHANGE)
+    time, vctrl = flat(stop=CHANGE + wake.WATCH + 2e-9)
+    with pytest.raises(WakeError):
+        wake.setting_move(time, vctrl, 0.5e-9)
+    with pytest.raises(pfdcp.PfdcpError):
+        wake.setting_move(time, np.where(time > CHANGE, np.nan, vctrl), CHANGE)
+
+
+def test_setting_deck_raises_en_frac_once_in_lock(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    text = wake.setting_deck(VDD, wake.ENTRY, offset=3e-12)
+    line = next(line for line in text.splitlines() if line.startswith("ven_frac "))
+    assert f"pwl(0 0 {wake.ENTRY:.6e} 0 {wake.ENTRY + wake.LOGIC_EDGE:.6e} {VDD:.4g})" in line
+    for name in ("en_bias", "en_cp", "en_div"):
+        assert f"v{name:<8} {name}_d 0 {{vdd}}" in text
+    assert "xpump      up upb dn dnb pump_out icp en_bias en_frac vdd vss" in text
+    stop = float(text.split("\ntran ")[1].split()[1])
+    assert stop == pytest.approx(wake.ENTRY + wake.WATCH, abs=1e-11)

@@ -54,6 +54,7 @@ class Setup:
     saves: tuple = ()                           # vectors written beside the standard ones
     guess: dict = field(default_factory=dict)   # node sets for the first solution
     hold: bool = False          # vctrl held at the preset by an ideal source
+    frac: bool = False          # en_frac high, the fractional loop setting
 
 
 def top_body(path=TOP):
@@ -171,6 +172,7 @@ def deck(setup, includes_text, vdd, name="loop", title="INTACT closed loop"):
         "ven_vco en_vco_d 0 {vdd}\nren_vco en_vco_d en_vco 1k",
         "ven_div en_div_d 0 {vdd}\nren_div en_div_d en_div 1k",
         f"ven_cp en_cp_d 0 {enable}\nren_cp en_cp_d en_cp 1k",
+        f"ven_frac en_frac_d 0 {'{vdd}' if setup.frac else 0}\nren_frac en_frac_d en_frac 1k",
         f"vcmpclk cmp_clk_d 0 pulse(0 {{vdd}} 4n {LOGIC_EDGE:.3e} {LOGIC_EDGE:.3e} 7.95n 16n)",
         "rcmpclk cmp_clk_d cmp_clk 200",
         "",

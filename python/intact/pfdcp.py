@@ -2,6 +2,8 @@
 # pfdcp.py : PFD and pump charge, offset, ripple and spur measures
 # ---------------------------------------------------------------------------
 import math
+import re
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -188,6 +190,34 @@ def worst(values, by="max"):
     return name, values[name]
 
 
+def mismatch_sample(header):
+    """True when the model header draws mismatch (MC_MM_SWITCH=1), False when it does not."""
+    path = Path(header)
+    if not path.is_file():
+        raise PfdcpError(f"{path} does not exist")
+    found = re.findall(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", path.read_text())
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise PfdcpError(f"{path} sets MC_MM_SWITCH {len(found)} times, not once to 0 or 1")
+    return found[0] == "1"
+
+
+def settings_worst(spe, spurs):
+    """Worst static phase error (s, signed) and spur (dBc) of each loop setting, and
+    the setting that holds each row figure: the larger error magnitude and the
+    higher spur over the two settings.
+
+    spe and spurs map each setting to its points' values.
+    """
+    for figures in (spe, spurs):
+        missing = [setting for setting in SETTINGS if setting not in figures]
+        if missing or len(figures) != len(SETTINGS):
+            raise PfdcpError(f"settings {sorted(figures)} are not {list(SETTINGS)}")
+    errors = {setting: worst(spe[setting], "magnitude")[1] for setting in SETTINGS}
+    spur = {setting: worst(spurs[setting], "max")[1] for setting in SETTINGS}
+    return {"spe": errors, "spur": spur,
+            "spe_from": worst(errors, "magnitude")[0], "spur_from": worst(spur, "max")[0]}
+
+
 # ---------------------------------------------------------------- one operating point
 def operating_point(data, vdd, period, settle, iup, idn, last=None):
     """Offset, charges, currents and reset pulse of one locked point.
@@ -272,6 +302,13 @@ SWITCH = 7              # feedback moves by OFFSET_STEP from this cycle
 SECOND = 13             # six cycles after the move
 OFFSET_STEP = 16e-12
 FIRST_OFFSET = -12e-12  # with OFFSET_STEP, brackets the zero at every corner
+# The fractional setting's runs are shorter, to hold its CPU time near a
+# minute a corner. Its tenfold smaller current steps vctrl by a third as much.
+FRAC_CYCLES = 10
+FRAC_SETTLE = 4
+FRAC_SWITCH = 5
+FRAC_SECOND = 9
+FRAC_FIRST_OFFSET = 4e-12  # the fractional setting's zeros lay 10 ps to 20 ps late at tt
 STEP = 10e-12           # 25 steps a tank cycle; 8 ps read within 0.05 ps of 5 ps, 12.5 ps stalled
 PREROLL_STEP = STEP
 RETRY = (0.9, 0.73)     # finer steps, off the first one's grid, cheapest first
@@ -291,6 +328,14 @@ FB_SOURCE_DELAY = -68e-12
 SHIFT_SPAN = 200e-12
 TANK_SOURCE = 10        # ohm, the tank at twice its frequency
 
+SETTINGS = ("int", "frac")
+LABELS = {"int": "integer", "frac": "fractional"}
+
+# pump sources, the units on in both settings and those the fractional one parks
+SOURCE_CURRENTS = {
+    "up": ["@m.xpump.xpup.msky130_fd_pr__pfet_01v8[id]", "@m.xpump.xpupf.msky130_fd_pr__pfet_01v8[id]"],
+    "dn": ["@m.xpump.xndn.msky130_fd_pr__nfet_01v8[id]", "@m.xpump.xndnf.msky130_fd_pr__nfet_01v8[id]"],
+}
 UP_CURRENT = "@m.xpump.xsup.msky130_fd_pr__pfet_01v8[id]"
 DN_CURRENT = "@m.xpump.xsdn.msky130_fd_pr__nfet_01v8[id]"
 # Varactor nodes that hold the tank's state: each group's gate, and the node
@@ -300,6 +345,7 @@ TANK_NODES = {
     "iph": "xvaractor.xvph.p2", "ipl": "xvaractor.xvpl.p2", "inh": "xvaractor.xvnh.p2", "inl": "xvaractor.xvnl.p2",
 }
 SAVES = ["v(ref)", "v(fbk)", "v(up)", "v(dn)", "v(vctrl)", "v(vint)", UP_CURRENT, DN_CURRENT]
+
 
 
 def points(vdd):
@@ -317,12 +363,12 @@ def circuit(tank_lines):
     """
     return f"""
 * blocks under test
-xfilter    vctrl vint vss                            loopfilter
+xfilter    vctrl vint vss en_frac vdd                loopfilter
 xvaractor  p n vctrl vb vbl vss                      vco_varactor
 xrefbuf    clk_ref ref ref_div2 en_div vdd vss       refbuf
 xfbbuf     fb fbk fb_div2 en_div vdd vss         refbuf
 xpfd       ref fbk up upb dn dnb en_cp vdd vss       pfd
-xpump      up upb dn dnb vctrl icp en_bias vdd vss   chargepump
+xpump      up upb dn dnb vctrl icp en_bias en_frac vdd vss  chargepump
 xbias      en_bias ivco icp icmp vb vbl vdd vss      bias
 
 * wire estimates as in the top level
@@ -336,6 +382,7 @@ cw_ivco    ivco     vss  22.5f
 cw_icp     icp      vss  30f
 cw_icmp    icmp     vss  30f
 cw_fb      fb       vss  7.5f
+cw_enfrac  en_frac  vss  15f
 cw_fbk     fbk      vss  3f
 cw_ref     ref      vss  3f
 cw_clkref  clk_ref  vss  15f
@@ -363,7 +410,7 @@ xlicmp  icmp  icmp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  ad=0.58  as
 """
 
 
-def supplies():
+def supplies(frac=False):
     return """
 * supply and enables through driver resistance
 vsupply   vdd 0 {vdd}
@@ -374,7 +421,14 @@ ven_cp    en_cp_d 0 {vdd}
 ren_cp    en_cp_d en_cp 1k
 ven_div   en_div_d 0 {vdd}
 ren_div   en_div_d en_div 1k
-"""
+""" + frac_drive(frac)
+
+
+def frac_drive(frac):
+    """en_frac held high for the fractional setting, low for the integer one, or
+    driven by the source text that frac gives."""
+    level = frac if isinstance(frac, str) else "{vdd}" if frac else "0"
+    return f"ven_frac  en_frac_d 0 {level}\nren_frac  en_frac_d en_frac 1k\n"
 
 
 def clock(edges, vdd, edge):
@@ -435,17 +489,21 @@ def dc_deck(vdd, vmid):
     body = body.replace("xfilter    vctrl vint vss", "xfilter    rtop rbottom vss")
     body = body.replace("cw_vint    vint", "cw_vint    rbottom")
     lines = []
-    for tag, temp in (("corner", None), *zip(("cold", "hot"), TEMPERATURES)):
+    for tag, temp in (("corner", None), ("frac", None), *zip(("cold", "hot"), TEMPERATURES)):
         if temp is not None:
             lines.append(f"option temp={temp}")
+        if tag == "frac":
+            lines.append(f"alter ven_frac dc = {vdd:.4g}")
         lines += ["op",
                   f"let r_{tag} = 0.1 / -i(vrtop)",
-                  f"let up_{tag} = @m.xpump.xpup.msky130_fd_pr__pfet_01v8[id]",
-                  f"let dn_{tag} = @m.xpump.xndn.msky130_fd_pr__nfet_01v8[id]",
+                  f"let up_{tag} = {' + '.join(SOURCE_CURRENTS['up'])}",
+                  f"let dn_{tag} = {' + '.join(SOURCE_CURRENTS['dn'])}",
                   f"let net_{tag} = i(vhold)",
                   f"let vbias_{tag} = v(vb)",
                   f"let vbiasl_{tag} = v(vbl)",
                   f"print r_{tag} up_{tag} dn_{tag} net_{tag} vbias_{tag} vbiasl_{tag}"]
+        if tag == "frac":
+            lines.append("alter ven_frac dc = 0")
     return f"""* pfdcp pump currents, filter resistor and varactor bias
 {header()}.option method=trap
 {supplies()}
@@ -460,7 +518,7 @@ vrbottom rbottom 0 {vmid - 0.05:.4f}
 .nodeset v(vb)={{0.72*vdd}} v(vbl)={{0.54*vdd}}
 .control
 set num_threads=1
-save all @m.xpump.xpup.msky130_fd_pr__pfet_01v8[id] @m.xpump.xndn.msky130_fd_pr__nfet_01v8[id]
+save all {" ".join(SOURCE_CURRENTS["up"] + SOURCE_CURRENTS["dn"])}
 {chr(10).join(lines)}
 quit
 .endc
@@ -483,8 +541,10 @@ def tank_deck(common, runs, step=PREROLL_STEP):
 .param vset=0.8 amp=0.6 vbias=1.3 vbiasl=1.0 phase=0
 vvb    vb 0 {{vbias}}
 vvbl   vbl 0 {{vbiasl}}
+vsupply vdd 0 {{vdd}}
+ven_frac en_frac 0 0
 {tank(common, 1)}
-xfilter    vctrl vint 0                              loopfilter
+xfilter    vctrl vint 0 en_frac vdd                  loopfilter
 xvaractor  p n vctrl vb vbl 0                        vco_varactor
 cw_vctrl   vctrl 0 22.5f
 cw_vint    vint  0 15f
@@ -500,7 +560,7 @@ quit
 """
 
 
-def main_deck(vdd, common, runs, driven=True, cycles=CYCLES, step=STEP, switch=SWITCH):
+def main_deck(vdd, common, runs, driven=True, cycles=CYCLES, step=STEP, switch=SWITCH, frac=False):
     """One locked run for each point: vctrl, feedback offset, tank amplitude and gate voltages."""
     stop = FIRST_EDGE + (cycles - 1) * REF_PERIOD + REF_PERIOD / 2 + 0.5e-9 + OFF_GRID * step
     lines = []
@@ -524,7 +584,7 @@ def main_deck(vdd, common, runs, driven=True, cycles=CYCLES, step=STEP, switch=S
     return f"""* pfdcp locked runs
 {header()}.option method=trap
 .param vset=0.8 vstart=0.8 istart=0.8 amp=0.6 phase=0 shift={SHIFT_SPAN:.4e} {gate_params}
-{supplies()}
+{supplies(frac)}
 {sources(vdd, cycles, switch)}
 {circuit(tank(common, 1 if driven else None))}
 .ic v(vctrl)={{vstart}} v(vint)={{istart}}
@@ -566,11 +626,12 @@ def oscillator_gain(folder, vdd):
 
 
 def dc_figures(folder, vdd):
-    """Pump currents (A), filter resistor (ohm) and vb (V) by temperature tag."""
+    """Pump currents (A), filter resistor (ohm) and vb (V) by temperature tag, and
+    under "frac" in the fractional setting at the corner's temperature."""
     text = spice.run(dc_deck(vdd, points(vdd)["mid"]), "pfdcp_dc", folder)
     found = spice.values(text)
     figures = {}
-    for tag in ("corner", "cold", "hot"):
+    for tag in ("corner", "frac", "cold", "hot"):
         row = {}
         for key in ("r", "up", "dn", "net", "vbias", "vbiasl"):
             name = f"{key}_{tag}"
@@ -643,14 +704,14 @@ def idle(folder, deck, files, vdd):
                                   UP_CURRENT, DN_CURRENT) for file in files]
 
 
-def settled_points(folder, deck, files, vdd, name="pfdcp_locked"):
+def settled_points(folder, deck, files, vdd, name="pfdcp_locked", settle=SETTLE, moved=SECOND):
     """Settled cycles at the two offsets of each run, with the run's data."""
     stepped(deck, STEP, name, folder)
     points = []
     for file in files:
         data = load(Path(folder) / file, SAVES)
-        first = operating_point(data, vdd, REF_PERIOD, SETTLE, UP_CURRENT, DN_CURRENT, SETTLE + 1)
-        second = operating_point(data, vdd, REF_PERIOD, SECOND, UP_CURRENT, DN_CURRENT, SECOND + 1)
+        first = operating_point(data, vdd, REF_PERIOD, settle, UP_CURRENT, DN_CURRENT, settle + 1)
+        second = operating_point(data, vdd, REF_PERIOD, moved, UP_CURRENT, DN_CURRENT, moved + 1)
         points.append((data, first, second))
     return points
 
@@ -669,8 +730,50 @@ def two_offsets(points):
     return results
 
 
-def measure(folder, vdd, corner_temp):
-    """Every figure of the bench at one corner, in print order."""
+def locked(folder, vdd, common, swings, states, path, dc, setting):
+    """Zero-charge offset, slope and ripple at each point in one loop setting.
+
+    dc holds the setting's pump currents. A zero far outside the two offsets
+    is bracketed again around its estimate.
+    """
+    names = list(points(vdd))
+    frac = setting == "frac"
+    tag = "_frac" if frac else ""
+    cycles = dict(cycles=FRAC_CYCLES, switch=FRAC_SWITCH) if frac else {}
+    reads = dict(settle=FRAC_SETTLE, moved=FRAC_SECOND) if frac else {}
+    driven = [dict(vset=points(vdd)[name], amp=swings[name] / 2, file=f"pfdcp{tag}_{name}.txt",
+                   offset=(FRAC_FIRST_OFFSET if frac else FIRST_OFFSET) - path, **states[index])
+              for index, name in enumerate(names)]
+    settled = settled_points(folder, lambda step: main_deck(vdd, common, driven, step=step, frac=frac, **cycles),
+                             [run["file"] for run in driven], vdd, f"pfdcp{tag}_locked", **reads)
+    current = 0.5 * (dc["up"] + dc["dn"])
+    moved = {}
+    for index, (_, first, second) in enumerate(settled):
+        centre = recentred((first["offset"], first["charge"]), (second["offset"], second["charge"]),
+                           current, OFFSET_STEP)
+        if centre is not None:
+            moved[index] = {**driven[index], "offset": driven[index]["offset"] + centre - first["offset"],
+                            "file": f"pfdcp{tag}_{names[index]}_moved.txt"}
+    if moved:
+        runs = list(moved.values())
+        again = settled_points(folder, lambda step: main_deck(vdd, common, runs, step=step, frac=frac, **cycles),
+                               [run["file"] for run in runs], vdd, f"pfdcp{tag}_locked_moved", **reads)
+        for index, point in zip(moved, again):
+            settled[index] = point
+    return dict(zip(names, two_offsets(settled)))
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure(folder, vdd, corner_temp, frac=True):
+    """Every figure of the bench at one corner, in print order, and notes.
+
+    With frac False the fractional setting is left out, and the row
+    figures are the integer setting's.
+    """
     common = oscillator.KICK_COMMON_MODE * vdd
     names = list(points(vdd))
 
@@ -689,61 +792,64 @@ def measure(folder, vdd, corner_temp):
     own = [result["offset"] for result, temp in zip(found, TEMPERATURES) if temp == corner_temp]
     path = own[0] if own else 0.5 * (found[0]["offset"] + found[1]["offset"])
 
-    # Tank driven from its settled state, feedback at two offsets
+    # Tank driven from its settled state, feedback at two offsets, in each
+    # setting. The fractional runs start from the same pre-roll.
     runs = [(points(vdd)[name], swings[name] / 2, dc["corner"]["vbias"], dc["corner"]["vbiasl"]) for name in names]
     states = tank_state(folder, common, runs)
-    driven = [dict(vset=points(vdd)[name], amp=swings[name] / 2, file=f"pfdcp_{name}.txt",
-                   offset=FIRST_OFFSET - path, **states[index])
-              for index, name in enumerate(names)]
-    settled = settled_points(folder, lambda step: main_deck(vdd, common, driven, step=step),
-                            [run["file"] for run in driven], vdd)
+    results = {"int": locked(folder, vdd, common, swings, states, path, dc["corner"], "int")}
+    if frac:
+        start = child_cpu()
+        results["frac"] = locked(folder, vdd, common, swings, states, path, dc["frac"], "frac")
+        frac_cpu = child_cpu() - start
+    pulses["corner"] = results["int"]["mid"]
 
-    # A zero far outside the two offsets is bracketed again around its estimate
-    current = 0.5 * (dc["corner"]["up"] + dc["corner"]["dn"])
-    moved = {}
-    for index, (_, first, second) in enumerate(settled):
-        centre = recentred((first["offset"], first["charge"]), (second["offset"], second["charge"]),
-                           current, OFFSET_STEP)
-        if centre is not None:
-            moved[index] = {**driven[index], "offset": driven[index]["offset"] + centre - first["offset"],
-                            "file": f"pfdcp_{names[index]}_moved.txt"}
-    if moved:
-        runs = list(moved.values())
-        again = settled_points(folder, lambda step: main_deck(vdd, common, runs, step=step),
-                               [run["file"] for run in runs], vdd, "pfdcp_locked_moved")
-        for index, point in zip(moved, again):
-            settled[index] = point
-    results = dict(zip(names, two_offsets(settled)))
-    pulses["corner"] = results["mid"]
+    spe = {setting: {name: found[name]["zero"] for name in names} for setting, found in results.items()}
+    spurs = {setting: {name: spur_dbc(gains[name], found[name]["ripple"], 1 / REF_PERIOD) for name in names}
+             for setting, found in results.items()}
+    if frac:
+        rows = settings_worst(spe, spurs)
+    else:
+        rows = {"spe": {"int": worst(spe["int"], "magnitude")[1]}, "spur": {"int": worst(spurs["int"], "max")[1]},
+                "spe_from": "int", "spur_from": "int"}
 
-    spe = {name: results[name]["zero"] for name in names}
-    spurs = {name: spur_dbc(gains[name], results[name]["ripple"], 1 / REF_PERIOD) for name in names}
-    _, spe_worst = worst(spe, "magnitude")
-    _, spur_worst = worst(spurs, "max")
-
+    # row figures are the worse setting's
     figures = {}
-    figures["spe_ps"] = f"{abs(spe_worst) * 1e12:.3f}"
-    figures["spur_dbc"] = f"{spur_worst:.2f}"
-    for name in names:
-        result = results[name]
-        figures[f"spe_{name}_ps"] = f"{spe[name] * 1e12:.3f}"
-        figures[f"spur_{name}_dbc"] = f"{spurs[name]:.2f}"
-        figures[f"ripple_{name}_mv"] = f"{result['ripple'] * 1e3:.4f}"
-        figures[f"kvco_{name}_mhz_v"] = f"{gains[name] * 1e-6:.2f}"
-        figures[f"offset_{name}_ps"] = f"{result['offset'] * 1e12:.3f}"
-        figures[f"charge_{name}_fc"] = f"{result['charge'] * 1e15:.4f}"
-        figures[f"offset_{name}_2_ps"] = f"{result['second_offset'] * 1e12:.3f}"
-        figures[f"charge_{name}_2_fc"] = f"{result['second_charge'] * 1e15:.4f}"
-        figures[f"icp_slope_{name}_ua"] = f"{result['slope'] * 1e6:.2f}"
-    for tag, suffix in (("corner", ""), ("cold", "_cold"), ("hot", "_hot")):
-        row, pulse = dc[tag], pulses[tag]
+    figures["spe_ps"] = f"{abs(rows['spe'][rows['spe_from']]) * 1e12:.3f}"
+    figures["spur_dbc"] = f"{rows['spur'][rows['spur_from']]:.2f}"
+    for setting in results:
+        figures[f"spe_{setting}_ps"] = f"{rows['spe'][setting] * 1e12:.3f}"
+        figures[f"spur_{setting}_dbc"] = f"{rows['spur'][setting]:.2f}"
+    for setting, prefix in zip(results, ("", "frac_")):
+        for name in names:
+            result = results[setting][name]
+            figures[f"{prefix}spe_{name}_ps"] = f"{spe[setting][name] * 1e12:.3f}"
+            figures[f"{prefix}spur_{name}_dbc"] = f"{spurs[setting][name]:.2f}"
+            figures[f"{prefix}ripple_{name}_mv"] = f"{result['ripple'] * 1e3:.4f}"
+            if setting == "int":
+                figures[f"kvco_{name}_mhz_v"] = f"{gains[name] * 1e-6:.2f}"
+            figures[f"{prefix}offset_{name}_ps"] = f"{result['offset'] * 1e12:.3f}"
+            figures[f"{prefix}charge_{name}_fc"] = f"{result['charge'] * 1e15:.4f}"
+            figures[f"{prefix}offset_{name}_2_ps"] = f"{result['second_offset'] * 1e12:.3f}"
+            figures[f"{prefix}charge_{name}_2_fc"] = f"{result['second_charge'] * 1e15:.4f}"
+            figures[f"{prefix}icp_slope_{name}_ua"] = f"{result['slope'] * 1e6:.2f}"
+    for tag, suffix in (("corner", ""), ("cold", "_cold"), ("hot", "_hot"), ("frac", "_frac")):
+        row = dc[tag]
         figures[f"icp_up{suffix}_ua"] = f"{row['up'] * 1e6:.2f}"
         figures[f"icp_dn{suffix}_ua"] = f"{row['dn'] * 1e6:.2f}"
         figures[f"mismatch{suffix}_pct"] = f"{200 * (row['up'] - row['dn']) / (row['up'] + row['dn']):.3f}"
         figures[f"r{suffix}_kohm"] = f"{row['r'] * 1e-3:.4f}"
         figures[f"icp_r{suffix}_v"] = f"{0.5 * (row['up'] + row['dn']) * row['r']:.4f}"
-        figures[f"reset{suffix}_ps"] = f"{max(pulse['up_width'], pulse['dn_width']) * 1e12:.1f}"
-    figures["reset_up_ps"] = f"{pulses['corner']['up_width'] * 1e12:.1f}"
-    figures["reset_dn_ps"] = f"{pulses['corner']['dn_width'] * 1e12:.1f}"
+        if tag in pulses:
+            pulse = pulses[tag]
+            figures[f"reset{suffix}_ps"] = f"{max(pulse['up_width'], pulse['dn_width']) * 1e12:.1f}"
+    figures["icp_ratio"] = f"{(dc['corner']['up'] + dc['corner']['dn']) / (dc['frac']['up'] + dc['frac']['dn']):.3f}"
+    figures["r_ratio"] = f"{dc['frac']['r'] / dc['corner']['r']:.4f}"
     figures["band"] = f"{band}"
-    return figures
+    if frac:
+        figures["frac_cpu_s"] = f"{frac_cpu:.1f}"
+        notes = [f"spe_ps is the {LABELS[rows['spe_from']]} setting's and spur_dbc the {LABELS[rows['spur_from']]} "
+                 "setting's, each the worse of the integer and fractional loop settings"]
+    else:
+        notes = ["mismatch sample: the fractional loop setting is not run, so spe_ps and spur_dbc are the "
+                 "integer setting's alone"]
+    return figures, notes

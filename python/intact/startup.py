@@ -172,6 +172,7 @@ def deck(includes_text, vdd, injector, branch, start=None):
         "ven_vco   en_vco_d 0 0\nren_vco   en_vco_d en_vco 1k",
         "ven_div   en_div_d 0 0\nren_div   en_div_d en_div 1k",
         "ven_cp    en_cp_d 0 0\nren_cp    en_cp_d en_cp 1k",
+        "ven_frac  en_frac_d 0 0\nren_frac  en_frac_d en_frac 1k",
         "vcmpclk   cmp_clk_d 0 0\nrcmpclk   cmp_clk_d cmp_clk 200",
         "",
         "* loads",

@@ -44,6 +44,12 @@ LOCK_SAVES  = ["v(ref)", "v(fbk)", "v(up)", "v(dn)", "v(vctrl)", "v(vint)", pfdc
 LOCK_FILE   = "wake_lock.txt"
 LOCK_SETTLE = 16                # cycles before the charge is read
 
+# Loop setting change: lock at the integer setting, then en_frac rises half a
+# reference cycle after an edge, as pll_ctrl raises it on entering TRACK.
+SETTING_SAVES = ["v(vctrl)", "v(vint)", "v(ref)", "v(fbk)", "v(en_frac)", PUMP_OUT]
+SETTING_FILE  = "wake_setting.txt"
+SETTING_TAIL  = 20              # last cycles whose net charge is read
+
 
 def timeline(entry=ENTRY):
     """Times of the standby entry, en_bias, en_vco and en_div, en_cp, and the end."""
@@ -99,6 +105,21 @@ def figures(time, vctrl, times, first_edge=pfdcp.FIRST_EDGE, period=pfdcp.REF_PE
         "drift_span": times["entry"] - settled,
         "before": before,
     }
+
+
+def setting_move(time, vctrl, change, watch=WATCH):
+    """Largest move (V, signed) of vctrl's running mean over watch after the loop
+    setting changes, against its mean just before, with the move's time after the change."""
+    grid, mean = running_mean(time, vctrl)
+    if grid[-1] < change + watch - 1e-12:
+        raise WakeError(f"the run ends at {time[-1]:g} s, before {change + watch:g} s")
+    before = mean_at(grid, mean, change)
+    watched = (grid > change) & (grid <= change + watch)
+    if not np.any(watched):
+        raise WakeError("no point after the setting change")
+    moves = mean[watched] - before
+    worst = int(np.argmax(np.abs(moves)))
+    return float(moves[worst]), float(grid[watched][worst] - change)
 
 
 def enable_times(time, wave, vdd, times):
@@ -164,7 +185,7 @@ vground   vss 0 0
 {enable("en_bias", times["entry"], times["bias"], vdd)}
 {enable("en_div", times["entry"], times["vco"], vdd)}
 {enable("en_cp", times["entry"], times["cp"], vdd)}
-
+{pfdcp.frac_drive(False)}
 * reference, 50 ohm source
 vrefsrc  refsrc 0 pwl({pfdcp.clock(ref, vdd, pfdcp.REF_EDGE)})
 rrefsrc  refsrc clk_ref 50
@@ -189,6 +210,66 @@ quit
 .endc
 .end
 """
+
+
+def setting_deck(vdd, change, step=STEP, offset=0.0):
+    """Every enable held high, the feedback at offset, and en_frac rising at change."""
+    stop = change + WATCH
+    ref = [pfdcp.FIRST_EDGE + k * pfdcp.REF_PERIOD
+           for k in range(int((stop - pfdcp.FIRST_EDGE) / pfdcp.REF_PERIOD) + 1)]
+    ref = [edge for edge in ref if edge < stop - pfdcp.REF_PERIOD / 2]
+    fb = [edge + pfdcp.FB_SOURCE_DELAY + offset for edge in ref]
+    common = oscillator.KICK_COMMON_MODE * vdd
+    vmid = pfdcp.points(vdd)["mid"]
+    body = pfdcp.circuit(pfdcp.tank(common, None))
+    pump = "xpump      up upb dn dnb vctrl "
+    if pump not in body:
+        raise WakeError("the pfdcp circuit has no pump on vctrl")
+    body = body.replace(pump, "xpump      up upb dn dnb pump_out ")
+    rise = f"0 0 {change:.6e} 0 {change + LOGIC_EDGE:.6e} {vdd:.4g}"
+    return f"""* loop setting change, in lock
+{pfdcp.header()}.option method=trap
+{pfdcp.supplies(f"pwl({rise})")}
+* reference, 50 ohm source
+vrefsrc  refsrc 0 pwl({pfdcp.clock(ref, vdd, pfdcp.REF_EDGE)})
+rrefsrc  refsrc clk_ref 50
+
+* feedback, from the latch node that drives the output stage
+vy1src   y1src 0 pwl({pfdcp.clock(fb, vdd, pfdcp.DRIVE_EDGE)})
+ry1src   y1src y1 500
+{body}
+* pump output current
+vpumpout pump_out vctrl 0
+
+.ic v(vctrl)={vmid:.5f} v(vint)={vmid:.5f}
+.nodeset v(vb)={{0.72*vdd}} v(vbl)={{0.54*vdd}}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {" ".join(SETTING_SAVES)}
+tran {step:.3e} {stop + pfdcp.OFF_GRID * step:.6e} 0 {MAX_STEP:.3e}
+wrdata {SETTING_FILE} {" ".join(SETTING_SAVES)}
+quit
+.endc
+.end
+"""
+
+
+def setting_change(folder, vdd, offset, change=ENTRY):
+    """vctrl's move after en_frac rises, its time, and the net charge a cycle (C) of
+    the run's last cycles, where the fractional setting's own offset has not been
+    found."""
+    pfdcp.stepped(lambda step: setting_deck(vdd, change, step, offset), STEP, "wake_setting", folder)
+    data = pfdcp.load(Path(folder) / SETTING_FILE, SETTING_SAVES)
+    time = data["time"]
+    rises = crossings(time, data["v(en_frac)"], vdd / 2, "rise")
+    if rises.size != 1 or abs(rises[0] - change) > 1e-9:
+        raise WakeError(f"en_frac rises {rises.size} times, not once at {change:g} s")
+    move, when = setting_move(time, data["v(vctrl)"], change)
+    ref = crossings(time, data["v(ref)"], vdd / 2, "rise")
+    charge = net_charge(time, data[PUMP_OUT], ref, max(ref.size - SETTING_TAIL, 0))
+    return move, when, charge
 
 
 def lock_point(folder, vdd, times, offset, name):
@@ -224,6 +305,7 @@ def measure(folder, vdd):
     if ref.size != fbk.size or ref.size != len(edges(times)):
         raise WakeError(f"{ref.size} reference and {fbk.size} feedback edges for {len(edges(times))} sources")
     found = figures(time, data["v(vctrl)"], times)
+    move, when, charge = setting_change(folder, vdd, shift)
     return {
         "kick_mv": f"{abs(found['kick']) * 1e3:.3f}",
         "kick_signed_mv": f"{found['kick'] * 1e3:.3f}",
@@ -235,4 +317,8 @@ def measure(folder, vdd):
         "lock_offset_ps": f"{float(np.mean(fbk - ref)) * 1e12:.2f}",
         "aligned_charge_fc": f"{aligned * 1e15:.4f}",
         "icp_ua": f"{current * 1e6:.2f}",
+        "setting_mv": f"{abs(move) * 1e3:.3f}",
+        "setting_signed_mv": f"{move * 1e3:.3f}",
+        "setting_at_us": f"{when * 1e6:.4f}",
+        "setting_charge_fc": f"{charge * 1e15:.4f}",
     }
