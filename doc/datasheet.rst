@@ -91,6 +91,10 @@ The analog top level ``pll_top`` and the logic meet at the ports below.
    * - en_div
      - in
      - enable of the reference squarers and of the prescaler's supply
+   * - en_frac
+     - in
+     - fractional loop setting when high: filter R times 3.15, Icp divided
+       by 10
    * - cmp_clk
      - in
      - comparator clock, rising edge samples
@@ -278,6 +282,63 @@ from 359.7 uA (ss, 125 C) to 565.9 uA (ff, -40 C), that current times R from
 (ff, -40 C) to 414 ps (ss, 125 C). The least phase margin counts the pump's
 output isolation and is taken over every usable band, both window edges,
 -40 C to 125 C and both supply ends.
+
+The fractional mode needs a crossover near 1.2 MHz to 1.4 MHz for its
+modulator's noise, so the loop has a second setting, selected by ``en_frac``.
+R rises by a factor a and Icp falls by a squared, with a squared = 10, so the
+zero, the third pole and the crossover all move down by a and the phase
+margin stays. The search and the first lock run in the integer setting, and
+``pll_ctrl`` raises ``en_frac`` on entering TRACK in fractional mode.
+
+The filter's third res_high_po segment (1.41 um by 126.3 um, 28.9 kohm at tt)
+sits between the two 6.7 kohm segments and C1, and a transmission gate
+across it shorts it while ``en_frac`` is low. The gate sits on the C1 side,
+so its channel charge lands on 30 pF and reaches vctrl only through R. It
+is an LVT pair (NMOS 10/0.15 um, PMOS 20/0.35 um), because standard devices
+with VDD on their gates both ran near threshold at mid-window, where the
+gate read 7.4 kohm at tt and -40 C and 22 kohm at ss and -40 C. In a DC
+sweep of the filter alone from 0.15 V to 1.55 V (design run, outside the
+benches) the LVT gate's resistance peaks at mid-window at 375 ohm to
+387 ohm at tt, 534 ohm to 775 ohm at ss and 261 ohm to 299 ohm at ff over
+-40 C to 125 C, under 3.5 % of R, and it is counted in the integer
+setting's R below. The pump keeps 8 of its 80 PMOS source units (1:1 with
+the bias diode) and 4 of its 40 NMOS units, and the other units' gates are
+passed from pg and ng and parked at the rails while ``en_frac`` is high.
+The replica branch, the steering switches, their dummies and the dummy
+buffer serve both settings.
+
+The table gives both settings at each corner's own temperature (schematic,
+bench pfdcp, design runs of commit TTCOMMIT at tt and of commit 8c6fb6d
+at ss and ff). Icp is again the current that an added phase offset steers,
+at mid-window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt, 27 C
+     - ss, 125 C
+     - ff, -40 C
+   * - R, integer and fractional
+     - TTR
+     - 16.30 kohm, 51.22 kohm
+     - 11.30 kohm, 35.72 kohm
+   * - R ratio
+     - TTRR
+     - 3.142
+     - 3.162
+   * - UP and DN, both switches on, fractional
+     - TTUD
+     - 36.32 uA, 36.42 uA
+     - 57.17 uA, 57.12 uA
+   * - Current ratio, both switches on
+     - TTIR
+     - 9.888
+     - 9.903
+   * - Icp at mid-window, fractional
+     - TTICP
+     - 46.5 uA
+     - 42.5 uA
 
 The bias block makes the VDD/R reference with a follower that passes Iref
 straight into the sink diode, so no PMOS mirror adds error and the pump's

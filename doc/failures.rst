@@ -811,3 +811,49 @@ converged or failed with the order of its node guesses alone. Fix: the
 start deck sets ``rshunt`` to 1e12 ohm, which gives every node a pivot and
 draws at most a few picoamperes. The cycles bench at tt then counted 32 with
 both corrections right (design run).
+
+9. Fractional loop setting
+==========================
+
+The fractional setting raises the filter's R by 3.16 and divides Icp by 10
+(datasheet, section 4). Each failure below was seen in pfdcp runs at tt
+(schematic) while the setting was designed.
+
+9.1 Filter switch near threshold at mid-window
+----------------------------------------------
+
+The first switch across the added segment was a standard-threshold pass
+gate (NMOS 4/0.15 um, PMOS 10/0.15 um). With VDD on the NMOS gate and 0 V on
+the PMOS gate, both devices ran near threshold at mid-window, and the gate
+read 7.4 kohm at tt and -40 C and 22 kohm at ss and -40 C, against 13.4 kohm
+of R. LVT devices (NMOS 10/0.15 um, PMOS 20/0.35 um) bring the worst to
+775 ohm at ss and -40 C. A wider NMOS (16 um) took the worst only to
+711 ohm and raised the switch's kick on vctrl, so it was not kept.
+
+9.2 Static error of the parked pump
+-----------------------------------
+
+With nine tenths of the source units parked and the steering switches,
+their dummies and the dummy buffer shared, the fractional setting's static
+phase error is 10 ps to 22 ps over the corners, against -12 ps to 4.5 ps in
+the integer setting. At tt the net charge a cycle at zero offset is
+-0.4 fC to -0.8 fC, about the size of the integer setting's (0.3 fC to
+0.9 fC), so against a tenth of the current it moves the zero ten times as
+far. The switches' channel charge and the charge of the large source nodes
+do not fall with the current.
+
+Three ways of scaling the switches with the units were tried. Switches of
+the parked units left following the PFD, with their source node floating,
+gave 66 ps at 0.25 V and -33 ps at VDD - 0.30 V, with 0.5 mV of ripple,
+because that node drifted off the output between pulses. The same with the
+node held at dum through an LVT pass gate gave 69 ps and -34 ps, because
+the parked switches then pumped 1 fC to 2 fC a cycle between the output
+and dum. Pass gates that held nine tenths of the switches and of the dummies
+off in the fractional setting brought it to -0.8 ps at 0.25 V and 5.6 ps at
+mid-window, but slowed the PFD's shaped edges on the switches' gates and
+moved the integer setting's error at mid-window from 0.6 ps to -9.0 ps with
+1/0.15 um and 2/0.15 um gates, to -15.5 ps with 4/0.15 um and 8/0.15 um
+gates, and to -17.5 ps with matching gates on the remaining tenth as well.
+The shared switches were kept, so the integer setting's error is as it
+was, and the fractional setting's stands in ``signoff/pending`` against
+the 10 ps design target.

@@ -304,10 +304,10 @@ OFFSET_STEP = 16e-12
 FIRST_OFFSET = -12e-12  # with OFFSET_STEP, brackets the zero at every corner
 # The fractional setting's runs are shorter, to hold its CPU time near a
 # minute a corner. Its tenfold smaller current steps vctrl by a third as much.
-FRAC_CYCLES = 10
-FRAC_SETTLE = 4
-FRAC_SWITCH = 5
-FRAC_SECOND = 9
+FRAC_CYCLES = 9
+FRAC_SETTLE = 3
+FRAC_SWITCH = 4
+FRAC_SECOND = 8
 FRAC_FIRST_OFFSET = 4e-12  # the fractional setting's zeros lay 10 ps to 20 ps late at tt
 STEP = 10e-12           # 25 steps a tank cycle; 8 ps read within 0.05 ps of 5 ps, 12.5 ps stalled
 PREROLL_STEP = STEP
