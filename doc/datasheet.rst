@@ -308,8 +308,7 @@ The replica branch, the steering switches, their dummies and the dummy
 buffer serve both settings.
 
 The table gives both settings at each corner's own temperature (schematic,
-bench pfdcp, design runs of commit TTCOMMIT at tt and of commit 8c6fb6d
-at ss and ff). Icp is again the current that an added phase offset steers,
+bench pfdcp, design runs of commit 730a0d6). Icp is again the current that an added phase offset steers,
 at mid-window.
 
 .. list-table::
@@ -320,25 +319,25 @@ at mid-window.
      - ss, 125 C
      - ff, -40 C
    * - R, integer and fractional
-     - TTR
+     - 13.56 kohm, 42.76 kohm
      - 16.30 kohm, 51.22 kohm
      - 11.30 kohm, 35.72 kohm
    * - R ratio
-     - TTRR
+     - 3.154
      - 3.142
      - 3.162
    * - UP and DN, both switches on, fractional
-     - TTUD
+     - 45.55 uA, 45.59 uA
      - 36.32 uA, 36.42 uA
      - 57.17 uA, 57.12 uA
    * - Current ratio, both switches on
-     - TTIR
+     - 9.894
      - 9.888
      - 9.903
    * - Icp at mid-window, fractional
-     - TTICP
-     - 46.5 uA
-     - 42.5 uA
+     - 41.5 uA
+     - 46.2 uA
+     - 42.4 uA
 
 The bias block makes the VDD/R reference with a follower that passes Iref
 straight into the sink diode, so no PMOS mirror adds error and the pump's
@@ -713,6 +712,48 @@ clean-clone CI run of b4828aa).
 At ss and 0.25 V the error is over the 10 ps design target, and it stands
 in ``signoff/pending``. The specification's limit is 25 ps.
 
+The bench runs the same points in the fractional setting, with ``en_frac``
+held high from the start, and its row figures ``spe_ps`` and ``spur_dbc``
+are the worse of the two settings, which the bench's output names. The
+fractional runs start from the same tank pre-roll, take nine cycles with
+the second offset read four cycles after the move, and place the first
+offset 16 ps later than the integer runs, because their zeros lie late. At
+tt a run of ten cycles with the integer runs' offsets read 19.7 ps, 10.2 ps
+and 17.8 ps (design run on the circuits of commit 8c6fb6d), so the reading moves by up to
+4.8 ps with the offsets at which the charge is taken. The table gives the
+fractional setting (schematic, bench pfdcp, design runs of commit 730a0d6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error at 0.25 V
+     - Error at mid-window
+     - Error at VDD - 0.30 V
+     - Worst spur
+   * - tt
+     - 23.0 ps
+     - 12.2 ps
+     - 13.0 ps
+     - -89.3 dBc
+   * - ss
+     - 21.9 ps
+     - 12.5 ps
+     - 12.1 ps
+     - -88.6 dBc
+   * - ff
+     - 19.1 ps
+     - 17.0 ps
+     - 12.4 ps
+     - -89.1 dBc
+
+The error is positive at every point, over the 10 ps design target and
+under the specification's 25 ps, and it stands in ``signoff/pending``. The
+net charge a cycle that sets it is about the integer setting's, so against a
+tenth of the current it moves the zero ten times as far (INTACT failures and
+fixes, section 9.2). The ripple is a tenth or less of the integer
+setting's, and the spur stays under -88 dBc.
+
 The UP source is 80 PMOS units of 5/1 um, ten times the bias diode, and at
 1 um length the ratio moves by under 2 % over the corners. The DN source is
 40 NMOS units of 8/1 um, whose gate a replica loop sets, so they need not
@@ -754,7 +795,12 @@ switches together.
 
 Over 16 mismatch samples at tt the error runs from 1.5 ps to 22.9 ps, the
 worst in sample 6 (clean-clone CI run of b4828aa), against the
-specification's 25 ps. The UP
+specification's 25 ps. The mismatch samples run the integer setting
+alone, which the bench finds from the model header's mismatch switch and
+prints. The fractional setting adds 52 to 62 CPU-seconds a run, so the 16
+samples would add about 14 CPU-minutes to a signoff run that is already
+over its 180 CPU-minute budget. Its spread over mismatch is not known, and
+it stands in ``signoff/pending``. The UP
 switch turns on through an inverter, a pass gate and an inverter and DN
 through three inverters, because with one flop type the PMOS switch needs
 an even number of inversions from its latch node and the NMOS switch an odd
