@@ -11,7 +11,10 @@ from intact import corner, cpu_seconds, run_bench, run_folder, wake  # noqa: E40
 
 
 def main():
-    figures = wake.measure(run_folder(), corner()["vdd"], corner()["process"])
+    where = corner()
+    figures, notes = wake.measure(run_folder(), where["vdd"], where["process"], where["temp"])
+    for line in notes:
+        print(f"# {line}")
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -8,10 +8,10 @@
 * The zero sits at 0.40 MHz, under the 1.2 MHz crossover that the loop reaches
 * where drift takes vctrl near 0.38 V. A larger C1 adds margin but lengthens
 * the slow settling tail (R C1) and the band search.
-.param rseg   = 27.88  $ um, 6.7 kohm a segment, R = 13.4 kohm
+.param rseg   = 27.52  $ um, 6.6 kohm a segment, R = 13.4 kohm with the closed switch
 .param c1side = 31.85  $ um, 2.144 pF a unit, C1 = 30.0 pF
 .param c2side = 6.97   $ um, 0.10 pF, the varactors add about 0.8 pF
-.param rfrac  = 126.3  $ um, 28.9 kohm, R times 3.16 in the fractional setting
+.param rfrac  = 125.2  $ um, 28.7 kohm, R times 3.16 in the fractional setting
 
 * ---------------------------------------------------------------- zero resistor
 xr1   vctrl  rmid   vss  sky130_fd_pr__res_high_po  w=1.41  l={rseg}

@@ -66,6 +66,9 @@ TRACK_GAIN   = 1e-2             # S, 0.1 ns on its 1 pF
 SETTING_AT    = ENTRY
 SETTING_SAVES = ["v(vctrl)", "v(vint)", "v(ref)", "v(fbk)", "v(en_frac)", "v(lag)", "v(vlock)"]
 SETTING_FILE  = "wake_setting.txt"
+# The change runs at 125 C alone, to hold its CPU time near half a minute a
+# corner. At tt it moved vctrl by 8.5 mV at 125 C and 4.9 mV at -40 C.
+SETTING_TEMP  = 125
 
 
 def timeline(entry=ENTRY):
@@ -403,8 +406,9 @@ def free_drift(time, vctrl, vlock, kvco, start, stop, f0=pfdcp.TANK):
     return -kvco / f0 * float(np.trapezoid(np.interp(grid, time, vctrl) - vlock, grid))
 
 
-def measure(folder, vdd, process):
-    """Every figure of the bench, in print order."""
+def measure(folder, vdd, process, temp=SETTING_TEMP):
+    """Every figure of the bench, in print order, and notes. The loop setting
+    change runs at SETTING_TEMP alone."""
     if process not in KVCO:
         raise WakeError(f"no Kvco for process {process!r}")
     kvco = KVCO[process]
@@ -429,8 +433,8 @@ def measure(folder, vdd, process):
     before = ref < times["entry"]
     after = ref > times["cp"]
     grid, mean = running_mean(time, data["v(vctrl)"])
-    setting = setting_change(folder, vdd, kvco)
-    return {
+    setting = setting_change(folder, vdd, kvco) if temp == SETTING_TEMP else None
+    figures = {
         "kick_mv": f"{abs(found['kick']) * 1e3:.3f}",
         "kick_signed_mv": f"{found['kick'] * 1e3:.3f}",
         "kick_at_us": f"{found['kick_at'] * 1e6:.4f}",
@@ -452,10 +456,17 @@ def measure(folder, vdd, process):
         "wait_drift_ps": f"{free_drift(time, data['v(vctrl)'], vlock, kvco, times['vco'], times['cp']) * 1e12:.2f}",
         "vlock_v": f"{vlock:.5f}",
         "kvco_mhz_v": f"{kvco * 1e-6:.0f}",
+    }
+    if setting is None:
+        return figures, [f"the loop setting change runs at {SETTING_TEMP} C alone"]
+    figures.update({
         "setting_mv": f"{abs(setting['move']) * 1e3:.3f}",
         "setting_signed_mv": f"{setting['move'] * 1e3:.3f}",
         "setting_at_us": f"{setting['at'] * 1e6:.4f}",
         "setting_lag_ps": f"{setting['lag'] * 1e12:.3f}",
         "setting_vint_slope_mv_us": f"{setting['vint_slope'] * 1e-3:.3f}",
         "setting_lag_slope_ps_us": f"{setting['lag_slope'] * 1e6:.3f}",
-    }
+    })
+    notes = ["setting_mv is vctrl's largest move after en_frac rises in lock, against 10 mV; the lock part "
+             "leaves vint moving at setting_vint_slope_mv_us and the lag at setting_lag_slope_ps_us"]
+    return figures, notes
