@@ -213,7 +213,7 @@ two subtractions into the difference's zero register.
 =======
 
 The loop is a type-II, third-order charge-pump loop. The filter's R is two
-res_high_po segments of 6.7 kohm, C1 is fourteen MIM units (30.0 pF) and the
+res_high_po segments of 6.6 kohm and a closed LVT switch, C1 is fourteen MIM units (30.0 pF) and the
 MIM part of C2 is 0.10 pF, to which the varactors add 0.68 pF (ss) to
 0.91 pF (ff) on vctrl at mid-window (model fit of the clean-clone CI run of b4828aa). The pump's
 switches drive an internal node that is isolated from vctrl by 500 ohm and
@@ -290,8 +290,8 @@ zero, the third pole and the crossover all move down by a and the phase
 margin stays. The search and the first lock run in the integer setting, and
 ``pll_ctrl`` raises ``en_frac`` on entering TRACK in fractional mode.
 
-The filter's third res_high_po segment (1.41 um by 126.3 um, 28.9 kohm at tt)
-sits between the two 6.7 kohm segments and C1, and a transmission gate
+The filter's third res_high_po segment (1.41 um by 125.2 um, 28.7 kohm at tt)
+sits between the two 6.6 kohm segments and C1, and a transmission gate
 across it shorts it while ``en_frac`` is low. The gate sits on the C1 side,
 so its channel charge lands on 30 pF and reaches vctrl only through R. It
 is an LVT pair (NMOS 10/0.15 um, PMOS 20/0.35 um), because standard devices
@@ -308,8 +308,11 @@ The replica branch, the steering switches, their dummies and the dummy
 buffer serve both settings.
 
 The table gives both settings at each corner's own temperature (schematic,
-bench pfdcp, design runs of commit 730a0d6). Icp is again the current that an added phase offset steers,
-at mid-window.
+bench pfdcp, design run of commit 24cc67b at tt and of commit 730a0d6 at
+ss and ff). Icp is again the current that an added phase offset steers, at
+mid-window. The runs at ss and ff had 27.88 um and 126.3 um segments, which
+gave R 1.2 % higher at tt, before the segments were shortened so that the
+closed switch leaves R at 13.4 kohm.
 
 .. list-table::
    :header-rows: 1
@@ -319,11 +322,11 @@ at mid-window.
      - ss, 125 C
      - ff, -40 C
    * - R, integer and fractional
-     - 13.56 kohm, 42.76 kohm
+     - 13.39 kohm, 42.34 kohm
      - 16.30 kohm, 51.22 kohm
      - 11.30 kohm, 35.72 kohm
    * - R ratio
-     - 3.154
+     - 3.162
      - 3.142
      - 3.162
    * - UP and DN, both switches on, fractional
@@ -721,7 +724,8 @@ offset 16 ps later than the integer runs, because their zeros lie late. At
 tt a run of ten cycles with the integer runs' offsets read 19.7 ps, 10.2 ps
 and 17.8 ps (design run on the circuits of commit 8c6fb6d), so the reading moves by up to
 4.8 ps with the offsets at which the charge is taken. The table gives the
-fractional setting (schematic, bench pfdcp, design runs of commit 730a0d6).
+fractional setting (schematic, bench pfdcp, design run of commit 24cc67b at
+tt and of commit 730a0d6 at ss and ff).
 
 .. list-table::
    :header-rows: 1
@@ -1129,6 +1133,21 @@ leaves in standby returns with vb. At ss and -40 C the locked loop hunts by
 about 3 ps from cycle to cycle, which swings the 1 ns mean of vctrl by up to
 6.6 mV before the entry and after the wake alike. Judged against the 1 ns
 mean at the entry alone, that point reads 12.8 mV (failures, section 8.3).
+
+The same bench also raises ``en_frac`` in lock, as ``pll_ctrl`` does on
+entering TRACK in fractional mode. The closed loop locks in the integer
+setting for 28 cycles with every enable high, v0 is held from eight cycles
+before the change, and ``en_frac`` rises half a reference cycle after an
+edge. ``setting_mv`` is the largest move of vctrl's 1 ns mean over the
+0.5 us after the change, from its level over the last eight cycles before
+it, against a 10 mV budget. At tt it read 8.5 mV at 125 C and 4.9 mV at
+-40 C, both about 6 ns after the change, from the switches' charge on the
+filter and on the pump's gate lines (schematic with the behavioural
+oscillator and divider, bench wake, commit f8297d3, design run). To hold its
+CPU time near half a minute a corner, the bench now runs the change at
+125 C alone. Over the 0.5 us the loop moved the feedback by 4.2 ps of the
+larger static offset that the fractional setting locks at. The lock part
+left vint moving by 0.16 mV/us before the change. ss and ff were not run.
 
 13. Corner crossings
 ====================
