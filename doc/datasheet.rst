@@ -91,6 +91,10 @@ The analog top level ``pll_top`` and the logic meet at the ports below.
    * - en_div
      - in
      - enable of the reference squarers and of the prescaler's supply
+   * - en_frac
+     - in
+     - fractional loop setting when high: filter R times 3.15, Icp divided
+       by 10
    * - cmp_clk
      - in
      - comparator clock, rising edge samples
@@ -369,7 +373,7 @@ buffer.
 =======
 
 The loop is a type-II, third-order charge-pump loop. The filter's R is two
-res_high_po segments of 6.7 kohm, C1 is fourteen MIM units (30.0 pF) and the
+res_high_po segments of 6.6 kohm and a closed LVT switch, C1 is fourteen MIM units (30.0 pF) and the
 MIM part of C2 is 0.10 pF, to which the varactors add 0.68 pF (ss) to
 0.91 pF (ff) on vctrl at mid-window (model fit of the clean-clone CI run of b4828aa). The pump's
 switches drive an internal node that is isolated from vctrl by 500 ohm and
@@ -438,6 +442,65 @@ from 359.7 uA (ss, 125 C) to 565.9 uA (ff, -40 C), that current times R from
 (ff, -40 C) to 414 ps (ss, 125 C). The least phase margin counts the pump's
 output isolation and is taken over every usable band, both window edges,
 -40 C to 125 C and both supply ends.
+
+The fractional mode needs a crossover near 1.2 MHz to 1.4 MHz for its
+modulator's noise, so the loop has a second setting, selected by ``en_frac``.
+R rises by a factor a and Icp falls by a squared, with a squared = 10, so the
+zero, the third pole and the crossover all move down by a and the phase
+margin stays. The search and the first lock run in the integer setting, and
+``pll_ctrl`` raises ``en_frac`` on entering TRACK in fractional mode.
+
+The filter's third res_high_po segment (1.41 um by 125.2 um, 28.7 kohm at tt)
+sits between the two 6.6 kohm segments and C1, and a transmission gate
+across it shorts it while ``en_frac`` is low. The gate sits on the C1 side,
+so its channel charge lands on 30 pF and reaches vctrl only through R. It
+is an LVT pair (NMOS 10/0.15 um, PMOS 20/0.35 um), because standard devices
+with VDD on their gates both ran near threshold at mid-window, where the
+gate read 7.4 kohm at tt and -40 C and 22 kohm at ss and -40 C. In a DC
+sweep of the filter alone from 0.15 V to 1.55 V (design run, outside the
+benches) the LVT gate's resistance peaks at mid-window at 375 ohm to
+387 ohm at tt, 534 ohm to 775 ohm at ss and 261 ohm to 299 ohm at ff over
+-40 C to 125 C, under 3.5 % of R, and it is counted in the integer
+setting's R below. The pump keeps 8 of its 80 PMOS source units (1:1 with
+the bias diode) and 4 of its 40 NMOS units, and the other units' gates are
+passed from pg and ng and parked at the rails while ``en_frac`` is high.
+The replica branch, the steering switches, their dummies and the dummy
+buffer serve both settings.
+
+The table gives both settings at each corner's own temperature (schematic,
+bench pfdcp, design run of commit 24cc67b at tt and of commit 730a0d6 at
+ss and ff). Icp is again the current that an added phase offset steers, at
+mid-window. The runs at ss and ff had 27.88 um and 126.3 um segments, which
+gave R 1.2 % higher at tt, before the segments were shortened so that the
+closed switch leaves R at 13.4 kohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt, 27 C
+     - ss, 125 C
+     - ff, -40 C
+   * - R, integer and fractional
+     - 13.39 kohm, 42.34 kohm
+     - 16.30 kohm, 51.22 kohm
+     - 11.30 kohm, 35.72 kohm
+   * - R ratio
+     - 3.162
+     - 3.142
+     - 3.162
+   * - UP and DN, both switches on, fractional
+     - 45.55 uA, 45.59 uA
+     - 36.32 uA, 36.42 uA
+     - 57.17 uA, 57.12 uA
+   * - Current ratio, both switches on
+     - 9.894
+     - 9.888
+     - 9.903
+   * - Icp at mid-window, fractional
+     - 41.5 uA
+     - 46.2 uA
+     - 42.4 uA
 
 The bias block makes the VDD/R reference with a follower that passes Iref
 straight into the sink diode, so no PMOS mirror adds error and the pump's
@@ -828,6 +891,49 @@ clean-clone CI run of b4828aa).
 At ss and 0.25 V the error is over the 10 ps design target, and it stands
 in ``signoff/pending``. The specification's limit is 25 ps.
 
+The bench runs the same points in the fractional setting, with ``en_frac``
+held high from the start, and its row figures ``spe_ps`` and ``spur_dbc``
+are the worse of the two settings, which the bench's output names. The
+fractional runs start from the same tank pre-roll, take nine cycles with
+the second offset read four cycles after the move, and place the first
+offset 16 ps later than the integer runs, because their zeros lie late. At
+tt a run of ten cycles with the integer runs' offsets read 19.7 ps, 10.2 ps
+and 17.8 ps (design run on the circuits of commit 8c6fb6d), so the reading moves by up to
+4.8 ps with the offsets at which the charge is taken. The table gives the
+fractional setting (schematic, bench pfdcp, design run of commit 24cc67b at
+tt and of commit 730a0d6 at ss and ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error at 0.25 V
+     - Error at mid-window
+     - Error at VDD - 0.30 V
+     - Worst spur
+   * - tt
+     - 23.0 ps
+     - 12.2 ps
+     - 13.0 ps
+     - -89.3 dBc
+   * - ss
+     - 21.9 ps
+     - 12.5 ps
+     - 12.1 ps
+     - -88.6 dBc
+   * - ff
+     - 19.1 ps
+     - 17.0 ps
+     - 12.4 ps
+     - -89.1 dBc
+
+The error is positive at every point, over the 10 ps design target and
+under the specification's 25 ps, and it stands in ``signoff/pending``. The
+net charge a cycle that sets it is about the integer setting's, so against a
+tenth of the current it moves the zero ten times as far (INTACT failures and
+fixes, section 9.2). The ripple is a tenth or less of the integer
+setting's, and the spur stays under -88 dBc.
+
 The UP source is 80 PMOS units of 5/1 um, ten times the bias diode, and at
 1 um length the ratio moves by under 2 % over the corners. The DN source is
 40 NMOS units of 8/1 um, whose gate a replica loop sets, so they need not
@@ -869,7 +975,12 @@ switches together.
 
 Over 16 mismatch samples at tt the error runs from 1.5 ps to 22.9 ps, the
 worst in sample 6 (clean-clone CI run of b4828aa), against the
-specification's 25 ps. The UP
+specification's 25 ps. The mismatch samples run the integer setting
+alone, which the bench finds from the model header's mismatch switch and
+prints. The fractional setting adds 52 to 62 CPU-seconds a run, so the 16
+samples would add about 14 CPU-minutes to a signoff run that is already
+over its 180 CPU-minute budget. Its spread over mismatch is not known, and
+it stands in ``signoff/pending``. The UP
 switch turns on through an inverter, a pass gate and an inverter and DN
 through three inverters, because with one flop type the PMOS switch needs
 an even number of inversions from its latch node and the NMOS switch an odd
@@ -1386,6 +1497,21 @@ leaves in standby returns with vb. At ss and -40 C the locked loop hunts by
 about 3 ps from cycle to cycle, which swings the 1 ns mean of vctrl by up to
 6.6 mV before the entry and after the wake alike. Judged against the 1 ns
 mean at the entry alone, that point reads 12.8 mV (failures, section 8.3).
+
+The same bench also raises ``en_frac`` in lock, as ``pll_ctrl`` does on
+entering TRACK in fractional mode. The closed loop locks in the integer
+setting for 28 cycles with every enable high, v0 is held from eight cycles
+before the change, and ``en_frac`` rises half a reference cycle after an
+edge. ``setting_mv`` is the largest move of vctrl's 1 ns mean over the
+0.5 us after the change, from its level over the last eight cycles before
+it, against a 10 mV budget. At tt it read 8.5 mV at 125 C and 4.9 mV at
+-40 C, both about 6 ns after the change, from the switches' charge on the
+filter and on the pump's gate lines (schematic with the behavioural
+oscillator and divider, bench wake, commit f8297d3, design run). To hold its
+CPU time near half a minute a corner, the bench now runs the change at
+125 C alone. Over the 0.5 us the loop moved the feedback by 4.2 ps of the
+larger static offset that the fractional setting locks at. The lock part
+left vint moving by 0.16 mV/us before the change. ss and ff were not run.
 
 13. Corner crossings
 ====================

@@ -300,3 +300,72 @@ def test_garbled_waves_and_an_unknown_process_fail():
         wake.free_drift(time, time[:-1], 0.8, 189e6, 0.2e-6, 0.8e-6)
     with pytest.raises(WakeError):
         wake.measure(None, VDD, "xx")
+
+
+# ---------------------------------------------------------------- loop setting change
+CHANGE = 0.3e-6
+
+
+def test_setting_move_picks_the_largest_move_of_either_sign():
+    for first, second in ((5e-3, -3e-3), (-5e-3, 3e-3), (3e-3, -5e-3), (-3e-3, 5e-3)):
+        time, vctrl = flat(stop=CHANGE + wake.WATCH + 2e-9)
+        vctrl = vctrl + bump(time, CHANGE + 0.1e-6, first) + bump(time, CHANGE + 0.4e-6, second)
+        move, at = wake.setting_move(time, vctrl, CHANGE)
+        worst, when = (first, 0.1e-6) if abs(first) > abs(second) else (second, 0.4e-6)
+        assert move == pytest.approx(worst, rel=0.02)
+        assert at == pytest.approx(when, abs=1e-9)
+
+
+def test_setting_move_is_judged_against_the_mean_before_the_change():
+    time, vctrl = flat(stop=CHANGE + wake.WATCH + 2e-9)
+    vctrl = vctrl + np.where(time > CHANGE + 5e-9, -4e-3, 0.0) + bump(time, CHANGE - 0.1e-6, 9e-3)
+    move, _ = wake.setting_move(time, vctrl, CHANGE)
+    assert move == pytest.approx(-4e-3, rel=1e-3)
+
+
+def test_setting_move_needs_the_whole_watch():
+    time, vctrl = flat(stop=CHANGE + 0.4e-6)
+    with pytest.raises(WakeError):
+        wake.setting_move(time, vctrl, CHANGE)
+    time, vctrl = flat(stop=CHANGE + wake.WATCH + 2e-9)
+    with pytest.raises(WakeError):
+        wake.setting_move(time, vctrl, 0.5e-9)
+    with pytest.raises(pfdcp.PfdcpError):
+        wake.setting_move(time, np.where(time > CHANGE, np.nan, vctrl), CHANGE)
+
+
+def test_setting_move_is_judged_against_the_span_before_the_change():
+    time, vctrl = flat(stop=CHANGE + wake.WATCH + 2e-9)
+    swing = 2e-3 * np.sin(2 * np.pi * time / pfdcp.REF_PERIOD) * (time < CHANGE)
+    move, _ = wake.setting_move(time, vctrl + swing + np.where(time > CHANGE + 5e-9, 3e-3, 0.0), CHANGE)
+    assert move == pytest.approx(3e-3, abs=0.3e-3)
+
+
+def test_setting_deck_raises_en_frac_once_in_closed_lock(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    text = wake.setting_deck(VDD, 189e6)
+    change = wake.SETTING_AT
+    line = next(line for line in text.splitlines() if line.startswith("ven_frac "))
+    assert f"pwl(0 0 {change:.6e} 0 {change + wake.LOGIC_EDGE:.6e} {VDD:.4g})" in line
+    for name in ("en_bias", "en_cp", "en_div"):
+        line = next(line for line in text.splitlines() if line.startswith(f"v{name} "))
+        levels = [float(word) for word in line.split("pwl(")[1].split(")")[0].split()]
+        falls = [levels[index] for index in range(2, len(levels), 2) if levels[index + 1] == 0]
+        assert min(falls) > change + wake.WATCH
+    assert "vhold    hold 0 pwl(0 1)" in text
+    assert "xpump      up upb dn dnb pump_out icp en_bias en_frac vdd vss" in text
+    stop = float(text.split("\ntran ")[1].split()[1])
+    assert stop == pytest.approx(change + wake.WATCH, abs=1e-11)
+    ref = text.split("vrefsrc  refsrc 0 pwl(")[1].split(")")[0].split()
+    last_high = max(float(ref[index]) for index in range(0, len(ref), 2) if float(ref[index + 1]) > 0)
+    assert last_high < change + wake.WATCH - pfdcp.REF_PERIOD / 4
+
+
+def test_wake_deck_holds_en_frac_low(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    text = wake.closed_deck(VDD, TIMES, 189e6)
+    assert "ven_frac  en_frac_d 0 0\n" in text

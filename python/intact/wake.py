@@ -60,6 +60,16 @@ BREAK_STEP = 15e-12
 TRACK_CYCLES = 8
 TRACK_GAIN   = 1e-2             # S, 0.1 ns on its 1 pF
 
+# Loop setting change: the loop locks in the integer setting and en_frac
+# rises half a reference cycle after an edge, as pll_ctrl raises it on
+# entering TRACK. Every enable stays high.
+SETTING_AT    = ENTRY
+SETTING_SAVES = ["v(vctrl)", "v(vint)", "v(ref)", "v(fbk)", "v(en_frac)", "v(lag)", "v(vlock)"]
+SETTING_FILE  = "wake_setting.txt"
+# The change runs at 125 C alone, to hold its CPU time near half a minute a
+# corner. At tt it moved vctrl by 8.5 mV at 125 C and 4.9 mV at -40 C.
+SETTING_TEMP  = 125
+
 
 def timeline(entry=ENTRY):
     """Times of the standby entry, en_bias, en_vco and en_div, en_cp, and the end."""
@@ -128,6 +138,23 @@ def figures(time, vctrl, times, first_edge=pfdcp.FIRST_EDGE, period=pfdcp.REF_PE
         "swing": float(swing[int(np.argmax(np.abs(swing)))]),
         "kick_point": float(from_point[int(np.argmax(np.abs(from_point)))]),
     }
+
+
+def setting_move(time, vctrl, change, watch=WATCH, span=BEFORE_SPAN):
+    """Largest move (V, signed) of vctrl's 1 ns mean over watch after the loop
+    setting changes, against that mean averaged over span before the change,
+    with the move's time after the change."""
+    grid, mean = running_mean(time, vctrl)
+    if grid[-1] < change + watch - 1e-12:
+        raise WakeError(f"the run ends at {time[-1]:g} s, before {change + watch:g} s")
+    held = (grid >= change - span) & (grid <= change)
+    if span <= 0 or grid[0] > change - span or np.count_nonzero(held) < 2:
+        raise WakeError(f"the run holds no {span:g} s before the setting change")
+    before = float(np.mean(mean[held]))
+    watched = (grid > change) & (grid <= change + watch)
+    moves = mean[watched] - before
+    worst = int(np.argmax(np.abs(moves)))
+    return float(moves[worst]), float(grid[watched][worst] - change)
 
 
 def enable_times(time, wave, vdd, times):
@@ -212,13 +239,14 @@ def breakpoints(fb, span=BREAK_SPAN, spacing=BREAK_STEP, idle=()):
     return "0 0 " + " ".join(f"{time:.6e} {index % 2}" for index, time in enumerate(times, start=1))
 
 
-def closed_feedback(fb, vdd, times, kvco, release):
+def closed_feedback(fb, vdd, times, kvco, release, hold=None, gate=None):
     """Feedback whose edges follow vctrl, from a behavioural oscillator and divider.
 
     The divider's output is a smooth square wave on the feedback grid fb,
     read at time - lag, and lag integrates the oscillator's frequency error.
     A PWL clock with its corners at moving times scattered the edges by
-    about 3 ps, because the solver's steps straddled the corners.
+    about 3 ps, because the solver's steps straddled the corners. hold and
+    gate replace the sequence's PWL waves where given.
     """
     cycles = (np.asarray(fb) - fb[0]) / pfdcp.REF_PERIOD
     if not np.allclose(cycles, np.round(cycles), atol=1e-6):
@@ -228,7 +256,7 @@ def closed_feedback(fb, vdd, times, kvco, release):
 * behavioural oscillator and divider, not transistors: lag (1 V a ps)
 * integrates Kvco (vctrl - vlock) / f0, vlock follows vint until it is held,
 * and the divider's output is a smooth clock read at time - lag
-vhold    hold 0 pwl({hold_wave(times)})
+vhold    hold 0 pwl({hold or hold_wave(times)})
 vtrack   track 0 pwl({track_wave(release)})
 block    vlock 0 i=-{TRACK_GAIN:.3e}*(v(vint)-v(vlock))*v(track)
 cvlock   vlock 0 {LAG_CAP:.3e}
@@ -236,19 +264,19 @@ rvlock   vlock 0 {LAG_LEAK:.1e}
 blag     lag 0 i={lag_gain(kvco):.6e}*(v(vctrl)-v(vlock))*v(hold)
 clag     lag 0 {LAG_CAP:.3e}
 rlag     lag 0 {LAG_LEAK:.1e}
-vfbgate  fbgate 0 pwl({gate_wave(fb, times)})
+vfbgate  fbgate 0 pwl({gate or gate_wave(fb, times)})
 by1src   y1src 0 v={vdd / 2:.4f}*(1+tanh({edge_sharpness():.5f}*sin({omega:.9e}*(time-v(lag)*1e-12-{fb[0]:.6e}))))*v(fbgate)
 ry1src   y1src y1 500
 vfbgrid  fbgrid 0 pwl({breakpoints(fb, idle=(times["vco"], times["cp"]))})
 rfbgrid  fbgrid 0 1meg"""
 
 
-def wake_deck(vdd, times, feedback, saves, name, stop, step=STEP, extra="", ic=""):
+def wake_deck(vdd, times, feedback, saves, name, stop, step=STEP, extra="", ic="", frac=False):
     """Lock, standby and wake of refbuf, PFD, pump, filter, bias and varactors.
 
     The tank is held at its common mode, because a driven tank over 3.5 us
     costs far more than the budget. extra holds lines added to the circuit,
-    and ic further initial conditions.
+    ic further initial conditions, and frac the en_frac drive.
     """
     ref = edges(times)
     common = oscillator.KICK_COMMON_MODE * vdd
@@ -267,7 +295,7 @@ vground   vss 0 0
 {enable("en_bias", times["entry"], times["bias"], vdd)}
 {enable("en_div", times["entry"], times["vco"], vdd)}
 {enable("en_cp", times["entry"], times["cp"], vdd)}
-
+{pfdcp.frac_drive(frac)}
 * reference, 50 ohm source
 vrefsrc  refsrc 0 pwl({pfdcp.clock(ref, vdd, pfdcp.REF_EDGE)})
 rrefsrc  refsrc clk_ref 50
@@ -316,6 +344,50 @@ def closed_deck(vdd, times, kvco, lag=0.0, step=STEP, track=TRACK_CYCLES, extra=
                      f"v(lag)={lag * 1e12:.4f} v(vlock)={vmid:.5f}")
 
 
+def setting_times(change=SETTING_AT):
+    """Timeline of the setting run's sources: the standby entry lies after the
+    run's end, so every enable stays high, and the last edge comes half a
+    cycle before the end."""
+    later = change + WATCH + 1e-6
+    return {"entry": later, "bias": later + 1e-9, "vco": later + 2e-9, "cp": later + 3e-9,
+            "stop": change + WATCH - pfdcp.REF_PERIOD / 2}
+
+
+def setting_deck(vdd, kvco, change=SETTING_AT, step=STEP, track=TRACK_CYCLES):
+    """Closed loop in lock at the integer setting, en_frac rising at change."""
+    times = setting_times(change)
+    release = change - track * pfdcp.REF_PERIOD
+    if not pfdcp.FIRST_EDGE < release <= change:
+        raise WakeError(f"the lock point is held at {release:g} s, outside the lock part")
+    fb = source_edges(times)
+    off = max(fb) + 0.75 * pfdcp.REF_PERIOD
+    feedback = closed_feedback(fb, vdd, times, kvco, release, hold="0 1",
+                               gate=f"0 1 {off:.6e} 1 {off + HOLD_EDGE:.6e} 0")
+    rise = f"pwl(0 0 {change:.6e} 0 {change + LOGIC_EDGE:.6e} {vdd:.4g})"
+    vmid = pfdcp.points(vdd)["mid"]
+    return wake_deck(vdd, times, feedback, SETTING_SAVES, SETTING_FILE, change + WATCH, step,
+                     ic=f"v(lag)=0 v(vlock)={vmid:.5f}", frac=rise)
+
+
+def setting_change(folder, vdd, kvco, change=SETTING_AT):
+    """vctrl's move after en_frac rises and its time, the lag's move over the
+    watch (s), and the slopes of vint (V/s) and the lag over the last cycles
+    before the change, which the lock part leaves unsettled."""
+    pfdcp.stepped(lambda step: setting_deck(vdd, kvco, change, step), STEP, "wake_setting", folder)
+    data = pfdcp.load(Path(folder) / SETTING_FILE, SETTING_SAVES)
+    time = data["time"]
+    rises = crossings(time, data["v(en_frac)"], vdd / 2, "rise")
+    if rises.size != 1 or abs(rises[0] - change) > 1e-9:
+        raise WakeError(f"en_frac rises {rises.size} times, not once at {change:g} s")
+    move, when = setting_move(time, data["v(vctrl)"], change)
+    lag = data["v(lag)"] * 1e-12
+    tail = change - TRACK_CYCLES * pfdcp.REF_PERIOD + HOLD_EDGE
+    return {"move": move, "at": when,
+            "lag": float(lag[-1] - np.interp(change, time, lag)),
+            "vint_slope": slope(time, data["v(vint)"], tail, change),
+            "lag_slope": slope(time, lag, tail, change)}
+
+
 def slope(time, wave, start, stop):
     """Least-squares slope of wave over start to stop, per second."""
     time, (wave,) = pfdcp._waves(time, wave)
@@ -334,8 +406,9 @@ def free_drift(time, vctrl, vlock, kvco, start, stop, f0=pfdcp.TANK):
     return -kvco / f0 * float(np.trapezoid(np.interp(grid, time, vctrl) - vlock, grid))
 
 
-def measure(folder, vdd, process):
-    """Every figure of the bench, in print order."""
+def measure(folder, vdd, process, temp=SETTING_TEMP):
+    """Every figure of the bench, in print order, and notes. The loop setting
+    change runs at SETTING_TEMP alone."""
     if process not in KVCO:
         raise WakeError(f"no Kvco for process {process!r}")
     kvco = KVCO[process]
@@ -360,7 +433,8 @@ def measure(folder, vdd, process):
     before = ref < times["entry"]
     after = ref > times["cp"]
     grid, mean = running_mean(time, data["v(vctrl)"])
-    return {
+    setting = setting_change(folder, vdd, kvco) if temp == SETTING_TEMP else None
+    figures = {
         "kick_mv": f"{abs(found['kick']) * 1e3:.3f}",
         "kick_signed_mv": f"{found['kick'] * 1e3:.3f}",
         "kick_at_us": f"{found['kick_at'] * 1e6:.4f}",
@@ -383,3 +457,16 @@ def measure(folder, vdd, process):
         "vlock_v": f"{vlock:.5f}",
         "kvco_mhz_v": f"{kvco * 1e-6:.0f}",
     }
+    if setting is None:
+        return figures, [f"the loop setting change runs at {SETTING_TEMP} C alone"]
+    figures.update({
+        "setting_mv": f"{abs(setting['move']) * 1e3:.3f}",
+        "setting_signed_mv": f"{setting['move'] * 1e3:.3f}",
+        "setting_at_us": f"{setting['at'] * 1e6:.4f}",
+        "setting_lag_ps": f"{setting['lag'] * 1e12:.3f}",
+        "setting_vint_slope_mv_us": f"{setting['vint_slope'] * 1e-3:.3f}",
+        "setting_lag_slope_ps_us": f"{setting['lag_slope'] * 1e6:.3f}",
+    })
+    notes = ["setting_mv is vctrl's largest move after en_frac rises in lock, against 10 mV; the lock part "
+             "leaves vint moving at setting_vint_slope_mv_us and the lag at setting_lag_slope_ps_us"]
+    return figures, notes
