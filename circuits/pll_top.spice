@@ -2,7 +2,7 @@
 * pll_top.spice : INTACT analog top level, instances and wire loads
 * ---------------------------------------------------------------------------
 
-.subckt pll_top vdd vss clk_ref cmp_clk band0 band1 band2 band3 band4 nsel
+.subckt pll_top vdd vss clk_ref cmp_clk band0 band1 band2 band3 band4 mod0 mod1 mod2 mod3
 + en_bias en_vco en_cp en_div clk_out_p clk_out_n ref_div2 fb_div2 cmp_hi cmp_lo
 
 * ---------------------------------------------------------------- bias and window
@@ -21,8 +21,8 @@ xbuffer    p n ck_div clk_out_p clk_out_n en_vco vdd vss        vco_buffer
 * standby, when its clock is parked at a rail.
 xdivsw     en_div q4 s0 vdd_presc vdd vss                       div_switch
 xpresc     ck_div mc q4 s0 vdd_presc vss                        presc45
-xswallow   q4 s0 load nsel mc vdd vss                           swallow
-xpcount    q4 nsel fb load vdd vss                              pcount
+xswallow   q4 mod0 mod1 ring0 ring1 ring1b ring3 mc vdd vss     swallow
+xpcount    q4 mod2 mod3 fb ring0 ring1 ring1b ring3 vdd vss     pcount
 
 * ---------------------------------------------------------------- phase detector and filter
 * The feedback passes through a second refbuf, so both PFD inputs see the
@@ -48,7 +48,10 @@ cw_mc      mc        vss  3f       $ 20 um
 cw_vddpr   vdd_presc vss  3f       $ 20 um, div_switch abuts presc45
 cw_q4      q4        vss  4.5f     $ 30 um
 cw_s0      s0        vss  3f       $ 20 um
-cw_load    load      vss  4.5f     $ 30 um
+cw_ring0   ring0     vss  4.5f     $ 30 um, pcount to swallow
+cw_ring1   ring1     vss  4.5f     $ 30 um
+cw_ring1b  ring1b    vss  4.5f     $ 30 um
+cw_ring3   ring3     vss  4.5f     $ 30 um
 cw_fb      fb        vss  7.5f     $ 50 um
 cw_fbk     fbk       vss  3f       $ 20 um
 cw_ref     ref       vss  3f       $ 20 um
@@ -69,7 +72,10 @@ cw_band1   band1     vss  15f      $ 100 um
 cw_band2   band2     vss  15f      $ 100 um
 cw_band3   band3     vss  15f      $ 100 um
 cw_band4   band4     vss  15f      $ 100 um
-cw_nsel    nsel      vss  15f      $ 100 um
+cw_mod0    mod0      vss  15f      $ 100 um
+cw_mod1    mod1      vss  15f      $ 100 um
+cw_mod2    mod2      vss  15f      $ 100 um
+cw_mod3    mod3      vss  15f      $ 100 um
 cw_enbias  en_bias   vss  15f      $ 100 um
 cw_envco   en_vco    vss  15f      $ 100 um
 cw_encp    en_cp     vss  15f      $ 100 um

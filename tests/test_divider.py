@@ -302,3 +302,166 @@ def test_prescaler_runs_from_its_switch_held_on(monkeypatch, tmp_path):
     assert switch[-1] == "div_switch" and presc[-1] == "presc45"
     assert switch[1] == switch[5] == "vdd_div"
     assert presc[5] == switch[4] != "vdd_div"
+
+
+# ---------------------------------------------------------------- modulus code
+def test_modulus_bits_follow_the_agreed_code():
+    assert divider.modulus_bits(28) == [0, 0, 0, 0]
+    assert divider.modulus_bits(31) == [1, 1, 0, 0]
+    assert divider.modulus_bits(32) == [0, 0, 1, 0]
+    assert divider.modulus_bits(36) == [0, 0, 0, 1]
+    for outside in (27, 37):
+        with pytest.raises(ValueError):
+            divider.modulus_bits(outside)
+
+
+def test_sweep_visits_every_ratio_with_both_largest_steps():
+    sequence = (divider.LEAD,) + divider.SWEEP
+    assert set(divider.SWEEP) == set(range(28, 37))
+    steps = set(zip(sequence[:-1], sequence[1:]))
+    assert (28, 36) in steps and (36, 28) in steps
+    assert all(first != second for first, second in steps)
+
+
+# ---------------------------------------------------------------- miscount count
+SEQUENCE = (36, 28, 36, 29, 35, 30, 34, 31, 33, 32)
+
+
+def test_expected_counts_with_and_without_latency():
+    assert divider.expected_counts(SEQUENCE, lead=32, latency=0) == list(SEQUENCE)
+    assert divider.expected_counts(SEQUENCE, lead=32, latency=1) == [32] + list(SEQUENCE[:-1])
+    with pytest.raises(ValueError):
+        divider.expected_counts(SEQUENCE, latency=-1)
+
+
+def test_right_counts_give_no_error():
+    counts = divider.frame_counts(*waveforms(list(SEQUENCE) + [32]), 0.5 * VDD)
+    assert counts == list(SEQUENCE) + [32]
+    assert divider.modulus_errors(counts, divider.expected_counts(SEQUENCE)) == 0
+
+
+def test_swapped_modulus_gives_two_errors():
+    swapped = list(SEQUENCE)
+    swapped[3], swapped[4] = swapped[4], swapped[3]
+    counts = divider.frame_counts(*waveforms(swapped + [32]), 0.5 * VDD)
+    assert divider.modulus_errors(counts, divider.expected_counts(SEQUENCE)) == 2
+
+
+def test_one_cycle_of_latency_is_caught():
+    late = divider.expected_counts(SEQUENCE, lead=32, latency=1)
+    counts = divider.frame_counts(*waveforms(late + [32]), 0.5 * VDD)
+    assert divider.modulus_errors(counts, divider.expected_counts(SEQUENCE, latency=0)) == len(SEQUENCE)
+    assert divider.modulus_errors(counts, divider.expected_counts(SEQUENCE, lead=32, latency=1)) == 0
+
+
+def test_missing_cycles_count_as_errors():
+    expected = divider.expected_counts(SEQUENCE)
+    assert divider.modulus_errors(list(SEQUENCE[:7]), expected) == 3
+    assert divider.modulus_errors([], expected) == len(SEQUENCE)
+    time_s, drive, fb = waveforms(list(SEQUENCE) + [32])
+    counts = divider.frame_counts(time_s, drive, np.zeros_like(fb), 0.5 * VDD)
+    assert divider.modulus_errors(counts, expected) == len(SEQUENCE)
+    with pytest.raises(divider.CountError):
+        divider.modulus_errors(counts, [])
+
+
+def test_garbled_drive_fails_the_sweep_count():
+    time_s, drive, fb = waveforms(list(SEQUENCE) + [32])
+    chirp = np.sin(2 * np.pi * FREQ * time_s * (1 + time_s / time_s[-1]))
+    with pytest.raises(divider.CountError):
+        divider.frame_counts(time_s, chirp, fb, 0.5 * VDD)
+
+
+# ---------------------------------------------------------------- modulus timing
+def test_schedule_places_each_value_after_its_edge():
+    changes, edges = divider.schedule(10e-9, FREQ, (28, 36, 30), delays=(1.75e-9, 1.45e-9))
+    assert edges == pytest.approx([10e-9, 17e-9, 26e-9, 33.5e-9])
+    assert [n for _, n in changes] == [28, 36, 30]
+    assert [moment for moment, _ in changes] == pytest.approx([11.75e-9, 18.45e-9, 27.75e-9])
+    _, late = divider.schedule(10e-9, FREQ, (28, 36), delays=(1.75e-9,), lead=32, latency=1)
+    assert late == pytest.approx([10e-9, 18e-9, 25e-9])
+
+
+def test_bit_sources_take_the_code_of_each_value():
+    changes = [(10e-9, 36), (20e-9, 31)]
+    levels = []
+    for bit in range(4):
+        words = [float(word) for word in divider.bit_pwl(changes, bit, VDD, lead=32, shift=0.0).split()]
+        levels.append(words[1::2])
+    # lead 32 = 0010, then 36 = 0001, then 31 = 0011 (LSB first)
+    assert [column[0] for column in levels] == [0, 0, VDD, 0]
+    assert [column[-3] for column in levels] == [0, 0, 0, VDD]
+    assert [column[-1] for column in levels] == [VDD, VDD, 0, 0]
+    with pytest.raises(ValueError):
+        divider.bit_pwl([(10e-9, 36), (10.01e-9, 31)], 0, VDD)
+
+
+def square(time_s, rises, width):
+    wave = np.zeros_like(time_s)
+    for rise in rises:
+        wave[(time_s >= rise) & (time_s < rise + width)] = VDD
+    return wave
+
+
+@pytest.mark.parametrize("delays", [(1.75e-9, 1.45e-9), (1.45e-9, 1.75e-9)])
+def test_output_delays_take_the_least_and_greatest(delays):
+    time_s = np.arange(0, 40e-9, 2e-12)
+    fb = square(time_s, [5e-9, 15e-9, 25e-9], 4e-9)
+    bit = np.zeros_like(time_s)
+    bit[time_s >= 15e-9 + delays[0]] = VDD
+    bit[time_s >= 25e-9 + delays[1]] = 0.0
+    fast, slow = divider.output_delays(time_s, fb, [bit, np.zeros_like(bit)], 0.5 * VDD)
+    assert fast == pytest.approx(1.45e-9, abs=5e-12)
+    assert slow == pytest.approx(1.75e-9, abs=5e-12)
+    with pytest.raises(divider.CountError):
+        divider.output_delays(time_s, fb, [np.zeros_like(bit)], 0.5 * VDD)
+
+
+@pytest.mark.parametrize("late", [(1.75e-9, 1.45e-9), (1.45e-9, 1.75e-9)])
+def test_setup_margin_takes_the_latest_change(late):
+    # q4 every 1 ns from 0.5 ns, fb 0.3 ns after the q4 edges at 3.5 and 13.5 ns
+    time_s = np.arange(0, 30e-9, 2e-12)
+    q4 = square(time_s, 0.5e-9 + 1e-9 * np.arange(30), 0.5e-9)
+    fb = square(time_s, [3.8e-9, 13.8e-9, 23.8e-9], 4e-9)
+    bit = np.zeros_like(time_s)
+    bit[time_s >= 3.8e-9 + late[0]] = VDD
+    bit[time_s >= 13.8e-9 + late[1]] = 0.0
+    margin = divider.setup_margin(time_s, q4, fb, [bit], 0.5 * VDD, load_edge=3)
+    # the third q4 edge after the launching one is 3 ns after it, 2.7 ns after fb
+    assert margin == pytest.approx(2.7e-9 - 1.75e-9, abs=5e-12)
+    assert divider.setup_margin(time_s, q4, fb, [bit], 0.5 * VDD, load_edge=1) == \
+        pytest.approx(0.7e-9 - 1.75e-9, abs=5e-12)
+    with pytest.raises(divider.CountError):
+        divider.setup_margin(time_s, q4, fb, [np.zeros_like(bit)], 0.5 * VDD)
+
+
+# ---------------------------------------------------------------- ports
+def subckt_ports(cell):
+    text = (divider.Path(__file__).resolve().parents[1] / "circuits" / f"{cell}.spice").read_text()
+    head = next(line for line in text.splitlines() if line.lower().startswith(".subckt"))
+    return head.split()[2:]
+
+
+def test_every_instance_of_the_counters_matches_their_ports(monkeypatch, tmp_path):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / variable.lower()).write_text("")
+        monkeypatch.setenv(variable, str(tmp_path / variable.lower()))
+    from intact import loopdeck
+    ports, body = loopdeck.top_body()
+    assert "nsel" not in ports and all(f"mod{bit}" in ports for bit in range(4))
+    deck = divider.deck_text(VDD)
+    for cell, name in (("swallow", "xswallow"), ("pcount", "xpcount")):
+        count = len(subckt_ports(cell))
+        top = [line.split() for line in body if line.split()[0] == name]
+        assert len(top) == 1 and len(top[0]) == count + 2 and top[0][-1] == cell
+        bench = instance(deck, name)
+        assert len(bench) == count + 2 and bench[-1] == cell
+    drivers = [line.split() for line in deck.splitlines() if line.startswith("xmod")]
+    assert len(drivers) == 4 and all(words[-1] == "sky130_fd_sc_hd__buf_2" for words in drivers)
+    assert [words[-2] for words in drivers] == [f"mod{bit}" for bit in range(4)]
+
+
+def test_integer_mode_drives_four_and_three():
+    from intact import loopdeck
+    assert loopdeck.integer_bits(0) == divider.modulus_bits(32)
+    assert loopdeck.integer_bits(1) == divider.modulus_bits(31)

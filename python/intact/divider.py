@@ -26,6 +26,7 @@ NEAR_GHZ = 0.3
 NEAR_STEPS = 4
 POWER_GHZ = 4.0
 MODULI = (32, 31)
+LOWEST = 28
 
 # ---------------------------------------------------------------- transient
 FRAMES = 3              # feedback periods that must each hold exactly N input cycles
@@ -38,6 +39,25 @@ POWER_FRAMES = 1
 SAMPLES_PER_CYCLE = 50
 SESSION_TIMEOUT = 300
 
+# ---------------------------------------------------------------- modulus sweep
+# Every ratio once, a change every divider cycle, both largest steps among them
+SWEEP = (36, 28, 36, 29, 35, 30, 34, 31, 33, 32)
+LEAD = 32
+# pll_ctrl's clock-to-output delays of the modulus port, slow and fast, taken in
+# turn from cycle to cycle (design review W10, until the flow gives its own)
+SLOW_OUTPUT_S = 1.75e-9
+FAST_OUTPUT_S = 1.45e-9
+OUTPUT_DELAYS = (SLOW_OUTPUT_S, FAST_OUTPUT_S)
+# buf_2's own delay into the port's route at tt, taken off the source's edges so
+# that the port itself changes near fb plus the output delay
+DRIVER_S = 130e-12
+# the counters take the modulus at this q4 rising edge after the one that launches fb, and the next two
+LOAD_EDGE = 3
+# a modulus given after fb's rising edge sets the divider cycle that this edge begins
+LATENCY_CYCLES = 0
+LEAD_FRAMES = 1.4       # the pre-run that finds the feedback edge the sweep starts from
+SWEEP_SAMPLES = 25      # a cycle; counting needs fewer than the speed search
+
 # ---------------------------------------------------------------- drive and loads
 SWING = 0.625           # each side, 1.25 V peak differential
 COMMON_MODE = 0.42      # of VDD, as the oscillator's start-up preset
@@ -45,7 +65,12 @@ SOURCE_OHM = 50
 CLK_OUT_LOAD = 50e-15
 FB_LOAD = 10e-15
 WIRE_F_PER_UM = 0.15e-15
-ROUTES_UM = {"ck_div": 20, "mc": 20, "q4": 30, "s0": 20, "load": 30, "fb": 50, "nsel": 100}
+ROUTES_UM = {"ck_div": 20, "mc": 20, "q4": 30, "s0": 20, "fb": 50,
+             "ring0": 30, "ring1": 30, "ring1b": 30, "ring3": 30,
+             "mod0": 100, "mod1": 100, "mod2": 100, "mod3": 100}
+MODULUS_BITS = 4
+LOGIC_EDGE = 50e-12
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 HALT_NOTES = ("doAnalyses: Too many iterations without convergence", "doAnalyses: pause requested")
 SAVES = ("v(sp)", "v(sn)", "v(fb)", "v(mc)", "v(q4)", "v(ck_div)", "v(xpresc.a)", "i(vdivider)")
 
@@ -135,12 +160,33 @@ def search(passes, low, high, steps, ceiling=CEILING_GHZ):
 
 
 # ---------------------------------------------------------------- deck
+def standard_cells():
+    """The kit's standard-cell netlist, for the drivers of the modulus bits."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS
+    if not path.is_file():
+        raise CountError(f"{path} does not exist, so the modulus bits have no driver")
+    return path
+
+
+def modulus_bits(n):
+    """Modulus code of a division ratio, LSB first."""
+    code = n - LOWEST
+    if not 0 <= code <= 8:
+        raise ValueError(f"N = {n} is outside {LOWEST} to {LOWEST + 8}")
+    return [(code >> bit) & 1 for bit in range(MODULUS_BITS)]
+
+
 def deck_text(vdd):
     wires = "\n".join(f"cw_{net:<7} {net:<7} 0 {length * WIRE_F_PER_UM:.4g}"
                       for net, length in ROUTES_UM.items())
+    drivers = "\n".join(
+        f"vmod{bit}     mod{bit}_in 0 pwl(0 {level * vdd} 1 {level * vdd})\n"
+        f"xmod{bit}     mod{bit}_in 0 0 vdd vdd mod{bit} sky130_fd_sc_hd__buf_2"
+        for bit, level in enumerate(modulus_bits(32)))
     common = COMMON_MODE * vdd
     return f"""* divider chain driven through vco_buffer
-{spice.includes()}.option method=trap
+{spice.includes()}.include {standard_cells()}
+.option method=trap
 
 * supplies, the divider cells on their own source
 vsupply   vdd     0 dc {vdd}
@@ -152,16 +198,15 @@ vn        sn      0 sin({common:.4f} {SWING} {POWER_GHZ}e9 0 0 180)
 rp        sp      p {SOURCE_OHM}
 rn        sn      n {SOURCE_OHM}
 
-* modulus select
-vnsel     nsel_in 0 dc 0
-rnsel     nsel_in nsel 1k
+* modulus bits through the logic's output buffers
+{drivers}
 
 * buffer and divider, presc45 behind its supply switch held on
 xbuffer   p n ck_div clk_out_p clk_out_n vdd vdd 0 vco_buffer
 xdivsw    vdd_div q4 s0 vdd_presc vdd_div 0       div_switch
 xpresc    ck_div mc q4 s0 vdd_presc 0             presc45
-xswallow  q4 s0 load nsel mc vdd_div 0            swallow
-xpcount   q4 nsel fb load vdd_div 0               pcount
+xswallow  q4 mod0 mod1 ring0 ring1 ring1b ring3 mc vdd_div 0  swallow
+xpcount   q4 mod2 mod3 fb ring0 ring1 ring1b ring3 vdd_div 0  pcount
 
 * loads and wires
 cload_p   clk_out_p 0 {CLK_OUT_LOAD:.4g}
@@ -169,9 +214,9 @@ cload_n   clk_out_n 0 {CLK_OUT_LOAD:.4g}
 cload_fb  fb        0 {FB_LOAD:.4g}
 {wires}
 
-* counters preset a few q4 cycles before fb rises, with no swallow pending
-.ic v(xpcount.y0)={vdd} v(xpcount.y1)=0 v(xpcount.y2)=0 v(xpcount.y3)={vdd}
-.ic v(xswallow.s1b)={vdd} v(xswallow.mcb)={vdd} v(s0)=0
+* counters preset as q0 rises, six q4 cycles before fb at N = 32, with no swallow pending
+.ic v(ring0)={vdd} v(ring1)={vdd} v(xpcount.ring2)=0 v(ring3)={vdd} v(xpcount.ring4)=0
+.ic v(xswallow.mcb)={vdd} v(s0)=0
 
 .control
 set num_threads=1
@@ -273,6 +318,90 @@ def verdict(counts, modulus, idle_frames, frames=FRAMES):
         return False
     return None
 
+# ---------------------------------------------------------------- modulus drive
+def hold_modulus(n, vdd):
+    """Session lines that hold the modulus bits at N = n."""
+    return [f"alter @vmod{bit}[pwl] = [ 0 {level * vdd} 1 {level * vdd} ]"
+            for bit, level in enumerate(modulus_bits(n))]
+
+
+def expected_counts(sequence, lead=LEAD, latency=LATENCY_CYCLES):
+    """Input cycles in each divider cycle, from the one whose fb edge gives the first value."""
+    if latency < 0:
+        raise ValueError("a latency is a whole number of divider cycles, zero or more")
+    return ([lead] * latency + list(sequence))[:len(sequence)]
+
+
+def schedule(first_edge, freq, sequence, delays=OUTPUT_DELAYS, lead=LEAD, latency=LATENCY_CYCLES):
+    """Times at which the port takes each value of sequence, and the fb edges they follow.
+
+    Value k is given after the k-th feedback edge from first_edge, each edge placed
+    where a correctly counting divider puts it, and delays are used in turn.
+    """
+    lengths = expected_counts(sequence, lead, latency)
+    edges = first_edge + np.concatenate([[0.0], np.cumsum(lengths)]) / freq
+    changes = [(edges[k] + delays[k % len(delays)], n) for k, n in enumerate(sequence)]
+    return changes, edges
+
+
+def bit_pwl(changes, bit, vdd, lead=LEAD, shift=DRIVER_S, edge=LOGIC_EDGE):
+    """PWL points of one modulus bit's source for the given changes."""
+    level = modulus_bits(lead)[bit] * vdd
+    points = [(0.0, level)]
+    for moment, n in changes:
+        start = moment - shift - edge / 2
+        if start <= points[-1][0]:
+            raise ValueError("modulus changes closer than one logic edge")
+        new = modulus_bits(n)[bit] * vdd
+        points += [(start, level), (start + edge, new)]
+        level = new
+    return " ".join(f"{moment:.6e} {volts:.4g}" for moment, volts in points)
+
+
+def modulus_errors(counts, expected):
+    """Divider cycles whose input count differs from the programmed N; a missing cycle is one."""
+    if not expected:
+        raise CountError("no modulus was programmed")
+    return sum(1 for k, n in enumerate(expected) if k >= len(counts) or counts[k] != n)
+
+
+def setup_margin(time_s, q4, fb, bits, level, load_edge=LOAD_EDGE):
+    """Least time from a modulus bit's last change after an fb edge to the q4 edge that loads it.
+
+    fb is launched by the last q4 rising edge before it, and the load edge is the
+    load_edge-th q4 rising edge after that one. A change after the load edge gives a
+    negative margin.
+    """
+    rises = crossings(time_s, q4, level, "rise")
+    edges = crossings(time_s, fb, level, "rise")
+    changes = np.sort(np.concatenate([crossings(time_s, wave, level, edge)
+                                      for wave in bits for edge in ("rise", "fall")]))
+    margins = []
+    for first, second in zip(edges[:-1], edges[1:]):
+        launch = np.nonzero(rises < first)[0]
+        inside = changes[(changes > first) & (changes < second)]
+        if not launch.size or not inside.size or launch[-1] + load_edge >= rises.size:
+            continue
+        margins.append(rises[launch[-1] + load_edge] - inside[-1])
+    if not margins:
+        raise CountError("no modulus change between two feedback edges")
+    return min(margins)
+
+
+def output_delays(time_s, fb, bits, level):
+    """Least and greatest time from an fb rising edge to the next change of a modulus bit."""
+    edges = crossings(time_s, fb, level, "rise")
+    delays = []
+    for wave in bits:
+        for edge in ("rise", "fall"):
+            for moment in crossings(time_s, wave, level, edge):
+                before = edges[edges < moment]
+                if before.size:
+                    delays.append(moment - before[-1])
+    if not delays:
+        raise CountError("no modulus bit changed after a feedback edge")
+    return min(delays), max(delays)
+
 
 def probe(session, folder, freq, modulus, vdd, name, frames=FRAMES):
     """Transient at freq with N = modulus, halted as soon as the verdict is known.
@@ -288,7 +417,7 @@ def probe(session, folder, freq, modulus, vdd, name, frames=FRAMES):
     lines = [
         f"alter @vp[sin] = [ {common:.4f} {SWING} {freq:.6e} 0 0 0 ]",
         f"alter @vn[sin] = [ {common:.4f} {SWING} {freq:.6e} 0 0 180 ]",
-        f"alter vnsel dc = {vdd if modulus == 31 else 0}",
+        *hold_modulus(modulus, vdd),
         "delete all",
         f"stop when time > {check:.5e}",
         f"tran {step:.4e} {stop:.5e} 0 {step:.4e}",
@@ -319,6 +448,51 @@ def probe(session, folder, freq, modulus, vdd, name, frames=FRAMES):
             check = now + CHECK_FRAMES * frame
         check = min(check, stop)
         lines = ["delete all", f"stop when time > {check:.5e}", "resume"]
+
+
+def sweep(session, folder, freq, vdd, sequence=SWEEP):
+    """Modulus errors of one run through sequence at freq, and the port's output delays.
+
+    A pre-run at N = LEAD finds the feedback edge to start from. The sweep repeats it
+    from the same preset, so that edge comes again, and each later value reaches the
+    port at the predicted feedback edge plus an output delay.
+    """
+    frame = LEAD / freq
+    step = 1.0 / (SWEEP_SAMPLES * freq)
+    level = 0.5 * vdd
+    common = COMMON_MODE * vdd
+    drive = [f"alter @vp[sin] = [ {common:.4f} {SWING} {freq:.6e} 0 0 0 ]",
+             f"alter @vn[sin] = [ {common:.4f} {SWING} {freq:.6e} 0 0 180 ]"]
+
+    lead_path = Path(folder) / "sweep_lead.txt"
+    session.command(drive + hold_modulus(LEAD, vdd) + [
+        "delete all", f"tran {step:.4e} {LEAD_FRAMES * frame:.5e} 0 {step:.4e}",
+        f"wrdata {lead_path.name} v(fb)", "destroy all"])
+    lead = spice.read_table(lead_path)
+    edges = crossings(lead["time"], lead["v(fb)"], level, "rise")
+    edges = edges[edges >= START_FRAMES * frame]
+    if not edges.size:
+        raise CountError(f"the lead-in at N = {LEAD} gave no feedback edge")
+    first = float(edges[0])
+
+    changes, predicted = schedule(first, freq, sequence)
+    path = Path(folder) / "sweep.txt"
+    bits = [f"v(mod{bit})" for bit in range(MODULUS_BITS)]
+    session.command(drive + [f"alter @vmod{bit}[pwl] = [ {bit_pwl(changes, bit, vdd)} ]"
+                             for bit in range(MODULUS_BITS)] + [
+        "delete all", f"tran {step:.4e} {predicted[-1] + 0.5 * frame:.5e} 0 {step:.4e}",
+        f"wrdata {path.name} v(sp) v(sn) v(fb) v(q4) {' '.join(bits)}", "destroy all"])
+    data = spice.read_table(path)
+    edges = crossings(data["time"], data["v(fb)"], level, "rise")
+    edges = edges[edges >= first - 0.5 / freq]
+    if not edges.size or abs(edges[0] - first) > 0.25 / freq:
+        raise CountError("the sweep did not repeat the lead-in's feedback edge")
+    counts = frame_counts(data["time"], data["v(sp)"] - data["v(sn)"], data["v(fb)"], level,
+                          first - 0.5 / freq)
+    waves = [data[name] for name in bits]
+    fast, slow = output_delays(data["time"], data["v(fb)"], waves, level)
+    margin = setup_margin(data["time"], data["v(q4)"], data["v(fb)"], waves, level)
+    return modulus_errors(counts, expected_counts(sequence)), counts, fast, slow, margin
 
 
 def mc_margin(data, vdd):
@@ -469,6 +643,7 @@ def speed_figures(best, fastest):
 def measure(folder, vdd):
     """Every divider figure at the corner of the environment; cpu_s is the caller's."""
     folder = Path(folder)
+    fastest = fastest_ghz(folder)
     session = Session(deck_text(vdd), "divider", folder)
     log = open(folder / "divider_points.log", "w")
     try:
@@ -480,12 +655,19 @@ def measure(folder, vdd):
         mc_ps = mc_margin(best[31][1], vdd) * 1e12
         # the chain's delay, from the N = 32 power run at 4 GHz
         delay_ps = chain_delay(data, vdd, START_FRAMES * 32 / (POWER_GHZ * 1e9)) * 1e12
+        before = session.cpu()
+        errors, counts, fast, slow, margin = sweep(session, folder, fastest * 1e9, vdd)
+        print(f"sweep at {fastest:.4f} GHz: N = {list(SWEEP)} counted {counts}, {errors} errors,"
+              f" output delays {fast * 1e9:.3f} ns to {slow * 1e9:.3f} ns,"
+              f" setup margin {margin * 1e9:.3f} ns, cpu={session.cpu() - before:.1f} s",
+              file=log, flush=True)
     finally:
         session.close()
         log.close()
 
-    figures = speed_figures(best, fastest_ghz(folder))
-    figures.update(power_mw=power_mw, mc_margin_ps=mc_ps, delay_ps=delay_ps)
+    figures = speed_figures(best, fastest)
+    figures.update(power_mw=power_mw, mc_margin_ps=mc_ps, delay_ps=delay_ps, modulus_errors=errors,
+                   modulus_fast_ns=fast * 1e9, modulus_slow_ns=slow * 1e9, modulus_setup_ns=margin * 1e9)
     return figures
 
 

@@ -56,6 +56,12 @@ class Setup:
     hold: bool = False          # vctrl held at the preset by an ideal source
 
 
+def integer_bits(nsel):
+    """Modulus code, LSB first, that the logic gives in integer mode: N = 31 with nsel, else 32."""
+    code = (31 if nsel else 32) - 28
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
 def top_body(path=TOP):
     """Ports and joined body lines of pll_top."""
     lines = []
@@ -166,7 +172,8 @@ def deck(setup, includes_text, vdd, name="loop", title="INTACT closed loop"):
         "* control inputs through driver resistance",
         *(f"vband{bit} band{bit}_d 0 {'{vdd}' if level else 0}\nrband{bit} band{bit}_d band{bit} 1k"
           for bit, level in enumerate(bits)),
-        f"vnsel nsel_d 0 {'{vdd}' if setup.nsel else 0}\nrnsel nsel_d nsel 1k",
+        *(f"vmod{bit} mod{bit}_d 0 {'{vdd}' if level else 0}\nrmod{bit} mod{bit}_d mod{bit} 1k"
+          for bit, level in enumerate(integer_bits(setup.nsel))),
         "ven_bias en_bias_d 0 {vdd}\nren_bias en_bias_d en_bias 1k",
         "ven_vco en_vco_d 0 {vdd}\nren_vco en_vco_d en_vco 1k",
         "ven_div en_div_d 0 {vdd}\nren_div en_div_d en_div 1k",

@@ -166,7 +166,8 @@ def deck(includes_text, vdd, injector, branch, start=None):
         "* band code held, every enable low until en_bias rises",
         *(f"vband{bit}    band{bit}_d 0 {'{vdd}' if level else 0}\nrband{bit}    band{bit}_d band{bit} 1k"
           for bit, level in enumerate(bits)),
-        "vnsel     nsel_d 0 0\nrnsel     nsel_d nsel 1k",
+        *(f"vmod{bit}     mod{bit}_d 0 {'{vdd}' if level else 0}\nrmod{bit}     mod{bit}_d mod{bit} 1k"
+          for bit, level in enumerate(loopdeck.integer_bits(0))),
         f"ven_bias  en_bias_d 0 pwl(0 0 {BIAS_ON_AT - LOGIC_EDGE / 2:.4e} 0 "
         f"{BIAS_ON_AT + LOGIC_EDGE / 2:.4e} {{vdd}})\nren_bias  en_bias_d en_bias 1k",
         "ven_vco   en_vco_d 0 0\nren_vco   en_vco_d en_vco 1k",
