@@ -5,7 +5,8 @@
 .subckt pcount q4 mod2 mod3 fb ring0 ring1 ring1b ring3 vdd vss
 
 * ---------------------------------------------------------------- program decode
-* p8 is high for P = 7 or 8 and p7 for P = 7 alone
+* p8 is high for P = 7 or 8 and p7 for P = 7 alone. The head reads p7 at the
+* fourth q4 rising edge after the one that launches fb and both at the fifth.
 xpd1   p8     mod3   vdd    vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ static, changes once a divider cycle
 xnd1   p8     mod3   vss    vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpd2   ud     mod3   vdd    vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1

@@ -6,8 +6,11 @@
 
 * ---------------------------------------------------------------- modulus control
 * mc' = mod1 and q1 and not q3 or mod0 and q0 and not q1
-* mod0 sets mc for one q4 cycle and mod1 for the two after it, so S = 2 mod1 +
-* mod0 of the P cycles divide by five, each one cycle after mc rises.
+* mod0 sets mc for one q4 cycle and mod1 for the next two. The core divides
+* by five in the q4 cycle after each, so S = 2 mod1 + mod0.
+* The bits are read at the third q4 rising edge after the one that launches
+* fb (mod0) and at the two after it (mod1), so they must settle before the
+* third and hold past the fifth.
 xpm1   um     mod0   vdd    vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ three pfets in series, doubled
 xpm2   um     ring0  vdd    vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 xpm3   um     ring1  vdd    vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1

@@ -811,3 +811,39 @@ converged or failed with the order of its node guesses alone. Fix: the
 start deck sets ``rshunt`` to 1e12 ohm, which gives every node a pivot and
 draws at most a few picoamperes. The cycles bench at tt then counted 32 with
 both corrections right (design run).
+
+9. Programmable counters
+========================
+
+9.1 Lock-up of the five-bit ring at P = 9
+-----------------------------------------
+
+The first programmable pcount fed its head from q4, q3, p8 and q2, and p7 and
+q1, and stage four was a plain shift. A cycle model of the counters, run over
+every start state and every modulus before any simulation, found that at
+P = 9 the state 00100 repeats every three q4 cycles, so the divider would
+count 12 for ever. Fix: stage four takes q3 and not q0, which leaves every
+valid sequence as it was and leads every other state into the count within
+one divider cycle.
+
+9.2 Five-cycle lost across the frame boundary
+---------------------------------------------
+
+With fb taken as q2 falls, the divider bench's first modulus sweep at tt
+counted 29 where 30 was programmed (P = 7, S = 2), and every later cycle
+then met its modulus change at the wrong time, four errors at both
+temperatures. The core divides by five in the q4 cycle after the one in
+which mc is set, so the last swallowed cycle at P = 7 fell after the next
+fb edge. Fix: fb is taken as q3 falls, one q4 cycle later, which leaves
+every divide-by-five cycle inside its own divider cycle and moves the
+modulus bits' first read from the fourth to the third q4 edge after the one
+that launches fb.
+
+9.3 Output delay of the modulus drivers
+---------------------------------------
+
+The sweep's sources were first advanced by 60 ps for the buf_2 drivers,
+and the port then changed 1.52 ns and 1.83 ns after fb instead of 1.45 ns
+and 1.75 ns at tt. The drivers take about 130 ps into the port's route and
+the counters' gates, which the sources now allow for, and the bench prints
+the delays that the port actually saw.

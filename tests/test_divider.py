@@ -50,10 +50,17 @@ def test_counts_thirty_one_and_an_extra_cycle():
     assert divider.frame_counts(*waveforms([31, 32, 31]), 0.5 * VDD) == [31, 32, 31]
 
 
-@pytest.mark.parametrize("latency", [0.0, 0.02, 0.5, 0.98, 3.0])
+@pytest.mark.parametrize("latency", [0.0, 0.02, 0.25, 0.5, 0.75, 0.98, 3.0])
 def test_latency_on_an_input_edge_splits_no_cycle(latency):
     counts = divider.frame_counts(*waveforms([32, 32, 32], latency), 0.5 * VDD)
     assert counts == [32, 32, 32]
+
+
+@pytest.mark.parametrize("latency", [0.25, 0.75])
+def test_edges_that_wander_a_little_keep_their_count(latency):
+    # each fb edge moves by up to 0.03 input cycles, as the last q4 cycle's length moves it
+    counts = divider.frame_counts(*waveforms([35.02, 29.99, 30.99, 33.0, 32.0], latency), 0.5 * VDD)
+    assert counts == [35, 30, 31, 33, 32]
 
 
 def test_start_leaves_out_early_edges():

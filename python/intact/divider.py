@@ -105,7 +105,7 @@ def frame_counts(time_s, drive, fb, level, start=0.0):
         return []
     phase = ((edges[0] - inputs[0]) / period) % 1.0
     shift = (0.5 - phase) * period
-    return [int(np.count_nonzero((inputs + shift > first) & (inputs + shift <= second)))
+    return [int(np.count_nonzero((inputs > first + shift) & (inputs <= second + shift)))
             for first, second in zip(edges[:-1], edges[1:])]
 
 
@@ -214,8 +214,8 @@ cload_n   clk_out_n 0 {CLK_OUT_LOAD:.4g}
 cload_fb  fb        0 {FB_LOAD:.4g}
 {wires}
 
-* counters preset as q0 rises, six q4 cycles before fb at N = 32, with no swallow pending
-.ic v(ring0)={vdd} v(ring1)={vdd} v(xpcount.ring2)=0 v(ring3)={vdd} v(xpcount.ring4)=0
+* counters preset three q4 cycles before fb rises, with no swallow pending
+.ic v(ring0)=0 v(ring1)=0 v(xpcount.ring2)={vdd} v(ring3)=0 v(xpcount.ring4)=0
 .ic v(xswallow.mcb)={vdd} v(s0)=0
 
 .control

@@ -8,7 +8,7 @@ or N = 31 (3.875 GHz) and a loop bandwidth of 4 MHz.
 A complementary cross-coupled LC oscillator is tuned coarsely by a 5-bit bank
 of MIM capacitors and finely by AC-coupled MOS varactors. Self-biased
 inverters square the tank for the output and for an E-TSPC divide-by-4/5
-prescaler, which TSPC pulse-swallow counters complete. A tristate PFD with a
+prescaler, which TSPC pulse-swallow counters complete for N = 28 to 36. A tristate PFD with a
 reset delay drives a current-steering charge pump with a replica amplifier
 into a second-order passive filter. Two clocked comparators watch the
 filter's integrating node against a window for the band search. The pump and
@@ -29,7 +29,7 @@ the logic's cold start, drift and wake cases.
             ▼          │               ▼                           ▼
           pll_ctrl     │                                      vco_buffer ─► clk_out_p/n
                        └─ refbuf ◄── fb ◄── pcount ◄── swallow ◄── presc45 ◄─┘ ck_div
-                          fb_div2                                 (nsel: N = 32 or 31)
+                          fb_div2                      (mod[3:0] = N - 28, N = 28 to 36)
    bias: VDD/R reference feeds chargepump and vco_core, beta multiplier feeds window_cmp
 ```
 
