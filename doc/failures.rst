@@ -847,3 +847,26 @@ and the port then changed 1.52 ns and 1.83 ns after fb instead of 1.45 ns
 and 1.75 ns at tt. The drivers take about 130 ps into the port's route and
 the counters' gates, which the sources now allow for, and the bench prints
 the delays that the port actually saw.
+
+9.4 Count split by a quarter-cycle latency
+------------------------------------------
+
+The sweep at ff and 125 C reported 36 where 35 was programmed and 30 where
+31 was, while those feedback periods held 35.02 and 30.99 input cycles.
+The counting function moved the input crossings, with the sign turned, by
+the shift meant for the feedback edges. With fb a quarter of a cycle after
+an input crossing, each edge then sat on a moved crossing, and a few
+picoseconds decided the count. The fmax searches of earlier releases used
+the same function. Fix: the edges are moved, as intended, and the tests
+count periods at a quarter and three quarters of a cycle with edges that
+wander by 0.03 cycles.
+
+9.5 First feedback edge inside the start
+----------------------------------------
+
+At ff and -40 C the fmax search failed every N = 31 probe from 6.40 GHz up
+with a first count of 10, while a fresh session counted 31 at 6.4 GHz and
+7.7 GHz. The preset held ring3, and so fb, high, and the counters' inner
+nodes came from the previous probe's solution, so fb's first rising edges
+fell in the start and after the bench's hold-off of a quarter frame.
+Fix: the preset holds fb low, three q4 cycles before its first rising edge.

@@ -55,7 +55,6 @@ DRIVER_S = 130e-12
 LOAD_EDGE = 3
 # a modulus given after fb's rising edge sets the divider cycle that this edge begins
 LATENCY_CYCLES = 0
-LEAD_FRAMES = 1.4       # the pre-run that finds the feedback edge the sweep starts from
 SWEEP_SAMPLES = 25      # a cycle; counting needs fewer than the speed search
 
 # ---------------------------------------------------------------- drive and loads
@@ -451,42 +450,38 @@ def probe(session, folder, freq, modulus, vdd, name, frames=FRAMES):
 
 
 def sweep(session, folder, freq, vdd, sequence=SWEEP):
-    """Modulus errors of one run through sequence at freq, and the port's output delays.
+    """Modulus errors of one run through sequence at freq, with the port's delays and setup margin.
 
-    A pre-run at N = LEAD finds the feedback edge to start from. The sweep repeats it
-    from the same preset, so that edge comes again, and each later value reaches the
-    port at the predicted feedback edge plus an output delay.
+    The run holds N = LEAD and halts at the first feedback edge. From there each value
+    reaches the port at the predicted feedback edge plus an output delay.
     """
     frame = LEAD / freq
     step = 1.0 / (SWEEP_SAMPLES * freq)
     level = 0.5 * vdd
     common = COMMON_MODE * vdd
-    drive = [f"alter @vp[sin] = [ {common:.4f} {SWING} {freq:.6e} 0 0 0 ]",
-             f"alter @vn[sin] = [ {common:.4f} {SWING} {freq:.6e} 0 0 180 ]"]
+    longest = (2 * LEAD + sum(sequence)) / freq
 
     lead_path = Path(folder) / "sweep_lead.txt"
-    session.command(drive + hold_modulus(LEAD, vdd) + [
-        "delete all", f"tran {step:.4e} {LEAD_FRAMES * frame:.5e} 0 {step:.4e}",
-        f"wrdata {lead_path.name} v(fb)", "destroy all"])
+    session.command([f"alter @vp[sin] = [ {common:.4f} {SWING} {freq:.6e} 0 0 0 ]",
+                     f"alter @vn[sin] = [ {common:.4f} {SWING} {freq:.6e} 0 0 180 ]",
+                     *hold_modulus(LEAD, vdd), "delete all",
+                     f"stop when v(fb) > {level:.4f}", f"tran {step:.4e} {longest:.5e} 0 {step:.4e}",
+                     f"wrdata {lead_path.name} v(fb)"])
     lead = spice.read_table(lead_path)
     edges = crossings(lead["time"], lead["v(fb)"], level, "rise")
-    edges = edges[edges >= START_FRAMES * frame]
-    if not edges.size:
-        raise CountError(f"the lead-in at N = {LEAD} gave no feedback edge")
+    if edges.size != 1 or edges[0] < START_FRAMES * frame:
+        raise CountError(f"the lead-in at N = {LEAD} halted with {edges.size} feedback edges,"
+                         f" not one after {START_FRAMES} frames")
     first = float(edges[0])
 
     changes, predicted = schedule(first, freq, sequence)
     path = Path(folder) / "sweep.txt"
     bits = [f"v(mod{bit})" for bit in range(MODULUS_BITS)]
-    session.command(drive + [f"alter @vmod{bit}[pwl] = [ {bit_pwl(changes, bit, vdd)} ]"
-                             for bit in range(MODULUS_BITS)] + [
-        "delete all", f"tran {step:.4e} {predicted[-1] + 0.5 * frame:.5e} 0 {step:.4e}",
-        f"wrdata {path.name} v(sp) v(sn) v(fb) v(q4) {' '.join(bits)}", "destroy all"])
+    session.command([f"alter @vmod{bit}[pwl] = [ {bit_pwl(changes, bit, vdd)} ]"
+                     for bit in range(MODULUS_BITS)] + [
+        "delete all", f"stop when time > {predicted[-1] + 0.5 * frame:.5e}", "resume",
+        f"wrdata {path.name} v(sp) v(sn) v(fb) v(q4) {' '.join(bits)}", "delete all", "destroy all"])
     data = spice.read_table(path)
-    edges = crossings(data["time"], data["v(fb)"], level, "rise")
-    edges = edges[edges >= first - 0.5 / freq]
-    if not edges.size or abs(edges[0] - first) > 0.25 / freq:
-        raise CountError("the sweep did not repeat the lead-in's feedback edge")
     counts = frame_counts(data["time"], data["v(sp)"] - data["v(sn)"], data["v(fb)"], level,
                           first - 0.5 / freq)
     waves = [data[name] for name in bits]
