@@ -15,7 +15,7 @@ N = 32 to 4.000 GHz or by N = 31 to 3.875 GHz with a loop bandwidth of
 about 4 MHz. The oscillator is a complementary cross-coupled LC core on a
 1.0 nH coil, tuned by a 5-bit MIM bank and by AC-coupled MOS varactors. The
 divider is an E-TSPC divide-by-4/5 prescaler with TSPC pulse-swallow
-counters. A tristate PFD with a reset delay drives a current-steering pump
+counters, which divide by any N from 28 to 36. A tristate PFD with a reset delay drives a current-steering pump
 into a second-order passive filter. The control logic ``pll_ctrl`` starts
 the blocks, searches the band with the loop closed, and judges lock on
 phase.
@@ -81,9 +81,10 @@ The analog top level ``pll_top`` and the logic meet at the ports below.
    * - band0 to band4
      - in
      - capacitor bank code, band4 the MSB, code 0 the fastest band
-   * - nsel
+   * - mod0 to mod3
      - in
-     - 0 for N = 32, 1 for N = 31
+     - divider modulus N - 28, mod0 the LSB (section 6); the logic gives 4
+       for N = 32 and 3 for N = 31
    * - en_bias, en_vco, en_cp
      - in
      - enables of the bias, the pump's bias and the comparators; of the
@@ -1158,4 +1159,4 @@ open, each with its figure, reason and attempts. In this release they are:
   counters and the output buffer's own edge jitter;
 - the runs over their CPU caps and the whole run over its budget
   (section 14);
-- the rows of the fractional mode, which is not built yet.
+- the fractional mode's lock and jitter rows, which are not built yet.

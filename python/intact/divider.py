@@ -452,8 +452,9 @@ def probe(session, folder, freq, modulus, vdd, name, frames=FRAMES):
 def sweep(session, folder, freq, vdd, sequence=SWEEP):
     """Modulus errors of one run through sequence at freq, with the port's delays and setup margin.
 
-    The run holds N = LEAD and halts at the first feedback edge. From there each value
-    reaches the port at the predicted feedback edge plus an output delay.
+    The run holds N = LEAD and halts at the first rising edge of fb after the hold-off.
+    From there each value reaches the port at the predicted feedback edge plus an
+    output delay.
     """
     frame = LEAD / freq
     step = 1.0 / (SWEEP_SAMPLES * freq)
@@ -461,17 +462,23 @@ def sweep(session, folder, freq, vdd, sequence=SWEEP):
     common = COMMON_MODE * vdd
     longest = (2 * LEAD + sum(sequence)) / freq
 
+    # hold-off, then fb low, then its next rising edge
     lead_path = Path(folder) / "sweep_lead.txt"
+    write = f"wrdata {lead_path.name} v(fb)"
     session.command([f"alter @vp[sin] = [ {common:.4f} {SWING} {freq:.6e} 0 0 0 ]",
                      f"alter @vn[sin] = [ {common:.4f} {SWING} {freq:.6e} 0 0 180 ]",
-                     *hold_modulus(LEAD, vdd), "delete all",
-                     f"stop when v(fb) > {level:.4f}", f"tran {step:.4e} {longest:.5e} 0 {step:.4e}",
-                     f"wrdata {lead_path.name} v(fb)"])
+                     *hold_modulus(LEAD, vdd), "delete all", f"stop when time > {START_FRAMES * frame:.5e}",
+                     f"tran {step:.4e} {longest:.5e} 0 {step:.4e}", write])
+    if spice.read_table(lead_path)["v(fb)"][-1] >= level:
+        session.command(["delete all", f"stop when v(fb) < {level:.4f}", "resume", write])
+    session.command(["delete all", f"stop when v(fb) > {level:.4f}", "resume", write])
     lead = spice.read_table(lead_path)
     edges = crossings(lead["time"], lead["v(fb)"], level, "rise")
-    if edges.size != 1 or edges[0] < START_FRAMES * frame:
-        raise CountError(f"the lead-in at N = {LEAD} halted with {edges.size} feedback edges,"
-                         f" not one after {START_FRAMES} frames")
+    edges = edges[edges >= START_FRAMES * frame]
+    now = lead["time"][-1]
+    if edges.size != 1 or now - edges[0] > FAST_OUTPUT_S - DRIVER_S - LOGIC_EDGE:
+        raise CountError(f"the lead-in at N = {LEAD} halted {now * 1e9:.3f} ns with {edges.size}"
+                         " feedback edges after its hold-off, not one just before")
     first = float(edges[0])
 
     changes, predicted = schedule(first, freq, sequence)
