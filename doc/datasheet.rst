@@ -393,7 +393,8 @@ oscillator's fastest setting at the same corner and temperature. The
 schematic figures come from ``signoff sim signoff/presc45.toml prescaler
 --schematic`` at each corner, the extracted ones from the prescaler bench of
 ``signoff run signoff/presc45.toml``, both of 2026-12-22 on the widened
-core. The divider bench of ``signoff/intact.toml`` gives the same extracted
+core, with the counters of that date, which divided by 31 or 32 alone. The
+divider bench of ``signoff/intact.toml`` then gave the same extracted
 figures within its coarser search (4.99 GHz at ss, -40 C).
 
 .. list-table::
@@ -427,6 +428,145 @@ figures within its coarser search (4.99 GHz at ss, -40 C).
      - 9.67 GHz
      - 7.64 GHz
      - 70.4 %
+
+The counters divide by N = 4P + S. pcount counts P = 7, 8 or 9 cycles of
+q4, and swallow sets mc so that S = 0 to 3 of them divide by five. The
+modulus code m = N - 28 enters at mod0 to mod3 of pll_top, with S = m[1:0]
+and P = 7 + m[3:2], as the table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code m
+     - N
+     - P
+     - S
+   * - 0 to 3
+     - 28 to 31
+     - 7
+     - m
+   * - 4 to 7
+     - 32 to 35
+     - 8
+     - m - 4
+   * - 8
+     - 36
+     - 9
+     - 0
+
+Codes 9 to 15 are not used. They give P = 9 and N = 36 to 39, which were
+not simulated.
+
+pcount is a five-bit TSPC Johnson counter whose head ends the run of ones
+after one, two or three stages. swallow is a single TSPC flip-flop that
+sets mc in fixed states of that ring from mod0 and mod1, and the core
+divides by five in the q4 cycle after each one with mc set. Neither block
+holds a copy of the modulus. Each bit is read at fixed rising edges of q4,
+counted from the edge that launches fb (edge 0), so a modulus given after
+a rising edge of fb sets the divider cycle that this edge begins, with no
+latency. The table gives the load window. Because no cycle before edge 4
+divides by five, edge 3 always comes 12 input cycles after edge 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Read at q4 edges
+     - Input cycles after edge 0
+   * - mod0
+     - 3
+     - 12
+   * - mod1, mod2, mod3
+     - 4 and 5
+     - 16, and 20 or 21
+
+The modulus must therefore be settled at the port before edge 3, less the
+counters' setup, and held until edge 5. fb rises 220 ps (ff) to 387 ps (ss, -40 C) after edge 0
+(the same runs), so at the 4.52 GHz that the control logic's flow takes for
+fb at N = 28 the port must settle within 2.65 ns less that delay and the
+setup after fb's rising edge. The next change, at least 1.45 ns after the
+next fb edge, always comes after edge 5.
+
+Inside each of its runs, the divider bench sweeps the modulus at the
+oscillator's fastest setting of the corner and temperature, after a
+lead-in at N = 32. N takes the values 36, 28, 36, 29, 35, 30, 34, 31, 33
+and 32, one for every divider cycle. Each bit is driven by a
+sky130_fd_sc_hd__buf_2 cell of the kit through the port's 100 um wire
+estimate, and the sources are placed so that the port changes 1.75 ns and
+1.45 ns after fb in turn, the slow and fast clock-to-output times that
+design review W10 gives for the control logic's modulus port. The bench
+prints as ``modulus_errors`` the divider cycles whose input count differs
+from the N given at their own fb edge, with the port's least and greatest
+delay after fb (``modulus_fast_ns``, ``modulus_slow_ns``) and the least
+time from the port's last change to edge 3 (``modulus_setup_ns``). The
+table gives the sweep and the speed search of the same runs (schematic
+counters with the extracted presc45, bench divider, commit 9194c8a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Fastest setting
+     - modulus_errors
+     - Port delay after fb
+     - Setup to edge 3
+     - fmax, N = 31 and 32
+     - Headroom
+   * - tt, -40 C
+     - 4.390
+     - 0
+     - 1.449 to 1.756 ns
+     - 0.690 ns
+     - 6.364 GHz
+     - 45.0 %
+   * - tt, 125 C
+     - 4.342
+     - 0
+     - 1.442 to 1.752 ns
+     - 0.729 ns
+     - 6.167 GHz
+     - 42.0 %
+   * - ss, -40 C
+     - 4.259
+     - 0
+     - 1.499 to 1.809 ns
+     - 0.620 ns
+     - 4.877 GHz
+     - 14.5 %
+   * - ss, 125 C
+     - 4.207
+     - 0
+     - 1.483 to 1.792 ns
+     - 0.699 ns
+     - 4.916 GHz
+     - 16.8 %
+   * - ff, -40 C
+     - 4.517
+     - 0
+     - 1.418 to 1.731 ns
+     - 0.702 ns
+     - 7.963 GHz
+     - 76.3 %
+   * - ff, 125 C
+     - 4.482
+     - 0
+     - 1.421 to 1.735 ns
+     - 0.713 ns
+     - 7.533 GHz
+     - 68.1 %
+
+The headroom row's figure is the lower highest input of N = 31 and N = 32.
+N = 31 holds the head's deepest pfet stack (P = 7) and both of swallow's
+loads (S = 3), and N = 32 the plain count of eight. The other moduli are
+counted by the sweep at the fastest setting alone. The counters lowered
+the highest input at ss and -40 C from 4.99 GHz to 4.88 GHz, and the
+headroom there to 14.5 %. They hold 92 transistors against 86
+before, with 23.5 um of gate on q4 against 22.7 um. The port's
+driver adds up to 60 ps to the intended delays at ss, where the sources
+allow for its 130 ps at tt. The sweep took 18 to 26 CPU-seconds of each
+run. The prescaler bench of ``signoff/presc45.toml`` at tt, with these
+counters, gave 6.37 GHz at -40 C and 6.19 GHz at 125 C (extracted,
+same commit).
 
 The osc bench also runs the band and vctrl that it picks for 4.0 GHz with a
 10 mV, 125 MHz sine on vdd, and once more without it, both from the same
@@ -1159,4 +1299,7 @@ open, each with its figure, reason and attempts. In this release they are:
   counters and the output buffer's own edge jitter;
 - the runs over their CPU caps and the whole run over its budget
   (section 14);
+- the ten-cycle bench's typical start, which finds no operating point with
+  the programmable counters, so N = 32 on the whole deck is not shown for
+  this release;
 - the fractional mode's lock and jitter rows, which are not built yet.

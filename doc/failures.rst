@@ -870,3 +870,24 @@ with a first count of 10, while a fresh session counted 31 at 6.4 GHz and
 nodes came from the previous probe's solution, so fb's first rising edges
 fell in the start and after the bench's hold-off of a quarter frame.
 Fix: the preset holds fb low, three q4 cycles before its first rising edge.
+
+9.6 Sweep lead-in halted at its first point
+-------------------------------------------
+
+To save the second operating point, the sweep first halted its lead-in on
+fb crossing half the supply and then resumed with the modulus sources set.
+At tt and 125 C, where the deck's operating point falls back to its
+transient method, the run halted at its first point and left no data.
+Fix: the lead-in passes its hold-off of a quarter frame first, waits for
+fb to fall if it is high, and then halts on the next rising edge.
+
+9.7 Ten-cycle bench's start with the programmable counters
+----------------------------------------------------------
+
+With the programmable counters, the first solution of the ten-cycle
+bench's typical start at tt failed in gmin stepping, source stepping and
+the transient method, so the bench gave no count. The divider bench's own
+deck also falls back to the transient method at tt and 125 C and at ff and
+-40 C, as it did with the earlier counters once presc45 ran behind
+div_switch. No fix has been tried yet, and the case stands in
+``signoff/pending``.
