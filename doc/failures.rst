@@ -983,3 +983,84 @@ gates, and to -17.5 ps with matching gates on the remaining tenth as well.
 The shared switches were kept, so the integer setting's error is as it
 was, and the fractional setting's stands in ``signoff/pending`` against
 the 10 ps design target.
+
+
+12. Programmable counters
+=========================
+
+12.1 Lock-up of the five-bit ring at P = 9
+------------------------------------------
+
+The first programmable pcount fed its head from q4, q3, p8 and q2, and p7 and
+q1, and stage four was a plain shift. A cycle model of the counters, run over
+every start state and every modulus before any simulation, found that at
+P = 9 the state 00100 repeats every three q4 cycles, so the divider would
+count 12 for ever. Fix: stage four takes q3 and not q0, which leaves every
+valid sequence as it was and leads every other state into the count within
+one divider cycle.
+
+12.2 Five-cycle lost across the frame boundary
+----------------------------------------------
+
+With fb taken as q2 falls, the divider bench's first modulus sweep at tt
+counted 29 where 30 was programmed (P = 7, S = 2), and every later cycle
+then met its modulus change at the wrong time, four errors at both
+temperatures. The core divides by five in the q4 cycle after the one in
+which mc is set, so the last swallowed cycle at P = 7 fell after the next
+fb edge. Fix: fb is taken as q3 falls, one q4 cycle later, which leaves
+every divide-by-five cycle inside its own divider cycle and moves the
+modulus bits' first read from the fourth to the third q4 edge after the one
+that launches fb.
+
+12.3 Output delay of the modulus drivers
+----------------------------------------
+
+The sweep's sources were first advanced by 60 ps for the buf_2 drivers,
+and the port then changed 1.52 ns and 1.83 ns after fb instead of 1.45 ns
+and 1.75 ns at tt. The drivers take about 130 ps into the port's route and
+the counters' gates, which the sources now allow for, and the bench prints
+the delays that the port actually saw.
+
+12.4 Count split by a quarter-cycle latency
+-------------------------------------------
+
+The sweep at ff and 125 C reported 36 where 35 was programmed and 30 where
+31 was, while those feedback periods held 35.02 and 30.99 input cycles.
+The counting function moved the input crossings, with the sign turned, by
+the shift meant for the feedback edges. With fb a quarter of a cycle after
+an input crossing, each edge then sat on a moved crossing, and a few
+picoseconds decided the count. The fmax searches of earlier releases used
+the same function. Fix: the edges are moved, as intended, and the tests
+count periods at a quarter and three quarters of a cycle with edges that
+wander by 0.03 cycles.
+
+12.5 First feedback edge inside the start
+-----------------------------------------
+
+At ff and -40 C the fmax search failed every N = 31 probe from 6.40 GHz up
+with a first count of 10, while a fresh session counted 31 at 6.4 GHz and
+7.7 GHz. The preset held ring3, and so fb, high, and the counters' inner
+nodes came from the previous probe's solution, so fb's first rising edges
+fell in the start and after the bench's hold-off of a quarter frame.
+Fix: the preset holds fb low, three q4 cycles before its first rising edge.
+
+12.6 Sweep lead-in halted at its first point
+--------------------------------------------
+
+To save the second operating point, the sweep first halted its lead-in on
+fb crossing half the supply and then resumed with the modulus sources set.
+At tt and 125 C, where the deck's operating point falls back to its
+transient method, the run halted at its first point and left no data.
+Fix: the lead-in passes its hold-off of a quarter frame first, waits for
+fb to fall if it is high, and then halts on the next rising edge.
+
+12.7 Ten-cycle bench's start with the programmable counters
+-----------------------------------------------------------
+
+With the programmable counters, the first solution of the ten-cycle
+bench's typical start at tt failed in gmin stepping, source stepping and
+the transient method, so the bench gave no count. The divider bench's own
+deck also falls back to the transient method at tt and 125 C and at ff and
+-40 C, as it did with the earlier counters once presc45 ran behind
+div_switch. No fix has been tried yet, and the case stands in
+``signoff/pending``.
