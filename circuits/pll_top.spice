@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt pll_top vdd vss clk_ref cmp_clk band0 band1 band2 band3 band4 mod0 mod1 mod2 mod3
-+ en_bias en_vco en_cp en_div en_frac clk_out_p clk_out_n ref_div2 fb_div2 cmp_hi cmp_lo
++ en_bias en_vco en_cp en_div en_frac clk_out_p clk_out_n ref_div2 fb_div2 fb cmp_hi cmp_lo
 
 * ---------------------------------------------------------------- bias and window
 xbias      en_bias ivco icp vb vbl vdd vss                      bias

@@ -43,10 +43,10 @@ SESSION_TIMEOUT = 300
 # Every ratio once, a change every divider cycle, both largest steps among them
 SWEEP = (36, 28, 36, 29, 35, 30, 34, 31, 33, 32)
 LEAD = 32
-# pll_ctrl's clock-to-output delays of the modulus port, slow and fast, taken in
-# turn from cycle to cycle (design review W10, until the flow gives its own)
-SLOW_OUTPUT_S = 1.75e-9
-FAST_OUTPUT_S = 1.45e-9
+# pll_ctrl's clock-to-output delays of the modulus port from fb, slow and fast,
+# taken in turn from cycle to cycle (routed block, bench flow, design run of e8062bc)
+SLOW_OUTPUT_S = 2.3265e-9
+FAST_OUTPUT_S = 0.621e-9
 OUTPUT_DELAYS = (SLOW_OUTPUT_S, FAST_OUTPUT_S)
 # buf_2's own delay into the port's route at tt, taken off the source's edges so
 # that the port itself changes near fb plus the output delay

@@ -649,7 +649,9 @@ def blocks(names, rename=None, skip_wires=()):
     used = {net for line in kept.values() for net in instance_nets(line)}
     wires = [line for line in body if line.lower().startswith("c")
              and line.split()[1] in used and line.split()[0].lower() not in skip_wires]
-    return "\n".join([kept[name] for name in names] + wires)
+    # the fit measures the integer loop setting
+    setting = [drive("en_frac", 0.0)] if "en_frac" in used else []
+    return "\n".join([kept[name] for name in names] + wires + setting)
 
 
 def drive(net, volts, ohm=LOGIC_OHM):
@@ -892,7 +894,8 @@ def _edge_delay(data, nets, vdd, start):
 
 def measure_filter(folder, vdd):
     """R, C1 and C2 with the wire on each node, from the admittance at vctrl."""
-    body = f"""vground   vss 0 0
+    body = f"""vsupply   vdd 0 dc {vdd}
+vground   vss 0 0
 vcontrol  control 0 dc {0.5 * vdd:.4f} ac 1
 xrcontrol control vctrl 0 {CONTROL_RESISTOR}
 {blocks(("xfilter",))}

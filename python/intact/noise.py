@@ -468,7 +468,6 @@ vground   vss 0 0
 {modelfit.drive("upb", 0.0)}
 {modelfit.drive("dn", vdd)}
 {modelfit.drive("dnb", 0.0)}
-{modelfit.drive("en_frac", 0.0)}
 vhold     vctrl 0 dc {vctrl:.5f} ac 1
 hsense    out 0 vhold 1
 {modelfit.blocks(("xbias", "xcoil", "xcore", "xvaractor", "xpump", "xfilter"))}
