@@ -457,9 +457,9 @@ def test_bracket_refuses_a_point_off_the_grid_or_a_falling_grid():
         fit.bracket([0.8], 0.8)
 
 
-def test_light_fit_needs_the_step_band(tmp_path):
+def test_light_fit_refuses_a_step_band_outside_the_codes(tmp_path):
     with pytest.raises(fit.FitError):
-        fit.fit(tmp_path, 1.8, 27.0, "tt", light=True)
+        fit.fit(tmp_path, 1.8, 27.0, "tt", light=True, lock=(32, 0.9))
 
 
 @pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])

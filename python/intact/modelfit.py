@@ -1109,11 +1109,19 @@ def fit(folder, vdd, temp, corner_name, light=False, lock=None):
 
     # oscillator
     others = {}
-    if light:
+    if light and lock is None:
+        # no step: the lock band is found at mid-window and its neighbours measured
+        coarse = oscillator_rows(folder, vdd, CODES, [grid[mid]], "fit_osc_mid")
+        band = lock_band(coarse, 0)
+        near = sorted({CODES[0], band - 1, band, band + 1, CODES[-1]} & set(CODES))
+        curves = oscillator_rows(folder, vdd, near, grid, "fit_osc_near")
+        reference = shaped_rows({code: row[0] for code, row in coarse.items()}, curves, mid)
+        comments.append("osc: bands " + ", ".join(str(code) for code in near) + " measured on the grid, "
+                        "the others at mid-window only, with a curve shape interpolated in code")
+        record.note("oscillator near lock")
+    elif light:
         # The phase step never leaves its band, so only that band is measured
         # on the grid, and the end bands at mid-window place the others.
-        if lock is None:
-            raise FitError("a light fit needs the band and vctrl of the step")
         band, step_vctrl = lock
         if band not in CODES:
             raise FitError(f"band {band} is not a band code")
@@ -1146,7 +1154,7 @@ def fit(folder, vdd, temp, corner_name, light=False, lock=None):
     lock_vctrl = float(np.interp(TARGET_HZ, reference[band], grid))
 
     # pump and PFD
-    pump_levels = bracket(pump_grid(vdd), step_vctrl) if light else pump_grid(vdd)
+    pump_levels = bracket(pump_grid(vdd), step_vctrl) if step_vctrl is not None else pump_grid(vdd)
     pump_points, up, dn, reset, ref_delay, fb_delay = measure_pump(folder, vdd, temps, pump_levels)
     record.note("pump and PFD")
 
@@ -1155,7 +1163,7 @@ def fit(folder, vdd, temp, corner_name, light=False, lock=None):
     isolation = measure_isolation(folder, vdd)
     levels = osc.control_levels(vdd)
     cvar_points = [levels[name] for name in CVAR_LEVELS]
-    if light:
+    if step_vctrl is not None:
         cvar_points = bracket(cvar_points, step_vctrl)
     cvar = measure_cvar(folder, vdd, band, cvar_points)
     record.note("filter and varactor load")

@@ -434,7 +434,7 @@ def measure(folder, vdd, process, temp=SETTING_TEMP):
     after = ref > times["cp"]
     grid, mean = running_mean(time, data["v(vctrl)"])
     setting = setting_change(folder, vdd, kvco) if temp == SETTING_TEMP else None
-    figures = {
+    values = {
         "kick_mv": f"{abs(found['kick']) * 1e3:.3f}",
         "kick_signed_mv": f"{found['kick'] * 1e3:.3f}",
         "kick_at_us": f"{found['kick_at'] * 1e6:.4f}",
@@ -458,8 +458,8 @@ def measure(folder, vdd, process, temp=SETTING_TEMP):
         "kvco_mhz_v": f"{kvco * 1e-6:.0f}",
     }
     if setting is None:
-        return figures, [f"the loop setting change runs at {SETTING_TEMP} C alone"]
-    figures.update({
+        return values, [f"the loop setting change runs at {SETTING_TEMP} C alone"]
+    values.update({
         "setting_mv": f"{abs(setting['move']) * 1e3:.3f}",
         "setting_signed_mv": f"{setting['move'] * 1e3:.3f}",
         "setting_at_us": f"{setting['at'] * 1e6:.4f}",
@@ -469,4 +469,4 @@ def measure(folder, vdd, process, temp=SETTING_TEMP):
     })
     notes = ["setting_mv is vctrl's largest move after en_frac rises in lock, against 10 mV; the lock part "
              "leaves vint moving at setting_vint_slope_mv_us and the lag at setting_lag_slope_ps_us"]
-    return figures, notes
+    return values, notes
