@@ -94,7 +94,7 @@ The analog top level ``pll_top`` and the logic meet at the ports below.
      - enable of the reference squarers and of the prescaler's supply
    * - en_frac
      - in
-     - fractional loop setting when high: filter R times 3.15, Icp divided
+     - fractional loop setting when high: filter R times 3.16, Icp divided
        by 10
    * - cmp_clk
      - in
@@ -105,6 +105,9 @@ The analog top level ``pll_top`` and the logic meet at the ports below.
    * - ref_div2, fb_div2
      - out
      - reference and feedback divided by two, for the lock detector
+   * - fb
+     - out
+     - feedback clock from the program counter, the modulator's clock
 
 3. Control logic
 ================
@@ -717,7 +720,7 @@ The modulus must therefore be settled at the port before edge 3, less the
 counters' setup, and held until edge 5. fb rises 220 ps (ff) to 387 ps (ss, -40 C) after edge 0
 (the same runs), so at the 4.52 GHz that the control logic's flow takes for
 fb at N = 28 the port must settle within 2.65 ns less that delay and the
-setup after fb's rising edge. The next change, at least 1.45 ns after the
+setup after fb's rising edge. The next change, at least 0.59 ns after the
 next fb edge, always comes after edge 5.
 
 Inside each of its runs, the divider bench sweeps the modulus at the
@@ -725,15 +728,17 @@ oscillator's fastest setting of the corner and temperature, after a
 lead-in at N = 32. N takes the values 36, 28, 36, 29, 35, 30, 34, 31, 33
 and 32, one for every divider cycle. Each bit is driven by a
 sky130_fd_sc_hd__buf_2 cell of the kit through the port's 100 um wire
-estimate, and the sources are placed so that the port changes 1.75 ns and
-1.45 ns after fb in turn, the slow and fast clock-to-output times that
-design review W10 gives for the control logic's modulus port. The bench
+estimate, and the sources are placed so that the port changes 2.33 ns and
+0.62 ns after fb in turn, the slow and fast clock-to-output times of the
+control logic's modulus port in its routed block (bench flow, design run of
+e8062bc, section 3). The bench
 prints as ``modulus_errors`` the divider cycles whose input count differs
 from the N given at their own fb edge, with the port's least and greatest
 delay after fb (``modulus_fast_ns``, ``modulus_slow_ns``) and the least
 time from the port's last change to edge 3 (``modulus_setup_ns``). The
 table gives the sweep and the speed search of the same runs (schematic
-counters with the extracted presc45, bench divider, commit 9194c8a).
+counters with the extracted presc45, bench divider, design runs of
+fe3691a).
 
 .. list-table::
    :header-rows: 1
@@ -746,47 +751,52 @@ counters with the extracted presc45, bench divider, commit 9194c8a).
      - fmax, N = 31 and 32
      - Headroom
    * - tt, -40 C
-     - 4.390
+     - 4.390 GHz
      - 0
-     - 1.449 to 1.756 ns
-     - 0.690 ns
+     - 0.620 to 2.331 ns
+     - 0.114 ns
      - 6.364 GHz
      - 45.0 %
    * - tt, 125 C
-     - 4.342
+     - 4.342 GHz
      - 0
-     - 1.442 to 1.752 ns
-     - 0.729 ns
+     - 0.613 to 2.327 ns
+     - 0.154 ns
      - 6.167 GHz
      - 42.0 %
    * - ss, -40 C
-     - 4.259
+     - 4.259 GHz
      - 0
-     - 1.499 to 1.809 ns
-     - 0.620 ns
+     - 0.670 to 2.385 ns
+     - 0.044 ns
      - 4.877 GHz
      - 14.5 %
    * - ss, 125 C
-     - 4.207
+     - 4.207 GHz
      - 0
-     - 1.483 to 1.792 ns
-     - 0.699 ns
+     - 0.655 to 2.367 ns
+     - 0.124 ns
      - 4.916 GHz
      - 16.8 %
    * - ff, -40 C
-     - 4.517
+     - 4.517 GHz
      - 0
-     - 1.418 to 1.731 ns
-     - 0.702 ns
+     - 0.589 to 2.307 ns
+     - 0.128 ns
      - 7.963 GHz
      - 76.3 %
    * - ff, 125 C
-     - 4.482
+     - 4.482 GHz
      - 0
-     - 1.421 to 1.735 ns
-     - 0.713 ns
+     - 0.592 to 2.311 ns
+     - 0.138 ns
      - 7.533 GHz
      - 68.1 %
+
+The slow port time leaves 44 ps before edge 3 at ss and -40 C, the least
+margin of the sweep. The flow's slow time is the standard cells' slow
+corner with its 5 % derate, beyond the ss devices that the counters run
+on here, so the two are not the same corner.
 
 The headroom row's figure is the lower highest input of N = 31 and N = 32.
 N = 31 holds the head's deepest pfet stack (P = 7) and both of swallow's
@@ -1865,6 +1875,3 @@ open, each with its figure, reason and attempts. In this release they are:
 - the model's fractional loop setting, which takes the design ratios and
   not a measurement, and its near-integer sideband, -31.7 dBc at ff and
   -40 C with the fitted pump's 30 % UP/DN mismatch there (section 9).
-- the ten-cycle bench's typical start, which finds no operating point with
-  the programmable counters, so N = 32 on the whole deck is not shown for
-  this release;

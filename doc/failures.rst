@@ -1062,5 +1062,8 @@ bench's typical start at tt failed in gmin stepping, source stepping and
 the transient method, so the bench gave no count. The divider bench's own
 deck also falls back to the transient method at tt and 125 C and at ff and
 -40 C, as it did with the earlier counters once presc45 ran behind
-div_switch. No fix has been tried yet, and the case stands in
-``signoff/pending``.
+div_switch. On the merged netlists of this release (the bias start-up released by a
+current comparison, the fractional loop setting tied low, commit 594f944)
+the same start solved at tt, and the bench counted 32 with a correction of
+1 (bench cycles, tt, schematic, design run). The difference between the two
+netlists that mended it was not isolated.
