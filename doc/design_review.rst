@@ -301,8 +301,8 @@ work.
        runs on the netlists of commit 53b52fb). The settling move was the
        stand-in divider's (failures, section 7.10), and the settling run
        moved 0.38 mV, 0.60 mV and 0.37 mV at tt, ss and ff (bench settle,
-       design runs at commit 53b52fb). The other crossing benches have not
-       run again on these netlists (``crossings_rerun``).
+       design runs at commit 53b52fb). The other crossing benches ran on the
+       netlists of fe3691a (``make crossings``, datasheet section 13).
    * - R11
      - The oscillator follows its supply at -158 to -217 MHz/V, and every
        bench has an ideal supply.

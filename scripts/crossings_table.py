@@ -21,8 +21,8 @@ OUT = ROOT / "doc" / "crossings.rst"
 CONTEXT = {
     "osc":     ("swing_v", "kvco_min_mhz_v", "kvco_max_mhz_v", "drift_mhz"),
     "divider": ("f_fastest_ghz", "power_mw"),
-    "pfdcp":   ("icp_up_ua", "icp_dn_ua", "r_kohm", "reset_ps", "band"),
-    "model":   ("cold_lock_cold_us", "cold_lock_hot_us", "pm_band", "pm_temp_c"),
+    "pfdcp":   ("spe_int_ps", "spe_frac_ps", "icp_up_ua", "icp_dn_ua", "r_kohm", "reset_ps", "band"),
+    "model":   ("cold_lock_cold_us", "cold_lock_hot_us", "pm_int_deg", "pm_frac_deg", "pm_band", "pm_temp_c"),
     "cycles":  ("lock_error_ps", "lead_charge_mv", "lag_charge_mv", "band"),
     "startup": ("clk_out_p_v", "ck_div_v", "branch_ua", "unsettled_pct"),
     "wake":    ("droop_mv",),
