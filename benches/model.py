@@ -88,7 +88,7 @@ def main():
     figures["wake_searches"] = model.wake_searches(trace)
 
     # fractional mode: cold starts at both temperature ends, then the locked output
-    frac_lock, frac_ppm, spurs = [], [], []
+    frac_lock, frac_ppm, spurs, notes = [], [], [], []
     for label, (n_int, word, stop_us) in FRACTIONS.items():
         target = model.programmed_hz(params["ref_hz"], n_int, word)
         for end in TEMP_ENDS:
@@ -98,8 +98,13 @@ def main():
             locked = model.cold_lock_time(trace)
             frac_lock.append(locked * 1e6)
             figures[f"frac_lock_{label}_{'cold' if end < 0 else 'hot'}_us"] = locked * 1e6
-            start, stop = model.lock_span(trace, min(locked, stop_us * 1e-6 - FRAC_SETTLE - FRAC_SPAN),
-                                          FRAC_SETTLE, FRAC_SPAN)
+            # a run that locks too late to leave a settled span gives its lock time
+            # alone, which the row judges
+            if locked + FRAC_SETTLE + FRAC_SPAN > stop_us * 1e-6 + 1e-12:
+                notes.append(f"frac_{label}_{end:+.0f} locked at {locked * 1e6:.2f} us, too late for "
+                             "a settled span, so it gives no frequency or sideband")
+                continue
+            start, stop = model.lock_span(trace, locked, FRAC_SETTLE, FRAC_SPAN)
             frac_ppm.append(model.frequency_error_ppm(trace, target, start, stop))
             if label == "near":
                 level, offset = model.largest_spur(trace, start, stop)
@@ -108,13 +113,15 @@ def main():
                 spurs.append((level, offset, model.pump_mismatch_pct(params, vctrl, end, vdd), vctrl, end))
                 figures[f"frac_spur_{'cold' if end < 0 else 'hot'}_dbc"] = level
     figures["frac_lock_us"] = max(frac_lock)
-    figures["frac_freq_ppm"] = max(frac_ppm, key=abs)
-    level, offset, mismatch, vctrl, end = max(spurs)
-    figures["frac_spur_dbc"] = level
-    figures["frac_spur_offset_khz"] = offset * 1e-3
-    figures["frac_spur_mismatch_pct"] = mismatch
-    figures["frac_spur_vctrl_v"] = vctrl
-    figures["frac_spur_temp_c"] = end
+    if frac_ppm:
+        figures["frac_freq_ppm"] = max(frac_ppm, key=abs)
+    if spurs:
+        level, offset, mismatch, vctrl, end = max(spurs)
+        figures["frac_spur_dbc"] = level
+        figures["frac_spur_offset_khz"] = offset * 1e-3
+        figures["frac_spur_mismatch_pct"] = mismatch
+        figures["frac_spur_vctrl_v"] = vctrl
+        figures["frac_spur_temp_c"] = end
     figures["assertion_failures"] = failures
 
     # phase margin at the window ends and at the drift runs' extremes, in both loop settings
@@ -142,6 +149,8 @@ def main():
     r_scale, icp_scale = params["frac_setting"]
     print(f"note: the fractional setting scales R by {r_scale:.4g} and Icp by {icp_scale:.4g}, "
           "the design ratios, not measured on transistors")
+    for line in notes:
+        print(f"note: {line}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -1711,9 +1711,9 @@ The modulus sweep counted every cycle at every crossing.
 ===================
 
 Each bench prints its own CPU time as ``cpu_s``. The table gives the CPU
-time of the clean-clone CI run of b4828aa, in which the benches shared 8
-cores, with each run's cap. The prescaler's cap is its budget of 10
-CPU-minutes for the extraction and all six runs.
+time of the clean-clone CI run of c40b43a, in which the benches shared 8
+cores, and for its first ten minutes shared them with the corner crossing
+runs of section 13, with each run's cap.
 
 .. list-table::
    :header-rows: 1
@@ -1725,76 +1725,76 @@ CPU-minutes for the extraction and all six runs.
      - All runs
    * - osc
      - 6
-     - 127 s
+     - 123 s
      - 120 s
-     - 721 s
+     - 678 s
    * - divider
      - 6
-     - 110 s
+     - 213 s
      - 120 s
-     - 436 s
-   * - pfdcp
+     - 776 s
+   * - pfdcp, both loop settings at the corners
      - 19
-     - 127 s
+     - 261 s
      - 60 s
-     - 1900 s
+     - 2404 s
    * - loop, with the model's fit and comparison
      - 3
-     - 1361 s
+     - 1604 s
      - 1080 s
-     - 3682 s
+     - 4388 s
    * - cycles
      - 3
-     - 183 s
+     - 172 s
      - 180 s
-     - 491 s
+     - 482 s
    * - settle
      - 3
-     - 222 s
+     - 223 s
      - 180 s
-     - 619 s
+     - 644 s
    * - model
      - 3
-     - 386 s
+     - 457 s
      - 300 s
-     - 1146 s
+     - 1333 s
    * - noise
      - 1
-     - 231 s
+     - 255 s
      - 300 s
-     - 231 s
+     - 255 s
+   * - startup
+     - 6
+     - 58 s
+     - 60 s
+     - 308 s
+   * - wake
+     - 6
+     - 84 s
+     - 60 s
+     - 420 s
    * - logic
      - 1
-     - 30 s
+     - 92 s
      - 120 s
-     - 30 s
+     - 92 s
    * - flow
      - 1
-     - 259 s
+     - 513 s
      - 900 s
-     - 259 s
-   * - prescaler (presc45 configuration)
-     - 6
-     - 62 s
-     - 600 s for all six
-     - 355 s
+     - 513 s
 
-The benches took 164.5 CPU-minutes in all (158.6 for
-``signoff/intact.toml`` and 5.9 for the prescaler), and the faults' reruns
-26.9 CPU-minutes more, 191.4 against a budget of 180. Each of the three
-faults of ``signoff/intact.toml`` failed its row (``cold_lock`` for the bank
-slip, ``static_phase_error`` for the PFD slip and ``logic_bench`` for the
-search slip), and the layout fault of ``signoff/presc45.toml`` failed
-``lvs``. The bank slip reruns the model bench at every corner, 18.5
-CPU-minutes of the faults' 26.9. Every loop, pfdcp, model and settling run,
-four osc runs and the cycles run at ff went over their caps. The pump's
-charge is now read after its own loops have followed (failures, section
-7.4), which doubled the pfdcp and the model's pump fit, and the loop's step
-came later (section 7.2). The clean-clone CI run of c699fc2, with the
-same benches, took 175.4 CPU-minutes (143.4 for the benches of
-``signoff/intact.toml``, 26.5 for the faults and 5.5 for the prescaler),
-and there the osc and cycles runs and the loop at ss kept their caps. The
-overruns and the whole run's total stand in ``signoff/pending``.
+The benches of ``signoff/intact.toml`` took 204.9 CPU-minutes in all, FAULTS_SENTENCE
+against a budget of 180 for the whole run. Every loop, pfdcp, model and
+settling run, the divider runs at tt and 125 C and at ff and -40 C, the
+wake runs at 125 C, which also run the loop setting change, one osc run and
+the flow went over their caps. Against the clean-clone CI run of b4828aa
+(158.6 CPU-minutes for the benches) the fractional mode added the pfdcp
+bench's second setting (about 55 s a corner), the divider's modulus sweep
+(18 s to 26 s a run), the model's fractional runs, the wake bench's setting
+change and the modulator in the logic and flow benches (the flow from
+259 s to 513 s), while the osc, cycles and loop fits were cut (below).
+The overruns and the whole run's total stand in ``signoff/pending``.
 
 The loop bench's cost by part comes from two single-core runs at tt
 (schematic, bench loop), of 2203771 and of 0cd576e, whose transistor figures
