@@ -1784,11 +1784,12 @@ runs of section 13, with each run's cap.
      - 900 s
      - 513 s
 
-The benches of ``signoff/intact.toml`` took 204.9 CPU-minutes in all, FAULTS_SENTENCE
+The benches of ``signoff/intact.toml`` took 204.9 CPU-minutes in all, the
+faults' reruns 33.1 and the prescaler's configuration 8.3, 246.3 in all
 against a budget of 180 for the whole run. Every loop, pfdcp, model and
 settling run, the divider runs at tt and 125 C and at ff and -40 C, the
-wake runs at 125 C, which also run the loop setting change, one osc run and
-the flow went over their caps. Against the clean-clone CI run of b4828aa
+wake runs at 125 C, which also run the loop setting change, and one osc
+run went over their caps. Against the clean-clone CI run of b4828aa
 (158.6 CPU-minutes for the benches) the fractional mode added the pfdcp
 bench's second setting (about 55 s a corner), the divider's modulus sweep
 (18 s to 26 s a run), the model's fractional runs, the wake bench's setting

@@ -20,6 +20,8 @@ SCHEMATIC_SOURCE = {
     "settle":  "schematic, behavioural oscillator and dividers",
     "model":   "model fitted to schematic, extracted presc45",
     "noise":   "estimate from schematic",
+    "startup": "schematic, extracted presc45",
+    "wake":    "schematic, behavioural oscillator and divider",
 }
 ROW_SOURCE = {
     "model_agreement": "model against schematic, extracted presc45",
