@@ -938,6 +938,22 @@ runs at the corner's own temperature), and the sideband stands in
 ``signoff/pending`` with it.
 
 
+10.2 Bank slip stopped the model bench instead of failing cold_lock
+--------------------------------------------------------------------
+
+In the clean-clone CI run of c40b43a the bank slip fault (bit 3 given the
+units of bit 4) made the model bench stop at tt and ss with "only 50.0 us of
+lock after settling, not 50 us", so ``cold_lock`` gave no value and the
+fault counted as not caught. A fractional run that locked late had its
+settled span clipped to the run's end, and the span then fell short of
+50 us by a rounding error. Fix: a fractional run that locks too late for a
+settled span gives its lock time alone, which the row judges, and prints
+that it gives no frequency or sideband. The faulted copy then read
+cold_lock 39.99 us at tt against 10 us (bench model, tt, design run of
+341a0dc with the fault's patch applied); the whole fault rerun has not run
+again since.
+
+
 11. Fractional loop setting
 ===========================
 
