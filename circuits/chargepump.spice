@@ -47,6 +47,7 @@ xndnf   ds     ngf    vss    vss  sky130_fd_pr__nfet_01v8      w=8     l=1     a
 * both settings. Pass gates that held nine tenths of the switches off with
 * the units cut the fractional setting's error to under 6 ps at tt, but
 * slowed the PFD's shaped edges and moved the integer setting's by -17 ps.
+* pass gates and parking devices at logic size, as they carry no current once settled
 xfenp   fenb   en_frac vdd   vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 xfenn   fenb   en_frac vss   vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 xpgfn   pg     fenb   pgf    vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58

@@ -23,11 +23,11 @@ xr2   rmid   rfr    vss  sky130_fd_pr__res_high_po  w=1.41  l={rseg}
 * transmission gate because vctrl spans 0.25 V to VDD - 0.30 V, where a
 * single device would need a boosted gate.
 xr3   rfr    vint   vss  sky130_fd_pr__res_high_po  w=1.41  l={rfrac}
-xsn   rfr    enb     vint  vss  sky130_fd_pr__nfet_01v8_lvt  w=10  l=0.15  ad=2.9   as=2.9   pd=20.58  ps=20.58  $ lvt, as the gate is only VDD above the node
-xsp   rfr    en_frac vint  vdd  sky130_fd_pr__pfet_01v8_lvt  w=20  l=0.35  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 530 ohm worst with the nfet, at mid-window at ss
+xsn   rfr    enb     vint  vss  sky130_fd_pr__nfet_01v8_lvt  w=10  l=0.15  ad=2.9   as=2.9   pd=20.58  ps=20.58  $ lvt, as the gate is only VDD above the node; standard devices read 7.4 kohm at tt and -40 C
+xsp   rfr    en_frac vint  vdd  sky130_fd_pr__pfet_01v8_lvt  w=20  l=0.35  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ l = 0.35, the lvt pfet's least; 775 ohm worst with the nfet, mid-window at ss and -40 C
 
 * switch drive
-xip   enb    en_frac vdd   vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xip   enb    en_frac vdd   vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58  $ static, drives 12 um of gate
 xin   enb    en_frac vss   vss  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58   ps=1.58
 
 * ---------------------------------------------------------------- integrating capacitor

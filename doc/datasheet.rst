@@ -725,7 +725,7 @@ next fb edge, always comes after edge 5.
 
 Inside each of its runs, the divider bench sweeps the modulus at the
 oscillator's fastest setting of the corner and temperature, after a
-lead-in at N = 32. N takes the values 36, 28, 36, 29, 35, 30, 34, 31, 33
+run-in at N = 32. N takes the values 36, 28, 36, 29, 35, 30, 34, 31, 33
 and 32, one for every divider cycle. Each bit is driven by a
 sky130_fd_sc_hd__buf_2 cell of the kit through the port's 100 um wire
 estimate, and the sources are placed so that the port changes 2.33 ns and

@@ -1060,14 +1060,14 @@ nodes came from the previous probe's solution, so fb's first rising edges
 fell in the start and after the bench's hold-off of a quarter frame.
 Fix: the preset holds fb low, three q4 cycles before its first rising edge.
 
-12.6 Sweep lead-in halted at its first point
+12.6 Sweep run-in halted at its first point
 --------------------------------------------
 
-To save the second operating point, the sweep first halted its lead-in on
+To save the second operating point, the sweep first halted its run-in on
 fb crossing half the supply and then resumed with the modulus sources set.
 At tt and 125 C, where the deck's operating point falls back to its
 transient method, the run halted at its first point and left no data.
-Fix: the lead-in passes its hold-off of a quarter frame first, waits for
+Fix: the run-in passes its hold-off of a quarter frame first, waits for
 fb to fall if it is high, and then halts on the next rising edge.
 
 12.7 Ten-cycle bench's start with the programmable counters

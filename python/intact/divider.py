@@ -477,7 +477,7 @@ def sweep(session, folder, freq, vdd, sequence=SWEEP):
     edges = edges[edges >= START_FRAMES * frame]
     now = lead["time"][-1]
     if edges.size != 1 or now - edges[0] > FAST_OUTPUT_S - DRIVER_S - LOGIC_EDGE:
-        raise CountError(f"the lead-in at N = {LEAD} halted {now * 1e9:.3f} ns with {edges.size}"
+        raise CountError(f"the run-in at N = {LEAD} halted {now * 1e9:.3f} ns with {edges.size}"
                          " feedback edges after its hold-off, not one just before")
     first = float(edges[0])
 
