@@ -15,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from intact import corner, lock, model, modelfit, run_bench, run_folder  # noqa: E402
 from intact.loopdeck import REF_PERIOD, VARIANTS, probes    # noqa: E402
-from intact.loopstart import SETTLED, main_setup, prepare, reference_edges, retried, simulate  # noqa: E402
+from intact.loopstart import (SETTLED, held_start, main_setup, prepare, reference_edges, retried,  # noqa: E402
+                              simulate)
 from intact.measure import crossings                        # noqa: E402
 
 STEP_AT = 0.32e-6    # the start's transient dies away within 0.22 us at ss
@@ -52,11 +53,13 @@ def run(args, stop, where, step):
     setup = main_setup(start, edges, stop, folder, vdd, pump=not args.pump_off,
                        saves=[vector for vector in args.save.split(",") if vector])
 
-    # The drift run holds the main run's start with the pump off and vctrl
+    # The drift run takes the main run's start with the pump off and vctrl
     # held at the preset, so that only the slow nodes move the oscillator.
     watched = DRIFT_WATCH if args.variant == "transistor" else ()
     drift = replace(setup, cp_on=-1, hold=True, stop=min(stop, DRIFT_STOP),
                     saves=("v(ck_div)",) + tuple(f"v({node})" for node in watched))
+    if args.variant == "transistor":
+        drift.start = held_start(drift, start, folder, vdd)
     data = simulate(drift, folder, "drift", vdd)
     ramp = lock.oscillator_drift(data, vdd, start.gain, SETTLED)
 

@@ -867,9 +867,11 @@ The bias block and the varactors' gates start from the corner's own
 operating point, and the slow nodes below it by the jump that the tank's
 first swing gives them. What the start leaves unsettled is printed. A twin
 of the main run with the pump off and vctrl held at the preset gives the
-oscillator's drift at fixed vctrl from 40 ns to 0.12 us (``drift_mhz_us``),
-and ``prestep_cycles`` counts the cycles held within 25 ps just before the
-step. Before the pump's bias ran under en_bias, the pump started with a
+oscillator's drift at fixed vctrl from 40 ns to 0.12 us (``drift_mhz_us``).
+The twin reads its own kick offsets with vctrl held, because vctrl's jump
+at the kick lifts the varactor gates in the main run and not in the twin
+(failures, section 7.11). ``prestep_cycles`` counts the cycles held within
+25 ps just before the step. Before the pump's bias ran under en_bias, the pump started with a
 net UP current for about 100 ns, and the loop left its reference by up to
 160 ps in the first 60 ns (failures, section 7.2). With the bias settled
 before en_cp, design runs held 40 cycles within 25 ps before the step at tt
@@ -877,7 +879,9 @@ before en_cp, design runs held 40 cycles within 25 ps before the step at tt
 
 ``doc/plots/lock_tt.png`` shows the run at tt (schematic with the extracted
 presc45, bench loop, clean-clone CI run of b4828aa, drawn by ``scripts/plot_lock.py``).
-The table gives the loop's figures at each corner from the same run.
+The table gives the loop's figures at each corner from design runs of this
+release's bench on the netlists of b5018e3 (2026-12-24, schematic with the
+extracted presc45).
 
 .. image:: plots/lock_tt.png
    :width: 80 %
@@ -898,42 +902,39 @@ The table gives the loop's figures at each corner from the same run.
      - 5
      - 17
    * - Worst edge error, last 20 cycles
-     - 5.7 ps
-     - 7.6 ps
-     - 9.6 ps
-   * - Mean edge error, last 20 cycles
-     - 4.8 ps
-     - -7.2 ps
      - 8.1 ps
+     - 1.9 ps
+     - 9.9 ps
+   * - Mean edge error, last 20 cycles
+     - 6.9 ps
+     - 0.5 ps
+     - 8.3 ps
    * - Cycles within 25 ps before the step
-     - 21
-     - 13
-     - 27
+     - 29
+     - 40
+     - 40
    * - Drift at fixed vctrl after the start
-     - 9.9 MHz/us
-     - 10.2 MHz/us
-     - 21.2 MHz/us
+     - 2.49 MHz/us
+     - 0.14 MHz/us
+     - 3.07 MHz/us
    * - Model against transistors
-     - 9.9 %
-     - 7.4 %
-     - 4.7 %
+     - 12.5 %
+     - 6.6 %
+     - 6.2 %
    * - Supply power
      - 19.5 mW
      - 15.9 mW
      - 23.9 mW
 
 The filter's zero at 0.40 MHz leaves a slow tail after the step, so the mean
-error over the last 20 cycles still holds part of the step. The pfdcp
-bench at mid-window, where the loop locks, reads 0.7 ps at tt, -6.2 ps at
-ss and 4.6 ps at ff, within 5 ps of the loop's mean error at each corner.
-The drift at fixed vctrl is over its 0.5 MHz/us target at every corner
-and stands in ``signoff/pending`` (failures, section 7.3).
+error over the last 20 cycles still holds part of the step. The drift at
+fixed vctrl is over its 0.5 MHz/us target at tt and ff and stands in
+``signoff/pending`` (failures, sections 7.3 and 7.11).
 
 The same bench at N = 31 (``INTACT_NSEL=1``, as ``make loop-n31`` runs it)
-was run outside CI on the netlists of this release, with the bench as of
-commit 24e44c3, which differs from this release's in the drift twin's
-length and in restarting a stalled run at 6 ps before 5 ps. The table gives
-its figures (schematic with the extracted presc45).
+was run outside CI on the netlists of b5018e3 with this release's bench
+(2026-12-24, schematic with the extracted presc45). The table gives its
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -951,29 +952,34 @@ its figures (schematic with the extracted presc45).
      - 11
      - 25
    * - Worst edge error, last 20 cycles
-     - 5.8 ps
-     - 7.6 ps
-     - 8.2 ps
+     - 9.4 ps
+     - 1.8 ps
+     - 11.3 ps
    * - Mean edge error, last 20 cycles
-     - 4.9 ps
-     - -7.5 ps
-     - 6.8 ps
+     - 8.1 ps
+     - 0.3 ps
+     - 9.5 ps
    * - Cycles within 25 ps before the step
-     - 28
-     - 0
-     - 26
+     - 40
+     - 39
+     - 40
+   * - Drift at fixed vctrl after the start
+     - 2.71 MHz/us
+     - 0.68 MHz/us
+     - 2.83 MHz/us
    * - Model against transistors
-     - 3.8 %
-     - 10.5 %
-     - 4.6 %
+     - 24.9 %
+     - 43.3 %
+     - 28.6 %
    * - Time step
      - 6.5 ps
      - 6.5 ps
-     - 5 ps
+     - 6 ps
 
-At ss and N = 31 the loop was 29.6 ps off when the step came, so the
-step met a loop that had not held ten cycles. It stands in
-``signoff/pending`` with the start's transient (failures, section 7.2).
+The loop holds its mean error within 10 ps at every corner at N = 31. The
+model's step response differs from the transistors' by 25 % to 43 % at
+N = 31, against 6 % to 13 % at N = 32. The row ``model_agreement`` judges
+N = 32, and the difference at N = 31 stands in ``signoff/pending``.
 
 The cycles bench starts the same deck in lock and runs ten reference cycles.
 It counted 32 oscillator cycles in every divider cycle at tt, ss and ff, and

@@ -717,6 +717,29 @@ added to its delay so that fb keeps the measured delay from ck. The same
 run then gave 0.38 mV and 3.6 ps, and ss and ff 0.60 mV and 0.37 mV (bench
 settle, design runs at commit 53b52fb).
 
+7.11 Drift twin started from kicks read with vctrl free
+-------------------------------------------------------
+
+The drift twin held vctrl at the preset but started from the main run's
+kick offsets, which were read with vctrl free. At the kick vctrl jumps by
+about 45 mV and lifts the varactor gates through the varactors, so in the
+twin the gates landed 10 mV to 17 mV below vb and dragged it, and both
+relaxed over 60 ns to 100 ns. The settled vb and vbl equal the bias deck's
+operating point (1342.5 mV and 1007.2 mV at tt), and the tank's swing is
+full within 2 ns for a kick of 0.05 V to 0.09 V, so neither the bias nor
+the kick's size was the cause. A probe of the twin from 40 ns to 0.12 us
+read -9.7 MHz/us at tt and -8.6 MHz/us at ss.
+
+Fix: the twin reads its own kick with vctrl held, from the main run's
+offsets, over three rounds of 10 ns averaged from 3 ns to 10 ns, because vb
+dips about 20 mV at 0.5 ns and overshoots by 3 mV at 6 ns. Two rounds of
+6 ns read 4.9 MHz/us at tt. The bench then read 2.49 MHz/us at tt,
+0.14 MHz/us at ss and 3.07 MHz/us at ff, for about 50 CPU-seconds more
+a corner (bench loop, design run of the netlists of b5018e3, 2026-12-24).
+The rest is vb's own slow recovery, because the bias block's start mixes
+the scaled typical solution with the bias deck's nodes, and the figure at
+tt and ff stands in ``signoff/pending``.
+
 8. Start-up, enables and standby
 ================================
 

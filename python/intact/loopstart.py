@@ -27,6 +27,10 @@ FALLBACK_STEPS = (6e-12, 5e-12)   # off the first grid, then 50 steps a cycle
 KICK = 0.05           # volts either side of the tank's rest point at the start
 KICK_SPAN = (2e-9, 6e-9)   # the swing is up and its rectified charge moved by then
 KICK_ROUNDS = 2
+# The drift twin holds vctrl, so it reads its own kick. vb dips and overshoots
+# in its first 6 ns, which a later and longer window averages out.
+TWIN_SPAN = (3e-9, 10e-9)
+TWIN_ROUNDS = 3
 KICK_RETRY = 0.93     # step of a stalled kick run, off the main runs' grid
 KICKED = ("vb", "vbl") + SLOW_NODES
 MAX_CORRECTION = 0.15  # volts of vctrl a run may move the preset
@@ -132,29 +136,43 @@ def window_mean(data, vector, span):
     return float(np.trapezoid(data[vector][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def kicked(setup, folder, vdd):
+def kicked(setup, folder, vdd, name="kick", rounds=KICK_ROUNDS, span=KICK_SPAN, offsets=None):
     """Start offsets of the slow nodes that cancel the kick's rectified charge.
 
     The kick gives the tank its swing within a few nanoseconds, and the swing
     lifts vb, vbl, the varactor gates and the bank's switch nodes at once,
     which then settle over 0.1 us to 0.3 us. Short runs read each jump, and
     the node starts that far below its operating point. vctrl jumps to much
-    the same level from any start, so it keeps the preset.
+    the same level from any start, so it keeps the preset. Given offsets are
+    the first round's guess.
     """
-    offsets = {}
+    offsets = dict(offsets or {})
     saves = tuple(f"v({node})" for node in KICKED)
-    for round in range(KICK_ROUNDS):
-        trial = replace(setup, stop=KICK_SPAN[1], saves=saves,
+    for round in range(rounds):
+        trial = replace(setup, stop=span[1], saves=saves,
                         start={node: volts + offsets.get(node, 0.0) for node, volts in setup.start.items()})
         try:
-            data = simulate(trial, folder, f"kick{round}", vdd)
+            data = simulate(trial, folder, f"{name}{round}", vdd)
         except spice.SimulationError:
             # The kick only reads node means, so a stalled one may take another step.
-            data = simulate(replace(trial, step=KICK_RETRY * trial.step), folder, f"kick{round}_retry", vdd)
+            data = simulate(replace(trial, step=KICK_RETRY * trial.step), folder, f"{name}{round}_retry", vdd)
         for node in KICKED:
-            offsets[node] = offsets.get(node, 0.0) - (window_mean(data, f"v({node})", KICK_SPAN)
+            offsets[node] = offsets.get(node, 0.0) - (window_mean(data, f"v({node})", span)
                                                       - setup.start[node])
     return offsets
+
+
+def held_start(setup, start, folder, vdd):
+    """The main run's start for a twin that holds vctrl, with its own kick offsets.
+
+    vctrl's jump at the kick lifts the varactor gates through the varactors,
+    so with vctrl held the gates land about 10 mV lower than in the main run
+    and relax over 60 ns, a drift that the main run does not have.
+    """
+    unkicked = {node: volts - start.offsets.get(node, 0.0) for node, volts in setup.start.items()}
+    offsets = kicked(replace(setup, start=unkicked), folder, vdd, name="twin_kick", rounds=TWIN_ROUNDS,
+                     span=TWIN_SPAN, offsets=start.offsets)
+    return {node: volts + offsets.get(node, 0.0) for node, volts in unkicked.items()}
 
 
 def tank_frequency(data, vdd, start):
