@@ -927,9 +927,14 @@ extracted presc45).
      - 23.9 mW
 
 The filter's zero at 0.40 MHz leaves a slow tail after the step, so the mean
-error over the last 20 cycles still holds part of the step. The drift at
-fixed vctrl is over its 0.5 MHz/us target at tt and ff and stands in
-``signoff/pending`` (failures, sections 7.3 and 7.11).
+error over the last 20 cycles still holds part of the step, which the
+model's own step run puts at 3.7 ps, -0.3 ps and 4.2 ps at tt, ss and ff.
+The pfdcp bench at mid-window, where the loop locks, reads 0.6 ps, -5.9 ps
+and 4.4 ps (design runs of b5018e3's netlists). Without the step's tail the
+loop's error lies 2.5 ps, 6.4 ps and 0.4 ps from it, so at ss the pfdcp
+bench misses a mechanism of the loop, and that stands in ``signoff/pending``.
+The drift at fixed vctrl is over its 0.5 MHz/us target at tt and ff and
+stands in ``signoff/pending`` (failures, sections 7.3 and 7.11).
 
 The same bench at N = 31 (``INTACT_NSEL=1``, as ``make loop-n31`` runs it)
 was run outside CI on the netlists of b5018e3 with this release's bench
@@ -1046,7 +1051,16 @@ clean-clone CI run of b4828aa).
      - -82.4 dBc
 
 At ss and 0.25 V the error is over the 10 ps design target, and it stands
-in ``signoff/pending``. The specification's limit is 25 ps.
+in ``signoff/pending``. The specification's limit is 25 ps. Design runs on
+the netlists of b5018e3 read -12.1 ps there at 125 C and -11.1 ps at 27 C,
+so the error follows the slow models and not the temperature. The net
+charge a cycle at zero offset is +2.3 fC to +2.8 fC at ss, which is UP's
+excess, while UP and DN match within 0.03 % in DC. Wider weak-fall devices
+on dn in the PFD, wider weak-rise devices on up, and wider DN switches with
+their dummies were tried. The wider DN switches brought the integer setting
+within 10 ps at tt and ss, but took the fractional setting to 34.2 ps at tt
+and 73.7 ps at ss at 0.25 V, over its 25 ps limit, so none was kept. The
+figures of each attempt are in ``signoff/pending``.
 
 The bench runs the same points in the fractional setting, with ``en_frac``
 held high from the start, and its row figures ``spe_ps`` and ``spur_dbc``
@@ -1085,7 +1099,10 @@ tt and of commit 730a0d6 at ss and ff).
      - -89.1 dBc
 
 The error is positive at every point, over the 10 ps design target and
-under the specification's 25 ps, and it stands in ``signoff/pending``. The
+under the specification's 25 ps, and it stands in ``signoff/pending``. At
+tt and 125 C the fractional setting reads 30.4 ps at 0.25 V (design run on
+the netlists of b5018e3), over the 25 ps limit. That point is not one that
+the pfdcp bench signs off, and it stands in ``signoff/pending`` too. The
 net charge a cycle that sets it is about the integer setting's, so against a
 tenth of the current it moves the zero ten times as far (INTACT failures and
 fixes, section 9.2). The ripple is a tenth or less of the integer
