@@ -242,9 +242,9 @@ the run that now covers it.
 The netlists, the pending list, the failure notes and a clean-clone CI run
 of the first whole loop were read as a design review would, and the loop
 was run outside CI at N = 31 at ss and ff and for 2 us at ss. Seven
-findings followed. The table gives the three repaired in this release with
-the run that covers each, and the four left for the power-up and standby
-work.
+findings followed. The table gives each with the run that covers it. The
+plan for the power-up, standby and fractional steps was then read against
+the built design, and its findings W6 to W10 close the table.
 
 .. list-table::
    :header-rows: 1
@@ -330,3 +330,75 @@ work.
        and divider. Every point meets the limit in design runs (at most
        8.0 mV, ss and -40 C), judged against vctrl's level over the last
        eight cycles before the entry (failures, section 8.3).
+   * - W6
+     - A fractional loop that meets 2.0 ps of jitter loses its phase
+       margin and its cold lock.
+     - In the fractional setting the filter's R rises by 3.162 and Icp
+       falls by 10, so zero, pole and crossover move together, and the
+       search and first lock run in the integer setting. The model bench
+       judges ``pm_frac_deg`` and ``frac_lock_us`` and the pfdcp bench the
+       fractional setting's static error at tt, ss and ff (signoff run).
+   * - W9
+     - The benches' caps added up to more than the run's budget.
+     - Standby and start-up are one transient a corner and temperature
+       (bench startup), the modulus sweep runs inside the divider bench's
+       own run, and the loop's drift figure comes from a pump-off twin of
+       its main run (signoff run). The whole run stayed over its budget,
+       which the next table's R18 takes up.
+   * - W10
+     - The modulator's output missed the counters' load window, and the
+       flow under-constrained fb.
+     - The modulus is loaded with one divider cycle of latency, the flow
+       times fb at 6.2 ns and fb_div2 at 12.4 ns with an output delay on
+       the modulus port, and the divider bench changes the modulus at fb
+       plus the flow's slow and fast output times (benches divider and
+       flow, signoff run). The window left by the flow's slow time stands
+       in ``signoff/pending``.
+
+5. Findings planned for the next steps
+======================================
+
+The netlists, the control logic and the wake and startup benches were read
+again against the chip's states, and the plan beyond the specification was
+read against the built design. The table lists the findings that the next
+steps take up, none of which has a covering run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Finding
+     - Case
+   * - R14
+     - A fractional wake switches the loop setting on the edge that
+       releases the pump.
+   * - R15
+     - The wake bench holds the oscillator's phase through standby, which
+       the chip cannot do, so the first comparison after a wake is not
+       bounded.
+   * - R16
+     - The parked counters' nodes float in standby, and the startup bench
+       never sees where leakage takes them.
+   * - R17
+     - The model's step comparison at N = 31 reads 25 % to 43 % (datasheet
+       section 7).
+   * - R18
+     - The sign-off costs more CPU time than a two-core machine can run
+       within CI's stop.
+   * - R19
+     - The committed loop plot and the README's text lag the release's
+       run.
+   * - W11
+     - The tank barely starts at ss, 1.71 V and -40 C, so a wiring
+       resistance of 1 ohm in series with the coil would stop it.
+   * - W12
+     - Counters held while en_div is low are released 0.256 us before
+       en_cp.
+   * - W13
+     - The first feedback edge after a release falls on the q4 grid, and
+       a relock time alone does not tell a bounded wake from a broken one.
+   * - W14
+     - The CPU budget of the next steps did not close.
+   * - W15
+     - A cut rule based on run-to-run spread allows no cut, because the
+       benches repeat every figure exactly.
