@@ -269,6 +269,18 @@ def test_pump_grid_rises_and_reaches_beyond_the_linear_range(vdd):
     grid = fit.pump_grid(vdd)
     assert all(b > a for a, b in zip(grid, grid[1:]))
     assert grid[0] < 0.25 and grid[-1] > vdd - 0.30
+    span = fit.pump_grid(vdd, beyond=False)
+    assert span == grid[1:-1]
+    assert span[0] == pytest.approx(0.25) and span[-1] == pytest.approx(vdd - 0.30)
+
+
+def test_pump_subset_off_the_grid_fails_before_any_run(tmp_path, monkeypatch):
+    def no_run(*args, **kwargs):
+        raise AssertionError("no deck may run")
+    monkeypatch.setattr(fit.spice, "run", no_run)
+    for subsets in ({125.0: [2, 9]}, {125.0: []}):
+        with pytest.raises(fit.FitError):
+            fit.measure_pump(tmp_path, 1.8, (27.0, 125.0), fit.pump_grid(1.8, beyond=False), subsets)
 
 
 # ---------------------------------------------------------------- delays
@@ -413,6 +425,59 @@ def test_shaped_rows_interpolate_the_shape_in_code():
     assert rows[24][1] == pytest.approx(mids[24])
     with pytest.raises(fit.FitError):
         fit.shaped_rows(mids, {}, 1)
+
+
+def test_window_rows_keep_measured_points_and_shape_the_rest():
+    curves = {0: [4.1e9, 4.2e9, 4.26e9, 4.3e9], 31: [3.6e9, 3.7e9, 3.79e9, 3.85e9]}
+    window = {code: [4.2e9 - code * 0.5e9 / 31, 4.25e9 - code * 0.5e9 / 31] for code in range(1, 31)}
+    rows = fit.window_rows(window, curves, [1, 2], 1)
+    assert sorted(rows) == list(range(32))
+    assert rows[0] == curves[0] and rows[31] == curves[31]
+    assert rows[10][1:3] == pytest.approx(window[10])
+    low = np.interp(10, [0, 31], [4.1 / 4.2, 3.6 / 3.7])
+    high = np.interp(10, [0, 31], [4.3 / 4.2, 3.85 / 3.7])
+    assert rows[10][0] == pytest.approx(window[10][0] * low, rel=1e-12)
+    assert rows[10][3] == pytest.approx(window[10][0] * high, rel=1e-12)
+    # the measured point wins over the shape, and a shape from the wrong end would miss it
+    assert abs(rows[10][2] - window[10][0] * 4.26 / 4.2) > 1e6
+
+
+def test_window_rows_refuse_a_window_without_mid_or_of_another_length():
+    curves = {0: [4.1e9, 4.2e9, 4.26e9], 31: [3.6e9, 3.7e9, 3.79e9]}
+    window = {code: [4.2e9, 4.25e9] for code in range(32)}
+    with pytest.raises(fit.FitError):
+        fit.window_rows(window, curves, [0, 2], 1)
+    window[5] = [4.2e9]
+    with pytest.raises(fit.FitError):
+        fit.window_rows(window, curves, [1, 2], 1)
+    with pytest.raises(fit.FitError):
+        fit.window_rows({code: [4.2e9, 4.25e9] for code in range(32)}, {}, [1, 2], 1)
+
+
+def test_ratio_row_scales_the_reference_by_a_ratio_linear_in_vctrl():
+    grid = [0.25, 0.648, 0.828, 1.008, 1.5]
+    reference = [320e-6, 440e-6, 457e-6, 468e-6, 305e-6]
+    row = fit.ratio_row(grid, reference, [1, 2, 3], [440e-6 * 1.10, 457e-6 * 1.05, 468e-6 * 0.90])
+    assert row[1:4] == pytest.approx([484e-6, 479.85e-6, 421.2e-6])
+    assert row[0] == pytest.approx(320e-6 * 1.10) and row[4] == pytest.approx(305e-6 * 0.90)
+    halfway = fit.ratio_row([0.0, 1.0, 2.0], [1.0, 2.0, 4.0], [0, 2], [2.0, 2.0])
+    assert halfway == pytest.approx([2.0, 2.5, 2.0])
+
+
+def test_ratio_row_refuses_garbled_input():
+    grid = [0.25, 0.648, 0.828]
+    with pytest.raises(fit.FitError):
+        fit.ratio_row(grid, [1.0, 2.0], [0], [1.0])
+    with pytest.raises(fit.FitError):
+        fit.ratio_row(grid, [1.0, 2.0, 3.0], [2, 1], [1.0, 1.0])
+    with pytest.raises(fit.FitError):
+        fit.ratio_row(grid, [1.0, 2.0, 3.0], [0, 3], [1.0, 1.0])
+    with pytest.raises(fit.FitError):
+        fit.ratio_row(grid, [1.0, 0.0, 3.0], [1], [1.0])
+    with pytest.raises(fit.FitError):
+        fit.ratio_row(grid, [1.0, 2.0, 3.0], [1], [math.nan])
+    with pytest.raises(fit.FitError):
+        fit.ratio_row(grid, [1.0, 2.0, 3.0], [0, 1], [1.0])
 
 
 def test_band_mid_frequencies_follow_a_bank_linear_in_code():

@@ -34,6 +34,14 @@ PUMP_FLOOR  = 0.25
 PUMP_BEYOND = 0.10
 CVAR_LEVELS = ("floor", "vl", "mid", "vh", "ceiling")
 
+# ---------------------------------------------------------------- full fit coverage
+# The full fit runs SHAPE_CODES on the whole grid and the other bands at
+# WINDOW_LEVELS alone. The pump runs its linear range at the corner's own
+# temperature and WINDOW_LEVELS at the others, and stops short of the points
+# beyond that range, where the model ramps the pump to zero at the rails.
+SHAPE_CODES   = (0, 8, 16, 24, 31)
+WINDOW_LEVELS = ("vl", "mid", "vh")
+
 # ---------------------------------------------------------------- drive
 LOGIC_OHM        = 1000
 CLOCK_OHM        = 50
@@ -421,6 +429,44 @@ def shaped_rows(mid_freqs, curves, mid_index):
     return rows
 
 
+def window_rows(window, curves, columns, mid_index):
+    """Every band from its points at the grid columns given and a curve shape
+    interpolated in code between the measured curves.
+
+    window maps each band to its frequencies at columns, which must hold mid_index.
+    """
+    columns = list(columns)
+    if mid_index not in columns:
+        raise FitError("the window points must hold mid-window")
+    if any(len(row) != len(columns) for row in window.values()):
+        raise FitError("a band's window row has another length than its columns")
+    mids = {code: row[columns.index(mid_index)] for code, row in window.items()}
+    mids.update({code: row[mid_index] for code, row in curves.items()})
+    rows = shaped_rows(mids, curves, mid_index)
+    for code, row in window.items():
+        if code in curves:
+            continue
+        for column, freq in zip(columns, row):
+            rows[code][column] = freq
+    return rows
+
+
+def ratio_row(grid, reference, indices, values):
+    """Reference row on grid scaled by the ratio measured at the grid indices given,
+    linear in between and held past the end points."""
+    grid = np.asarray(grid, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    indices = list(indices)
+    if reference.shape != grid.shape or not indices or len(values) != len(indices):
+        raise FitError("ratio row needs a reference on the grid and one value for each index")
+    if any(b <= a for a, b in zip(indices, indices[1:])) or indices[0] < 0 or indices[-1] >= grid.size:
+        raise FitError("ratio indices must rise inside the grid")
+    if not np.all(reference[indices] > 0) or not all(math.isfinite(value) for value in values):
+        raise FitError("ratio row needs positive reference points and finite values")
+    ratio = np.asarray(values, dtype=float) / reference[indices]
+    return list(reference * np.interp(grid, grid[indices], ratio))
+
+
 def band_mid_frequencies(measured, codes=CODES):
     """Mid-window frequency of every band from a few, with 1/f^2 linear in code between them.
 
@@ -452,11 +498,13 @@ def bracket(grid, value):
 
 
 # ================================================================= pump rows
-def pump_grid(vdd):
+def pump_grid(vdd, beyond=True):
     """Control voltages of the pump rows: the linear range, its ends and a little beyond."""
     level = osc.control_levels(vdd)
-    return [PUMP_FLOOR - PUMP_BEYOND, PUMP_FLOOR, level["vl"], level["mid"], level["vh"],
-            level["ceiling"], level["ceiling"] + PUMP_BEYOND]
+    grid = [PUMP_FLOOR, level["vl"], level["mid"], level["vh"], level["ceiling"]]
+    if beyond:
+        grid = [PUMP_FLOOR - PUMP_BEYOND] + grid + [level["ceiling"] + PUMP_BEYOND]
+    return grid
 
 
 def cycle_charges(time, current, edges, before, after):
@@ -777,9 +825,10 @@ rfbsrc    fbsrc fb {CLOCK_OHM}
 """
 
 
-def measure_pump(folder, vdd, temps, grid=None):
+def measure_pump(folder, vdd, temps, grid=None, subsets=None):
     """UP and DN currents on the pump grid, the reset pulse and both refbuf delays,
-    at each temperature.
+    at each temperature. subsets maps a temperature to the grid indices measured
+    there, whose currents alone are returned for it.
 
     Each current is the slope of the switches' charge against the phase offset, from
     settled cycles with the feedback in step, late and early by PUMP_OFFSET. The pump's
@@ -790,6 +839,11 @@ def measure_pump(folder, vdd, temps, grid=None):
     output are driven on (upb low, dn high) in a cycle in step.
     """
     grid = list(pump_grid(vdd) if grid is None else grid)
+    chosen = {temp: list(range(len(grid))) for temp in temps}
+    chosen.update(subsets or {})
+    if any(not indices or any(index not in range(len(grid)) for index in indices)
+           for indices in chosen.values()):
+        raise FitError("a pump subset holds no level or an index off the grid")
     ref_edges, fb_edges, measured = pump_schedule()
     stop = ref_edges[-1] + PUMP_AFTER + 0.2e-9
     switches = pump_switches(_cells_text())
@@ -799,7 +853,8 @@ def measure_pump(folder, vdd, temps, grid=None):
     lines = []
     for temp in temps:
         lines.append(f"option temp={temp:g}")
-        for index, level in enumerate(grid):
+        for index in chosen[temp]:
+            level = grid[index]
             lines += [f"alter vcontrol dc={level:.4f}", "save " + saves,
                       f"tran 5p {stop:.4e} 0 {PUMP_MAX_STEP:.3g}",
                       f"wrdata pulse_{_tag(temp)}_{index}.txt {saves}", "destroy all"]
@@ -808,7 +863,7 @@ def measure_pump(folder, vdd, temps, grid=None):
     up, dn, reset, ref_delay, fb_delay = {}, {}, {}, {}, {}
     for temp in temps:
         charges, offsets, widths, delays, fb_delays = [], [], [], [], []
-        for index in range(len(grid)):
+        for index in chosen[temp]:
             data = table(folder, f"pulse_{_tag(temp)}_{index}.txt")
             current = sum(data[probe] for probe in switches["pfet"]) - sum(data[probe] for probe in switches["nfet"])
             edges = [ref_edges[cycle] for cycle in measured]
@@ -1102,7 +1157,8 @@ def fit(folder, vdd, temp, corner_name, light=False, lock=None):
     folder.mkdir(parents=True, exist_ok=True)
     record = Recorder()
     grid = osc_grid(vdd)
-    mid = grid.index(osc.control_levels(vdd)["mid"])
+    levels = osc.control_levels(vdd)
+    mid = grid.index(levels["mid"])
     temps = (temp,) if light else tuple(sorted(set(TEMPS) | {temp}))
     comments = [f"corner {corner_name}, {vdd:g} V, {temp:g} C, {'light' if light else 'full'} fit"]
     step_vctrl = None
@@ -1135,8 +1191,14 @@ def fit(folder, vdd, temp, corner_name, light=False, lock=None):
                         f"band {band}'s curve shape, and no phase step reaches them")
         record.note("oscillator, lock band")
     else:
-        reference = oscillator_rows(folder, vdd, CODES, grid, "fit_osc")
+        columns = [grid.index(levels[name]) for name in WINDOW_LEVELS]
+        curves = oscillator_rows(folder, vdd, SHAPE_CODES, grid, "fit_osc")
+        rest = [code for code in CODES if code not in SHAPE_CODES]
+        window = oscillator_rows(folder, vdd, rest, [grid[column] for column in columns], "fit_osc_window")
+        reference = window_rows(window, curves, columns, mid)
         band = lock_band(reference, mid)
+        comments.append("osc: bands " + ", ".join(str(code) for code in SHAPE_CODES) + " measured on the grid, "
+                        "the others at VL, mid-window and VH, with a curve shape interpolated in code")
         record.note("oscillator, every band")
         for other in TEMPS:
             if other != temp:
@@ -1154,14 +1216,24 @@ def fit(folder, vdd, temp, corner_name, light=False, lock=None):
     lock_vctrl = float(np.interp(TARGET_HZ, reference[band], grid))
 
     # pump and PFD
-    pump_levels = bracket(pump_grid(vdd), step_vctrl) if step_vctrl is not None else pump_grid(vdd)
-    pump_points, up, dn, reset, ref_delay, fb_delay = measure_pump(folder, vdd, temps, pump_levels)
+    if light:
+        pump_levels = bracket(pump_grid(vdd), step_vctrl) if step_vctrl is not None else pump_grid(vdd)
+        pump_points, up, dn, reset, ref_delay, fb_delay = measure_pump(folder, vdd, temps, pump_levels)
+    else:
+        pump_levels = pump_grid(vdd, beyond=False)
+        columns = [pump_levels.index(levels[name]) for name in WINDOW_LEVELS]
+        subsets = {other: columns for other in temps if other != temp}
+        pump_points, up, dn, reset, ref_delay, fb_delay = measure_pump(folder, vdd, temps, pump_levels, subsets)
+        for other in subsets:
+            up[other] = ratio_row(pump_points, up[temp], columns, up[other])
+            dn[other] = ratio_row(pump_points, dn[temp], columns, dn[other])
+        comments.append("pump: rows away from the corner's own temperature are its row scaled by the ratio "
+                        "at VL, mid-window and VH")
     record.note("pump and PFD")
 
     # filter and varactor
     resistance, c1, c2 = measure_filter(folder, vdd)
     isolation = measure_isolation(folder, vdd)
-    levels = osc.control_levels(vdd)
     cvar_points = [levels[name] for name in CVAR_LEVELS]
     if step_vctrl is not None:
         cvar_points = bracket(cvar_points, step_vctrl)
