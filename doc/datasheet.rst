@@ -1161,14 +1161,21 @@ and count a wake with ``cal_valid`` set that searches.
 
 The model bench measures the blocks at its corner through the corner's own
 models (``python/intact/modelfit.py``) and writes the parameter file that
-the model reads. The oscillator is measured at every band at the corner's
-temperature and supply, and at bands 0 and 31 at -40 C, 27 C and 125 C and
-at 1.71 V and 1.89 V. The other bands there are scaled by their ratio, which
-lay within 0.15 of a band step of a full table in the runs that checked it.
+the model reads. At the corner's temperature and supply, bands 0, 8, 16, 24
+and 31 are measured on the whole vctrl grid and every other band at VL,
+mid-window and VH. The other points of those bands take a curve shape
+interpolated in code between the five. Bands 0 and 31 are measured again at
+-40 C, 27 C and 125 C and at 1.71 V and 1.89 V. The other bands there are
+scaled by their ratio, which lay within 0.15 of a band step of a full table
+in the runs that checked it.
 The pump's currents come from the charge of PFD cycles with the feedback in
 step, 25 ps late and 25 ps early, each held for five cycles so that the
-pump's dummy-buffer and replica loops have followed, with vctrl held, at
--40 C, 27 C and 125 C. The pump's output isolation is fitted from its
+pump's dummy-buffer and replica loops have followed, with vctrl held. At the
+corner's own temperature they are measured at 0.25 V, VL, mid-window, VH and
+VDD - 0.30 V. At the other two of -40 C, 27 C and 125 C they are measured at
+VL, mid-window and VH, and the rest of each row is the corner's row scaled by
+a ratio linear in vctrl. Past the grid the model ramps each current to zero
+at the rail it runs into. The pump's output isolation is fitted from its
 admittance with the amplifiers running. The filter is fitted
 from its admittance, and the varactors' load from 20 mV steps on vctrl with
 the tank running. The model then runs its scenarios: cold starts at -40 C
@@ -1858,6 +1865,70 @@ band's rail point enters a figure. At tt and -40 C its tuning runs took 67.5 s
 against 73.2 s (schematic, bench osc, 1567f24 against 2203771), with every
 figure the same. A tuning plot drawn from such a run ends the curves of
 bands 1 to 31 at VDD - 0.30 V.
+
+The model fit now measures fewer points (section 9). Five bands are run
+on the whole vctrl grid and the other 27 at VL, mid-window and VH, and the
+pump runs 11 transients in place of 21. The table gives single-core runs of
+the model bench before and after the change (schematic, abea3f5 against
+319c329) on a machine shared with other runs. Each was run twice at tt, and
+the machine's load made the difference between the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Whole run
+     - Pump fit
+     - Oscillator rows
+   * - tt
+     - 420.9 s and 507.8 s, now 264.1 s and 266.8 s
+     - 229.1 s and 283.2 s, now 122.9 s and 119.8 s
+     - 123.0 s and 143.2 s, now 76.1 s and 80.2 s
+   * - ss
+     - 456.8 s, now 261.5 s
+     - 271.2 s, now 131.8 s
+     - 116.5 s, now 64.1 s
+   * - ff
+     - 449.9 s, now 275.5 s
+     - 250.7 s, now 124.8 s
+     - 123.4 s, now 73.8 s
+
+Every figure that judges a row came out the same at all three corners, as
+listed below. The points that the fit no longer runs were chosen by running
+the model's scenarios again on tables of a whole fit with those points
+replaced as the new fit replaces them. Leaving out the oscillator's rail
+point as well moved cold_lock at ss from 9.697 us to 8.737 us, and a pump
+ratio from VL and VH alone moved pm_deg at ff from 56.867 deg to 56.492 deg,
+so both stay. With the bank slip fault applied to a copy, the model bench of
+319c329 at tt read cold_lock 39.993 us against 10 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cold_lock_us
+     - 8.737
+     - 9.697
+     - 5.857
+   * - pm_deg
+     - 56.2618
+     - 55.1716
+     - 56.867
+   * - frac_lock_us
+     - 8.929
+     - 9.889
+     - 7.009
+   * - drift_band_changes, drift_lock_losses, wake_searches, assertion_failures
+     - 0
+     - 0
+     - 0
+
+The pump fit still takes about 11 s a transient, because its 20 ps top step
+sets the number of steps, and the Verilator build takes about 30 s of every
+run, so the model bench stays near 270 s against its share of 150 s.
 
 The cycles bench built its reference grid up to 1 s before it kept the
 first few edges, which took about 24 s between the pre-roll and the main
