@@ -1186,8 +1186,9 @@ interpolated in code between the five. Bands 0 and 31 are measured again at
 scaled by their ratio, which lay within 0.15 of a band step of a full table
 in the runs that checked it.
 The pump's currents come from the charge of PFD cycles with the feedback in
-step, 25 ps late and 25 ps early, each held for five cycles so that the
-pump's dummy-buffer and replica loops have followed, with vctrl held. At the
+step, 25 ps late and 25 ps early, each held for five cycles with vctrl
+held. The pump's dummy-buffer and replica loops still move the charge by
+1 % to 5 % a cycle when it is read, which stands in ``signoff/pending``. At the
 corner's own temperature they are measured at 0.25 V, VL, mid-window, VH and
 VDD - 0.30 V. At the other two of -40 C, 27 C and 125 C they are measured at
 VL, mid-window and VH, and the rest of each row is the corner's row scaled by
