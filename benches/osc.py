@@ -35,15 +35,20 @@ def main():
     header = spice.includes()
     levels = osc.control_levels(vdd)
 
-    # every band from floor to ceiling, and the fastest band at the rail
-    curves = osc.run_curves(header, vdd, osc.CODES, folder, "osc_tuning", levels=osc.swept_levels(vdd))
+    # every band across the window, the fastest band at the rail
+    curves = osc.run_curves(header, vdd, osc.CODES, folder, "osc_tuning", levels=osc.window_levels(vdd))
     fastest = osc.run_curves(header, vdd, [osc.CODES[0]], folder, "osc_fastest", levels=[levels["rail"]])
-    curves[osc.CODES[0]] += fastest[osc.CODES[0]]
+
+    # chosen bands out to the pump's limits
+    # Only the bands chosen for lock are read at the pump's floor and ceiling,
+    # because no other figure reads those points.
+    bands = osc.chosen_bands(curves, vdd)
+    reach = osc.run_curves(header, vdd, bands, folder, "osc_reach", levels=osc.pump_levels(vdd))
+    curves = osc.merge_curves(curves, fastest, reach)
     figures = osc.band_figures(curves, vdd)
     osc.write_csv(curves, folder / "tuning.csv")
 
     # chosen bands at the other temperature
-    bands = osc.chosen_bands(curves, vdd)
     other = osc.run_curves(header, vdd, bands, folder, "osc_drift", temp=other_end(temp),
                            levels=[levels["mid"]])
     figures.update(osc.drift_figures(curves, vdd, {code: other[code][0]["freq"] for code in bands}))

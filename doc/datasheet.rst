@@ -1859,6 +1859,15 @@ against 73.2 s (schematic, bench osc, 1567f24 against 2203771), with every
 figure the same. A tuning plot drawn from such a run ends the curves of
 bands 1 to 31 at VDD - 0.30 V.
 
+The pump's floor and ceiling enter only the reach of the two bands chosen
+for lock, so the osc bench now reads every band across the window alone and
+reads those two bands at the floor and ceiling in a short session of their
+own. Single-core runs at tt (schematic, bench osc, abea3f5 against the
+change) took 137.4 s against 100.1 s at -40 C and 129.0 s against 96.6 s at
+125 C, with the tuning session at 74 s against 39 s, and every printed
+figure the same. A tuning plot drawn from such a run shows the other bands
+over the window only.
+
 The cycles bench built its reference grid up to 1 s before it kept the
 first few edges, which took about 24 s between the pre-roll and the main
 run. It now builds the grid only past the judged cycles. Its runs at tt

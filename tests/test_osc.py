@@ -117,22 +117,53 @@ def test_band_figures_picks_the_worst_overlap(slow_band):
     assert shifted["step_max_pct"] > base["step_max_pct"]
 
 
-def test_band_figures_need_the_rail_on_band_0_only():
+def window_only(curves, keep=(0,)):
+    """Window rows of every band, with the rail on band 0 and every row on the bands in keep."""
+    window = [LEVELS[name] for name in osc.WINDOW]
+    return {code: [dict(row) for row in rows
+                   if code in keep and (code == 0 or row["vctrl"] != LEVELS["rail"])
+                   or row["vctrl"] in window]
+            for code, rows in curves.items()}
+
+
+def test_band_figures_need_the_window_and_the_rail_on_band_0_only():
     full = linear_curves()
-    trimmed = {code: rows if code == 0 else rows[:-1] for code, rows in full.items()}
+    trimmed = window_only(full)
+    assert len(trimmed[0]) == 6 and len(trimmed[1]) == 3
     assert osc.band_figures(trimmed, VDD) == osc.band_figures(full, VDD)
     assert osc.holding_bands(trimmed, VDD) == osc.holding_bands(full, VDD)
+    assert osc.lock_setting(trimmed, VDD) == osc.lock_setting(full, VDD)
+    assert osc.chosen_bands(trimmed, VDD) == osc.chosen_bands(full, VDD)
     with pytest.raises(osc.OscillatorError):
-        osc.band_figures({code: rows[:-1] for code, rows in full.items()}, VDD)
+        osc.band_figures(window_only(full, keep=()), VDD)
+    no_mid = [row for row in trimmed[5] if row["vctrl"] != LEVELS["mid"]]
     with pytest.raises(osc.OscillatorError):
-        osc.band_figures({**trimmed, 5: trimmed[5][:-1]}, VDD)
+        osc.band_figures({**trimmed, 5: no_mid}, VDD)
+    with pytest.raises(osc.OscillatorError):
+        osc.holding_bands({**trimmed, 5: no_mid}, VDD)
     dead = {**trimmed, 7: [dict(row, freq=float("nan")) for row in trimmed[7]]}
     with pytest.raises(osc.OscillatorError):
         osc.band_figures(dead, VDD)
 
 
-def test_swept_levels_stop_at_the_ceiling():
-    assert osc.swept_levels(VDD) == [LEVELS[name] for name in ("floor", "vl", "mid", "vh", "ceiling")]
+def test_window_and_pump_levels():
+    assert osc.window_levels(VDD) == [LEVELS[name] for name in ("vl", "mid", "vh")]
+    assert osc.pump_levels(VDD) == pytest.approx([0.25, 1.5])
+    assert osc.window_levels(1.71) == pytest.approx([0.36 * 1.71, 0.46 * 1.71, 0.56 * 1.71])
+
+
+def test_merge_curves_orders_rows_and_refuses_a_level_read_twice():
+    full = linear_curves(count=3)
+    window = window_only(full, keep=())
+    ends = {code: [row for row in full[code] if row["vctrl"] in (LEVELS["floor"], LEVELS["ceiling"])]
+            for code in (1, 2)}
+    rail = {0: [full[0][-1]]}
+    merged = osc.merge_curves(window, rail, ends)
+    assert [row["vctrl"] for row in merged[1]] == [LEVELS[name] for name in NAMES[:5]]
+    assert [row["vctrl"] for row in merged[0]] == [LEVELS[name] for name in ("vl", "mid", "vh", "rail")]
+    assert merged[2][0]["freq"] == full[2][0]["freq"]
+    with pytest.raises(osc.OscillatorError):
+        osc.merge_curves(window, {1: [full[1][2]]})
 
 
 def test_band_figures_order_of_bands_does_not_matter():
@@ -150,7 +181,7 @@ def test_band_figures_rejects_gaps_and_inverted_bands():
     with pytest.raises(osc.OscillatorError):
         osc.band_figures(curves, VDD)
     curves = linear_curves()
-    curves[3] = curves[3][:4]
+    curves[3] = curves[3][:2]
     with pytest.raises(osc.OscillatorError):
         osc.band_figures(curves, VDD)
 
@@ -169,6 +200,15 @@ def test_reach_above_and_below():
     above, below = osc.reach(curve, VDD)
     assert above == pytest.approx(200e6 * (1.5 - LEVELS["vh"]))
     assert below == pytest.approx(200e6 * (LEVELS["vl"] - 0.25))
+    assert osc.reach(list(reversed(curve)), VDD) == (above, below)
+
+
+def test_reach_needs_the_pump_limits():
+    curve = linear_curves()[0]
+    with pytest.raises(osc.OscillatorError):
+        osc.reach([row for row in curve if row["vctrl"] != LEVELS["floor"]], VDD)
+    with pytest.raises(osc.OscillatorError):
+        osc.drift_figures(window_only(linear_curves(), keep=(0,)), VDD, {8: 4.0e9})
 
 
 @pytest.mark.parametrize("drifts", [(10e6, 25e6), (25e6, 10e6)])

@@ -20,6 +20,7 @@ VH_RATIO = 0.56
 PUMP_FLOOR = 0.25
 PUMP_HEADROOM = 0.30
 CODES = tuple(range(32))
+WINDOW = ("vl", "mid", "vh")
 
 # ---------------------------------------------------------------- transient timing
 # Every point starts from its own operating point, because the varactor gates settle
@@ -53,9 +54,16 @@ CK_DIV_LOAD = 15e-15 + 20 * WIRE_F_PER_UM
 CLK_OUT_LOAD = 50e-15
 
 
-def swept_levels(vdd):
-    """Control voltages of every band's curve; the rail is only read on the fastest band."""
-    return [volts for name, volts in control_levels(vdd).items() if name != "rail"]
+def window_levels(vdd):
+    """Control voltages that every band is read at."""
+    levels = control_levels(vdd)
+    return [levels[name] for name in WINDOW]
+
+
+def pump_levels(vdd):
+    """The pump's floor and ceiling, read only on the bands that reach is judged on."""
+    levels = control_levels(vdd)
+    return [levels["floor"], levels["ceiling"]]
 
 
 def control_levels(vdd):
@@ -218,31 +226,53 @@ def tuning_point(table, level):
     }
 
 
-def _check_rows(curves, names):
-    """Every band holds a row at each level up to the ceiling, and may hold one at the rail."""
+# ---------------------------------------------------------------- rows by level
+def row_at(rows, level, code=None):
+    """The row of one band's curve read at a control level."""
+    found = [row for row in rows if abs(row["vctrl"] - level) < 1e-6]
+    if len(found) != 1:
+        band = "" if code is None else f"band {code} "
+        raise OscillatorError(f"{band}holds {len(found)} points at {level:.4f} V, not one")
+    return found[0]
+
+
+def _check_rows(curves, vdd):
+    """Every band holds one row at each window level."""
+    levels = control_levels(vdd)
+    if not curves:
+        raise OscillatorError("no band curves")
     for code, rows in curves.items():
-        if len(rows) not in (len(names) - 1, len(names)):
-            raise OscillatorError(f"band {code} has {len(rows)} points, not {len(names) - 1} or {len(names)}")
+        for name in WINDOW:
+            row_at(rows, levels[name], code)
 
 
-def _at(curves, code, name, levels):
-    index = list(levels).index(name)
-    return curves[code][index]["freq"]
+def _at(curves, code, name, vdd):
+    return row_at(curves[code], control_levels(vdd)[name], code)["freq"]
+
+
+def merge_curves(*parts):
+    """Rows of each band from several runs, in rising vctrl; a level read twice is an error."""
+    merged = {}
+    for part in parts:
+        for code, rows in part.items():
+            merged.setdefault(code, []).extend(rows)
+    for code, rows in merged.items():
+        rows.sort(key=lambda row: row["vctrl"])
+        if any(abs(b["vctrl"] - a["vctrl"]) < 1e-6 for a, b in zip(rows, rows[1:])):
+            raise OscillatorError(f"band {code} is read twice at one control level")
+    return merged
 
 
 def band_figures(curves, vdd):
     """Range, overlap, step, gain and swing figures from every band's curve.
 
-    curves maps each band code to rows at the levels of control_levels(vdd), and
-    only band 0 needs its last row, at the rail.
+    curves maps each band code to rows that hold the window levels, and band 0
+    also holds a row at the rail.
     """
-    names = list(control_levels(vdd))
     codes = sorted(curves)
     if codes != list(range(len(codes))) or len(codes) < 2:
         raise OscillatorError("curves must hold consecutive band codes from 0")
-    _check_rows(curves, names)
-    if len(curves[codes[0]]) != len(names):
-        raise OscillatorError(f"band {codes[0]} lacks its point at the rail")
+    _check_rows(curves, vdd)
     for code in codes:
         for row in curves[code]:
             if not (math.isfinite(row["freq"]) and row["freq"] > 0):
@@ -251,7 +281,7 @@ def band_figures(curves, vdd):
     span = levels["vh"] - levels["vl"]
 
     def f(code, name):
-        return _at(curves, code, name, names)
+        return _at(curves, code, name, vdd)
 
     inside = [f(c, name) for c in codes for name in ("vl", "mid", "vh")]
     overlaps, steps = [], []
@@ -262,7 +292,7 @@ def band_figures(curves, vdd):
         overlaps.append(100.0 * (f(code + 1, "vh") - f(code, "vl")) / step)
         steps.append(100.0 * step / f(code, "mid"))
     gains = [(f(c, "vh") - f(c, "vl")) / span for c in codes]
-    swings = [curves[c][names.index("mid")]["swing"] for c in codes]
+    swings = [row_at(curves[c], levels["mid"], c)["swing"] for c in codes]
     return {
         "f_low_ghz": min(inside) / 1e9,
         "f_high_ghz": max(inside) / 1e9,
@@ -277,13 +307,11 @@ def band_figures(curves, vdd):
 
 def holding_band(curves, vdd, target):
     """Band that holds target inside the window nearest mid-window."""
-    names = list(control_levels(vdd))
-    low, mid, high = names.index("vl"), names.index("mid"), names.index("vh")
     best, best_distance = None, None
     for code in sorted(curves):
-        rows = curves[code]
-        held = rows[low]["freq"] <= target <= rows[high]["freq"]
-        distance = abs(rows[mid]["freq"] - target) + (0.0 if held else 1e12)
+        low, mid, high = (_at(curves, code, name, vdd) for name in WINDOW)
+        held = low <= target <= high
+        distance = abs(mid - target) + (0.0 if held else 1e12)
         if best is None or distance < best_distance:
             best, best_distance = code, distance
     if best is None:
@@ -293,8 +321,8 @@ def holding_band(curves, vdd, target):
 
 def reach(curve, vdd):
     """Reach above and below the window in Hz for one band."""
-    names = list(control_levels(vdd))
-    freq = {name: row["freq"] for name, row in zip(names, curve)}
+    levels = control_levels(vdd)
+    freq = {name: row_at(curve, levels[name])["freq"] for name in ("floor", "vl", "vh", "ceiling")}
     return freq["ceiling"] - freq["vh"], freq["vl"] - freq["floor"]
 
 
@@ -307,12 +335,10 @@ def drift_figures(curves, vdd, other_mid):
 
     other_mid maps each chosen band to its mid-window frequency at the other temperature.
     """
-    names = list(control_levels(vdd))
-    mid = names.index("mid")
     aboves, belows, drifts, ratios = [], [], [], []
     for code in sorted(set(other_mid)):
         above, below = reach(curves[code], vdd)
-        drift = abs(curves[code][mid]["freq"] - other_mid[code])
+        drift = abs(_at(curves, code, "mid", vdd) - other_mid[code])
         aboves.append(above)
         belows.append(below)
         drifts.append(drift)
@@ -344,12 +370,11 @@ def rail_levels(vdd):
 
 def holding_bands(curves, vdd, targets=TARGETS):
     """Every band that holds one of the targets with vctrl inside the window."""
-    names = list(control_levels(vdd))
-    low, high = names.index("vl"), names.index("vh")
     held = []
-    _check_rows(curves, names)
-    for code, rows in curves.items():
-        if any(rows[low]["freq"] <= target <= rows[high]["freq"] for target in targets):
+    _check_rows(curves, vdd)
+    for code in curves:
+        low, high = _at(curves, code, "vl", vdd), _at(curves, code, "vh", vdd)
+        if any(low <= target <= high for target in targets):
             held.append(code)
     if not held:
         raise OscillatorError("no band holds a target inside the window")
@@ -431,11 +456,9 @@ STILL_FILE     = "supply_still.txt"
 
 def lock_setting(curves, vdd, target=TARGETS[0]):
     """Band that holds target nearest mid-window, and vctrl there from its window points."""
-    names = list(control_levels(vdd))
     code = holding_band(curves, vdd, target)
-    window = [names.index(name) for name in ("vl", "mid", "vh")]
-    volts = np.array([curves[code][index]["vctrl"] for index in window])
-    freq = np.array([curves[code][index]["freq"] for index in window])
+    volts = np.array(window_levels(vdd))
+    freq = np.array([_at(curves, code, name, vdd) for name in WINDOW])
     if not (np.all(np.diff(freq) > 0) and freq[0] <= target <= freq[-1]):
         raise OscillatorError(f"band {code} does not tune through {target / 1e9:.4f} GHz in the window")
     return code, float(np.interp(target, freq, volts))
