@@ -1868,6 +1868,17 @@ change) took 137.4 s against 100.1 s at -40 C and 129.0 s against 96.6 s at
 figure the same. A tuning plot drawn from such a run shows the other bands
 over the window only.
 
+The settling run uses KLU as its linear solver. Single-core runs at tt
+(schematic, bench settle, abea3f5 against the change) took 262.9 s against
+193.1 s, of which the run itself took 237.9 s against 169.2 s. settle.locked
+stayed 1, and the other figures moved by the solvers' rounding: the mean
+error went from 3.343 ps to 3.244 ps, the worst edge from 4.104 ps to
+3.871 ps, vctrl's spread from 0.542 mV to 0.584 mV and the error before the
+step from 2.89 ps to 2.97 ps, while every fit figure stayed the same. With
+KLU the run also locked at ss (185.8 s) and ff (212.5 s). The whole
+transistor decks keep the default solver, because KLU refuses their .ic
+cards and loses the divider's first solution.
+
 The cycles bench built its reference grid up to 1 s before it kept the
 first few edges, which took about 24 s between the pre-roll and the main
 run. It now builds the grid only past the judged cycles. Its runs at tt

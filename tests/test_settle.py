@@ -208,6 +208,26 @@ def test_counted_deck_refuses_a_deck_without_both_stand_ins():
         settle.counted(text + divider)
 
 
+def test_settling_deck_runs_on_klu():
+    setup = settle.run_setup(FIT, 11, 0.828, 0)
+    text, _, _ = loopdeck.deck(setup, "", 1.8, "settle")
+    lines = settle.solver(settle.counted(text)).splitlines()
+    method = lines.index(".option method=trap")
+    assert lines[method + 1] == ".option klu"
+    assert lines.count(".option klu") == 1
+    assert lines.index(".control") > method + 1
+    assert len(lines) == len(settle.counted(text).splitlines()) + 1
+
+
+def test_solver_refuses_a_deck_without_one_method_line():
+    setup = settle.run_setup(FIT, 11, 0.828, 0)
+    text, _, _ = loopdeck.deck(setup, "", 1.8, "settle")
+    with pytest.raises(settle.SettleError):
+        settle.solver(text.replace(".option method=trap\n", ""))
+    with pytest.raises(settle.SettleError):
+        settle.solver(text + ".option method=trap\n")
+
+
 def test_counted_stand_ins_give_evenly_spaced_feedback_at_the_run_step(tmp_path):
     run = settle.scaled(FIT)
     lines = [

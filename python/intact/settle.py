@@ -222,6 +222,19 @@ def counted(text):
 
 
 # ---------------------------------------------------------------- settling run
+# KLU takes about a quarter off the settling run's CPU time. The whole transistor
+# decks keep the default solver, because KLU refuses their .ic cards and loses
+# the divider's first solution.
+def solver(text):
+    """Deck text with KLU as its linear solver, set beside the integration method."""
+    lines = text.splitlines(keepends=True)
+    found = [index for index, line in enumerate(lines) if line.strip().lower() == ".option method=trap"]
+    if len(found) != 1:
+        raise SettleError("the settling deck holds no single .option method=trap line")
+    lines.insert(found[0] + 1, ".option klu\n")
+    return "".join(lines)
+
+
 def scaled(stand_in, ratio=EDGE_RATIO):
     """The stand-ins with the oscillator's table divided by ndiv/ratio and the divider at ratio.
 
@@ -288,7 +301,7 @@ def settle(folder, vdd, stand_in, band, vctrl, nsel, stop=STOP):
     ref_node, fb_node = probes(VARIANT)
     setup = run_setup(stand_in, band, vctrl, nsel, stop)
     text, table, saves = deck(setup, spice.includes(), vdd, "settle", title="INTACT settling run")
-    text = counted(text)
+    text = solver(counted(text))
     spice.run(text, "settle", folder)
     data = spice.read_table(Path(folder) / table)
     missing = [vector for vector in saves if vector not in data]
