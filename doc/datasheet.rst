@@ -1879,6 +1879,17 @@ KLU the run also locked at ss (185.8 s) and ff (212.5 s). The whole
 transistor decks keep the default solver, because KLU refuses their .ic
 cards and loses the divider's first solution.
 
+The divider's speed search now judges a probe failed at the first look
+after a missing feedback edge was due, one frame and two input cycles after
+the last edge, where it waited 1.3 frames before. A correct divider's edge
+always comes one frame after the last, so every probe keeps its verdict.
+Single-core runs at tt (schematic, bench divider, abea3f5 against the
+change) ended the failing probes 0.25 frames earlier each, four of five at
+-40 C and three of five at 125 C, and gave every figure the same. That saves
+about 3 s a run, and the runs' own cpu_s (133.7 s against 105.4 s at -40 C,
+255.7 s against 224.0 s at 125 C) mostly shows the machine's load, since the
+passing probes, which did not change, ran up to a third faster.
+
 The cycles bench built its reference grid up to 1 s before it kept the
 first few edges, which took about 24 s between the pre-roll and the main
 run. It now builds the grid only past the judged cycles. Its runs at tt

@@ -202,6 +202,14 @@ def test_verdict_waits_then_fails_when_fb_stops():
     assert divider.verdict([32, 32], 32, 2.0) is False
 
 
+@pytest.mark.parametrize("modulus", [31, 32])
+def test_verdict_fails_at_the_first_look_after_a_missing_edge(modulus):
+    due = 1.0 + 2.0 / modulus
+    assert divider.verdict([modulus], modulus, 1.0) is None
+    assert divider.verdict([modulus], modulus, due) is False
+    assert divider.verdict([], modulus, divider.FIRST_CHECK_FRAMES - divider.START_FRAMES) is False
+
+
 # ---------------------------------------------------------------- search above the range
 def test_search_inside_the_range_is_the_plain_bisection():
     passes, calls = counting_oracle(5.123)

@@ -31,7 +31,10 @@ LOWEST = 28
 # ---------------------------------------------------------------- transient
 FRAMES = 3              # feedback periods that must each hold exactly N input cycles
 START_FRAMES = 0.25     # edges before this are left out, the core settles meanwhile
-IDLE_FRAMES = 1.3       # a correct divider never goes this long without an edge
+# A correct divider's next edge comes one frame after the last. The look after each
+# due edge comes two input cycles later, so a missing edge is judged there, not a
+# quarter frame on.
+IDLE_FRAMES = 1.05
 FIRST_CHECK_FRAMES = 1.5
 CHECK_FRAMES = 0.25     # the run is halted and judged at least this often
 LAST_CHECK_FRAMES = 5.0
