@@ -1883,12 +1883,15 @@ The divider's speed search now judges a probe failed at the first look
 after a missing feedback edge was due, one frame and two input cycles after
 the last edge, where it waited 1.3 frames before. A correct divider's edge
 always comes one frame after the last, so every probe keeps its verdict.
-Single-core runs at tt (schematic, bench divider, abea3f5 against the
-change) ended the failing probes 0.25 frames earlier each, four of five at
--40 C and three of five at 125 C, and gave every figure the same. That saves
-about 3 s a run, and the runs' own cpu_s (133.7 s against 105.4 s at -40 C,
-255.7 s against 224.0 s at 125 C) mostly shows the machine's load, since the
-passing probes, which did not change, ran up to a third faster.
+Single-core runs at tt and at ss and 125 C (schematic, bench divider,
+abea3f5 against the change) gave every figure and every probe's verdict the
+same. A failing probe ended 0.25 frames earlier unless a period one or two
+cycles too long had ended it first: four of five at tt and -40 C, three of
+five at tt and 125 C and four of four at ss and 125 C. That is about 3 s
+to 4 s a run. The runs' own cpu_s (133.7 s against 105.4 s at tt and -40 C,
+255.7 s against 224.0 s at tt and 125 C) mostly shows the machine's load,
+because the probes that did not change ran up to a third faster in the
+second run.
 
 The cycles bench built its reference grid up to 1 s before it kept the
 first few edges, which took about 24 s between the pre-roll and the main
