@@ -3,6 +3,7 @@
 # osc.py : oscillator range, gain, swing, drift and pushing bench
 # ---------------------------------------------------------------------------
 import sys
+from functools import partial
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
@@ -34,23 +35,23 @@ def main():
     folder = run_folder()
     header = spice.includes()
     levels = osc.control_levels(vdd)
+    curves_of = partial(osc.run_curves, header, noopiter=True)
 
     # every band across the window, the fastest band at the rail
-    curves = osc.run_curves(header, vdd, osc.CODES, folder, "osc_tuning", levels=osc.window_levels(vdd))
-    fastest = osc.run_curves(header, vdd, [osc.CODES[0]], folder, "osc_fastest", levels=[levels["rail"]])
+    curves = curves_of(vdd, osc.CODES, folder, "osc_tuning", levels=osc.window_levels(vdd))
+    fastest = curves_of(vdd, [osc.CODES[0]], folder, "osc_fastest", levels=[levels["rail"]])
 
     # chosen bands out to the pump's limits
     # Only the bands chosen for lock are read at the pump's floor and ceiling,
     # because no other figure reads those points.
     bands = osc.chosen_bands(curves, vdd)
-    reach = osc.run_curves(header, vdd, bands, folder, "osc_reach", levels=osc.pump_levels(vdd))
+    reach = curves_of(vdd, bands, folder, "osc_reach", levels=osc.pump_levels(vdd))
     curves = osc.merge_curves(curves, fastest, reach)
     figures = osc.band_figures(curves, vdd)
     osc.write_csv(curves, folder / "tuning.csv")
 
     # chosen bands at the other temperature
-    other = osc.run_curves(header, vdd, bands, folder, "osc_drift", temp=other_end(temp),
-                           levels=[levels["mid"]])
+    other = curves_of(vdd, bands, folder, "osc_drift", temp=other_end(temp), levels=[levels["mid"]])
     figures.update(osc.drift_figures(curves, vdd, {code: other[code][0]["freq"] for code in bands}))
 
     # lock setting for 4.0 GHz with a sine on the supply, then without it
@@ -64,7 +65,7 @@ def main():
     ends = {}
     for supply in osc.SUPPLY_ENDS:
         name = f"osc_supply_{supply:.2f}".replace(".", "v")
-        ends[supply] = osc.run_curves(header, supply, osc.CODES, folder, name, levels=[levels["mid"]])
+        ends[supply] = curves_of(supply, osc.CODES, folder, name, levels=[levels["mid"]])
         osc.write_csv(ends[supply], folder / f"{name}.csv")
     low, high = (ends[supply] for supply in osc.SUPPLY_ENDS)
     figures.update(osc.pushing_figures({code: low[code][0]["freq"] for code in low},
@@ -72,7 +73,7 @@ def main():
 
     # local gain at the pump's limits, bands that hold either output
     holding = osc.holding_bands(curves, vdd)
-    rails = osc.run_curves(header, vdd, holding, folder, "osc_rails", levels=osc.rail_levels(vdd))
+    rails = curves_of(vdd, holding, folder, "osc_rails", levels=osc.rail_levels(vdd))
     osc.write_csv(rails, folder / "rails.csv")
     figures.update(osc.rail_figures(rails, vdd))
 

@@ -1868,6 +1868,14 @@ change) took 137.4 s against 100.1 s at -40 C and 129.0 s against 96.6 s at
 figure the same. A tuning plot drawn from such a run shows the other bands
 over the window only.
 
+Every operating point of the osc bench's tuning sessions failed its direct
+Newton solve at tt and went on to gmin stepping, so the bench now starts
+them there (ngspice's noopiter). Single-core runs (schematic, bench osc,
+69a5ea2 against the change) took 100.1 s against 85.8 s at tt and -40 C,
+96.6 s against 83.6 s at tt and 125 C, 108.8 s against 95.2 s at ff and
+-40 C and 83.5 s against 79.4 s at ss and 125 C, with every printed figure
+the same at all four points.
+
 The settling run uses KLU as its linear solver. Single-core runs at tt
 (schematic, bench settle, abea3f5 against the change) took 262.9 s against
 193.1 s, of which the run itself took 237.9 s against 169.2 s. settle.locked

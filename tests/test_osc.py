@@ -419,3 +419,13 @@ def test_lock_setting_interpolates_inside_the_window():
     assert freq == pytest.approx(4.0e9, rel=1e-9)
     with pytest.raises(osc.OscillatorError):
         osc.lock_setting(linear_curves(top=6e9, count=4), VDD)
+
+
+# ---------------------------------------------------------------- deck
+def test_tuning_deck_sends_the_operating_point_to_gmin_stepping_on_request():
+    plain = osc.tuning_deck("", VDD, [0, 5], osc.window_levels(VDD), "stem")
+    fast = osc.tuning_deck("", VDD, [0, 5], osc.window_levels(VDD), "stem", noopiter=True)
+    assert ".option method=trap\n" in plain and "noopiter" not in plain
+    assert fast.count(".option method=trap noopiter\n") == 1
+    assert fast.replace(" noopiter", "") == plain
+    assert plain.count("\ntran ") == 2 * 2 * 3

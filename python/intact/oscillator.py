@@ -128,9 +128,14 @@ def point_file(stem, code, index):
     return f"{stem}_{code:02d}_{index}.txt"
 
 
-def tuning_deck(header, vdd, codes, levels, stem, temp=None):
-    """One session: a kicked transient for each band and control level."""
+def tuning_deck(header, vdd, codes, levels, stem, temp=None, noopiter=False):
+    """One session: a kicked transient for each band and control level.
+
+    noopiter sends every operating point straight to gmin stepping, where the
+    direct Newton solve fails at tt anyway.
+    """
     override = f".temp {temp}\n" if temp is not None else ""
+    method = "method=trap noopiter" if noopiter else "method=trap"
     loop = []
     for code in codes:
         for bit in range(5):
@@ -150,7 +155,7 @@ def tuning_deck(header, vdd, codes, levels, stem, temp=None):
     body = "\n".join(loop)
     vcm = KICK_COMMON_MODE * vdd
     return f"""* oscillator tuning curves
-{header}{override}.option method=trap
+{header}{override}.option {method}
 {netlist(vdd)}
 .ic v(p)={vcm + KICK:.4f} v(n)={vcm - KICK:.4f}
 * The varactor model's cosh overflows on a cold first Newton step, so the bias nets are preset.
@@ -644,13 +649,13 @@ def run_deck(deck, name, folder):
     return 0
 
 
-def run_curves(header, vdd, codes, folder, name, temp=None, levels=None):
+def run_curves(header, vdd, codes, folder, name, temp=None, levels=None, noopiter=False):
     """Tuning curves of the given bands in one ngspice session."""
     folder = Path(folder)
     if levels is None:
         levels = list(control_levels(vdd).values())
     stem = f"{name}_band"
-    run_deck(tuning_deck(header, vdd, codes, levels, stem, temp), name, folder)
+    run_deck(tuning_deck(header, vdd, codes, levels, stem, temp, noopiter), name, folder)
     curves = {}
     for code in codes:
         curves[code] = [
