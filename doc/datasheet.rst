@@ -1874,7 +1874,9 @@ them there (ngspice's noopiter). Single-core runs (schematic, bench osc,
 69a5ea2 against the change) took 100.1 s against 85.8 s at tt and -40 C,
 96.6 s against 83.6 s at tt and 125 C, 108.8 s against 95.2 s at ff and
 -40 C and 83.5 s against 79.4 s at ss and 125 C, with every printed figure
-the same at all four points.
+the same at all four points. The tuning session of 96 points took 39.0 s
+and 40.5 s against 34.9 s and 35.5 s at tt, and the machine's load makes up
+part of each difference.
 
 The settling run uses KLU as its linear solver. Single-core runs at tt
 (schematic, bench settle, abea3f5 against the change) took 262.9 s against
