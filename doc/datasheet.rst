@@ -1864,8 +1864,8 @@ for lock, so the osc bench now reads every band across the window alone and
 reads those two bands at the floor and ceiling in a short session of their
 own. Single-core runs at tt (schematic, bench osc, abea3f5 against the
 change) took 137.4 s against 100.1 s at -40 C and 129.0 s against 96.6 s at
-125 C, with the tuning session at 74 s against 39 s, and every printed
-figure the same. A tuning plot drawn from such a run shows the other bands
+125 C, with the tuning session at 74.1 s and 73.2 s against 40.5 s and
+39.0 s, and every printed figure the same. A tuning plot drawn from such a run shows the other bands
 over the window only.
 
 Every operating point of the osc bench's tuning sessions failed its direct
@@ -1874,9 +1874,9 @@ them there (ngspice's noopiter). Single-core runs (schematic, bench osc,
 69a5ea2 against the change) took 100.1 s against 85.8 s at tt and -40 C,
 96.6 s against 83.6 s at tt and 125 C, 108.8 s against 95.2 s at ff and
 -40 C and 83.5 s against 79.4 s at ss and 125 C, with every printed figure
-the same at all four points. The tuning session of 96 points took 39.0 s
-and 40.5 s against 34.9 s and 35.5 s at tt, and the machine's load makes up
-part of each difference.
+the same at all four points. The tuning session of 96 points took 40.5 s
+and 39.0 s against 35.5 s and 34.9 s at tt (-40 C and 125 C), and the
+machine's load makes up part of each difference.
 
 The settling run uses KLU as its linear solver. Single-core runs at tt
 (schematic, bench settle, abea3f5 against the change) took 262.9 s against
