@@ -1884,10 +1884,42 @@ The settling run uses KLU as its linear solver. Single-core runs at tt
 stayed 1, and the other figures moved by the solvers' rounding: the mean
 error went from 3.343 ps to 3.244 ps, the worst edge from 4.104 ps to
 3.871 ps, vctrl's spread from 0.542 mV to 0.584 mV and the error before the
-step from 2.89 ps to 2.97 ps, while every fit figure stayed the same. With
-KLU the run also locked at ss (185.8 s) and ff (212.5 s). The whole
-transistor decks keep the default solver, because KLU refuses their .ic
-cards and loses the divider's first solution.
+step from 2.89 ps to 2.97 ps, while every fit figure stayed the same. The
+run stayed locked at ss and ff, and the table gives the runs at all three
+corners (schematic, bench settle, abea3f5 against the change, single core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling run, s
+     - Bench cpu_s
+     - mean_error_ps
+     - edge_error_ps
+     - vctrl_move_mv
+   * - tt
+     - 237.9 / 169.2
+     - 262.9 / 193.1
+     - 3.343 / 3.244
+     - 4.104 / 3.871
+     - 0.542 / 0.584
+   * - ss
+     - 192.9 / 165.3
+     - 215.3 / 185.8
+     - -4.023 / -3.970
+     - 4.385 / 4.567
+     - 0.509 / 0.566
+   * - ff
+     - 191.2 / 185.3
+     - 214.8 / 212.5
+     - 4.606 / 4.683
+     - 5.393 / 5.407
+     - 0.425 / 0.309
+
+The same divider delay run took 11.6 s and 12.3 s in the two ff runs, so
+the machine ran about 6 % slower for the second, and the saving at ff is
+nearer 9 %. The whole transistor decks keep the default solver, because KLU
+refuses their .ic cards and loses the divider's first solution.
 
 The divider's speed search now judges a probe failed at the first look
 after a missing feedback edge was due, one frame and two input cycles after

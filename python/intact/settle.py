@@ -222,9 +222,9 @@ def counted(text):
 
 
 # ---------------------------------------------------------------- settling run
-# KLU takes about a quarter off the settling run's CPU time. The whole transistor
-# decks keep the default solver, because KLU refuses their .ic cards and loses
-# the divider's first solution.
+# KLU takes a tenth to a quarter off the settling run's CPU time. The whole
+# transistor decks keep the default solver, because KLU refuses their .ic cards
+# and loses the divider's first solution.
 def solver(text):
     """Deck text with KLU as its linear solver, set beside the integration method."""
     lines = text.splitlines(keepends=True)
