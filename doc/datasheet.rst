@@ -1878,15 +1878,13 @@ the same at all four points. The tuning session of 96 points took 40.5 s
 and 39.0 s against 35.5 s and 34.9 s at tt (-40 C and 125 C), and the
 machine's load makes up part of each difference.
 
-The settling run uses KLU as its linear solver. Single-core runs at tt
-(schematic, bench settle, abea3f5 against the change) took 262.9 s against
-193.1 s, of which the run itself took 237.9 s against 169.2 s. settle.locked
-stayed 1, and the other figures moved by the solvers' rounding: the mean
-error went from 3.343 ps to 3.244 ps, the worst edge from 4.104 ps to
-3.871 ps, vctrl's spread from 0.542 mV to 0.584 mV and the error before the
-step from 2.89 ps to 2.97 ps, while every fit figure stayed the same. The
-run stayed locked at ss and ff, and the table gives the runs at all three
-corners (schematic, bench settle, abea3f5 against the change, single core).
+The settling run uses KLU as its linear solver. settle.locked stayed 1 at
+tt, and the other figures moved by the solvers' rounding, the error before
+the step from 2.89 ps to 2.97 ps at tt among them, while every fit figure
+stayed the same. The run stayed locked at ss and ff. The table gives the
+runs at all three corners, each cell with the default solver's figure first
+and KLU's second (schematic, bench settle, abea3f5 against the change,
+single core).
 
 .. list-table::
    :header-rows: 1
