@@ -1948,6 +1948,80 @@ The pump fit still takes about 11 s a transient, because its 20 ps top step
 sets the number of steps, and the Verilator build takes about 30 s of every
 run, so the model bench stays near 270 s against its share of 150 s.
 
+The pump's floor and ceiling enter only the reach of the two bands chosen
+for lock, so the osc bench now reads every band across the window alone and
+reads those two bands at the floor and ceiling in a short session of their
+own. Single-core runs at tt (schematic, bench osc, abea3f5 against the
+change) took 137.4 s against 100.1 s at -40 C and 129.0 s against 96.6 s at
+125 C, with the tuning session at 74.1 s and 73.2 s against 40.5 s and
+39.0 s, and every printed figure the same. A tuning plot drawn from such a run shows the other bands
+over the window only.
+
+Every operating point of the osc bench's tuning sessions failed its direct
+Newton solve at tt and went on to gmin stepping, so the bench now starts
+them there (ngspice's noopiter). Single-core runs (schematic, bench osc,
+69a5ea2 against the change) took 100.1 s against 85.8 s at tt and -40 C,
+96.6 s against 83.6 s at tt and 125 C, 108.8 s against 95.2 s at ff and
+-40 C and 83.5 s against 79.4 s at ss and 125 C, with every printed figure
+the same at all four points. The tuning session of 96 points took 40.5 s
+and 39.0 s against 35.5 s and 34.9 s at tt (-40 C and 125 C), and the
+machine's load makes up part of each difference.
+
+The settling run uses KLU as its linear solver. settle.locked stayed 1 at
+tt, and the other figures moved by the solvers' rounding, the error before
+the step from 2.89 ps to 2.97 ps at tt among them, while every fit figure
+stayed the same. The run stayed locked at ss and ff. The table gives the
+runs at all three corners, each cell with the default solver's figure first
+and KLU's second (schematic, bench settle, abea3f5 against the change,
+single core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling run, s
+     - Bench cpu_s
+     - mean_error_ps
+     - edge_error_ps
+     - vctrl_move_mv
+   * - tt
+     - 237.9 / 169.2
+     - 262.9 / 193.1
+     - 3.343 / 3.244
+     - 4.104 / 3.871
+     - 0.542 / 0.584
+   * - ss
+     - 192.9 / 165.3
+     - 215.3 / 185.8
+     - -4.023 / -3.970
+     - 4.385 / 4.567
+     - 0.509 / 0.566
+   * - ff
+     - 191.2 / 185.3
+     - 214.8 / 212.5
+     - 4.606 / 4.683
+     - 5.393 / 5.407
+     - 0.425 / 0.309
+
+The same divider delay run took 11.6 s and 12.3 s in the two ff runs, so
+the machine ran about 6 % slower for the second, and the saving at ff is
+nearer 9 %. The whole transistor decks keep the default solver, because KLU
+refuses their .ic cards and loses the divider's first solution.
+
+The divider's speed search now judges a probe failed at the first look
+after a missing feedback edge was due, one frame and two input cycles after
+the last edge, where it waited 1.3 frames before. A correct divider's edge
+always comes one frame after the last, so every probe keeps its verdict.
+Single-core runs at tt and at ss and 125 C (schematic, bench divider,
+abea3f5 against the change) gave every figure and every probe's verdict the
+same. A failing probe ended 0.25 frames earlier unless a period one or two
+cycles too long had ended it first: four of five at tt and -40 C, three of
+five at tt and 125 C and four of four at ss and 125 C. That is about 3 s
+to 4 s a run. The runs' own cpu_s (133.7 s against 105.4 s at tt and -40 C,
+255.7 s against 224.0 s at tt and 125 C) mostly shows the machine's load,
+because the probes that did not change ran up to a third faster in the
+second run.
+
 The cycles bench built its reference grid up to 1 s before it kept the
 first few edges, which took about 24 s between the pre-roll and the main
 run. It now builds the grid only past the judged cycles. Its runs at tt
