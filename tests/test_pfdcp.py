@@ -295,6 +295,105 @@ def test_other_failure_not_retried(monkeypatch):
 
 
 # ---------------------------------------------------------------------------
+# Stalled runs in a deck of several
+# ---------------------------------------------------------------------------
+FILES = ["run_0.txt", "run_1.txt", "run_2.txt"]
+
+
+def stop(step):
+    return 100e-12 + step
+
+
+def table(path, last):
+    times = np.linspace(0, last, 5)
+    path.write_text("time v(vctrl)\n" + "".join(f"{time:.6e} 0.8\n" for time in times))
+
+
+def stalling_runs(monkeypatch, folder, stalls, message="TRAN:  Timestep too small", short=()):
+    """ngspice stand-in that stalls on its first stalls calls; each call writes the
+    chosen runs' files, whole or, for runs in short on a stalled call, cut off."""
+    calls = []
+
+    def run(deck, name, folder_):
+        step, chosen = deck
+        calls.append((step, chosen, name))
+        stalled = len(calls) <= stalls
+        for index in chosen:
+            table(Path(folder_) / FILES[index], stop(step) / 2 if stalled and index in short else stop(step))
+        if stalled:
+            raise spice.SimulationError(f"{name}: doAnalyses: {message}")
+        return "ok"
+
+    monkeypatch.setattr(spice, "run", run)
+    return calls
+
+
+def deck(step, chosen):
+    return step, tuple(chosen)
+
+
+def test_stalled_runs_retried_at_each_step(monkeypatch, tmp_path):
+    calls = stalling_runs(monkeypatch, tmp_path, 2, short=(0, 1, 2))
+    assert pfdcp.stepped_runs(deck, 10e-12, "tank", tmp_path, FILES, stop) == "ok"
+    assert [name for *_, name in calls] == ["tank", "tank_retry", "tank_retry1"]
+    assert [step for step, *_ in calls] == pytest.approx([10e-12, 9e-12, 7.3e-12])
+    assert [chosen for _, chosen, _ in calls] == [(0, 1, 2)] * 3
+
+
+def test_only_the_stalled_runs_run_again(monkeypatch, tmp_path):
+    for short, again in (((1,), (1,)), ((0,), (0,)), ((2,), (2,)), ((0, 2), (0, 2))):
+        calls = stalling_runs(monkeypatch, tmp_path, 1, short=short)
+        pfdcp.stepped_runs(deck, 10e-12, "locked", tmp_path, FILES, stop)
+        assert [chosen for _, chosen, _ in calls] == [(0, 1, 2), again]
+        assert calls[1][0] == pytest.approx(9e-12)
+
+
+def test_stall_with_every_file_whole_runs_all_again(monkeypatch, tmp_path):
+    calls = stalling_runs(monkeypatch, tmp_path, 1)
+    pfdcp.stepped_runs(deck, 10e-12, "locked", tmp_path, FILES, stop)
+    assert [chosen for _, chosen, _ in calls] == [(0, 1, 2), (0, 1, 2)]
+
+
+def test_runs_stalled_at_every_step_fail(monkeypatch, tmp_path):
+    stalling_runs(monkeypatch, tmp_path, 3, short=(1,))
+    with pytest.raises(spice.SimulationError):
+        pfdcp.stepped_runs(deck, 10e-12, "tank", tmp_path, FILES, stop)
+
+
+def test_runs_with_other_failure_not_retried(monkeypatch, tmp_path):
+    calls = stalling_runs(monkeypatch, tmp_path, 1, message="singular matrix", short=(1,))
+    with pytest.raises(spice.SimulationError):
+        pfdcp.stepped_runs(deck, 10e-12, "tank", tmp_path, FILES, stop)
+    assert len(calls) == 1
+
+
+def test_tank_deck_holds_the_chosen_runs_under_their_own_files(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    runs = [(0.25, 0.3, 1.3, 1.0), (0.83, 0.3, 1.3, 1.0), (1.5, 0.3, 1.3, 1.0)]
+    assert pfdcp.tank_deck(0.9, runs).count("\ntran ") == 3
+    for chosen in ([1], [2, 0]):
+        text = pfdcp.tank_deck(0.9, runs, chosen=chosen)
+        assert text.count("\ntran ") == len(chosen)
+        for index in range(3):
+            assert (f"wrdata pfdcp_tank_{index}.txt" in text) == (index in chosen)
+        assert f"alterparam vset={runs[chosen[0]][0]:.5f}" in text
+
+
+def test_finished_run_reaches_its_stop(tmp_path):
+    path = tmp_path / "run.txt"
+    table(path, 110e-12)
+    assert pfdcp.finished(path, 110e-12, 10e-12)
+    assert pfdcp.finished(path, 119e-12, 10e-12)
+    assert not pfdcp.finished(path, 121e-12, 10e-12)
+    table(path, 55e-12)
+    assert not pfdcp.finished(path, 110e-12, 10e-12)
+    assert not pfdcp.finished(tmp_path / "absent.txt", 110e-12, 10e-12)
+    assert not pfdcp.finished(CASES / "pfdcp_garbled.txt", 110e-12, 10e-12)
+
+
+# ---------------------------------------------------------------------------
 # Bracket around the zero
 # ---------------------------------------------------------------------------
 def test_zero_inside_the_bracket_keeps_it():

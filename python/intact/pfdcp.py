@@ -524,16 +524,31 @@ quit
 """
 
 
-def tank_deck(common, runs, step=PREROLL_STEP):
-    """Filter and varactor waveforms over the last tank periods of a pre-roll."""
+def preroll_stop(step):
+    return TANK_PREROLL + OFF_GRID * step
+
+
+def locked_stop(cycles, step):
+    return FIRST_EDGE + (cycles - 1) * REF_PERIOD + REF_PERIOD / 2 + 0.5e-9 + OFF_GRID * step
+
+
+def tank_file(index):
+    return f"pfdcp_tank_{index}.txt"
+
+
+def tank_deck(common, runs, step=PREROLL_STEP, chosen=None):
+    """Filter and varactor waveforms over the last tank periods of a pre-roll,
+    for the runs whose indices are in chosen (all when None)."""
     saves = ["v(vctrl)", "v(vint)"] + [f"v({node})" for node in TANK_NODES.values()]
     lines = []
     for index, (vset, amp, vb, vbl) in enumerate(runs):
+        if chosen is not None and index not in chosen:
+            continue
         lines += [f"alterparam vset={vset:.5f}", f"alterparam amp={amp:.5f}", f"alterparam vbias={vb:.5f}",
                   f"alterparam vbiasl={vbl:.5f}",
                   "reset", "save " + " ".join(saves),
-                  f"tran {step:.4e} {TANK_PREROLL + OFF_GRID * step:.6e} {TANK_PREROLL - 2 / TANK:.6e} {step:.4e}",
-                  f"wrdata pfdcp_tank_{index}.txt " + " ".join(saves), "destroy all"]
+                  f"tran {step:.4e} {preroll_stop(step):.6e} {TANK_PREROLL - 2 / TANK:.6e} {step:.4e}",
+                  f"wrdata {tank_file(index)} " + " ".join(saves), "destroy all"]
     return f"""* pfdcp tank pre-roll
 {header()}.option method=trap
 .param vset=0.8 amp=0.6 vbias=1.3 vbiasl=1.0 phase=0
@@ -560,7 +575,7 @@ quit
 
 def main_deck(vdd, common, runs, driven=True, cycles=CYCLES, step=STEP, switch=SWITCH, frac=False):
     """One locked run for each point: vctrl, feedback offset, tank amplitude and gate voltages."""
-    stop = FIRST_EDGE + (cycles - 1) * REF_PERIOD + REF_PERIOD / 2 + 0.5e-9 + OFF_GRID * step
+    stop = locked_stop(cycles, step)
     lines = []
     for run in runs:
         lines += [f"alterparam vset={run['vset']:.5f}",
@@ -648,11 +663,12 @@ def tank_state(folder, common, runs):
     dummy and matching loops start at the mean and not on a ripple peak,
     which they would follow for several cycles.
     """
-    stepped(lambda step: tank_deck(common, runs, step), PREROLL_STEP, "pfdcp_tank", folder)
+    stepped_runs(lambda step, chosen: tank_deck(common, runs, step, chosen), PREROLL_STEP, "pfdcp_tank", folder,
+                 [tank_file(index) for index in range(len(runs))], preroll_stop)
     period = 1 / TANK
     out = []
     for index in range(len(runs)):
-        data = load(Path(folder) / f"pfdcp_tank_{index}.txt",
+        data = load(Path(folder) / tank_file(index),
                           ["v(vctrl)", "v(vint)"] + [f"v({node})" for node in TANK_NODES.values()])
         time = data["time"]
         last = time >= time[-1] - period
@@ -695,16 +711,47 @@ def stepped(deck, step, name, folder):
     return spice.run(deck(scales[-1] * step), names[-1], folder)
 
 
+def stepped_runs(deck, step, name, folder, files, stop):
+    """As stepped, for a deck of several runs: deck(step, chosen) holds the
+    runs whose indices into files are in chosen.
+
+    ngspice goes on to a deck's later runs after one stalls, so only the
+    runs whose file ends short of stop(step) are run again at the finer step.
+    """
+    names = [name] + [f"{name}_retry{index or ''}" for index in range(len(RETRY))]
+    scales = (1.0, *RETRY)
+    chosen = list(range(len(files)))
+    for scale, label in zip(scales[:-1], names):
+        try:
+            return spice.run(deck(scale * step, chosen), label, folder)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+        short = [index for index in chosen if not finished(Path(folder) / files[index], stop(scale * step), scale * step)]
+        # a stall with every file whole can't be placed, so all of them run again
+        chosen = short or chosen
+    return spice.run(deck(scales[-1] * step, chosen), names[-1], folder)
+
+
+def finished(path, stop, step):
+    """True when a run's wrdata file reads and reaches within one step of stop."""
+    try:
+        time = read_table(path)["time"]
+    except (SimulationError, KeyError, ValueError):
+        return False
+    return bool(len(time) > 1 and np.all(np.isfinite(time)) and time[-1] >= stop - step)
+
+
 def idle(folder, deck, files, vdd):
     """Path offset and reset pulse of runs with the tank idle and the feedback fixed."""
-    stepped(deck, IDLE_STEP, "pfdcp_idle", folder)
+    stepped_runs(deck, IDLE_STEP, "pfdcp_idle", folder, files, lambda step: locked_stop(IDLE_CYCLES, step))
     return [operating_point(load(Path(folder) / file, SAVES), vdd, REF_PERIOD, IDLE_CYCLES - 1,
                                   UP_CURRENT, DN_CURRENT) for file in files]
 
 
-def settled_points(folder, deck, files, vdd, name="pfdcp_locked", settle=SETTLE, moved=SECOND):
+def settled_points(folder, deck, files, vdd, name="pfdcp_locked", settle=SETTLE, moved=SECOND, cycles=CYCLES):
     """Settled cycles at the two offsets of each run, with the run's data."""
-    stepped(deck, STEP, name, folder)
+    stepped_runs(deck, STEP, name, folder, files, lambda step: locked_stop(cycles, step))
     points = []
     for file in files:
         data = load(Path(folder) / file, SAVES)
@@ -738,11 +785,12 @@ def locked(folder, vdd, common, swings, states, path, dc, setting):
     frac = setting == "frac"
     tag = "_frac" if frac else ""
     cycles = dict(cycles=FRAC_CYCLES, switch=FRAC_SWITCH) if frac else {}
-    reads = dict(settle=FRAC_SETTLE, moved=FRAC_SECOND) if frac else {}
+    reads = dict(settle=FRAC_SETTLE, moved=FRAC_SECOND, cycles=FRAC_CYCLES) if frac else {}
     driven = [dict(vset=points(vdd)[name], amp=swings[name] / 2, file=f"pfdcp{tag}_{name}.txt",
                    offset=(FRAC_FIRST_OFFSET if frac else FIRST_OFFSET) - path, **states[index])
               for index, name in enumerate(names)]
-    settled = settled_points(folder, lambda step: main_deck(vdd, common, driven, step=step, frac=frac, **cycles),
+    settled = settled_points(folder, lambda step, chosen: main_deck(vdd, common, [driven[index] for index in chosen],
+                                                                    step=step, frac=frac, **cycles),
                              [run["file"] for run in driven], vdd, f"pfdcp{tag}_locked", **reads)
     current = 0.5 * (dc["up"] + dc["dn"])
     moved = {}
@@ -754,7 +802,8 @@ def locked(folder, vdd, common, swings, states, path, dc, setting):
                             "file": f"pfdcp{tag}_{names[index]}_moved.txt"}
     if moved:
         runs = list(moved.values())
-        again = settled_points(folder, lambda step: main_deck(vdd, common, runs, step=step, frac=frac, **cycles),
+        again = settled_points(folder, lambda step, chosen: main_deck(vdd, common, [runs[index] for index in chosen],
+                                                                      step=step, frac=frac, **cycles),
                                [run["file"] for run in runs], vdd, f"pfdcp{tag}_locked_moved", **reads)
         for index, point in zip(moved, again):
             settled[index] = point
@@ -784,8 +833,9 @@ def measure(folder, vdd, corner_temp, frac=True):
     runs = [dict(vset=points(vdd)["mid"], temp=temp, file=f"pfdcp_idle_{tag}.txt",
                  **resting(points(vdd)["mid"], dc[tag]))
             for tag, temp in zip(("cold", "hot"), TEMPERATURES)]
-    found = idle(folder, lambda step: main_deck(vdd, common, runs, driven=False, cycles=IDLE_CYCLES, step=step,
-                                                switch=None), [run["file"] for run in runs], vdd)
+    found = idle(folder, lambda step, chosen: main_deck(vdd, common, [runs[index] for index in chosen], driven=False,
+                                                        cycles=IDLE_CYCLES, step=step, switch=None),
+                 [run["file"] for run in runs], vdd)
     pulses = {"cold": found[0], "hot": found[1]}
     own = [result["offset"] for result, temp in zip(found, TEMPERATURES) if temp == corner_temp]
     path = own[0] if own else 0.5 * (found[0]["offset"] + found[1]["offset"])
