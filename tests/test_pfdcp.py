@@ -315,8 +315,10 @@ def stalling_runs(monkeypatch, folder, stalls, message="TRAN:  Timestep too smal
     calls = []
 
     def run(deck, name, folder_):
-        step, chosen = deck
-        calls.append((step, chosen, name))
+        solver = "klu" if pfdcp.OPTIONS + "\n" in deck else "sparse" if pfdcp.SPARSE_OPTIONS + "\n" in deck else None
+        step, chosen = deck.splitlines()[-1].split(" ", 1)
+        step, chosen = float(step), tuple(int(index) for index in chosen.split())
+        calls.append((step, chosen, name, solver))
         stalled = len(calls) <= stalls
         for index in chosen:
             table(Path(folder_) / FILES[index], stop(step) / 2 if stalled and index in short else stop(step))
@@ -329,35 +331,38 @@ def stalling_runs(monkeypatch, folder, stalls, message="TRAN:  Timestep too smal
 
 
 def deck(step, chosen):
-    return step, tuple(chosen)
+    return f"* runs\n{pfdcp.OPTIONS}\n{step!r} " + " ".join(str(index) for index in chosen)
 
 
-def test_stalled_runs_retried_at_each_step(monkeypatch, tmp_path):
-    calls = stalling_runs(monkeypatch, tmp_path, 2, short=(0, 1, 2))
+def test_stalled_runs_go_to_the_sparse_solver_then_finer_steps(monkeypatch, tmp_path):
+    calls = stalling_runs(monkeypatch, tmp_path, 3, short=(0, 1, 2))
     assert pfdcp.stepped_runs(deck, 10e-12, "tank", tmp_path, FILES, stop) == "ok"
-    assert [name for *_, name in calls] == ["tank", "tank_retry", "tank_retry1"]
-    assert [step for step, *_ in calls] == pytest.approx([10e-12, 9e-12, 7.3e-12])
-    assert [chosen for _, chosen, _ in calls] == [(0, 1, 2)] * 3
+    assert [name for _, _, name, _ in calls] == ["tank", "tank_sparse", "tank_retry", "tank_retry1"]
+    assert [solver for *_, solver in calls] == ["klu", "sparse", "sparse", "sparse"]
+    assert [step for step, *_ in calls] == pytest.approx([10e-12, 10e-12, 9e-12, 7.3e-12])
+    assert [chosen for _, chosen, _, _ in calls] == [(0, 1, 2)] * 4
 
 
 def test_only_the_stalled_runs_run_again(monkeypatch, tmp_path):
     for short, again in (((1,), (1,)), ((0,), (0,)), ((2,), (2,)), ((0, 2), (0, 2))):
         calls = stalling_runs(monkeypatch, tmp_path, 1, short=short)
         pfdcp.stepped_runs(deck, 10e-12, "locked", tmp_path, FILES, stop)
-        assert [chosen for _, chosen, _ in calls] == [(0, 1, 2), again]
-        assert calls[1][0] == pytest.approx(9e-12)
+        assert [chosen for _, chosen, _, _ in calls] == [(0, 1, 2), again]
+        assert calls[1][0] == pytest.approx(10e-12)
+        assert calls[1][3] == "sparse"
 
 
 def test_stall_with_every_file_whole_runs_all_again(monkeypatch, tmp_path):
     calls = stalling_runs(monkeypatch, tmp_path, 1)
     pfdcp.stepped_runs(deck, 10e-12, "locked", tmp_path, FILES, stop)
-    assert [chosen for _, chosen, _ in calls] == [(0, 1, 2), (0, 1, 2)]
+    assert [chosen for _, chosen, _, _ in calls] == [(0, 1, 2), (0, 1, 2)]
 
 
 def test_runs_stalled_at_every_step_fail(monkeypatch, tmp_path):
-    stalling_runs(monkeypatch, tmp_path, 3, short=(1,))
+    calls = stalling_runs(monkeypatch, tmp_path, 4, short=(1,))
     with pytest.raises(spice.SimulationError):
         pfdcp.stepped_runs(deck, 10e-12, "tank", tmp_path, FILES, stop)
+    assert len(calls) == 4
 
 
 def test_runs_with_other_failure_not_retried(monkeypatch, tmp_path):
@@ -365,6 +370,14 @@ def test_runs_with_other_failure_not_retried(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         pfdcp.stepped_runs(deck, 10e-12, "tank", tmp_path, FILES, stop)
     assert len(calls) == 1
+
+
+def test_sparse_solver_swaps_the_option_line():
+    text = pfdcp.sparse_solver(f"* deck\n{pfdcp.OPTIONS}\nr1 a 0 1\n")
+    assert text == f"* deck\n{pfdcp.SPARSE_OPTIONS}\nr1 a 0 1\n"
+    for garbled in ("* deck\nr1 a 0 1\n", f"* deck\n{pfdcp.OPTIONS}\n{pfdcp.OPTIONS}\n"):
+        with pytest.raises(PfdcpError):
+            pfdcp.sparse_solver(garbled)
 
 
 def test_tank_deck_holds_the_chosen_runs_under_their_own_files(tmp_path, monkeypatch):
@@ -486,6 +499,16 @@ def test_decks_hold_the_setting(tmp_path, monkeypatch):
     text = pfdcp.dc_deck(VDD, 0.83)
     assert text.index("alter ven_frac dc = 1.8") < text.index("let r_frac") < text.index("alter ven_frac dc = 0")
     assert text.index("alter ven_frac dc = 0") < text.index("option temp=-40")
+
+
+def test_decks_take_the_klu_solver(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    run = dict(vset=0.8, amp=0.5, phase=0.0, file="run.txt", **{name: 1.0 for name in pfdcp.TANK_NODES})
+    for text in (pfdcp.main_deck(VDD, 0.9, [run]), pfdcp.tank_deck(0.9, [(0.8, 0.3, 1.3, 1.0)]),
+                 pfdcp.dc_deck(VDD, 0.83)):
+        assert text.count("\n.option method=trap klu\n") == 1
 
 
 def test_mismatch_sample_read_from_the_header(tmp_path):

@@ -328,6 +328,12 @@ FB_SOURCE_DELAY = -68e-12
 SHIFT_SPAN = 200e-12
 TANK_SOURCE = 10        # ohm, the tank at twice its frequency
 
+# KLU in place of the default sparse solver takes about a fifth off the
+# CPU time of each locked run. It stalls more often, so a run that stalls
+# under KLU is run again with the sparse solver before any finer step.
+OPTIONS = ".option method=trap klu"
+SPARSE_OPTIONS = ".option method=trap sparse"
+
 SETTINGS = ("int", "frac")
 LABELS = {"int": "integer", "frac": "fractional"}
 
@@ -503,7 +509,7 @@ def dc_deck(vdd, vmid):
         if tag == "frac":
             lines.append("alter ven_frac dc = 0")
     return f"""* pfdcp pump currents, filter resistor and varactor bias
-{header()}.option method=trap
+{header()}{OPTIONS}
 {supplies()}
 vrefsrc  clk_ref 0 0
 vy1src   y1 0 0
@@ -550,7 +556,7 @@ def tank_deck(common, runs, step=PREROLL_STEP, chosen=None):
                   f"tran {step:.4e} {preroll_stop(step):.6e} {TANK_PREROLL - 2 / TANK:.6e} {step:.4e}",
                   f"wrdata {tank_file(index)} " + " ".join(saves), "destroy all"]
     return f"""* pfdcp tank pre-roll
-{header()}.option method=trap
+{header()}{OPTIONS}
 .param vset=0.8 amp=0.6 vbias=1.3 vbiasl=1.0 phase=0
 vvb    vb 0 {{vbias}}
 vvbl   vbl 0 {{vbiasl}}
@@ -595,7 +601,7 @@ def main_deck(vdd, common, runs, driven=True, cycles=CYCLES, step=STEP, switch=S
     gate_params = " ".join(f"{name}=1" for name in TANK_NODES)
     gate_ic = " ".join(f"v({node})={{{name}}}" for name, node in TANK_NODES.items())
     return f"""* pfdcp locked runs
-{header()}.option method=trap
+{header()}{OPTIONS}
 .param vset=0.8 vstart=0.8 istart=0.8 amp=0.6 phase=0 shift={SHIFT_SPAN:.4e} {gate_params}
 {supplies(frac)}
 {sources(vdd, cycles, switch)}
@@ -716,21 +722,29 @@ def stepped_runs(deck, step, name, folder, files, stop):
     runs whose indices into files are in chosen.
 
     ngspice goes on to a deck's later runs after one stalls, so only the
-    runs whose file ends short of stop(step) are run again at the finer step.
+    runs whose file ends short of stop(step) are run again: first with the
+    sparse solver at the same step, then at each finer step of RETRY.
     """
-    names = [name] + [f"{name}_retry{index or ''}" for index in range(len(RETRY))]
-    scales = (1.0, *RETRY)
+    tries = [(1.0, False, name), (1.0, True, f"{name}_sparse")]
+    tries += [(scale, True, f"{name}_retry{index or ''}") for index, scale in enumerate(RETRY)]
     chosen = list(range(len(files)))
-    for scale, label in zip(scales[:-1], names):
+    for scale, sparse, label in tries:
+        text = deck(scale * step, chosen)
         try:
-            return spice.run(deck(scale * step, chosen), label, folder)
+            return spice.run(sparse_solver(text) if sparse else text, label, folder)
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower():
+            if "timestep too small" not in str(error).lower() or label == tries[-1][2]:
                 raise
         short = [index for index in chosen if not finished(Path(folder) / files[index], stop(scale * step), scale * step)]
         # a stall with every file whole can't be placed, so all of them run again
         chosen = short or chosen
-    return spice.run(deck(scales[-1] * step, chosen), names[-1], folder)
+
+
+def sparse_solver(text):
+    """Deck text with the sparse solver in place of KLU."""
+    if text.count(OPTIONS + "\n") != 1:
+        raise PfdcpError("deck does not name the KLU solver exactly once")
+    return text.replace(OPTIONS + "\n", SPARSE_OPTIONS + "\n")
 
 
 def finished(path, stop, step):
