@@ -1866,6 +1866,98 @@ run. It now builds the grid only past the judged cycles. Its runs at tt
 every figure the same, and the machine's load gave the rest of the
 difference.
 
+The pfdcp bench's cost by part comes from two single-core runs at tt
+(schematic, bench pfdcp), of abea3f5 and of ec76ce0, each part timed from
+its files. The locked runs take nearly all of it. Each is about 11,400
+steps of at most 10 ps, at 3.4 Newton iterations a step, and three quarters
+of its time goes to evaluating the devices. The spur and the reset pulse
+come from these runs and from the idle runs, with no run of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the pfdcp run at tt
+     - abea3f5
+     - ec76ce0
+   * - band search and Kvco runs (oscillator decks)
+     - 4.9 s
+     - 4.5 s
+   * - pump operating points
+     - 3.0 s
+     - 2.4 s
+   * - idle runs at -40 C and 125 C, 2 cycles
+     - 7.8 s
+     - 5.6 s
+   * - tank pre-rolls, 100 ns at each point
+     - 7.7 s
+     - 5.9 s
+   * - integer setting, 14 cycles at each point
+     - 114.6 s
+     - 71.2 s
+   * - fractional setting, 9 cycles at each point
+     - 74.5 s
+     - 51.7 s
+   * - whole run (cpu_s)
+     - 212.7 s
+     - 141.8 s
+
+Between the two runs the bench's decks moved to the KLU solver, and a
+transient that stalls now runs again only for the points it left short. A
+run of abea3f5 at tt made at another hour took 185.4 s, so up to 27 s of the
+difference is the machine's load. KLU stalls on the varactor model more
+often than the sparse solver (7 of the 16 mismatch samples against 3), and
+in sample 2 it stalled at every step. A point that stalls under KLU is
+therefore run again with the sparse solver at the same step before any
+finer step, which gives that point the sparse solver's figures. Before the
+change, one stall ran all three points again, and sample 12 took 270.2 s
+against 135.3 s after. The row figures before and after the
+change are given below (schematic, bench pfdcp, runs of abea3f5 and
+ec76ce0). Samples 2 and 3 of abea3f5 come from ``signoff sim``, and every
+other sample was run alone through the bench with signoff's header for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row figure
+     - abea3f5
+     - ec76ce0
+     - Tenth of the margin
+   * - spe_ps at tt
+     - 23.026 ps
+     - 23.027 ps
+     - 0.197 ps
+   * - spe_ps at ss
+     - 21.866 ps
+     - 21.872 ps
+     - 0.313 ps
+   * - spe_ps at ff
+     - 19.088 ps
+     - 19.089 ps
+     - 0.591 ps
+   * - spur_dbc at tt
+     - -75.77 dBc
+     - -75.77 dBc
+     - 3.08 dB
+   * - spur_dbc at ss
+     - -70.84 dBc
+     - -70.83 dBc
+     - 2.58 dB
+   * - spur_dbc at ff
+     - -81.98 dBc
+     - -81.98 dBc
+     - 3.70 dB
+   * - spe_ps, worst of 16 samples (sample 5)
+     - 18.751 ps
+     - 18.747 ps
+     - 0.625 ps
+
+Over the 16 samples the largest change was 0.22 ps, in sample 16, whose
+error is 9.9 ps. The three changes over 0.1 ps (samples 3, 12 and 16) are
+at points that were read at a finer step before, together with a point
+that stalled, and are now read at 10 ps. The nominal runs at tt, ss and ff
+took 548 CPU-seconds before and 420 after, and the 16 samples 37.7
+CPU-minutes before and 28.2 after.
+
 15. Open items
 ==============
 
