@@ -1013,8 +1013,8 @@ pcount's output stage, as in the loop. The varactors' tank side is driven
 by the lock band's measured swing. The static phase error is the offset
 between the ``ref`` and ``fbk`` edges at which the pump's net charge in a
 cycle is zero, found at vctrl = 0.25 V, mid-window and VDD - 0.30 V from two
-offsets in one run, each read six cycles after the feedback moves, once the
-pump's dummy-buffer and replica loops have followed. Where that zero lies
+offsets in one run, each read five cycles after the feedback moves, when the
+pump's dummy-buffer and replica loops have mostly followed (section 14). Where that zero lies
 more than one offset step beyond the two, the run is repeated with the
 offsets placed around it. The spur is the narrowband FM sideband of the
 ripple's fundamental on vctrl, with Kvco measured at the same vctrl. The
@@ -1957,6 +1957,48 @@ at points that were read at a finer step before, together with a point
 that stalled, and are now read at 10 ps. The nominal runs at tt, ss and ff
 took 548 CPU-seconds before and 420 after, and the 16 samples 37.7
 CPU-minutes before and 28.2 after.
+
+The integer setting then read each offset five cycles after the feedback
+moved instead of six, which shortens its runs from 14 cycles to 12. The
+charges are read less settled, and a point's zero moved by up to 0.69 ps
+(mismatch sample 7 at 0.25 V). The row figures of the nominal runs did not
+move by more than 0.12 dB, since spe_ps there is the fractional setting's.
+The row figures before and after are given below (schematic, bench pfdcp,
+runs of ec76ce0 and of the change on it, samples run alone as above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row figure
+     - Six cycles
+     - Five cycles
+     - Tenth of the margin
+   * - spe_ps at tt, ss and ff
+     - 23.027, 21.872 and 19.089 ps
+     - 23.027, 21.872 and 19.089 ps
+     - 0.197, 0.313 and 0.591 ps
+   * - spur_dbc at tt, ss and ff
+     - -75.77, -70.83 and -81.98 dBc
+     - -75.82, -70.93 and -82.10 dBc
+     - 3.08, 2.58 and 3.70 dB
+   * - spe_ps, sample 5 (worst of 16)
+     - 18.747 ps
+     - 18.363 ps
+     - 0.625 ps
+   * - spe_ps, sample 7
+     - 17.331 ps
+     - 17.725 ps
+     - 0.767 ps
+   * - spe_ps, sample 11
+     - 15.772 ps
+     - 15.538 ps
+     - 0.923 ps
+
+The other 13 samples were not run with the change. Their errors lie at or
+under 15.2 ps, so none could become the worst with a move of this size. The
+runs at tt, ss and ff took 119.6 s, 116.8 s and 122.8 s against 141.8 s,
+143.1 s and 134.6 s, and samples 5 and 7 took 75.7 s and 81.4 s against
+91.9 s and 105.3 s.
 
 15. Open items
 ==============
