@@ -1989,16 +1989,25 @@ runs of ec76ce0 and of the change on it, samples run alone as above).
      - 17.331 ps
      - 17.725 ps
      - 0.767 ps
+   * - spe_ps, sample 9
+     - 15.191 ps
+     - 15.565 ps
+     - 0.981 ps
    * - spe_ps, sample 11
      - 15.772 ps
      - 15.538 ps
      - 0.923 ps
+   * - spe_ps, sample 6
+     - 14.744 ps
+     - 14.657 ps
+     - 1.026 ps
 
-The other 13 samples were not run with the change. Their errors lie at or
-under 15.2 ps, so none could become the worst with a move of this size. The
+The other 11 samples were not run with the change. Their errors lie at or
+under 14.2 ps, so none could become the worst with a move of this size. The
 runs at tt, ss and ff took 119.6 s, 116.8 s and 122.8 s against 141.8 s,
 143.1 s and 134.6 s, and samples 5 and 7 took 75.7 s and 81.4 s against
-91.9 s and 105.3 s.
+91.9 s and 105.3 s, and samples 6 and 9 took 76.0 s and 75.0 s against
+95.7 s and 96.1 s.
 
 15. Open items
 ==============
