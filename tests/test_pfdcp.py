@@ -139,7 +139,7 @@ def test_charge_slope_of_locked_cycles_is_the_pump_current():
 
 
 def test_reading_cycles_follow_the_move():
-    assert pfdcp.SETTLE < pfdcp.SWITCH <= pfdcp.SECOND - 6 < pfdcp.CYCLES
+    assert pfdcp.SETTLE < pfdcp.SWITCH <= pfdcp.SECOND - 5 < pfdcp.CYCLES
     assert pfdcp.FRAC_SETTLE < pfdcp.FRAC_SWITCH <= pfdcp.FRAC_SECOND - 4 < pfdcp.FRAC_CYCLES
 
 
@@ -295,6 +295,118 @@ def test_other_failure_not_retried(monkeypatch):
 
 
 # ---------------------------------------------------------------------------
+# Stalled runs in a deck of several
+# ---------------------------------------------------------------------------
+FILES = ["run_0.txt", "run_1.txt", "run_2.txt"]
+
+
+def stop(step):
+    return 100e-12 + step
+
+
+def table(path, last):
+    times = np.linspace(0, last, 5)
+    path.write_text("time v(vctrl)\n" + "".join(f"{time:.6e} 0.8\n" for time in times))
+
+
+def stalling_runs(monkeypatch, folder, stalls, message="TRAN:  Timestep too small", short=()):
+    """ngspice stand-in that stalls on its first stalls calls; each call writes the
+    chosen runs' files, whole or, for runs in short on a stalled call, cut off."""
+    calls = []
+
+    def run(deck, name, folder_):
+        solver = "klu" if pfdcp.OPTIONS + "\n" in deck else "sparse" if pfdcp.SPARSE_OPTIONS + "\n" in deck else None
+        step, chosen = deck.splitlines()[-1].split(" ", 1)
+        step, chosen = float(step), tuple(int(index) for index in chosen.split())
+        calls.append((step, chosen, name, solver))
+        stalled = len(calls) <= stalls
+        for index in chosen:
+            table(Path(folder_) / FILES[index], stop(step) / 2 if stalled and index in short else stop(step))
+        if stalled:
+            raise spice.SimulationError(f"{name}: doAnalyses: {message}")
+        return "ok"
+
+    monkeypatch.setattr(spice, "run", run)
+    return calls
+
+
+def deck(step, chosen):
+    return f"* runs\n{pfdcp.OPTIONS}\n{step!r} " + " ".join(str(index) for index in chosen)
+
+
+def test_stalled_runs_go_to_the_sparse_solver_then_finer_steps(monkeypatch, tmp_path):
+    calls = stalling_runs(monkeypatch, tmp_path, 3, short=(0, 1, 2))
+    assert pfdcp.stepped_runs(deck, 10e-12, "tank", tmp_path, FILES, stop) == "ok"
+    assert [name for _, _, name, _ in calls] == ["tank", "tank_sparse", "tank_retry", "tank_retry1"]
+    assert [solver for *_, solver in calls] == ["klu", "sparse", "sparse", "sparse"]
+    assert [step for step, *_ in calls] == pytest.approx([10e-12, 10e-12, 9e-12, 7.3e-12])
+    assert [chosen for _, chosen, _, _ in calls] == [(0, 1, 2)] * 4
+
+
+def test_only_the_stalled_runs_run_again(monkeypatch, tmp_path):
+    for short, again in (((1,), (1,)), ((0,), (0,)), ((2,), (2,)), ((0, 2), (0, 2))):
+        calls = stalling_runs(monkeypatch, tmp_path, 1, short=short)
+        pfdcp.stepped_runs(deck, 10e-12, "locked", tmp_path, FILES, stop)
+        assert [chosen for _, chosen, _, _ in calls] == [(0, 1, 2), again]
+        assert calls[1][0] == pytest.approx(10e-12)
+        assert calls[1][3] == "sparse"
+
+
+def test_stall_with_every_file_whole_runs_all_again(monkeypatch, tmp_path):
+    calls = stalling_runs(monkeypatch, tmp_path, 1)
+    pfdcp.stepped_runs(deck, 10e-12, "locked", tmp_path, FILES, stop)
+    assert [chosen for _, chosen, _, _ in calls] == [(0, 1, 2), (0, 1, 2)]
+
+
+def test_runs_stalled_at_every_step_fail(monkeypatch, tmp_path):
+    calls = stalling_runs(monkeypatch, tmp_path, 4, short=(1,))
+    with pytest.raises(spice.SimulationError):
+        pfdcp.stepped_runs(deck, 10e-12, "tank", tmp_path, FILES, stop)
+    assert len(calls) == 4
+
+
+def test_runs_with_other_failure_not_retried(monkeypatch, tmp_path):
+    calls = stalling_runs(monkeypatch, tmp_path, 1, message="singular matrix", short=(1,))
+    with pytest.raises(spice.SimulationError):
+        pfdcp.stepped_runs(deck, 10e-12, "tank", tmp_path, FILES, stop)
+    assert len(calls) == 1
+
+
+def test_sparse_solver_swaps_the_option_line():
+    text = pfdcp.sparse_solver(f"* deck\n{pfdcp.OPTIONS}\nr1 a 0 1\n")
+    assert text == f"* deck\n{pfdcp.SPARSE_OPTIONS}\nr1 a 0 1\n"
+    for garbled in ("* deck\nr1 a 0 1\n", f"* deck\n{pfdcp.OPTIONS}\n{pfdcp.OPTIONS}\n"):
+        with pytest.raises(PfdcpError):
+            pfdcp.sparse_solver(garbled)
+
+
+def test_tank_deck_holds_the_chosen_runs_under_their_own_files(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    runs = [(0.25, 0.3, 1.3, 1.0), (0.83, 0.3, 1.3, 1.0), (1.5, 0.3, 1.3, 1.0)]
+    assert pfdcp.tank_deck(0.9, runs).count("\ntran ") == 3
+    for chosen in ([1], [2, 0]):
+        text = pfdcp.tank_deck(0.9, runs, chosen=chosen)
+        assert text.count("\ntran ") == len(chosen)
+        for index in range(3):
+            assert (f"wrdata pfdcp_tank_{index}.txt" in text) == (index in chosen)
+        assert f"alterparam vset={runs[chosen[0]][0]:.5f}" in text
+
+
+def test_finished_run_reaches_its_stop(tmp_path):
+    path = tmp_path / "run.txt"
+    table(path, 110e-12)
+    assert pfdcp.finished(path, 110e-12, 10e-12)
+    assert pfdcp.finished(path, 119e-12, 10e-12)
+    assert not pfdcp.finished(path, 121e-12, 10e-12)
+    table(path, 55e-12)
+    assert not pfdcp.finished(path, 110e-12, 10e-12)
+    assert not pfdcp.finished(tmp_path / "absent.txt", 110e-12, 10e-12)
+    assert not pfdcp.finished(CASES / "pfdcp_garbled.txt", 110e-12, 10e-12)
+
+
+# ---------------------------------------------------------------------------
 # Bracket around the zero
 # ---------------------------------------------------------------------------
 def test_zero_inside_the_bracket_keeps_it():
@@ -387,6 +499,16 @@ def test_decks_hold_the_setting(tmp_path, monkeypatch):
     text = pfdcp.dc_deck(VDD, 0.83)
     assert text.index("alter ven_frac dc = 1.8") < text.index("let r_frac") < text.index("alter ven_frac dc = 0")
     assert text.index("alter ven_frac dc = 0") < text.index("option temp=-40")
+
+
+def test_decks_take_the_klu_solver(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    run = dict(vset=0.8, amp=0.5, phase=0.0, file="run.txt", **{name: 1.0 for name in pfdcp.TANK_NODES})
+    for text in (pfdcp.main_deck(VDD, 0.9, [run]), pfdcp.tank_deck(0.9, [(0.8, 0.3, 1.3, 1.0)]),
+                 pfdcp.dc_deck(VDD, 0.83)):
+        assert text.count("\n.option method=trap klu\n") == 1
 
 
 def test_mismatch_sample_read_from_the_header(tmp_path):
