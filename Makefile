@@ -47,13 +47,19 @@ startup: setup layout
 # ---------------------------------------------------------------- closed loop and ten cycles
 # signoff sim exits 1 while any row of a bench is open (the model's agreement,
 # the rows held at N = 32), so these targets judge the bench's own figures.
-.PHONY: loop-n31 cycles cycles-n31
+.PHONY: loop-n31 loop-drift cycles cycles-n31
 RUN = build/$(1)/spec/$(2)/$(CORNER)
 
 loop-n31: setup layout
 	INTACT_NSEL=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop_n31_$(CORNER) \
 		|| echo "loop-n31: signoff sim left rows open or failed; the bench's own figures decide"
 	$(PYTHON) scripts/expect.py $(call RUN,loop_n31_$(CORNER),loop)/command.log locked=1 division=31
+
+# The pump-off drift twin judges no row, so the loop bench runs it only here.
+loop-drift: setup layout
+	INTACT_DRIFT=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop_drift_$(CORNER) \
+		|| echo "loop-drift: signoff sim left rows open or failed; the bench's own figures decide"
+	$(PYTHON) scripts/expect.py $(call RUN,loop_drift_$(CORNER),loop)/command.log drift_mhz_us
 
 cycles: setup layout
 	signoff sim $(CONFIG) cycles --corner $(CORNER)

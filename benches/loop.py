@@ -15,8 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from intact import corner, lock, model, modelfit, run_bench, run_folder  # noqa: E402
 from intact.loopdeck import REF_PERIOD, VARIANTS, probes    # noqa: E402
-from intact.loopstart import (SETTLED, held_start, main_setup, prepare, reference_edges, retried,  # noqa: E402
-                              simulate)
+from intact.loopstart import (SETTLED, drift_asked, held_start, main_setup, prepare,  # noqa: E402
+                              reference_edges, retried, simulate)
 from intact.measure import crossings                        # noqa: E402
 
 STEP_AT = 0.32e-6    # the start's transient dies away within 0.22 us at ss
@@ -37,12 +37,13 @@ def main():
     parser.add_argument("--save", default="", help="extra vectors, comma separated")
     args = parser.parse_args()
     stop = args.stop if args.stop else args.step_at + AFTER_STEP
+    drift = drift_asked()
 
     where = corner()
-    retried(lambda step: run(args, stop, where, step))
+    retried(lambda step: run(args, stop, where, step, drift))
 
 
-def run(args, stop, where, step):
+def run(args, stop, where, step, drift_twin):
     vdd = where["vdd"]
     folder = run_folder()
     ref_node, fb_node = probes(args.variant)
@@ -55,13 +56,16 @@ def run(args, stop, where, step):
 
     # The drift run takes the main run's start with the pump off and vctrl
     # held at the preset, so that only the slow nodes move the oscillator.
-    watched = DRIFT_WATCH if args.variant == "transistor" else ()
-    drift = replace(setup, cp_on=-1, hold=True, stop=min(stop, DRIFT_STOP),
-                    saves=("v(ck_div)",) + tuple(f"v({node})" for node in watched))
-    if args.variant == "transistor":
-        drift.start = held_start(drift, start, folder, vdd)
-    data = simulate(drift, folder, "drift", vdd)
-    ramp = lock.oscillator_drift(data, vdd, start.gain, SETTLED)
+    # It judges no row, so it runs only when INTACT_DRIFT=1 asks for it.
+    ramp = None
+    if drift_twin:
+        watched = DRIFT_WATCH if args.variant == "transistor" else ()
+        drift = replace(setup, cp_on=-1, hold=True, stop=min(stop, DRIFT_STOP),
+                        saves=("v(ck_div)",) + tuple(f"v({node})" for node in watched))
+        if args.variant == "transistor":
+            drift.start = held_start(drift, start, folder, vdd)
+        data = simulate(drift, folder, "drift", vdd)
+        ramp = lock.oscillator_drift(data, vdd, start.gain, SETTLED)
 
     data = simulate(setup, folder, "loop", vdd)
     time = data["time"]
@@ -95,7 +99,10 @@ def run(args, stop, where, step):
     print(f"mean_error_ps = {figures['mean_error_ps']:.3f}")
     print(f"prestep_cycles = {held}")
     print(f"prestep_error_ps = {worst * 1e12:.3f}")
-    print(f"drift_mhz_us = {abs(ramp) * 1e-12:.4f}")
+    if ramp is None:
+        print("# drift twin not run; INTACT_DRIFT=1 or make loop-drift CORNER=tt|ss|ff runs it")
+    else:
+        print(f"drift_mhz_us = {abs(ramp) * 1e-12:.4f}")
     print(f"drift_gain_mhz_v = {start.gain * 1e-6:.2f}")
     print(f"step_at_us = {step_edge * 1e6:.4f}")
     print(f"step_ps = {STEP * 1e12:.1f}")

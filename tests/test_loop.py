@@ -22,20 +22,27 @@ def library():
     return os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
 
-def bench(folder, *arguments):
+def bench(folder, *arguments, drift=None):
     (folder / "header.spice").write_text(f".lib {library()} tt\n.temp 27\n.param vdd=1.8\n")
     (folder / "cells.spice").write_text((ROOT / "circuits" / "loopfilter.spice").read_text())
     environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
                        SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
+    environment.pop("INTACT_DRIFT", None)
+    if drift is not None:
+        environment["INTACT_DRIFT"] = drift
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py"), "--variant", "behavioural",
                            "--stop", "0.8e-6", *arguments],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
     figures = {}
+    notes = []
     for line in done.stdout.splitlines():
+        if line.startswith("# "):
+            notes.append(line)
+            continue
         name, _, value = line.partition(" = ")
         figures[name] = float(value)
-    return done.returncode, figures, done.stderr
+    return done.returncode, figures, done.stderr, notes
 
 
 @pytest.fixture(scope="module")
@@ -44,18 +51,48 @@ def closed(tmp_path_factory):
 
 
 def test_closed_loop_locks(closed):
-    code, figures, error = closed
+    code, figures, error, notes = closed
     assert code == 0, error
     assert figures["locked"] == 1
     assert abs(figures["mean_error_ps"]) < 10
 
 
+def test_drift_twin_left_out_unless_asked(closed):
+    code, figures, error, notes = closed
+    assert code == 0, error
+    assert "drift_mhz_us" not in figures
+    assert any("drift twin not run" in note and "INTACT_DRIFT=1" in note for note in notes)
+
+
 def test_pump_off_is_not_locked(tmp_path):
-    code, figures, error = bench(tmp_path, "--pump-off")
+    code, figures, error, notes = bench(tmp_path, "--pump-off", drift="1")
     assert code == 0, error
     assert figures["locked"] == 0
     # the 200 ps reference step stays uncorrected, so the feedback leads
     assert figures["mean_error_ps"] == pytest.approx(-200, abs=30)
+    # asked for, the twin prints its figure and no note
+    assert figures["drift_mhz_us"] >= 0
+    assert not any("drift twin" in note for note in notes)
+
+
+@pytest.mark.parametrize("choice", ["yes", "2", ""])
+def test_garbled_drift_choice_fails(tmp_path, choice):
+    code, figures, error, notes = bench(tmp_path, drift=choice)
+    assert code != 0
+    assert figures == {} and notes == []
+    assert "INTACT_DRIFT" in error
+
+
+def test_drift_asked_reads_zero_or_one(monkeypatch):
+    monkeypatch.delenv("INTACT_DRIFT", raising=False)
+    assert loopstart.drift_asked() is False
+    monkeypatch.setenv("INTACT_DRIFT", "0")
+    assert loopstart.drift_asked() is False
+    monkeypatch.setenv("INTACT_DRIFT", "1")
+    assert loopstart.drift_asked() is True
+    monkeypatch.setenv("INTACT_DRIFT", "true")
+    with pytest.raises(ValueError):
+        loopstart.drift_asked()
 
 
 def test_missing_netlist_fails(tmp_path):

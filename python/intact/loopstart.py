@@ -69,6 +69,14 @@ def division():
     return int(choice), (32, 31)[int(choice)]
 
 
+def drift_asked():
+    """Whether INTACT_DRIFT asks for the pump-off drift twin: 0 (default) or 1."""
+    choice = os.environ.get("INTACT_DRIFT", "0")
+    if choice not in ("0", "1"):
+        raise ValueError(f"INTACT_DRIFT must be 0 or 1, not {choice!r}")
+    return choice == "1"
+
+
 def preset(variant, folder, ratio):
     """Band, vctrl, stand-in fit and window gain that put the oscillator at ratio x 125 MHz."""
     fit = Fit(ndiv=ratio)

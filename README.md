@@ -122,7 +122,9 @@ prescaler` run one bench at one corner (`CORNER=ss`, for example). `make
 layout` draws the prescaler's GDS into `build/layout/`, which every bench
 that holds the prescaler needs, and `make layout-plot` redraws
 `doc/plots/presc45_layout.png`. `make loop-n31`, `make cycles-n31` and `make
-settle-n31` run the same benches at N = 31, and `make crossings` runs each
+settle-n31` run the same benches at N = 31. `make loop-drift` runs the loop
+bench with its pump-off drift twin (`INTACT_DRIFT=1`), which prints
+`drift_mhz_us` and which the sign-off run leaves out. `make crossings` runs each
 block's shortest bench at four corner crossings and writes
 `doc/crossings.rst`, all outside CI. `make noise` also redraws
 `doc/plots/phase_noise_tt.png` and `doc/plots/phase_noise_frac_tt.png`,
