@@ -868,7 +868,9 @@ operating point, and the slow nodes below it by the jump that the tank's
 first swing gives them. What the start leaves unsettled is printed. A twin
 of the main run with the pump off and vctrl held at the preset gives the
 oscillator's drift at fixed vctrl from 40 ns to 0.12 us (``drift_mhz_us``).
-The twin reads its own kick offsets with vctrl held, because vctrl's jump
+The twin judges no row and costs about 140 CPU-seconds at tt, so it runs
+only under ``make loop-drift`` (``INTACT_DRIFT=1``), and the sign-off run
+prints a note in its place. The twin reads its own kick offsets with vctrl held, because vctrl's jump
 at the kick lifts the varactor gates in the main run and not in the twin
 (failures, section 7.11). ``prestep_cycles`` counts the cycles held within
 25 ps just before the step. Before the pump's bias ran under en_bias, the pump started with a
@@ -913,7 +915,7 @@ extracted presc45).
      - 29
      - 40
      - 40
-   * - Drift at fixed vctrl after the start
+   * - Drift at fixed vctrl after the start (make loop-drift)
      - 2.49 MHz/us
      - 0.14 MHz/us
      - 3.07 MHz/us

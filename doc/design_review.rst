@@ -260,9 +260,12 @@ the built design, and its findings W6 to W10 close the table.
      - vbl comes from its own Vgs multiplier in the bias block (failures,
        section 7.1), and the phase step comes at 0.32 us, after the start's
        transient (section 7.2). The loop bench prints ``prestep_cycles``
-       and ``drift_mhz_us`` at tt, ss and ff, and ``lock_every_corner`` is
-       judged at all three (signoff run). The drift at fixed vctrl and the
-       step at N = 31 at ss stand in ``signoff/pending``.
+       at tt, ss and ff, and ``lock_every_corner`` is judged at all three
+       (signoff run). ``make loop-drift`` prints ``drift_mhz_us`` at each
+       corner (design runs on the netlists of b5018e3, 2026-12-24), and the
+       drift at fixed vctrl stands in ``signoff/pending``. The loop at
+       N = 31 held 39 or more cycles before the step at every corner
+       (``make loop-n31``, datasheet section 7).
    * - R8
      - Four of 16 mismatch samples put the static phase error over 25 ps,
        through the dummy buffer's offset and the PFD's unequal output
