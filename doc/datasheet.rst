@@ -881,9 +881,10 @@ before en_cp, design runs held 40 cycles within 25 ps before the step at tt
 
 ``doc/plots/lock_tt.png`` shows the run at tt (schematic with the extracted
 presc45, bench loop, clean-clone CI run of b4828aa, drawn by ``scripts/plot_lock.py``).
-The table gives the loop's figures at each corner from design runs of this
-release's bench on the netlists of b5018e3 (2026-12-24, schematic with the
-extracted presc45).
+The table gives the loop's figures at each corner from the clean-clone CI
+run of c6ec20d (schematic with the extracted presc45), whose main runs gave
+the same figures as the design runs of abea3f5. The drift row comes from
+those design runs and from ``make loop-drift``, which read the same.
 
 .. image:: plots/lock_tt.png
    :width: 80 %
@@ -931,9 +932,9 @@ extracted presc45).
 The filter's zero at 0.40 MHz leaves a slow tail after the step, so the mean
 error over the last 20 cycles still holds part of the step, which the
 model's own step run puts at 3.7 ps, -0.3 ps and 4.2 ps at tt, ss and ff.
-The pfdcp bench at mid-window, where the loop locks, reads 0.6 ps, -5.9 ps
-and 4.4 ps (design runs of b5018e3's netlists). Without the step's tail the
-loop's error lies 2.5 ps, 6.4 ps and 0.4 ps from it, so at ss the pfdcp
+The pfdcp bench at mid-window, where the loop locks, reads 0.5 ps, -5.7 ps
+and 4.4 ps (clean-clone CI run of c6ec20d). Without the step's tail the
+loop's error lies 2.6 ps, 6.3 ps and 0.4 ps from it, so at ss the pfdcp
 bench misses a mechanism of the loop, and that stands in ``signoff/pending``.
 The drift at fixed vctrl is over its 0.5 MHz/us target at tt and ff and
 stands in ``signoff/pending`` (failures, sections 7.3 and 7.11).
@@ -1026,7 +1027,7 @@ more than one offset step beyond the two, the run is repeated with the
 offsets placed around it. The spur is the narrowband FM sideband of the
 ripple's fundamental on vctrl, with Kvco measured at the same vctrl. The
 table gives the signed errors and the worst spur (schematic, bench pfdcp,
-clean-clone CI run of b4828aa).
+clean-clone CI run of c6ec20d).
 
 .. list-table::
    :header-rows: 1
@@ -1037,20 +1038,20 @@ clean-clone CI run of b4828aa).
      - Error at VDD - 0.30 V
      - Worst spur
    * - tt
-     - -2.8 ps
-     - 0.7 ps
-     - 1.3 ps
-     - -76.2 dBc
+     - -2.7 ps
+     - 0.5 ps
+     - 1.5 ps
+     - -75.8 dBc
    * - ss
-     - -12.0 ps
-     - -6.2 ps
-     - -9.6 ps
-     - -71.5 dBc
+     - -12.1 ps
+     - -5.7 ps
+     - -9.2 ps
+     - -70.9 dBc
    * - ff
      - 2.7 ps
-     - 4.6 ps
-     - 4.9 ps
-     - -82.4 dBc
+     - 4.4 ps
+     - 4.5 ps
+     - -82.1 dBc
 
 At ss and 0.25 V the error is over the 10 ps design target, and it stands
 in ``signoff/pending``. The specification's limit is 25 ps. Design runs on
@@ -1073,8 +1074,7 @@ offset 16 ps later than the integer runs, because their zeros lie late. At
 tt a run of ten cycles with the integer runs' offsets read 19.7 ps, 10.2 ps
 and 17.8 ps (design run on the circuits of commit 8c6fb6d), so the reading moves by up to
 4.8 ps with the offsets at which the charge is taken. The table gives the
-fractional setting (schematic, bench pfdcp, design run of commit 24cc67b at
-tt and of commit 730a0d6 at ss and ff).
+fractional setting (schematic, bench pfdcp, clean-clone CI run of c6ec20d).
 
 .. list-table::
    :header-rows: 1
@@ -1093,7 +1093,7 @@ tt and of commit 730a0d6 at ss and ff).
      - 21.9 ps
      - 12.5 ps
      - 12.1 ps
-     - -88.6 dBc
+     - -87.7 dBc
    * - ff
      - 19.1 ps
      - 17.0 ps
@@ -1108,7 +1108,7 @@ the pfdcp bench signs off, and it stands in ``signoff/pending`` too. The
 net charge a cycle that sets it is about the integer setting's, so against a
 tenth of the current it moves the zero ten times as far (INTACT failures and
 fixes, section 9.2). The ripple is a tenth or less of the integer
-setting's, and the spur stays under -88 dBc.
+setting's, and the spur stays under -87 dBc.
 
 The UP source is 80 PMOS units of 5/1 um, ten times the bias diode, and at
 1 um length the ratio moves by under 2 % over the corners. The DN source is
@@ -1149,8 +1149,8 @@ inverters. UP takes three inverters from the flip-flop and its complement
 two plus an always-on pass gate, so that both reach the pump's 15 um PMOS
 switches together.
 
-Over 16 mismatch samples at tt the error runs from 1.5 ps to 22.9 ps, the
-worst in sample 6 (clean-clone CI run of b4828aa), against the
+Over 16 mismatch samples at tt the error runs from 2.5 ps to 18.4 ps, the
+worst in sample 5 (clean-clone CI run of c6ec20d), against the
 specification's 25 ps. The mismatch samples run the integer setting
 alone, which the bench finds from the model header's mismatch switch and
 prints. The fractional setting adds 52 to 62 CPU-seconds a run, so the 16
