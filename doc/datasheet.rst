@@ -880,7 +880,7 @@ before en_cp, design runs held 40 cycles within 25 ps before the step at tt
 (N = 32) and 39 at ss with N = 31, where the earlier start held none.
 
 ``doc/plots/lock_tt.png`` shows the run at tt (schematic with the extracted
-presc45, bench loop, clean-clone CI run of b4828aa, drawn by ``scripts/plot_lock.py``).
+presc45, bench loop, clean-clone CI run of c6ec20d, drawn by ``scripts/plot_lock.py``).
 The table gives the loop's figures at each corner from the clean-clone CI
 run of c6ec20d (schematic with the extracted presc45), whose main runs gave
 the same figures as the design runs of abea3f5. The drift row comes from
