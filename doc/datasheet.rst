@@ -1021,8 +1021,8 @@ pcount's output stage, as in the loop. The varactors' tank side is driven
 by the lock band's measured swing. The static phase error is the offset
 between the ``ref`` and ``fbk`` edges at which the pump's net charge in a
 cycle is zero, found at vctrl = 0.25 V, mid-window and VDD - 0.30 V from two
-offsets in one run, each read five cycles after the feedback moves, when the
-pump's dummy-buffer and replica loops have mostly followed (section 14). Where that zero lies
+offsets in one run, each read six cycles after the feedback moves, once the
+pump's dummy-buffer and replica loops have followed. Where that zero lies
 more than one offset step beyond the two, the run is repeated with the
 offsets placed around it. The spur is the narrowband FM sideband of the
 ripple's fundamental on vctrl, with Kvco measured at the same vctrl. The
@@ -2173,6 +2173,13 @@ runs at tt, ss and ff took 119.6 s, 116.8 s and 122.8 s against 141.8 s,
 143.1 s and 134.6 s, and samples 5 and 7 took 75.7 s and 81.4 s against
 91.9 s and 105.3 s, and samples 6 and 9 took 76.0 s and 75.0 s against
 95.7 s and 96.1 s.
+
+This change was undone. With the PFD pass-gate fault applied, the high
+point at ff read two charges five cycles after each move whose slope was
+near zero, the offset recentred from them fell 291 ns away, and the bench
+stopped with no figure, so the fault was no longer caught (clean-clone CI
+run of c6ec20d). The integer setting reads six cycles after each move
+again.
 
 15. Open items
 ==============

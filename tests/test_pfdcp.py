@@ -139,7 +139,7 @@ def test_charge_slope_of_locked_cycles_is_the_pump_current():
 
 
 def test_reading_cycles_follow_the_move():
-    assert pfdcp.SETTLE < pfdcp.SWITCH <= pfdcp.SECOND - 5 < pfdcp.CYCLES
+    assert pfdcp.SETTLE < pfdcp.SWITCH <= pfdcp.SECOND - 6 < pfdcp.CYCLES
     assert pfdcp.FRAC_SETTLE < pfdcp.FRAC_SWITCH <= pfdcp.FRAC_SECOND - 4 < pfdcp.FRAC_CYCLES
 
 

@@ -295,13 +295,11 @@ FIRST_EDGE = 2e-9
 # matching loops take about eight cycles to follow. Charges read in the second
 # cycle gave a slope 10 % high at mid-window and 17 % low at 0.25 V. Read six
 # cycles after each change, the slope at mid-window is 2.9 % above the one read
-# after eight, at 80 % of the CPU time. Read five cycles after each change, a
-# point's zero moved by up to 0.7 ps from six, and the integer runs are a
-# seventh shorter.
-CYCLES = 12
-SETTLE = 5              # first offset read here
-SWITCH = 6              # feedback moves by OFFSET_STEP from this cycle
-SECOND = 11             # five cycles after the move
+# after eight, at 80 % of the CPU time.
+CYCLES = 14
+SETTLE = 6              # first offset read here
+SWITCH = 7              # feedback moves by OFFSET_STEP from this cycle
+SECOND = 13             # six cycles after the move
 OFFSET_STEP = 16e-12
 FIRST_OFFSET = -12e-12  # with OFFSET_STEP, brackets the zero at every corner
 # The fractional setting's runs are shorter, to hold its CPU time near a
