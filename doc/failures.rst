@@ -740,6 +740,19 @@ The rest is vb's own slow recovery, because the bias block's start mixes
 the scaled typical solution with the bias deck's nodes, and the figure at
 tt and ff stands in ``signoff/pending``.
 
+7.12 Pass-gate fault no longer caught at ff
+-------------------------------------------
+
+To save CPU time the pfdcp bench's integer setting read each offset five
+cycles after the feedback moved instead of six. Every row figure stayed
+within a tenth of its margin, but in the clean-clone CI run of c6ec20d the
+PFD pass-gate fault was no longer caught. With the fault at ff, the high
+point's two charges gave a slope near zero, the offset recentred from them
+fell 291 ns away, the feedback of that run never switched, and the bench
+stopped with no figure, which signoff counts as no catch. Fix: the
+integer setting reads six cycles after each move again, as it did when the
+fault was caught.
+
 8. Start-up, enables and standby
 ================================
 
