@@ -932,9 +932,9 @@ those design runs and from ``make loop-drift``, which read the same.
 The filter's zero at 0.40 MHz leaves a slow tail after the step, so the mean
 error over the last 20 cycles still holds part of the step, which the
 model's own step run puts at 3.7 ps, -0.3 ps and 4.2 ps at tt, ss and ff.
-The pfdcp bench at mid-window, where the loop locks, reads 0.5 ps, -5.7 ps
-and 4.4 ps (clean-clone CI run of c6ec20d). Without the step's tail the
-loop's error lies 2.6 ps, 6.3 ps and 0.4 ps from it, so at ss the pfdcp
+The pfdcp bench at mid-window, where the loop locks, reads 0.6 ps, -5.9 ps
+and 4.4 ps (clean-clone CI run of 1df72f3). Without the step's tail the
+loop's error lies 2.6 ps, 6.6 ps and 0.3 ps from it, so at ss the pfdcp
 bench misses a mechanism of the loop, and that stands in ``signoff/pending``.
 The drift at fixed vctrl is over its 0.5 MHz/us target at tt and ff and
 stands in ``signoff/pending`` (failures, sections 7.3 and 7.11).
@@ -1027,7 +1027,7 @@ more than one offset step beyond the two, the run is repeated with the
 offsets placed around it. The spur is the narrowband FM sideband of the
 ripple's fundamental on vctrl, with Kvco measured at the same vctrl. The
 table gives the signed errors and the worst spur (schematic, bench pfdcp,
-clean-clone CI run of c6ec20d).
+clean-clone CI run of 1df72f3).
 
 .. list-table::
    :header-rows: 1
@@ -1038,20 +1038,20 @@ clean-clone CI run of c6ec20d).
      - Error at VDD - 0.30 V
      - Worst spur
    * - tt
-     - -2.7 ps
-     - 0.5 ps
+     - -2.8 ps
+     - 0.6 ps
      - 1.5 ps
      - -75.8 dBc
    * - ss
      - -12.1 ps
-     - -5.7 ps
-     - -9.2 ps
-     - -70.9 dBc
+     - -5.9 ps
+     - -9.1 ps
+     - -70.8 dBc
    * - ff
      - 2.7 ps
      - 4.4 ps
      - 4.5 ps
-     - -82.1 dBc
+     - -82.0 dBc
 
 At ss and 0.25 V the error is over the 10 ps design target, and it stands
 in ``signoff/pending``. The specification's limit is 25 ps. Design runs on
@@ -1074,7 +1074,7 @@ offset 16 ps later than the integer runs, because their zeros lie late. At
 tt a run of ten cycles with the integer runs' offsets read 19.7 ps, 10.2 ps
 and 17.8 ps (design run on the circuits of commit 8c6fb6d), so the reading moves by up to
 4.8 ps with the offsets at which the charge is taken. The table gives the
-fractional setting (schematic, bench pfdcp, clean-clone CI run of c6ec20d).
+fractional setting (schematic, bench pfdcp, clean-clone CI run of 1df72f3).
 
 .. list-table::
    :header-rows: 1
@@ -1149,8 +1149,8 @@ inverters. UP takes three inverters from the flip-flop and its complement
 two plus an always-on pass gate, so that both reach the pump's 15 um PMOS
 switches together.
 
-Over 16 mismatch samples at tt the error runs from 2.5 ps to 18.4 ps, the
-worst in sample 5 (clean-clone CI run of c6ec20d), against the
+Over 16 mismatch samples at tt the error runs from 3.0 ps to 18.7 ps, the
+worst in sample 5 (clean-clone CI run of 1df72f3), against the
 specification's 25 ps. The mismatch samples run the integer setting
 alone, which the bench finds from the model header's mismatch switch and
 prints. The fractional setting adds 52 to 62 CPU-seconds a run, so the 16
