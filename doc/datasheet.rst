@@ -1194,8 +1194,9 @@ held. The pump's dummy-buffer and replica loops still move the charge by
 corner's own temperature they are measured at 0.25 V, VL, mid-window, VH and
 VDD - 0.30 V. At the other two of -40 C, 27 C and 125 C they are measured at
 VL, mid-window and VH, and the rest of each row is the corner's row scaled by
-a ratio linear in vctrl. Past the grid the model ramps each current to zero
-at the rail it runs into. The pump's output isolation is fitted from its
+a ratio linear in vctrl. The fit no longer measures the pump past that
+range, and the model's current there has not been checked against the
+transistors (``signoff/pending``). The pump's output isolation is fitted from its
 admittance with the amplifiers running. The filter is fitted
 from its admittance, and the varactors' load from 20 mV steps on vctrl with
 the tank running. The model then runs its scenarios: cold starts at -40 C
