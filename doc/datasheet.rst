@@ -1503,9 +1503,10 @@ divider, same run). The specification's limit is 36 mW at tt.
 =================================
 
 The blocks start in the order of the control logic's states, and every
-block parks at a rail while its enable is low. The table gives each state's
-enables and the wait before the next state. clk_seq is clk_ctl after the
-standby clock gate of ``pll_ctrl``.
+block parks at a rail while its enable is low, except the TSPC latch nodes
+of the swallow and program counters, which float while q4 is held low. The
+table gives each state's enables and the wait before the next state.
+clk_seq is clk_ctl after the standby clock gate of ``pll_ctrl``.
 
 .. list-table::
    :header-rows: 1
@@ -1592,8 +1593,12 @@ design runs at commit 9e19a27 for tt and 53b52fb for ss and ff, whose
 netlists are the same). The bench holds every enable low with the
 band code held and the reference running at 125 MHz through 50 ohm, reads
 the mean supply current over five reference cycles, and then raises
-en_bias. ``settle_us`` is the time from en_bias until icp, ivco, vb and vbl
-stay within 1 % of their final values, and the injector's share is the
+en_bias. The bench starts with the counters' latch nodes at a rail. After
+a power-up they start between the rails and the gates that they drive
+conduct, so at -40 C the standby current is far above the table until
+leakage brings them to a rail, which takes a long time there.
+``settle_us`` is the time from en_bias until icp, ivco, vb and vbl stay
+within 1 % of their final values, and the injector's share is the
 start-up injector's current at the end over the beta multiplier's branch.
 clk_out_p, clk_out_n and ck_div sit within 0.3 mV of vss in standby at
 every point (design runs).

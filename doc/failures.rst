@@ -904,6 +904,30 @@ start deck sets ``rshunt`` to 1e12 ohm, which gives every node a pivot and
 draws at most a few picoamperes. The cycles bench at tt then counted 32 with
 both corrections right (design run).
 
+8.8 Standby current after a power-up
+------------------------------------
+
+The datasheet said that every block parks at a rail while its enable is
+low, and gave the startup bench's standby currents with no condition. With
+en_div low, q4 is held at vss, and the TSPC latch nodes of swallow and
+pcount that no device drives then (swallow's mcb, and ring0, ring1 and
+ring3, for example) keep whatever they had. After a power-up with every
+enable low they start between the rails, and the static gates that they
+drive conduct until leakage brings them to a rail, which at -40 C takes a
+long time. A design run of the whole top level, powered up and held in
+standby with ngspice's gmin lowered so that the devices' own leakage
+decides, drew far more than the standby table at -40 C, at ff and at ss,
+and at ss it had not settled by the run's end. An operating point with the
+same gmin at ff and -40 C, the settled state, drew no more than the table.
+The startup bench starts from a solution with these nodes at a rail and
+reads five reference cycles, so it never reaches that state. ngspice's
+default gmin is larger than the devices leak at -40 C and on its own holds
+these nodes near mid-rail in an operating point, so such an operating point
+does not show the chip's standby either. Fix so far: the datasheet (section
+12) and the README's results state the condition under which the standby
+figures hold. The counters are not yet parked in a legal state, which stays
+open as finding R16 of the design review (section 5).
+
 9. Fractional mode
 ===========
 

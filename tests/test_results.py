@@ -82,6 +82,22 @@ def test_where_of_a_sample_and_a_temperature():
     assert results.where_text("ff", "loop") == "ff"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_standby_current_names_the_state_its_bench_starts_from(order):
+    row = results.Row("standby_current", "startup.standby_ua", "uA", None, 50.0, False, "")
+    values = [results.Value("ff temp=125", 29.75, "schematic"),
+              results.Value("ff temp=-40", 0.22, "schematic")][::order]
+    line = results.entry(row, values, set())
+    assert line["where"] == ("ff, 125 C (counter latch nodes at a rail; "
+                             "higher after a power-up at -40 C)")
+    assert line["status"] == "met"
+
+
+def test_other_rows_carry_no_condition(rows, values):
+    lines = results.entries(list(rows.values()), values, set())
+    assert all("(" not in line["where"] for line in lines)
+
+
 # ---------------------------------------------------------------- bad input
 def test_garbled_value_fails():
     with pytest.raises(results.ResultsError, match="not a number"):

@@ -26,6 +26,10 @@ SCHEMATIC_SOURCE = {
 ROW_SOURCE = {
     "model_agreement": "model against schematic, extracted presc45",
 }
+# the state a row's bench starts from, where the chip can be elsewhere
+ROW_CONDITION = {
+    "standby_current": "counter latch nodes at a rail; higher after a power-up at -40 C",
+}
 CONFIGURED_SOURCE = {
     "logic": "RTL (Verilator, Icarus)",
     "flow":  "OpenROAD, sky130hd",
@@ -203,7 +207,10 @@ def entry(row, values, pending):
         status = "missed (stretch)"
     else:
         status = "not met, open" if row.name in pending else "not met"
-    line.update(value=f"{number(chosen.value)}{unit}", where=places(row, values, chosen),
+    where = places(row, values, chosen)
+    if row.name in ROW_CONDITION:
+        where += f" ({ROW_CONDITION[row.name]})"
+    line.update(value=f"{number(chosen.value)}{unit}", where=where,
                 source=source(row, chosen), status=status)
     return line
 
