@@ -1590,18 +1590,19 @@ standby, because the divider is off.
 The table gives the standby currents and the bias start at each corner and
 temperature, from the startup bench (schematic with the extracted presc45,
 design runs at commit 9e19a27 for tt and 53b52fb for ss and ff, whose
-netlists are the same). The bench holds every enable low with the
-band code held and the reference running at 125 MHz through 50 ohm, reads
-the mean supply current over five reference cycles, and then raises
-en_bias. The bench starts with the counters' latch nodes at a rail. After
-a power-up they start between the rails and the gates that they drive
+netlists are the same). The bench holds every enable low with the band code
+held and the reference running at 125 MHz through 50 ohm, reads the mean
+supply current over five reference cycles, and then raises en_bias. The
+bench starts from the typical corner's solution scaled to the supply, which
+leaves the counters' latch nodes near a rail, so the gates that they drive
+are off. After a power-up those nodes start between the rails and the gates
 conduct, so at -40 C the standby current is far above the table until
-leakage brings them to a rail, which takes a long time there.
-``settle_us`` is the time from en_bias until icp, ivco, vb and vbl stay
-within 1 % of their final values, and the injector's share is the
-start-up injector's current at the end over the beta multiplier's branch.
-clk_out_p, clk_out_n and ck_div sit within 0.3 mV of vss in standby at
-every point (design runs).
+leakage brings them to a rail, which takes a long time there. ``settle_us``
+is the time from en_bias until icp, ivco, vb and vbl stay within 1 % of
+their final values, and the injector's share is the start-up injector's
+current at the end over the beta multiplier's branch. clk_out_p, clk_out_n
+and ck_div sit within 0.3 mV of vss in standby at every point (design
+runs).
 
 .. list-table::
    :header-rows: 1

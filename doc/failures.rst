@@ -919,14 +919,15 @@ standby with ngspice's gmin lowered so that the devices' own leakage
 decides, drew far more than the standby table at -40 C, at ff and at ss,
 and at ss it had not settled by the run's end. An operating point with the
 same gmin at ff and -40 C, the settled state, drew no more than the table.
-The startup bench starts from a solution with these nodes at a rail and
-reads five reference cycles, so it never reaches that state. ngspice's
-default gmin is larger than the devices leak at -40 C and on its own holds
-these nodes near mid-rail in an operating point, so such an operating point
-does not show the chip's standby either. Fix so far: the datasheet (section
-12) and the README's results state the condition under which the standby
-figures hold. The counters are not yet parked in a legal state, which stays
-open as finding R16 of the design review (section 5).
+The startup bench starts from the typical corner's solution scaled to the
+supply, which leaves these nodes near a rail, and reads five reference
+cycles, so it never reaches that state. ngspice's default gmin is larger
+than the devices leak at -40 C and on its own holds these nodes near
+mid-rail in an operating point there, so such an operating point does not
+show the chip's standby either. Fix so far: the datasheet (section 12) and
+the README's results state the condition under which the standby figures
+hold. The counters are not yet parked in a legal state, which stays open as
+finding R16 of the design review (section 5).
 
 9. Fractional mode
 ===========

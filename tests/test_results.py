@@ -88,7 +88,7 @@ def test_standby_current_names_the_state_its_bench_starts_from(order):
     values = [results.Value("ff temp=125", 29.75, "schematic"),
               results.Value("ff temp=-40", 0.22, "schematic")][::order]
     line = results.entry(row, values, set())
-    assert line["where"] == ("ff, 125 C (counter latch nodes at a rail; "
+    assert line["where"] == ("ff, 125 C (counter latch nodes near a rail; "
                              "higher after a power-up at -40 C)")
     assert line["status"] == "met"
 

@@ -28,7 +28,7 @@ ROW_SOURCE = {
 }
 # the state a row's bench starts from, where the chip can be elsewhere
 ROW_CONDITION = {
-    "standby_current": "counter latch nodes at a rail; higher after a power-up at -40 C",
+    "standby_current": "counter latch nodes near a rail; higher after a power-up at -40 C",
 }
 CONFIGURED_SOURCE = {
     "logic": "RTL (Verilator, Icarus)",
