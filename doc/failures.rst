@@ -753,6 +753,27 @@ stopped with no figure, which signoff counts as no catch. Fix: the
 integer setting reads six cycles after each move again, as it did when the
 fault was caught.
 
+7.13 Loop run restarted by a wall-clock limit
+---------------------------------------------
+
+In the clean-clone CI run of 2dc5a6f (2026-12-25) the loop bench at tt and
+ff gave no figure, so lock_tt, power and the tt and ff values of
+lock_every_corner and model_agreement were missing and the run failed.
+Every ngspice run of the benches had a wall-clock limit of 1800 s. The
+loop's main run at tt passed it, and at ff the main run at 6 ps (after a
+pre-roll that stalled at 6.5 ps, as in earlier runs) passed it too. Each
+time the bench took the time-out for a stall and started every run again at
+a finer step, and the sign-off command stopped the bench at its 60 minutes.
+The decks were the same as in the clean-clone CI run of 86f2614, where the
+main runs finished in about 27 minutes at tt and 29 at ff, but the machine
+was slower: most benches took more CPU-seconds than in that run, up to
+about half as much again (cycles at tt 373.7 s against 244.9 s, pfdcp at tt
+191.5 s against 145.5 s). A stall of the varactor model ends in ngspice's
+own error, which fails the run and starts the retry without any clock. Fix:
+spice.run sets no wall-clock limit by default, and the sign-off command's
+time-out bounds a run that hangs. A time-out that a caller sets still fails
+the run, and a test holds that.
+
 8. Start-up, enables and standby
 ================================
 

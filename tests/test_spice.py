@@ -26,6 +26,12 @@ def test_run_and_read(tmp_path):
     assert table["v(b)"] != pytest.approx(0.6, rel=1e-2)
 
 
+def test_run_past_its_time_out_fails(tmp_path):
+    slow = DECK.replace("tran 1n 10n", "tran 1p 10m")
+    with pytest.raises(spice.SimulationError, match="ran past"):
+        spice.run(slow, "slow", tmp_path, timeout=0.5)
+
+
 def test_unknown_model_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run(DECK.replace("r2 b 0 2k", "x2 b 0 nosuchcell"), "broken", tmp_path)

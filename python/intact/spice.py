@@ -41,8 +41,14 @@ def includes():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, name, folder, timeout=1800):
-    """Write and run one deck in batch mode and return its log."""
+def run(deck, name, folder, timeout=None):
+    """Write and run one deck in batch mode and return its log.
+
+    A stalled transient ends in ngspice's own error, which fails the run, so
+    no wall-clock limit is set by default: one would end a run that is only
+    slowed by the machine's load and, in the loop bench, start it again at a
+    finer step. The sign-off command's time-out bounds a run that hangs.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.cir"
